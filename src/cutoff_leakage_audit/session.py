@@ -1,0 +1,306 @@
+# ----------------------------------------------------------------------------
+# session.py    ngspice sessions, result cache and worker pool
+# ----------------------------------------------------------------------------
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import jinja2
+
+from . import kit as kitmod
+
+PDK_NAME = "ihp-sg13g2"
+
+# Temperature lists (C)
+FIT_TEMPS = (-40, -20, 0, 25, 50, 75, 100, 125)
+HELD_OUT_TEMPS = (-30, 10, 40, 65, 90, 115)
+EXTRAPOLATED_TEMPS = (-55, 140, 150)
+ALL_TEMPS = tuple(sorted(set(FIT_TEMPS + HELD_OUT_TEMPS + EXTRAPOLATED_TEMPS)))
+
+# Clock-in transient
+STEP_NS = 2.0
+EDGE_NS = 0.1
+MAX_STEP_PS = 100
+PAD_STEPS = 1
+
+HELD_FRACTION = 0.10
+
+# Lines that void a point: ngspice falls back to a transient operating point
+# and still reports success, so that note is an error too.
+_ERROR = re.compile(r"error|fail|singular|timestep too small|abort|transient op|"
+                    r"no convergence|iteration limit|not found|cannot|unknown", re.I)
+_VALUE = re.compile(r"^\s*([\w().:\[\]]+)\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*$")
+_MARKER = re.compile(r"^@@ state (\d+) (tran|temp (-?[\d.]+))\s*$|^@@ end\s*$")
+
+
+class SessionError(Exception):
+    """ngspice could not be run or its output could not be read."""
+
+
+def cache_dir(build):
+    return Path(build) / "cache"
+
+
+def _environment():
+    loader = jinja2.PackageLoader("cutoff_leakage_audit", "decks")
+    env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
+                             trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env.filters["safe_name"] = lambda text: re.sub(r"\W", "_", text)
+    return env
+
+
+def render(template, **values):
+    return _environment().get_template(template).render(**values)
+
+
+def ngspice_version():
+    try:
+        out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise SessionError("ngspice is not installed or not on PATH") from None
+    match = re.search(r"ngspice-(\S+)", out.stdout + out.stderr)
+    if not match:
+        raise SessionError("ngspice --version printed no version")
+    return match.group(1)
+
+
+# ============================================================================
+# Running ngspice
+# ============================================================================
+
+def run_ngspice(deck, run_dir, root, extra_files=None):
+    """Run one deck in batch mode in its own folder; stdout and stderr merged."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    init = kitmod.spiceinit_file(root)
+    if not init.is_file():
+        raise SessionError(f"{init}: the kit's .spiceinit is missing")
+    (run_dir / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    for name, source in (extra_files or {}).items():
+        shutil.copyfile(source, run_dir / name)
+    (run_dir / "deck.sp").write_text(deck)
+    env = dict(os.environ)
+    env["PDK"] = PDK_NAME
+    env["PDK_ROOT"] = str(Path(root).parent)
+    env["OMP_NUM_THREADS"] = "1"
+    command = ["ngspice", "-b", "deck.sp"]
+    try:
+        done = subprocess.run(command, cwd=run_dir, env=env, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, check=False)
+    except FileNotFoundError:
+        raise SessionError("ngspice is not installed or not on PATH") from None
+    (run_dir / "deck.log").write_text(done.stdout)
+    return done.returncode, done.stdout, " ".join(command)
+
+
+# ============================================================================
+# Leakage session
+# ============================================================================
+
+def _node_params(cell_states):
+    nodes = []
+    for node in cell_states.internal:
+        nodes.append({"probe": f"xdut.{node}", "param": "ns_" + re.sub(r"\W", "_", node)})
+    for pin in cell_states.outputs:
+        nodes.append({"probe": pin, "param": "ns_out_" + re.sub(r"\W", "_", pin)})
+    return nodes
+
+
+def leakage_deck(cell_states, corner, ports, netlist_text, kit_version, temps=ALL_TEMPS,
+                 states=None, options=""):
+    states = cell_states.states if states is None else states
+    steps = max(len(state.sequence) for state in states) + PAD_STEPS
+    rows = []
+    for state in states:
+        sequence = state.sequence + [state.sequence[-1]] * (steps - len(state.sequence))
+        rows.append({
+            "index": state.index, "label": state.label, "inputs": state.inputs,
+            "steps": {pin: [vector[pin] for vector in sequence] for pin in cell_states.inputs},
+        })
+    probes = ["i(vvdd)"] + [f"i(v{pin.lower()})" for pin in cell_states.inputs]
+    probes += [f"v(xdut.{node})" for node in cell_states.storage_nodes]
+    probes += [f"v({pin})" for pin in cell_states.outputs]
+    return render(
+        "leakage.sp", cell=cell_states.cell, corner=corner, kit_version=kit_version,
+        netlist_sha=kitmod.sha256_text(netlist_text), netlist_path="cell.sp",
+        inputs=cell_states.inputs, nodes=_node_params(cell_states), ports=ports,
+        steps=steps, step_ns=STEP_NS, edge_ns=EDGE_NS, max_step_ps=MAX_STEP_PS,
+        states=rows, temps=temps, probes=probes, options=options)
+
+
+def parse_leakage(text, cell_states, corner, temps, states=None):
+    """Per-state, per-temperature records from a session's output."""
+    states = cell_states.states if states is None else states
+    blocks = {}
+    current = None
+    ended = False
+    for line in text.splitlines():
+        marker = _MARKER.match(line.strip())
+        if marker:
+            if line.strip() == "@@ end":
+                ended = True
+                current = None
+                continue
+            index = int(marker.group(1))
+            current = (index, "tran" if marker.group(2) == "tran" else float(marker.group(3)))
+            blocks.setdefault(current, [])
+            continue
+        if current is not None:
+            blocks[current].append(line)
+    records = []
+    for state in states:
+        points = {}
+        tran_lines = blocks.get((state.index, "tran"))
+        for temp in temps:
+            points[_temp_key(temp)] = _point(state, blocks.get((state.index, float(temp))),
+                                              tran_lines, cell_states, corner, ended)
+        records.append({"index": state.index, "label": state.label, "points": points})
+    return records
+
+
+def _temp_key(temp):
+    return f"{float(temp):g}"
+
+
+def _point(state, lines, tran_lines, cell_states, corner, ended):
+    point = {"power_w": None, "power_vdd_w": None, "voltages": {}, "currents": {},
+             "held": False, "error": None}
+    if tran_lines is None:
+        point["error"] = "the clock-in transient never started"
+        return point
+    for line in tran_lines:
+        if _ERROR.search(line):
+            point["error"] = f"clock-in transient: {line.strip()}"
+            return point
+    if lines is None:
+        point["error"] = "no operating point was printed" + ("" if ended else " (session ended early)")
+        return point
+    values = {}
+    for line in lines:
+        if _ERROR.search(line):
+            point["error"] = f"operating point: {line.strip()}"
+            return point
+        match = _VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    vdd = corner.vdd
+    try:
+        current_vdd = values["i(vvdd)"]
+        power = -vdd * current_vdd
+        point["currents"]["VDD"] = current_vdd
+        for pin in cell_states.inputs:
+            current = values[f"i(v{pin.lower()})"]
+            point["currents"][pin] = current
+            power += -(state.inputs[pin] * vdd) * current
+        for node in cell_states.storage_nodes:
+            point["voltages"][node] = values[f"v(xdut.{node})".lower()]
+        for pin in cell_states.outputs:
+            point["voltages"][pin] = values[f"v({pin})".lower()]
+    except KeyError as error:
+        point["error"] = f"missing print of {error.args[0]}"
+        return point
+    point["power_w"] = power
+    point["power_vdd_w"] = -vdd * current_vdd
+    expected = {**state.storage, **state.outputs}
+    worst = []
+    for node, level in expected.items():
+        if abs(point["voltages"][node] - level * vdd) > HELD_FRACTION * vdd:
+            worst.append(f"{node}={point['voltages'][node]:.3f} V, expected {level}")
+    point["held"] = not worst
+    if worst:
+        point["error"] = "state did not hold: " + ", ".join(worst)
+    return point
+
+
+# ============================================================================
+# Cache
+# ============================================================================
+
+def deck_key(deck):
+    return hashlib.sha256(deck.encode()).hexdigest()
+
+
+def cached(build, deck):
+    path = cache_dir(build) / f"{deck_key(deck)}.json"
+    if path.is_file():
+        return json.loads(path.read_text())
+    return None
+
+
+def store(build, deck, result):
+    folder = cache_dir(build)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{deck_key(deck)}.json"
+    tmp = folder / f".{deck_key(deck)}.{os.getpid()}.tmp"
+    tmp.write_text(json.dumps(result, indent=1, sort_keys=True))
+    tmp.replace(path)
+
+
+def has_error(result):
+    if result.get("error"):
+        return True
+    return any(point["error"] for record in result["states"] for point in record["points"].values())
+
+
+# ============================================================================
+# One cell at one corner
+# ============================================================================
+
+def measure(job):
+    """Worker entry: one leakage session of one cell at one corner."""
+    root = Path(job["root"])
+    build = Path(job["build"])
+    cell_states = job["cell_states"]
+    corner = job["corner"]
+    netlist_path = Path(job["netlist"])
+    netlist_text = netlist_path.read_text()
+    deck = leakage_deck(cell_states, corner, job["ports"], netlist_text, job["kit_version"],
+                        temps=job["temps"], states=job.get("states"), options=job.get("options", ""))
+    if job.get("use_cache", True):
+        hit = cached(build, deck)
+        if hit is not None:
+            hit["cached"] = True
+            return hit
+    run_dir = build / "run" / f"{cell_states.cell}__{corner.name}__{job.get('tag', 'leakage')}"
+    code, text, command = run_ngspice(deck, run_dir, root, {"cell.sp": netlist_path})
+    result = {
+        "cell": cell_states.cell, "corner": corner.name, "kit": job["kit_version"],
+        "ngspice": job["ngspice"], "command": command, "deck_sha256": deck_key(deck),
+        "temps": [_temp_key(temp) for temp in job["temps"]], "error": None, "cached": False,
+    }
+    result["states"] = parse_leakage(text, cell_states, corner, job["temps"], job.get("states"))
+    if code != 0:
+        result["error"] = f"ngspice exited with code {code}; see {run_dir / 'deck.log'}"
+    if not has_error(result):
+        store(build, deck, result)
+    return result
+
+
+def run_jobs(jobs, workers=None, progress=None):
+    """Run sessions in a pool of single-threaded workers, in submission order."""
+    workers = workers or len(os.sched_getaffinity(0))
+    results = []
+    if workers <= 1 or len(jobs) <= 1:
+        for number, job in enumerate(jobs, start=1):
+            results.append(measure(job))
+            if progress:
+                progress(number, len(jobs), results[-1])
+        return results
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(measure, job) for job in jobs]
+        for number, future in enumerate(futures, start=1):
+            results.append(future.result())
+            if progress:
+                progress(number, len(jobs), results[-1])
+    return results
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
