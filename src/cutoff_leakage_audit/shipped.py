@@ -221,7 +221,7 @@ def _text(value):
 
 
 @lru_cache(maxsize=16)
-def _parse_file(path):
+def _parse_file(path, stamp):
     try:
         return parse_liberty(Path(path).read_text())
     except FileNotFoundError:
@@ -232,7 +232,12 @@ def _parse_file(path):
 
 
 def read_library(path):
-    return _parse_file(str(Path(path).resolve()))
+    path = Path(path).resolve()
+    try:
+        status = path.stat()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no such Liberty file") from None
+    return _parse_file(str(path), (status.st_mtime_ns, status.st_size))
 
 
 def library_unit(library, path):

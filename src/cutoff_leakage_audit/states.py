@@ -422,3 +422,30 @@ def check_function(cell_states, shipped_cell, held=None):
             text = " ".join(f"{name}={value}" for name, value in list(inputs.items()) + list(vector_out))
             findings.append(("missing", f"the function allows {text}, which no held netlist state gives"))
     return findings
+
+
+# ============================================================================
+# Storage as JSON
+# ============================================================================
+
+def to_json(cell_states):
+    return {
+        "cell": cell_states.cell, "inputs": cell_states.inputs, "outputs": cell_states.outputs,
+        "storage_sets": cell_states.storage_sets, "internal": cell_states.internal,
+        "ports": cell_states.ports,
+        "states": [state.as_dict() for state in cell_states.states],
+        "dropped": [{"label": state.label, "reason": reason} for state, reason in cell_states.dropped],
+    }
+
+
+def from_json(data):
+    try:
+        states = [State(cell=data["cell"], index=item["index"], inputs=item["inputs"],
+                        outputs=item["outputs"], storage=item["storage"], nodes=item["nodes"],
+                        sequence=item["sequence"])
+                  for item in data["states"]]
+        return CellStates(data["cell"], data["inputs"], data["outputs"], data["storage_sets"],
+                          states, [(None, item["reason"]) for item in data["dropped"]],
+                          data["internal"], data["ports"])
+    except (KeyError, TypeError) as error:
+        raise StateError(f"state file is incomplete: {error}") from None

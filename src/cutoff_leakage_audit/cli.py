@@ -1,0 +1,398 @@
+# ----------------------------------------------------------------------------
+# cli.py    Command line and stage driver
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from . import __version__
+from . import kit as kitmod
+from . import liberty, netlist, pending, report, session, shipped, states
+
+DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
+SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
+DEFAULT_CORNERS = ("slow_1p08V_125C",)
+WRITTEN_CORNERS = ("slow_1p08V_125C",)
+
+
+class StageError(Exception):
+    """A stage that cannot go on; its message names what failed."""
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# ============================================================================
+# Context
+# ============================================================================
+
+class Context:
+    def __init__(self, args):
+        self.args = args
+        self.build = Path(args.build)
+        self.root = kitmod.kit_root(args.kit)
+        self.cells = _split(args.cells) or list(DEFAULT_CELLS)
+        self.corner_names = _split(args.corners) or list(DEFAULT_CORNERS)
+        self.jobs = args.jobs or len(os.sched_getaffinity(0))
+        table = kitmod.corner_table(self.root)
+        missing = [name for name in self.corner_names if name not in table]
+        if missing:
+            raise kitmod.KitError(f"corner(s) {', '.join(missing)} not in the kit "
+                                  f"({', '.join(sorted(table))})")
+        self.corners = {name: table[name] for name in self.corner_names}
+        self.all_corners = table
+        for cell in self.cells:
+            if cell not in kitmod.CELLS:
+                raise kitmod.KitError(f"unknown cell '{cell}'; known: {', '.join(kitmod.CELLS)}")
+
+    def path(self, *parts):
+        return self.build.joinpath(*parts)
+
+    def netlist(self, cell):
+        return kitmod.write_netlist_copy(self.root, cell, self.path("netlists"))
+
+
+def _split(text):
+    return [item for item in (text or "").split(",") if item]
+
+
+def _write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True))
+    tmp.replace(path)
+
+
+def _read_json(path, stage):
+    if not path.is_file():
+        raise StageError(f"{path} is missing; run the '{stage}' stage first")
+    return json.loads(path.read_text())
+
+
+# ============================================================================
+# Stages
+# ============================================================================
+
+def stage_states(context):
+    failures = []
+    for cell in context.cells:
+        path = context.netlist(cell)
+        subckt = netlist.read_subckt(path, cell)
+        cell_states = states.list_states(subckt)
+        reference = next(iter(context.corners.values()))
+        kit_cell = shipped.read_cell(reference.liberty, cell)
+        findings = states.check_function(cell_states, kit_cell)
+        for kind, text in findings:
+            failures.append(f"{cell}: {kind}: {text}")
+        _write_json(context.path("states", f"{cell}.json"), states.to_json(cell_states))
+        log(f"states  {cell:18s} {len(cell_states.states):3d} states, storage "
+            f"{' '.join('{' + ', '.join(group) + '}' for group in cell_states.storage_sets)}"
+            + (f", {len(cell_states.dropped)} dropped" if cell_states.dropped else ""))
+    if failures:
+        raise StageError("function check failed:\n  " + "\n  ".join(failures))
+
+
+def load_states(context, cell):
+    return states.from_json(_read_json(context.path("states", f"{cell}.json"), "states"))
+
+
+def stage_measure(context):
+    version = session.ngspice_version()
+    kit_version = kitmod.kit_version(context.root)
+    jobs = []
+    for cell in context.cells:
+        cell_states = load_states(context, cell)
+        for corner in context.corners.values():
+            jobs.append({
+                "root": str(context.root), "build": str(context.build),
+                "cell_states": cell_states, "corner": corner, "netlist": str(context.netlist(cell)),
+                "ports": cell_states.ports, "kit_version": kit_version,
+                "temps": session.ALL_TEMPS, "ngspice": version,
+            })
+    started = time.process_time()
+    errors = []
+
+    def progress(number, total, result):
+        states_done = len(result["states"])
+        note = "cached" if result.get("cached") else "simulated"
+        log(f"measure {number:3d}/{total} {result['cell']:18s} {result['corner']:16s} "
+            f"{states_done:3d} states {note}")
+
+    results = session.run_jobs(jobs, context.jobs, progress)
+    for result in results:
+        _write_json(context.path("results", f"{result['cell']}__{result['corner']}.json"), result)
+        if result.get("error"):
+            errors.append(f"{result['cell']} {result['corner']}: {result['error']}")
+        for record in result["states"]:
+            for temp, point in record["points"].items():
+                if point["error"]:
+                    errors.append(f"{result['cell']} {result['corner']} {record['label']} "
+                                  f"{temp} C: {point['error']}")
+    log(f"measure parent CPU {time.process_time() - started:.1f} s")
+    if errors:
+        raise StageError(f"{len(errors)} point(s) failed:\n  " + "\n  ".join(errors[:40]))
+
+
+def load_result(context, cell, corner):
+    return _read_json(context.path("results", f"{cell}__{corner}.json"), "measure")
+
+
+def corner_powers(result, corner):
+    """State index to watts at the corner's own temperature; None where it failed."""
+    key = f"{float(corner.temp):g}"
+    powers, reasons = {}, {}
+    for record in result["states"]:
+        point = record["points"].get(key)
+        if point is None or point["error"] or point["power_w"] is None:
+            powers[record["index"]] = None
+            reasons[record["index"]] = point["error"] if point else f"no point at {key} C"
+        else:
+            powers[record["index"]] = point["power_w"]
+    return powers, reasons
+
+
+def stage_function(context):
+    """Function check with the transient's verdict on each state."""
+    failures = []
+    for cell in context.cells:
+        cell_states = load_states(context, cell)
+        for corner in context.corners.values():
+            result = load_result(context, cell, corner.name)
+            held = {record["index"]: all(point["held"] for point in record["points"].values())
+                    for record in result["states"]}
+            kit_cell = shipped.read_cell(corner.liberty, cell)
+            for kind, text in states.check_function(cell_states, kit_cell, held):
+                failures.append(f"{cell} {corner.name}: {kind}: {text}")
+    if failures:
+        raise StageError("function check failed:\n  " + "\n  ".join(failures))
+    log(f"function check: {len(context.cells)} cell(s) agree with the kit's logic, every state held")
+
+
+def stage_capacitance(context):
+    from . import capacitance
+    for cell in context.cells:
+        cell_states = load_states(context, cell)
+        for name in WRITTEN_CORNERS:
+            if name not in context.corners:
+                continue
+            corner = context.corners[name]
+            measured = capacitance.measure_cell(
+                cell_states, corner, context.netlist(cell), context.root, context.build)
+            _write_json(context.path("capacitance", f"{cell}__{name}.json"), measured)
+            pins = ", ".join(f"{pin} {values['capacitance'] * 1e15:.3f} fF"
+                             for pin, values in measured["pins"].items())
+            log(f"capacitance {cell:18s} {name}: {pins}")
+
+
+def vdd_powers(result, corner):
+    key = f"{float(corner.temp):g}"
+    return {record["index"]: record["points"].get(key, {}).get("power_vdd_w")
+            for record in result["states"]}
+
+
+def stage_audit(context):
+    """Audit every corner; returns the cells that miss the kit median gate."""
+    failures = []
+    missed = set()
+    run_line = (f"Made by `cutoff-leakage-audit --cells {','.join(context.cells)} "
+                f"--corners {','.join(context.corner_names)} audit` on {time.strftime('%Y-%m-%d')}, "
+                f"kit {kitmod.kit_version(context.root)}, ngspice {session.ngspice_version()}.")
+    for corner in context.corners.values():
+        audits = {}
+        for cell in context.cells:
+            cell_states = load_states(context, cell)
+            result = load_result(context, cell, corner.name)
+            powers, reasons = corner_powers(result, corner)
+            kit_cell = shipped.read_cell(corner.liberty, cell)
+            audits[cell] = report.audit_cell(kit_cell, cell_states, powers, reasons,
+                                             vdd_powers(result, corner), corner.name)
+        corner_report = report.corner_report(corner.name, audits, run_line)
+        folder = context.path("report")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"audit_{corner.name}.md").write_text(corner_report.markdown)
+        (folder / f"audit_{corner.name}.csv").write_text(corner_report.csv)
+        _write_json(folder / f"audit_{corner.name}.json", corner_report.data)
+        for gate in list(corner_report.gate.cells.values()) + [corner_report.gate.together]:
+            log(f"kit median {corner.name} {report._gate_text(gate)}")
+        failures += [f"{corner.name} {text}" for text in corner_report.gate_failures]
+        missed.update(corner_report.failed_cells)
+    return failures, sorted(missed)
+
+
+def _cell_model(context, cell, corner):
+    cell_states = load_states(context, cell)
+    result = load_result(context, cell, corner.name)
+    powers, reasons = corner_powers(result, corner)
+    missing = [f"{index}: {reason}" for index, reason in reasons.items()]
+    if missing:
+        raise StageError(f"{cell} {corner.name}: states without a number: {'; '.join(missing)}")
+    measured = _read_json(context.path("capacitance", f"{cell}__{corner.name}.json"), "measure")
+    kit_cell = shipped.read_cell(corner.liberty, cell)
+    functions = {}
+    for pin in cell_states.outputs:
+        if pin not in kit_cell.pins or kit_cell.pins[pin].function is None:
+            raise StageError(f"{cell}: output {pin} has no function in the kit's Liberty")
+        functions[pin] = kit_cell.pins[pin].function.text
+    clock_pins = []
+    if kit_cell.storage and "clocked_on" in kit_cell.storage.attributes:
+        clock_pins = sorted(kit_cell.storage.attributes["clocked_on"].names)
+    return liberty.CellModel(
+        name=cell, area=kitmod.cell_area(context.root, cell),
+        inputs=cell_states.inputs, outputs=cell_states.outputs, storage=kit_cell.storage,
+        functions=functions, groups=liberty.leakage_groups(cell_states, powers),
+        capacitance={pin: {"capacitance": values["capacitance"], "rise": values["rise"],
+                           "fall": values["fall"]}
+                     for pin, values in measured["pins"].items()},
+        clock_pins=clock_pins)
+
+
+def _library_targets(context, sample):
+    cells = [cell for cell in context.cells if not sample or cell in SAMPLE_CELLS]
+    if sample and sorted(cells) != sorted(SAMPLE_CELLS):
+        raise StageError(f"the sample needs {', '.join(SAMPLE_CELLS)}; --cells gave {', '.join(cells)}")
+    folder = context.path("liberty", "sample") if sample else context.path("liberty")
+    return cells, folder
+
+
+def stage_liberty(context, sample=False, excluded=()):
+    cells, folder = _library_targets(context, sample)
+    written = []
+    for name in WRITTEN_CORNERS:
+        if name not in context.corners:
+            continue
+        corner = context.corners[name]
+        header = kitmod.read_header(corner.liberty)
+        models = [_cell_model(context, cell, corner) for cell in cells if cell not in excluded]
+        path = folder / f"{liberty.library_name(name)}.lib"
+        liberty.write_library(path, corner, header, models,
+                              f"cutoff-leakage-audit {__version__}")
+        written.append(path)
+        log(f"liberty {path} ({len(models)} cells)")
+    return written
+
+
+def stage_check(context, sample=False, excluded=()):
+    cells, folder = _library_targets(context, sample)
+    problems = []
+    for name in WRITTEN_CORNERS:
+        if name not in context.corners:
+            continue
+        corner = context.corners[name]
+        path = folder / f"{liberty.library_name(name)}.lib"
+        if not path.is_file():
+            raise StageError(f"{path} is missing; run the 'liberty' stage first")
+        for cell in [cell for cell in cells if cell not in excluded]:
+            cell_states = load_states(context, cell)
+            powers, _ = corner_powers(load_result(context, cell, name), corner)
+            problems += liberty.check_cell(path, cell_states, powers)
+    if problems:
+        raise StageError("written library does not read back as measured:\n  " + "\n  ".join(problems))
+    log(f"check: every state is matched by exactly one when string, values as measured ({folder})")
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="cutoff-leakage-audit",
+                                     description="Per-state leakage audit of SG13G2 sequential cells")
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("--kit", default=kitmod.KIT_NAME, help="process kit (default: ihp-sg13g2)")
+    parser.add_argument("--cells", help="comma-separated cells (default: the cells built so far)")
+    parser.add_argument("--corners", help="comma-separated kit corners")
+    parser.add_argument("--jobs", type=int, help="parallel ngspice sessions (default: usable cores)")
+    parser.add_argument("--version", action="version", version=__version__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("states", help="list static states and check them against the function")
+    commands.add_parser("measure", help="measure leakage of every state and pin capacitance")
+    commands.add_parser("audit", help="audit the kit's leakage_power groups")
+    for name in ("liberty", "check"):
+        item = commands.add_parser(name, help={"liberty": "write the Liberty library",
+                                               "check": "read the written library back"}[name])
+        item.add_argument("--sample", action="store_true", help="the CI sample library")
+    pending_command = commands.add_parser("pending", help="print the pending list; fail on a gate")
+    pending_command.add_argument("path", nargs="?", default="signoff/pending")
+    run = commands.add_parser("run", help="every stage in order")
+    run.add_argument("--publish", action="store_true",
+                     help="copy the written libraries to liberty/ for committing")
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    started = time.time()
+    if args.command == "pending":
+        return _pending(args.path)
+    try:
+        context = Context(args)
+        if args.command == "states":
+            stage_states(context)
+        elif args.command == "measure":
+            stage_measure(context)
+            stage_function(context)
+            stage_capacitance(context)
+        elif args.command == "audit":
+            failures, _ = stage_audit(context)
+            if failures:
+                raise StageError("kit median gate failed:\n  " + "\n  ".join(failures))
+        elif args.command == "liberty":
+            stage_liberty(context, args.sample)
+        elif args.command == "check":
+            stage_check(context, args.sample)
+        elif args.command == "run":
+            stage_states(context)
+            stage_measure(context)
+            stage_function(context)
+            stage_capacitance(context)
+            failures, missed = stage_audit(context)
+            for sample in (False, True):
+                if sample and not set(SAMPLE_CELLS) <= set(context.cells):
+                    continue
+                stage_liberty(context, sample, excluded=missed)
+                stage_check(context, sample, excluded=missed)
+            if args.publish:
+                _publish(context)
+            if failures:
+                raise StageError("kit median gate failed; left out of the written library: "
+                                 + ", ".join(missed) + "\n  " + "\n  ".join(failures))
+    except (StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
+            session.SessionError, shipped.LibertyError, liberty.WriterError) as error:
+        log(f"cutoff-leakage-audit {args.command}: FAILED: {error}")
+        return 1
+    log(f"cutoff-leakage-audit {args.command}: done in {time.time() - started:.1f} s")
+    return 0
+
+
+def _pending(path):
+    try:
+        rows = pending.read_rows(path)
+    except pending.PendingError as error:
+        log(f"cutoff-leakage-audit pending: FAILED: {error}")
+        return 1
+    print(f"Pending list {path}: {len(rows)} row(s)")
+    for key, reason, _ in rows:
+        print(f"  {key:40s} {reason}")
+    gates = pending.gate_rows(rows)
+    for key, gate, number in gates:
+        print(f"{path}:{number}: {key} names an accuracy gate ({gate}), which may never be pending")
+    return 1 if gates else 0
+
+
+def _publish(context):
+    for folder, target in ((context.path("liberty"), Path("liberty")),
+                           (context.path("liberty", "sample"), Path("liberty", "sample"))):
+        for path in sorted(folder.glob("*.lib")):
+            target.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(path, target / path.name)
+            log(f"published {target / path.name}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,220 @@
+# ----------------------------------------------------------------------------
+# liberty.py    Liberty writer and its read-back check
+# ----------------------------------------------------------------------------
+
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import audit, shipped
+
+LEAKAGE_UNIT = "1pW"
+LEAKAGE_SCALE = 1e-12          # watts per leakage_power_unit
+CAPACITANCE_SCALE = 1e-12      # farads per capacitive_load_unit (1,pf)
+VALUE_TOLERANCE = 1e-5         # relative; values are printed to 7 significant digits
+
+# Header attributes taken from the kit's file of the same corner
+HEADER_ORDER = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "capacitive_load_unit", "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+)
+
+
+class WriterError(Exception):
+    """The library cannot be written, or does not read back as measured."""
+
+
+@dataclass
+class CellModel:
+    """Everything the writer needs for one cell, all of it measured here."""
+    name: str
+    area: float
+    inputs: list
+    outputs: list
+    storage: object             # shipped.Storage, logic only
+    functions: dict             # output pin -> function text
+    groups: list                # (when, value in W, state labels)
+    capacitance: dict           # input pin -> {"capacitance", "rise", "fall"} in F
+    clock_pins: list = field(default_factory=list)
+
+
+def library_name(corner_name):
+    return f"cla_sg13g2_{corner_name}"
+
+
+# ============================================================================
+# Leakage groups from measured states
+# ============================================================================
+
+def when_string(visible, inputs, outputs):
+    terms = []
+    for pin in list(inputs) + list(outputs):
+        terms.append(pin if visible[pin] else f"!{pin}")
+    return "&".join(terms)
+
+
+def leakage_groups(cell_states, powers):
+    """One group per visible state; states told apart only inside share the mean.
+
+    powers maps state index to watts. A state without a number stops the
+    writer, because a failed run never gets a value.
+    """
+    by_visible = {}
+    for state in cell_states.states:
+        power = powers.get(state.index)
+        if power is None:
+            raise WriterError(f"{cell_states.cell}: state {state.label} has no measured leakage")
+        key = tuple(state.visible[pin] for pin in cell_states.inputs + cell_states.outputs)
+        by_visible.setdefault(key, []).append(state)
+    groups = []
+    for key, members in by_visible.items():
+        visible = dict(zip(cell_states.inputs + cell_states.outputs, key))
+        value = statistics.fmean(powers[state.index] for state in members)
+        groups.append((when_string(visible, cell_states.inputs, cell_states.outputs), value,
+                       [state.label for state in members]))
+    return groups
+
+
+# ============================================================================
+# Writing
+# ============================================================================
+
+def _number(value):
+    return f"{value:.7g}"
+
+
+def _storage_text(storage, indent):
+    pad = " " * indent
+    if storage.kind in ("ff", "latch"):
+        lines = [f"{pad}{storage.kind} ({','.join(storage.variables)}) {{"]
+        order = ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
+                 "clear_preset_var1", "clear_preset_var2")
+        for key in order:
+            if key in storage.attributes:
+                value = storage.attributes[key]
+                text = value.text if hasattr(value, "text") else value
+                if key.startswith("clear_preset"):
+                    lines.append(f"{pad}  {key} : {text};")
+                else:
+                    lines.append(f'{pad}  {key} : "{text}";')
+        lines.append(f"{pad}}}")
+        return lines
+    raise WriterError(f"storage group '{storage.kind}' is not written yet")
+
+
+def write_library(path, corner, header, cells, generator):
+    """Write one library at one corner; header values come from the kit's file."""
+    lines = [
+        f"/* {library_name(corner.name)}: written by {generator}. */",
+        f"/* Every figure comes from ngspice runs on the kit's netlists at {corner.name}. */",
+        "",
+        f"library ({library_name(corner.name)}) {{",
+    ]
+    for key in HEADER_ORDER:
+        if key not in header:
+            raise WriterError(f"the kit header of {corner.name} lacks {key}")
+        value = header[key]
+        if key == "capacitive_load_unit":
+            lines.append(f"  {key} ({value});")
+        else:
+            lines.append(f"  {key} : {value};")
+    lines += [
+        f'  leakage_power_unit : "{LEAKAGE_UNIT}";',
+        f"  operating_conditions ({header['operating_conditions']}) {{",
+        f"    process : {header['oc_process']:g};",
+        f"    temperature : {header['oc_temperature']:g};",
+        f"    voltage : {header['oc_voltage']:g};",
+        "  }",
+        f"  default_operating_conditions : {header['operating_conditions']};",
+        f"  voltage_map (VDD, {corner.vdd:g});",
+        "  voltage_map (VSS, 0);",
+    ]
+    for cell in cells:
+        lines += _cell_text(cell)
+    lines.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _cell_text(cell):
+    values = [value for _, value, _ in cell.groups]
+    lines = [
+        "",
+        f"  cell ({cell.name}) {{",
+        f"    area : {_number(cell.area)};",
+        f"    cell_leakage_power : {_number(statistics.fmean(values) / LEAKAGE_SCALE)};",
+        "    pg_pin (VDD) {",
+        "      pg_type : primary_power;",
+        "      voltage_name : VDD;",
+        "    }",
+        "    pg_pin (VSS) {",
+        "      pg_type : primary_ground;",
+        "      voltage_name : VSS;",
+        "    }",
+    ]
+    for when, value, _ in cell.groups:
+        lines += [
+            "    leakage_power () {",
+            f'      when : "{when}";',
+            f"      value : {_number(value / LEAKAGE_SCALE)};",
+            "    }",
+        ]
+    lines += _storage_text(cell.storage, 4)
+    for pin in cell.inputs:
+        measured = cell.capacitance.get(pin)
+        if measured is None:
+            raise WriterError(f"{cell.name}: pin {pin} has no measured capacitance")
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+        ]
+        if pin in cell.clock_pins:
+            lines.append("      clock : true;")
+        lines += [
+            f"      capacitance : {_number(measured['capacitance'] / CAPACITANCE_SCALE)};",
+            f"      rise_capacitance : {_number(measured['rise'] / CAPACITANCE_SCALE)};",
+            f"      fall_capacitance : {_number(measured['fall'] / CAPACITANCE_SCALE)};",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            "    }",
+        ]
+    for pin in cell.outputs:
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : output;",
+            f'      function : "{cell.functions[pin]}";',
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            "    }",
+        ]
+    lines.append("  }")
+    return lines
+
+
+# ============================================================================
+# Read-back check
+# ============================================================================
+
+def check_cell(path, cell_states, powers):
+    """Problems of one written cell against its measured states, as text lines.
+
+    This is the audit run on the written file: every reachable state must be
+    matched by exactly one when string, and each value must be the measured one.
+    """
+    written = shipped.read_cell(path, cell_states.cell)
+    matching = audit.match_groups(written, cell_states)
+    problems = [f"{cell_states.cell}: {finding.text}"
+                for finding in audit.coverage_findings(matching)]
+    for row in audit.compare(written, cell_states, powers, matching=matching):
+        if row.error is None:
+            problems.append(f"{row.name}: {row.reason}")
+        elif row.error > VALUE_TOLERANCE:
+            problems.append(f"{row.name}: written {row.shipped_pw:.7g} pW, "
+                            f"its states measure {row.measured_pw:.7g} pW")
+    return problems

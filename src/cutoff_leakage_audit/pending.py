@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# pending.py    Pending list reader and accuracy-gate guard
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+# Accuracy gates never stand on the pending list
+GATE_PATTERNS = (
+    ("leakage kit median",          re.compile(r"kit.?median", re.I)),
+    ("fit at unseen temperatures",  re.compile(r"held.?out|unseen", re.I)),
+    ("timed paths",                 re.compile(r"timed.?path|path.?delay", re.I)),
+    ("the command's arcs",          re.compile(r"^[^:\s]+:arcs(:|$)")),
+    ("the command's reference",     re.compile(r"^[^:\s]+:reference(:|$)")),
+)
+
+_ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+_KEY = re.compile(r"^[\w.*-]+(:[\w.*/!&|()\[\]-]+){1,2}$")
+
+
+class PendingError(Exception):
+    """A pending list that cannot be read, or that holds an accuracy gate."""
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: no pending list")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = _ROW.match(line.strip())
+        if not match or not _KEY.match(match.group(1)):
+            raise PendingError(f"{path}:{number}: cannot read '{line.strip()}' as KEY REASON")
+        rows.append((match.group(1), match.group(2).strip(), number))
+    return rows
+
+
+def gate_rows(rows):
+    """Rows whose key names an accuracy gate, with the gate they name."""
+    found = []
+    for key, reason, number in rows:
+        for gate, pattern in GATE_PATTERNS:
+            if pattern.search(key):
+                found.append((key, gate, number))
+    return found

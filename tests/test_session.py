@@ -1,0 +1,155 @@
+# ----------------------------------------------------------------------------
+# test_session.py    Leakage session: errors, order, hold and parsing
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from cutoff_leakage_audit import kit, session
+
+pytestmark = pytest.mark.spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _job(kit_root, corner, found, path, build, **extra):
+    job = dict(root=str(kit_root), build=str(build), cell_states=found, corner=corner,
+               netlist=str(path), ports=found.ports, kit_version=kit.kit_version(kit_root),
+               temps=[125], ngspice="test", use_cache=False)
+    job.update(extra)
+    return job
+
+
+def test_transient_op_fallback_is_an_error(kit_root, ngspice, slow_corner, cell_states, tmp_path):
+    # Newton, gmin and source stepping all disabled: ngspice falls back to a
+    # transient operating point and still reports success.
+    found, path = cell_states("sg13g2_dlhq_1")
+    job = _job(kit_root, slow_corner, found, path, tmp_path, states=found.states[:2],
+               options="noopiter gminsteps=0 srcsteps=0 itl1=1")
+    result = session.measure(job)
+    for record in result["states"]:
+        point = record["points"]["125"]
+        assert point["power_w"] is None
+        assert "Transient op" in point["error"]
+    assert session.has_error(result)
+    assert not list((tmp_path / "cache").glob("*.json")), "an error must never be cached"
+
+
+def test_state_alone_equals_state_in_session(kit_root, ngspice, slow_corner, cell_states, tmp_path):
+    found, path = cell_states("sg13g2_dfrbp_1")
+    target = found.states[8]
+    whole = session.measure(_job(kit_root, slow_corner, found, path, tmp_path / "whole",
+                                 temps=[-40, 125]))
+    alone = session.measure(_job(kit_root, slow_corner, found, path, tmp_path / "alone",
+                                 temps=[-40, 125], states=[target]))
+    inside = next(record for record in whole["states"] if record["index"] == target.index)
+    for temp in ("-40", "125"):
+        first = inside["points"][temp]
+        second = alone["states"][0]["points"][temp]
+        assert first["held"] and second["held"]
+        assert second["power_w"] == pytest.approx(first["power_w"], rel=1e-6)
+        assert second["power_vdd_w"] == pytest.approx(first["power_vdd_w"], rel=1e-6)
+
+
+def test_operating_point_agrees_with_long_hold(kit_root, ngspice, slow_corner, cell_states, tmp_path):
+    # Second simulation: a 100 us hold at 125 C settles, and must end where
+    # the operating point from the transient's final voltages does.
+    found, path = cell_states("sg13g2_dfrbp_1")
+    state = next(item for item in found.states
+                 if item.inputs == {"CLK": 0, "D": 1, "RESET_B": 1} and item.outputs["Q"] == 1)
+    result = session.measure(_job(kit_root, slow_corner, found, path, tmp_path / "op",
+                                  states=[state]))
+    op_power = result["states"][0]["points"]["125"]["power_vdd_w"]
+
+    template = jinja2.Template((CASES / "hold.sp").read_text(), undefined=jinja2.StrictUndefined,
+                               trim_blocks=True, lstrip_blocks=True)
+    deck = template.render(cell=found.cell, corner=slow_corner, temp=125, inputs=found.inputs,
+                           steps=len(state.sequence), sequence=state.sequence, ports=found.ports,
+                           hold_us=100)
+    code, text, _ = session.run_ngspice(deck, tmp_path / "hold", kit_root, {"cell.sp": path})
+    assert code == 0, text[-2000:]
+    values = dict(re.findall(r"^(ivdd_\w+)\s*=\s*(\S+)", text, re.M))
+    end, late = float(values["ivdd_end"]), float(values["ivdd_late"])
+    assert end == pytest.approx(late, rel=1e-3), "the hold has not settled"
+    hold_power = -slow_corner.vdd * end
+    assert op_power == pytest.approx(hold_power, rel=0.01)
+
+
+def test_every_state_holds_at_every_temperature(kit_root, ngspice, slow_corner, cell_states, tmp_path):
+    found, path = cell_states("sg13g2_dlhq_1")
+    result = session.measure(_job(kit_root, slow_corner, found, path, tmp_path,
+                                  temps=session.ALL_TEMPS))
+    assert not session.has_error(result)
+    assert len(result["states"]) == 6
+    for record in result["states"]:
+        assert len(record["points"]) == 17
+        powers = [record["points"][f"{temp:g}"]["power_w"] for temp in (-40, 25, 125)]
+        assert powers[0] < powers[1] < powers[2]
+    assert list((tmp_path / "cache").glob("*.json"))
+
+
+def test_cache_key_is_the_deck(kit_root, slow_corner, cell_states):
+    found, path = cell_states("sg13g2_dlhq_1")
+    text = path.read_text()
+    first = session.leakage_deck(found, slow_corner, found.ports, text, "kit A")
+    again = session.leakage_deck(found, slow_corner, found.ports, text, "kit A")
+    other = session.leakage_deck(found, slow_corner, found.ports, text + "* changed\n", "kit A")
+    assert session.deck_key(first) == session.deck_key(again)
+    assert session.deck_key(first) != session.deck_key(other)
+    assert first.splitlines()[0].startswith("* cla leakage sg13g2_dlhq_1 slow_1p08V_125C kit=kit A")
+
+
+# ============================================================================
+# Output parsing, no simulation
+# ============================================================================
+
+def _printout(qint, qint_b, q, current="-1.0e-09", extra=""):
+    return (f"@@ state 0 tran\nNo. of Data Rows : 161\n@@ state 0 temp 125\n{extra}"
+            f"i(vvdd) = {current}\ni(vd) = 1.0e-12\ni(vgate) = -2.0e-12\n"
+            f"v(xdut.qint) = {qint}\nv(xdut.qint_b) = {qint_b}\nv(q) = {q}\n@@ end\n")
+
+
+def _parse(cell_states, slow_corner, text):
+    found, _ = cell_states("sg13g2_dlhq_1")
+    state = next(item for item in found.states
+                 if item.inputs == {"D": 0, "GATE": 1})
+    state_zero = type(state)(**{**state.__dict__, "index": 0})
+    return session.parse_leakage(text, found, slow_corner, [125], [state_zero])[0]["points"]["125"]
+
+
+def test_power_from_all_sources(cell_states, slow_corner):
+    # D=0, GATE=1: only VDD and GATE deliver power
+    point = _parse(cell_states, slow_corner, _printout(0.0, 1.08, 0.0))
+    assert point["power_vdd_w"] == pytest.approx(1.08e-9)
+    assert point["power_w"] == pytest.approx(1.08e-9 + 1.08 * 2.0e-12)
+    assert point["held"]
+
+
+def test_held_limit_just_past_ten_percent(cell_states, slow_corner):
+    inside = _parse(cell_states, slow_corner, _printout(0.107, 1.08, 0.0))
+    outside = _parse(cell_states, slow_corner, _printout(0.109, 1.08, 0.0))
+    assert inside["held"] and inside["error"] is None
+    assert not outside["held"] and "did not hold" in outside["error"]
+    low_one = _parse(cell_states, slow_corner, _printout(0.0, 1.08 - 0.109, 0.0))
+    assert not low_one["held"]
+
+
+def test_missing_print_is_an_error(cell_states, slow_corner):
+    text = _printout(0.0, 1.08, 0.0).replace("v(q) = 0.0\n", "")
+    point = _parse(cell_states, slow_corner, text)
+    assert point["power_w"] is None and "missing print" in point["error"]
+
+
+def test_error_line_voids_the_point(cell_states, slow_corner):
+    text = _printout(0.0, 1.08, 0.0, extra="doAnalyses: TRAN:  Timestep too small\n")
+    point = _parse(cell_states, slow_corner, text)
+    assert point["power_w"] is None and "Timestep too small" in point["error"]
+
+
+def test_session_cut_short_is_an_error(cell_states, slow_corner):
+    text = "@@ state 0 tran\nNo. of Data Rows : 161\n"
+    point = _parse(cell_states, slow_corner, text)
+    assert point["power_w"] is None and "ended early" in point["error"]
