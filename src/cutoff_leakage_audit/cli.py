@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import __version__
 from . import kit as kitmod
-from . import liberty, netlist, pending, report, session, shipped, states
+from . import audit, capacitance, liberty, netlist, pending, report, session, shipped, states
 
 DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
 SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
@@ -175,15 +175,14 @@ def stage_function(context):
 
 
 def stage_capacitance(context):
-    from . import capacitance
     for cell in context.cells:
         cell_states = load_states(context, cell)
         for name in WRITTEN_CORNERS:
             if name not in context.corners:
                 continue
             corner = context.corners[name]
-            measured = capacitance.measure_cell(
-                cell_states, corner, context.netlist(cell), context.root, context.build)
+            measured = capacitance.measure_capacitance(
+                context.root, context.build, cell_states, corner, context.netlist(cell))
             _write_json(context.path("capacitance", f"{cell}__{name}.json"), measured)
             pins = ", ".join(f"{pin} {values['capacitance'] * 1e15:.3f} fF"
                              for pin, values in measured["pins"].items())
@@ -246,8 +245,9 @@ def _cell_model(context, cell, corner):
         name=cell, area=kitmod.cell_area(context.root, cell),
         inputs=cell_states.inputs, outputs=cell_states.outputs, storage=kit_cell.storage,
         functions=functions, groups=liberty.leakage_groups(cell_states, powers),
-        capacitance={pin: {"capacitance": values["capacitance"], "rise": values["rise"],
-                           "fall": values["fall"]}
+        capacitance={pin: {"capacitance": values["capacitance"],
+                           "rise": values["rise_capacitance"],
+                           "fall": values["fall_capacitance"]}
                      for pin, values in measured["pins"].items()},
         clock_pins=clock_pins)
 
@@ -363,7 +363,8 @@ def main(argv=None):
                 raise StageError("kit median gate failed; left out of the written library: "
                                  + ", ".join(missed) + "\n  " + "\n  ".join(failures))
     except (StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
-            session.SessionError, shipped.LibertyError, liberty.WriterError) as error:
+            session.SessionError, shipped.LibertyError, liberty.WriterError,
+            capacitance.CapacitanceError, audit.AuditError) as error:
         log(f"cutoff-leakage-audit {args.command}: FAILED: {error}")
         return 1
     log(f"cutoff-leakage-audit {args.command}: done in {time.time() - started:.1f} s")

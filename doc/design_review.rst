@@ -1,0 +1,143 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Design review findings and what covers them
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and read only the requirements and the plan. Each finding below is a failing
+case shown on the plan, with its severity, the change made, and the test or run
+that covers it. A finding whose part is not built yet names its row of
+``signoff/pending`` instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - A gate-to-drain graph has no cycle in any of the six cells, so sg13g2_dfrbp_1 keeps only its 4 reset states of 12.
+     - high
+     - Storage loops are found on a graph of channel-connected groups.
+     - ``tests/test_states.py::test_storage_sets_and_counts`` (storage sets and counts of all six cells)
+   * - O2
+     - Shorting XN13 of sg13g2_dfrbp_1 moves the cell's leakage by under 2%, inside every bound.
+     - high
+     - The fault removes a series device from the path that sets a state, and the function check fails the cell by name.
+     - ``tests/test_states.py::test_dropped_stack_device_fails_by_name``; the ``[[fault]]`` entry is pending (``cla:faults:stack_device_dropped``)
+   * - O3
+     - The cell-figure finding fired on correct figures, because the netlist runs 1 to 2% below the library at 125 °C.
+     - medium
+     - The shipped figure is judged against the shipped per-state values at equal weight.
+     - pending: ``cla:findings:cell_figure``
+   * - O4
+     - The mislabel rule missed ``!GATE&SCE&!GCLK`` of sg13g2_slgcp_1, which fits a missed state.
+     - medium
+     - Every reachable state is tested after dividing out the cell's median ratio.
+     - pending: ``cla:findings:mislabel``
+   * - O5
+     - ``[[rebuilt]]`` could not compare a two-cell sample with the six-cell library.
+     - medium
+     - The sample is its own pair of files, ``liberty/sample/`` and ``build/liberty/sample/``.
+     - ``signoff/seq_sample.toml`` (``[[rebuilt]]``), run in CI
+   * - L1
+     - With Newton, gmin and source stepping failing, ngspice fell back to a transient operating point and reported success with a current ten times too high.
+     - high
+     - A marker precedes every analysis, and a ``Transient op`` note after it makes the point an error.
+     - ``tests/test_session.py::test_transient_op_fallback_is_an_error``
+   * - L2
+     - One failed state would drop its groups from the median, and the gate would pass on the rest.
+     - high
+     - Each gate has a fixed population, a member without a number fails it by name, and errors are never cached.
+     - ``tests/test_audit.py`` (groups without a number), ``tests/test_session.py::test_transient_op_fallback_is_an_error`` (no cache entry)
+   * - L3
+     - The faults damaged ``build/`` while the command judged the committed library.
+     - high
+     - The sample configuration judges the library written in CI, and the faults are planted there.
+     - ``signoff/seq_sample.toml`` faults ``swapped_stored_q`` and ``nw_written_as_pw``
+   * - L4
+     - With XN13 shorted, reset no longer clears a stored 1, which the plan counted as an incomplete cell rather than a catch.
+     - high
+     - The function check names the state that was not set or did not hold and fails the cell.
+     - ``tests/test_states.py::test_function_check_names_a_state_that_did_not_hold``
+   * - L5
+     - A block at -55 °C would use the fit 14 K below its lowest point without a flag.
+     - medium
+     - Both sides of -40 to 125 °C are flagged, and -55 °C is a direct run.
+     - -55, 140 and 150 °C are measured in every session (``tests/test_session.py::test_every_state_holds_at_every_temperature``); the flags are pending (``cla:fit:temperature_fit``, ``cla:thermal:block_solver``)
+   * - B1
+     - Timing of one flip-flop took about 25 minutes of one core.
+     - high
+     - Side states ranked at one grid point, one session per table, searches of a fixed count.
+     - pending: ``cla:timing:flip_flop_tables``, ``cla:timing:flip_flop_constraints``
+   * - B2
+     - The faults were left out of the sign-off budget.
+     - high
+     - Faults are planted on the sample cells and have their own budget row.
+     - CI prints the time of every stage, sign-off with its faults included
+   * - B3
+     - CI did not fit in 60 minutes on 2 cores.
+     - high
+     - A summed budget of 45 minutes with the reductions of B1, B2 and B4.
+     - CI prints its total time
+   * - B4
+     - 792 states at 1.87 s on one thread broke the per-state budget.
+     - medium
+     - The clock-in transient uses a 100 ps maximum step.
+     - measured 0.45 s CPU per state over 17 temperatures (sg13g2_dfrbp_1, slow_1p08V_125C)
+   * - B5
+     - The CI sample could not satisfy ``[[rebuilt]]``, and the faults touched nothing the command read.
+     - high
+     - As O5 and L3.
+     - as O5 and L3
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised the cases below. Each held for the plan as
+written. None of their parts is built yet, so each rule is stated in the pending
+row of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - In sg13g2_slgcp_1 a setup trial in which GATE falls just before CLK rises stores the right value and expects no GCLK edge, so a runt GCLK pulse passes the criterion.
+     - high
+     - Every setup and hold trial of the clock gate also requires GCLK to stay near VSS when disabled and to give one full-swing, full-width pulse when enabled.
+     - pending: ``cla:timing:clock_gate_glitch``
+   * - R2
+     - The parking rule can name a transparent latch vector (GATE=1 in sg13g2_dlhq_1), under which a stored 1 is lost.
+     - medium
+     - A vector is a contents-keeping parking state only if both stored output values are static states under it; for the clock gate this applies to the latch value.
+     - pending: ``cla:report:worst_best_parking``
+   * - R3
+     - The counter's timed path is mostly kit gates, so a 15% table error there fails a perfect flip-flop and a 30% flip-flop error can pass.
+     - medium
+     - The 10% path gate is applied to paths made only of written cells, simulated from the same netlists; the counter stays for mapping and power.
+     - pending: ``cla:flow:written_cell_paths``
+   * - R4
+     - The fit's form chosen by the held-out error is then gated on the same points, so an error at a truly unseen temperature can pass.
+     - medium
+     - The form is chosen by leave-one-out error within the fit list and frozen before any held-out record is read.
+     - pending: ``cla:fit:temperature_fit``
+   * - R5
+     - Constraint tables have no check between their grid points, so an optimistic hold time between two data slews can ship.
+     - medium
+     - Each constraint table is compared with direct bisections at unseen slew pairs, off the grid in both axes, to 5% or 2 ps, and gains points where it misses.
+     - pending: ``cla:timing:constraint_interpolation``

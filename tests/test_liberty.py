@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------------
+# test_liberty.py    Liberty writer and its read-back check
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from cutoff_leakage_audit import kit, liberty, shipped
+
+
+def _powers(found):
+    # Distinct made-up values, one per state
+    return {state.index: (1000 + 37 * state.index) * 1e-12 for state in found.states}
+
+
+def _model(found, kit_root, corner, powers):
+    kit_cell = shipped.read_cell(corner.liberty, found.cell)
+    return liberty.CellModel(
+        name=found.cell, area=kit.cell_area(kit_root, found.cell), inputs=found.inputs,
+        outputs=found.outputs, storage=kit_cell.storage,
+        functions={pin: kit_cell.pins[pin].function.text for pin in found.outputs},
+        groups=liberty.leakage_groups(found, powers),
+        capacitance={pin: {"capacitance": 2e-15, "rise": 2.1e-15, "fall": 1.9e-15}
+                     for pin in found.inputs})
+
+
+@pytest.fixture
+def written(kit_root, slow_corner, cell_states, tmp_path):
+    found, _ = cell_states("sg13g2_dfrbp_1")
+    powers = _powers(found)
+    header = kit.read_header(slow_corner.liberty)
+    path = liberty.write_library(tmp_path / "out.lib", slow_corner, header,
+                                 [_model(found, kit_root, slow_corner, powers)], "test")
+    return path, found, powers
+
+
+def test_written_file_reads_back(written):
+    path, found, powers = written
+    assert liberty.check_cell(path, found, powers) == []
+    cell = shipped.read_cell(path, "sg13g2_dfrbp_1")
+    assert len(cell.groups) == 12
+    assert cell.cell_leakage_power == pytest.approx(sum(powers.values()) / 12 / 1e-12, rel=1e-6)
+    assert cell.storage.kind == "ff"
+    assert cell.pins["D"].capacitance == pytest.approx(0.002)
+    assert cell.leakage_power_unit == "1pW"
+
+
+def test_header_follows_the_kit(written, slow_corner):
+    path, _, _ = written
+    ours = kit.read_header(path)
+    theirs = kit.read_header(slow_corner.liberty)
+    for key in ("operating_conditions", "nom_voltage", "nom_temperature", "time_unit",
+                "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "input_threshold_pct_rise", "capacitive_load_unit"):
+        assert ours[key] == theirs[key]
+
+
+def test_canonical_when_string():
+    assert liberty.when_string({"CLK": 1, "D": 0, "Q": 1}, ["CLK", "D"], ["Q"]) == "CLK&!D&Q"
+
+
+def test_swapped_stored_q_is_caught(written):
+    path, found, powers = written
+    text = path.read_text()
+    old = 'when : "CLK&D&RESET_B&Q&!Q_N";'
+    assert old in text
+    path.write_text(text.replace(old, 'when : "CLK&D&RESET_B&!Q&!Q_N";'))
+    problems = liberty.check_cell(path, found, powers)
+    assert any("CLK=1 D=1 RESET_B=1 Q=1 Q_N=0 is matched by no when string" in line
+               for line in problems)
+
+
+def test_overlapping_strings_are_caught(written):
+    path, found, powers = written
+    text = path.read_text()
+    path.write_text(text.replace('when : "CLK&D&RESET_B&Q&!Q_N";', 'when : "CLK&D&RESET_B";'))
+    problems = liberty.check_cell(path, found, powers)
+    assert any("is matched by 2 when strings" in line for line in problems)
+
+
+def test_value_off_by_a_unit_is_caught(written):
+    path, found, powers = written
+    path.write_text(path.read_text().replace('leakage_power_unit : "1pW";',
+                                             'leakage_power_unit : "1nW";'))
+    problems = liberty.check_cell(path, found, powers)
+    assert len([line for line in problems if "its states measure" in line]) == 12
+
+
+def test_value_just_past_tolerance(written):
+    path, found, powers = written
+    shifted = dict(powers)
+    first = found.states[0].index
+    shifted[first] = powers[first] * (1 + 2 * liberty.VALUE_TOLERANCE)
+    assert len(liberty.check_cell(path, found, shifted)) == 1
+    shifted[first] = powers[first] * (1 + 0.5 * liberty.VALUE_TOLERANCE)
+    assert liberty.check_cell(path, found, shifted) == []
+
+
+def test_state_without_number_stops_the_writer(cell_states):
+    found, _ = cell_states("sg13g2_dlhq_1")
+    powers = _powers(found)
+    powers[found.states[2].index] = None
+    with pytest.raises(liberty.WriterError, match="no measured leakage"):
+        liberty.leakage_groups(found, powers)
+
+
+def test_pin_without_capacitance_stops_the_writer(kit_root, slow_corner, cell_states, tmp_path):
+    found, _ = cell_states("sg13g2_dlhq_1")
+    model = _model(found, kit_root, slow_corner, _powers(found))
+    del model.capacitance["GATE"]
+    with pytest.raises(liberty.WriterError, match="GATE has no measured capacitance"):
+        liberty.write_library(tmp_path / "x.lib", slow_corner,
+                              kit.read_header(slow_corner.liberty), [model], "test")
+
+
+def test_truncated_written_file_fails(written):
+    path, found, powers = written
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(shipped.LibertyError):
+        liberty.check_cell(path, found, powers)

@@ -1,0 +1,55 @@
+# cutoff-leakage-audit
+
+cutoff-leakage-audit measures the static leakage of the IHP SG13G2 sequential cells in ngspice, state by state and over temperature, and holds the `leakage_power` groups of the kit's shipped `sg13g2_stdcell` Liberty corners against those measurements. It lists every static state of a cell from its transistor netlist, clocks each state in during a short transient, finds the settled operating point at every temperature of a fixed list, and writes an audit report and a Liberty library of its own.
+
+## 1. Commands
+
+Two commands do all set-up on a fresh machine of this project's kind. The first installs the package in `.venv` and runs the main job; the second installs it and passes the tests.
+
+| purpose | command |
+|---|---|
+| main job | `make run` |
+| tests | `make test` |
+
+`make run` calls `cutoff-leakage-audit run`, which performs every stage for the cells built so far (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at slow_1p08V_125C). Add `--publish` to copy the written libraries into `liberty/` for committing. `make test` builds the CI sample afresh, runs pytest, runs `signoff run` on both sign-off configurations and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
+
+Each stage also has its own subcommand, which reads only what the stage before it wrote into `build/`.
+
+| subcommand | stage |
+|---|---|
+| `states` | static states from the netlist, checked against the kit's `ff` or `latch` group |
+| `measure` | one ngspice session per cell and corner over all states and 17 temperatures, the function check with the transient's verdict, and pin capacitance |
+| `audit` | findings on the shipped groups and the kit median gate |
+| `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
+| `check [--sample]` | the written library read back against the measurements |
+| `pending [FILE]` | the pending list, failing on a row that names an accuracy gate |
+
+## 2. Tools the project needs
+
+The tools below must be on `PATH`. The PDK is found through `PDK_ROOT`, which must hold `ihp-sg13g2`.
+
+| tool | use |
+|---|---|
+| ngspice | every measurement, with the kit's `.spiceinit` and `cornerMOSlv.lib` |
+| OpenSTA (`sta`) | reads the written Liberty, through `signoff` |
+| Yosys | reads the written Liberty, through `signoff` |
+| `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
+
+Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The Python packages (numpy, scipy, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
+
+## 3. Results
+
+Figures are given with the run that made them in `doc/datasheet.rst`. The written libraries are committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet.
+
+## 4. Layout
+
+The repository is laid out as follows.
+
+| path | contents |
+|---|---|
+| `src/cutoff_leakage_audit/` | the package, with SPICE deck templates in `decks/` |
+| `signoff/` | sign-off configurations, their locked limits files and the pending list |
+| `liberty/` | committed Liberty written by the tool, and `liberty/sample/` for CI |
+| `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the deliberate test bugs |
+| `doc/` | datasheet and design review table |
+| `tools/check` | the test stages that `make test` runs |
