@@ -42,8 +42,7 @@ def test_master_and_slave_differ_with_clock_low(cell_states):
     assert all(state.storage["net6"] == 1 for state in held)
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dfrbpq_2",
-                                  "sg13g2_dllrq_1", "sg13g2_sdfbbp_1"])
+@pytest.mark.parametrize("cell", sorted(EXPECTED))
 def test_function_check_clean(cell_states, kit_root, cell):
     found, _ = cell_states(cell)
     kit_cell = shipped.read_cell(kit.liberty_file(kit_root, "slow_1p08V_125C"), cell)
@@ -84,11 +83,23 @@ def test_dropped_stack_device_fails_by_name(cell_states, kit_root, tmp_path):
     assert findings, "a cell without its stack device must fail the function check"
 
 
-def test_statetable_not_checked_yet(cell_states, kit_root):
+def test_statetable_function_check(cell_states, kit_root):
     found, _ = cell_states("sg13g2_slgcp_1")
     kit_cell = shipped.read_cell(kit.liberty_file(kit_root, "slow_1p08V_125C"), "sg13g2_slgcp_1")
-    with pytest.raises(states.StateError, match="statetable"):
-        states.check_function(found, kit_cell)
+    assert kit_cell.storage.kind == "statetable"
+    assert states.check_function(found, kit_cell) == []
+
+
+def test_statetable_row_that_does_not_parse(kit_root, tmp_path):
+    text = kit.liberty_file(kit_root, "slow_1p08V_125C").read_text()
+    start = text.index("  cell (sg13g2_slgcp_1)")
+    end = text.index("\n  cell (", start + 10)
+    cell_text = text[start:end].replace("L H L : - : H,", "L H : H,")
+    header = text[:text.index("  cell (")]
+    path = tmp_path / "bad_statetable.lib"
+    path.write_text(header + cell_text + "\n}\n")
+    with pytest.raises(shipped.LibertyError, match="does not parse"):
+        shipped.read_cell(path, "sg13g2_slgcp_1")
 
 
 def test_no_storage_loop_fails(tmp_path):

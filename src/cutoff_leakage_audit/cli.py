@@ -14,9 +14,10 @@ from . import __version__
 from . import kit as kitmod
 from . import audit, capacitance, liberty, netlist, pending, report, session, shipped, states
 
-DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
+DEFAULT_CELLS = kitmod.CELLS
 SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
-DEFAULT_CORNERS = ("slow_1p08V_125C",)
+DEFAULT_CORNERS = ("typ_1p20V_25C", "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C",
+                   "fast_1p32V_m40C", "fast_1p65V_m40C")
 WRITTEN_CORNERS = ("slow_1p08V_125C",)
 
 
@@ -238,9 +239,6 @@ def _cell_model(context, cell, corner):
         if pin not in kit_cell.pins or kit_cell.pins[pin].function is None:
             raise StageError(f"{cell}: output {pin} has no function in the kit's Liberty")
         functions[pin] = kit_cell.pins[pin].function.text
-    clock_pins = []
-    if kit_cell.storage and "clocked_on" in kit_cell.storage.attributes:
-        clock_pins = sorted(kit_cell.storage.attributes["clocked_on"].names)
     return liberty.CellModel(
         name=cell, area=kitmod.cell_area(context.root, cell),
         inputs=cell_states.inputs, outputs=cell_states.outputs, storage=kit_cell.storage,
@@ -249,7 +247,10 @@ def _cell_model(context, cell, corner):
                            "rise": values["rise_capacitance"],
                            "fall": values["fall_capacitance"]}
                      for pin, values in measured["pins"].items()},
-        clock_pins=clock_pins)
+        pin_flags={name: pin.flags for name, pin in kit_cell.pins.items() if pin.flags},
+        internal_pins=[name for name, pin in kit_cell.pins.items() if pin.direction == "internal"],
+        state_functions=[name for name, pin in kit_cell.pins.items() if pin.state_function],
+        clock_gating=kit_cell.clock_gating)
 
 
 def _library_targets(context, sample):

@@ -39,7 +39,10 @@ class CellModel:
     functions: dict             # output pin -> function text
     groups: list                # (when, value in W, state labels)
     capacitance: dict           # input pin -> {"capacitance", "rise", "fall"} in F
-    clock_pins: list = field(default_factory=list)
+    pin_flags: dict = field(default_factory=dict)       # pin -> logic attributes
+    internal_pins: list = field(default_factory=list)
+    state_functions: list = field(default_factory=list) # outputs given by state_function
+    clock_gating: str | None = None
 
 
 def library_name(corner_name):
@@ -103,7 +106,25 @@ def _storage_text(storage, indent):
                     lines.append(f'{pad}  {key} : "{text}";')
         lines.append(f"{pad}}}")
         return lines
-    raise WriterError(f"storage group '{storage.kind}' is not written yet")
+    if storage.kind == "statetable":
+        inputs, internal = storage.variables
+        rows = [" : ".join(" ".join(part) for part in row) for row in storage.table]
+        lines = [f'{pad}statetable ("{" ".join(inputs)}", "{" ".join(internal)}") {{']
+        body = f",\\\n{pad}           ".join(rows)
+        lines.append(f'{pad}  table : "{body}";')
+        lines.append(f"{pad}}}")
+        return lines
+    raise WriterError(f"storage group '{storage.kind}' cannot be written")
+
+
+def _flag_lines(flags, pad):
+    lines = []
+    for key, value in flags.items():
+        if key == "internal_node":
+            lines.append(f'{pad}{key} : "{value}";')
+        else:
+            lines.append(f"{pad}{key} : {value};")
+    return lines
 
 
 def write_library(path, corner, header, cells, generator):
@@ -148,6 +169,7 @@ def _cell_text(cell):
         "",
         f"  cell ({cell.name}) {{",
         f"    area : {_number(cell.area)};",
+        *([f'    clock_gating_integrated_cell : "{cell.clock_gating}";'] if cell.clock_gating else []),
         f"    cell_leakage_power : {_number(statistics.fmean(values) / LEAKAGE_SCALE)};",
         "    pg_pin (VDD) {",
         "      pg_type : primary_power;",
@@ -174,8 +196,7 @@ def _cell_text(cell):
             f"    pin ({pin}) {{",
             "      direction : input;",
         ]
-        if pin in cell.clock_pins:
-            lines.append("      clock : true;")
+        lines += _flag_lines(cell.pin_flags.get(pin, {}), "      ")
         lines += [
             f"      capacitance : {_number(measured['capacitance'] / CAPACITANCE_SCALE)};",
             f"      rise_capacitance : {_number(measured['rise'] / CAPACITANCE_SCALE)};",
@@ -184,11 +205,19 @@ def _cell_text(cell):
             "      related_ground_pin : VSS;",
             "    }",
         ]
+    for pin in cell.internal_pins:
+        lines += [f"    pin ({pin}) {{", "      direction : internal;"]
+        lines += _flag_lines(cell.pin_flags.get(pin, {}), "      ")
+        lines.append("    }")
     for pin in cell.outputs:
+        kind = "state_function" if pin in cell.state_functions else "function"
         lines += [
             f"    pin ({pin}) {{",
             "      direction : output;",
-            f'      function : "{cell.functions[pin]}";',
+            f'      {kind} : "{cell.functions[pin]}";',
+        ]
+        lines += _flag_lines(cell.pin_flags.get(pin, {}), "      ")
+        lines += [
             "      related_power_pin : VDD;",
             "      related_ground_pin : VSS;",
             "    }",

@@ -90,9 +90,14 @@ def run_ngspice(deck, run_dir, root, extra_files=None):
     env["PDK"] = PDK_NAME
     env["PDK_ROOT"] = str(Path(root).parent)
     env["OMP_NUM_THREADS"] = "1"
+    # Line-buffer ngspice's stdout: block buffering lets its stderr notes land
+    # inside a printed value, and those notes must stay after their marker.
     command = ["ngspice", "-b", "deck.sp"]
+    launcher = ["stdbuf", "-oL"] if shutil.which("stdbuf") else []
+    if not launcher:
+        raise SessionError("stdbuf (coreutils) is needed to keep ngspice's output in order")
     try:
-        done = subprocess.run(command, cwd=run_dir, env=env, stdout=subprocess.PIPE,
+        done = subprocess.run(launcher + command, cwd=run_dir, env=env, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, check=False)
     except FileNotFoundError:
         raise SessionError("ngspice is not installed or not on PATH") from None
@@ -105,8 +110,16 @@ def run_ngspice(deck, run_dir, root, extra_files=None):
 # ============================================================================
 
 def _node_params(cell_states):
+    """Nodes that get a nodeset: those driven in every state.
+
+    A node that floats between off devices in some state keeps its clock-in
+    value, which at another temperature can pull Newton into the other stored
+    state, so such nodes get no nodeset at all.
+    """
     nodes = []
     for node in cell_states.internal:
+        if any(state.nodes.get(node) is None for state in cell_states.states):
+            continue
         nodes.append({"probe": f"xdut.{node}", "param": "ns_" + re.sub(r"\W", "_", node)})
     for pin in cell_states.outputs:
         nodes.append({"probe": pin, "param": "ns_out_" + re.sub(r"\W", "_", pin)})

@@ -177,12 +177,19 @@ class Group:
     expr: Expr
 
 
+# Pin attributes that carry logic only, kept for the written library
+PIN_FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin",
+             "clock_gate_out_pin", "internal_node")
+
+
 @dataclass
 class Pin:
     name: str
     direction: str
     function: Expr | None = None
     capacitance: float | None = None
+    state_function: bool = False
+    flags: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -204,6 +211,7 @@ class Cell:
     storage: Storage | None
     leakage_power_unit: str
     source: Path
+    clock_gating: str | None = None
 
     @property
     def inputs(self):
@@ -274,11 +282,15 @@ def read_cell(path, name):
     for pin_group in group.get_groups("pin"):
         pin_name = str(pin_group.args[0]).strip('"')
         direction = _text(pin_group["direction"]) or ""
-        function = _text(pin_group["function"])
+        state_function = _text(pin_group["state_function"])
+        function = _text(pin_group["function"]) or state_function
         capacitance = pin_group["capacitance"]
+        flags = {key: _text(pin_group[key]) for key in PIN_FLAGS if pin_group[key] is not None}
         pins[pin_name] = Pin(pin_name, direction,
                              parse_expr(function) if function else None,
-                             float(capacitance) if capacitance is not None else None)
+                             float(capacitance) if capacitance is not None else None,
+                             state_function is not None and not _text(pin_group["function"]),
+                             flags)
     groups = []
     for leakage in group.get_groups("leakage_power"):
         when = _text(leakage["when"])
@@ -299,6 +311,7 @@ def read_cell(path, name):
         storage=_storage(group, path, name),
         leakage_power_unit=unit,
         source=Path(path),
+        clock_gating=_text(group["clock_gating_integrated_cell"]),
     )
 
 

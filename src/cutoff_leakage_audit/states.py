@@ -351,7 +351,7 @@ def allowed_outputs(storage, pins, inputs):
     if storage is None:
         raise StateError("the cell has no ff, latch or statetable group")
     if storage.kind == "statetable":
-        raise StateError("statetable functions are not checked yet")
+        return _statetable_outputs(storage, pins, inputs)
     first, second = storage.variables
     attributes = storage.attributes
     clear = attributes.get("clear")
@@ -373,6 +373,41 @@ def allowed_outputs(storage, pins, inputs):
     vectors = set()
     for stored, inverse in pairs:
         env = {**inputs, first: stored, second: inverse}
+        vector = []
+        for pin in pins:
+            if pin.function is None:
+                raise StateError(f"output {pin.name} has no function")
+            vector.append((pin.name, pin.function.eval(env)))
+        vectors.add(tuple(vector))
+    return vectors
+
+
+_LEVELS = {"L": {0}, "H": {1}, "-": {0, 1}, "N": {0, 1}}
+
+
+def _statetable_outputs(storage, pins, inputs):
+    """Held values of a statetable's internal nodes: a row that holds or follows."""
+    names, internal = storage.variables
+    if len(internal) != 1:
+        raise StateError(f"statetable with {len(internal)} internal nodes is not supported")
+    row_hits = []
+    for row in storage.table:
+        levels, _, result = row
+        if len(levels) != len(names) or len(result) != 1:
+            raise StateError(f"statetable row {' '.join(map(' '.join, row))} does not match "
+                             f"its {len(names)} inputs")
+        for name, level in zip(names, levels):
+            if level not in _LEVELS:
+                raise StateError(f"statetable level '{level}' is not L, H, - or N")
+        if all(inputs[name] in _LEVELS[level] for name, level in zip(names, levels)):
+            row_hits.append(result[0])
+    if len(row_hits) != 1:
+        raise StateError(f"statetable: {len(row_hits)} rows match inputs {inputs}")
+    if row_hits[0] not in ("L", "H", "N"):
+        raise StateError(f"statetable next value '{row_hits[0]}' is not L, H or N")
+    vectors = set()
+    for stored in sorted(_LEVELS[row_hits[0]]):
+        env = {**inputs, internal[0]: stored}
         vector = []
         for pin in pins:
             if pin.function is None:
