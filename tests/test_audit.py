@@ -194,10 +194,22 @@ def test_group_without_number_fails_by_name():
     measured = {0: 100e-12, 1: 100e-12, 2: None, 3: 100e-12, 4: 100e-12, 5: 100e-12}
     rows = audit.compare(cell, make_states(), measured, {2: "no convergence"})
     gate = audit.median_gate(rows, cell.name)
-    assert gate.population == 6
-    assert gate.failing == ["test_latch: !D&EN&!Q", "test_latch: D&EN&!Q"]
+    assert gate.population == 5
+    assert gate.failing == ["test_latch: !D&EN&!Q"]
     assert gate.median == pytest.approx(0.0, abs=1e-12)
     assert not gate.passed
+
+
+def test_unreachable_group_leaves_the_population():
+    # D&EN&!Q matches no reachable state: an unreachable finding, not a gap
+    whens = ["!D&!EN&!Q", "!D&!EN&Q", "!D&EN&!Q", "D&!EN", "D&EN&Q", "D&EN&!Q"]
+    cell = make_cell(whens)
+    measured = {index: 100e-12 for index in range(6)}
+    rows = audit.compare(cell, make_states(), measured)
+    gate = audit.median_gate(rows, cell.name)
+    assert gate.population == 5 and gate.failing == [] and gate.passed
+    kinds = [finding.kind for finding in audit.cell_findings(cell, make_states())]
+    assert audit.UNREACHABLE in kinds
 
 
 def test_missing_measurement_fails_by_name():

@@ -32,7 +32,7 @@ library (cla_sg13g2_slow_1p08V_125C) {
 
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
-    cell_leakage_power : 2602.02;
+    cell_leakage_power : 2602.027;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -55,19 +55,19 @@ library (cla_sg13g2_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q&Q_N";
-      value : 2308.684;
+      value : 2308.706;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q&Q_N";
-      value : 2999.943;
+      value : 2999.954;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q&!Q_N";
-      value : 2901.855;
+      value : 2901.887;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q&Q_N";
-      value : 2146.637;
+      value : 2146.648;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q&Q_N";
@@ -87,7 +87,7 @@ library (cla_sg13g2_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q&!Q_N";
-      value : 3002.496;
+      value : 3002.507;
     }
     ff (IQ,IQN) {
       clocked_on : "CLK";
@@ -135,7 +135,7 @@ library (cla_sg13g2_slow_1p08V_125C) {
 
   cell (sg13g2_dlhq_1) {
     area : 30.8448;
-    cell_leakage_power : 1683.217;
+    cell_leakage_power : 1683.226;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -146,7 +146,7 @@ library (cla_sg13g2_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 1631.513;
+      value : 1631.567;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
@@ -166,7 +166,7 @@ library (cla_sg13g2_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 1597.692;
+      value : 1597.693;
     }
     latch (IQ,IQN) {
       enable : "GATE";
@@ -174,14 +174,15 @@ library (cla_sg13g2_slow_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.002648898;
-      rise_capacitance : 0.002644009;
-      fall_capacitance : 0.002653787;
+      capacitance : 0.002649525;
+      rise_capacitance : 0.002652019;
+      fall_capacitance : 0.002647031;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE) {
       direction : input;
+      clock : true;
       capacitance : 0.003051311;
       rise_capacitance : 0.003046833;
       fall_capacitance : 0.003055789;

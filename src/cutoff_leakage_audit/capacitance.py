@@ -272,7 +272,8 @@ def measure_capacitance(root, build, cell_states, corner, netlist_path, pins=Non
             hit["cached"] = True
             return hit
 
-    run_dir = build / "run" / f"{cell_states.cell}__{corner.name}__capacitance"
+    tag = "capacitance" if pins is None else "capacitance_" + "_".join(pins)
+    run_dir = build / "run" / f"{cell_states.cell}__{corner.name}__{tag}"
     code, text, command = session.run_ngspice(deck, run_dir, root, {"cell.sp": netlist_path})
     log_path = run_dir / "deck.log"
     if code != 0:

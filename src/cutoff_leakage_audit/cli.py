@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import __version__
 from . import kit as kitmod
-from . import audit, capacitance, liberty, netlist, pending, report, session, shipped, states
+from . import audit, capacitance, liberty, netlist, pending, report, session, shipped, stack, states
 
 DEFAULT_CELLS = kitmod.CELLS
 SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
@@ -175,54 +175,133 @@ def stage_function(context):
     log(f"function check: {len(context.cells)} cell(s) agree with the kit's logic, every state held")
 
 
-def stage_capacitance(context):
-    for cell in context.cells:
+def _capacitance_job(job):
+    return capacitance.measure_capacitance(job["root"], job["build"], job["cell_states"],
+                                           job["corner"], job["netlist"], pins=[job["pin"]])
+
+
+def stage_capacitance(context, cells):
+    """Pin capacitance at the written corners, one session per pin."""
+    jobs = []
+    for cell in cells:
         cell_states = load_states(context, cell)
         for name in WRITTEN_CORNERS:
-            if name not in context.corners:
-                continue
-            corner = context.corners[name]
-            measured = capacitance.measure_capacitance(
-                context.root, context.build, cell_states, corner, context.netlist(cell))
-            _write_json(context.path("capacitance", f"{cell}__{name}.json"), measured)
-            pins = ", ".join(f"{pin} {values['capacitance'] * 1e15:.3f} fF"
-                             for pin, values in measured["pins"].items())
-            log(f"capacitance {cell:18s} {name}: {pins}")
+            if name in context.corners:
+                for pin in cell_states.inputs:
+                    jobs.append({"root": context.root, "build": context.build,
+                                 "cell_states": cell_states, "corner": context.corners[name],
+                                 "netlist": context.netlist(cell), "pin": pin})
+
+    def progress(number, total, result):
+        pin, values = next(iter(result["pins"].items()))
+        log(f"capacitance {number:3d}/{total} {result['cell']:18s} {result['corner']:16s} "
+            f"{pin:8s} {values['capacitance'] * 1e15:.3f} fF")
+
+    merged = {}
+    for result in session.run_pool(_capacitance_job, jobs, context.jobs, progress):
+        key = (result["cell"], result["corner"])
+        if key not in merged:
+            merged[key] = {field: result[field] for field in
+                           ("cell", "corner", "kit", "ngspice", "slew_s", "vdd", "temp")}
+            merged[key]["pins"] = {}
+            merged[key]["decks"] = []
+        merged[key]["pins"].update(result["pins"])
+        merged[key]["decks"].append(result["deck_sha256"])
+    for (cell, corner), data in merged.items():
+        _write_json(context.path("capacitance", f"{cell}__{corner}.json"), data)
+
+
+def _stack_job(job):
+    return stack.stack_table(job["root"], job["build"], job["cell_states"], job["corner"],
+                             job["netlist"])
+
+
+def stage_stacks(context):
+    """Off series stacks per state at the written corner, one session per cell."""
+    jobs = []
+    for cell in context.cells:
+        for name in WRITTEN_CORNERS:
+            if name in context.corners:
+                jobs.append({"root": context.root, "build": context.build,
+                             "cell_states": load_states(context, cell),
+                             "corner": context.corners[name], "netlist": context.netlist(cell)})
+
+    def progress(number, total, result):
+        count = sum(len(record["stacks"]) for record in result["states"])
+        log(f"stacks  {number:3d}/{total} {result['cell']:18s} {result['corner']:16s} "
+            f"{count:3d} stacks over {len(result['states'])} states")
+
+    for result in session.run_pool(_stack_job, jobs, context.jobs, progress):
+        _write_json(context.path("stacks", f"{result['cell']}__{result['corner']}.json"), result)
+
+
+def load_stacks(context):
+    sections = {}
+    for cell in context.cells:
+        for name in WRITTEN_CORNERS:
+            path = context.path("stacks", f"{cell}__{name}.json")
+            if name in context.corners and path.is_file():
+                table = json.loads(path.read_text())
+                sections[cell] = [
+                    f"The off series stacks of each state at {name} are listed below, each with "
+                    "the current of a lone off device of the same size at the same bias.", "",
+                    stack.markdown(table).rstrip("\n")]
+    return sections
+
+
+def _run_line(context, command):
+    return (f"Made by `cutoff-leakage-audit {command}` "
+            f"(cells {', '.join(context.cells)}; corners {', '.join(context.corner_names)}) "
+            f"on {time.strftime('%Y-%m-%d')}, kit {kitmod.kit_version(context.root)}, "
+            f"ngspice {session.ngspice_version()}.")
+
+
+def stage_audit(context, command="audit", stacks=None):
+    """Audit every corner and write the reports; returns gate failures and missed cells."""
+    audits = {}
+    results = {}
+    kit_cells = {}
+    for corner in context.corners.values():
+        audits[corner.name] = {}
+        for cell in context.cells:
+            cell_states = load_states(context, cell)
+            result = load_result(context, cell, corner.name)
+            results[(cell, corner.name)] = result
+            powers, reasons = corner_powers(result, corner)
+            kit_cell = shipped.read_cell(corner.liberty, cell)
+            kit_cells[(cell, corner.name)] = kit_cell
+            audits[corner.name][cell] = report.audit_cell(
+                kit_cell, cell_states, powers, reasons, vdd_powers(result, corner), corner.name)
+    scaling = {}
+    if len(context.corners) > 1:
+        for cell in context.cells:
+            cell_states = load_states(context, cell)
+            try:
+                scaling[cell] = audit.corner_scaling_findings(
+                    {name: kit_cells[(cell, name)] for name in context.corners},
+                    cell_states,
+                    {name: audits[name][cell].powers for name in context.corners})
+            except audit.AuditError as error:
+                scaling[cell] = ([], [audit.Finding(audit.NOT_COMPARED, cell, str(error))])
+    built = report.build(audits, scaling, results, _run_line(context, command), stacks)
+    folder = context.path("report")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.md").write_text(built.markdown)
+    (folder / "summary.md").write_text(built.summary)
+    for name, text in built.csv.items():
+        (folder / name).write_text(text)
+    for corner, gate in built.gates.items():
+        for item in list(gate.cells.values()) + [gate.together]:
+            log(f"kit median {corner:16s} {report.gate_text(item)}")
+    log(f"report {folder / 'report.md'}, {folder / 'summary.md'} and "
+        f"{', '.join(sorted(built.csv))}")
+    return built.gate_failures, built.failed_cells
 
 
 def vdd_powers(result, corner):
     key = f"{float(corner.temp):g}"
     return {record["index"]: record["points"].get(key, {}).get("power_vdd_w")
             for record in result["states"]}
-
-
-def stage_audit(context):
-    """Audit every corner; returns the cells that miss the kit median gate."""
-    failures = []
-    missed = set()
-    run_line = (f"Made by `cutoff-leakage-audit --cells {','.join(context.cells)} "
-                f"--corners {','.join(context.corner_names)} audit` on {time.strftime('%Y-%m-%d')}, "
-                f"kit {kitmod.kit_version(context.root)}, ngspice {session.ngspice_version()}.")
-    for corner in context.corners.values():
-        audits = {}
-        for cell in context.cells:
-            cell_states = load_states(context, cell)
-            result = load_result(context, cell, corner.name)
-            powers, reasons = corner_powers(result, corner)
-            kit_cell = shipped.read_cell(corner.liberty, cell)
-            audits[cell] = report.audit_cell(kit_cell, cell_states, powers, reasons,
-                                             vdd_powers(result, corner), corner.name)
-        corner_report = report.corner_report(corner.name, audits, run_line)
-        folder = context.path("report")
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"audit_{corner.name}.md").write_text(corner_report.markdown)
-        (folder / f"audit_{corner.name}.csv").write_text(corner_report.csv)
-        _write_json(folder / f"audit_{corner.name}.json", corner_report.data)
-        for gate in list(corner_report.gate.cells.values()) + [corner_report.gate.together]:
-            log(f"kit median {corner.name} {report._gate_text(gate)}")
-        failures += [f"{corner.name} {text}" for text in corner_report.gate_failures]
-        missed.update(corner_report.failed_cells)
-    return failures, sorted(missed)
 
 
 def _cell_model(context, cell, corner):
@@ -312,8 +391,16 @@ def _parser():
     parser.add_argument("--version", action="version", version=__version__)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("states", help="list static states and check them against the function")
-    commands.add_parser("measure", help="measure leakage of every state and pin capacitance")
+    commands.add_parser("measure", help="measure leakage of every state and check the function")
+    commands.add_parser("capacitance", help="measure input pin capacitance at the written corner")
     commands.add_parser("audit", help="audit the kit's leakage_power groups")
+    commands.add_parser("stacks", help="off series stacks of every state at the written corner")
+    commands.add_parser("report", help="the audit report in Markdown and CSV")
+    bench_command = commands.add_parser(
+        "bench", help="one session against one ngspice process per state and temperature")
+    bench_command.add_argument("--cell", default="sg13g2_dfrbp_1")
+    bench_command.add_argument("--corner", default="slow_1p08V_125C")
+    bench_command.add_argument("--temps", help="comma-separated temperatures (default: all 17)")
     for name in ("liberty", "check"):
         item = commands.add_parser(name, help={"liberty": "write the Liberty library",
                                                "check": "read the written library back"}[name])
@@ -323,6 +410,8 @@ def _parser():
     run = commands.add_parser("run", help="every stage in order")
     run.add_argument("--publish", action="store_true",
                      help="copy the written libraries to liberty/ for committing")
+    run.add_argument("--sample", action="store_true",
+                     help="write only the CI sample library; every cell is still measured")
     return parser
 
 
@@ -338,7 +427,19 @@ def main(argv=None):
         elif args.command == "measure":
             stage_measure(context)
             stage_function(context)
-            stage_capacitance(context)
+        elif args.command == "capacitance":
+            stage_capacitance(context, context.cells)
+        elif args.command == "stacks":
+            stage_stacks(context)
+        elif args.command == "report":
+            failures, _ = stage_audit(context, "report", load_stacks(context))
+            if failures:
+                raise StageError("kit median gate failed:\n  " + "\n  ".join(failures))
+        elif args.command == "bench":
+            from . import bench
+            return bench.main_bench(context.root, context.build, args.cell, args.corner,
+                                    [float(item) for item in _split(args.temps)] or None,
+                                    args.jobs or 1)
         elif args.command == "audit":
             failures, _ = stage_audit(context)
             if failures:
@@ -351,11 +452,14 @@ def main(argv=None):
             stage_states(context)
             stage_measure(context)
             stage_function(context)
-            stage_capacitance(context)
-            failures, missed = stage_audit(context)
-            for sample in (False, True):
-                if sample and not set(SAMPLE_CELLS) <= set(context.cells):
-                    continue
+            stage_stacks(context)
+            failures, missed = stage_audit(context, "run", load_stacks(context))
+            libraries = [True] if args.sample else [False, True]
+            if not set(SAMPLE_CELLS) <= set(context.cells):
+                libraries = [False]
+            written = [cell for cell in context.cells if cell in SAMPLE_CELLS or not args.sample]
+            stage_capacitance(context, [cell for cell in written if cell not in missed])
+            for sample in libraries:
                 stage_liberty(context, sample, excluded=missed)
                 stage_check(context, sample, excluded=missed)
             if args.publish:
@@ -365,7 +469,7 @@ def main(argv=None):
                                  + ", ".join(missed) + "\n  " + "\n  ".join(failures))
     except (StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
             session.SessionError, shipped.LibertyError, liberty.WriterError,
-            capacitance.CapacitanceError, audit.AuditError) as error:
+            capacitance.CapacitanceError, audit.AuditError, stack.StackError) as error:
         log(f"cutoff-leakage-audit {args.command}: FAILED: {error}")
         return 1
     log(f"cutoff-leakage-audit {args.command}: done in {time.time() - started:.1f} s")

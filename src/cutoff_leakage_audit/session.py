@@ -296,23 +296,27 @@ def measure(job):
     return result
 
 
-def run_jobs(jobs, workers=None, progress=None):
-    """Run sessions in a pool of single-threaded workers, in submission order."""
+def run_pool(function, jobs, workers=None, progress=None):
+    """Run jobs in a pool of single-threaded workers; results in submission order."""
     workers = workers or len(os.sched_getaffinity(0))
     results = []
     if workers <= 1 or len(jobs) <= 1:
         for number, job in enumerate(jobs, start=1):
-            results.append(measure(job))
+            results.append(function(job))
             if progress:
                 progress(number, len(jobs), results[-1])
         return results
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(measure, job) for job in jobs]
+        futures = [pool.submit(function, job) for job in jobs]
         for number, future in enumerate(futures, start=1):
             results.append(future.result())
             if progress:
                 progress(number, len(jobs), results[-1])
     return results
+
+
+def run_jobs(jobs, workers=None, progress=None):
+    return run_pool(measure, jobs, workers, progress)
 
 
 def log(message):
