@@ -33,17 +33,17 @@ that covers it. A finding whose part is not built yet names its row of
      - Shorting XN13 of sg13g2_dfrbp_1 moves the cell's leakage by under 2%, inside every bound.
      - high
      - The fault removes a series device from the path that sets a state, and the function check fails the cell by name.
-     - ``tests/test_states.py::test_dropped_stack_device_fails_by_name``; the ``[[fault]]`` entry is pending (``cla:faults:stack_device_dropped``)
+     - ``tests/test_states.py::test_dropped_stack_device_fails_by_name``; fault ``stack_device_dropped`` of ``signoff/seq_sample.toml``
    * - O3
      - The cell-figure finding fired on correct figures, because the netlist runs 1 to 2% below the library at 125 °C.
      - medium
      - The shipped figure is judged against the shipped per-state values at equal weight.
-     - pending: ``cla:findings:cell_figure``
+     - ``tests/test_findings.py`` (cell figure at 1% and 1.01%, filled states)
    * - O4
      - The mislabel rule missed ``!GATE&SCE&!GCLK`` of sg13g2_slgcp_1, which fits a missed state.
      - medium
      - Every reachable state is tested after dividing out the cell's median ratio.
-     - pending: ``cla:findings:mislabel``
+     - ``tests/test_findings.py::test_kit_slgcp_mislabel`` (flagged, the other five not)
    * - O5
      - ``[[rebuilt]]`` could not compare a two-cell sample with the six-cell library.
      - medium
@@ -73,7 +73,7 @@ that covers it. A finding whose part is not built yet names its row of
      - A block at -55 °C would use the fit 14 K below its lowest point without a flag.
      - medium
      - Both sides of -40 to 125 °C are flagged, and -55 °C is a direct run.
-     - -55, 140 and 150 °C are measured in every session (``tests/test_session.py::test_every_state_holds_at_every_temperature``); the flags are pending (``cla:fit:temperature_fit``, ``cla:thermal:block_solver``)
+     - -55, 140 and 150 °C are measured in every session (``tests/test_session.py::test_every_state_holds_at_every_temperature``); the flags belong to the fit and the solver, which are pending (``cla:fit:temperature_fit``, ``cla:thermal:block_solver``)
    * - B1
      - Timing of one flip-flop took about 25 minutes of one core.
      - high
@@ -104,8 +104,8 @@ that covers it. A finding whose part is not built yet names its row of
 ===============================
 
 A second reading of the plan raised the cases below. Each held for the plan as
-written. None of their parts is built yet, so each rule is stated in the pending
-row of its part.
+written. Where the part is not built yet, its rule is stated in the pending row
+of that part.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ row of its part.
      - The parking rule can name a transparent latch vector (GATE=1 in sg13g2_dlhq_1), under which a stored 1 is lost.
      - medium
      - A vector is a contents-keeping parking state only if both stored output values are static states under it; for the clock gate this applies to the latch value.
-     - pending: ``cla:report:worst_best_parking``
+     - ``tests/test_findings.py`` (parking picks, the hand calculation on sg13g2_dlhq_1)
    * - R3
      - The counter's timed path is mostly kit gates, so a 15% table error there fails a perfect flip-flop and a 30% flip-flop error can pass.
      - medium
@@ -141,3 +141,44 @@ row of its part.
      - medium
      - Each constraint table is compared with direct bisections at unseen slew pairs, off the grid in both axes, to 5% or 2 ps, and gains points where it misses.
      - pending: ``cla:timing:constraint_interpolation``
+
+3. Faults found while building
+==============================
+
+The runs of all six cells at all six corners showed the faults below. Each was
+fixed at its cause, and the plan was changed to match.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - At fast_1p32V_m40C, sg13g2_dlhq_1 D=0 GATE=0 Q=0 came out with the latch flipped at 125 °C only. Nodesets on nodes between off devices kept their 27 °C transient values and pulled Newton into the other state.
+     - high
+     - Nodesets only on the storage nodes, the outputs and the nodes driven in every state. The operating point then gives 55.74 nA, equal to a 10 µs hold at 125 °C.
+     - the held check on every point of ``cutoff-leakage-audit measure``, run in CI at all corners
+   * - P2
+     - ngspice's stderr notes ("Starting dynamic gmin stepping") landed inside printed values because stdout was block-buffered, and points of four sessions lost a print.
+     - high
+     - ngspice runs with line-buffered stdout (``stdbuf -oL``).
+     - ``tests/test_session.py`` (missing print, error line, session cut short); the CI measurement of all corners
+   * - P3
+     - The kit median gate failed at every corner on sg13g2_sdfbbp_1's unreachable group (Q high with reset asserted), which can have no number.
+     - medium
+     - The population is every group that matches a reachable state, fixed by the switch-level states before any run.
+     - ``tests/test_audit.py::test_unreachable_group_leaves_the_population``, ``test_group_without_number_fails_by_name``
+   * - P4
+     - The mislabel rule flagged a sg13g2_sdfbbp_1 group whose own state fits within 0.03%, because a stranger fit within 0.01%.
+     - medium
+     - A group is flagged only if none of its own states fits within 3%.
+     - ``tests/test_findings.py::test_mislabel_needs_the_own_state_to_miss``
+   * - P5
+     - Capacitance sessions of one cell run in parallel shared one run folder, and one pin's result was parsed from another pin's log and cached (dfrbp_1 CLK read 3.775 fF instead of 3.549 fF).
+     - high
+     - Every session has its own run folder named by cell, corner and pin; the wrong cache entries were removed.
+     - the published capacitances against the command's charge over swing (``signoff/seq_library.toml``, arcs)

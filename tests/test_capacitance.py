@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from cutoff_leakage_audit import capacitance, kit
+from cutoff_leakage_audit import capacitance, cli, kit, session
 from cutoff_leakage_audit.capacitance import CapacitanceError
 from cutoff_leakage_audit.netlist import read_subckt
 from cutoff_leakage_audit.states import list_states
@@ -179,3 +179,15 @@ def test_parse_gives_capacitance_from_charge_over_swing():
 def test_parse_rejects_garbled_output(garbled):
     with pytest.raises(CapacitanceError):
         capacitance.parse_capacitance(garbled, _RUNS, _CORNER)
+
+
+def test_parallel_pins_keep_their_own_runs(kit_root, ngspice, slow_corner, cell_states, tmp_path):
+    # Two pins of one cell in two workers: each result must be its own pin's.
+    found, path = cell_states("sg13g2_dlhq_1")
+    jobs = [{"root": kit_root, "build": tmp_path, "cell_states": found, "corner": slow_corner,
+             "netlist": path, "pin": pin} for pin in ("D", "GATE")]
+    results = session.run_pool(cli._capacitance_job, jobs, 2)
+    assert [list(result["pins"]) for result in results] == [["D"], ["GATE"]]
+    alone = capacitance.measure_capacitance(kit_root, tmp_path / "alone", found, slow_corner,
+                                            path, pins=["GATE"])
+    assert results[1]["pins"]["GATE"]["capacitance"] == alone["pins"]["GATE"]["capacitance"]

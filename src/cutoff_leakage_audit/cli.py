@@ -498,6 +498,11 @@ def _publish(context):
             target.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(path, target / path.name)
             log(f"published {target / path.name}")
+    summary = context.path("report", "summary.md")
+    if summary.is_file():
+        Path("reports").mkdir(exist_ok=True)
+        shutil.copyfile(summary, Path("reports", "audit_summary.md"))
+        log("published reports/audit_summary.md")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,385 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Method, measured figures and limits
+.. ---------------------------------------------------------------------------
+
+=====================================
+cutoff-leakage-audit: datasheet
+=====================================
+
+1. Design
+=========
+
+cutoff-leakage-audit measures the static leakage of six IHP SG13G2 sequential
+cells in ngspice and audits the ``leakage_power`` groups of the kit's six
+shipped Liberty corners against those measurements. Every figure below comes
+from the project's own ngspice runs on the kit's cell netlist
+(``sg13g2_stdcell.spice``) with the models of ``cornerMOSlv.lib``. No value is
+taken from a shipped Liberty file; the kit's Liberty supplies only its header
+(units, thresholds, operating conditions), the logic of its ``ff``, ``latch``
+and ``statetable`` groups, and the shipped values under audit.
+
+A cell's static states are listed from its transistor netlist. Each device is a
+switch, node values are iterated to a fixed point, and storage loops are the
+strongly connected components of a graph over channel-connected groups. A state
+is an input vector plus the values its storage loops hold, and it must be
+reached from any power-up value by a sequence of input vectors, one input
+changing per step. The states are checked against the kit's logic function:
+every stored value that the function allows must appear, and none may
+contradict it.
+
+One ngspice session per cell and corner loads the models once and then, for
+each state, clocks the state in with a transient, sets nodesets on the driven
+nodes from the transient's final voltages, and solves the operating point at
+each of 17 temperatures with the inputs held at their DC levels. A point counts
+only if every storage node and output lies within 10% of a rail at its expected
+level; an ngspice error, a missing print or a fall-back to a transient operating
+point makes it an error, which is never cached and never given a value.
+
+2. Cells and states
+===================
+
+The six cells of the first release and their states are given below. The
+storage sets and counts are asserted by ``tests/test_states.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - kind
+     - storage loops
+     - states
+     - shipped groups
+   * - sg13g2_dfrbp_1
+     - flip-flop, active-low reset, Q and Q_N
+     - {net2, net4, net5, net6}
+     - 12
+     - 12
+   * - sg13g2_dfrbpq_2
+     - flip-flop, active-low reset, Q
+     - {net2, net4, net5, net6}
+     - 12
+     - 12
+   * - sg13g2_sdfbbp_1
+     - scan flip-flop, set and reset, Q and Q_N
+     - {DbLatchM, DbbTG}, {DbbLatch2, pre_q}
+     - 80
+     - 21
+   * - sg13g2_dlhq_1
+     - latch, transparent high
+     - {qint, qint_b}
+     - 6
+     - 6
+   * - sg13g2_dllrq_1
+     - latch, transparent low, reset
+     - {qint, qint_b}
+     - 10
+     - 10
+   * - sg13g2_slgcp_1
+     - integrated clock gate (statetable)
+     - {int_GATE, net6}
+     - 12
+     - 6
+
+3. Measurement conditions
+=========================
+
+The temperature lists are fixed. Only the fit list will be seen by the
+temperature fit, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - list
+     - temperatures (°C)
+   * - fit
+     - -40, -20, 0, 25, 50, 75, 100, 125
+   * - held out
+     - -30, 10, 40, 65, 90, 115
+   * - extrapolated (outside -40 to 125 °C)
+     - -55, 140, 150
+
+The clock-in transient steps every 2 ns with 100 ps edges and a 100 ps maximum
+time step. The leakage of a state is the power delivered by all sources (VDD
+and every input held high), and the power from VDD alone is recorded beside it.
+Pin capacitance is charge over swing under every held vector of the other
+inputs, with a 100 ps (20 to 80%) ramp; the Liberty value is the mean over the
+vectors of the rise and fall values.
+
+4. Cost
+=======
+
+The figures below were measured on 2026-12-19 and 2026-12-20 on this machine,
+one ngspice thread per run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - figure
+     - run
+   * - one state, 17 temperatures
+     - 0.45 s CPU (sg13g2_dfrbp_1, 12 states in 5.4 s)
+     - one session, slow_1p08V_125C
+   * - one session against one process per point
+     - 8.64 s against 164.05 s CPU, ratio 19.0, 204 of 204 points equal
+     - ``cutoff-leakage-audit bench`` (sg13g2_dfrbp_1, slow_1p08V_125C, 17 temperatures, one worker)
+   * - leakage of all six cells at all six corners (792 states)
+     - 9 min 11 s CPU, 1 min 36 s on 6 workers
+     - ``cutoff-leakage-audit measure``
+   * - stack table of all six cells
+     - 101 s CPU (sg13g2_sdfbbp_1 80 s)
+     - ``cutoff-leakage-audit --corners slow_1p08V_125C stacks``
+
+5. Kit median error
+===================
+
+The per-group error is |shipped − measured| / shipped, with measured the mean of
+the group's states at the corner's own temperature. The median over a cell's
+groups, and over all groups of a corner, must be at most 40% (the
+specification's bound; a wider bound is allowed for power because the plain
+netlists differ from the library's source). The population is every shipped
+group that matches at least one reachable state, fixed before any run; a group
+without a number fails the gate by name. The medians below come from
+``cutoff-leakage-audit run --publish`` on 2026-12-20 (kit ihp-sg13g2
+sg13g2_stdcell 0.1.4, ngspice 45).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ_1p20V_25C
+     - typ_1p50V_25C
+     - slow_1p08V_125C
+     - slow_1p35V_125C
+     - fast_1p32V_m40C
+     - fast_1p65V_m40C
+   * - sg13g2_dfrbp_1
+     - 6.9%
+     - 3.9%
+     - 1.2%
+     - 1.2%
+     - 4.2%
+     - 1.6%
+   * - sg13g2_dfrbpq_2
+     - 6.7%
+     - 3.5%
+     - 1.1%
+     - 1.1%
+     - 3.8%
+     - 1.1%
+   * - sg13g2_sdfbbp_1
+     - 6.2%
+     - 3.6%
+     - 1.1%
+     - 1.1%
+     - 3.8%
+     - 1.6%
+   * - sg13g2_dlhq_1
+     - 5.9%
+     - 3.3%
+     - 1.1%
+     - 1.0%
+     - 3.5%
+     - 1.4%
+   * - sg13g2_dllrq_1
+     - 5.5%
+     - 3.0%
+     - 1.0%
+     - 1.0%
+     - 3.1%
+     - 1.2%
+   * - sg13g2_slgcp_1
+     - 6.4%
+     - 3.4%
+     - 1.1%
+     - 1.1%
+     - 3.6%
+     - 1.4%
+   * - all cells
+     - 6.4%
+     - 3.6%
+     - 1.1%
+     - 1.1%
+     - 3.8%
+     - 1.5%
+
+6. Findings on the kit
+======================
+
+The rules of the audit are given below, each with its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - rule
+   * - miss
+     - a reachable state that no ``when`` string matches
+   * - overlap
+     - a reachable state that two or more ``when`` strings match
+   * - unreachable
+     - a ``when`` string that matches no reachable state
+   * - mislabel
+     - after dividing out the cell's median shipped/measured ratio, the best-fitting state lies outside the string, fits within 3%, the string's own states are at least three times further in \|ln ratio\|, and none of them fits within 3%
+   * - value
+     - shipped value and measured mean differ by more than a factor of 2
+   * - mixed operators
+     - a ``when`` string mixes ``&`` and ``*``
+   * - cell figure
+     - ``cell_leakage_power`` differs by more than 1% from the equal-weight mean of the shipped per-state values (missed states filled with their measured value times the median ratio)
+   * - corner scaling
+     - between two corners, a group's shipped ratio differs from its measured ratio by more than 25%
+
+The findings of the same run are summarised below at slow_1p08V_125C.
+``reports/audit_summary.md`` counts them over all corners, and
+``cutoff-leakage-audit report`` lists each one in ``build/report/report.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - findings at slow_1p08V_125C
+   * - sg13g2_dfrbp_1
+     - three strings mix ``&`` and ``*``
+   * - sg13g2_sdfbbp_1
+     - 60 of 80 states are missed; ``!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`` (Q high with reset asserted) is unreachable; three strings are mislabelled; ``cell_leakage_power`` is 4.9% above the mean of the shipped states
+   * - sg13g2_dllrq_1
+     - ``RESET_B*GATE_N*!D*Q`` and ``RESET_B*GATE_N*D*Q`` carry the values of their Q=0 twins (0.09% and 0.11% from them, 5.6% and 9.8% from their own states)
+   * - sg13g2_slgcp_1
+     - 4 of 12 states are missed; ``!GATE&SCE&!GCLK`` carries the value of the missed state ``CLK&!GATE&SCE&GCLK``; ``cell_leakage_power`` is 6.0% below the mean of the shipped states
+   * - sg13g2_dfrbpq_2, sg13g2_dlhq_1
+     - none
+
+Between corners, one group of sg13g2_sdfbbp_1
+(``CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N``, typ_1p20V_25C to fast_1p65V_m40C)
+scales 28.6% away from its measured ratio.
+
+7. Parking
+==========
+
+A parking state keeps the contents: it is a held vector with the asynchronous
+pins inactive under which every stored value is a static state, and its figure
+is the mean over the stored values. Transparent latch vectors never qualify.
+The picks of the same run at slow_1p08V_125C are given below (pW, all sources).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - parking, keeps contents
+     - best, may lose contents
+     - worst
+   * - sg13g2_dfrbp_1
+     - CLK=1 D=0 RESET_B=1 (2567.1)
+     - reset, CLK=1 D=0 (2146.6)
+     - CLK=0 D=0 Q=1 (3143.8)
+   * - sg13g2_dfrbpq_2
+     - CLK=1 D=0 RESET_B=1 (2529.9)
+     - reset, CLK=1 D=0 (2465.6)
+     - CLK=0 D=1 Q=0 (3318.9)
+   * - sg13g2_sdfbbp_1
+     - CLK=0 D=1 SCD=1 SCE=0 (3430.6)
+     - set and reset, all other inputs 0 (2465.5)
+     - CLK=1 D=0 SCD=1 SCE=1 Q=0 (4613.3)
+   * - sg13g2_dlhq_1
+     - D=0 GATE=0 (1503.1)
+     - D=0 GATE=0 Q=1 (1374.7)
+     - D=1 GATE=0 Q=0 (2106.9)
+   * - sg13g2_dllrq_1
+     - D=0 GATE_N=1 RESET_B=1 (1680.6)
+     - reset, D=0 GATE_N=1 (1540.5)
+     - D=1 GATE_N=1 Q=0 (2110.3)
+   * - sg13g2_slgcp_1
+     - CLK=1 GATE=0 SCE=0 (2050.1)
+     - CLK=0 GATE=1 SCE=1 (1655.0)
+     - CLK=1 GATE=0 SCE=1 GCLK=0 (2516.8)
+
+8. Stack effect
+===============
+
+Per state, the report lists the off series stacks that the switch-level state
+shows. A stack's current is the PSP channel current (``ids``) of its end device
+away from the body rail, and it is set against a lone off device of the same
+size at the same drain-source voltage in the same session. At one stack the
+factor is compared with the compact subthreshold form of "Leakage power"
+(section The stack effect), with n, η and the lumped off current extracted from
+single-device runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stack
+     - measured
+     - hand calculation
+   * - sg13g2_dfrbp_1 XN12 over XN13, reset state, slow_1p08V_125C
+     - 14.06 pA against 53.49 pA lone, factor 3.80, net11 at 49.2 mV
+     - factor 3.57, net11 at 55.3 mV (n = 1.328, η = 0.0467, vT = 34.31 mV)
+
+The compact form leaves out the body effect of the upper device, so it reads
+about 7% low; ``tests/test_stack.py`` holds the two within a factor of 1.25.
+
+9. Written library
+==================
+
+``liberty/cla_sg13g2_slow_1p08V_125C.lib`` holds all six cells at
+slow_1p08V_125C with the kit's header values for that corner, ``pg_pin``
+groups, the kit's logic groups, ``leakage_power`` with a canonical ``when``
+string per visible state, ``cell_leakage_power`` as the equal-probability mean,
+and measured input capacitance. It carries no timing tables yet. The writer's
+own check reads the file back and requires every reachable state to be matched
+by exactly one string, each value equal to the measured one. The input
+capacitances of the same run are given below (fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin capacitance (fF)
+   * - sg13g2_dfrbp_1, sg13g2_dfrbpq_2
+     - CLK 3.549, D 1.309, RESET_B 3.775
+   * - sg13g2_sdfbbp_1
+     - CLK 3.554, D 1.614, RESET_B 2.022, SCD 1.652, SCE 3.454, SET_B 5.166
+   * - sg13g2_dlhq_1
+     - D 2.650, GATE 3.051
+   * - sg13g2_dllrq_1
+     - D 2.650, GATE_N 3.052, RESET_B 2.637
+   * - sg13g2_slgcp_1
+     - CLK 5.617, GATE 2.114, SCE 2.240
+
+The D pin of sg13g2_dfrbp_1 is 1.63 fF with RESET_B high and 0.99 fF with it
+low, because D then also switches the NAND node Db; the mean over vectors is
+written. A small-signal check of sg13g2_dlhq_1 pin D (C(V) over 81 bias points)
+gives 2.654 fF against 2.645 fF (rise) and 2.655 fF (fall) by charge over swing.
+
+10. Sign-off
+============
+
+Sign-off is the ``signoff`` command; only a last line of SIGNOFF PASS is signed
+off. It runs whole in CI on two configurations, described below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - judges
+     - faults
+   * - ``signoff/seq_sample.toml``
+     - the sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1, written afresh in CI, paired in ``[[rebuilt]]`` with ``liberty/sample/``
+     - stored Q swapped in one ``when`` string (caught by the writer's check); nW written as pW (caught by the command's leakage comparison); XN13 removed from the netlist copy of sg13g2_dfrbp_1 (caught by the function check, which names the four Q=1 states that can no longer be set)
+   * - ``signoff/seq_library.toml``
+     - the committed six-cell library
+     - none
+
+Both ended in SIGNOFF PASS on 2026-12-20 (``signoff run``, slow_1p08V_125C).
+The command compares capacitance and leakage only roughly; the project's own
+checks are the writer's read-back check, the kit median gate and the second
+simulations of ``tests/``. The timing of the four cells outside the sample is
+not rebuilt in CI; no cell carries timing yet.
+
+11. Not built yet
+=================
+
+``signoff/pending`` lists every part of the requirements that is not built,
+one row each: the temperature fit, the thermal solver, timing tables and
+constraints of all cells, internal power, the counter with Yosys and OpenSTA,
+paths of written cells, and the doubled-length fault. ``make test`` prints it.
