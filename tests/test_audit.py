@@ -2,60 +2,21 @@
 # test_audit.py    Matching, findings and the kit median gate
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
 import pytest
 
 from cutoff_leakage_audit import audit, kit, netlist, shipped, states
-from cutoff_leakage_audit.shipped import Cell, Group, Pin, parse_expr
+from cutoff_leakage_audit.shipped import Pin
+from latch_cells import LATCH_WHENS, make_cell, make_states
 
 KIT_CORNER = "slow_1p08V_125C"
 KIT_CELL   = "sg13g2_dfrbp_1"
 
-# Latch states, transparent high
-LATCH_VECTORS = [
-    {"D": 0, "EN": 0, "Q": 0},
-    {"D": 0, "EN": 0, "Q": 1},
-    {"D": 0, "EN": 1, "Q": 0},
-    {"D": 1, "EN": 0, "Q": 0},
-    {"D": 1, "EN": 0, "Q": 1},
-    {"D": 1, "EN": 1, "Q": 1},
-]
-
-CLEAN_WHENS = [
-    "!D&!EN&!Q",
-    "!D&!EN&Q",
-    "!D&EN&!Q",
-    "D&!EN&!Q",
-    "D&!EN&Q",
-    "D&EN&Q",
-]
+CLEAN_WHENS = LATCH_WHENS
 
 
 # ============================================================================
 # Synthetic cells
 # ============================================================================
-
-def make_states(vectors=LATCH_VECTORS):
-    result = []
-    for index, vector in enumerate(vectors):
-        inputs = {pin: value for pin, value in vector.items() if pin != "Q"}
-        outputs = {"Q": vector["Q"]}
-        result.append(states.State(cell="test_latch", index=index, inputs=inputs,
-                                   outputs=outputs, storage={}, nodes={}))
-    return result
-
-
-def make_cell(whens, values=None, unit="1pW", name="test_latch"):
-    values = values or [100.0] * len(whens)
-    groups = [Group(when, value, parse_expr(when)) for when, value in zip(whens, values)]
-    pins = {
-        "D":  Pin("D", "input"),
-        "EN": Pin("EN", "input"),
-        "Q":  Pin("Q", "output"),
-    }
-    return Cell(name, 1.0, None, groups, pins, None, unit, Path("test.lib"))
-
 
 def kinds(findings):
     return sorted(finding.kind for finding in findings)

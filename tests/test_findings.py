@@ -9,30 +9,11 @@ from pathlib import Path
 import pytest
 
 from cutoff_leakage_audit import audit, kit, shipped, states
-from cutoff_leakage_audit.shipped import Cell, Group, Pin, parse_expr
+from latch_cells import LATCH_WHENS, make_cell, make_states
 
 PW         = 1e-12
 CASES      = Path(__file__).parent / "cases"
 KIT_CORNER = "slow_1p08V_125C"
-
-# Latch states, transparent high
-LATCH_VECTORS = [
-    {"D": 0, "EN": 0, "Q": 0},
-    {"D": 0, "EN": 0, "Q": 1},
-    {"D": 0, "EN": 1, "Q": 0},
-    {"D": 1, "EN": 0, "Q": 0},
-    {"D": 1, "EN": 0, "Q": 1},
-    {"D": 1, "EN": 1, "Q": 1},
-]
-
-LATCH_WHENS = [
-    "!D&!EN&!Q",
-    "!D&!EN&Q",
-    "!D&EN&!Q",
-    "D&!EN&!Q",
-    "D&!EN&Q",
-    "D&EN&Q",
-]
 
 # Latch with reset, transparent high
 RESET_VECTORS = [
@@ -49,22 +30,6 @@ RESET_VECTORS = [
 # ============================================================================
 # Synthetic cells
 # ============================================================================
-
-def make_states(vectors=LATCH_VECTORS, cell="test_latch"):
-    result = []
-    for index, vector in enumerate(vectors):
-        inputs = {pin: value for pin, value in vector.items() if pin != "Q"}
-        result.append(states.State(cell=cell, index=index, inputs=inputs,
-                                   outputs={"Q": vector["Q"]}, storage={}, nodes={}))
-    return result
-
-
-def make_cell(whens, values, unit="1pW", figure=None, pins=("D", "EN")):
-    groups = [Group(when, value, parse_expr(when)) for when, value in zip(whens, values)]
-    pin_map = {name: Pin(name, "input") for name in pins}
-    pin_map["Q"] = Pin("Q", "output")
-    return Cell("test_latch", 1.0, figure, groups, pin_map, None, unit, Path("test.lib"))
-
 
 def powers(values_pw):
     return {index: value * PW for index, value in enumerate(values_pw)}

@@ -34,12 +34,9 @@ WINDOW_TOLERANCE = 1e-5               # relative, printed window against the ask
 AC_FREQUENCY     = 10e6
 AC_POINTS        = 81                 # bias points over the swing, both rails included
 
-# Output lines that void a session
-_ERROR = re.compile(r"error|fail|singular|timestep too small|abort|no convergence|"
-                    r"iteration limit|not found|cannot|unknown|no such|\bnan\b|\binf\b", re.I)
 _NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*(\w+)\s*=\s*({_NUMBER})\s*$")
-_MEASURE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
+_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
 _RUN = re.compile(r"^@@ (run|point) (\d+)\s*$")
 
 
@@ -139,22 +136,15 @@ def capacitance_deck(cell_states, corner, netlist_text, kit_version, runs):
         ramp_s=RAMP_S, max_step_s=MAX_STEP_S, runs=rows)
 
 
-def _first_error(text):
-    for line in text.splitlines():
-        if _ERROR.search(line):
-            return line.strip()
-    return None
-
-
 def _exit_error(code, text, log_path):
-    line = _first_error(text)
+    line = session.first_error(text)
     detail = f": {line}" if line else ""
     return CapacitanceError(f"ngspice exited with code {code}{detail}; see {log_path}")
 
 
 def _blocks(text, names, kind, log_path):
     """Printed values and measure windows per marked block; an error line or gap raises."""
-    line = _first_error(text)
+    line = session.first_error(text)
     if line:
         raise CapacitanceError(f"ngspice: {line}; see {log_path}")
     blocks = {}

@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import resource
 import shutil
 import sys
 import time
@@ -47,7 +48,6 @@ class Context:
             raise kitmod.KitError(f"corner(s) {', '.join(missing)} not in the kit "
                                   f"({', '.join(sorted(table))})")
         self.corners = {name: table[name] for name in self.corner_names}
-        self.all_corners = table
         for cell in self.cells:
             if cell not in kitmod.CELLS:
                 raise kitmod.KitError(f"unknown cell '{cell}'; known: {', '.join(kitmod.CELLS)}")
@@ -57,6 +57,12 @@ class Context:
 
     def netlist(self, cell):
         return kitmod.write_netlist_copy(self.root, cell, self.path("netlists"))
+
+
+def _children_cpu():
+    """User and system CPU of finished child processes, ngspice under the pool included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def _split(text):
@@ -116,7 +122,7 @@ def stage_measure(context):
                 "ports": cell_states.ports, "kit_version": kit_version,
                 "temps": session.ALL_TEMPS, "ngspice": version,
             })
-    started = time.process_time()
+    started = _children_cpu()
     errors = []
 
     def progress(number, total, result):
@@ -135,7 +141,12 @@ def stage_measure(context):
                 if point["error"]:
                     errors.append(f"{result['cell']} {result['corner']} {record['label']} "
                                   f"{temp} C: {point['error']}")
-    log(f"measure parent CPU {time.process_time() - started:.1f} s")
+    simulated = [result for result in results if not result.get("cached")]
+    count = sum(len(result["states"]) for result in simulated)
+    spent = _children_cpu() - started
+    if count:
+        log(f"measure ngspice CPU {spent:.1f} s for {count} simulated states "
+            f"({spent / count:.2f} s per state over {len(session.ALL_TEMPS)} temperatures)")
     if errors:
         raise StageError(f"{len(errors)} point(s) failed:\n  " + "\n  ".join(errors[:40]))
 

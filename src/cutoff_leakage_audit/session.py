@@ -34,14 +34,23 @@ HELD_FRACTION = 0.10
 
 # Lines that void a point: ngspice falls back to a transient operating point
 # and still reports success, so that note is an error too.
-_ERROR = re.compile(r"error|fail|singular|timestep too small|abort|transient op|"
-                    r"no convergence|iteration limit|not found|cannot|unknown", re.I)
+ERROR_LINE = re.compile(r"error|fail|singular|timestep too small|abort|transient op|"
+                        r"no convergence|iteration limit|not found|cannot|unknown|no such|"
+                        r"\bnan\b|\binf\b", re.I)
 _VALUE = re.compile(r"^\s*([\w().:\[\]]+)\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*$")
 _MARKER = re.compile(r"^@@ state (\d+) (tran|temp (-?[\d.]+))\s*$|^@@ end\s*$")
 
 
 class SessionError(Exception):
     """ngspice could not be run or its output could not be read."""
+
+
+def first_error(text):
+    """The first output line that voids a session, or None."""
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            return line.strip()
+    return None
 
 
 def cache_dir(build):
@@ -189,7 +198,7 @@ def _point(state, lines, tran_lines, cell_states, corner, ended):
         point["error"] = "the clock-in transient never started"
         return point
     for line in tran_lines:
-        if _ERROR.search(line):
+        if ERROR_LINE.search(line):
             point["error"] = f"clock-in transient: {line.strip()}"
             return point
     if lines is None:
@@ -197,7 +206,7 @@ def _point(state, lines, tran_lines, cell_states, corner, ended):
         return point
     values = {}
     for line in lines:
-        if _ERROR.search(line):
+        if ERROR_LINE.search(line):
             point["error"] = f"operating point: {line.strip()}"
             return point
         match = _VALUE.match(line)

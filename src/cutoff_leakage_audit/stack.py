@@ -30,9 +30,6 @@ SOLVE_HALVINGS   = 100
 # about 7 %, and a factor-of-2 error or the wrong device type falls outside.
 HAND_AGREEMENT   = 1.25
 
-# Output lines that void a session
-_ERROR = re.compile(r"error|fail|singular|timestep too small|abort|transient op|no convergence|"
-                    r"iteration limit|not found|cannot|unknown|no such|\bnan\b|\binf\b", re.I)
 _NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*(\S+)\s*=\s*({_NUMBER})\s*$")
 _MARKER = re.compile(r"^@@ (state|point) (\d+)(?: (tran|op))?\s*$")
@@ -253,23 +250,16 @@ def stack_deck(cell_states, corner, ports, netlist_text, kit_version, plans, lon
         max_step_ps=session.MAX_STEP_PS, states=rows, lones=lones)
 
 
-def _first_error(text):
-    for line in text.splitlines():
-        if _ERROR.search(line):
-            return line.strip()
-    return None
-
-
 def _check_exit(code, text, log_path):
     if code != 0:
-        line = _first_error(text)
+        line = session.first_error(text)
         detail = f": {line}" if line else ""
         raise StackError(f"ngspice exited with code {code}{detail}; see {log_path}")
 
 
 def _blocks(text, kind, log_path):
     """Printed values per marked block; any error line or an early end raises."""
-    line = _first_error(text)
+    line = session.first_error(text)
     if line:
         raise StackError(f"ngspice: {line}; see {log_path}")
     blocks = {}

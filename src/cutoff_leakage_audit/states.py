@@ -370,16 +370,8 @@ def allowed_outputs(storage, pins, inputs):
         pairs = {(value, 1 - value)}
     else:
         pairs = {(0, 1), (1, 0)}
-    vectors = set()
-    for stored, inverse in pairs:
-        env = {**inputs, first: stored, second: inverse}
-        vector = []
-        for pin in pins:
-            if pin.function is None:
-                raise StateError(f"output {pin.name} has no function")
-            vector.append((pin.name, pin.function.eval(env)))
-        vectors.add(tuple(vector))
-    return vectors
+    return {_output_vector(pins, {**inputs, first: stored, second: inverse})
+            for stored, inverse in pairs}
 
 
 _LEVELS = {"L": {0}, "H": {1}, "-": {0, 1}, "N": {0, 1}}
@@ -405,16 +397,17 @@ def _statetable_outputs(storage, pins, inputs):
         raise StateError(f"statetable: {len(row_hits)} rows match inputs {inputs}")
     if row_hits[0] not in ("L", "H", "N"):
         raise StateError(f"statetable next value '{row_hits[0]}' is not L, H or N")
-    vectors = set()
-    for stored in sorted(_LEVELS[row_hits[0]]):
-        env = {**inputs, internal[0]: stored}
-        vector = []
-        for pin in pins:
-            if pin.function is None:
-                raise StateError(f"output {pin.name} has no function")
-            vector.append((pin.name, pin.function.eval(env)))
-        vectors.add(tuple(vector))
-    return vectors
+    return {_output_vector(pins, {**inputs, internal[0]: stored})
+            for stored in sorted(_LEVELS[row_hits[0]])}
+
+
+def _output_vector(pins, env):
+    vector = []
+    for pin in pins:
+        if pin.function is None:
+            raise StateError(f"output {pin.name} has no function")
+        vector.append((pin.name, pin.function.eval(env)))
+    return tuple(vector)
 
 
 def _forced(value):

@@ -11,22 +11,27 @@ Two commands do all set-up on a fresh machine of this project's kind. The first 
 | main job | `make run` |
 | tests | `make test` |
 
-`make run` calls `cutoff-leakage-audit run`, which performs every stage for the cells built so far (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at slow_1p08V_125C). Add `--publish` to copy the written libraries into `liberty/` for committing. `make test` builds the CI sample afresh, runs pytest, runs `signoff run` on both sign-off configurations and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
+`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at slow_1p08V_125C. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
 
 Each stage also has its own subcommand, which reads only what the stage before it wrote into `build/`.
 
 | subcommand | stage |
 |---|---|
-| `states` | static states from the netlist, checked against the kit's `ff` or `latch` group |
-| `measure` | one ngspice session per cell and corner over all states and 17 temperatures, the function check with the transient's verdict, and pin capacitance |
-| `audit` | findings on the shipped groups and the kit median gate |
+| `states` | static states from the netlist, checked against the kit's `ff`, `latch` or `statetable` group |
+| `measure` | one ngspice session per cell and corner over all states and 17 temperatures, and the function check with the transient's verdict |
+| `stacks` | the off series stacks of every state at the written corner, against a lone off device |
+| `audit`, `report` | every finding on the shipped groups, the kit median gate, worst, best and parking states; Markdown and CSV in `build/report/` |
+| `capacitance` | input pin capacitance at the written corner |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
+| `bench` | one session per cell against one ngspice process per state and temperature |
 | `pending [FILE]` | the pending list, failing on a row that names an accuracy gate |
+
+The options `--cells`, `--corners` and `--jobs` come before the subcommand, for example `cutoff-leakage-audit --cells sg13g2_dlhq_1 --corners slow_1p08V_125C measure`.
 
 ## 2. Tools the project needs
 
-The tools below must be on `PATH`. The PDK is found through `PDK_ROOT`, which must hold `ihp-sg13g2`.
+The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is found through `PDK_ROOT`, which must hold `ihp-sg13g2`.
 
 | tool | use |
 |---|---|
@@ -39,7 +44,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SI
 
 ## 3. Results
 
-Figures are given with the run that made them in `doc/datasheet.rst`. The written libraries are committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet.
+Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The timing of the four cells outside the sample is not rebuilt in CI, only judged again by `signoff`; no cell carries timing tables yet.
 
 ## 4. Layout
 
