@@ -26,9 +26,14 @@ def test_short_bench_reports_both_methods(kit_root, ngspice, capsys, tmp_path):
     assert float(one.group(2)) > 0 and float(each.group(2)) > 0
 
     # Ratio and agreement
+    # Each figure is printed to 0.01, so the ratio of the printed figures is
+    # only known within the bounds that rounding leaves.
     ratio = re.search(r"CPU ratio, per point / one session: ([\d.]+)", text)
-    assert ratio and float(ratio.group(1)) == pytest.approx(
-        float(each.group(2)) / float(one.group(2)), abs=0.01)
+    assert ratio, text
+    single, points = float(one.group(2)), float(each.group(2))
+    low = (points - 0.005) / (single + 0.005) - 0.005
+    high = (points + 0.005) / (single - 0.005) + 0.005
+    assert low <= float(ratio.group(1)) <= high
     assert "agreement: 12 of 12 points within 1e-06 relative power, largest difference" in text
     assert text.rstrip().endswith("BENCH PASS")
 
@@ -105,3 +110,11 @@ def test_failed_or_missing_point_fails(pair, swapped):
     assert any("state 2 " in problem and "no point from" in problem for problem in problems)
     _, code = bench.report("sg13g2_dlhq_1", "slow_1p08V_125C", [-40, 125], 1, first, second)
     assert code == 1
+
+
+def test_ratio_is_per_point_over_one_session(pair):
+    first, second = copy.deepcopy(pair)
+    first["cpu_s"], second["cpu_s"] = 2.0, 7.0
+    text, code = bench.report("sg13g2_dlhq_1", "slow_1p08V_125C", [-40, 125], 1, first, second)
+    assert code == 0
+    assert "CPU ratio, per point / one session: 3.50" in text
