@@ -97,17 +97,17 @@ library (cla_sg13g2_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.003549351;
-      rise_capacitance : 0.003552986;
-      fall_capacitance : 0.003545715;
+      capacitance : 0.00354939;
+      rise_capacitance : 0.003553069;
+      fall_capacitance : 0.003545711;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001308924;
-      rise_capacitance : 0.001309116;
-      fall_capacitance : 0.001308733;
+      capacitance : 0.001627582;
+      rise_capacitance : 0.001629241;
+      fall_capacitance : 0.001625923;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -200,17 +200,17 @@ library (cla_sg13g2_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.003549311;
-      rise_capacitance : 0.00355288;
-      fall_capacitance : 0.003545742;
+      capacitance : 0.003549363;
+      rise_capacitance : 0.003552986;
+      fall_capacitance : 0.003545739;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001308924;
-      rise_capacitance : 0.001309116;
-      fall_capacitance : 0.001308733;
+      capacitance : 0.001627582;
+      rise_capacitance : 0.001629241;
+      fall_capacitance : 0.001625924;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -572,49 +572,49 @@ library (cla_sg13g2_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.003553955;
-      rise_capacitance : 0.003552269;
-      fall_capacitance : 0.003555641;
+      capacitance : 0.003554037;
+      rise_capacitance : 0.003552412;
+      fall_capacitance : 0.003555661;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001614114;
-      rise_capacitance : 0.001613522;
-      fall_capacitance : 0.001614706;
+      capacitance : 0.002022032;
+      rise_capacitance : 0.00202185;
+      fall_capacitance : 0.002022214;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.002021802;
-      rise_capacitance : 0.002021696;
-      fall_capacitance : 0.002021909;
+      capacitance : 0.002021658;
+      rise_capacitance : 0.002021516;
+      fall_capacitance : 0.0020218;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SCD) {
       direction : input;
-      capacitance : 0.001652293;
-      rise_capacitance : 0.001652111;
-      fall_capacitance : 0.001652475;
+      capacitance : 0.001859058;
+      rise_capacitance : 0.00185881;
+      fall_capacitance : 0.001859307;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SCE) {
       direction : input;
-      capacitance : 0.003453732;
-      rise_capacitance : 0.003452546;
-      fall_capacitance : 0.003454917;
+      capacitance : 0.003453728;
+      rise_capacitance : 0.003452543;
+      fall_capacitance : 0.003454913;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (SET_B) {
       direction : input;
-      capacitance : 0.005166019;
-      rise_capacitance : 0.005166135;
-      fall_capacitance : 0.005165903;
+      capacitance : 0.004575705;
+      rise_capacitance : 0.0045751;
+      fall_capacitance : 0.00457631;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -754,18 +754,18 @@ library (cla_sg13g2_slow_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.002649724;
-      rise_capacitance : 0.002652711;
-      fall_capacitance : 0.002646737;
+      capacitance : 0.002649722;
+      rise_capacitance : 0.002652713;
+      fall_capacitance : 0.002646731;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE_N) {
       direction : input;
       clock : true;
-      capacitance : 0.003051942;
-      rise_capacitance : 0.003056799;
-      fall_capacitance : 0.003047084;
+      capacitance : 0.003051737;
+      rise_capacitance : 0.00305663;
+      fall_capacitance : 0.003046845;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -856,18 +856,18 @@ library (cla_sg13g2_slow_1p08V_125C) {
       direction : input;
       clock : true;
       clock_gate_clock_pin : true;
-      capacitance : 0.005617091;
-      rise_capacitance : 0.005627095;
-      fall_capacitance : 0.005607087;
+      capacitance : 0.005455306;
+      rise_capacitance : 0.005448218;
+      fall_capacitance : 0.005462394;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE) {
       direction : input;
       clock_gate_enable_pin : true;
-      capacitance : 0.002113516;
-      rise_capacitance : 0.002117449;
-      fall_capacitance : 0.002109583;
+      capacitance : 0.002649668;
+      rise_capacitance : 0.002645315;
+      fall_capacitance : 0.002654021;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

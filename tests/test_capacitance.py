@@ -191,3 +191,44 @@ def test_parallel_pins_keep_their_own_runs(kit_root, ngspice, slow_corner, cell_
     alone = capacitance.measure_capacitance(kit_root, tmp_path / "alone", found, slow_corner,
                                             path, pins=["GATE"])
     assert results[1]["pins"]["GATE"]["capacitance"] == alone["pins"]["GATE"]["capacitance"]
+
+
+# ============================================================================
+# Functional vectors
+# ============================================================================
+
+@pytest.mark.parametrize("pin, held, functional", [
+    ("D",       {"CLK": 0, "RESET_B": 1},                     True),
+    ("D",       {"CLK": 0, "RESET_B": 0},                     False),
+    ("RESET_B", {"CLK": 1, "D": 0},                           True),
+    ("D",       {"CLK": 1, "SCD": 0, "SCE": 0, "RESET_B": 1, "SET_B": 1}, True),
+    ("D",       {"CLK": 1, "SCD": 0, "SCE": 1, "RESET_B": 1, "SET_B": 1}, False),
+    ("SCD",     {"CLK": 1, "D": 0, "SCE": 1, "RESET_B": 1, "SET_B": 1},   True),
+    ("SCD",     {"CLK": 1, "D": 0, "SCE": 0, "RESET_B": 1, "SET_B": 1},   False),
+    ("SCE",     {"CLK": 1, "D": 0, "SCD": 1, "RESET_B": 1, "SET_B": 1},   True),
+    ("RESET_B", {"CLK": 1, "D": 0, "SCD": 0, "SCE": 0, "SET_B": 0},       False),
+])
+def test_functional_vectors(pin, held, functional):
+    assert capacitance.normal_operation(pin, held) == functional
+
+
+def test_dfrbp_d_is_measured_out_of_reset(cell_states):
+    found, _ = cell_states("sg13g2_dfrbp_1")
+    vectors = capacitance.held_vectors(found, "D")
+    assert sorted(vector["CLK"] for vector in vectors) == [0, 1]
+    assert all(vector["RESET_B"] == 1 for vector in vectors)
+
+
+@pytest.mark.spice
+def test_small_signal_agrees_on_dfrbp_d(kit_root, ngspice, slow_corner, cell_states, tmp_path):
+    # Second simulation where the load depends on another input: D with
+    # RESET_B high also switches the NAND node Db.
+    found, path = cell_states("sg13g2_dfrbp_1")
+    held = {"CLK": 0, "RESET_B": 1}
+    result = capacitance.measure_capacitance(kit_root, tmp_path, found, slow_corner, path,
+                                             pins=["D"])
+    vector = next(item for item in result["pins"]["D"]["vectors"] if item["held"] == held)
+    check = capacitance.ac_capacitance(kit_root, tmp_path, found, slow_corner, path, "D", held)
+    for key in ("rise_capacitance", "fall_capacitance"):
+        assert vector[key] == pytest.approx(check["capacitance"], rel=AGREEMENT), key
+    assert result["pins"]["D"]["capacitance"] > 1.4e-15

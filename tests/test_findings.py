@@ -171,12 +171,28 @@ def test_mislabel_picks_the_closer_state(near, far):
     assert f"fits state {label} at" in findings[0].text
 
 
-@pytest.mark.parametrize("own_fit, flagged", [(1.0003, False), (1.03, False), (1.031, True)])
-def test_mislabel_needs_the_own_state_to_miss(own_fit, flagged):
-    # A stranger fits at 0.01%: the own state must still miss the 3% fit.
+@pytest.mark.parametrize("own_fit, flagged", [(1.0003, False), (1.0149, False), (1.015, True)])
+def test_mislabel_floor_on_the_own_state(own_fit, flagged):
+    # A stranger fits at 0.01%: the own state must still lie 1.5% away.
+    assert audit.MISLABEL_FLOOR == 0.015
     cell, measured = mislabel_case(SHIPPED / 1.0001, SHIPPED / own_fit)
     findings = audit.mislabel_findings(cell, make_states(), measured)
     assert subjects(findings) == (["!D&!EN&!Q"] if flagged else [])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_mislabel_finds_two_swapped_values(order):
+    # Two states of one vector 2.46% apart, their groups' values exchanged;
+    # every state is still matched once, so only this rule can see it.
+    low, high = 2677.8, 2744.5
+    measured = [low, high, 300.0, 400.0, 500.0, 600.0]
+    values = [high, low, 300.0, 400.0, 500.0, 600.0]
+    if order:
+        measured[0], measured[1] = measured[1], measured[0]
+        values[0], values[1] = values[1], values[0]
+    cell = make_cell(LATCH_WHENS, values)
+    findings = audit.mislabel_findings(cell, make_states(), powers(measured))
+    assert sorted(subjects(findings)) == ["!D&!EN&!Q", "!D&!EN&Q"]
 
 
 @pytest.mark.parametrize("fit", [1.0, 1.01])

@@ -153,3 +153,27 @@ def test_session_cut_short_is_an_error(cell_states, slow_corner):
     text = "@@ state 0 tran\nNo. of Data Rows : 161\n"
     point = _parse(cell_states, slow_corner, text)
     assert point["power_w"] is None and "ended early" in point["error"]
+
+
+def test_error_before_the_first_state_voids_every_point(cell_states, slow_corner):
+    text = "Error: could not find model sg13_lv_nmos\n" + _printout(0.0, 1.08, 0.0)
+    point = _parse(cell_states, slow_corner, text)
+    assert point["power_w"] is None and "before the first state" in point["error"]
+
+
+def test_note_in_set_up_belongs_to_its_own_state(cell_states, slow_corner):
+    # State 1's reset and transient fall back to a transient operating point
+    # after state 0's last print: state 0 keeps its number, state 1 does not.
+    found, _ = cell_states("sg13g2_dlhq_1")
+    first = next(item for item in found.states if item.inputs == {"D": 0, "GATE": 1})
+    second = next(item for item in found.states if item.inputs == {"D": 1, "GATE": 1})
+    first = type(first)(**{**first.__dict__, "index": 0})
+    second = type(second)(**{**second.__dict__, "index": 1})
+    text = (_printout(0.0, 1.08, 0.0).replace("@@ end\n", "")
+            + "@@ state 1 tran\nNote: Transient op started\n"
+            + "Note: Transient op finished successfully\n@@ state 1 temp 125\n"
+            + "i(vvdd) = -1.0e-09\ni(vd) = 1.0e-12\ni(vgate) = -2.0e-12\n"
+            + "v(xdut.qint) = 1.08\nv(xdut.qint_b) = 0.0\nv(q) = 1.08\n@@ end\n")
+    records = session.parse_leakage(text, found, slow_corner, [125], [first, second])
+    assert records[0]["points"]["125"]["error"] is None
+    assert "Transient op" in records[1]["points"]["125"]["error"]

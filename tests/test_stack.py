@@ -267,3 +267,20 @@ def test_cached_table_and_markdown(measured, kit_root, slow_corner):
     rows = [line for line in text.splitlines() if line.startswith("| ") and "XN12 / XN13" in line]
     assert len(rows) == 4
     assert "single off devices, largest" in text
+
+
+@pytest.mark.spice
+def test_cold_stack_with_disagreeing_ends_gives_no_factor(kit_root, ngspice, slow_corner,
+                                                          cell_states, tmp_path):
+    # At mos_ss and -40 C the inner node net9 of XN5/XN6 is fed by more than
+    # XN5's channel: XN5 carries about 3 aA, XN6 about 530 aA.
+    found, path = cell_states("sg13g2_dfrbp_1")
+    cold = dataclasses.replace(slow_corner, temp=-40.0)
+    state = next(item for item in found.states
+                 if item.inputs == {"CLK": 0, "D": 0, "RESET_B": 1} and item.outputs["Q"] == 0)
+    table = stack.stack_table(kit_root, tmp_path, found, cold, path)
+    record = next(item for item in table["states"] if item["index"] == state.index)
+    item = next(entry for entry in record["stacks"] if entry["devices"] == ["XN5", "XN6"])
+    assert item["end_spread"] > stack.END_AGREEMENT
+    assert item["factor"] is None
+    assert "not given" in stack.markdown(table)

@@ -97,17 +97,17 @@ library (cla_sg13g2_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.003549351;
-      rise_capacitance : 0.003552986;
-      fall_capacitance : 0.003545715;
+      capacitance : 0.00354939;
+      rise_capacitance : 0.003553069;
+      fall_capacitance : 0.003545711;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001308924;
-      rise_capacitance : 0.001309116;
-      fall_capacitance : 0.001308733;
+      capacitance : 0.001627582;
+      rise_capacitance : 0.001629241;
+      fall_capacitance : 0.001625923;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

@@ -13,6 +13,7 @@ KIT_MEDIAN_LIMIT     = 0.40
 VALUE_FACTOR         = 2.0
 MISLABEL_FIT         = 0.03
 MISLABEL_SEPARATION  = 3.0
+MISLABEL_FLOOR       = 0.015   # above the 1.13% widest residual of clean cells
 CELL_FIGURE_LIMIT    = 0.01
 CORNER_SCALING_LIMIT = 0.25
 PICOWATT             = 1e-12
@@ -344,14 +345,11 @@ def mislabel_findings(cell, states, measured, matching=None):
                                                         state.label))
         if best.index in own_indices or _rounded(distance[best.index]) > _rounded(fit):
             continue
-        limit = MISLABEL_SEPARATION * distance[best.index]
+        # The own states must also lie beyond the floor: in sg13g2_sdfbbp_1
+        # states lie 0.01% apart, and the separation alone flagged a group
+        # whose own state fits within 0.03%.
+        limit = max(MISLABEL_SEPARATION * distance[best.index], math.log1p(MISLABEL_FLOOR))
         if any(_rounded(distance[state.index]) < _rounded(limit) for state in own):
-            continue
-
-        # A group whose own state already fits within the limit is labelled
-        # right, however close a stranger fits: in sg13g2_sdfbbp_1 states lie
-        # 0.01% apart, and the separation alone flagged an own fit of 0.03%.
-        if any(_rounded(distance[state.index]) <= _rounded(fit) for state in own):
             continue
 
         own_text = ", ".join(f"{state.label} at {powers[state.index] / PICOWATT:.1f} pW"

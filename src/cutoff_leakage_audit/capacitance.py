@@ -30,6 +30,11 @@ RISE_STEP        = 2                  # measured edges, as steps into the cycle
 FALL_STEP        = 3
 WINDOW_TOLERANCE = 1e-5               # relative, printed window against the asked one
 
+# Functional operation, by pin name as the kit's cells use them
+ASYNC_INACTIVE   = {"RESET_B": 1, "SET_B": 1}
+TEST_MODE        = {"SCE": 0}
+SCAN_DATA        = {"SCD": {"SCE": 1}}
+
 # Small-signal check
 AC_FREQUENCY     = 10e6
 AC_POINTS        = 81                 # bias points over the swing, both rails included
@@ -52,8 +57,22 @@ def _vector_label(vector):
     return " ".join(f"{pin}={level}" for pin, level in vector.items()) or "no other input"
 
 
+def normal_operation(pin, held):
+    """True when the other inputs hold the cell in functional operation for pin.
+
+    A data pin's load depends on what it drives: with reset asserted the NAND
+    behind D of sg13g2_dfrbp_1 does not switch and D shows 0.99 fF, against
+    1.63 fF in operation, so only functional vectors are averaged.
+    """
+    for name, level in ASYNC_INACTIVE.items():
+        if name != pin and held.get(name, level) != level:
+            return False
+    mode = SCAN_DATA.get(pin, TEST_MODE)
+    return all(held.get(name, level) == level for name, level in mode.items() if name != pin)
+
+
 def held_vectors(cell_states, pin):
-    """Distinct vectors of the other inputs under which pin swings between two static states."""
+    """Functional vectors of the other inputs under which pin swings between two static states."""
     if pin not in cell_states.inputs:
         raise CapacitanceError(f"{cell_states.cell}: '{pin}' is not an input pin; "
                                f"inputs are {', '.join(cell_states.inputs)}")
@@ -61,7 +80,8 @@ def held_vectors(cell_states, pin):
     for state in cell_states.states:
         held = {name: level for name, level in state.inputs.items() if name != pin}
         levels.setdefault(tuple(held.items()), set()).add(state.inputs[pin])
-    return [dict(key) for key, found in levels.items() if found == {0, 1}]
+    return [dict(key) for key, found in levels.items()
+            if found == {0, 1} and normal_operation(pin, dict(key))]
 
 
 def _clock_in(cell_states, pin, held):
@@ -289,6 +309,11 @@ def cell_capacitance(root, build, cell, corner_name, pins=None, use_cache=True):
 
 
 # ============================================================================
+# Functional operation, by pin name as the kit's cells use them
+ASYNC_INACTIVE   = {"RESET_B": 1, "SET_B": 1}
+TEST_MODE        = {"SCE": 0}
+SCAN_DATA        = {"SCD": {"SCE": 1}}
+
 # Small-signal check
 # ============================================================================
 

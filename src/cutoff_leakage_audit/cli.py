@@ -368,23 +368,70 @@ def stage_liberty(context, sample=False, excluded=()):
     return written
 
 
-def stage_check(context, sample=False, excluded=()):
-    cells, folder = _library_targets(context, sample)
+def _measured_capacitance(context, cell, corner_name):
+    measured = _read_json(context.path("capacitance", f"{cell}__{corner_name}.json"), "capacitance")
+    return {pin: {"capacitance": values["capacitance"], "rise": values["rise_capacitance"],
+                  "fall": values["fall_capacitance"]}
+            for pin, values in measured["pins"].items()}
+
+
+def check_library(context, path, corner_name, cells):
+    """The written file read back against this build's measurements, as problem lines."""
+    if not Path(path).is_file():
+        raise StageError(f"{path} is missing; run the 'liberty' stage first")
+    corner = context.corners[corner_name]
     problems = []
+    present = shipped.cell_names(path)
+    for cell in present:
+        if cell not in cells:
+            problems.append(f"{path}: cell {cell} is written but was not measured in this build")
+    for cell in cells:
+        if cell not in present:
+            problems.append(f"{path}: cell {cell} is missing")
+            continue
+        cell_states = load_states(context, cell)
+        powers, _ = corner_powers(load_result(context, cell, corner_name), corner)
+        problems += liberty.check_cell(path, cell_states, powers,
+                                       _measured_capacitance(context, cell, corner_name))
+    return problems
+
+
+def stage_check(context, sample=False, excluded=(), path=None):
+    if path is None:
+        cells, folder = _library_targets(context, sample)
+        cells = [cell for cell in cells if cell not in excluded]
+        targets = [(folder / f"{liberty.library_name(name)}.lib", name, cells)
+                   for name in WRITTEN_CORNERS if name in context.corners]
+    else:
+        names = [name for name in WRITTEN_CORNERS if liberty.library_name(name) == Path(path).stem]
+        if not names or names[0] not in context.corners:
+            raise StageError(f"{path}: not a library of a written corner in this run")
+        targets = [(Path(path), names[0], list(context.cells))]
+    problems = []
+    for target, name, cells in targets:
+        problems += check_library(context, target, name, cells)
+    if problems:
+        raise StageError("written library does not read back as measured:\n  " + "\n  ".join(problems))
+    for target, _, cells in targets:
+        log(f"check: {target} reads back as measured ({len(cells)} cells: when strings, "
+            f"leakage and pin capacitance)")
+
+
+def stage_check_committed(context):
+    """The committed libraries against this build's measurements."""
+    if sorted(context.cells) != sorted(kitmod.CELLS):
+        log("check: committed libraries not checked, because this run measured only "
+            + ", ".join(context.cells))
+        return
     for name in WRITTEN_CORNERS:
         if name not in context.corners:
             continue
-        corner = context.corners[name]
-        path = folder / f"{liberty.library_name(name)}.lib"
-        if not path.is_file():
-            raise StageError(f"{path} is missing; run the 'liberty' stage first")
-        for cell in [cell for cell in cells if cell not in excluded]:
-            cell_states = load_states(context, cell)
-            powers, _ = corner_powers(load_result(context, cell, name), corner)
-            problems += liberty.check_cell(path, cell_states, powers)
-    if problems:
-        raise StageError("written library does not read back as measured:\n  " + "\n  ".join(problems))
-    log(f"check: every state is matched by exactly one when string, values as measured ({folder})")
+        stage_check(context, path=Path("liberty") / f"{liberty.library_name(name)}.lib")
+        sample = Path("liberty", "sample") / f"{liberty.library_name(name)}.lib"
+        problems = check_library(context, sample, name, list(SAMPLE_CELLS))
+        if problems:
+            raise StageError(f"{sample} does not read back as measured:\n  " + "\n  ".join(problems))
+        log(f"check: {sample} reads back as measured")
 
 
 # ============================================================================
@@ -416,13 +463,16 @@ def _parser():
         item = commands.add_parser(name, help={"liberty": "write the Liberty library",
                                                "check": "read the written library back"}[name])
         item.add_argument("--sample", action="store_true", help="the CI sample library")
+        if name == "check":
+            item.add_argument("--library", help="check this Liberty file instead")
     pending_command = commands.add_parser("pending", help="print the pending list; fail on a gate")
     pending_command.add_argument("path", nargs="?", default="signoff/pending")
     run = commands.add_parser("run", help="every stage in order")
     run.add_argument("--publish", action="store_true",
                      help="copy the written libraries to liberty/ for committing")
     run.add_argument("--sample", action="store_true",
-                     help="write only the CI sample library; every cell is still measured")
+                     help="write only the CI sample library; every cell is still measured "
+                          "and the committed libraries are checked against the measurements")
     return parser
 
 
@@ -458,7 +508,7 @@ def main(argv=None):
         elif args.command == "liberty":
             stage_liberty(context, args.sample)
         elif args.command == "check":
-            stage_check(context, args.sample)
+            stage_check(context, args.sample, path=args.library)
         elif args.command == "run":
             stage_states(context)
             stage_measure(context)
@@ -468,13 +518,13 @@ def main(argv=None):
             libraries = [True] if args.sample else [False, True]
             if not set(SAMPLE_CELLS) <= set(context.cells):
                 libraries = [False]
-            written = [cell for cell in context.cells if cell in SAMPLE_CELLS or not args.sample]
-            stage_capacitance(context, [cell for cell in written if cell not in missed])
+            stage_capacitance(context, [cell for cell in context.cells if cell not in missed])
             for sample in libraries:
                 stage_liberty(context, sample, excluded=missed)
                 stage_check(context, sample, excluded=missed)
             if args.publish:
                 _publish(context)
+            stage_check_committed(context)
             if failures:
                 raise StageError("kit median gate failed; left out of the written library: "
                                  + ", ".join(missed) + "\n  " + "\n  ".join(failures))

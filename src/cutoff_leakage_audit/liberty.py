@@ -230,20 +230,45 @@ def _cell_text(cell):
 # Read-back check
 # ============================================================================
 
-def check_cell(path, cell_states, powers):
-    """Problems of one written cell against its measured states, as text lines.
+def check_cell(path, cell_states, powers, capacitances=None):
+    """Problems of one written cell against its measurements, as text lines.
 
     This is the audit run on the written file: every reachable state must be
-    matched by exactly one when string, and each value must be the measured one.
+    matched by exactly one when string, and each value must be the measured
+    one. capacitances maps input pins to their measured figures in farads.
     """
     written = shipped.read_cell(path, cell_states.cell)
+    problems = _capacitance_problems(path, cell_states, capacitances) if capacitances else []
     matching = audit.match_groups(written, cell_states)
-    problems = [f"{cell_states.cell}: {finding.text}"
-                for finding in audit.coverage_findings(matching)]
+    problems += [f"{cell_states.cell}: {finding.text}"
+                 for finding in audit.coverage_findings(matching)]
     for row in audit.compare(written, cell_states, powers, matching=matching):
         if row.error is None:
             problems.append(f"{row.name}: {row.reason}")
         elif row.error > VALUE_TOLERANCE:
             problems.append(f"{row.name}: written {row.shipped_pw:.7g} pW, "
                             f"its states measure {row.measured_pw:.7g} pW")
+    return problems
+
+
+def _capacitance_problems(path, cell_states, capacitances):
+    library = shipped.read_library(path)
+    group = library.get_group("cell", cell_states.cell)
+    pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+    problems = []
+    for name, measured in capacitances.items():
+        pin = pins.get(name)
+        if pin is None:
+            problems.append(f"{cell_states.cell}: pin {name} is not written")
+            continue
+        for key, figure in (("capacitance", "capacitance"), ("rise_capacitance", "rise"),
+                            ("fall_capacitance", "fall")):
+            value = pin[key]
+            if value is None:
+                problems.append(f"{cell_states.cell}: pin {name} has no {key}")
+                continue
+            written = float(value) * CAPACITANCE_SCALE
+            if abs(written - measured[figure]) > VALUE_TOLERANCE * abs(measured[figure]):
+                problems.append(f"{cell_states.cell}: pin {name} {key} is {written:.7g} F, "
+                                f"measured {measured[figure]:.7g} F")
     return problems

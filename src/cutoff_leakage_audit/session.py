@@ -163,8 +163,11 @@ def parse_leakage(text, cell_states, corner, temps, states=None):
     blocks = {}
     current = None
     ended = False
+    before = None
     for line in text.splitlines():
         marker = _MARKER.match(line.strip())
+        if not blocks and not marker and before is None and ERROR_LINE.search(line):
+            before = line.strip()
         if marker:
             if line.strip() == "@@ end":
                 ended = True
@@ -182,7 +185,7 @@ def parse_leakage(text, cell_states, corner, temps, states=None):
         tran_lines = blocks.get((state.index, "tran"))
         for temp in temps:
             points[_temp_key(temp)] = _point(state, blocks.get((state.index, float(temp))),
-                                              tran_lines, cell_states, corner, ended)
+                                              tran_lines, cell_states, corner, ended, before)
         records.append({"index": state.index, "label": state.label, "points": points})
     return records
 
@@ -191,15 +194,18 @@ def _temp_key(temp):
     return f"{float(temp):g}"
 
 
-def _point(state, lines, tran_lines, cell_states, corner, ended):
+def _point(state, lines, tran_lines, cell_states, corner, ended, before=None):
     point = {"power_w": None, "power_vdd_w": None, "voltages": {}, "currents": {},
              "held": False, "error": None}
+    if before is not None:
+        point["error"] = f"before the first state: {before}"
+        return point
     if tran_lines is None:
         point["error"] = "the clock-in transient never started"
         return point
     for line in tran_lines:
         if ERROR_LINE.search(line):
-            point["error"] = f"clock-in transient: {line.strip()}"
+            point["error"] = f"state set-up or clock-in transient: {line.strip()}"
             return point
     if lines is None:
         point["error"] = "no operating point was printed" + ("" if ended else " (session ended early)")

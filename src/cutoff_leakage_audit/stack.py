@@ -30,6 +30,10 @@ SOLVE_HALVINGS   = 100
 # about 7 %, and a factor-of-2 error or the wrong device type falls outside.
 HAND_AGREEMENT   = 1.25
 
+# Channel currents of a stack's two end devices, largest over smallest. A
+# pmos stack's junction share reaches about 12 % at slow_1p08V_125C.
+END_AGREEMENT    = 1.25
+
 _NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*(\S+)\s*=\s*({_NUMBER})\s*$")
 _MARKER = re.compile(r"^@@ (state|point) (\d+)(?: (tran|op))?\s*$")
@@ -331,13 +335,20 @@ def parse_stacks(text, subckt, cell_states, corner, plans, log_path="deck.log"):
             lone_current = abs(_read(block, lone["probe"], where))
             if current == 0.0 or lone_current == 0.0:
                 raise StackError(f"{where}: zero current through {'/'.join(stack.devices)}")
+
+            # Ends that disagree beyond the junction share mean that current
+            # other than the channel's feeds an inner node (seen in
+            # sg13g2_dfrbp_1 XN5/XN6 at mos_ss and -40 C), so no factor is given.
+            ends = (currents[stack.devices[0]], currents[stack.devices[-1]])
+            spread = max(ends) / min(ends) if min(ends) > 0 else math.inf
+            factor = lone_current / current if spread <= END_AGREEMENT else None
             stacks.append({
                 "devices": stack.devices, "kind": stack.kind, "high": stack.high, "low": stack.low,
                 "inner": stack.inner, "lone_size": stack.lone,
                 "vds": voltage(stack.high) - voltage(stack.low),
                 "inner_voltages": {node: voltage(node) for node in stack.inner},
                 "device_currents": currents, "current": current,
-                "lone_current": lone_current, "factor": lone_current / current,
+                "lone_current": lone_current, "factor": factor, "end_spread": spread,
             })
         singles = []
         for single in plan["singles"]:
@@ -546,7 +557,7 @@ def markdown(table):
             lines.append(
                 f"| {state} | {' / '.join(stack['devices'])} | {stack['kind']} "
                 f"| {stack['high']} → {stack['low']} | {inner} | {_picoamps(stack['current'])} "
-                f"| {_picoamps(stack['lone_current'])} | {stack['factor']:.2f} |")
+                f"| {_picoamps(stack['lone_current'])} | {_factor(stack)} |")
             state = ""
 
         # Single off devices, summed
@@ -560,3 +571,9 @@ def markdown(table):
             f"{largest['device']} ({_picoamps(largest['current'])} pA) | | | | {_picoamps(total)} "
             f"| | |")
     return "\n".join(lines) + "\n"
+
+
+def _factor(stack):
+    if stack["factor"] is None:
+        return f"not given: end devices differ {stack['end_spread']:.2f} times"
+    return f"{stack['factor']:.2f}"

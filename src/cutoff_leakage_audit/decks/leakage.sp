@@ -38,6 +38,7 @@ set num_threads=1
 {% for state in states %}
 
 * State {{ state.index }}: {{ state.label }}
+echo "@@ state {{ state.index }} tran"
 {% for pin in inputs %}
 {% for step in range(steps) %}
 alterparam s_{{ pin }}_{{ step }}={{ state.steps[pin][step] }}
@@ -49,7 +50,6 @@ alterparam {{ node.param }}=0
 {% endfor %}
 alterparam hold=0
 reset
-echo "@@ state {{ state.index }} tran"
 tran {{ '%g' % max_step_ps }}p {{ '%g' % (steps * step_ns) }}n 0 {{ '%g' % max_step_ps }}p
 {% for node in nodes %}
 let {{ node.param }} = v({{ node.probe }})[length(v({{ node.probe }}))-1]

@@ -20,10 +20,10 @@ The findings on the kit are counted below per cell over all six corners.
 |---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | 0 | 0 | 0 | 18 | 0 | 0 | 0 | 0 |
 | sg13g2_dfrbpq_2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sg13g2_sdfbbp_1 | 360 | 0 | 6 | 0 | 0 | 18 | 6 | 1 |
+| sg13g2_sdfbbp_1 | 360 | 0 | 6 | 0 | 0 | 26 | 6 | 1 |
 | sg13g2_dlhq_1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sg13g2_dllrq_1 | 0 | 0 | 0 | 0 | 0 | 11 | 0 | 0 |
-| sg13g2_slgcp_1 | 24 | 0 | 0 | 0 | 0 | 4 | 5 | 0 |
+| sg13g2_dllrq_1 | 0 | 0 | 0 | 0 | 0 | 12 | 0 | 0 |
+| sg13g2_slgcp_1 | 24 | 0 | 0 | 0 | 0 | 5 | 5 | 0 |
 
 Parking at slow_1p08V_125C is given below (pW, all sources).
 
@@ -40,6 +40,8 @@ The mislabel and cell-figure findings at slow_1p08V_125C are listed below.
 
 - sg13g2_sdfbbp_1, unreachable: when '!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N' matches no reachable state
 - sg13g2_sdfbbp_1, mislabel: when '!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N' ships 2849.2 pW, 2818.1 pW at the cell's median ratio 1.011, which fits state CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 SET_B=1 Q=0 Q_N=1 at 2812.2 pW (+0.21%), matched by no when string; its own states: none
+- sg13g2_sdfbbp_1, mislabel: when 'CLK&!D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N' ships 3499.1 pW, 3460.9 pW at the cell's median ratio 1.011, which fits state CLK=0 D=0 RESET_B=0 SCD=1 SCE=1 SET_B=0 Q=1 Q_N=0 at 3462.0 pW (-0.03%), matched by no when string; its own states: CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 Q=1 Q_N=0 at 3551.4 pW
+- sg13g2_sdfbbp_1, mislabel: when '!CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N' ships 3441.7 pW, 3404.2 pW at the cell's median ratio 1.011, which fits state CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 Q=1 Q_N=0 at 3403.0 pW (+0.04%), matched by no when string; its own states: CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 Q=0 Q_N=1 at 3458.3 pW
 - sg13g2_sdfbbp_1, mislabel: when 'CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N' ships 4286.4 pW, 4239.7 pW at the cell's median ratio 1.011, which fits state CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 SET_B=1 Q=0 Q_N=1 at 4242.5 pW (-0.07%), claimed by 'CLK&D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N'; its own states: CLK=1 D=1 RESET_B=1 SCD=0 SCE=0 SET_B=1 Q=1 Q_N=0 at 3821.9 pW
 - sg13g2_sdfbbp_1, mislabel: when 'CLK&D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N' ships 3731.1 pW, 3690.4 pW at the cell's median ratio 1.011, which fits state CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 Q=1 Q_N=0 at 3690.1 pW (+0.01%), matched by no when string; its own states: CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=1 Q=0 Q_N=1 at 4110.7 pW
 - sg13g2_sdfbbp_1, cell figure: cell_leakage_power 3658.3 pW is +4.9% from 3487.7 pW, the equal-weight mean of the shipped values over 80 states, 60 missed state(s) filled with their measured value times the median ratio 1.011; the measured mean is 3451.2 pW
