@@ -101,9 +101,11 @@ temperature fit, which is not built yet.
 The clock-in transient steps every 2 ns with 100 ps edges and a 100 ps maximum
 time step. The leakage of a state is the power delivered by all sources (VDD
 and every input held high), and the power from VDD alone is recorded beside it.
-Pin capacitance is charge over swing under every held vector of the other
-inputs, with a 100 ps (20 to 80%) ramp; the Liberty value is the mean over the
-vectors of the rise and fall values.
+Pin capacitance is charge over swing with a 100 ps (20 to 80%) ramp, under
+every held vector of the other inputs that keeps the cell in functional
+operation: asynchronous pins inactive, scan enable low except for the scan data
+pin, which is taken with scan enable high. The Liberty value is the mean over
+those vectors of the rise and fall values.
 
 4. Cost
 =======
@@ -220,7 +222,7 @@ The rules of the audit are given below, each with its limit.
    * - unreachable
      - a ``when`` string that matches no reachable state
    * - mislabel
-     - after dividing out the cell's median shipped/measured ratio, the best-fitting state lies outside the string, fits within 3%, the string's own states are at least three times further in \|ln ratio\|, and none of them fits within 3%
+     - after dividing out the cell's median shipped/measured ratio, the best-fitting state lies outside the string and fits within 3%, and every one of the string's own states lies at least three times further in \|ln ratio\| and at least 1.5% away
    * - value
      - shipped value and measured mean differ by more than a factor of 2
    * - mixed operators
@@ -230,7 +232,10 @@ The rules of the audit are given below, each with its limit.
    * - corner scaling
      - between two corners, a group's shipped ratio differs from its measured ratio by more than 25%
 
-The findings of the same run are summarised below at slow_1p08V_125C.
+The 1.5% floor of the mislabel rule lies above the widest residual of the
+groups of sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_dlhq_1 after the median
+ratio is divided out, 1.13% over all six corners. The findings of the same run
+are summarised below at slow_1p08V_125C.
 ``reports/audit_summary.md`` counts them over all corners, and
 ``cutoff-leakage-audit report`` lists each one in ``build/report/report.md``.
 
@@ -242,7 +247,7 @@ The findings of the same run are summarised below at slow_1p08V_125C.
    * - sg13g2_dfrbp_1
      - three strings mix ``&`` and ``*``
    * - sg13g2_sdfbbp_1
-     - 60 of 80 states are missed; ``!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`` (Q high with reset asserted) is unreachable; three strings are mislabelled; ``cell_leakage_power`` is 4.9% above the mean of the shipped states
+     - 60 of 80 states are missed; ``!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N`` (Q high with reset asserted) is unreachable; five strings are mislabelled, that one included; ``cell_leakage_power`` is 4.9% above the mean of the shipped states
    * - sg13g2_dllrq_1
      - ``RESET_B*GATE_N*!D*Q`` and ``RESET_B*GATE_N*D*Q`` carry the values of their Q=0 twins (0.09% and 0.11% from them, 5.6% and 9.8% from their own states)
    * - sg13g2_slgcp_1
@@ -298,7 +303,11 @@ The picks of the same run at slow_1p08V_125C are given below (pW, all sources).
 ===============
 
 Per state, the report lists the off series stacks that the switch-level state
-shows. A stack's current is the PSP channel current (``ids``) of its end device
+shows. Where the channel currents of a stack's two end devices differ by more
+than 1.25 times, current other than the channel's feeds an inner node and the
+table gives no factor for that stack; at the corner's own temperature no stack
+of the six cells is affected, and sg13g2_dfrbp_1 XN5/XN6 at mos_ss and -40 °C
+is the test case (about 3 aA against 530 aA). A stack's current is the PSP channel current (``ids``) of its end device
 away from the body rail, and it is set against a lone off device of the same
 size at the same drain-source voltage in the same session. At one stack the
 factor is compared with the compact subthreshold form of "Leakage power"
@@ -336,20 +345,22 @@ capacitances of the same run are given below (fF).
    * - cell
      - pin capacitance (fF)
    * - sg13g2_dfrbp_1, sg13g2_dfrbpq_2
-     - CLK 3.549, D 1.309, RESET_B 3.775
+     - CLK 3.549, D 1.628, RESET_B 3.775
    * - sg13g2_sdfbbp_1
-     - CLK 3.554, D 1.614, RESET_B 2.022, SCD 1.652, SCE 3.454, SET_B 5.166
+     - CLK 3.554, D 2.022, RESET_B 2.022, SCD 1.859, SCE 3.454, SET_B 4.576
    * - sg13g2_dlhq_1
      - D 2.650, GATE 3.051
    * - sg13g2_dllrq_1
      - D 2.650, GATE_N 3.052, RESET_B 2.637
    * - sg13g2_slgcp_1
-     - CLK 5.617, GATE 2.114, SCE 2.240
+     - CLK 5.455, GATE 2.650, SCE 2.240
 
 The D pin of sg13g2_dfrbp_1 is 1.63 fF with RESET_B high and 0.99 fF with it
-low, because D then also switches the NAND node Db; the mean over vectors is
-written. A small-signal check of sg13g2_dlhq_1 pin D (C(V) over 81 bias points)
-gives 2.654 fF against 2.645 fF (rise) and 2.655 fF (fall) by charge over swing.
+low, because only out of reset does D also switch the NAND node Db, so the
+functional value is written. A small-signal check (C(V) over 81 bias points,
+integrated over the swing) agrees within 10% with charge over swing on
+sg13g2_dlhq_1 pin D (2.654 fF against 2.645 fF rise and 2.655 fF fall) and on
+sg13g2_dfrbp_1 pin D with RESET_B high (``tests/test_capacitance.py``).
 
 10. Sign-off
 ============
@@ -371,9 +382,15 @@ off. It runs whole in CI on two configurations, described below.
      - none
 
 Both ended in SIGNOFF PASS on 2026-12-20 (``signoff run``, slow_1p08V_125C).
-The command compares capacitance and leakage only roughly; the project's own
-checks are the writer's read-back check, the kit median gate and the second
-simulations of ``tests/``. The timing of the four cells outside the sample is
+The command compares leakage only roughly, and pin capacitance is declared as
+differing (``[models] differs``) in both configurations: the command swings a
+pin with the other inputs low, so D of sg13g2_dfrbp_1 is seen with RESET_B
+asserted (0.99 fF), while the library gives the functional value (1.63 fF).
+The command does not compare capacitance, and prints so. The project's own
+checks stand in: the writer's read-back check compares every written
+capacitance and leakage value with this build's measurement, on the sample and
+on the committed library in every CI run, and the small-signal second
+simulation above checks the measurement itself. The timing of the four cells outside the sample is
 not rebuilt in CI; no cell carries timing yet.
 
 11. Not built yet

@@ -177,3 +177,11 @@ def test_note_in_set_up_belongs_to_its_own_state(cell_states, slow_corner):
     records = session.parse_leakage(text, found, slow_corner, [125], [first, second])
     assert records[0]["points"]["125"]["error"] is None
     assert "Transient op" in records[1]["points"]["125"]["error"]
+
+
+def test_cache_names_the_record_format(tmp_path):
+    deck = "* deck\n.end\n"
+    session.store(tmp_path, deck, {"value": 1}, "record A")
+    assert session.cached(tmp_path, deck, "record A") == {"value": 1}
+    assert session.cached(tmp_path, deck, "record B") is None
+    assert session.cached(tmp_path, deck + "* other\n", "record A") is None

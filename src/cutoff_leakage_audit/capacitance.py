@@ -35,6 +35,10 @@ ASYNC_INACTIVE   = {"RESET_B": 1, "SET_B": 1}
 TEST_MODE        = {"SCE": 0}
 SCAN_DATA        = {"SCD": {"SCE": 1}}
 
+# Cache record formats
+RECORD           = "capacitance record 1"
+AC_RECORD        = "small-signal capacitance record 1"
+
 # Small-signal check
 AC_FREQUENCY     = 10e6
 AC_POINTS        = 81                 # bias points over the swing, both rails included
@@ -277,7 +281,7 @@ def measure_capacitance(root, build, cell_states, corner, netlist_path, pins=Non
     runs = swing_runs(cell_states, pins)
     deck = capacitance_deck(cell_states, corner, netlist_text, version, runs)
     if use_cache:
-        hit = session.cached(build, deck)
+        hit = session.cached(build, deck, RECORD)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -296,7 +300,7 @@ def measure_capacitance(root, build, cell_states, corner, netlist_path, pins=Non
         "deck_sha256": session.deck_key(deck), "slew_s": SLEW_S, "vdd": corner.vdd,
         "temp": corner.temp, "error": None, "cached": False, "pins": summarize(records),
     }
-    session.store(build, deck, result)
+    session.store(build, deck, result, RECORD)
     return result
 
 
@@ -344,7 +348,7 @@ def ac_capacitance(root, build, cell_states, corner, netlist_path, pin, held,
     version = kitmod.kit_version(root)
     deck, rows = ac_deck(cell_states, corner, netlist_path.read_text(), version, pin, held, points)
     if use_cache:
-        hit = session.cached(build, deck)
+        hit = session.cached(build, deck, AC_RECORD)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -375,5 +379,5 @@ def ac_capacitance(root, build, cell_states, corner, netlist_path, pin, held,
         "voltages": voltages, "capacitances": capacitances, "charge": charge,
         "capacitance": charge / corner.vdd, "error": None, "cached": False,
     }
-    session.store(build, deck, result)
+    session.store(build, deck, result, AC_RECORD)
     return result

@@ -31,6 +31,7 @@ MAX_STEP_PS = 100
 PAD_STEPS = 1
 
 HELD_FRACTION = 0.10
+RECORD = "leakage record 1"
 
 # Lines that void a point: ngspice falls back to a transient operating point
 # and still reports success, so that note is an error too.
@@ -255,20 +256,26 @@ def deck_key(deck):
     return hashlib.sha256(deck.encode()).hexdigest()
 
 
-def cached(build, deck):
-    path = cache_dir(build) / f"{deck_key(deck)}.json"
+def _cache_key(deck, record):
+    # The key names the record format too, so a changed parser never reads a
+    # record that an older one wrote from the same deck.
+    return hashlib.sha256(f"{record}\n{deck}".encode()).hexdigest()
+
+
+def cached(build, deck, record):
+    path = cache_dir(build) / f"{_cache_key(deck, record)}.json"
     if path.is_file():
         return json.loads(path.read_text())
     return None
 
 
-def store(build, deck, result):
+def store(build, deck, result, record):
     folder = cache_dir(build)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{deck_key(deck)}.json"
-    tmp = folder / f".{deck_key(deck)}.{os.getpid()}.tmp"
+    key = _cache_key(deck, record)
+    tmp = folder / f".{key}.{os.getpid()}.tmp"
     tmp.write_text(json.dumps(result, indent=1, sort_keys=True))
-    tmp.replace(path)
+    tmp.replace(folder / f"{key}.json")
 
 
 def has_error(result):
@@ -292,7 +299,7 @@ def measure(job):
     deck = leakage_deck(cell_states, corner, job["ports"], netlist_text, job["kit_version"],
                         temps=job["temps"], states=job.get("states"), options=job.get("options", ""))
     if job.get("use_cache", True):
-        hit = cached(build, deck)
+        hit = cached(build, deck, RECORD)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -307,7 +314,7 @@ def measure(job):
     if code != 0:
         result["error"] = f"ngspice exited with code {code}; see {run_dir / 'deck.log'}"
     if not has_error(result):
-        store(build, deck, result)
+        store(build, deck, result, RECORD)
     return result
 
 

@@ -30,6 +30,10 @@ SOLVE_HALVINGS   = 100
 # about 7 %, and a factor-of-2 error or the wrong device type falls outside.
 HAND_AGREEMENT   = 1.25
 
+# Cache record formats
+RECORD           = "stack record 2"
+SWEEP_RECORD     = "subthreshold sweep record 1"
+
 # Channel currents of a stack's two end devices, largest over smallest. A
 # pmos stack's junction share reaches about 12 % at slow_1p08V_125C.
 END_AGREEMENT    = 1.25
@@ -379,7 +383,7 @@ def stack_table(root, build, cell_states, corner, netlist_path, use_cache=True):
     plans, lones = plan_states(subckt, cell_states)
     deck = stack_deck(cell_states, corner, cell_states.ports, netlist_text, version, plans, lones)
     if use_cache:
-        hit = session.cached(build, deck)
+        hit = session.cached(build, deck, RECORD)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -398,7 +402,7 @@ def stack_table(root, build, cell_states, corner, netlist_path, use_cache=True):
         "deck_sha256": session.deck_key(deck), "vdd": corner.vdd, "temp": corner.temp,
         "seconds": seconds, "cached": False, "states": records,
     }
-    session.store(build, deck, result)
+    session.store(build, deck, result, RECORD)
     return result
 
 
@@ -446,7 +450,7 @@ def subthreshold_fit(root, build, corner, subckt, name, use_cache=True):
                            params=_params(device), points=points, probe=probe,
                            sign=1 if device.kind == "n" else -1)
     if use_cache:
-        hit = session.cached(build, deck)
+        hit = session.cached(build, deck, SWEEP_RECORD)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -477,7 +481,7 @@ def subthreshold_fit(root, build, corner, subckt, name, use_cache=True):
         "points": [{**point, "current": current} for point, current in zip(points, currents)],
         "deck_sha256": session.deck_key(deck), "command": command, "cached": False,
     }
-    session.store(build, deck, result)
+    session.store(build, deck, result, SWEEP_RECORD)
     return result
 
 
