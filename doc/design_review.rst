@@ -182,3 +182,51 @@ fixed at its cause, and the plan was changed to match.
      - high
      - Every session has its own run folder named by cell, corner and pin; the wrong cache entries were removed.
      - the published capacitances against the command's charge over swing (``signoff/seq_library.toml``, arcs)
+
+4. Review of the changes
+========================
+
+The changes above, and the measurement of pin capacitance, the stack table and
+the six-cell library, were reviewed in one round by a reviewer who read only the
+requirements and the plan with its changes and ran small ngspice cases. Each
+finding below is the case shown, with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A fall-back note from one state's ``reset`` and clock-in transient landed after the previous state's last marker, so a good point of the previous state would be voided and the state at fault would keep its numbers.
+     - medium
+     - Each state's marker now comes before its ``alterparam`` and ``reset`` lines, and an error line before the first marker voids the whole session.
+     - ``tests/test_session.py::test_note_in_set_up_belongs_to_its_own_state``, ``test_error_before_the_first_state_voids_every_point``
+   * - S2
+     - The rule of P4 no longer caught two values swapped between the Q=0 and Q=1 groups of one vector 2.46% apart (sg13g2_dfrbpq_2, CLK=0 D=0 RESET_B=1, slow_1p08V_125C), because each own state fits within 3%.
+     - medium
+     - The own states must lie at least three times further than the stranger and at least 1.5% away. The floor lies above the widest residual (1.13%) of the groups of three cells without findings, over all corners.
+     - ``tests/test_findings.py::test_mislabel_finds_two_swapped_values``, ``test_mislabel_floor_on_the_own_state``
+   * - S3
+     - The mean over all vectors understated the load of D in operation by about 20%: sg13g2_dfrbp_1 D is 1.63 fF out of reset and 0.99 fF in reset, where the NAND node Db does not switch; sg13g2_sdfbbp_1 D likewise with scan selected.
+     - medium
+     - Capacitance is averaged over functional vectors only (asynchronous pins inactive, scan enable low, and high for the scan data pin). The command swings pins with the other inputs low, so capacitance is declared as differing in both sign-off configurations, and the project's read-back check of every written capacitance stands in.
+     - ``tests/test_capacitance.py::test_functional_vectors``, ``test_small_signal_agrees_on_dfrbp_d``; the read-back check in CI
+   * - S4
+     - In sg13g2_dfrbp_1 at mos_ss and -40 °C, XN5 of the XN5/XN6 stack carries 2.9 aA while XN6 carries 530 aA, so the end device's channel current gives a stack factor of 538 where the current leaving the stack gives 2.3.
+     - medium
+     - Where the two end devices differ by more than 1.25 times the table gives no factor and says why. The stack table runs at the corner's own temperature, where the widest spread over the 229 stacks of the six cells is 1.12. A terminal-current probe is not built.
+     - ``tests/test_stack.py::test_cold_stack_with_disagreeing_ends_gives_no_factor``
+   * - S5
+     - A session of sg13g2_sdfbbp_1 slowed as plots accumulated over 80 states and 17 temperatures (190 s of CPU without ``destroy all``).
+     - medium
+     - Already handled: the session destroys its plots after every state. CI measured 792 states in 626 s of CPU, 0.79 s a state.
+     - the CPU line printed by ``cutoff-leakage-audit measure`` in CI
+   * - S6
+     - CI measured all six cells afresh but held only the two-cell sample against the measurements, so a wrong value in the committed library of another cell would pass.
+     - medium
+     - ``cutoff-leakage-audit run`` reads the committed six-cell library and the committed sample back against the fresh measurements of leakage and capacitance, and fails on any difference.
+     - the audit stage of CI
