@@ -181,7 +181,12 @@ fixed at its cause, and the plan was changed to match.
      - Capacitance sessions of one cell run in parallel shared one run folder, and one pin's result was parsed from another pin's log and cached (dfrbp_1 CLK read 3.775 fF instead of 3.549 fF).
      - high
      - Every session has its own run folder named by cell, corner and pin; the wrong cache entries were removed.
-     - the published capacitances against the command's charge over swing (``signoff/seq_library.toml``, arcs)
+     - ``tests/test_capacitance.py::test_parallel_pins_keep_their_own_runs``
+   * - P6
+     - The cache key was the deck text alone, so a stack table parsed by a changed parser was served in its old record format from the same deck.
+     - medium
+     - The key names the record format beside the deck text.
+     - ``tests/test_session.py::test_cache_names_the_record_format``
 
 4. Review of the changes
 ========================

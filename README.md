@@ -40,7 +40,7 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | Yosys | reads the written Liberty, through `signoff` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The Python packages (numpy, scipy, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. Both configurations declare pin capacitance as differing (`[models] differs`), because the command swings a pin with the other inputs low while the library gives the load in functional operation (D of sg13g2_dfrbp_1 is 0.99 fF in reset and 1.63 fF out of it). The command does not compare capacitance; `cutoff-leakage-audit run` reads every written capacitance back against the measurement instead. The Python packages (numpy, scipy, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
 
 ## 3. Results
 
