@@ -4,9 +4,7 @@
 
 import dataclasses
 import math
-import resource
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import kit as kitmod
@@ -19,11 +17,6 @@ REL_TOLERANCE  = 1e-6
 
 ONE_SESSION = "one session"
 PER_POINT   = "per point"
-
-
-def _children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ============================================================================
@@ -40,10 +33,10 @@ def _run_deck(task):
 
     # Take the difference around this one run: a pool worker's children total
     # also holds every run it did before.
-    before = _children_cpu()
+    before = session.children_cpu()
     code, text, _ = session.run_ngspice(deck, task["run_dir"], task["root"],
                                         {"cell.sp": netlist_path})
-    cpu = _children_cpu() - before
+    cpu = session.children_cpu() - before
 
     records = session.parse_leakage(text, cell_states, corner, task["temps"], task["states"])
     error = None
@@ -53,13 +46,6 @@ def _run_deck(task):
             for point in record["points"].values():
                 point["error"] = point["error"] or error
     return {"records": records, "error": error, "cpu_s": cpu}
-
-
-def _run_all(tasks, jobs):
-    if jobs <= 1 or len(tasks) <= 1:
-        return [_run_deck(task) for task in tasks]
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(_run_deck, tasks))
 
 
 def _padded(state, steps):
@@ -91,7 +77,7 @@ def _method_result(method, runs, records):
 def one_session(base, cell_states, temps, jobs, folder):
     task = {**base, "temps": list(temps), "states": cell_states.states,
             "run_dir": str(folder / "session")}
-    runs = _run_all([task], jobs)
+    runs = session.run_pool(_run_deck, [task], jobs)
     return _method_result(ONE_SESSION, runs, runs[0]["records"])
 
 
@@ -103,7 +89,7 @@ def per_point(base, cell_states, temps, jobs, folder):
         for temp in temps:
             tasks.append({**base, "temps": [temp], "states": [alone],
                           "run_dir": str(folder / "point" / f"state{state.index:02d}_{temp:g}C")})
-    runs = _run_all(tasks, jobs)
+    runs = session.run_pool(_run_deck, tasks, jobs)
 
     # Merge points back into one record per state
     merged = {}

@@ -5,7 +5,6 @@
 import argparse
 import json
 import os
-import resource
 import shutil
 import sys
 import time
@@ -57,12 +56,6 @@ class Context:
 
     def netlist(self, cell):
         return kitmod.write_netlist_copy(self.root, cell, self.path("netlists"))
-
-
-def _children_cpu():
-    """User and system CPU of finished child processes, ngspice under the pool included."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def _split(text):
@@ -122,7 +115,7 @@ def stage_measure(context):
                 "ports": cell_states.ports, "kit_version": kit_version,
                 "temps": session.ALL_TEMPS, "ngspice": version,
             })
-    started = _children_cpu()
+    started = session.children_cpu()
     errors = []
 
     def progress(number, total, result):
@@ -143,7 +136,7 @@ def stage_measure(context):
                                   f"{temp} C: {point['error']}")
     simulated = [result for result in results if not result.get("cached")]
     count = sum(len(result["states"]) for result in simulated)
-    spent = _children_cpu() - started
+    spent = session.children_cpu() - started
     if count:
         log(f"measure ngspice CPU {spent:.1f} s for {count} simulated states "
             f"({spent / count:.2f} s per state over {len(session.ALL_TEMPS)} temperatures)")

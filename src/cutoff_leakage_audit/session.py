@@ -6,6 +6,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -316,6 +317,12 @@ def measure(job):
     if not has_error(result):
         store(build, deck, result, RECORD)
     return result
+
+
+def children_cpu():
+    """User and system CPU of finished child processes, ngspice under a pool included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_pool(function, jobs, workers=None, progress=None):
