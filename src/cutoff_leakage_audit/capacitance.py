@@ -46,7 +46,6 @@ AC_POINTS        = 81                 # bias points over the swing, both rails i
 _NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*(\w+)\s*=\s*({_NUMBER})\s*$")
 _MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
-_RUN = re.compile(r"^@@ (run|point) (\d+)\s*$")
 
 
 class CapacitanceError(Exception):
@@ -171,30 +170,19 @@ def _blocks(text, names, kind, log_path):
     line = session.first_error(text)
     if line:
         raise CapacitanceError(f"ngspice: {line}; see {log_path}")
-    blocks = {}
-    current = None
-    ended = False
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped == "@@ end":
-            ended = True
-            current = None
-            continue
-        marker = _RUN.match(stripped)
-        if marker and marker.group(1) == kind:
-            current = int(marker.group(2))
-            blocks[current] = {"values": {}, "windows": {}}
-            continue
-        if current is None:
-            continue
-        value = _VALUE.match(line)
-        if value:
-            blocks[current]["values"][value.group(1).lower()] = float(value.group(2))
-        measure = _MEASURE.match(line)
-        if measure:
-            blocks[current]["windows"][measure.group(1).lower()] = (measure.group(3), measure.group(4))
+    found, ended, _ = session.split_blocks(text, re.compile(rf"^@@ {kind} (\d+)\s*$"))
     if not ended:
         raise CapacitanceError(f"ngspice: the session ended early; see {log_path}")
+    blocks = {}
+    for (index,), lines in found.items():
+        block = blocks.setdefault(int(index), {"values": {}, "windows": {}})
+        for item in lines:
+            value = _VALUE.match(item)
+            if value:
+                block["values"][value.group(1).lower()] = float(value.group(2))
+            measure = _MEASURE.match(item)
+            if measure:
+                block["windows"][measure.group(1).lower()] = (measure.group(3), measure.group(4))
     for index, block in blocks.items():
         for name in names:
             if name not in block["values"]:

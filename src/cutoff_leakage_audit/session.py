@@ -40,7 +40,7 @@ ERROR_LINE = re.compile(r"error|fail|singular|timestep too small|abort|transient
                         r"no convergence|iteration limit|not found|cannot|unknown|no such|"
                         r"\bnan\b|\binf\b", re.I)
 _VALUE = re.compile(r"^\s*([\w().:\[\]]+)\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*$")
-_MARKER = re.compile(r"^@@ state (\d+) (tran|temp (-?[\d.]+))\s*$|^@@ end\s*$")
+_MARKER = re.compile(r"^@@ state (\d+) (tran|temp -?[\d.]+)\s*$")
 
 
 class SessionError(Exception):
@@ -159,35 +159,48 @@ def leakage_deck(cell_states, corner, ports, netlist_text, kit_version, temps=AL
         states=rows, temps=temps, probes=probes, options=options)
 
 
-def parse_leakage(text, cell_states, corner, temps, states=None):
-    """Per-state, per-temperature records from a session's output."""
-    states = cell_states.states if states is None else states
+def split_blocks(text, marker):
+    """Output lines per marker; also whether '@@ end' was reached and lines before any marker.
+
+    marker is a pattern for the stripped marker line; its groups are the key.
+    A marker line that it does not match closes the block before it.
+    """
     blocks = {}
+    before = []
     current = None
     ended = False
-    before = None
     for line in text.splitlines():
-        marker = _MARKER.match(line.strip())
-        if not blocks and not marker and before is None and ERROR_LINE.search(line):
-            before = line.strip()
-        if marker:
-            if line.strip() == "@@ end":
-                ended = True
-                current = None
-                continue
-            index = int(marker.group(1))
-            current = (index, "tran" if marker.group(2) == "tran" else float(marker.group(3)))
-            blocks.setdefault(current, [])
+        stripped = line.strip()
+        if stripped == "@@ end":
+            ended = True
+            current = None
+            continue
+        if stripped.startswith("@@ "):
+            match = marker.match(stripped)
+            current = match.groups() if match else None
+            if current is not None:
+                blocks.setdefault(current, [])
             continue
         if current is not None:
             blocks[current].append(line)
+        elif not blocks:
+            before.append(line)
+    return blocks, ended, before
+
+
+def parse_leakage(text, cell_states, corner, temps, states=None):
+    """Per-state, per-temperature records from a session's output."""
+    states = cell_states.states if states is None else states
+    blocks, ended, lines_before = split_blocks(text, _MARKER)
+    before = first_error("\n".join(lines_before))
     records = []
     for state in states:
         points = {}
-        tran_lines = blocks.get((state.index, "tran"))
+        tran_lines = blocks.get((str(state.index), "tran"))
         for temp in temps:
-            points[_temp_key(temp)] = _point(state, blocks.get((state.index, float(temp))),
-                                              tran_lines, cell_states, corner, ended, before)
+            lines = blocks.get((str(state.index), f"temp {_temp_key(temp)}"))
+            points[_temp_key(temp)] = _point(state, lines, tran_lines, cell_states, corner,
+                                              ended, before)
         records.append({"index": state.index, "label": state.label, "points": points})
     return records
 

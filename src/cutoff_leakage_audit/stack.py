@@ -40,7 +40,6 @@ END_AGREEMENT    = 1.25
 
 _NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*(\S+)\s*=\s*({_NUMBER})\s*$")
-_MARKER = re.compile(r"^@@ (state|point) (\d+)(?: (tran|op))?\s*$")
 
 
 class StackError(Exception):
@@ -270,27 +269,17 @@ def _blocks(text, kind, log_path):
     line = session.first_error(text)
     if line:
         raise StackError(f"ngspice: {line}; see {log_path}")
-    blocks = {}
-    current = None
-    ended = False
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped == "@@ end":
-            ended = True
-            current = None
-            continue
-        marker = _MARKER.match(stripped)
-        if marker:
-            current = None
-            if marker.group(1) == kind and marker.group(3) in (None, "op"):
-                current = int(marker.group(2))
-                blocks[current] = {}
-            continue
-        value = _VALUE.match(line)
-        if current is not None and value:
-            blocks[current][value.group(1).lower()] = float(value.group(2))
+    marker = re.compile(rf"^@@ {kind} (\d+)(?: op)?\s*$")
+    found, ended, _ = session.split_blocks(text, marker)
     if not ended:
         raise StackError(f"ngspice: the session ended early; see {log_path}")
+    blocks = {}
+    for (index,), lines in found.items():
+        values = blocks.setdefault(int(index), {})
+        for item in lines:
+            value = _VALUE.match(item)
+            if value:
+                values[value.group(1).lower()] = float(value.group(2))
     return blocks
 
 

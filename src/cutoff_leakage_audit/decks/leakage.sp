@@ -58,8 +58,8 @@ alterparam {{ node.param }} = $&{{ node.param }}
 alterparam hold=1
 reset
 {% for temp in temps %}
-echo "@@ state {{ state.index }} temp {{ temp }}"
-option temp={{ temp }}
+echo "@@ state {{ state.index }} temp {{ '%g' % temp }}"
+option temp={{ '%g' % temp }}
 op
 print {{ probes|join(' ') }}
 {% endfor %}
