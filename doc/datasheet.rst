@@ -110,8 +110,9 @@ those vectors of the rise and fall values.
 4. Cost
 =======
 
-The figures below were measured on 2026-12-19 and 2026-12-20 on this machine,
-one ngspice thread per run.
+The figures below were measured on 2026-12-20, one ngspice thread per run. The
+CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
+(``taskset -c 0,1``).
 
 .. list-table::
    :header-rows: 1
@@ -119,18 +120,21 @@ one ngspice thread per run.
    * - item
      - figure
      - run
-   * - one state, 17 temperatures
-     - 0.45 s CPU (sg13g2_dfrbp_1, 12 states in 5.4 s)
-     - one session, slow_1p08V_125C
+   * - leakage of all six cells at all six corners (792 states, 17 temperatures each)
+     - 646.2 s ngspice CPU, 0.82 s a state
+     - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - one session against one process per point
-     - 8.64 s against 164.05 s CPU, ratio 19.0, 204 of 204 points equal
+     - 8.64 s against 164.05 s ngspice CPU, ratio 19.0, 204 of 204 points equal
      - ``cutoff-leakage-audit bench`` (sg13g2_dfrbp_1, slow_1p08V_125C, 17 temperatures, one worker)
-   * - leakage of all six cells at all six corners (792 states)
-     - 9 min 11 s CPU, 1 min 36 s on 6 workers
-     - ``cutoff-leakage-audit measure``
-   * - stack table of all six cells
-     - 101 s CPU (sg13g2_sdfbbp_1 80 s)
+   * - stack table of all six cells at slow_1p08V_125C
+     - 229 stacks; sg13g2_sdfbbp_1 takes 80 s of its 101 s
      - ``cutoff-leakage-audit --corners slow_1p08V_125C stacks``
+   * - audit stage of CI (measure, stacks, report, capacitance, libraries, read-back checks)
+     - 504 s wall
+     - CI, two cores
+   * - CI as a whole
+     - 691 s wall, within the 45-minute budget
+     - CI, two cores
 
 5. Kit median error
 ===================
