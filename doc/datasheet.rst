@@ -316,7 +316,8 @@ away from the body rail, and it is set against a lone off device of the same
 size at the same drain-source voltage in the same session. At one stack the
 factor is compared with the compact subthreshold form of "Leakage power"
 (section The stack effect), with n, η and the lumped off current extracted from
-single-device runs.
+single-device runs. The figures below come from ``tests/test_stack.py`` and
+``cutoff-leakage-audit --corners slow_1p08V_125C stacks``, run on 2026-12-20.
 
 .. list-table::
    :header-rows: 1

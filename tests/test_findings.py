@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from cutoff_leakage_audit import audit, kit, shipped, states
+from cutoff_leakage_audit import audit, kit, report, shipped, states
 from latch_cells import LATCH_WHENS, make_cell, make_states
 
 PW         = 1e-12
@@ -490,3 +490,26 @@ def test_kit_dlhq_parking(cell_states):
     assert park.keeps.power_pw == pytest.approx(min(hold_low, hold_high))
     assert park.worst.label == max(by_label, key=by_label.get)
     assert park.best.label == min(by_label, key=by_label.get)
+
+
+# ============================================================================
+# Checks that cannot run
+# ============================================================================
+
+def test_finding_check_that_cannot_run_fails_the_stage():
+    # No cell_leakage_power: the cell figure cannot be judged, and that is a
+    # failure of the stage, not a quiet gap in the report.
+    cell = make_cell(LATCH_WHENS, [100.0] * 6, figure=None)
+    item = report.audit_cell(cell, make_states(), powers([100.0] * 6), {}, {}, "corner")
+    assert item.problems and "cell_leakage_power" in item.problems[0]
+    lines = report.unchecked({"corner": {"test_latch": item}}, {})
+    assert lines == [f"corner test_latch: {item.problems[0]}"]
+    assert report.unchecked({"corner": {}}, {"test_latch": "no corner"}) == [
+        "corner scaling test_latch: no corner"]
+
+
+def test_clean_cell_leaves_nothing_unchecked():
+    cell = make_cell(LATCH_WHENS, [100.0] * 6, figure=100.0)
+    item = report.audit_cell(cell, make_states(), powers([100.0] * 6), {}, {}, "corner")
+    assert item.problems == []
+    assert report.unchecked({"corner": {"test_latch": item}}, {}) == []

@@ -261,7 +261,11 @@ def _run_line(context, command):
 
 
 def stage_audit(context, command="audit", stacks=None):
-    """Audit every corner and write the reports; returns gate failures and missed cells."""
+    """Audit every corner and write the reports.
+
+    Returns the failures (gate misses and finding checks that could not run)
+    and the cells that miss the kit median gate.
+    """
     audits = {}
     results = {}
     kit_cells = {}
@@ -277,6 +281,7 @@ def stage_audit(context, command="audit", stacks=None):
             audits[corner.name][cell] = report.audit_cell(
                 kit_cell, cell_states, powers, reasons, vdd_powers(result, corner), corner.name)
     scaling = {}
+    scaling_errors = {}
     if len(context.corners) > 1:
         for cell in context.cells:
             cell_states = load_states(context, cell)
@@ -287,6 +292,7 @@ def stage_audit(context, command="audit", stacks=None):
                     {name: audits[name][cell].powers for name in context.corners})
             except audit.AuditError as error:
                 scaling[cell] = ([], [audit.Finding(audit.NOT_COMPARED, cell, str(error))])
+                scaling_errors[cell] = str(error)
     built = report.build(audits, scaling, results, _run_line(context, command), stacks)
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
@@ -299,7 +305,8 @@ def stage_audit(context, command="audit", stacks=None):
             log(f"kit median {corner:16s} {report.gate_text(item)}")
     log(f"report {folder / 'report.md'}, {folder / 'summary.md'} and "
         f"{', '.join(sorted(built.csv))}")
-    return built.gate_failures, built.failed_cells
+    return (built.gate_failures + report.unchecked(audits, scaling_errors),
+            built.failed_cells)
 
 
 def vdd_powers(result, corner):
@@ -488,7 +495,7 @@ def main(argv=None):
         elif args.command == "report":
             failures, _ = stage_audit(context, "report", load_stacks(context))
             if failures:
-                raise StageError("kit median gate failed:\n  " + "\n  ".join(failures))
+                raise StageError("audit failed:\n  " + "\n  ".join(failures))
         elif args.command == "bench":
             from . import bench
             return bench.main_bench(context.root, context.build, args.cell, args.corner,
@@ -497,7 +504,7 @@ def main(argv=None):
         elif args.command == "audit":
             failures, _ = stage_audit(context)
             if failures:
-                raise StageError("kit median gate failed:\n  " + "\n  ".join(failures))
+                raise StageError("audit failed:\n  " + "\n  ".join(failures))
         elif args.command == "liberty":
             stage_liberty(context, args.sample)
         elif args.command == "check":
@@ -519,8 +526,8 @@ def main(argv=None):
                 _publish(context)
             stage_check_committed(context)
             if failures:
-                raise StageError("kit median gate failed; left out of the written library: "
-                                 + ", ".join(missed) + "\n  " + "\n  ".join(failures))
+                raise StageError("audit failed; left out of the written library: "
+                                 + (", ".join(missed) or "none") + "\n  " + "\n  ".join(failures))
     except (StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
             session.SessionError, shipped.LibertyError, liberty.WriterError,
             capacitance.CapacitanceError, audit.AuditError, stack.StackError) as error:

@@ -46,6 +46,15 @@ def audit_cell(kit_cell, cell_states, powers, reasons, vdd_powers, corner):
     return item
 
 
+def unchecked(audits, scaling_errors):
+    """Every finding check that could not run, by corner and cell; each fails the stage."""
+    lines = [f"{corner} {cell}: {problem}"
+             for corner, by_cell in audits.items()
+             for cell, item in by_cell.items() for problem in item.problems]
+    lines += [f"corner scaling {cell}: {error}" for cell, error in scaling_errors.items()]
+    return lines
+
+
 # ============================================================================
 # Formatting
 # ============================================================================
