@@ -387,15 +387,15 @@ off. It runs whole in CI on two configurations, described below.
      - none
 
 Both ended in SIGNOFF PASS on 2026-12-20 (``signoff run``, slow_1p08V_125C).
-The command compares leakage only roughly, and pin capacitance is declared as
-differing (``[models] differs``) in both configurations: the command swings a
-pin with the other inputs low, so D of sg13g2_dfrbp_1 is seen with RESET_B
-asserted (0.99 fF), while the library gives the functional value (1.63 fF).
-The command does not compare capacitance, and prints so. The project's own
-checks stand in: the writer's read-back check compares every written
-capacitance and leakage value with this build's measurement, on the sample and
-on the committed library in every CI run, and the small-signal second
-simulation above checks the measurement itself. The timing of the four cells outside the sample is
+The command compares pin capacitance over several side states of each pin and
+leakage roughly, within a factor of 1.35. On 2026-12-20 ``signoff run
+signoff/seq_library.toml -v`` compared all 20 input pins of the six cells and
+passed every one (D of sg13g2_dfrbp_1: library 1.628 fF, ngspice 0.9288 to
+1.63 fF over its side states). The project's own checks go further: the
+writer's read-back check compares every written capacitance and leakage value
+with this build's measurement, on the sample and on the committed library in
+every CI run, and the small-signal second simulation above checks the
+measurement itself. The timing of the four cells outside the sample is
 not rebuilt in CI; no cell carries timing yet.
 
 11. Not built yet

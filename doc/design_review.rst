@@ -218,7 +218,7 @@ finding below is the case shown, with its fix.
    * - S3
      - The mean over all vectors understated the load of D in operation by about 20%: sg13g2_dfrbp_1 D is 1.63 fF out of reset and 0.99 fF in reset, where the NAND node Db does not switch; sg13g2_sdfbbp_1 D likewise with scan selected.
      - medium
-     - Capacitance is averaged over functional vectors only (asynchronous pins inactive, scan enable low, and high for the scan data pin). The command swings pins with the other inputs low, so capacitance is declared as differing in both sign-off configurations, and the project's read-back check of every written capacitance stands in.
+     - Capacitance is averaged over functional vectors only (asynchronous pins inactive, scan enable low, and high for the scan data pin). The command swings pins with the other inputs low, so capacitance is declared as differing in both sign-off configurations, and the project's read-back check of every written capacitance stands in. The declaration was withdrawn later, because the command compares each pin over its side states (N1).
      - ``tests/test_capacitance.py::test_functional_vectors``, ``test_small_signal_agrees_on_dfrbp_d``; the read-back check in CI
    * - S4
      - In sg13g2_dfrbp_1 at mos_ss and -40 °C, XN5 of the XN5/XN6 stack carries 2.9 aA while XN6 carries 530 aA, so the end device's channel current gives a stack factor of 538 where the current leaving the stack gives 2.3.
@@ -235,3 +235,90 @@ finding below is the case shown, with its fix.
      - medium
      - ``cutoff-leakage-audit run`` reads the committed six-cell library and the committed sample back against the fresh measurements of leakage and capacitance, and fails on any difference.
      - the audit stage of CI
+
+5. Review of the plan changes after the first build
+===================================================
+
+The plan was changed after the first build (the fit's form chosen by
+leave-one-out, pin probabilities and the critical thermal resistance in the
+solver, the constraint search, the clock gate's glitch criterion, the paths of
+written cells and the budgets). One reviewer who had no part in it read the
+requirements and the changed plan and ran small ngspice sweeps of
+sg13g2_dfrbp_1. Each case below held for the plan as it then stood. Where the
+part is not built yet, its pending row carries the rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - For the reset state of sg13g2_dfrbp_1 at mos_ss and 1.08 V, the floor-plus-exponential form misses the direct run at 10 °C by 5.7% (2.0 pW) and the cubic misses at 40 °C by 8%, because the floor is not yet flat at -40 °C. Over all 792 states the cubic misses on 169.
+     - high
+     - A natural cubic spline of ln P through the fit points is a candidate form; leave-one-out runs over the six interior fit points only.
+     - pending: ``cla:fit:temperature_fit``
+   * - C2
+     - Eight halvings of a window spanning the kit's setup table of sg13g2_dfrbp_1 (0.78 ns) leave about 3 ps, and of its clock pulse width (4 ns) 16 ps, above the 2 ps that the interpolation gate allows near a zero crossing.
+     - high
+     - A search ends at a 0.5 ps interval with a step count as its limit, from a window placed by the neighbouring result and confirmed at both ends.
+     - pending: ``cla:timing:flip_flop_constraints``, ``cla:timing:constraint_interpolation``
+   * - C3
+     - Independent probabilities on the inputs and the stored value of sg13g2_slgcp_1 put a quarter of the weight on combinations that are not states (sg13g2_dlhq_1 a quarter, sg13g2_dllrq_1 three eighths), so Pleak comes out low and the critical thermal resistance high.
+     - medium
+     - Probabilities apply to input pins; the stored value has its own only where the cell holds and follows the function elsewhere; every cell's weights must sum to 1.
+     - pending: ``cla:thermal:block_solver``
+   * - C4
+     - An apparent-temperature rule in kelvin fires by β, not by temperature: the same few-percent level offset of one sg13g2_dfrbp_1 group is 3.1 K at fast_1p32V_m40C and 0.25 K at slow_1p08V_125C, and a shipped value below the fit's range has no root.
+     - medium
+     - The finding is judged on the level offset against the spread of the corner's ratios; the apparent temperature is printed beside it, and a value outside the range is reported as having no solution.
+     - pending: ``cla:fit:temperature_fit``
+   * - C5
+     - With P0·exp(β(T − Ta)), β = 0.06 per kelvin and P0 = 1 W, a block built with θ·P0 = 16.6 K runs away in a correct solver, because 16.7 K is θ·Pleak at the operating point; and 5 W of exponential leakage gives 1.066 K, not 1 K.
+     - medium
+     - The tests are stated in block inputs: θc = 1/(e·β·P0) = 6.13 K/W, stable at 0.9999·θc with 16.43 K and a margin of 0.986, runaway at 1.0001·θc, and a constant 5 W at 0.2 K/W.
+     - pending: ``cla:thermal:block_solver``
+   * - C6
+     - A 10% bound on required times hides a setup value off by a factor of 2 behind the clock period.
+     - medium
+     - The path gate compares data arrival times only; constraints have their own gate between grid points.
+     - pending: ``cla:flow:written_cell_paths``
+
+6. Repairs after a run on a clean clone
+=======================================
+
+The landed project was run on a clean clone as a new user would run it. The
+cases below were found and repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - Both sign-off configurations declared pin capacitance as differing, with the reason that the command swings a pin with the other inputs low. The installed command compares each pin over several side states instead, so the declaration hid a comparison that passes.
+     - medium
+     - The declaration is removed, and the command judges capacitance in both configurations. The small-signal measurement stays as the second method.
+     - ``signoff run`` on both configurations in CI
+   * - N2
+     - A cache record cut to its first 300 bytes ended ``measure`` in a traceback raised in a worker.
+     - medium
+     - A record that is cut short, not JSON, of another record format, from another deck or lacking a field is treated as absent: one line names the file, and the session runs again and rewrites it.
+     - ``tests/test_session.py::test_damaged_record_is_simulated_again`` (four damages), ``test_sound_record_is_read_from_the_cache``
+   * - N3
+     - ``--jobs -3`` ran without a word.
+     - low
+     - The parser refuses a count below 1.
+     - ``tests/test_cli.py::test_worker_count_below_one_is_refused``
+   * - N4
+     - ``--cells`` refused the kit's ten further sequential cells, which the method handles.
+     - low
+     - Any cell of the kit's Liberty with an ``ff``, ``latch`` or ``statetable`` group is taken; a cell without one, or one the kit does not hold, is refused with the reason.
+     - ``tests/test_cli.py::test_other_sequential_cells_are_taken``, ``test_cell_without_storage_or_unknown_is_refused``

@@ -12,7 +12,7 @@ from cutoff_leakage_audit import bench
 
 @pytest.mark.spice
 def test_short_bench_reports_both_methods(kit_root, ngspice, capsys, tmp_path):
-    code = bench.main_bench(kit_root, tmp_path, "sg13g2_dlhq_1", "slow_1p08V_125C",
+    code = bench.run(kit_root, tmp_path, "sg13g2_dlhq_1", "slow_1p08V_125C",
                             [-40, 125], 1)
     text = capsys.readouterr().out
     assert code == 0, text

@@ -186,7 +186,7 @@ def test_parallel_pins_keep_their_own_runs(kit_root, ngspice, slow_corner, cell_
     found, path = cell_states("sg13g2_dlhq_1")
     jobs = [{"root": kit_root, "build": tmp_path, "cell_states": found, "corner": slow_corner,
              "netlist": path, "pin": pin} for pin in ("D", "GATE")]
-    results = session.run_pool(cli._capacitance_job, jobs, 2)
+    results = session.run_pool(capacitance._job, jobs, 2)
     assert [list(result["pins"]) for result in results] == [["D"], ["GATE"]]
     alone = capacitance.measure_capacitance(kit_root, tmp_path / "alone", found, slow_corner,
                                             path, pins=["GATE"])
@@ -232,3 +232,13 @@ def test_small_signal_agrees_on_dfrbp_d(kit_root, ngspice, slow_corner, cell_sta
     for key in ("rise_capacitance", "fall_capacitance"):
         assert vector[key] == pytest.approx(check["capacitance"], rel=AGREEMENT), key
     assert result["pins"]["D"]["capacitance"] > 1.4e-15
+
+
+# Edge windows at the ends of the simulated steps
+def test_edge_past_the_last_step_is_refused():
+    steps = 8
+    window = capacitance._edge_window(steps - 1, steps)
+    assert window[1] - window[0] == pytest.approx(capacitance.STEP_S)
+    for step in (0, steps, steps + 1):
+        with pytest.raises(CapacitanceError, match=f"edge into step {step} lies outside"):
+            capacitance._edge_window(step, steps)

@@ -2,6 +2,7 @@
 # test_session.py    Leakage session: errors, order, hold and parsing
 # ----------------------------------------------------------------------------
 
+import json
 import re
 from pathlib import Path
 
@@ -181,7 +182,83 @@ def test_note_in_set_up_belongs_to_its_own_state(cell_states, slow_corner):
 
 def test_cache_names_the_record_format(tmp_path):
     deck = "* deck\n.end\n"
-    session.store(tmp_path, deck, {"value": 1}, "record A")
-    assert session.cached(tmp_path, deck, "record A") == {"value": 1}
+    result = {"value": 1, "deck_sha256": session.deck_key(deck)}
+    session.store(tmp_path, deck, result, "record A")
+    assert session.cached(tmp_path, deck, "record A") == {**result, "record": "record A"}
     assert session.cached(tmp_path, deck, "record B") is None
     assert session.cached(tmp_path, deck + "* other\n", "record A") is None
+
+
+# ============================================================================
+# Damaged cache records
+# ============================================================================
+
+def _cut_short(path):
+    path.write_text(path.read_text()[:300])
+
+
+def _not_json(path):
+    path.write_bytes(b"\x00\x01 this is no record\n")
+
+
+def _other_format(path):
+    data = json.loads(path.read_text())
+    data["record"] = "leakage record 0"
+    path.write_text(json.dumps(data))
+
+
+def _field_missing(path):
+    data = json.loads(path.read_text())
+    del data["states"][0]["points"]["125"]["power_w"]
+    path.write_text(json.dumps(data))
+
+
+def _cached_job(kit_root, slow_corner, cell_states, build):
+    found, path = cell_states("sg13g2_dlhq_1")
+    return _job(kit_root, slow_corner, found, path, build, states=found.states[:1],
+                use_cache=True)
+
+
+def test_sound_record_is_read_from_the_cache(kit_root, ngspice, slow_corner, cell_states,
+                                             tmp_path):
+    job = _cached_job(kit_root, slow_corner, cell_states, tmp_path)
+    first = session.measure(job)
+    again = session.measure(job)
+    assert not first["cached"] and again["cached"]
+    assert again["states"] == first["states"]
+
+
+@pytest.mark.parametrize("damage", [_cut_short, _not_json, _other_format, _field_missing])
+def test_damaged_record_is_simulated_again(kit_root, ngspice, slow_corner, cell_states, tmp_path,
+                                           capsys, damage):
+    job = _cached_job(kit_root, slow_corner, cell_states, tmp_path)
+    first = session.measure(job)
+    records = list((tmp_path / "cache").glob("*.json"))
+    assert len(records) == 1
+    damage(records[0])
+    capsys.readouterr()
+
+    again = session.measure(job)
+    lines = [line for line in capsys.readouterr().err.splitlines() if "cache:" in line]
+    assert len(lines) == 1 and str(records[0]) in lines[0] and "simulating again" in lines[0]
+    assert not again["cached"]
+    assert again["states"] == first["states"]
+
+    # Rewritten, and sound once more
+    third = session.measure(job)
+    assert third["cached"] and third["states"] == first["states"]
+
+
+def test_field_check_names_the_field():
+    spec = {"states": [{"index": int, "points": {"*": {"power_w": session.NUMBER}}}]}
+    session.check_fields({"states": [{"index": 0, "points": {"125": {"power_w": 1e-9}}}]}, spec)
+    bad = [
+        ({"states": [{"index": 0, "points": {"125": {}}}]}, "record.states[0].points.125 lacks 'power_w'"),
+        ({"states": [{"index": 0, "points": {"125": {"power_w": True}}}]}, "is bool"),
+        ({"states": [{"index": "0", "points": {}}]}, "record.states[0].index is str"),
+        ({"states": {"index": 0}}, "record.states is not a list"),
+        ([], "record is not a mapping"),
+    ]
+    for data, text in bad:
+        with pytest.raises(ValueError, match=re.escape(text)):
+            session.check_fields(data, spec)

@@ -284,3 +284,12 @@ def test_cold_stack_with_disagreeing_ends_gives_no_factor(kit_root, ngspice, slo
     assert item["end_spread"] > stack.END_AGREEMENT
     assert item["factor"] is None
     assert "not given" in stack.markdown(table)
+
+
+# Hand calculation at the edge of its range
+def test_hand_calculation_refuses_zero_and_negative_drain_voltage():
+    fit = {"n": 1.33, "vt": 0.0343, "eta": 0.047, "i_zero": 5e-11}
+    for vds in (0.0, -0.1):
+        with pytest.raises(stack.StackError, match="positive drain-source voltage"):
+            stack.hand_factor(fit, vds)
+    assert stack.hand_factor(fit, 1e-3)["factor"] > 1.0

@@ -222,8 +222,8 @@ def report(cell, corner_name, temps, jobs, first, second, rel=REL_TOLERANCE):
     return "\n".join(lines) + "\n", 0
 
 
-def main_bench(root, build, cell=DEFAULT_CELL, corner_name=DEFAULT_CORNER, temps=None,
-               jobs=DEFAULT_JOBS):
+def run(root, build, cell=DEFAULT_CELL, corner_name=DEFAULT_CORNER, temps=None,
+        jobs=DEFAULT_JOBS):
     """Run the benchmark and print its report; 0 when both methods agree, else 1."""
     temps = list(session.ALL_TEMPS if temps is None else temps)
     jobs = jobs or DEFAULT_JOBS

@@ -7,7 +7,8 @@ import re
 from pathlib import Path
 
 from . import kit as kitmod
-from . import session
+from . import session, states
+from .context import WRITTEN_CORNERS, log, read_json, write_json
 from .netlist import read_subckt
 from .states import list_states
 
@@ -38,6 +39,13 @@ SCAN_DATA        = {"SCD": {"SCE": 1}}
 # Cache record formats
 RECORD           = "capacitance record 1"
 AC_RECORD        = "small-signal capacitance record 1"
+
+# Stored records
+RECORD_SPEC = {"cell": str, "corner": str, "pins": {"*": {
+    "capacitance": session.NUMBER, "rise_capacitance": session.NUMBER,
+    "fall_capacitance": session.NUMBER}}}
+AC_SPEC     = {"cell": str, "corner": str, "pin": str, "capacitance": session.NUMBER,
+               "charge": session.NUMBER}
 
 # Small-signal check
 AC_FREQUENCY     = 10e6
@@ -269,7 +277,7 @@ def measure_capacitance(root, build, cell_states, corner, netlist_path, pins=Non
     runs = swing_runs(cell_states, pins)
     deck = capacitance_deck(cell_states, corner, netlist_text, version, runs)
     if use_cache:
-        hit = session.cached(build, deck, RECORD)
+        hit = session.cached(build, deck, RECORD, RECORD_SPEC)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -336,7 +344,7 @@ def ac_capacitance(root, build, cell_states, corner, netlist_path, pin, held,
     version = kitmod.kit_version(root)
     deck, rows = ac_deck(cell_states, corner, netlist_path.read_text(), version, pin, held, points)
     if use_cache:
-        hit = session.cached(build, deck, AC_RECORD)
+        hit = session.cached(build, deck, AC_RECORD, AC_SPEC)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -369,3 +377,51 @@ def ac_capacitance(root, build, cell_states, corner, netlist_path, pin, held,
     }
     session.store(build, deck, result, AC_RECORD)
     return result
+
+
+# ============================================================================
+# Stage
+# ============================================================================
+
+def _job(job):
+    return measure_capacitance(job["root"], job["build"], job["cell_states"], job["corner"],
+                               job["netlist"], pins=[job["pin"]])
+
+
+def run(context, cells):
+    """Pin capacitance at the written corners, one session per pin."""
+    jobs = []
+    for cell in cells:
+        cell_states = states.load(context, cell)
+        for name in WRITTEN_CORNERS:
+            if name in context.corners:
+                for pin in cell_states.inputs:
+                    jobs.append({"root": context.root, "build": context.build,
+                                 "cell_states": cell_states, "corner": context.corners[name],
+                                 "netlist": context.netlist(cell), "pin": pin})
+
+    def progress(number, total, result):
+        pin, values = next(iter(result["pins"].items()))
+        log(f"capacitance {number:3d}/{total} {result['cell']:18s} {result['corner']:16s} "
+            f"{pin:8s} {values['capacitance'] * 1e15:.3f} fF")
+
+    merged = {}
+    for result in session.run_pool(_job, jobs, context.jobs, progress):
+        key = (result["cell"], result["corner"])
+        if key not in merged:
+            merged[key] = {field: result[field] for field in
+                           ("cell", "corner", "kit", "ngspice", "slew_s", "vdd", "temp")}
+            merged[key]["pins"] = {}
+            merged[key]["decks"] = []
+        merged[key]["pins"].update(result["pins"])
+        merged[key]["decks"].append(result["deck_sha256"])
+    for (cell, corner), data in merged.items():
+        write_json(context.path("capacitance", f"{cell}__{corner}.json"), data)
+
+
+def load(context, cell, corner_name):
+    """Measured capacitance of each input pin in farads, as the writer takes it."""
+    measured = read_json(context.path("capacitance", f"{cell}__{corner_name}.json"), "capacitance")
+    return {pin: {"capacitance": values["capacitance"], "rise": values["rise_capacitance"],
+                  "fall": values["fall_capacitance"]}
+            for pin, values in measured["pins"].items()}

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+import sys
 from pathlib import Path
 
 # Accuracy gates never stand on the pending list
@@ -45,3 +46,23 @@ def gate_rows(rows):
             if pattern.search(key):
                 found.append((key, gate, number))
     return found
+
+
+# ============================================================================
+# Stage
+# ============================================================================
+
+def run(path):
+    """Print the list; 1 when it cannot be read or holds an accuracy gate."""
+    try:
+        rows = read_rows(path)
+    except PendingError as error:
+        print(f"cutoff-leakage-audit pending: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    print(f"Pending list {path}: {len(rows)} row(s)")
+    for key, reason, _ in rows:
+        print(f"  {key:40s} {reason}")
+    gates = gate_rows(rows)
+    for key, gate, number in gates:
+        print(f"{path}:{number}: {key} names an accuracy gate ({gate}), which may never be pending")
+    return 1 if gates else 0

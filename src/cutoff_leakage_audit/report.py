@@ -6,7 +6,8 @@ import csv
 import io
 from dataclasses import dataclass, field
 
-from . import audit
+from . import audit, measure, shipped, states
+from .context import log, run_line
 
 PICOWATT = 1e-12
 
@@ -210,6 +211,10 @@ def _cell_section(cell, audits, scaling, corners, stack_lines):
         for problem in item.problems:
             lines.append(f"- {corner}, not computed: {problem}")
             found = True
+    if cell not in scaling:
+        lines.append(f"- corner scaling: not compared, because this run measured one corner "
+                     f"({corners[0]})")
+        found = True
     findings, not_compared = scaling.get(cell, ([], []))
     for finding in findings:
         lines.append(f"- {finding.kind}: {finding.text}")
@@ -316,3 +321,58 @@ def _csv(audits, scaling, results):
                 writer.writerow([cell, corner, name, pick.label, f"{pick.power_pw:.6g}"])
     files["parking.csv"] = buffer.getvalue()
     return files
+
+
+# ============================================================================
+# Stage
+# ============================================================================
+
+def run(context, command="audit", stacks=None):
+    """Audit every corner and write the reports.
+
+    Returns the failures (gate misses and finding checks that could not run)
+    and the cells that miss the kit median gate.
+    """
+    audits = {}
+    results = {}
+    kit_cells = {}
+    for corner in context.corners.values():
+        audits[corner.name] = {}
+        for cell in context.cells:
+            cell_states = states.load(context, cell)
+            result = measure.load_result(context, cell, corner.name)
+            results[(cell, corner.name)] = result
+            powers, reasons = measure.corner_powers(result, corner)
+            kit_cell = shipped.read_cell(corner.liberty, cell)
+            kit_cells[(cell, corner.name)] = kit_cell
+            audits[corner.name][cell] = audit_cell(
+                kit_cell, cell_states, powers, reasons, measure.vdd_powers(result, corner),
+                corner.name)
+
+    # Corner scaling needs two corners; with one the report says it was not compared.
+    scaling = {}
+    scaling_errors = {}
+    if len(context.corners) > 1:
+        for cell in context.cells:
+            try:
+                scaling[cell] = audit.corner_scaling_findings(
+                    {name: kit_cells[(cell, name)] for name in context.corners},
+                    states.load(context, cell),
+                    {name: audits[name][cell].powers for name in context.corners})
+            except audit.AuditError as error:
+                scaling[cell] = ([], [audit.Finding(audit.NOT_COMPARED, cell, str(error))])
+                scaling_errors[cell] = str(error)
+
+    built = build(audits, scaling, results, run_line(context, command), stacks)
+    folder = context.path("report")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.md").write_text(built.markdown)
+    (folder / "summary.md").write_text(built.summary)
+    for name, text in built.csv.items():
+        (folder / name).write_text(text)
+    for corner, gate in built.gates.items():
+        for item in list(gate.cells.values()) + [gate.together]:
+            log(f"kit median {corner:16s} {gate_text(item)}")
+    log(f"report {folder / 'report.md'}, {folder / 'summary.md'} and "
+        f"{', '.join(sorted(built.csv))}")
+    return built.gate_failures + unchecked(audits, scaling_errors), built.failed_cells

@@ -276,11 +276,63 @@ def _cache_key(deck, record):
     return hashlib.sha256(f"{record}\n{deck}".encode()).hexdigest()
 
 
-def cached(build, deck, record):
+NUMBER = (int, float)
+
+
+def check_fields(data, spec, where="record"):
+    """Raise ValueError naming the first field of data that spec does not allow.
+
+    spec is a type (or tuple of types), a dict of required keys ("*" for every
+    value of a mapping), or a one-item list for every item of a list.
+    """
+    if isinstance(spec, dict):
+        if not isinstance(data, dict):
+            raise ValueError(f"{where} is not a mapping")
+        for key, inner in spec.items():
+            if key == "*":
+                for name, value in data.items():
+                    check_fields(value, inner, f"{where}.{name}")
+            elif key not in data:
+                raise ValueError(f"{where} lacks '{key}'")
+            else:
+                check_fields(data[key], inner, f"{where}.{key}")
+    elif isinstance(spec, list):
+        if not isinstance(data, list):
+            raise ValueError(f"{where} is not a list")
+        for number, item in enumerate(data):
+            check_fields(item, spec[0], f"{where}[{number}]")
+    else:
+        allowed = spec if isinstance(spec, tuple) else (spec,)
+        if not isinstance(data, allowed) or (isinstance(data, bool) and bool not in allowed):
+            raise ValueError(f"{where} is {type(data).__name__}")
+
+
+def cached(build, deck, record, spec=None, check=None):
+    """The stored result of this deck and record format, or None.
+
+    A record that cannot be used (cut short, not JSON, of another record
+    format, a field missing or failing check) is treated as absent, with one
+    line naming the file, so the session runs again and rewrites it.
+    """
     path = cache_dir(build) / f"{_cache_key(deck, record)}.json"
-    if path.is_file():
-        return json.loads(path.read_text())
-    return None
+    if not path.is_file():
+        return None
+    try:
+        data = json.loads(path.read_text())
+        if not isinstance(data, dict):
+            raise ValueError("not a record")
+        if data.get("record") != record:
+            raise ValueError(f"record format '{data.get('record')}', expected '{record}'")
+        if data.get("deck_sha256") != deck_key(deck):
+            raise ValueError("written from another deck")
+        if spec is not None:
+            check_fields(data, spec)
+        if check is not None:
+            check(data)
+    except (ValueError, UnicodeDecodeError) as error:
+        log(f"cache: {path} cannot be used ({error}); simulating again")
+        return None
+    return data
 
 
 def store(build, deck, result, record):
@@ -288,8 +340,30 @@ def store(build, deck, result, record):
     folder.mkdir(parents=True, exist_ok=True)
     key = _cache_key(deck, record)
     tmp = folder / f".{key}.{os.getpid()}.tmp"
-    tmp.write_text(json.dumps(result, indent=1, sort_keys=True))
+    tmp.write_text(json.dumps({**result, "record": record}, indent=1, sort_keys=True))
     tmp.replace(folder / f"{key}.json")
+
+
+# Stored leakage record; errors are never stored, so every point has numbers
+LEAKAGE_SPEC = {
+    "cell": str, "corner": str, "kit": str, "ngspice": str, "command": str,
+    "deck_sha256": str, "temps": [str], "error": type(None),
+    "states": [{
+        "index": int, "label": str,
+        "points": {"*": {"power_w": NUMBER, "power_vdd_w": NUMBER, "held": bool,
+                         "error": type(None), "voltages": {"*": NUMBER},
+                         "currents": {"*": NUMBER}}},
+    }],
+}
+
+
+def _check_population(data, states, temps):
+    found = [(record["index"], sorted(record["points"])) for record in data["states"]]
+    wanted = [(state.index, sorted(_temp_key(temp) for temp in temps)) for state in states]
+    if found != wanted:
+        raise ValueError("its states or temperatures are not those of the deck")
+    if not all(point["held"] for record in data["states"] for point in record["points"].values()):
+        raise ValueError("a point that did not hold")
 
 
 def has_error(result):
@@ -313,7 +387,9 @@ def measure(job):
     deck = leakage_deck(cell_states, corner, job["ports"], netlist_text, job["kit_version"],
                         temps=job["temps"], states=job.get("states"), options=job.get("options", ""))
     if job.get("use_cache", True):
-        hit = cached(build, deck, RECORD)
+        expected = cell_states.states if job.get("states") is None else job["states"]
+        hit = cached(build, deck, RECORD, LEAKAGE_SPEC,
+                     lambda data: _check_population(data, expected, job["temps"]))
         if hit is not None:
             hit["cached"] = True
             return hit

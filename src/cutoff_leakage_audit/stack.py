@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy
 
 from . import kit as kitmod
-from . import session
+from . import session, states
+from .context import WRITTEN_CORNERS, log, read_json, write_json
 from .netlist import GROUND, POWER, read_subckt
 
 # Switch levels
@@ -33,6 +34,15 @@ HAND_AGREEMENT   = 1.25
 # Cache record formats
 RECORD           = "stack record 2"
 SWEEP_RECORD     = "subthreshold sweep record 1"
+
+# Stored records
+RECORD_SPEC = {"cell": str, "corner": str, "states": [{
+    "index": int, "label": str,
+    "stacks": [{"devices": [str], "current": session.NUMBER,
+                "lone_current": session.NUMBER, "vds": session.NUMBER}],
+    "singles": [{"device": str, "current": session.NUMBER}]}]}
+SWEEP_SPEC  = {"device": str, "n": session.NUMBER, "eta": session.NUMBER,
+               "i_zero": session.NUMBER, "vt": session.NUMBER}
 
 # Channel currents of a stack's two end devices, largest over smallest. A
 # pmos stack's junction share reaches about 12 % at slow_1p08V_125C.
@@ -372,7 +382,7 @@ def stack_table(root, build, cell_states, corner, netlist_path, use_cache=True):
     plans, lones = plan_states(subckt, cell_states)
     deck = stack_deck(cell_states, corner, cell_states.ports, netlist_text, version, plans, lones)
     if use_cache:
-        hit = session.cached(build, deck, RECORD)
+        hit = session.cached(build, deck, RECORD, RECORD_SPEC)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -439,7 +449,7 @@ def subthreshold_fit(root, build, corner, subckt, name, use_cache=True):
                            params=_params(device), points=points, probe=probe,
                            sign=1 if device.kind == "n" else -1)
     if use_cache:
-        hit = session.cached(build, deck, SWEEP_RECORD)
+        hit = session.cached(build, deck, SWEEP_RECORD, SWEEP_SPEC)
         if hit is not None:
             hit["cached"] = True
             return hit
@@ -570,3 +580,45 @@ def _factor(stack):
     if stack["factor"] is None:
         return f"not given: end devices differ {stack['end_spread']:.2f} times"
     return f"{stack['factor']:.2f}"
+
+
+# ============================================================================
+# Stage
+# ============================================================================
+
+def _job(job):
+    return stack_table(job["root"], job["build"], job["cell_states"], job["corner"], job["netlist"])
+
+
+def run(context):
+    """Off series stacks per state at the written corner, one session per cell."""
+    jobs = []
+    for cell in context.cells:
+        for name in WRITTEN_CORNERS:
+            if name in context.corners:
+                jobs.append({"root": context.root, "build": context.build,
+                             "cell_states": states.load(context, cell),
+                             "corner": context.corners[name], "netlist": context.netlist(cell)})
+
+    def progress(number, total, result):
+        count = sum(len(record["stacks"]) for record in result["states"])
+        log(f"stacks  {number:3d}/{total} {result['cell']:18s} {result['corner']:16s} "
+            f"{count:3d} stacks over {len(result['states'])} states")
+
+    for result in session.run_pool(_job, jobs, context.jobs, progress):
+        write_json(context.path("stacks", f"{result['cell']}__{result['corner']}.json"), result)
+
+
+def load_sections(context):
+    """Report lines of each cell's stack table, where the stage has run."""
+    sections = {}
+    for cell in context.cells:
+        for name in WRITTEN_CORNERS:
+            path = context.path("stacks", f"{cell}__{name}.json")
+            if name in context.corners and path.is_file():
+                table = read_json(path, "stacks")
+                sections[cell] = [
+                    f"The off series stacks of each state at {name} are listed below, each with "
+                    "the current of a lone off device of the same size at the same bias.", "",
+                    markdown(table).rstrip("\n")]
+    return sections

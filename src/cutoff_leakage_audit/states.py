@@ -6,7 +6,9 @@ import itertools
 from collections import deque
 from dataclasses import dataclass, field
 
-from .netlist import GROUND, POWER, RAILS
+from . import shipped
+from .context import StageError, log, read_json, write_json
+from .netlist import GROUND, POWER, RAILS, read_subckt
 
 ITERATION_LIMIT = 64
 SEQUENCE_DEPTH = 10
@@ -477,3 +479,29 @@ def from_json(data):
                           data["internal"], data["ports"])
     except (KeyError, TypeError) as error:
         raise StateError(f"state file is incomplete: {error}") from None
+
+
+# ============================================================================
+# Stage
+# ============================================================================
+
+def load(context, cell):
+    return from_json(read_json(context.path("states", f"{cell}.json"), "states"))
+
+
+def run(context):
+    """States of every cell from its netlist copy, checked against the kit's logic."""
+    failures = []
+    reference = next(iter(context.corners.values()))
+    for cell in context.cells:
+        path = context.netlist(cell)
+        cell_states = list_states(read_subckt(path, cell))
+        kit_cell = shipped.read_cell(reference.liberty, cell)
+        for kind, text in check_function(cell_states, kit_cell):
+            failures.append(f"{cell}: {kind}: {text}")
+        write_json(context.path("states", f"{cell}.json"), to_json(cell_states))
+        log(f"states  {cell:18s} {len(cell_states.states):3d} states, storage "
+            f"{' '.join('{' + ', '.join(group) + '}' for group in cell_states.storage_sets)}"
+            + (f", {len(cell_states.dropped)} dropped" if cell_states.dropped else ""))
+    if failures:
+        raise StageError("function check failed:\n  " + "\n  ".join(failures))

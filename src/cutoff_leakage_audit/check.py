@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# check.py    Written libraries read back against the build
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+from . import capacitance
+from . import kit as kitmod
+from . import liberty, library, measure, shipped, states
+from .context import SAMPLE_CELLS, WRITTEN_CORNERS, StageError, log
+
+
+def check_library(context, path, corner_name, cells):
+    """The written file read back against this build's measurements, as problem lines."""
+    if not Path(path).is_file():
+        raise StageError(f"{path} is missing; run the 'liberty' stage first")
+    corner = context.corners[corner_name]
+    problems = []
+    present = shipped.cell_names(path)
+    for cell in present:
+        if cell not in cells:
+            problems.append(f"{path}: cell {cell} is written but was not measured in this build")
+    for cell in cells:
+        if cell not in present:
+            problems.append(f"{path}: cell {cell} is missing")
+            continue
+        cell_states = states.load(context, cell)
+        powers, _ = measure.corner_powers(measure.load_result(context, cell, corner_name), corner)
+        problems += liberty.check_cell(path, cell_states, powers,
+                                       capacitance.load(context, cell, corner_name))
+    return problems
+
+
+def run(context, sample=False, excluded=(), path=None):
+    if path is None:
+        cells, folder = library.targets(context, sample)
+        cells = [cell for cell in cells if cell not in excluded]
+        targets = [(folder / f"{liberty.library_name(name)}.lib", name, cells)
+                   for name in WRITTEN_CORNERS if name in context.corners]
+    else:
+        names = [name for name in WRITTEN_CORNERS if liberty.library_name(name) == Path(path).stem]
+        if not names or names[0] not in context.corners:
+            raise StageError(f"{path}: not a library of a written corner in this run")
+        targets = [(Path(path), names[0], list(context.cells))]
+    problems = []
+    for target, name, cells in targets:
+        problems += check_library(context, target, name, cells)
+    if problems:
+        raise StageError("written library does not read back as measured:\n  " + "\n  ".join(problems))
+    for target, _, cells in targets:
+        log(f"check: {target} reads back as measured ({len(cells)} cells: when strings, "
+            f"leakage and pin capacitance)")
+
+
+def run_committed(context):
+    """The committed libraries against this build's measurements."""
+    if sorted(context.cells) != sorted(kitmod.CELLS):
+        log("check: committed libraries not checked, because this run measured only "
+            + ", ".join(context.cells))
+        return
+    for name in WRITTEN_CORNERS:
+        if name not in context.corners:
+            continue
+        run(context, path=Path("liberty") / f"{liberty.library_name(name)}.lib")
+        sample = Path("liberty", "sample") / f"{liberty.library_name(name)}.lib"
+        problems = check_library(context, sample, name, list(SAMPLE_CELLS))
+        if problems:
+            raise StageError(f"{sample} does not read back as measured:\n  " + "\n  ".join(problems))
+        log(f"check: {sample} reads back as measured")

@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# library.py    Liberty stage: cell models from the build
+# ----------------------------------------------------------------------------
+
+from . import __version__
+from . import capacitance
+from . import kit as kitmod
+from . import liberty, measure, shipped, states
+from .context import SAMPLE_CELLS, WRITTEN_CORNERS, StageError, log
+
+
+def cell_model(context, cell, corner):
+    """Everything the writer needs for one cell at one corner, from this build."""
+    cell_states = states.load(context, cell)
+    result = measure.load_result(context, cell, corner.name)
+    powers, reasons = measure.corner_powers(result, corner)
+    missing = [f"{index}: {reason}" for index, reason in reasons.items()]
+    if missing:
+        raise StageError(f"{cell} {corner.name}: states without a number: {'; '.join(missing)}")
+    kit_cell = shipped.read_cell(corner.liberty, cell)
+    functions = {}
+    for pin in cell_states.outputs:
+        if pin not in kit_cell.pins or kit_cell.pins[pin].function is None:
+            raise StageError(f"{cell}: output {pin} has no function in the kit's Liberty")
+        functions[pin] = kit_cell.pins[pin].function.text
+    return liberty.CellModel(
+        name=cell, area=kitmod.cell_area(context.root, cell),
+        inputs=cell_states.inputs, outputs=cell_states.outputs, storage=kit_cell.storage,
+        functions=functions, groups=liberty.leakage_groups(cell_states, powers),
+        capacitance=capacitance.load(context, cell, corner.name),
+        pin_flags={name: pin.flags for name, pin in kit_cell.pins.items() if pin.flags},
+        internal_pins=[name for name, pin in kit_cell.pins.items() if pin.direction == "internal"],
+        state_functions=[name for name, pin in kit_cell.pins.items() if pin.state_function],
+        clock_gating=kit_cell.clock_gating)
+
+
+def targets(context, sample):
+    """Cells and folder of the six-cell library or of the CI sample."""
+    cells = [cell for cell in context.cells if not sample or cell in SAMPLE_CELLS]
+    if sample and sorted(cells) != sorted(SAMPLE_CELLS):
+        raise StageError(f"the sample needs {', '.join(SAMPLE_CELLS)}; --cells gave {', '.join(cells)}")
+    folder = context.path("liberty", "sample") if sample else context.path("liberty")
+    return cells, folder
+
+
+def run(context, sample=False, excluded=()):
+    cells, folder = targets(context, sample)
+    for name in WRITTEN_CORNERS:
+        if name not in context.corners:
+            continue
+        corner = context.corners[name]
+        header = kitmod.read_header(corner.liberty)
+        models = [cell_model(context, cell, corner) for cell in cells if cell not in excluded]
+        path = folder / f"{liberty.library_name(name)}.lib"
+        liberty.write_library(path, corner, header, models, f"cutoff-leakage-audit {__version__}")
+        log(f"liberty {path} ({len(models)} cells)")

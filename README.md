@@ -27,7 +27,7 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `bench` | one session per cell against one ngspice process per state and temperature |
 | `pending [FILE]` | the pending list, failing on a row that names an accuracy gate |
 
-The options `--cells`, `--corners` and `--jobs` come before the subcommand, for example `cutoff-leakage-audit --cells sg13g2_dlhq_1 --corners slow_1p08V_125C measure`.
+The options `--cells`, `--corners` and `--jobs` come before the subcommand, for example `cutoff-leakage-audit --cells sg13g2_dlhq_1 --corners slow_1p08V_125C measure`. `--cells` takes any cell of the kit's `sg13g2_stdcell` Liberty that has an `ff`, `latch` or `statetable` group, such as sg13g2_dfrbpq_1 or sg13g2_lgcp_1; a combinational cell or a name the kit does not hold is refused with the reason. The six cells of the first release are the default and are CI's population. `--jobs` must be 1 or more.
 
 ## 2. Tools the project needs
 
@@ -40,7 +40,7 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | Yosys | reads the written Liberty, through `signoff` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. Both configurations declare pin capacitance as differing (`[models] differs`), because the command swings a pin with the other inputs low while the library gives the load in functional operation (D of sg13g2_dfrbp_1 is 0.99 fF in reset and 1.63 fF out of it). The command does not compare capacitance; `cutoff-leakage-audit run` reads every written capacitance back against the measurement instead. The Python packages (numpy, scipy, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, and compares leakage roughly; `cutoff-leakage-audit run` also reads every written leakage value and capacitance back against this build's measurement. The Python packages (numpy, scipy, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
 
 ## 3. Results
 
