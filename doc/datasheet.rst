@@ -83,8 +83,8 @@ storage sets and counts are asserted by ``tests/test_states.py``.
 3. Measurement conditions
 =========================
 
-The temperature lists are fixed. Only the fit list will be seen by the
-temperature fit, which is not built yet.
+The temperature lists are fixed. Only the fit list is seen by the temperature
+fit (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -332,8 +332,151 @@ single-device runs. The figures below come from ``tests/test_stack.py`` and
 The compact form leaves out the body effect of the upper device, so it reads
 about 7% low; ``tests/test_stack.py`` holds the two within a factor of 1.25.
 
-9. Written library
+9. Temperature fit
 ==================
+
+For every state ln P is fitted against temperature over the eight points of the
+fit list, in one of three forms: a natural cubic spline through the points, a
+cubic polynomial in T, and a temperature-independent floor plus an exponential
+term. The form of each state is the one with the least worst leave-one-out
+error over the six interior fit points; the end points are never left out,
+because that would judge extrapolation. The fit function is handed the fit
+list's records only, so no held-out record can choose the form or move the
+curve. Beyond -40 to 125 °C every form continues linearly in ln P with its slope
+at the nearer end, and every figure out there is flagged as extrapolated.
+
+The fit is played back at the unseen temperatures against direct runs. Every
+state at every corner must lie within 5% or 1 pW of its direct run, whichever is
+larger; this gate fails CI when missed. The figures below come from
+``cutoff-leakage-audit run --publish`` on 2026-12-20 over all 792 states at the
+six corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - forms chosen
+     - worst unseen error (gate 5% or 1 pW)
+     - worst extrapolated error (not gated)
+   * - typ_1p20V_25C
+     - spline 132
+     - +0.24% (sg13g2_slgcp_1, -30 °C)
+     - +3.60% (sg13g2_dlhq_1, 150 °C)
+   * - typ_1p50V_25C
+     - spline 132
+     - -0.13% (sg13g2_slgcp_1, 115 °C)
+     - +1.99% (sg13g2_dlhq_1, 150 °C)
+   * - slow_1p08V_125C
+     - spline 132
+     - +0.18% (sg13g2_dlhq_1, 40 °C)
+     - +2.42% (sg13g2_dlhq_1, 150 °C)
+   * - slow_1p35V_125C
+     - spline 132
+     - +0.23% (sg13g2_sdfbbp_1, 115 °C)
+     - -2.95% (sg13g2_sdfbbp_1, 150 °C)
+   * - fast_1p32V_m40C
+     - spline 125, cubic 7
+     - -0.99% (sg13g2_sdfbbp_1, -30 °C)
+     - -4.28% (sg13g2_sdfbbp_1, -55 °C)
+   * - fast_1p65V_m40C
+     - spline 132
+     - +0.15% (sg13g2_sdfbbp_1, -30 °C)
+     - +2.34% (sg13g2_slgcp_1, 150 °C)
+
+The per-kelvin coefficient β = d ln P / dT is reported for every state at 25,
+85 and 125 °C, with the single-exponential slope between 25 and 125 °C. The
+kit's cells lie below the 0.05 to 0.07 per kelvin of "Leakage Power and the
+Electrothermal Feedback Loop" (section The loop, written as an equation) at
+every corner: no state reaches 0.05 per kelvin. The ranges over all states of
+the six cells in the same run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - β at 125 °C (per K)
+     - slope 25 to 125 °C (per K)
+   * - typ_1p20V_25C
+     - 0.0354 to 0.0365
+     - 0.0347 to 0.0375
+   * - typ_1p50V_25C
+     - 0.0334 to 0.0347
+     - 0.0283 to 0.0318
+   * - slow_1p08V_125C
+     - 0.0446 to 0.0494
+     - 0.0369 to 0.0429
+   * - slow_1p35V_125C
+     - 0.0423 to 0.0474
+     - 0.0294 to 0.0349
+   * - fast_1p32V_m40C
+     - 0.0281 to 0.0304
+     - 0.0310 to 0.0326
+   * - fast_1p65V_m40C
+     - 0.0280 to 0.0289
+     - 0.0255 to 0.0285
+
+β is checked once against a second simulation in every fit run: operating
+points of the reset state of sg13g2_dfrbp_1 at slow_1p08V_125C 0.5 K either side
+of 25 °C and 125 °C give finite-difference slopes of 0.01899 and 0.04781 per
+kelvin, against 0.01914 and 0.04789 from the fit (+0.79% and +0.18%; the limit
+is 5%).
+
+Each shipped corner is placed by its level offset, the median over its 66 placed
+groups of ln(shipped / measured) at the corner's own temperature. A corner is
+flagged where the offset exceeds 2% and three times its interquartile
+half-range. The apparent temperature, at which the fits put the measured groups
+level with the shipped values, and the kelvin that the offset is worth are
+given beside it; a group whose shipped value lies outside the fit's range has
+no apparent temperature. The same run gives the figures below. The finding
+claims no cause, because a model or netlist difference moves the level too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - level offset (interquartile range)
+     - apparent temperature
+     - offset worth
+     - finding
+   * - typ_1p20V_25C
+     - +6.85% (+6.41% to +7.43%)
+     - 27.2 °C
+     - +2.19 K
+     - flagged
+   * - typ_1p50V_25C
+     - +3.71% (+3.39% to +4.07%)
+     - 26.8 °C
+     - +1.86 K
+     - flagged
+   * - slow_1p08V_125C
+     - +1.11% (+1.05% to +1.21%)
+     - above the fit's range for 62 of 66 groups
+     - +0.24 K
+     - not flagged
+   * - slow_1p35V_125C
+     - +1.09% (+1.04% to +1.21%)
+     - above the fit's range for 62 of 66 groups
+     - +0.24 K
+     - not flagged
+   * - fast_1p32V_m40C
+     - +3.98% (+3.57% to +4.39%)
+     - -37.5 °C
+     - +2.51 K
+     - flagged
+   * - fast_1p65V_m40C
+     - +1.50% (+1.23% to +1.68%)
+     - -38.7 °C
+     - +1.29 K
+     - not flagged
+
+The fit of all 792 states took 3.1 s and the whole fit stage, with the corner
+placement, the second simulation, the reports and 36 plots, 9.9 s on six
+workers in the same run. ``build/report/fit.md`` holds every table per cell,
+``fit.csv`` every state, and ``plots/`` a plot of ln P against T per cell and
+corner.
+
+10. Written library
+===================
 
 ``liberty/cla_sg13g2_slow_1p08V_125C.lib`` holds all six cells at
 slow_1p08V_125C with the kit's header values for that corner, ``pg_pin``
@@ -367,7 +510,7 @@ integrated over the swing) agrees within 10% with charge over swing on
 sg13g2_dlhq_1 pin D (2.654 fF against 2.645 fF rise and 2.655 fF fall) and on
 sg13g2_dfrbp_1 pin D with RESET_B high (``tests/test_capacitance.py``).
 
-10. Sign-off
+11. Sign-off
 ============
 
 Sign-off is the ``signoff`` command; only a last line of SIGNOFF PASS is signed
@@ -398,10 +541,10 @@ every CI run, and the small-signal second simulation above checks the
 measurement itself. The timing of the four cells outside the sample is
 not rebuilt in CI; no cell carries timing yet.
 
-11. Not built yet
+12. Not built yet
 =================
 
 ``signoff/pending`` lists every part of the requirements that is not built,
-one row each: the temperature fit, the thermal solver, timing tables and
+one row each: the thermal solver, timing tables and
 constraints of all cells, internal power, the counter with Yosys and OpenSTA,
 paths of written cells, and the doubled-length fault. ``make test`` prints it.

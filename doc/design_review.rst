@@ -73,7 +73,7 @@ that covers it. A finding whose part is not built yet names its row of
      - A block at -55 °C would use the fit 14 K below its lowest point without a flag.
      - medium
      - Both sides of -40 to 125 °C are flagged, and -55 °C is a direct run.
-     - -55, 140 and 150 °C are measured in every session (``tests/test_session.py::test_every_state_holds_at_every_temperature``); the flags belong to the fit and the solver, which are pending (``cla:fit:temperature_fit``, ``cla:thermal:block_solver``)
+     - -55, 140 and 150 °C are measured in every session (``tests/test_session.py::test_every_state_holds_at_every_temperature``); the fit flags them (``tests/test_fit.py::test_extrapolated_flag_at_the_ends``, ``test_at_table_flags_only_outside_the_range``); the solver's flags are pending (``cla:thermal:block_solver``)
    * - B1
      - Timing of one flip-flop took about 25 minutes of one core.
      - high
@@ -135,7 +135,7 @@ of that part.
      - The fit's form chosen by the held-out error is then gated on the same points, so an error at a truly unseen temperature can pass.
      - medium
      - The form is chosen by leave-one-out error within the fit list and frozen before any held-out record is read.
-     - pending: ``cla:fit:temperature_fit``
+     - ``tests/test_fit.py::test_held_out_records_cannot_choose_the_form``, ``test_fit_refuses_a_held_out_temperature``
    * - R5
      - Constraint tables have no check between their grid points, so an optimistic hold time between two data slews can ship.
      - medium
@@ -187,6 +187,11 @@ fixed at its cause, and the plan was changed to match.
      - medium
      - The key names the record format beside the deck text.
      - ``tests/test_session.py::test_cache_names_the_record_format``
+   * - P7
+     - At slow_1p08V_125C the shipped values of 62 of the 66 groups lie above the fit's range, because the netlist runs about 1% below the library at 125 °C. A median over the four groups that have an apparent temperature gave 124.3 °C, a number that speaks for 4 groups of 66.
+     - medium
+     - A group without a solution ranks beyond every number on its side, so the median itself reads "above the fit's range" where most groups have none.
+     - ``tests/test_fit.py::test_median_apparent_temperature_beyond_the_range_is_not_a_number``, ``test_rank_quantile_takes_a_rank_beside_an_infinite_one``
 
 4. Review of the changes
 ========================
@@ -260,7 +265,7 @@ part is not built yet, its pending row carries the rule.
      - For the reset state of sg13g2_dfrbp_1 at mos_ss and 1.08 V, the floor-plus-exponential form misses the direct run at 10 °C by 5.7% (2.0 pW) and the cubic misses at 40 °C by 8%, because the floor is not yet flat at -40 °C. Over all 792 states the cubic misses on 169.
      - high
      - A natural cubic spline of ln P through the fit points is a candidate form; leave-one-out runs over the six interior fit points only.
-     - pending: ``cla:fit:temperature_fit``
+     - ``tests/test_fit.py::test_reset_state_picks_the_spline_and_meets_the_gate``; the unseen-temperature gate over all 792 states in CI
    * - C2
      - Eight halvings of a window spanning the kit's setup table of sg13g2_dfrbp_1 (0.78 ns) leave about 3 ps, and of its clock pulse width (4 ns) 16 ps, above the 2 ps that the interpolation gate allows near a zero crossing.
      - high
@@ -275,7 +280,7 @@ part is not built yet, its pending row carries the rule.
      - An apparent-temperature rule in kelvin fires by β, not by temperature: the same few-percent level offset of one sg13g2_dfrbp_1 group is 3.1 K at fast_1p32V_m40C and 0.25 K at slow_1p08V_125C, and a shipped value below the fit's range has no root.
      - medium
      - The finding is judged on the level offset against the spread of the corner's ratios; the apparent temperature is printed beside it, and a value outside the range is reported as having no solution.
-     - pending: ``cla:fit:temperature_fit``
+     - ``tests/test_fit.py::test_level_flag_at_two_percent``, ``test_level_flag_against_three_half_ranges``, ``test_apparent_temperature_by_hand_on_two_groups``, ``test_shipped_value_outside_the_range_has_no_apparent_temperature``
    * - C5
      - With P0·exp(β(T − Ta)), β = 0.06 per kelvin and P0 = 1 W, a block built with θ·P0 = 16.6 K runs away in a correct solver, because 16.7 K is θ·Pleak at the operating point; and 5 W of exponential leakage gives 1.066 K, not 1 K.
      - medium

@@ -7,19 +7,26 @@ import sys
 import time
 
 from . import __version__
-from . import audit, bench, capacitance, check, context, library, liberty, measure, netlist
+from . import audit, bench, capacitance, check, context, curves, fit, library, liberty, measure
+from . import netlist
 from . import kit as kitmod
 from . import pending, pipeline, report, session, shipped, stack, states
 
 ERRORS = (context.StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
           session.SessionError, shipped.LibertyError, liberty.WriterError,
-          capacitance.CapacitanceError, audit.AuditError, stack.StackError)
+          capacitance.CapacitanceError, audit.AuditError, stack.StackError, curves.FitError)
 
 
 def _audit(run_context, args, command, stacks=None):
     failures, _ = report.run(run_context, command, stacks)
     if failures:
         raise context.StageError("audit failed:\n  " + "\n  ".join(failures))
+
+
+def _fit(run_context, args):
+    failures, _ = fit.run(run_context, args.at)
+    if failures:
+        raise context.StageError(f"{len(failures)} fit failure(s):\n  " + "\n  ".join(failures))
 
 
 # Subcommand to stage entry
@@ -31,6 +38,7 @@ STAGES = {
     "audit":       lambda run_context, args: _audit(run_context, args, "audit"),
     "report":      lambda run_context, args: _audit(run_context, args, "report",
                                                     stack.load_sections(run_context)),
+    "fit":         _fit,
     "liberty":     lambda run_context, args: library.run(run_context, args.sample),
     "check":       lambda run_context, args: check.run(run_context, args.sample,
                                                        path=args.library),
@@ -73,6 +81,10 @@ def _parser():
     commands.add_parser("audit", help="audit the kit's leakage_power groups")
     commands.add_parser("stacks", help="off series stacks of every state at the written corner")
     commands.add_parser("report", help="the audit report in Markdown and CSV")
+    fit_command = commands.add_parser(
+        "fit", help="fit ln P against temperature per state, gate the unseen temperatures")
+    fit_command.add_argument("--at", type=float, metavar="T",
+                             help="also print every state's fitted leakage at T (C)")
     bench_command = commands.add_parser(
         "bench", help="one session against one ngspice process per state and temperature")
     bench_command.add_argument("--cell", default="sg13g2_dfrbp_1")

@@ -5,7 +5,7 @@
 import shutil
 from pathlib import Path
 
-from . import capacitance, check, library, measure, report, stack, states
+from . import capacitance, check, fit, library, measure, report, stack, states
 from .context import SAMPLE_CELLS, StageError, log
 
 
@@ -14,6 +14,9 @@ def run(context, publish=False, sample=False):
     measure.run(context)
     stack.run(context)
     failures, missed = report.run(context, "run", stack.load_sections(context))
+    fit_failures, fit_missed = fit.run(context, command="run")
+    failures += fit_failures
+    missed = sorted(set(missed) | set(fit_missed))
     libraries = [True] if sample else [False, True]
     if not set(SAMPLE_CELLS) <= set(context.cells):
         libraries = [False]
@@ -37,8 +40,10 @@ def publish_files(context):
             target.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(path, target / path.name)
             log(f"published {target / path.name}")
-    summary = context.path("report", "summary.md")
-    if summary.is_file():
-        Path("reports").mkdir(exist_ok=True)
-        shutil.copyfile(summary, Path("reports", "audit_summary.md"))
-        log("published reports/audit_summary.md")
+    parts = [context.path("report", name) for name in ("summary.md", "fit_summary.md")]
+    missing = [str(part) for part in parts if not part.is_file()]
+    if missing:
+        raise StageError(f"cannot publish the summary: {', '.join(missing)} missing")
+    Path("reports").mkdir(exist_ok=True)
+    Path("reports", "audit_summary.md").write_text("\n".join(part.read_text() for part in parts))
+    log("published reports/audit_summary.md")

@@ -1,6 +1,6 @@
 # cutoff-leakage-audit
 
-cutoff-leakage-audit measures the static leakage of the IHP SG13G2 sequential cells in ngspice, state by state and over temperature, and holds the `leakage_power` groups of the kit's shipped `sg13g2_stdcell` Liberty corners against those measurements. It lists every static state of a cell from its transistor netlist, clocks each state in during a short transient, finds the settled operating point at every temperature of a fixed list, and writes an audit report and a Liberty library of its own.
+cutoff-leakage-audit measures the static leakage of the IHP SG13G2 sequential cells in ngspice, state by state and over temperature, and holds the `leakage_power` groups of the kit's shipped `sg13g2_stdcell` Liberty corners against those measurements. It lists every static state of a cell from its transistor netlist, clocks each state in during a short transient, finds the settled operating point at every temperature of a fixed list, fits each state over temperature, and writes an audit report and a Liberty library of its own.
 
 ## 1. Commands
 
@@ -21,6 +21,7 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `measure` | one ngspice session per cell and corner over all states and 17 temperatures, and the function check with the transient's verdict |
 | `stacks` | the off series stacks of every state at the written corner, against a lone off device |
 | `audit`, `report` | every finding on the shipped groups, the kit median gate, worst, best and parking states; Markdown and CSV in `build/report/` |
+| `fit [--at T]` | ln P against temperature per state, the unseen-temperature gate, β, and the level offset and apparent temperature of each shipped corner; `--at T` prints every state's fitted leakage at T, flagged outside -40 to 125 °C |
 | `capacitance` | input pin capacitance at the written corner |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
@@ -40,7 +41,7 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | Yosys | reads the written Liberty, through `signoff` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, and compares leakage roughly; `cutoff-leakage-audit run` also reads every written leakage value and capacitance back against this build's measurement. The Python packages (numpy, scipy, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, and compares leakage roughly; `cutoff-leakage-audit run` also reads every written leakage value and capacitance back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
 
 ## 3. Results
 

@@ -49,3 +49,31 @@ The mislabel and cell-figure findings at slow_1p08V_125C are listed below.
 - sg13g2_dllrq_1, mislabel: when 'RESET_B*GATE_N*D*Q' ships 2128.2 pW, 2108.0 pW at the cell's median ratio 1.010, which fits state D=1 GATE_N=1 RESET_B=1 Q=0 at 2110.3 pW (-0.11%), claimed by 'RESET_B*GATE_N*D*!Q'; its own states: D=1 GATE_N=1 RESET_B=1 Q=1 at 1919.3 pW
 - sg13g2_slgcp_1, mislabel: when '!GATE&SCE&!GCLK' ships 2370.7 pW, 2344.9 pW at the cell's median ratio 1.011, which fits state CLK=1 GATE=0 SCE=1 GCLK=1 at 2346.5 pW (-0.07%), matched by no when string; its own states: CLK=0 GATE=0 SCE=1 GCLK=0 at 1937.7 pW, CLK=1 GATE=0 SCE=1 GCLK=0 at 2516.8 pW
 - sg13g2_slgcp_1, cell figure: cell_leakage_power 2008.5 pW is -6.0% from 2136.3 pW, the equal-weight mean of the shipped values over 12 states, 4 missed state(s) filled with their measured value times the median ratio 1.011; the measured mean is 2084.0 pW
+
+## Temperature fit
+
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+
+The worst error of the fit at the unseen temperatures is given below per corner (limit 5% or 1 pW), with the range of β over every state.
+
+| corner | worst unseen error | β at 125 °C (per K) | slope 25 to 125 °C (per K) |
+|---|---|---|---|
+| typ_1p20V_25C | +0.24% (sg13g2_slgcp_1 CLK=1 GATE=0 SCE=1 GCLK=0, -30 °C) | 0.0354 to 0.0365 | 0.0347 to 0.0375 |
+| typ_1p50V_25C | -0.13% (sg13g2_slgcp_1 CLK=1 GATE=0 SCE=0 GCLK=1, 115 °C) | 0.0334 to 0.0347 | 0.0283 to 0.0318 |
+| slow_1p08V_125C | +0.18% (sg13g2_dlhq_1 D=0 GATE=0 Q=1, 40 °C) | 0.0446 to 0.0494 | 0.0369 to 0.0429 |
+| slow_1p35V_125C | +0.23% (sg13g2_sdfbbp_1 CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=0 Q=1 Q_N=0, 115 °C) | 0.0423 to 0.0474 | 0.0294 to 0.0349 |
+| fast_1p32V_m40C | -0.99% (sg13g2_sdfbbp_1 CLK=0 D=1 RESET_B=0 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1, -30 °C) | 0.0281 to 0.0304 | 0.0310 to 0.0326 |
+| fast_1p65V_m40C | +0.15% (sg13g2_sdfbbp_1 CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1, -30 °C) | 0.0280 to 0.0289 | 0.0255 to 0.0285 |
+
+Over all 792 fitted states, β at 125 °C lies between 0.0280 and 0.0494 per kelvin, and 0 of them lie within the reference's 0.05 to 0.07; the single-exponential slope from 25 to 125 °C lies between 0.0255 and 0.0429 per kelvin.
+
+The level offset and apparent temperature of each shipped corner are given below.
+
+| corner | groups | level offset | interquartile range | apparent temperature | offset worth | β at corner | finding |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 66 | +6.85% | +6.41% to +7.43% | 27.2 °C (27.0 °C to 27.3 °C) | +2.19 K | 0.0302 | flagged |
+| typ_1p50V_25C | 66 | +3.71% | +3.39% to +4.07% | 26.8 °C (26.7 °C to 27.0 °C) | +1.86 K | 0.0196 | flagged |
+| slow_1p08V_125C | 66 | +1.11% | +1.05% to +1.21% | above the fit's range; 62 of 66 groups beyond the fit's range | +0.24 K | 0.0469 | not flagged |
+| slow_1p35V_125C | 66 | +1.09% | +1.04% to +1.21% | above the fit's range; 62 of 66 groups beyond the fit's range | +0.24 K | 0.0447 | not flagged |
+| fast_1p32V_m40C | 66 | +3.98% | +3.57% to +4.39% | -37.5 °C (-37.7 °C to -37.3 °C); 1 of 66 groups beyond the fit's range | +2.51 K | 0.0156 | flagged |
+| fast_1p65V_m40C | 66 | +1.50% | +1.23% to +1.68% | -38.7 °C (-38.9 °C to -38.6 °C); 2 of 66 groups beyond the fit's range | +1.29 K | 0.0116 | not flagged |
