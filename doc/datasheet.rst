@@ -475,7 +475,100 @@ workers in the same run. ``build/report/fit.md`` holds every table per cell,
 ``fit.csv`` every state, and ``plots/`` a plot of ln P against T per cell and
 corner.
 
-10. Written library
+10. Thermal solver
+==================
+
+A block file (``blocks/*.toml``) gives the ambient temperature Ta, the thermal
+resistance θ, the dynamic power Pdyn, the model section and supply of its
+leakage, and its cells with their counts and state weighting. Pleak(T) is the
+weighted sum of the fitted per-state leakage over the whole temperature range,
+continued beyond -40 to 125 °C with the local exponential slope at the nearer
+end. The solver finds the lowest root of g(T) = Ta + θ(Pdyn + Pleak(T)) − T by
+bracketing with fixed counts. Where g is still above zero at the tangent
+temperature, where θ·dPleak/dT = 1, the block runs away; this test is exact
+because g is convex, and the solver refuses a Pleak whose slope falls between
+its samples. The critical thermal resistance θc is the least θ at which the
+block runs away with its Ta and Pdyn, found by bisection on that test.
+
+The weightings are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - weighting
+     - states weighted
+   * - ``equal``
+     - every reachable state alike
+   * - ``worst``, ``best``
+     - the audit's highest and lowest state at the block's corner temperature
+   * - ``park``
+     - the audit's parking vector, its stored values weighted evenly
+   * - ``states``
+     - explicit probabilities by state label, summing to 1
+   * - ``pins``
+     - independent input-pin probabilities; the stored value has a probability of its own only under a vector where the cell holds, and elsewhere the vector's whole weight goes to its one state
+
+The solver reproduces the two figures of "Leakage Power and the Electrothermal
+Feedback Loop" (section The loop, written as an equation) in block inputs: with
+Pleak = P0·exp(β(T − Ta)), β = 0.06 per kelvin, P0 = 1 W and no dynamic power, θc
+is 6.1313 K/W = 1/(e·β·P0); at 0.9999·θc the block is stable with 16.43 K of
+self-heating and a margin of 0.986, and at 1.0001·θc it runs away. A constant
+5 W at 0.2 K/W gives 1 K (``tests/test_thermal.py``).
+
+The two committed blocks are described in their files with the reasons for
+their figures. ``cutoff-leakage-audit run --publish`` on 2026-12-20 solved them
+as given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - Ta, θ, Pdyn
+     - operating point
+     - Pleak, θ·Pleak
+     - margin
+     - θc
+   * - die_registers_ff (10\ :sup:`6` sg13g2_dfrbp_1, mos_ff 1.65 V, pin probabilities)
+     - 70 °C, 15 K/W, 2 W
+     - 101.652 °C
+     - 110.1 mW, 1.652 K
+     - 0.0474
+     - 36.41 K/W
+   * - regfile_1k, equal (1024 sg13g2_dfrbp_1 and 32 sg13g2_slgcp_1, mos_ss 1.08 V)
+     - 85 °C, 30 K/W, 2 mW
+     - 85.060 °C
+     - 422.5 nW, 1.27e-5 K
+     - 5.8e-7
+     - 6.09e4 K/W
+   * - regfile_1k, worst
+     - as above
+     - 85.060 °C
+     - 522.0 nW, 1.57e-5 K
+     - 7.2e-7
+     - 6.01e4 K/W
+   * - regfile_1k, best
+     - as above
+     - 85.060 °C
+     - 347.4 nW, 1.04e-5 K
+     - 4.7e-7
+     - 6.22e4 K/W
+   * - regfile_1k, park
+     - as above
+     - 85.060 °C
+     - 423.0 nW, 1.27e-5 K
+     - 5.8e-7
+     - 6.14e4 K/W
+
+The die block leaks 2.48 times more at its operating point than at its 70 °C
+ambient, and 22 times more than at -40 °C, the temperature of the cold corners;
+an estimate made there leaves that factor out. Its margin is 0.047, and it runs
+away above 36.4 K/W. The register file is far from runaway: its own leakage
+heats it by about 13 µK, and its θc of about 6·10\ :sup:`4` K/W is set mostly by
+the dynamic power, which at that θ alone raises it by over 100 K. The tangent
+temperatures of both blocks lie above 125 °C and are flagged as extrapolated in
+``build/report/thermal.md``.
+
+11. Written library
 ===================
 
 ``liberty/cla_sg13g2_slow_1p08V_125C.lib`` holds all six cells at
@@ -510,7 +603,7 @@ integrated over the swing) agrees within 10% with charge over swing on
 sg13g2_dlhq_1 pin D (2.654 fF against 2.645 fF rise and 2.655 fF fall) and on
 sg13g2_dfrbp_1 pin D with RESET_B high (``tests/test_capacitance.py``).
 
-11. Sign-off
+12. Sign-off
 ============
 
 Sign-off is the ``signoff`` command; only a last line of SIGNOFF PASS is signed
@@ -541,10 +634,10 @@ every CI run, and the small-signal second simulation above checks the
 measurement itself. The timing of the four cells outside the sample is
 not rebuilt in CI; no cell carries timing yet.
 
-12. Not built yet
+13. Not built yet
 =================
 
 ``signoff/pending`` lists every part of the requirements that is not built,
-one row each: the thermal solver, timing tables and
+one row each: timing tables and
 constraints of all cells, internal power, the counter with Yosys and OpenSTA,
 paths of written cells, and the doubled-length fault. ``make test`` prints it.

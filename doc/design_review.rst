@@ -73,7 +73,7 @@ that covers it. A finding whose part is not built yet names its row of
      - A block at -55 °C would use the fit 14 K below its lowest point without a flag.
      - medium
      - Both sides of -40 to 125 °C are flagged, and -55 °C is a direct run.
-     - -55, 140 and 150 °C are measured in every session (``tests/test_session.py::test_every_state_holds_at_every_temperature``); the fit flags them (``tests/test_fit.py::test_extrapolated_flag_at_the_ends``, ``test_at_table_flags_only_outside_the_range``); the solver's flags are pending (``cla:thermal:block_solver``)
+     - -55, 140 and 150 °C are measured in every session (``tests/test_session.py::test_every_state_holds_at_every_temperature``); the fit flags them (``tests/test_fit.py::test_extrapolated_flag_at_the_ends``, ``test_at_table_flags_only_outside_the_range``); and so does the solver (``tests/test_thermal.py::test_flags_outside_the_range``)
    * - B1
      - Timing of one flip-flop took about 25 minutes of one core.
      - high
@@ -275,7 +275,7 @@ part is not built yet, its pending row carries the rule.
      - Independent probabilities on the inputs and the stored value of sg13g2_slgcp_1 put a quarter of the weight on combinations that are not states (sg13g2_dlhq_1 a quarter, sg13g2_dllrq_1 three eighths), so Pleak comes out low and the critical thermal resistance high.
      - medium
      - Probabilities apply to input pins; the stored value has its own only where the cell holds and follows the function elsewhere; every cell's weights must sum to 1.
-     - pending: ``cla:thermal:block_solver``
+     - ``tests/test_thermal.py::test_pin_probabilities_put_no_weight_off_the_states``, ``test_weights_sum_to_one_under_every_weighting``, ``test_pin_weights_by_hand_on_the_latch``
    * - C4
      - An apparent-temperature rule in kelvin fires by β, not by temperature: the same few-percent level offset of one sg13g2_dfrbp_1 group is 3.1 K at fast_1p32V_m40C and 0.25 K at slow_1p08V_125C, and a shipped value below the fit's range has no root.
      - medium
@@ -285,7 +285,7 @@ part is not built yet, its pending row carries the rule.
      - With P0·exp(β(T − Ta)), β = 0.06 per kelvin and P0 = 1 W, a block built with θ·P0 = 16.6 K runs away in a correct solver, because 16.7 K is θ·Pleak at the operating point; and 5 W of exponential leakage gives 1.066 K, not 1 K.
      - medium
      - The tests are stated in block inputs: θc = 1/(e·β·P0) = 6.13 K/W, stable at 0.9999·θc with 16.43 K and a margin of 0.986, runaway at 1.0001·θc, and a constant 5 W at 0.2 K/W.
-     - pending: ``cla:thermal:block_solver``
+     - ``tests/test_thermal.py::test_critical_theta_of_the_exponential``, ``test_just_below_critical_is_stable_at_the_reference_limit``, ``test_just_above_critical_runs_away``, ``test_constant_five_watts_at_a_fifth_of_a_kelvin_per_watt``
    * - C6
      - A 10% bound on required times hides a setup value off by a factor of 2 behind the clock period.
      - medium

@@ -5,6 +5,7 @@
 import math
 from types import SimpleNamespace
 
+import numpy
 import pytest
 from scipy.interpolate import CubicSpline
 
@@ -381,3 +382,11 @@ def test_garbled_fit_record_fails(tmp_path):
     path.write_text('{"cell": "sg13g2_dfrbp_1"')
     with pytest.raises(Exception, match="cannot be read"):
         fit.load(context, "sg13g2_dfrbp_1", "slow_1p08V_125C")
+
+
+def test_scalar_and_array_paths_of_the_spline_agree():
+    curve = curves.Curve("spline", list(RESET_PW), [math.log(value) for value in RESET_PW.values()])
+    temps = numpy.array([-60.0, -40.0, -12.3, 25.0, 87.5, 124.99, 125.0, 160.0])
+    array = curve.log_power(temps)
+    for temp, value in zip(temps, array):
+        assert curve.log_power(float(temp)) == pytest.approx(value, abs=1e-12)

@@ -10,11 +10,12 @@ from . import __version__
 from . import audit, bench, capacitance, check, context, curves, fit, library, liberty, measure
 from . import netlist
 from . import kit as kitmod
-from . import pending, pipeline, report, session, shipped, stack, states
+from . import pending, pipeline, report, session, shipped, stack, states, thermal
 
 ERRORS = (context.StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
           session.SessionError, shipped.LibertyError, liberty.WriterError,
-          capacitance.CapacitanceError, audit.AuditError, stack.StackError, curves.FitError)
+          capacitance.CapacitanceError, audit.AuditError, stack.StackError, curves.FitError,
+          thermal.ThermalError)
 
 
 def _audit(run_context, args, command, stacks=None):
@@ -29,6 +30,10 @@ def _fit(run_context, args):
         raise context.StageError(f"{len(failures)} fit failure(s):\n  " + "\n  ".join(failures))
 
 
+def _thermal(run_context, args):
+    thermal.run(run_context, args.blocks)
+
+
 # Subcommand to stage entry
 STAGES = {
     "states":      lambda run_context, args: states.run(run_context),
@@ -39,6 +44,7 @@ STAGES = {
     "report":      lambda run_context, args: _audit(run_context, args, "report",
                                                     stack.load_sections(run_context)),
     "fit":         _fit,
+    "thermal":     _thermal,
     "liberty":     lambda run_context, args: library.run(run_context, args.sample),
     "check":       lambda run_context, args: check.run(run_context, args.sample,
                                                        path=args.library),
@@ -85,6 +91,10 @@ def _parser():
         "fit", help="fit ln P against temperature per state, gate the unseen temperatures")
     fit_command.add_argument("--at", type=float, metavar="T",
                              help="also print every state's fitted leakage at T (C)")
+    thermal_command = commands.add_parser(
+        "thermal", help="operating point, margin or runaway and θc of blocks")
+    thermal_command.add_argument("blocks", nargs="*",
+                                 help="block files (default: every blocks/*.toml)")
     bench_command = commands.add_parser(
         "bench", help="one session against one ngspice process per state and temperature")
     bench_command.add_argument("--cell", default="sg13g2_dfrbp_1")

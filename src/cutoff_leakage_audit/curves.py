@@ -2,6 +2,7 @@
 # curves.py    ln P against temperature, fitted per state
 # ----------------------------------------------------------------------------
 
+import bisect
 import math
 import statistics
 from dataclasses import dataclass, field
@@ -88,6 +89,8 @@ class Curve:
 
     def log_power(self, temp):
         """ln P at a temperature or an array of them; linear in T beyond the end points."""
+        if self.form == "spline" and not numpy.ndim(temp):
+            return self.spline.scalar_log(float(temp))
         temp = numpy.asarray(temp, dtype=float)
         inside = numpy.clip(temp, self.low, self.high)
         value = self._value(inside) + self._slope(inside) * (temp - inside)
@@ -98,7 +101,10 @@ class Curve:
 
     def beta(self, temp):
         """d ln P / dT, per kelvin; constant beyond the end points."""
-        return float(self._slope(min(max(float(temp), self.low), self.high)))
+        inside = min(max(float(temp), self.low), self.high)
+        if self.form == "spline":
+            return self.spline.scalar_slope(inside)
+        return float(self._slope(inside))
 
 
 class NaturalSpline:
@@ -122,6 +128,31 @@ class NaturalSpline:
         curvature = numpy.zeros(len(self.x))
         curvature[1:-1] = numpy.linalg.solve(system, 6 * numpy.diff(rises))
         self.widths, self.rises, self.curvature = widths, rises, curvature
+        self.points, self.value_list = self.x.tolist(), self.y.tolist()
+        self.width_list, self.rise_list = widths.tolist(), rises.tolist()
+        self.curvature_list = curvature.tolist()
+
+    # Scalar path, without numpy's per-call cost, for the thermal solver's loops
+    def _scalar_parts(self, temp):
+        index = min(max(bisect.bisect_right(self.points, temp) - 1, 0), len(self.points) - 2)
+        width = self.width_list[index]
+        return (index, width, self.points[index + 1] - temp, temp - self.points[index],
+                self.curvature_list[index], self.curvature_list[index + 1])
+
+    def scalar_value(self, temp):
+        index, width, left, right, low, high = self._scalar_parts(temp)
+        return ((low * left ** 3 + high * right ** 3) / (6 * width)
+                + (self.value_list[index] / width - low * width / 6) * left
+                + (self.value_list[index + 1] / width - high * width / 6) * right)
+
+    def scalar_slope(self, temp):
+        index, width, left, right, low, high = self._scalar_parts(temp)
+        return ((high * right ** 2 - low * left ** 2) / (2 * width) + self.rise_list[index]
+                - (high - low) * width / 6)
+
+    def scalar_log(self, temp):
+        inside = min(max(temp, self.points[0]), self.points[-1])
+        return self.scalar_value(inside) + self.scalar_slope(inside) * (temp - inside)
 
     def _parts(self, temp):
         temp = numpy.asarray(temp, dtype=float)

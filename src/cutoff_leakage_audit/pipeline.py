@@ -5,7 +5,7 @@
 import shutil
 from pathlib import Path
 
-from . import capacitance, check, fit, library, measure, report, stack, states
+from . import capacitance, check, fit, library, measure, report, stack, states, thermal
 from .context import SAMPLE_CELLS, StageError, log
 
 
@@ -17,6 +17,9 @@ def run(context, publish=False, sample=False):
     fit_failures, fit_missed = fit.run(context, command="run")
     failures += fit_failures
     missed = sorted(set(missed) | set(fit_missed))
+    thermal.run(context, command="run",
+                blocked="the temperature fit failed, so the blocks have no Pleak(T)" if fit_failures
+                else None)
     libraries = [True] if sample else [False, True]
     if not set(SAMPLE_CELLS) <= set(context.cells):
         libraries = [False]
@@ -40,7 +43,8 @@ def publish_files(context):
             target.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(path, target / path.name)
             log(f"published {target / path.name}")
-    parts = [context.path("report", name) for name in ("summary.md", "fit_summary.md")]
+    parts = [context.path("report", name)
+             for name in ("summary.md", "fit_summary.md", "thermal_summary.md")]
     missing = [str(part) for part in parts if not part.is_file()]
     if missing:
         raise StageError(f"cannot publish the summary: {', '.join(missing)} missing")

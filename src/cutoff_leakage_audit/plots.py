@@ -61,3 +61,33 @@ def fit_plot(job):
     figure.savefig(path)
     pyplot.close(figure)
     return str(path)
+
+
+def thermal_plot(path, title, ambient, theta, dynamic_w, leakage, point):
+    """g(T) = Ta + θ(Pdyn + Pleak(T)) - T with the operating point or the tangent."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    marks = [value for value in (point.temperature, point.tangent) if value is not None]
+    high = max(marks + [ambient + 10.0])
+    low = ambient - 0.1 * (high - ambient) - 1
+    high += 0.2 * (high - ambient) + 1
+    temps = numpy.linspace(low, high, 201)
+    gaps = [ambient + theta * (dynamic_w + leakage.power(temp)) - temp for temp in temps]
+    figure, axes = pyplot.subplots(figsize=(7, 4.5), dpi=100)
+    figure.subplots_adjust(left=0.12, right=0.97, bottom=0.12, top=0.92)
+    axes.plot(temps, gaps, color="tab:blue", label="g(T)")
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.axvspan(RANGE[0], RANGE[1], color="0.95", zorder=0)
+    if point.temperature is not None:
+        axes.plot([point.temperature], [0], "o", color="tab:green",
+                  label=f"operating point {point.temperature:.2f} °C")
+    if point.tangent is not None:
+        tangent_gap = ambient + theta * (dynamic_w + leakage.power(point.tangent)) - point.tangent
+        axes.plot([point.tangent], [tangent_gap], "s", color="tab:red",
+                  label=f"tangent θ·dPleak/dT = 1 at {point.tangent:.2f} °C")
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("g(T) (K)")
+    axes.set_title(title + (": runs away" if point.runaway else ""))
+    axes.legend(fontsize=7)
+    figure.savefig(path)
+    pyplot.close(figure)

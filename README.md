@@ -1,6 +1,6 @@
 # cutoff-leakage-audit
 
-cutoff-leakage-audit measures the static leakage of the IHP SG13G2 sequential cells in ngspice, state by state and over temperature, and holds the `leakage_power` groups of the kit's shipped `sg13g2_stdcell` Liberty corners against those measurements. It lists every static state of a cell from its transistor netlist, clocks each state in during a short transient, finds the settled operating point at every temperature of a fixed list, fits each state over temperature, and writes an audit report and a Liberty library of its own.
+cutoff-leakage-audit measures the static leakage of the IHP SG13G2 sequential cells in ngspice, state by state and over temperature, and holds the `leakage_power` groups of the kit's shipped `sg13g2_stdcell` Liberty corners against those measurements. It lists every static state of a cell from its transistor netlist, clocks each state in during a short transient, finds the settled operating point at every temperature of a fixed list, fits each state over temperature, solves the electrothermal operating point of blocks built from the cells, and writes an audit report and a Liberty library of its own.
 
 ## 1. Commands
 
@@ -23,6 +23,7 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `audit`, `report` | every finding on the shipped groups, the kit median gate, worst, best and parking states; Markdown and CSV in `build/report/` |
 | `fit [--at T]` | ln P against temperature per state, the unseen-temperature gate, β, and the level offset and apparent temperature of each shipped corner; `--at T` prints every state's fitted leakage at T, flagged outside -40 to 125 °C |
 | `capacitance` | input pin capacitance at the written corner |
+| `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`) |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
 | `bench` | one session per cell against one ngspice process per state and temperature |
@@ -54,6 +55,7 @@ The repository is laid out as follows.
 | path | contents |
 |---|---|
 | `src/cutoff_leakage_audit/` | the package, with SPICE deck templates in `decks/` |
+| `blocks/` | block files of the thermal solver |
 | `signoff/` | sign-off configurations, their locked limits files and the pending list |
 | `liberty/` | committed Liberty written by the tool, and `liberty/sample/` for CI |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the deliberate test bugs |

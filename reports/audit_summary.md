@@ -77,3 +77,17 @@ The level offset and apparent temperature of each shipped corner are given below
 | slow_1p35V_125C | 66 | +1.09% | +1.04% to +1.21% | above the fit's range; 62 of 66 groups beyond the fit's range | +0.24 K | 0.0447 | not flagged |
 | fast_1p32V_m40C | 66 | +3.98% | +3.57% to +4.39% | -37.5 °C (-37.7 °C to -37.3 °C); 1 of 66 groups beyond the fit's range | +2.51 K | 0.0156 | flagged |
 | fast_1p65V_m40C | 66 | +1.50% | +1.23% to +1.68% | -38.7 °C (-38.9 °C to -38.6 °C); 2 of 66 groups beyond the fit's range | +1.29 K | 0.0116 | not flagged |
+
+## Thermal operating points
+
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+
+The committed blocks are solved below; a runaway block has no operating point.
+
+| block | weighting | corner | Ta | θ | Pdyn | T | Pleak(T) | θ·Pleak | T - Ta | margin θ·dPleak/dT | θc | Pleak(T)/Pleak(Ta) | Pleak(T)/Pleak(-40 °C) | flags |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| die_registers_ff | per cell | fast_1p65V_m40C | 70 °C | 15 K/W | 2 W | 101.652 °C | 110.1 mW | 1.652 K | 31.65 K | 0.04738 | 36.41 K/W | 2.479 | 22 | tangent 209.22 C extrapolated (outside -40 to 125 C) |
+| regfile_1k | equal | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 422.5 nW | 1.267e-05 K | 0.06001 K | 5.786e-07 | 6.087e+04 K/W | 1.003 | 17.9 | tangent 389.43 C extrapolated (outside -40 to 125 C) |
+| regfile_1k | worst | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 522 nW | 1.566e-05 K | 0.06002 K | 7.208e-07 | 6.013e+04 K/W | 1.003 | 23.34 | tangent 392.08 C extrapolated (outside -40 to 125 C) |
+| regfile_1k | best | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 347.4 nW | 1.042e-05 K | 0.06001 K | 4.679e-07 | 6.22e+04 K/W | 1.003 | 14.36 | tangent 391.06 C extrapolated (outside -40 to 125 C) |
+| regfile_1k | park | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 423 nW | 1.269e-05 K | 0.06001 K | 5.752e-07 | 6.138e+04 K/W | 1.003 | 17.37 | tangent 392.31 C extrapolated (outside -40 to 125 C) |
