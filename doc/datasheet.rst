@@ -568,14 +568,101 @@ the dynamic power, which at that θ alone raises it by over 100 K. The tangent
 temperatures of both blocks lie above 125 °C and are flagged as extrapolated in
 ``build/report/thermal.md``.
 
-11. Written library
+11. Delay and slew tables
+=========================
+
+The written library carries a ``timing`` group for every output arc that the
+kit's Liberty lists for sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 at
+slow_1p08V_125C, with Liberty's own timing types (``rising_edge``, ``clear``,
+``preset``), the kit's ``when`` and ``sdf_cond`` on the scan arcs of
+sg13g2_sdfbbp_1, and ``timing_sense`` as the measured edges give it. Each arc has
+``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` as its
+edges allow, on the kit's ``TIMING_DELAY_7x7ds1`` index read from its header,
+and every output has ``max_capacitance``, the largest load measured (300 fF).
+
+The conventions are those under which the sign-off command simulates again. The
+input is a straight ramp whose 20 to 80% time is the index slew, every output is
+loaded alike with the index capacitance, and delays and slews use the kit's
+thresholds (50%; 20 and 80%). A side state of an arc edge is a static state of
+the cell from which the related pin's edge moves the output that way; the state
+after the edge is found by switch-level propagation and must itself be a static
+state. The held state is set at time zero by ``.ic`` on the storage nodes and the
+outputs. The delay table holds, at every point, the slowest side state that the
+arc's ``when`` allows, and the slew table the largest slew of those side states.
+At the centre of every cell of every table, off the grid in both axes and in the
+last intervals too, every side state is run directly; the table must lie within
+5% or 2 ps of the slowest delay there, and within 5% or 2 ps of the side states'
+range of slews. Where it does not, the index gains the centre's coordinate on
+the axis whose own midpoint misses, for at most two rounds. The maximum time step
+grows with the load from 4.3 ps at 1 fF to 30 ps, because the measure
+interpolates linearly and a 25 ps edge needs steps of about 5 ps.
+
+The tables of a run from an empty cache, ``cutoff-leakage-audit --cells
+sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfbbp_1 --corners slow_1p08V_125C --jobs
+4 timing`` on 2026-12-20, are summarised below. They equal those of the
+committed library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arcs
+     - side states per edge
+     - points added
+     - worst centre error against its limit
+     - transients
+     - ngspice CPU
+   * - sg13g2_dfrbp_1
+     - 4
+     - 1 per CLK edge, 4 for RESET_B
+     - 2 loads on CLK to Q_N fall (2.8 and 12.2 fF)
+     - delay 17.2 ps of 32.2 ps, slew 3.90 ps of 4.53 ps
+     - 554
+     - 189.9 s
+   * - sg13g2_dfrbpq_2
+     - 2
+     - 1 per CLK edge, 4 for RESET_B
+     - none
+     - delay 11.0 ps of 32.0 ps, slew 1.54 ps of 2.83 ps
+     - 510
+     - 152.6 s
+   * - sg13g2_sdfbbp_1
+     - 8
+     - 4 per CLK edge (2 with SCE), 16 for RESET_B, 32 for SET_B
+     - 1 load on SET_B to Q rise; 2 slews and 1 load on both CLK to Q_N fall arcs; 1 slew and 1 load on SET_B to Q_N fall
+     - delay 19.7 ps of 36.9 ps, slew 3.49 ps of 4.06 ps
+     - 6280
+     - 3209.6 s
+
+Points were added where a centre missed: at small loads, where the output slew
+of Q_N falling bends between 1 fF and 23.4 fF, and in the widest slew interval,
+1.263 to 2.5074 ns, on the scan flip-flop's Q_N. Every side state came within 3%
+of the slowest at one of the nine ranking points, so none was dropped from the
+grid. The CI sample characterises sg13g2_dfrbp_1 afresh in every run; the other
+two cells are characterised by the full run and judged again by the command in
+CI.
+
+The command judged the committed library on 2026-12-20 (``signoff run
+signoff/seq_library.toml``): 125 of 125 arc items passed, each a delay or slew at
+one grid point, one point between the grid points and the sharp bends, within 5%
+or 2 ps. Its median error against the kit's own tables was 2.46% over 2222
+entries (limit 25% for the plain netlists). Per cell, read from its
+``reference.slow_1p08V_125C.csv`` as \|ours − kit\| / kit, the medians are 1.83%
+for sg13g2_dfrbp_1, 3.19% for sg13g2_dfrbpq_2 and 2.71% for sg13g2_sdfbbp_1.
+The doubled-length fault, with L of XP16 doubled in the netlist copy of
+sg13g2_dfrbp_1 and its CLK arcs characterised again (231 transients, 75 s on one
+core), is caught by the command's arcs check: CLK to Q rise at 18.6 ps and 108 fF
+reads 1212 ps in the table against 750.4 ps in the command's own run.
+
+12. Written library
 ===================
 
 ``liberty/cla_sg13g2_slow_1p08V_125C.lib`` holds all six cells at
 slow_1p08V_125C with the kit's header values for that corner, ``pg_pin``
 groups, the kit's logic groups, ``leakage_power`` with a canonical ``when``
 string per visible state, ``cell_leakage_power`` as the equal-probability mean,
-and measured input capacitance. It carries no timing tables yet. The writer's
+and measured input capacitance, and the delay and slew tables of section 11 for
+the three flip-flops. The writer's
 own check reads the file back and requires every reachable state to be matched
 by exactly one string, each value equal to the measured one. The input
 capacitances of the same run are given below (fF).
@@ -603,7 +690,7 @@ integrated over the swing) agrees within 10% with charge over swing on
 sg13g2_dlhq_1 pin D (2.654 fF against 2.645 fF rise and 2.655 fF fall) and on
 sg13g2_dfrbp_1 pin D with RESET_B high (``tests/test_capacitance.py``).
 
-12. Sign-off
+13. Sign-off
 ============
 
 Sign-off is the ``signoff`` command; only a last line of SIGNOFF PASS is signed
@@ -617,7 +704,7 @@ off. It runs whole in CI on two configurations, described below.
      - faults
    * - ``signoff/seq_sample.toml``
      - the sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1, written afresh in CI, paired in ``[[rebuilt]]`` with ``liberty/sample/``
-     - stored Q swapped in one ``when`` string (caught by the writer's check); nW written as pW (caught by the command's leakage comparison); XN13 removed from the netlist copy of sg13g2_dfrbp_1 (caught by the function check, which names the four Q=1 states that can no longer be set)
+     - stored Q swapped in one ``when`` string (caught by the writer's check); nW written as pW (caught by the command's leakage comparison); XN13 removed from the netlist copy of sg13g2_dfrbp_1 (caught by the function check, which names the four Q=1 states that can no longer be set); L of XP16 doubled in that copy (caught by the command's arcs check)
    * - ``signoff/seq_library.toml``
      - the committed six-cell library
      - none
@@ -631,13 +718,16 @@ passed every one (D of sg13g2_dfrbp_1: library 1.628 fF, ngspice 0.9288 to
 writer's read-back check compares every written capacitance and leakage value
 with this build's measurement, on the sample and on the committed library in
 every CI run, and the small-signal second simulation above checks the
-measurement itself. The timing of the four cells outside the sample is
-not rebuilt in CI; no cell carries timing yet.
+measurement itself, and it reads the written timing tables back against the
+characterised ones for every cell characterised in that build. The timing of
+sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 is not rebuilt in CI, only judged again by
+the command on the committed library.
 
-13. Not built yet
+14. Not built yet
 =================
 
 ``signoff/pending`` lists every part of the requirements that is not built,
-one row each: timing tables and
-constraints of all cells, internal power, the counter with Yosys and OpenSTA,
-paths of written cells, and the doubled-length fault. ``make test`` prints it.
+one row each: constraints and pulse widths of the flip-flops, the timing of the
+latches and the clock gate, internal power, the constraint interpolation gate,
+the clock gate's glitch criterion, the counter with Yosys and OpenSTA, and the
+paths of written cells. ``make test`` prints it.

@@ -78,7 +78,7 @@ that covers it. A finding whose part is not built yet names its row of
      - Timing of one flip-flop took about 25 minutes of one core.
      - high
      - Side states ranked at one grid point, one session per table, searches of a fixed count.
-     - pending: ``cla:timing:flip_flop_tables``, ``cla:timing:flip_flop_constraints``
+     - delay and slew tables: 554 transients and 198 s of ngspice CPU for sg13g2_dfrbp_1 (``cutoff-leakage-audit timing``, printed in CI); constraints pending: ``cla:timing:flip_flop_constraints``
    * - B2
      - The faults were left out of the sign-off budget.
      - high
@@ -192,6 +192,21 @@ fixed at its cause, and the plan was changed to match.
      - medium
      - A group without a solution ranks beyond every number on its side, so the median itself reads "above the fit's range" where most groups have none.
      - ``tests/test_fit.py::test_median_apparent_temperature_beyond_the_range_is_not_a_number``, ``test_rank_quantile_takes_a_rank_beside_an_infinite_one``
+   * - P8
+     - Switch-level evaluation of a clock edge of sg13g2_dfrbp_1 from a stored 1 with D low gave a fight on every node: the slave's clocked keeper lets go one iteration after its transmission gate opens, and the union through the rails spread the crowbar to the whole cell.
+     - high
+     - Launches use a propagation in which rails and inputs drive but do not conduct, and a contested node keeps its value until one side lets go; the state reached must be a static state.
+     - ``tests/test_timing.py::test_clock_edge_launches_the_stored_value``, ``test_side_state_counts``
+   * - P9
+     - With only the measured output loaded, CLK to Q rise of sg13g2_dfrbp_1 came out 749.9 ps at 18.6 ps and 108 fF, where the sign-off command's run gave 734.5 ps; loading Q_N alike gives 733.0 ps.
+     - medium
+     - Every output is loaded alike, and every transient measures all outputs that switch.
+     - ``tests/test_timing.py::test_one_run_agrees_with_a_hand_deck``; the command's arcs check in CI
+   * - P10
+     - RESET_B to Q of sg13g2_dfrbp_1, ranked at one grid point, took a side state that gives 728.9 ps at slew 1.263 ns and 1 fF, where CLK high with D low gives 807 ps, and the command failed the arc.
+     - high
+     - Side states are ranked at nine points and kept within 3% of the slowest; the delay table holds the slowest at every point, and every cell centre is checked against all side states.
+     - ``tests/test_timing.py::test_slowest_side_state_in_both_orders``; the centre checks of ``cutoff-leakage-audit timing``; the command's arcs check in CI
 
 4. Review of the changes
 ========================
@@ -327,3 +342,49 @@ cases below were found and repaired.
      - low
      - Any cell of the kit's Liberty with an ``ff``, ``latch`` or ``statetable`` group is taken; a cell without one, or one the kit does not hold, is refused with the reason.
      - ``tests/test_cli.py::test_other_sequential_cells_are_taken``, ``test_cell_without_storage_or_unknown_is_refused``
+
+7. Review of the delay-table method
+===================================
+
+The method of the delay and slew tables was changed after the first build (side
+states from the switch-level states, every output loaded alike, the held state
+set by ``.ic``, ranking at nine points with the slowest taken at every point,
+and every cell centre run in every side state). One reviewer who had no part in
+it read the requirements, the plan and the change, and ran about 90 transients
+of sg13g2_dfrbp_1 at mos_ss, 1.08 V and 125 °C. The findings and their fixes are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With L of XP16 doubled, CLK to Q rise at 18.6 ps and 300 fF reaches only 72.5% of VDD by the fixed stop time, so the slew measure fails and the doubled-length fault would fail its build instead of being caught.
+     - high
+     - A run whose output has not crossed by its stop time is run again with the window doubled, at most twice, before it is an error.
+     - fault ``length_doubled`` of ``signoff/seq_sample.toml`` (caught by the command's arcs check: 1212 ps against 750.4 ps)
+   * - D2
+     - Internal energy taken from these transients at 18.6 ps and 300 fF would stop before the supply current settles: 334.3 fC delivered against 344.0 fC, about half the internal energy.
+     - medium
+     - To be met when internal power is built: energy is integrated to a settle point, and the hand check is made at 18.6 ps and 300 fF.
+     - pending: ``cla:timing:internal_power``
+   * - D3
+     - The slew table followed the delay-slowest side state, so RESET_B to Q_N at 1 fF wrote 39.2 ps where another side state gives 58.0 ps.
+     - low
+     - The slew table holds the largest slew over the kept side states at every point. Between points the slew of any side state is accepted, as by the command, because a check against the largest made the kink where it passes between side states cost two rounds of rows (902 against 554 transients for sg13g2_dfrbp_1).
+     - the command's arcs check in CI
+   * - D4
+     - The fault's rebuild of every table of sg13g2_dfrbp_1 on one worker takes 198 s and more once constraints are added, over the faults' share of the budget.
+     - medium
+     - ``timing --related CLK`` characterises only the CLK arcs of the damaged copy and keeps the others from the clean build: 231 transients, 75 s on one core.
+     - fault ``length_doubled``
+   * - D5
+     - A side state that the nine-point ranking drops but that is slowest at a cell centre can never be fixed by adding index points, so the arc would be dropped (not shown on sg13g2_dfrbp_1, where all four reset states are kept).
+     - medium
+     - A side state that is slowest or has the largest slew at a checked centre joins the kept set and is run over the whole grid.
+     - the centre checks of ``cutoff-leakage-audit timing``

@@ -118,3 +118,46 @@ def test_truncated_written_file_fails(written):
     path.write_text(text[:len(text) // 2])
     with pytest.raises(shipped.LibertyError):
         liberty.check_cell(path, found, powers)
+
+
+# Timing groups
+TEMPLATE = {"name": "TIMING_DELAY_7x7ds1", "variables": ["input_net_transition",
+                                                         "total_output_net_capacitance"],
+            "index_1": [0.0186, 0.0966], "index_2": [0.001, 0.0234]}
+
+
+def _arc(value=0.7330):
+    return {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+            "timing_sense": "non_unate", "template": TEMPLATE["name"], "when": None,
+            "sdf_cond": None,
+            "tables": {kind: {"index_1": [0.0186, 0.0966, 2.5074], "index_2": [0.001, 0.0234],
+                              "values": [[value, 0.80], [0.75, 0.82], [1.9, 2.1]]}
+                       for kind in ("cell_rise", "rise_transition")}}
+
+
+def _timed(kit_root, slow_corner, cell_states, tmp_path, arcs):
+    found, _ = cell_states("sg13g2_dfrbp_1")
+    powers = _powers(found)
+    model = _model(found, kit_root, slow_corner, powers)
+    model.timing, model.max_capacitance = arcs, {"Q": 0.0234}
+    path = liberty.write_library(tmp_path / "timed.lib", slow_corner,
+                                 kit.read_header(slow_corner.liberty), [model], "test", [TEMPLATE])
+    return path, found, powers
+
+
+def test_timing_tables_read_back(kit_root, slow_corner, cell_states, tmp_path):
+    path, found, powers = _timed(kit_root, slow_corner, cell_states, tmp_path, [_arc()])
+    assert liberty.check_cell(path, found, powers, arcs=[_arc()]) == []
+    text = path.read_text()
+    assert "max_capacitance : 0.0234;" in text and "lu_table_template (TIMING_DELAY_7x7ds1)" in text
+
+
+def test_read_back_finds_a_changed_table_value(kit_root, slow_corner, cell_states, tmp_path):
+    path, found, powers = _timed(kit_root, slow_corner, cell_states, tmp_path, [_arc(0.7330)])
+    problems = liberty.check_cell(path, found, powers, arcs=[_arc(0.7331)])
+    assert problems == ["sg13g2_dfrbp_1: CLK->Q rising_edge cell_rise values differs from the "
+                        "characterised table", "sg13g2_dfrbp_1: CLK->Q rising_edge "
+                        "rise_transition values differs from the characterised table"]
+    missing = liberty.check_cell(path, found, powers, arcs=[])
+    assert missing == [f"sg13g2_dfrbp_1: timing ('Q', 'CLK', 'rising_edge', '') is written but "
+                       "was not characterised"]

@@ -29,6 +29,12 @@ library (cla_sg13g2_slow_1p08V_125C) {
   default_operating_conditions : sg13g2_stdcell_slow_1p08V_125C;
   voltage_map (VDD, 1.08);
   voltage_map (VSS, 0);
+  lu_table_template (TIMING_DELAY_7x7ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
 
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -122,14 +128,192 @@ library (cla_sg13g2_slow_1p08V_125C) {
     pin (Q) {
       direction : output;
       function : "IQ";
+      max_capacitance : 0.3;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.2771549, 0.3682303, 0.43543, 0.5471055, 0.7344416, 1.044745, 1.562204", \
+          "0.3122964, 0.4038845, 0.4711461, 0.5822683, 0.7685239, 1.07883, 1.596246", \
+          "0.3458033, 0.4373924, 0.5047538, 0.6160796, 0.8026587, 1.112964, 1.63038", \
+          "0.4005028, 0.4922244, 0.5596224, 0.6714176, 0.8582119, 1.168574, 1.686009", \
+          "0.4811766, 0.5728046, 0.6401748, 0.7518432, 0.9387139, 1.249128, 1.766564", \
+          "0.5957391, 0.6872499, 0.7545444, 0.8661751, 1.052877, 1.363277, 1.880728", \
+          "0.7545302, 0.845152, 0.9123288, 1.023829, 1.210532, 1.520847, 2.038262" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.02971798, 0.1587983, 0.254745, 0.413827, 0.6804298, 1.124873, 1.865733", \
+          "0.02969898, 0.1586921, 0.2547416, 0.4136736, 0.6803714, 1.124749, 1.865725", \
+          "0.0297898, 0.1587537, 0.254738, 0.4138314, 0.680366, 1.124741, 1.865887", \
+          "0.02976126, 0.1588114, 0.2546687, 0.4138196, 0.6803479, 1.124892, 1.865708", \
+          "0.02970718, 0.1587532, 0.2547591, 0.4137563, 0.6803255, 1.124916, 1.865967", \
+          "0.02995127, 0.1588304, 0.2547012, 0.4138229, 0.6804153, 1.124819, 1.866022", \
+          "0.03068735, 0.1587942, 0.2546935, 0.4138066, 0.6804047, 1.124857, 1.865907" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.2496287, 0.3330779, 0.3905119, 0.4858671, 0.6456138, 0.9093834, 1.349093", \
+          "0.2848541, 0.3688573, 0.4263278, 0.5212135, 0.6798506, 0.9435872, 1.383295", \
+          "0.3186029, 0.4026313, 0.4602305, 0.5551112, 0.7142953, 0.9780507, 1.417743", \
+          "0.3724151, 0.4565021, 0.514166, 0.609574, 0.7687033, 1.032492, 1.472217", \
+          "0.4493823, 0.5334238, 0.5910323, 0.6863834, 0.8457639, 1.109585, 1.549277", \
+          "0.5531235, 0.6371382, 0.6946799, 0.7898851, 0.9488659, 1.212674, 1.652392", \
+          "0.6868724, 0.7708384, 0.8283959, 0.9234803, 1.08251, 1.346251, 1.785989" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.02441729, 0.128922, 0.2051811, 0.3319468, 0.5444423, 0.8984766, 1.489064", \
+          "0.02441396, 0.1288121, 0.2051738, 0.3317379, 0.5444468, 0.8985204, 1.489066", \
+          "0.02442252, 0.1288822, 0.2051651, 0.3319159, 0.5444464, 0.8987214, 1.48907", \
+          "0.02440317, 0.1289244, 0.2051044, 0.3319513, 0.5443685, 0.8984005, 1.489097", \
+          "0.02440385, 0.1288894, 0.2051236, 0.3319383, 0.5444018, 0.8986437, 1.489377", \
+          "0.02444191, 0.1288646, 0.2051002, 0.3318752, 0.5442881, 0.898629, 1.489407", \
+          "0.02440116, 0.1289293, 0.2051804, 0.3319034, 0.5443045, 0.8984916, 1.489337" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.3853758, 0.4643653, 0.5214694, 0.6161, 0.7763136, 1.040059, 1.479766", \
+          "0.4201209, 0.4997689, 0.557104, 0.652151, 0.810977, 1.074745, 1.514423", \
+          "0.4548442, 0.5345026, 0.5918205, 0.6866638, 0.8447504, 1.108482, 1.548157", \
+          "0.5142995, 0.5939679, 0.6513156, 0.7464205, 0.9052977, 1.168994, 1.608635", \
+          "0.6279612, 0.7117155, 0.7691871, 0.8642214, 1.022847, 1.286654, 1.726362", \
+          "0.8111815, 0.8947916, 0.9522336, 1.047207, 1.206109, 1.46992, 1.909615", \
+          "1.061645, 1.144953, 1.202348, 1.297202, 1.456005, 1.71978, 2.159512" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.02908201, 0.1299621, 0.2057722, 0.3321441, 0.5444104, 0.8985186, 1.489121", \
+          "0.02909092, 0.1298783, 0.205714, 0.3322979, 0.5444541, 0.8987061, 1.489119", \
+          "0.02907004, 0.1298996, 0.2056669, 0.3322707, 0.5445799, 0.8987237, 1.489374", \
+          "0.02910825, 0.129895, 0.205821, 0.3322792, 0.5445954, 0.8987214, 1.489179", \
+          "0.029127, 0.1299163, 0.2058144, 0.3321079, 0.5445873, 0.8987334, 1.489382", \
+          "0.02906707, 0.1299573, 0.2058299, 0.3321075, 0.5445971, 0.898782, 1.48936", \
+          "0.02926838, 0.1299714, 0.2057951, 0.33228, 0.5445441, 0.8987086, 1.489391" \
+          );
+        }
+      }
     }
     pin (Q_N) {
       direction : output;
       function : "IQN";
+      max_capacitance : 0.3;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.1925404, 0.3200781, 0.3893782, 0.5019213, 0.6897252, 1.000389, 1.51808", \
+          "0.2277674, 0.355859, 0.4251886, 0.5371625, 0.7236634, 1.034362, 1.552079", \
+          "0.2615279, 0.3896327, 0.4590699, 0.571184, 0.7581353, 1.068887, 1.586565", \
+          "0.3153331, 0.4434915, 0.5129822, 0.6255647, 0.8129923, 1.123637, 1.641354", \
+          "0.3922458, 0.5204361, 0.589832, 0.7023487, 0.8896194, 1.20037, 1.718045", \
+          "0.4959606, 0.6241681, 0.6935694, 0.8059634, 0.9930055, 1.303769, 1.821502", \
+          "0.6298497, 0.7577221, 0.827125, 0.9394516, 1.126513, 1.437191, 1.954963" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.03872399, 0.1711748, 0.2617194, 0.4174339, 0.6828676, 1.127126, 1.868163", \
+          "0.03874512, 0.1711576, 0.2616699, 0.4172201, 0.6828927, 1.127223, 1.868159", \
+          "0.03866344, 0.1711019, 0.2616712, 0.4173749, 0.6828937, 1.127372, 1.868163", \
+          "0.03878495, 0.1711719, 0.2616302, 0.4174529, 0.6829509, 1.127116, 1.868195", \
+          "0.03884057, 0.1711971, 0.2617683, 0.4174047, 0.6829086, 1.127241, 1.868462", \
+          "0.03874564, 0.1712466, 0.2617121, 0.4173509, 0.6829054, 1.127296, 1.868467", \
+          "0.03876931, 0.1712837, 0.2618601, 0.417424, 0.6829856, 1.127162, 1.868405" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.2110158, 0.2615373, 0.2975268, 0.3522196, 0.4162458, 0.5143258, 0.6745369, 0.9386918, 1.378644", \
+          "0.2461347, 0.2967706, 0.33289, 0.3879083, 0.4519898, 0.5495637, 0.7085831, 0.9727188, 1.412663", \
+          "0.2796097, 0.330251, 0.3663728, 0.4214318, 0.4856089, 0.5833686, 0.742766, 1.006909, 1.446862", \
+          "0.3343454, 0.3849051, 0.4210302, 0.4761784, 0.5404505, 0.6386246, 0.7984355, 1.062629, 1.502604", \
+          "0.4149601, 0.4654439, 0.5015982, 0.556795, 0.621105, 0.719287, 0.8790124, 1.143251, 1.583228", \
+          "0.5292221, 0.579786, 0.6159713, 0.6712367, 0.7355831, 0.8337583, 0.9935268, 1.257792, 1.697768", \
+          "0.6857493, 0.7381175, 0.774795, 0.8303602, 0.8948377, 0.9930735, 1.152857, 1.417136, 1.857142" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.04942894, 0.08760802, 0.1148323, 0.1618359, 0.2285587, 0.3461052, 0.5527566, 0.9044391, 1.494397", \
+          "0.04947045, 0.08764917, 0.114882, 0.1618733, 0.2285075, 0.346328, 0.5527546, 0.9045366, 1.494364", \
+          "0.04954082, 0.08773605, 0.1149349, 0.1618368, 0.2285357, 0.3460786, 0.5527564, 0.9045364, 1.494471", \
+          "0.0495851, 0.08779637, 0.1150318, 0.1618983, 0.2285711, 0.346131, 0.5526679, 0.9044475, 1.494421", \
+          "0.0499456, 0.08818507, 0.1153381, 0.1621622, 0.2287169, 0.3463148, 0.5526908, 0.9044951, 1.494712", \
+          "0.05125481, 0.08902949, 0.1159261, 0.1624314, 0.2288639, 0.3462752, 0.552878, 0.9045895, 1.494665", \
+          "0.05684118, 0.09267471, 0.1185139, 0.1640012, 0.2295835, 0.3466418, 0.553008, 0.9046142, 1.494699" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : preset;
+        timing_sense : negative_unate;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.3141357, 0.466841, 0.5390829, 0.6525075, 0.8415713, 1.15265, 1.670583", \
+          "0.3488788, 0.5022322, 0.5747137, 0.6886451, 0.8762294, 1.18737, 1.705314", \
+          "0.3836056, 0.5369753, 0.6094414, 0.7230998, 0.9100165, 1.221107, 1.739043", \
+          "0.447068, 0.5964122, 0.6689111, 0.7828445, 0.9705061, 1.281497, 1.799424", \
+          "0.5714133, 0.696267, 0.7652721, 0.8774741, 1.064375, 1.375127, 1.892789", \
+          "0.7541269, 0.8794561, 0.9483983, 1.060576, 1.247576, 1.558465, 2.076187", \
+          "1.003533, 1.130093, 1.198995, 1.311153, 1.497991, 1.808796, 2.32655" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.05800435, 0.1876801, 0.2737654, 0.4255061, 0.6884616, 1.131794, 1.872685", \
+          "0.05800114, 0.1877474, 0.2737353, 0.4257317, 0.6882907, 1.131944, 1.872632", \
+          "0.05800717, 0.1876868, 0.2737753, 0.4256578, 0.6884577, 1.132075, 1.872909", \
+          "0.05799159, 0.1877609, 0.2737401, 0.4256742, 0.6886342, 1.132022, 1.872685", \
+          "0.05807336, 0.1877288, 0.2737822, 0.4255235, 0.688493, 1.132083, 1.872934", \
+          "0.05850533, 0.1877611, 0.273735, 0.4254984, 0.6885147, 1.132055, 1.872991", \
+          "0.0594345, 0.1882296, 0.2740278, 0.4256863, 0.6883308, 1.131882, 1.872789" \
+          );
+        }
+      }
     }
   }
 

@@ -7,7 +7,8 @@ from pathlib import Path
 from . import capacitance
 from . import kit as kitmod
 from . import liberty, library, measure, shipped, states
-from .context import SAMPLE_CELLS, WRITTEN_CORNERS, StageError, log
+from .timing import delay
+from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
 
 
 def check_library(context, path, corner_name, cells):
@@ -27,8 +28,21 @@ def check_library(context, path, corner_name, cells):
         cell_states = states.load(context, cell)
         powers, _ = measure.corner_powers(measure.load_result(context, cell, corner_name), corner)
         problems += liberty.check_cell(path, cell_states, powers,
-                                       capacitance.load(context, cell, corner_name))
+                                       capacitance.load(context, cell, corner_name),
+                                       timing_arcs(context, cell, corner_name, path))
     return problems
+
+
+def timing_arcs(context, cell, corner_name, path):
+    """Characterised arcs of a timed cell, or None where this build has none."""
+    if cell not in TIMED_CELLS:
+        return []
+    record = context.path("timing", f"{cell}__{corner_name}.json")
+    if not record.is_file():
+        log(f"check: {path}: timing of {cell} not read back, because this build did not "
+            "characterise it")
+        return None
+    return delay.load(context, cell, corner_name)["arcs"]
 
 
 def run(context, sample=False, excluded=(), path=None):
@@ -49,7 +63,7 @@ def run(context, sample=False, excluded=(), path=None):
         raise StageError("written library does not read back as measured:\n  " + "\n  ".join(problems))
     for target, _, cells in targets:
         log(f"check: {target} reads back as measured ({len(cells)} cells: when strings, "
-            f"leakage and pin capacitance)")
+            f"leakage, pin capacitance and the timing tables characterised here)")
 
 
 def run_committed(context):

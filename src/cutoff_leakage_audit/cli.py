@@ -11,11 +11,12 @@ from . import audit, bench, capacitance, check, context, curves, fit, library, l
 from . import netlist
 from . import kit as kitmod
 from . import pending, pipeline, report, session, shipped, stack, states, thermal
+from .timing import delay
 
 ERRORS = (context.StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
           session.SessionError, shipped.LibertyError, liberty.WriterError,
           capacitance.CapacitanceError, audit.AuditError, stack.StackError, curves.FitError,
-          thermal.ThermalError)
+          thermal.ThermalError, delay.TimingError)
 
 
 def _audit(run_context, args, command, stacks=None):
@@ -28,6 +29,16 @@ def _fit(run_context, args):
     failures, _ = fit.run(run_context, args.at)
     if failures:
         raise context.StageError(f"{len(failures)} fit failure(s):\n  " + "\n  ".join(failures))
+
+
+def _timing(run_context, args):
+    cells = [cell for cell in run_context.cells if cell in context.TIMED_CELLS]
+    if not cells:
+        raise context.StageError(f"none of {', '.join(run_context.cells)} is characterised for "
+                                 f"timing yet; timed cells: {', '.join(context.TIMED_CELLS)}")
+    failures, left_out = delay.run(run_context, cells, related=_split(args.related))
+    if failures or left_out:
+        raise context.StageError("timing failed:\n  " + "\n  ".join(failures + left_out))
 
 
 def _thermal(run_context, args):
@@ -45,6 +56,7 @@ STAGES = {
                                                     stack.load_sections(run_context)),
     "fit":         _fit,
     "thermal":     _thermal,
+    "timing":      _timing,
     "liberty":     lambda run_context, args: library.run(run_context, args.sample),
     "check":       lambda run_context, args: check.run(run_context, args.sample,
                                                        path=args.library),
@@ -91,6 +103,10 @@ def _parser():
         "fit", help="fit ln P against temperature per state, gate the unseen temperatures")
     fit_command.add_argument("--at", type=float, metavar="T",
                              help="also print every state's fitted leakage at T (C)")
+    timing_command = commands.add_parser(
+        "timing", help="delay and slew tables of the timed cells' output arcs")
+    timing_command.add_argument("--related", help="characterise again only the arcs from these "
+                                                  "pins; the others stay as this build has them")
     thermal_command = commands.add_parser(
         "thermal", help="operating point, margin or runaway and θc of blocks")
     thermal_command.add_argument("blocks", nargs="*",

@@ -43,6 +43,9 @@ class CellModel:
     internal_pins: list = field(default_factory=list)
     state_functions: list = field(default_factory=list) # outputs given by state_function
     clock_gating: str | None = None
+    timing: list = field(default_factory=list)          # arcs with tables, from timing/delay.py
+    max_capacitance: dict = field(default_factory=dict) # output pin -> largest load measured
+    templates: list = field(default_factory=list)       # lu_table_template groups the tables use
 
 
 def library_name(corner_name):
@@ -127,7 +130,22 @@ def _flag_lines(flags, pad):
     return lines
 
 
-def write_library(path, corner, header, cells, generator):
+def _template_lines(template):
+    return [
+        f"  lu_table_template ({template['name']}) {{",
+        *[f"    variable_{number} : {name};"
+          for number, name in enumerate(template["variables"], start=1)],
+        f'    index_1 ("{_row(template["index_1"])}");',
+        f'    index_2 ("{_row(template["index_2"])}");',
+        "  }",
+    ]
+
+
+def _row(values):
+    return ", ".join(_number(value) for value in values)
+
+
+def write_library(path, corner, header, cells, generator, templates=()):
     """Write one library at one corner; header values come from the kit's file."""
     lines = [
         f"/* {library_name(corner.name)}: written by {generator}. */",
@@ -154,6 +172,8 @@ def write_library(path, corner, header, cells, generator):
         f"  voltage_map (VDD, {corner.vdd:g});",
         "  voltage_map (VSS, 0);",
     ]
+    for template in templates:
+        lines += _template_lines(template)
     for cell in cells:
         lines += _cell_text(cell)
     lines.append("}")
@@ -217,12 +237,43 @@ def _cell_text(cell):
             f'      {kind} : "{cell.functions[pin]}";',
         ]
         lines += _flag_lines(cell.pin_flags.get(pin, {}), "      ")
+        if pin in cell.max_capacitance:
+            lines.append(f"      max_capacitance : {_number(cell.max_capacitance[pin])};")
         lines += [
             "      related_power_pin : VDD;",
             "      related_ground_pin : VSS;",
-            "    }",
         ]
+        for arc in cell.timing:
+            if arc["pin"] == pin:
+                lines += _timing_lines(arc, "      ")
+        lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def _timing_lines(arc, pad):
+    lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{arc["related_pin"]}";',
+             f"{pad}  timing_type : {arc['timing_type']};",
+             f"{pad}  timing_sense : {arc['timing_sense']};"]
+    if arc.get("when"):
+        lines.append(f'{pad}  when : "{arc["when"]}";')
+    if arc.get("sdf_cond"):
+        lines.append(f'{pad}  sdf_cond : "{arc["sdf_cond"]}";')
+    for kind in TABLE_ORDER:
+        table = arc["tables"].get(kind)
+        if table is None:
+            continue
+        rows = [f'{pad}    "{_row(row)}"' for row in table["values"]]
+        lines += [f"{pad}  {kind} ({arc['template']}) {{",
+                  f'{pad}    index_1 ("{_row(table["index_1"])}");',
+                  f'{pad}    index_2 ("{_row(table["index_2"])}");',
+                  f"{pad}    values ( \\", *[row + (", \\" if number < len(rows) - 1 else " \\")
+                                            for number, row in enumerate(rows)],
+                  f"{pad}    );", f"{pad}  }}"]
+    lines.append(f"{pad}}}")
     return lines
 
 
@@ -230,7 +281,49 @@ def _cell_text(cell):
 # Read-back check
 # ============================================================================
 
-def check_cell(path, cell_states, powers, capacitances=None):
+def _arc_key(related, timing_type, when):
+    return (related, timing_type, when or "")
+
+
+def _timing_problems(path, cell, arcs):
+    """Written tables against the characterised ones, value by value."""
+    library = shipped.read_library(path)
+    group = library.get_group("cell", cell)
+    written = {}
+    for pin in group.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            key = (name,) + _arc_key(*(shipped.text(timing[item])
+                                       for item in ("related_pin", "timing_type", "when")))
+            written[key] = {table.group_name: table for table in timing.groups}
+    problems = []
+    expected = set()
+    for arc in arcs:
+        key = (arc["pin"],) + _arc_key(arc["related_pin"], arc["timing_type"], arc.get("when"))
+        expected.add(key)
+        name = f"{cell}: {arc['related_pin']}->{arc['pin']} {arc['timing_type']}"
+        if key not in written:
+            problems.append(f"{name} is not written")
+            continue
+        for kind, table in arc["tables"].items():
+            if kind not in written[key]:
+                problems.append(f"{name} lacks {kind}")
+                continue
+            found = written[key][kind]
+            for field_name in ("index_1", "index_2", "values"):
+                have = [float(value) for row in found.get_array(field_name) for value in row]
+                want = table[field_name]
+                want = [value for row in want for value in row] if field_name == "values" else want
+                if len(have) != len(want) or any(
+                        abs(a - b) > VALUE_TOLERANCE * max(abs(b), 1e-3) for a, b in zip(have, want)):
+                    problems.append(f"{name} {kind} {field_name} differs from the characterised table")
+    for key in written:
+        if key not in expected:
+            problems.append(f"{cell}: timing {key} is written but was not characterised")
+    return problems
+
+
+def check_cell(path, cell_states, powers, capacitances=None, arcs=None):
     """Problems of one written cell against its measurements, as text lines.
 
     This is the audit run on the written file: every reachable state must be
@@ -239,6 +332,8 @@ def check_cell(path, cell_states, powers, capacitances=None):
     """
     written = shipped.read_cell(path, cell_states.cell)
     problems = _capacitance_problems(path, cell_states, capacitances) if capacitances else []
+    if arcs is not None:
+        problems += _timing_problems(path, cell_states.cell, arcs)
     matching = audit.match_groups(written, cell_states)
     problems += [f"{cell_states.cell}: {finding.text}"
                  for finding in audit.coverage_findings(matching)]

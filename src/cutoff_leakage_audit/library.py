@@ -6,7 +6,8 @@ from . import __version__
 from . import capacitance
 from . import kit as kitmod
 from . import liberty, measure, shipped, states
-from .context import SAMPLE_CELLS, WRITTEN_CORNERS, StageError, log
+from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
+from .timing import delay
 
 
 def cell_model(context, cell, corner):
@@ -23,7 +24,7 @@ def cell_model(context, cell, corner):
         if pin not in kit_cell.pins or kit_cell.pins[pin].function is None:
             raise StageError(f"{cell}: output {pin} has no function in the kit's Liberty")
         functions[pin] = kit_cell.pins[pin].function.text
-    return liberty.CellModel(
+    model = liberty.CellModel(
         name=cell, area=kitmod.cell_area(context.root, cell),
         inputs=cell_states.inputs, outputs=cell_states.outputs, storage=kit_cell.storage,
         functions=functions, groups=liberty.leakage_groups(cell_states, powers),
@@ -32,6 +33,12 @@ def cell_model(context, cell, corner):
         internal_pins=[name for name, pin in kit_cell.pins.items() if pin.direction == "internal"],
         state_functions=[name for name, pin in kit_cell.pins.items() if pin.state_function],
         clock_gating=kit_cell.clock_gating)
+    if cell in TIMED_CELLS:
+        timing = delay.load(context, cell, corner.name)
+        model.timing = timing["arcs"]
+        model.max_capacitance = timing["max_capacitance"]
+        model.templates = [timing["template"]]
+    return model
 
 
 def targets(context, sample):
@@ -51,6 +58,12 @@ def run(context, sample=False, excluded=()):
         corner = context.corners[name]
         header = kitmod.read_header(corner.liberty)
         models = [cell_model(context, cell, corner) for cell in cells if cell not in excluded]
+        used = {}
+        for model in models:
+            for template in model.templates:
+                if used.setdefault(template["name"], template) != template:
+                    raise StageError(f"template {template['name']} differs between cells")
         path = folder / f"{liberty.library_name(name)}.lib"
-        liberty.write_library(path, corner, header, models, f"cutoff-leakage-audit {__version__}")
+        liberty.write_library(path, corner, header, models, f"cutoff-leakage-audit {__version__}",
+                              list(used.values()))
         log(f"liberty {path} ({len(models)} cells)")

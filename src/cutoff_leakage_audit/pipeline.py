@@ -6,7 +6,8 @@ import shutil
 from pathlib import Path
 
 from . import capacitance, check, fit, library, measure, report, stack, states, thermal
-from .context import SAMPLE_CELLS, StageError, log
+from .context import SAMPLE_CELLS, TIMED_CELLS, StageError, log
+from .timing import delay
 
 
 def run(context, publish=False, sample=False):
@@ -24,6 +25,10 @@ def run(context, publish=False, sample=False):
     if not set(SAMPLE_CELLS) <= set(context.cells):
         libraries = [False]
     capacitance.run(context, [cell for cell in context.cells if cell not in missed])
+    timed = [cell for cell in context.cells if cell in TIMED_CELLS and cell not in missed
+             and (not sample or cell in SAMPLE_CELLS)]
+    timing_failures, left_out = delay.run(context, timed, command="run")
+    failures += timing_failures + [f"arc left out: {text}" for text in left_out]
     for item in libraries:
         library.run(context, item, excluded=missed)
         check.run(context, item, excluded=missed)
@@ -44,7 +49,8 @@ def publish_files(context):
             shutil.copyfile(path, target / path.name)
             log(f"published {target / path.name}")
     parts = [context.path("report", name)
-             for name in ("summary.md", "fit_summary.md", "thermal_summary.md")]
+             for name in ("summary.md", "fit_summary.md", "thermal_summary.md",
+                          "timing_summary.md")]
     missing = [str(part) for part in parts if not part.is_file()]
     if missing:
         raise StageError(f"cannot publish the summary: {', '.join(missing)} missing")

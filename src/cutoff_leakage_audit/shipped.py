@@ -222,7 +222,7 @@ class Cell:
         return [pin for pin in self.pins.values() if pin.direction == "output"]
 
 
-def _text(value):
+def text(value):
     if value is None:
         return None
     return str(value).strip().strip('"')
@@ -249,7 +249,7 @@ def read_library(path):
 
 
 def library_unit(library, path):
-    unit = _text(library["leakage_power_unit"])
+    unit = text(library["leakage_power_unit"])
     if not unit:
         raise LibertyError(f"{path}: no leakage_power_unit")
     return unit
@@ -281,19 +281,19 @@ def read_cell(path, name):
     pins = {}
     for pin_group in group.get_groups("pin"):
         pin_name = str(pin_group.args[0]).strip('"')
-        direction = _text(pin_group["direction"]) or ""
-        state_function = _text(pin_group["state_function"])
-        function = _text(pin_group["function"]) or state_function
+        direction = text(pin_group["direction"]) or ""
+        state_function = text(pin_group["state_function"])
+        function = text(pin_group["function"]) or state_function
         capacitance = pin_group["capacitance"]
-        flags = {key: _text(pin_group[key]) for key in PIN_FLAGS if pin_group[key] is not None}
+        flags = {key: text(pin_group[key]) for key in PIN_FLAGS if pin_group[key] is not None}
         pins[pin_name] = Pin(pin_name, direction,
                              parse_expr(function) if function else None,
                              float(capacitance) if capacitance is not None else None,
-                             state_function is not None and not _text(pin_group["function"]),
+                             state_function is not None and not text(pin_group["function"]),
                              flags)
     groups = []
     for leakage in group.get_groups("leakage_power"):
-        when = _text(leakage["when"])
+        when = text(leakage["when"])
         value = leakage["value"]
         if value is None:
             raise LibertyError(f"{path}: cell {name} has a leakage_power group without value")
@@ -311,7 +311,7 @@ def read_cell(path, name):
         storage=_storage(group, path, name),
         leakage_power_unit=unit,
         source=Path(path),
-        clock_gating=_text(group["clock_gating_integrated_cell"]),
+        clock_gating=text(group["clock_gating_integrated_cell"]),
     )
 
 
@@ -323,9 +323,9 @@ def _storage(group, path, name):
             attributes = {}
             for key in ("clocked_on", "next_state", "clear", "preset", "enable", "data_in",
                         "clear_preset_var1", "clear_preset_var2"):
-                text = _text(item[key])
-                if text is not None:
-                    attributes[key] = text if key.startswith("clear_preset") else parse_expr(text)
+                value = text(item[key])
+                if value is not None:
+                    attributes[key] = value if key.startswith("clear_preset") else parse_expr(value)
             variables = tuple(str(arg).strip('"') for arg in item.args)
             return Storage(kind, variables, attributes)
     found = group.get_groups("statetable")
@@ -333,7 +333,7 @@ def _storage(group, path, name):
         item = found[0]
         inputs, internal = (str(arg).strip('"').split() for arg in item.args[:2])
         rows = []
-        table = _text(item["table"])
+        table = text(item["table"])
         if table is None:
             raise LibertyError(f"{path}: cell {name} has a statetable without table")
         for row in table.replace("\\", "").split(","):

@@ -131,6 +131,52 @@ class SwitchNetwork:
             values = new_values
         return None
 
+    def propagate(self, inputs, start):
+        """Node values after an input change, or None where a fight remains.
+
+        Rails and inputs drive but do not conduct, so a momentary path from
+        VDD to VSS contests only the nodes on it. A contested node keeps its
+        value for that iteration, because a clocked keeper lets go one gate
+        later than the switch that overrides it; a fight still present at the
+        fixed point fails.
+        """
+        sources = {POWER: 1, GROUND: 0, **inputs}
+        values = dict(start)
+        values.update(sources)
+        for _ in range(ITERATION_LIMIT):
+            groups = _Union(self.nodes)
+            touching = []
+            for device in self.devices:
+                gate = values.get(device.gate)
+                if not ((device.kind == "n" and gate == 1) or (device.kind == "p" and gate == 0)):
+                    continue
+                ends = (device.drain, device.source)
+                if all(end in sources for end in ends):
+                    continue
+                if ends[0] in sources:
+                    touching.append((ends[1], sources[ends[0]]))
+                elif ends[1] in sources:
+                    touching.append((ends[0], sources[ends[1]]))
+                else:
+                    groups.join(*ends)
+            levels = {}
+            for node, level in touching:
+                levels.setdefault(groups.find(node), set()).add(level)
+            new_values = dict(values)
+            contested = False
+            for node in self.nodes:
+                found = levels.get(groups.find(node))
+                if not found:
+                    continue
+                if len(found) == 1:
+                    new_values[node] = next(iter(found))
+                else:
+                    contested = True
+            if new_values == values:
+                return None if contested else values
+            values = new_values
+        return None
+
     def settle(self, inputs, start):
         """A fixed point with no fight and with storage and outputs driven, or None."""
         result = self.evaluate(inputs, start)

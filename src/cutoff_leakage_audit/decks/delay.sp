@@ -1,0 +1,60 @@
+* cla delay {{ cell }} {{ corner.name }} kit={{ kit_version }} netlist_sha256={{ netlist_sha }}
+* ----------------------------------------------------------------------------
+* delay.sp    Output edges launched from held states, every output loaded
+* ----------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib {{ corner.section }}
+.include {{ netlist_path }}
+
+* Parameters
+.param vdd={{ '%g' % corner.vdd }} ramp=0.1n load=1f t1={{ '%g' % t1_ns }}n
+{% for pin in inputs %}
+.param a_{{ pin }}=0 b_{{ pin }}=0
+{% endfor %}
+{% for node in ic_nodes %}
+.param {{ node.param }}=0
+{% endfor %}
+
+* Supplies and inputs; every input moves from a to b over the ramp at t1
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+{% for pin in inputs %}
+V{{ pin }} {{ pin }} 0 pwl(0 {vdd*a_{{ pin }}} {t1} {vdd*a_{{ pin }}} {t1+ramp} {vdd*b_{{ pin }}})
+{% endfor %}
+
+XDUT {{ ports|join(' ') }} {{ cell }}
+{% for pin in outputs %}
+CLOAD_{{ pin }} {{ pin }} 0 {load}
+{% endfor %}
+
+* Held state at time zero
+.ic {% for node in ic_nodes %}v({{ node.probe }})={vdd*{{ node.param }}} {% endfor %}
+
+.control
+set num_threads=1
+{% for run in runs %}
+
+* Run {{ run.number }}: {{ run.label }}
+echo "@@ run {{ run.number }}"
+alterparam ramp={{ '%.6g' % run.ramp_ns }}n
+alterparam load={{ '%.6g' % run.load_pf }}p
+{% for pin in inputs %}
+alterparam a_{{ pin }}={{ run.start[pin] }}
+alterparam b_{{ pin }}={{ run.end[pin] }}
+{% endfor %}
+{% for node in ic_nodes %}
+alterparam {{ node.param }}={{ run.ic[node.name] }}
+{% endfor %}
+reset
+option temp={{ '%g' % corner.temp }}
+tran 1p {{ '%.6g' % run.stop_ns }}n 0 {{ '%.6g' % run.max_step_ps }}p
+{% for measure in run.measures %}
+meas tran {{ measure.name }} trig v({{ measure.trig }}) val={{ '%.6g' % measure.trig_v }} {{ measure.trig_edge }}=1 targ v({{ measure.targ }}) val={{ '%.6g' % measure.targ_v }} {{ measure.targ_edge }}=1
+{% endfor %}
+print {{ run.measures|map(attribute='name')|join(' ') }}
+destroy all
+{% endfor %}
+echo "@@ end"
+.endc
+
+.end

@@ -1,0 +1,835 @@
+# ----------------------------------------------------------------------------
+# delay.py    Delay and slew tables of output arcs
+# ----------------------------------------------------------------------------
+
+import re
+import time
+from dataclasses import dataclass, field
+
+from .. import kit as kitmod
+from .. import session, shipped, states
+from ..context import WRITTEN_CORNERS, log, read_json, run_line, write_json
+from ..netlist import read_subckt
+from ..states import SwitchNetwork
+from . import grid
+
+RECORD = "delay record 1"
+
+# Output arcs and the tables each edge fills
+ARC_TYPES = ("rising_edge", "falling_edge", "clear", "preset", "combinational",
+             "combinational_rise", "combinational_fall")
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+# Transient of one run
+T1_NS            = 0.05         # ramp start; the held state is set by .ic at time zero
+WINDOW_NS        = 0.6          # after the ramp, plus the load's share below
+WINDOW_NS_PER_PF = 12.0
+STEP_MIN_PS      = 4.0          # maximum time step: 4.3 ps at 1 fF up to 30 ps,
+STEP_MAX_PS      = 30.0         # because meas interpolates linearly and a 25 ps
+STEP_PS_PER_FF   = 0.3          # edge needs 5 ps steps to stay within 0.3 ps
+
+REFINE_ROUNDS = 2
+
+# A run whose output has not crossed by the stop time is run again with the
+# window doubled, at most this many times, before it is an error
+EXTENSIONS    = 2
+SHORT_WINDOW  = "out of interval"
+
+_MARKER = re.compile(r"^@@ run (\d+)\s*$")
+
+
+class TimingError(Exception):
+    """An arc that cannot be characterised; the message names it."""
+
+
+# ============================================================================
+# Kit header: units, thresholds, templates and arcs
+# ============================================================================
+
+_TIME = {"1ns": 1e-9, "1ps": 1e-12}
+_CAPACITANCE = {"1,pf": 1e-12, "1,ff": 1e-15}
+
+
+@dataclass
+class Conventions:
+    time_unit: float            # seconds per Liberty time unit
+    load_unit: float            # farads per Liberty capacitance unit
+    input_threshold: dict       # edge -> fraction of vdd
+    output_threshold: dict
+    slew_low: dict
+    slew_high: dict
+    derate: float
+
+    def ramp(self, slew, edge):
+        """Full 0-100% ramp, in Liberty time units, whose thresholds span slew."""
+        return slew / self.derate / (self.slew_high[edge] - self.slew_low[edge])
+
+
+def conventions(header):
+    def number(key):
+        if key not in header:
+            raise TimingError(f"the kit header lacks {key}")
+        return float(header[key])
+
+    time_text = header.get("time_unit", "").strip('"').replace(" ", "")
+    load_text = header.get("capacitive_load_unit", "").replace(" ", "").lower()
+    if time_text not in _TIME or load_text not in _CAPACITANCE:
+        raise TimingError(f"units {time_text!r} and {load_text!r} are not ones this writer knows")
+    edges = ("rise", "fall")
+    return Conventions(
+        _TIME[time_text], _CAPACITANCE[load_text],
+        {edge: number(f"input_threshold_pct_{edge}") / 100 for edge in edges},
+        {edge: number(f"output_threshold_pct_{edge}") / 100 for edge in edges},
+        {edge: number(f"slew_lower_threshold_pct_{edge}") / 100 for edge in edges},
+        {edge: number(f"slew_upper_threshold_pct_{edge}") / 100 for edge in edges},
+        number("slew_derate_from_library"))
+
+
+@dataclass
+class Template:
+    name: str
+    variables: tuple
+    index_1: list
+    index_2: list
+
+
+def _floats(value):
+    parts = value if isinstance(value, list) else [value]
+    return [float(item) for part in parts
+            for item in str(part).strip('"').replace(",", " ").split()]
+
+
+def templates(liberty_path):
+    library = shipped.read_library(liberty_path)
+    found = {}
+    for group in library.get_groups("lu_table_template"):
+        name = str(group.args[0]).strip('"')
+        variables = tuple(_text(group[key]) for key in ("variable_1", "variable_2")
+                          if group[key] is not None)
+        indices = [_floats(value) for value in (group["index_1"], group["index_2"])
+                   if value is not None]
+        if len(indices) == 2:
+            found[name] = Template(name, variables, indices[0], indices[1])
+    return found
+
+
+@dataclass
+class Arc:
+    pin: str
+    related: str
+    timing_type: str
+    when: str | None
+    sdf_cond: str | None
+    edges: list                 # "rise" and or "fall", as the kit's tables give
+    template: str
+
+    @property
+    def name(self):
+        return (f"{self.related}->{self.pin} {self.timing_type}"
+                + (f" when {self.when}" if self.when else ""))
+
+
+def kit_arcs(liberty_path, cell):
+    """Output arcs that the kit's Liberty lists for the cell, logic only."""
+    library = shipped.read_library(liberty_path)
+    group = library.get_group("cell", cell)
+    if group is None:
+        raise TimingError(f"{liberty_path}: no cell {cell}")
+    arcs = []
+    for pin in group.get_groups("pin"):
+        if _text(pin["direction"]) != "output":
+            continue
+        for timing in pin.get_groups("timing"):
+            timing_type = _text(timing["timing_type"]) or "combinational"
+            if timing_type not in ARC_TYPES:
+                continue
+            tables = {table.group_name: table for table in timing.groups}
+            edges = [edge for edge, (delay, _) in EDGE_TABLES.items() if delay in tables]
+            if not edges:
+                raise TimingError(f"{cell} {pin.args[0]}: a {timing_type} arc without tables")
+            template = str(tables[EDGE_TABLES[edges[0]][0]].args[0]).strip('"')
+            arcs.append(Arc(str(pin.args[0]).strip('"'), _text(timing["related_pin"]),
+                            timing_type, _text(timing["when"]), _text(timing["sdf_cond"]),
+                            edges, template))
+    return arcs
+
+
+def _text(value):
+    return None if value is None else str(value).strip('"')
+
+
+# ============================================================================
+# Side states: held states from which the related pin launches the edge
+# ============================================================================
+
+@dataclass
+class Launch:
+    start: object               # states.State before the edge
+    pin: str
+    rising: bool                # the related pin's edge
+    end: dict                   # input vector after the edge
+    outputs: dict               # output -> True where it rises, False where it falls
+
+    @property
+    def key(self):
+        return (self.start.index, self.pin, self.rising)
+
+    @property
+    def label(self):
+        return f"{self.start.label}, {self.pin} {'rises' if self.rising else 'falls'}"
+
+
+def launches(network, cell_states, arc, edge):
+    """Held states from which an edge of the related pin moves arc.pin in edge's direction."""
+    when = shipped.parse_expr(arc.when) if arc.when else None
+    found = []
+    for state in cell_states.states:
+        if arc.related not in state.inputs:
+            raise TimingError(f"{cell_states.cell}: related pin {arc.related} is not an input")
+        rising = state.inputs[arc.related] == 0
+        if arc.timing_type == "rising_edge" and not rising:
+            continue
+        if arc.timing_type == "falling_edge" and rising:
+            continue
+        if when is not None and not when.eval(state.visible):
+            continue
+        end = {**state.inputs, arc.related: 1 - state.inputs[arc.related]}
+        values = network.propagate(end, state.nodes)
+        if values is None:
+            continue
+        arrived = [other for other in cell_states.states if other.inputs == end
+                   and all(values[node] == level for node, level in other.storage.items())]
+        if len(arrived) != 1:
+            continue
+        outputs = {pin: bool(level) for pin, level in arrived[0].outputs.items()
+                   if level != state.outputs[pin]}
+        if arc.pin in outputs and outputs[arc.pin] == (edge == "rise"):
+            found.append(Launch(state, arc.related, rising, end, outputs))
+    return found
+
+
+def timing_sense(arc, by_edge):
+    if arc.timing_type in ("rising_edge", "falling_edge"):
+        return "non_unate"
+    follows = {launch.rising == launch.outputs[arc.pin]
+               for edge_launches in by_edge.values() for launch in edge_launches}
+    if follows == {True}:
+        return "positive_unate"
+    if follows == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+# ============================================================================
+# Runs and sessions
+# ============================================================================
+
+def max_step_ps(load_pf):
+    return min(STEP_MAX_PS, max(STEP_MIN_PS, STEP_MIN_PS + STEP_PS_PER_FF * load_pf * 1000))
+
+
+def make_run(number, launch, slew, load, conv, vdd, nodes, extension=0):
+    """One transient: the launch's edge at an input slew and a load, in Liberty units."""
+    pin_edge = "rise" if launch.rising else "fall"
+    ramp = conv.ramp(slew, pin_edge)
+    ramp_ns = ramp * conv.time_unit / 1e-9
+    load_pf = load * conv.load_unit / 1e-12
+    measures = []
+    for output, rises in launch.outputs.items():
+        edge = "rise" if rises else "fall"
+        safe = re.sub(r"\W", "_", output).lower()
+        measures.append({"name": f"d_{safe}", "trig": launch.pin,
+                         "trig_v": vdd * conv.input_threshold[pin_edge], "trig_edge": pin_edge,
+                         "targ": output, "targ_v": vdd * conv.output_threshold[edge],
+                         "targ_edge": edge})
+        first, second = ((conv.slew_low[edge], conv.slew_high[edge]) if rises
+                         else (conv.slew_high[edge], conv.slew_low[edge]))
+        measures.append({"name": f"s_{safe}", "trig": output, "trig_v": vdd * first,
+                         "trig_edge": edge, "targ": output, "targ_v": vdd * second,
+                         "targ_edge": edge})
+    storage = {**launch.start.storage, **launch.start.outputs}
+    return {
+        "number": number, "label": f"{launch.label}, slew {slew:g}, load {load:g}",
+        "key": list(launch.key), "slew": slew, "load": load,
+        "ramp_ns": ramp_ns, "load_pf": load_pf,
+        "stop_ns": T1_NS + ramp_ns + (WINDOW_NS + WINDOW_NS_PER_PF * load_pf) * 2 ** extension,
+        "extension": extension,
+        "max_step_ps": max_step_ps(load_pf),
+        "start": dict(launch.start.inputs), "end": dict(launch.end),
+        "ic": {node: storage[node] for node in nodes}, "measures": measures,
+    }
+
+
+def _ic_nodes(cell_states):
+    nodes = []
+    for node in cell_states.storage_nodes:
+        nodes.append({"name": node, "probe": f"xdut.{node}", "param": "ic_" + re.sub(r"\W", "_", node)})
+    for pin in cell_states.outputs:
+        nodes.append({"name": pin, "probe": pin, "param": "icout_" + re.sub(r"\W", "_", pin)})
+    return nodes
+
+
+def delay_deck(cell_states, corner, netlist_text, kit_version, runs):
+    return session.render(
+        "delay.sp", cell=cell_states.cell, corner=corner, kit_version=kit_version,
+        netlist_sha=kitmod.sha256_text(netlist_text), netlist_path="cell.sp",
+        inputs=cell_states.inputs, outputs=cell_states.outputs, ports=cell_states.ports,
+        ic_nodes=_ic_nodes(cell_states), t1_ns=T1_NS, runs=runs)
+
+
+def parse_runs(text, runs, conv, log_path="deck.log"):
+    """Delay and transition of every measured output per run, in Liberty time units."""
+    blocks, ended, before = session.split_blocks(text, _MARKER)
+    void = session.first_error("\n".join(before))
+    records = []
+    for run in runs:
+        record = {"number": run["number"], "values": {}, "error": None}
+        records.append(record)
+        lines = blocks.get((str(run["number"]),))
+        if void:
+            record["error"] = f"before the first run: {void}"
+            continue
+        if lines is None:
+            record["error"] = "no output" + ("" if ended else " (session ended early)")
+            continue
+        found = {}
+        for line in lines:
+            if session.ERROR_LINE.search(line):
+                record["error"] = f"{line.strip()} (see {log_path})"
+                break
+            match = session._VALUE.match(line)
+            if match:
+                found[match.group(1).lower()] = float(match.group(2))
+        if record["error"]:
+            continue
+        for measure in run["measures"]:
+            if measure["name"] not in found:
+                record["error"] = f"no value of {measure['name']} was printed (see {log_path})"
+                break
+            scale = conv.derate if measure["name"].startswith("s_") else 1.0
+            record["values"][measure["name"]] = found[measure["name"]] * scale / conv.time_unit
+        if not record["error"]:
+            for name, value in record["values"].items():
+                if name.startswith("s_") and value <= 0:
+                    record["error"] = f"{name} is {value:g}, not a transition"
+    return records
+
+
+RECORD_SPEC = {"cell": str, "corner": str, "runs": [{"number": int, "values": {"*": session.NUMBER},
+                                                     "error": type(None)}]}
+
+
+def simulate(job):
+    """Worker entry: one session of runs, every output loaded alike."""
+    cell_states = job["cell_states"]
+    corner = job["corner"]
+    netlist_path = job["netlist"]
+    netlist_text = netlist_path.read_text()
+    deck = delay_deck(cell_states, corner, netlist_text, job["kit_version"], job["runs"])
+    hit = session.cached(job["build"], deck, RECORD, RECORD_SPEC)
+    if hit is not None:
+        hit["cached"] = True
+        return hit
+    run_dir = job["build"] / "run" / f"{cell_states.cell}__{corner.name}__delay_{job['tag']}"
+    started = session.children_cpu()
+    code, text, command = session.run_ngspice(deck, run_dir, job["root"], {"cell.sp": netlist_path})
+    records = parse_runs(text, job["runs"], job["conventions"], run_dir / "deck.log")
+    result = {"cell": cell_states.cell, "corner": corner.name, "command": command,
+              "deck_sha256": session.deck_key(deck), "cpu_s": session.children_cpu() - started,
+              "transients": len(job["runs"]), "runs": records, "cached": False,
+              "error": None if code == 0 else f"ngspice exited with code {code}; see {run_dir / 'deck.log'}"}
+    if not result["error"] and not any(record["error"] for record in records):
+        session.store(job["build"], deck, result, RECORD)
+    return result
+
+
+# ============================================================================
+# Characterisation of cells
+# ============================================================================
+
+# Side states kept for the whole grid: those within this share of the slowest
+# at any ranking point, which is a 3 x 3 subset of the kit's index
+RANK_POSITIONS = (0, 3, 6)
+RANK_MARGIN    = 0.03
+
+
+def _name(kind, pin):
+    return f"{kind}_{re.sub(r'[^0-9A-Za-z_]', '_', pin).lower()}"
+
+
+@dataclass
+class Series:
+    """Every run of one launch, by (slew, load)."""
+    launch: Launch
+    values: dict = field(default_factory=dict)
+
+
+@dataclass
+class Envelope:
+    """The slowest of its side states at every point of its index, for one arc edge."""
+    arc: Arc
+    edge: str
+    launches: list              # every side state its when allows
+    kept: list                  # those run over the whole grid
+    index_1: list
+    index_2: list
+    misses: list = field(default_factory=list)
+    checked: dict = field(default_factory=dict)     # (point, measure) -> (error, limit)
+
+    @property
+    def measures(self):
+        return _name("d", self.arc.pin), _name("s", self.arc.pin)
+
+    def slowest(self, series, point, launches=None):
+        """(delay, slew, launch label) of the slowest launch at point, or None if one lacks it."""
+        found = self.every(series, point, launches)
+        return None if found is None else max(found, key=lambda item: item[0])
+
+    def every(self, series, point, launches=None):
+        delay, slew = self.measures
+        found = []
+        for launch in launches or self.kept:
+            values = series[launch.key].values.get(point)
+            if values is None:
+                return None
+            found.append((values[delay], values[slew], launch.label))
+        return found
+
+    def points(self):
+        return [(first, second) for first in self.index_1 for second in self.index_2]
+
+    def table(self, series, position):
+        """Delay (position 0) or slew (1): the largest over the kept side states at each point."""
+        rows = []
+        for first in self.index_1:
+            row = []
+            for second in self.index_2:
+                found = self.every(series, (first, second))
+                if found is None:
+                    raise TimingError(f"{self.arc.name} {self.edge}: no number at ({first:g}, {second:g})")
+                row.append(max(item[position] for item in found))
+            rows.append(row)
+        return grid.Table(list(self.index_1), list(self.index_2), rows)
+
+    def worst(self):
+        centres = set(grid.centres(self.index_1, self.index_2))
+        found = {}
+        for (point, measure), (error, limit) in self.checked.items():
+            if point in centres and error >= found.get(measure, (-1.0,))[0]:
+                found[measure] = (error, limit, point)
+        return found
+
+
+@dataclass
+class CellPlan:
+    cell: str
+    corner: object
+    cell_states: object
+    netlist: object
+    conv: Conventions
+    template: Template
+    arcs: list
+    envelopes: list
+    series: dict = field(default_factory=dict)      # launch key -> Series
+    failures: list = field(default_factory=list)
+    transients: int = 0
+    cpu_s: float = 0.0
+
+
+def plan_cell(context, cell, corner, related=None):
+    cell_states = states.load(context, cell)
+    netlist = context.netlist(cell)
+    network = SwitchNetwork(read_subckt(netlist, cell))
+    arcs = [arc for arc in kit_arcs(corner.liberty, cell) if not related or arc.related in related]
+    if not arcs:
+        raise TimingError(f"{cell}: the kit's Liberty lists no output arc"
+                          + (f" from {', '.join(related)}" if related else ""))
+    found = templates(corner.liberty)
+    names = {arc.template for arc in arcs}
+    if len(names) != 1 or next(iter(names)) not in found:
+        raise TimingError(f"{cell}: arcs use templates {sorted(names)}, expected one of the header's")
+    template = found[next(iter(names))]
+    envelopes, series = [], {}
+    for arc in arcs:
+        for edge in arc.edges:
+            items = launches(network, cell_states, arc, edge)
+            if not items:
+                raise TimingError(f"{cell}: no held state launches {arc.pin} {edge} through {arc.name}")
+            envelopes.append(Envelope(arc, edge, items, [], list(template.index_1),
+                                      list(template.index_2)))
+            for launch in items:
+                series.setdefault(launch.key, Series(launch))
+    return CellPlan(cell, corner, cell_states, netlist,
+                    conventions(kitmod.read_header(corner.liberty)), template, arcs, envelopes,
+                    series)
+
+
+def _simulate(context, wanted, tag):
+    """Run every (plan, launch key, point) not yet in its series, one session per launch.
+
+    A run whose output had not crossed by its stop time is run again with its
+    window doubled, at most EXTENSIONS times.
+    """
+    version = kitmod.kit_version(context.root)
+    pending = []
+    for plan in {id(plan): plan for plan, _, _ in wanted}.values():
+        by_key = {}
+        for owner, key, point in wanted:
+            if owner is plan and point not in plan.series[key].values:
+                by_key.setdefault(key, [])
+                if point not in by_key[key]:
+                    by_key[key].append(point)
+        pending += [(plan, key, point, 0) for key, points in by_key.items() for point in points]
+    for extension in range(EXTENSIONS + 1):
+        requests = {}
+        for plan, key, point, level in pending:
+            requests.setdefault((id(plan), key), (plan, key, []))[2].append((point, level))
+        ordered = list(requests.values())
+        jobs = []
+        for number, (plan, key, items) in enumerate(ordered):
+            nodes = [node["name"] for node in _ic_nodes(plan.cell_states)]
+            launch = plan.series[key].launch
+            runs = [make_run(index, launch, first, second, plan.conv, plan.corner.vdd, nodes, level)
+                    for index, ((first, second), level) in enumerate(items)]
+            jobs.append({"root": context.root, "build": context.build,
+                         "cell_states": plan.cell_states, "corner": plan.corner,
+                         "netlist": plan.netlist, "kit_version": version, "runs": runs,
+                         "conventions": plan.conv, "tag": f"{tag}{extension}_{number}"})
+        pending = []
+        for (plan, key, items), job, result in zip(ordered, jobs,
+                                                   session.run_pool(simulate, jobs, context.jobs)):
+            if not result.get("cached"):
+                plan.transients += result["transients"]
+                plan.cpu_s += result["cpu_s"]
+            if result.get("error"):
+                plan.failures.append(f"{plan.cell} {tag}: {result['error']}")
+            for (point, level), run, record in zip(items, job["runs"], result["runs"]):
+                if not record["error"]:
+                    plan.series[key].values[point] = record["values"]
+                elif SHORT_WINDOW in record["error"] and level < EXTENSIONS:
+                    pending.append((plan, key, point, level + 1))
+                else:
+                    plan.failures.append(f"{plan.cell} {run['label']}: {record['error']}")
+        if not pending:
+            return
+
+
+def rank(context, plans):
+    """Side states kept for the grid: near the slowest at some ranking point."""
+    wanted = []
+    for plan in plans:
+        points = [(plan.template.index_1[first], plan.template.index_2[second])
+                  for first in RANK_POSITIONS for second in RANK_POSITIONS]
+        for envelope in plan.envelopes:
+            if len(envelope.launches) > 1:
+                wanted += [(plan, launch.key, point) for launch in envelope.launches
+                           for point in points]
+    _simulate(context, wanted, "rank")
+    for plan in plans:
+        points = [(plan.template.index_1[first], plan.template.index_2[second])
+                  for first in RANK_POSITIONS for second in RANK_POSITIONS]
+        for envelope in plan.envelopes:
+            if len(envelope.launches) == 1:
+                envelope.kept = list(envelope.launches)
+                continue
+            delay, _ = envelope.measures
+            kept = set()
+            for point in points:
+                found = [(plan.series[launch.key].values.get(point, {}).get(delay), number)
+                         for number, launch in enumerate(envelope.launches)]
+                if any(value is None for value, _ in found):
+                    continue
+                top = max(value for value, _ in found)
+                kept.update(number for value, number in found if value >= (1 - RANK_MARGIN) * top)
+            envelope.kept = [envelope.launches[number] for number in sorted(kept)]
+
+
+def fill(context, plans, tag):
+    wanted = [(plan, launch.key, point) for plan in plans for envelope in plan.envelopes
+              for launch in envelope.kept for point in envelope.points()]
+    _simulate(context, wanted, tag)
+
+
+def _compare(plan, envelope, points):
+    """Points where the table misses the slowest of every side state, with the measure."""
+    misses = []
+    tables = {measure: envelope.table(plan.series, position)
+              for position, measure in enumerate(envelope.measures)}
+    delay, slew = envelope.measures
+    for point in points:
+        found = envelope.every(plan.series, point, envelope.launches)
+        if found is None:
+            continue
+
+        # Delay: the slowest side state's
+        slowest = max(found, key=lambda item: item[0])
+        value, truth = tables[delay].lookup(*point), slowest[0]
+        envelope.checked[(point, delay)] = (abs(value - truth), grid.bound(truth))
+        if not grid.within(value, truth):
+            misses.append((point, delay, value, truth, slowest[2]))
+
+        # Slew: within the side states' range. The table holds the largest at
+        # its points, but between them the slew of any side state is accepted,
+        # as by the sign-off command, because where the largest passes from one
+        # side state to another its kink would otherwise cost whole rows.
+        value = tables[slew].lookup(*point)
+        low = min(found, key=lambda item: item[1])
+        high = max(found, key=lambda item: item[1])
+        nearest = low if value < low[1] else high if value > high[1] else None
+        error = 0.0 if nearest is None else abs(value - nearest[1])
+        limit = grid.bound(nearest[1] if nearest else low[1])
+        envelope.checked[(point, slew)] = (error, limit)
+        if error > limit:
+            misses.append((point, slew, value, nearest[1], nearest[2]))
+    return misses
+
+
+def promote(plan, envelope, points):
+    """Side states outside the kept set that are the worst at a checked point join it."""
+    delay, slew = envelope.measures
+    joined = []
+    for point in points:
+        found = envelope.every(plan.series, point, envelope.launches)
+        if found is None:
+            continue
+        for position in (0, 1):
+            label = max(found, key=lambda item: item[position])[2]
+            launch = next(item for item in envelope.launches if item.label == label)
+            if launch not in envelope.kept and launch not in joined:
+                joined.append(launch)
+    envelope.kept += joined
+    return joined
+
+
+def check_and_refine(context, plans):
+    """Direct runs of every side state at every cell centre; points are added where it misses."""
+    pending = [(plan, envelope, grid.centres(envelope.index_1, envelope.index_2))
+               for plan in plans for envelope in plan.envelopes]
+    for round_number in range(REFINE_ROUNDS + 1):
+        _simulate(context, [(plan, launch.key, point) for plan, envelope, points in pending
+                            for launch in envelope.launches for point in points],
+                  f"check{round_number}")
+        joined = [(plan, envelope, promote(plan, envelope, points))
+                  for plan, envelope, points in pending]
+        for plan, envelope, launches in joined:
+            if launches:
+                log(f"timing {plan.cell} {envelope.arc.name} {envelope.edge}: "
+                    f"{len(launches)} side state(s) worst at a centre join the grid")
+        fill(context, plans, f"join{round_number}")
+        splits = []
+        for plan, envelope, points in pending:
+            try:
+                misses = _compare(plan, envelope, points)
+            except TimingError as error:
+                envelope.misses = [str(error)]
+                continue
+            envelope.misses = [f"at slew {point[0]:g}, load {point[1]:g}: {measure} table "
+                               f"{value:.5g}, direct {truth:.5g} from {label}"
+                               for point, measure, value, truth, label in misses]
+            if misses and round_number < REFINE_ROUNDS:
+                splits.append((plan, envelope, sorted({point for point, *_ in misses})))
+        if not splits:
+            return
+
+        # Which axis: the table along one axis at a grid value of the other
+        probes = []
+        for plan, envelope, points in splits:
+            for first, second in points:
+                low_2 = max(value for value in envelope.index_2 if value <= second)
+                low_1 = max(value for value in envelope.index_1 if value <= first)
+                probes += [(plan, launch.key, probe) for launch in envelope.launches
+                           for probe in ((first, low_2), (low_1, second))]
+        _simulate(context, probes, f"axis{round_number}")
+        next_pending = []
+        for plan, envelope, points in splits:
+            cuts = []
+            for first, second in points:
+                low_2 = max(value for value in envelope.index_2 if value <= second)
+                low_1 = max(value for value in envelope.index_1 if value <= first)
+                first_misses = bool(_compare(plan, envelope, [(first, low_2)]))
+                second_misses = bool(_compare(plan, envelope, [(low_1, second)]))
+                if first_misses or not second_misses:
+                    cuts.append((first, second, 1))
+                if second_misses or not first_misses:
+                    cuts.append((first, second, 2))
+            old = (list(envelope.index_1), list(envelope.index_2))
+            envelope.index_1, envelope.index_2 = grid.refine(envelope.index_1, envelope.index_2, cuts)
+            log(f"timing {plan.cell} {envelope.arc.name} {envelope.edge}: index grows to "
+                f"{len(envelope.index_1)} x {len(envelope.index_2)} after {len(points)} missed "
+                "centre(s)")
+            next_pending.append((plan, envelope, [
+                centre for centre in grid.centres(envelope.index_1, envelope.index_2)
+                if not _inside_old_cell(centre, old)]))
+        fill(context, plans, f"refine{round_number}")
+        pending = next_pending
+
+
+def _inside_old_cell(centre, old):
+    """A centre of a cell that the refinement left as it was."""
+    first, second = centre
+    return (any(abs(first - (a + b) / 2) < 1e-12 for a, b in zip(old[0], old[0][1:]))
+            and any(abs(second - (c + d) / 2) < 1e-12 for c, d in zip(old[1], old[1][1:])))
+
+
+# ============================================================================
+# Stage
+# ============================================================================
+
+def result_of(plan):
+    """Tables per arc, ready for the writer, with checks and the arcs left out."""
+    arcs, left_out = [], []
+    for arc in plan.arcs:
+        tables, problems, checks, sides = {}, [], {}, {}
+        mine = [envelope for envelope in plan.envelopes if envelope.arc is arc]
+        for envelope in mine:
+            problems += envelope.misses
+            try:
+                for position, kind in enumerate(EDGE_TABLES[envelope.edge]):
+                    table = envelope.table(plan.series, position)
+                    tables[kind] = {"index_1": table.index_1, "index_2": table.index_2,
+                                    "values": table.values}
+            except TimingError as error:
+                problems.append(str(error))
+            checks[envelope.edge] = {measure: {"error": error, "limit": limit, "point": list(point)}
+                                     for measure, (error, limit, point) in envelope.worst().items()}
+            sides[envelope.edge] = {"side_states": len(envelope.launches),
+                                    "kept": [launch.label for launch in envelope.kept]}
+        item = {"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type,
+                "template": arc.template,
+                "timing_sense": timing_sense(arc, {envelope.edge: envelope.launches
+                                                   for envelope in mine}),
+                "when": arc.when, "sdf_cond": arc.sdf_cond, "tables": tables, "checks": checks,
+                "side_states": sides}
+        if problems:
+            left_out.append(f"{plan.cell} {arc.name}: " + "; ".join(problems))
+        else:
+            arcs.append(item)
+    loads = _loads(arcs)
+    return {"cell": plan.cell, "corner": plan.corner.name,
+            "template": {"name": plan.template.name, "variables": list(plan.template.variables),
+                         "index_1": plan.template.index_1, "index_2": plan.template.index_2},
+            "arcs": arcs, "left_out": left_out, "max_capacitance": loads,
+            "transients": plan.transients, "cpu_s": plan.cpu_s}
+
+
+def _loads(arcs):
+    """Largest load measured on each output."""
+    loads = {}
+    for item in arcs:
+        for table in item["tables"].values():
+            loads[item["pin"]] = max(loads.get(item["pin"], 0.0), max(table["index_2"]))
+    return loads
+
+
+def run(context, cells, command="timing", related=None):
+    """Delay and slew tables of every output arc of the cells at the written corners.
+
+    With related pins given, only their arcs are characterised again and the
+    cell's other arcs are taken from this build's earlier record.
+    """
+    started = time.monotonic()
+    failures, left_out, results = [], [], []
+    for name in WRITTEN_CORNERS:
+        if name not in context.corners or not cells:
+            continue
+        corner = context.corners[name]
+        earlier = {cell: load(context, cell, name) for cell in cells} if related else {}
+        plans = [plan_cell(context, cell, corner, related) for cell in cells]
+        rank(context, plans)
+        fill(context, plans, "grid")
+        check_and_refine(context, plans)
+        for plan in plans:
+            result = result_of(plan)
+            if related:
+                kept = [arc for arc in earlier[plan.cell]["arcs"] if arc["related_pin"] not in related]
+                result["arcs"] = kept + result["arcs"]
+                result["max_capacitance"] = _loads(result["arcs"])
+            write_json(context.path("timing", f"{plan.cell}__{name}.json"), result)
+            results.append(result)
+            failures += plan.failures
+            left_out += result["left_out"]
+            log(f"timing {plan.cell:18s} {name:16s} {len(result['arcs'])} arcs, "
+                f"{plan.transients} transients simulated in {plan.cpu_s:.1f} s ngspice CPU"
+                + (f", {len(result['left_out'])} arc(s) left out" if result["left_out"] else ""))
+    write_reports(context, results, left_out, command)
+    log(f"timing done in {time.monotonic() - started:.1f} s")
+    return failures, left_out
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+def _ps(value):
+    return f"{value * 1000:.2f} ps"
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def _arc_rows(result):
+    rows = []
+    template = result["template"]
+    for arc in result["arcs"]:
+        name = (f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}"
+                + (f" when {arc['when']}" if arc.get("when") else ""))
+        for edge, check in arc["checks"].items():
+            delay_kind, slew_kind = EDGE_TABLES[edge]
+            table = arc["tables"][delay_kind]
+            added = (len(table["index_1"]) - len(template["index_1"]),
+                     len(table["index_2"]) - len(template["index_2"]))
+            sides = arc["side_states"][edge]
+            worst = [f"{_ps(item['error'])} of {_ps(item['limit'])}" for item in
+                     (check.get(_name("d", arc["pin"])), check.get(_name("s", arc["pin"])))
+                     if item]
+            rows.append([name, edge, f"{len(sides['kept'])} of {sides['side_states']}",
+                         f"{len(table['index_1'])} x {len(table['index_2'])}",
+                         f"+{added[0]} slew, +{added[1]} load" if any(added) else "none",
+                         worst[0] if worst else "n/a", worst[1] if len(worst) > 1 else "n/a"])
+    return rows
+
+
+def write_reports(context, results, left_out, command):
+    folder = context.path("report")
+    folder.mkdir(parents=True, exist_ok=True)
+    line = run_line(context, command)
+    intro = ("Each delay table holds, at every point, the slowest side state that the arc's when "
+             "allows; its slew table holds that side state's slew. Every output is loaded alike, "
+             "and the input is a straight ramp whose 20 to 80% time is the index slew. Side states "
+             "are ranked at nine points of the kit's index and kept for the whole grid where they "
+             "come within 3% of the slowest. At the centre of every cell of the table, off the grid "
+             "in both axes and in the last intervals too, every side state is run directly; where "
+             "the table misses the slowest delay, or the side states' range of slews, by more than "
+             "5% or 2 ps, points are added to the index.")
+    lines = ["# Delay and slew tables", "", line, "", intro]
+    summary = ["## Delay and slew tables", "", line, ""]
+    if not results:
+        lines += ["", "No timed cell was characterised in this run."]
+        summary += ["No timed cell was characterised in this run."]
+    cost = []
+    for result in results:
+        lines += ["", f"## {result['cell']} at {result['corner']}", "",
+                  "The arcs are given below with their side states, index and worst error at a "
+                  "cell centre against its limit.", ""]
+        lines += _table(["arc", "edge", "side states kept", "index", "points added",
+                         "worst delay error", "worst slew error"], _arc_rows(result))
+        cost.append([result["cell"], len(result["arcs"]), result["transients"],
+                     f"{result['cpu_s']:.1f} s"])
+    if results:
+        summary += ["The cost of each characterised cell is given below (transients simulated in "
+                    "this run and their ngspice CPU; cached sessions count zero).", ""]
+        summary += _table(["cell", "arcs", "transients", "ngspice CPU"], cost)
+        lines += ["", "The cost of each cell is given below.", ""]
+        lines += _table(["cell", "arcs", "transients", "ngspice CPU"], cost)
+    lines += ["", "Arcs left out of the library:", ""] + ([f"- {text}" for text in left_out]
+                                                         or ["- none"])
+    summary += ["", "Arcs left out of the library: " + ("; ".join(left_out) or "none") + "."]
+    (folder / "timing.md").write_text("\n".join(lines) + "\n")
+    (folder / "timing_summary.md").write_text("\n".join(summary) + "\n")
+
+
+def load(context, cell, corner):
+    return read_json(context.path("timing", f"{cell}__{corner}.json"), "timing")

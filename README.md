@@ -24,6 +24,7 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `fit [--at T]` | ln P against temperature per state, the unseen-temperature gate, β, and the level offset and apparent temperature of each shipped corner; `--at T` prints every state's fitted leakage at T, flagged outside -40 to 125 °C |
 | `capacitance` | input pin capacitance at the written corner |
 | `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`) |
+| `timing` | delay and slew tables of every output arc of the timed cells (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1) at the written corner, each checked at every cell centre against direct runs |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
 | `bench` | one session per cell against one ngspice process per state and temperature |
@@ -46,7 +47,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SI
 
 ## 3. Results
 
-Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The timing of the four cells outside the sample is not rebuilt in CI, only judged again by `signoff`; no cell carries timing tables yet.
+Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables of sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1; constraints, pulse widths and internal power, and the timing of the latches and the clock gate, are not built yet. CI characterises the timing of sg13g2_dfrbp_1 afresh for the sample; the timing of the other cells is not rebuilt in CI, only judged again by `signoff` on the committed library.
 
 ## 4. Layout
 

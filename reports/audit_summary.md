@@ -91,3 +91,17 @@ The committed blocks are solved below; a runaway block has no operating point.
 | regfile_1k | worst | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 522 nW | 1.566e-05 K | 0.06002 K | 7.208e-07 | 6.013e+04 K/W | 1.003 | 23.34 | tangent 392.08 C extrapolated (outside -40 to 125 C) |
 | regfile_1k | best | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 347.4 nW | 1.042e-05 K | 0.06001 K | 4.679e-07 | 6.22e+04 K/W | 1.003 | 14.36 | tangent 391.06 C extrapolated (outside -40 to 125 C) |
 | regfile_1k | park | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 423 nW | 1.269e-05 K | 0.06001 K | 5.752e-07 | 6.138e+04 K/W | 1.003 | 17.37 | tangent 392.31 C extrapolated (outside -40 to 125 C) |
+
+## Delay and slew tables
+
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+
+The cost of each characterised cell is given below (transients simulated in this run and their ngspice CPU; cached sessions count zero).
+
+| cell | arcs | transients | ngspice CPU |
+|---|---|---|---|
+| sg13g2_dfrbp_1 | 4 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | 2 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | 8 | 0 | 0.0 s |
+
+Arcs left out of the library: none.
