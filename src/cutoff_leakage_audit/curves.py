@@ -5,7 +5,7 @@
 import bisect
 import math
 import statistics
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy
 
