@@ -121,7 +121,7 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
      - figure
      - run
    * - leakage of all six cells at all six corners (792 states, 17 temperatures each)
-     - 646.2 s ngspice CPU, 0.82 s a state
+     - 672.4 s ngspice CPU, 0.85 s a state
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - one session against one process per point
      - 8.64 s against 164.05 s ngspice CPU, ratio 19.0, 204 of 204 points equal
@@ -129,12 +129,21 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
    * - stack table of all six cells at slow_1p08V_125C
      - 229 stacks; sg13g2_sdfbbp_1 takes 80 s of its 101 s
      - ``cutoff-leakage-audit --corners slow_1p08V_125C stacks``
-   * - audit stage of CI (measure, stacks, report, capacitance, libraries, read-back checks)
-     - 504 s wall
+   * - temperature fit of all 792 states, with the corner placement, the second simulation, reports and 36 plots
+     - 9.9 s wall
+     - ``cutoff-leakage-audit run --publish``, six workers
+   * - delay and slew tables of sg13g2_dfrbp_1
+     - 554 transients, 209.3 s ngspice CPU, 119 s wall
+     - ``cutoff-leakage-audit run --sample`` in CI, two workers
+   * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing of the sample, libraries, read-back checks)
+     - 666 s wall
+     - CI, two cores
+   * - tests, sign-off of the sample with its four faults, sign-off of the library
+     - 73 s, 191 s and 87 s wall
      - CI, two cores
    * - CI as a whole
-     - 691 s wall, within the 45-minute budget
-     - CI, two cores
+     - 1091 s wall, within the 45-minute budget
+     - CI, two cores, commit of the delay tables
 
 5. Kit median error
 ===================
