@@ -154,14 +154,21 @@ def test_slowest_side_state_in_both_orders():
             self.key, self.label = key, label
     first, second = Launch(1, "first"), Launch(2, "second")
     arc = delay.Arc("Q", "RESET_B", "clear", None, None, ["fall"], "T")
-    point = (0.1, 0.01)
-    series = {1: delay.Series(first, {point: {"d_q": 0.50, "s_q": 0.03}}),
-              2: delay.Series(second, {point: {"d_q": 0.70, "s_q": 0.02}})}
+    index_1, index_2 = [0.1, 0.2], [0.01, 0.02]
+    # second is slower at three points and first at (0.2, 0.02); slews cross the other way
+    delays = {1: [[0.50, 0.60], [0.70, 0.95]], 2: [[0.70, 0.80], [0.90, 0.85]]}
+    slews = {1: [[0.03, 0.05], [0.02, 0.04]], 2: [[0.02, 0.06], [0.03, 0.01]]}
+    series = {key: delay.Series(launch, {(a, b): {"d_q": delays[key][i][j], "s_q": slews[key][i][j]}
+                                         for i, a in enumerate(index_1)
+                                         for j, b in enumerate(index_2)})
+              for key, launch in ((1, first), (2, second))}
     for order in ([first, second], [second, first]):
-        envelope = delay.Envelope(arc, "fall", order, order, [0.1, 0.2], [0.01, 0.02])
-        assert envelope.slowest(series, point) == (0.70, 0.02, "second")
-    series[1].values.pop(point)
-    assert envelope.slowest(series, point) is None
+        envelope = delay.Envelope(arc, "fall", order, order, index_1, index_2)
+        assert envelope.table(series, 0).values == [[0.70, 0.80], [0.90, 0.95]]
+        assert envelope.table(series, 1).values == [[0.03, 0.06], [0.03, 0.04]]
+    series[1].values.pop((0.1, 0.01))
+    with pytest.raises(delay.TimingError, match="no number at"):
+        envelope.table(series, 0)
 
 
 # ============================================================================

@@ -380,12 +380,8 @@ class Envelope:
     def measures(self):
         return _name("d", self.arc.pin), _name("s", self.arc.pin)
 
-    def slowest(self, series, point, launches=None):
-        """(delay, slew, launch label) of the slowest launch at point, or None if one lacks it."""
-        found = self.every(series, point, launches)
-        return None if found is None else max(found, key=lambda item: item[0])
-
     def every(self, series, point, launches=None):
+        """(delay, slew, launch label) of each launch at point, or None if one lacks it."""
         delay, slew = self.measures
         found = []
         for launch in launches or self.kept:
