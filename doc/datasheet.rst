@@ -660,7 +660,8 @@ entries (limit 25% for the plain netlists). Per cell, read from its
 for sg13g2_dfrbp_1, 3.19% for sg13g2_dfrbpq_2 and 2.71% for sg13g2_sdfbbp_1.
 The doubled-length fault, with L of XP16 doubled in the netlist copy of
 sg13g2_dfrbp_1 and its CLK arcs characterised again (231 transients, 75 s on one
-core), is caught by the command's arcs check: CLK to Q rise at 18.6 ps and 108 fF
+core, by ``sh tests/faults/double_length.sh`` in a copy of the project and its
+build on 2026-12-20), is caught by the command's arcs check: CLK to Q rise at 18.6 ps and 108 fF
 reads 1212 ps in the table against 750.4 ps in the command's own run.
 
 12. Written library

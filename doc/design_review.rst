@@ -381,7 +381,7 @@ given below.
    * - D4
      - The fault's rebuild of every table of sg13g2_dfrbp_1 on one worker takes 198 s and more once constraints are added, over the faults' share of the budget.
      - medium
-     - ``timing --related CLK`` characterises only the CLK arcs of the damaged copy and keeps the others from the clean build: 231 transients, 75 s on one core.
+     - ``timing --related CLK`` characterises only the CLK arcs of the damaged copy and keeps the others from the clean build: 231 transients, 75 s on one core (``sh tests/faults/double_length.sh`` in a copy of the project and its build, 2026-12-20).
      - fault ``length_doubled``
    * - D5
      - A side state that the nine-point ranking drops but that is slowest at a cell centre can never be fixed by adding index points, so the arc would be dropped (not shown on sg13g2_dfrbp_1, where all four reset states are kept).

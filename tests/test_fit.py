@@ -258,8 +258,8 @@ def test_apparent_temperature_by_hand_on_two_groups():
     for name, own, kelvin in (("A", first, 10), ("B", second, 20)):
         measured = curves.group_power(own, 25)
         shipped = measured * math.exp(beta * kelvin)
-        apparent, note = curves.apparent_temperature(own, shipped, 25)
-        assert apparent == pytest.approx(25 + kelvin, abs=1e-6) and note == ""
+        apparent, note, side = curves.apparent_temperature(own, shipped, 25)
+        assert apparent == pytest.approx(25 + kelvin, abs=1e-6) and note == "" and side == 0
         groups.append(curves.GroupLevel(name, math.log(shipped / measured), apparent,
                                         curves.group_beta(own, 25)))
     level = curves.corner_level("synthetic", groups)
@@ -272,10 +272,10 @@ def test_apparent_temperature_by_hand_on_two_groups():
 def test_shipped_value_outside_the_range_has_no_apparent_temperature():
     own = [_exponential(0.03, 100.0)]
     top = curves.group_power(own, 125)
-    apparent, note = curves.apparent_temperature(own, top * 1.01, 125)
-    assert apparent is None and "lies above the fit's range" in note
-    apparent, note = curves.apparent_temperature(own, curves.group_power(own, -40) * 0.99, -40)
-    assert apparent is None and "lies below the fit's range" in note
+    apparent, note, side = curves.apparent_temperature(own, top * 1.01, 125)
+    assert apparent is None and "lies above the fit's range" in note and side == 1
+    apparent, note, side = curves.apparent_temperature(own, curves.group_power(own, -40) * 0.99, -40)
+    assert apparent is None and "lies below the fit's range" in note and side == -1
 
 
 def test_median_apparent_temperature_beyond_the_range_is_not_a_number():

@@ -195,6 +195,9 @@ def test_explicit_states_that_do_not_sum_to_one_fail(cell_states):
     found, _ = cell_states("sg13g2_dlhq_1")
     with pytest.raises(ThermalError, match="weights sum to 0.9"):
         thermal.state_weights(found, "states", chosen={found.states[0].label: 0.9})
+    with pytest.raises(ThermalError, match="outside 0 to 1"):
+        thermal.state_weights(found, "states", chosen={found.states[0].label: 1.5,
+                                                       found.states[1].label: -0.5})
     with pytest.raises(ThermalError, match="unknown state"):
         thermal.state_weights(found, "states", chosen={"D=7": 1.0})
     with pytest.raises(ThermalError, match="missing GATE"):

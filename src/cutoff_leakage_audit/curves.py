@@ -405,8 +405,9 @@ def group_beta(curves, temp):
 def apparent_temperature(curves, shipped, near):
     """Temperature in -40 to 125 C at which the group's fitted mean equals shipped.
 
-    Returns (temperature or None, note). Of several roots the one nearest to
-    near is taken.
+    Returns (temperature or None, note, side): side is +1 where the shipped
+    value lies above the fit's range, -1 below it and 0 where a root exists.
+    Of several roots the one nearest to near is taken.
     """
     target = math.log(shipped)
 
@@ -434,11 +435,11 @@ def apparent_temperature(curves, shipped, near):
     if gaps[-1] == 0:
         roots.append(float(grid[-1]))
     if not roots:
-        side = "below" if gaps[0] > 0 else "above"
-        return None, (f"the shipped value lies {side} the fit's range "
+        side = -1 if gaps[0] > 0 else 1
+        return None, (f"the shipped value lies {'below' if side < 0 else 'above'} the fit's range "
                       f"({group_power(curves, RANGE[0]) / 1e-12:.4g} to "
-                      f"{group_power(curves, RANGE[1]) / 1e-12:.4g} pW), so no temperature gives it")
-    return min(roots, key=lambda root: (abs(root - near), root)), ""
+                      f"{group_power(curves, RANGE[1]) / 1e-12:.4g} pW), so no temperature gives it"), side
+    return min(roots, key=lambda root: (abs(root - near), root)), "", 0
 
 
 def rank_quantile(values, share):

@@ -106,8 +106,7 @@ def corner_groups(context, corner, fitted):
             shipped_w = group.value * scale
             measured = statistics.fmean(powers[state.index] for state in matched)
             own = [curves[state.index] for state in matched]
-            apparent, note = apparent_temperature(own, shipped_w, corner.temp)
-            side = 0 if apparent is not None else (1 if "above" in note else -1)
+            apparent, note, side = apparent_temperature(own, shipped_w, corner.temp)
             groups.append(GroupLevel(name, math.log(shipped_w / measured), apparent,
                                      group_beta(own, corner.temp), note, side))
     return groups, notes
@@ -131,6 +130,8 @@ def second_method(context, fitted):
         "corner": corner, "netlist": str(context.netlist(cell)), "ports": cell_states.ports,
         "kit_version": kitmod.kit_version(context.root), "temps": temps,
         "ngspice": session.ngspice_version(), "states": [state], "tag": "beta"})
+    if result.get("error"):
+        raise StageError(f"second method: {cell} {item.label}: {result['error']}")
     points = result["states"][0]["points"]
     rows = []
     for temp in SECOND_TEMPS:
@@ -202,14 +203,6 @@ def _table(header, rows):
     return lines
 
 
-def _worst(rows):
-    """The comparison furthest from its direct run, relative; the first of equals."""
-    numbered = [row for row in rows if row.direct is not None]
-    if not numbered:
-        return None
-    return max(numbered, key=lambda row: abs(row.relative))
-
-
 def _worst_of(items, attribute):
     pairs = [(item, row) for item in items for row in getattr(item, attribute)
              if row.direct is not None]
@@ -226,11 +219,6 @@ def beta_spreads(items):
     """Per β figure, the spread over the given states."""
     names = list(items[0].betas) if items else []
     return {name: spread([(item.label, item.betas[name]) for item in items]) for name in names}
-
-
-def _figure_name(name):
-    return {"beta_25": "β at 25 °C", "beta_85": "β at 85 °C", "beta_125": "β at 125 °C",
-            "slope_25_125": "slope 25 to 125 °C"}[name]
 
 
 def write_reports(context, fitted, levels, notes, checks, failures, command):

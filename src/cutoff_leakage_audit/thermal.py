@@ -271,6 +271,9 @@ def state_weights(cell_states, weighting, powers=None, pins=None, stored=0.5, ch
             raise ThermalError(f"{where}: unknown state(s) {', '.join(unknown)}")
         weights = {state.index: 0.0 for state in items}
         for label, probability in (chosen or {}).items():
+            if not 0 <= probability <= 1:
+                raise ThermalError(f"{where}: probability of {label} is {probability}, "
+                                   "outside 0 to 1")
             weights[labels[label]] = probability
         return _check_sum(weights, where)
     if weighting == "pins":
