@@ -120,3 +120,12 @@ def test_liberty_and_check_exit_zero(kit_root, tmp_path, monkeypatch):
     options = ["--build", str(tmp_path), "--cells", "sg13g2_dlhq_1", "--corners", SLOW]
     assert cli.main(options + ["liberty"]) == 0
     assert cli.main(options + ["check"]) == 0
+
+
+def test_read_back_of_a_written_library_needs_its_timing(kit_root, tmp_path):
+    from cutoff_leakage_audit import check
+    run_context = context.Context(tmp_path, cells=["sg13g2_dfrbp_1"], corners=[SLOW])
+    with pytest.raises(context.StageError, match="cannot be read back"):
+        check.timing_arcs(run_context, "sg13g2_dfrbp_1", SLOW, "written.lib")
+    assert check.timing_arcs(run_context, "sg13g2_dfrbp_1", SLOW, "committed.lib", False) is None
+    assert check.timing_arcs(run_context, "sg13g2_dlhq_1", SLOW, "written.lib") == []

@@ -11,7 +11,7 @@ from .timing import delay
 from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
 
 
-def check_library(context, path, corner_name, cells):
+def check_library(context, path, corner_name, cells, timing_required=True):
     """The written file read back against this build's measurements, as problem lines."""
     if not Path(path).is_file():
         raise StageError(f"{path} is missing; run the 'liberty' stage first")
@@ -29,15 +29,22 @@ def check_library(context, path, corner_name, cells):
         powers, _ = measure.corner_powers(measure.load_result(context, cell, corner_name), corner)
         problems += liberty.check_cell(path, cell_states, powers,
                                        capacitance.load(context, cell, corner_name),
-                                       timing_arcs(context, cell, corner_name, path))
+                                       timing_arcs(context, cell, corner_name, path,
+                                                   timing_required))
     return problems
 
 
-def timing_arcs(context, cell, corner_name, path):
-    """Characterised arcs of a timed cell, or None where this build has none."""
+def timing_arcs(context, cell, corner_name, path, required=True):
+    """Characterised arcs of a timed cell.
+
+    A library written in this build must have them. For a committed library
+    a cell this build did not characterise gives None, and the log says so.
+    """
     if cell not in TIMED_CELLS:
         return []
     record = context.path("timing", f"{cell}__{corner_name}.json")
+    if not record.is_file() and required:
+        raise StageError(f"{path}: {record} is missing, so the timing of {cell} cannot be read back")
     if not record.is_file():
         log(f"check: {path}: timing of {cell} not read back, because this build did not "
             "characterise it")
@@ -46,6 +53,7 @@ def timing_arcs(context, cell, corner_name, path):
 
 
 def run(context, sample=False, excluded=(), path=None):
+    """Read back this build's library, or the Liberty file given, which may be committed."""
     if path is None:
         cells, folder = library.targets(context, sample)
         cells = [cell for cell in cells if cell not in excluded]
@@ -58,7 +66,7 @@ def run(context, sample=False, excluded=(), path=None):
         targets = [(Path(path), names[0], list(context.cells))]
     problems = []
     for target, name, cells in targets:
-        problems += check_library(context, target, name, cells)
+        problems += check_library(context, target, name, cells, timing_required=path is None)
     if problems:
         raise StageError("written library does not read back as measured:\n  " + "\n  ".join(problems))
     for target, _, cells in targets:
@@ -77,7 +85,7 @@ def run_committed(context):
             continue
         run(context, path=Path("liberty") / f"{liberty.library_name(name)}.lib")
         sample = Path("liberty", "sample") / f"{liberty.library_name(name)}.lib"
-        problems = check_library(context, sample, name, list(SAMPLE_CELLS))
+        problems = check_library(context, sample, name, list(SAMPLE_CELLS), timing_required=False)
         if problems:
             raise StageError(f"{sample} does not read back as measured:\n  " + "\n  ".join(problems))
         log(f"check: {sample} reads back as measured")
