@@ -128,4 +128,4 @@ def test_read_back_of_a_written_library_needs_its_timing(kit_root, tmp_path):
     with pytest.raises(context.StageError, match="cannot be read back"):
         check.timing_arcs(run_context, "sg13g2_dfrbp_1", SLOW, "written.lib")
     assert check.timing_arcs(run_context, "sg13g2_dfrbp_1", SLOW, "committed.lib", False) is None
-    assert check.timing_arcs(run_context, "sg13g2_dlhq_1", SLOW, "written.lib") == []
+    assert check.timing_arcs(run_context, "sg13g2_dlhq_1", SLOW, "written.lib") == ([], [])

@@ -161,3 +161,66 @@ def test_read_back_finds_a_changed_table_value(kit_root, slow_corner, cell_state
     missing = liberty.check_cell(path, found, powers, arcs=[])
     assert missing == [f"sg13g2_dfrbp_1: timing ('Q', 'CLK', 'rising_edge', '') is written but "
                        "was not characterised"]
+
+
+# Constraint and internal power groups
+MPW = {"name": "mpw_CONSTRAINT_4x4", "variables": ["constrained_pin_transition"],
+       "indices": [[0.0186, 0.51636, 1.263, 2.5074]]}
+PASSIVE = {"name": "passive_POWER_7x1ds1", "variables": ["input_transition_time"],
+           "indices": [[0.0186, 0.0966]]}
+
+
+def _checks(pulse=0.1714):
+    setup = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+             "template": "CONSTRAINT_4x4", "when": None, "sdf_cond": None,
+             "tables": {"rise_constraint": {"index_1": [0.0186, 0.51636], "index_2": [0.0186, 0.3],
+                                            "values": [[0.2179, 0.137], [0.41, -0.012]]}}}
+    width = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+             "template": MPW["name"], "when": None, "sdf_cond": None,
+             "tables": {"fall_constraint": {"index_1": [0.0186, 0.51636, 1.263],
+                                            "index_2": None, "values": [pulse, 0.40, 0.63]}}}
+    return [setup, width]
+
+
+def _energy(value=0.0089):
+    return [{"pin": "CLK", "when": "D&RESET_B&Q&!Q_N", "template": PASSIVE["name"],
+             "tables": {"rise_power": {"index_1": [0.0186, 0.0966], "values": [value, 0.0085]}}},
+            {"pin": "Q", "related_pin": "CLK", "when": None, "template": "POWER_7x7ds1",
+             "tables": {"fall_power": {"index_1": [0.0186, 0.0966], "index_2": [0.001, 0.0234],
+                                       "values": [[0.0102, 0.0110], [0.0104, -0.0003]]}}}]
+
+
+def _constrained(kit_root, slow_corner, cell_states, tmp_path, checks, energy):
+    found, _ = cell_states("sg13g2_dfrbp_1")
+    powers = _powers(found)
+    model = _model(found, kit_root, slow_corner, powers)
+    model.constraints, model.power = checks, energy
+    header = kit.read_header(slow_corner.liberty)
+    path = liberty.write_library(tmp_path / "constrained.lib", slow_corner, header, [model],
+                                 "test", [MPW], [PASSIVE])
+    return path, found, powers
+
+
+def test_constraint_and_power_groups_read_back(kit_root, slow_corner, cell_states, tmp_path):
+    path, found, powers = _constrained(kit_root, slow_corner, cell_states, tmp_path, _checks(),
+                                       _energy())
+    assert liberty.check_cell(path, found, powers, arcs=_checks(), energy=_energy()) == []
+    text = path.read_text()
+    assert "power_lut_template (passive_POWER_7x1ds1)" in text
+    assert "lu_table_template (mpw_CONSTRAINT_4x4)" in text and "timing_sense" not in text
+
+
+def test_read_back_finds_changed_constraint_and_energy(kit_root, slow_corner, cell_states,
+                                                       tmp_path):
+    path, found, powers = _constrained(kit_root, slow_corner, cell_states, tmp_path, _checks(),
+                                       _energy())
+    problems = liberty.check_cell(path, found, powers, arcs=_checks(0.1716),
+                                  energy=_energy(0.0091))
+    assert problems == [
+        "sg13g2_dfrbp_1: CLK->CLK min_pulse_width fall_constraint values differs from the "
+        "characterised table",
+        "sg13g2_dfrbp_1: internal_power ('CLK', '', 'D&RESET_B&Q&!Q_N') rise_power values "
+        "differs from the characterised table"]
+    missing = liberty.check_cell(path, found, powers, arcs=_checks(), energy=_energy()[:1])
+    assert missing == ["sg13g2_dfrbp_1: internal_power ('Q', 'CLK', '') is written but was not "
+                       "characterised"]

@@ -27,6 +27,7 @@ def test_project_list_reads_and_holds_no_gate():
     "cla:fit:held_out_points",
     "cla:fit:unseen_temperatures",
     "cla:flow:timed_path",
+    "cla:timing:constraint_interpolation",
     "seq_sample:arcs:sg13g2_dfrbp_1/slow_1p08V_125C/leakage/mean",
     "seq_library:reference",
 ])

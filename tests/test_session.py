@@ -262,3 +262,35 @@ def test_field_check_names_the_field():
     for data, text in bad:
         with pytest.raises(ValueError, match=re.escape(text)):
             session.check_fields(data, spec)
+
+
+# ============================================================================
+# Pipe sessions
+# ============================================================================
+
+DIVIDER = """* divider
+.param top=1
+V1 a 0 {top}
+R1 a b 1k
+R2 b 0 3k
+.end
+"""
+
+
+def test_pipe_answers_each_batch_up_to_its_marker(kit_root, ngspice, tmp_path):
+    with session.Pipe(DIVIDER, tmp_path / "pipe", kit_root) as pipe:
+        first = pipe.send(["op", "print v(b)"])
+        second = pipe.send(["alterparam top=2", "reset", "op", "print v(b)"])
+        code, cpu = pipe.close()
+    values = [float(line.split("=")[1]) for answer in (first, second) for line in answer
+              if line.startswith("v(b) =")]
+    # Hand values: 3/4 of the top voltage
+    assert values == pytest.approx([0.75, 1.5])
+    assert code == 0 and cpu >= 0
+    assert "echo @@ done 2" in (tmp_path / "pipe" / "deck.log").read_text()
+
+
+def test_pipe_that_ended_is_an_error(kit_root, ngspice, tmp_path):
+    with session.Pipe(DIVIDER, tmp_path / "pipe", kit_root) as pipe:
+        with pytest.raises(session.SessionError, match="ended"):
+            pipe.send(["quit"])

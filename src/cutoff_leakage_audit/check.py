@@ -7,7 +7,7 @@ from pathlib import Path
 from . import capacitance
 from . import kit as kitmod
 from . import liberty, library, measure, shipped, states
-from .timing import delay
+from .timing import constraint, delay, power
 from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
 
 
@@ -27,29 +27,37 @@ def check_library(context, path, corner_name, cells, timing_required=True):
             continue
         cell_states = states.load(context, cell)
         powers, _ = measure.corner_powers(measure.load_result(context, cell, corner_name), corner)
+        arcs = timing_arcs(context, cell, corner_name, path, timing_required)
         problems += liberty.check_cell(path, cell_states, powers,
                                        capacitance.load(context, cell, corner_name),
-                                       timing_arcs(context, cell, corner_name, path,
-                                                   timing_required))
+                                       None if arcs is None else arcs[0],
+                                       None if arcs is None else arcs[1])
     return problems
 
 
 def timing_arcs(context, cell, corner_name, path, required=True):
-    """Characterised arcs of a timed cell.
+    """Characterised timing groups (output arcs and constraints) and internal_power groups
+    of a timed cell.
 
     A library written in this build must have them. For a committed library
     a cell this build did not characterise gives None, and the log says so.
     """
     if cell not in TIMED_CELLS:
-        return []
-    record = context.path("timing", f"{cell}__{corner_name}.json")
-    if not record.is_file() and required:
-        raise StageError(f"{path}: {record} is missing, so the timing of {cell} cannot be read back")
-    if not record.is_file():
+        return [], []
+    records = [context.path(stage, f"{cell}__{corner_name}.json")
+               for stage in ("timing", "constraints", "power")]
+    missing = [record for record in records if not record.is_file()]
+    if missing and required:
+        raise StageError(f"{path}: {', '.join(map(str, missing))} missing, so the timing of "
+                         f"{cell} cannot be read back")
+    if missing:
         log(f"check: {path}: timing of {cell} not read back, because this build did not "
             "characterise it")
         return None
-    return delay.load(context, cell, corner_name)["arcs"]
+    energy = power.load(context, cell, corner_name)
+    return (delay.load(context, cell, corner_name)["arcs"]
+            + constraint.load(context, cell, corner_name)["checks"],
+            energy["outputs"] + energy["inputs"])
 
 
 def run(context, sample=False, excluded=(), path=None):
@@ -71,7 +79,7 @@ def run(context, sample=False, excluded=(), path=None):
         raise StageError("written library does not read back as measured:\n  " + "\n  ".join(problems))
     for target, _, cells in targets:
         log(f"check: {target} reads back as measured ({len(cells)} cells: when strings, "
-            f"leakage, pin capacitance and the timing tables characterised here)")
+            f"leakage, pin capacitance, and the timing, constraint and internal power tables characterised here)")
 
 
 def run_committed(context):

@@ -11,7 +11,7 @@ from . import audit, bench, capacitance, check, context, curves, fit, library, l
 from . import netlist
 from . import kit as kitmod
 from . import pending, pipeline, report, session, shipped, stack, states, thermal
-from .timing import delay
+from .timing import constraint, delay, power
 
 ERRORS = (context.StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
           session.SessionError, shipped.LibertyError, liberty.WriterError,
@@ -32,13 +32,31 @@ def _fit(run_context, args):
 
 
 def _timing(run_context, args):
+    cells = _timed(run_context)
+    failures, left_out = delay.run(run_context, cells, related=_split(args.related))
+    if failures or left_out:
+        raise context.StageError("timing failed:\n  " + "\n  ".join(failures + left_out))
+
+
+def _constraints(run_context, args):
+    cells = _timed(run_context)
+    failures, left_out = constraint.run(run_context, cells)
+    if failures or left_out:
+        raise context.StageError("constraints failed:\n  " + "\n  ".join(failures + left_out))
+
+
+def _power(run_context, args):
+    failures = power.run(run_context, _timed(run_context))
+    if failures:
+        raise context.StageError("power failed:\n  " + "\n  ".join(failures))
+
+
+def _timed(run_context):
     cells = [cell for cell in run_context.cells if cell in context.TIMED_CELLS]
     if not cells:
         raise context.StageError(f"none of {', '.join(run_context.cells)} is characterised for "
                                  f"timing yet; timed cells: {', '.join(context.TIMED_CELLS)}")
-    failures, left_out = delay.run(run_context, cells, related=_split(args.related))
-    if failures or left_out:
-        raise context.StageError("timing failed:\n  " + "\n  ".join(failures + left_out))
+    return cells
 
 
 def _thermal(run_context, args):
@@ -57,6 +75,8 @@ STAGES = {
     "fit":         _fit,
     "thermal":     _thermal,
     "timing":      _timing,
+    "constraints": _constraints,
+    "power":       _power,
     "liberty":     lambda run_context, args: library.run(run_context, args.sample),
     "check":       lambda run_context, args: check.run(run_context, args.sample,
                                                        path=args.library),
@@ -107,6 +127,9 @@ def _parser():
         "timing", help="delay and slew tables of the timed cells' output arcs")
     timing_command.add_argument("--related", help="characterise again only the arcs from these "
                                                   "pins; the others stay as this build has them")
+    commands.add_parser("constraints", help="setup, hold, recovery, removal and pulse-width "
+                                            "tables of the timed cells, with their gate")
+    commands.add_parser("power", help="internal power of the timed cells' outputs and inputs")
     thermal_command = commands.add_parser(
         "thermal", help="operating point, margin or runaway and θc of blocks")
     thermal_command.add_argument("blocks", nargs="*",

@@ -46,6 +46,9 @@ class CellModel:
     timing: list = field(default_factory=list)          # arcs with tables, from timing/delay.py
     max_capacitance: dict = field(default_factory=dict) # output pin -> largest load measured
     templates: list = field(default_factory=list)       # lu_table_template groups the tables use
+    constraints: list = field(default_factory=list)     # checks with tables, from timing/constraint.py
+    power: list = field(default_factory=list)           # internal_power groups, from timing/power.py
+    power_templates: list = field(default_factory=list) # power_lut_template groups they use
 
 
 def library_name(corner_name):
@@ -130,13 +133,14 @@ def _flag_lines(flags, pad):
     return lines
 
 
-def _template_lines(template):
+def _template_lines(template, kind="lu_table_template"):
+    indices = template.get("indices") or [template["index_1"], template["index_2"]]
+    indices = [index for index in indices if index is not None]
     return [
-        f"  lu_table_template ({template['name']}) {{",
+        f"  {kind} ({template['name']}) {{",
         *[f"    variable_{number} : {name};"
           for number, name in enumerate(template["variables"], start=1)],
-        f'    index_1 ("{_row(template["index_1"])}");',
-        f'    index_2 ("{_row(template["index_2"])}");',
+        *[f'    index_{number} ("{_row(index)}");' for number, index in enumerate(indices, start=1)],
         "  }",
     ]
 
@@ -145,7 +149,7 @@ def _row(values):
     return ", ".join(_number(value) for value in values)
 
 
-def write_library(path, corner, header, cells, generator, templates=()):
+def write_library(path, corner, header, cells, generator, templates=(), power_templates=()):
     """Write one library at one corner; header values come from the kit's file."""
     lines = [
         f"/* {library_name(corner.name)}: written by {generator}. */",
@@ -174,6 +178,8 @@ def write_library(path, corner, header, cells, generator, templates=()):
     ]
     for template in templates:
         lines += _template_lines(template)
+    for template in power_templates:
+        lines += _template_lines(template, "power_lut_template")
     for cell in cells:
         lines += _cell_text(cell)
     lines.append("}")
@@ -223,8 +229,14 @@ def _cell_text(cell):
             f"      fall_capacitance : {_number(measured['fall'] / CAPACITANCE_SCALE)};",
             "      related_power_pin : VDD;",
             "      related_ground_pin : VSS;",
-            "    }",
         ]
+        for check in cell.constraints:
+            if check["pin"] == pin:
+                lines += _timing_lines(check, "      ")
+        for group in cell.power:
+            if group["pin"] == pin and not group.get("related_pin"):
+                lines += _power_lines(group, "      ")
+        lines.append("    }")
     for pin in cell.internal_pins:
         lines += [f"    pin ({pin}) {{", "      direction : internal;"]
         lines += _flag_lines(cell.pin_flags.get(pin, {}), "      ")
@@ -246,33 +258,60 @@ def _cell_text(cell):
         for arc in cell.timing:
             if arc["pin"] == pin:
                 lines += _timing_lines(arc, "      ")
+        for group in cell.power:
+            if group["pin"] == pin and group.get("related_pin"):
+                lines += _power_lines(group, "      ")
         lines.append("    }")
     lines.append("  }")
     return lines
 
 
-TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+               "rise_constraint", "fall_constraint")
+POWER_ORDER = ("rise_power", "fall_power")
+
+
+def _table_lines(kind, template, table, pad):
+    """One table group; a table with no index_2 is one row over index_1."""
+    values = table["values"]
+    rows = [values] if table.get("index_2") is None else values
+    rows = [f'{pad}    "{_row(row)}"' for row in rows]
+    lines = [f"{pad}  {kind} ({template}) {{", f'{pad}    index_1 ("{_row(table["index_1"])}");']
+    if table.get("index_2") is not None:
+        lines.append(f'{pad}    index_2 ("{_row(table["index_2"])}");')
+    return lines + [f"{pad}    values ( \\",
+                    *[row + (", \\" if number < len(rows) - 1 else " \\")
+                      for number, row in enumerate(rows)],
+                    f"{pad}    );", f"{pad}  }}"]
 
 
 def _timing_lines(arc, pad):
     lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{arc["related_pin"]}";',
-             f"{pad}  timing_type : {arc['timing_type']};",
-             f"{pad}  timing_sense : {arc['timing_sense']};"]
+             f"{pad}  timing_type : {arc['timing_type']};"]
+    if arc.get("timing_sense"):
+        lines.append(f"{pad}  timing_sense : {arc['timing_sense']};")
     if arc.get("when"):
         lines.append(f'{pad}  when : "{arc["when"]}";')
     if arc.get("sdf_cond"):
         lines.append(f'{pad}  sdf_cond : "{arc["sdf_cond"]}";')
     for kind in TABLE_ORDER:
         table = arc["tables"].get(kind)
-        if table is None:
-            continue
-        rows = [f'{pad}    "{_row(row)}"' for row in table["values"]]
-        lines += [f"{pad}  {kind} ({arc['template']}) {{",
-                  f'{pad}    index_1 ("{_row(table["index_1"])}");',
-                  f'{pad}    index_2 ("{_row(table["index_2"])}");',
-                  f"{pad}    values ( \\", *[row + (", \\" if number < len(rows) - 1 else " \\")
-                                            for number, row in enumerate(rows)],
-                  f"{pad}    );", f"{pad}  }}"]
+        if table is not None:
+            lines += _table_lines(kind, arc["template"], table, pad)
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _power_lines(group, pad):
+    lines = [f"{pad}internal_power () {{"]
+    if group.get("related_pin"):
+        lines.append(f'{pad}  related_pin : "{group["related_pin"]}";')
+    if group.get("when"):
+        lines.append(f'{pad}  when : "{group["when"]}";')
+    for kind in POWER_ORDER:
+        table = group["tables"].get(kind)
+        if table is not None:
+            lines += _table_lines(kind, group["template"], table, pad)
     lines.append(f"{pad}}}")
     return lines
 
@@ -305,25 +344,63 @@ def _timing_problems(path, cell, arcs):
         if key not in written:
             problems.append(f"{name} is not written")
             continue
-        for kind, table in arc["tables"].items():
-            if kind not in written[key]:
-                problems.append(f"{name} lacks {kind}")
-                continue
-            found = written[key][kind]
-            for field_name in ("index_1", "index_2", "values"):
-                have = [float(value) for row in found.get_array(field_name) for value in row]
-                want = table[field_name]
-                want = [value for row in want for value in row] if field_name == "values" else want
-                if len(have) != len(want) or any(
-                        abs(a - b) > VALUE_TOLERANCE * max(abs(b), 1e-3) for a, b in zip(have, want)):
-                    problems.append(f"{name} {kind} {field_name} differs from the characterised table")
+        problems += _table_problems(name, arc["tables"], written[key])
     for key in written:
         if key not in expected:
             problems.append(f"{cell}: timing {key} is written but was not characterised")
     return problems
 
 
-def check_cell(path, cell_states, powers, capacitances=None, arcs=None):
+def _table_problems(name, tables, written):
+    """Each characterised table against the written group of that kind."""
+    problems = []
+    for kind, table in tables.items():
+        if kind not in written:
+            problems.append(f"{name} lacks {kind}")
+            continue
+        found = written[kind]
+        for field_name in ("index_1", "index_2", "values"):
+            want = table.get(field_name)
+            if want is None:
+                if found[field_name] is not None:
+                    problems.append(f"{name} {kind} has an {field_name} that was not characterised")
+                continue
+            have = [float(value) for row in found.get_array(field_name) for value in row]
+            want = [value for row in want for value in row] if want and isinstance(want[0], list) \
+                else want
+            if len(have) != len(want) or any(
+                    abs(a - b) > VALUE_TOLERANCE * max(abs(b), 1e-3) for a, b in zip(have, want)):
+                problems.append(f"{name} {kind} {field_name} differs from the characterised table")
+    return problems
+
+
+def _power_problems(path, cell, groups):
+    """Written internal_power groups against the characterised ones."""
+    library = shipped.read_library(path)
+    group = library.get_group("cell", cell)
+    written, problems = {}, []
+    for pin in group.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        for power in pin.get_groups("internal_power"):
+            key = (name, shipped.text(power["related_pin"]) or "", shipped.text(power["when"]) or "")
+            if key in written:
+                problems.append(f"{cell}: internal_power {key} is written twice")
+            written[key] = {table.group_name: table for table in power.groups}
+    expected = set()
+    for item in groups:
+        key = (item["pin"], item.get("related_pin") or "", item.get("when") or "")
+        expected.add(key)
+        name = f"{cell}: internal_power {key}"
+        if key not in written:
+            problems.append(f"{name} is not written")
+            continue
+        problems += _table_problems(name, item["tables"], written[key])
+    problems += [f"{cell}: internal_power {key} is written but was not characterised"
+                 for key in written if key not in expected]
+    return problems
+
+
+def check_cell(path, cell_states, powers, capacitances=None, arcs=None, energy=None):
     """Problems of one written cell against its measurements, as text lines.
 
     This is the audit run on the written file: every reachable state must be
@@ -334,6 +411,8 @@ def check_cell(path, cell_states, powers, capacitances=None, arcs=None):
     problems = _capacitance_problems(path, cell_states, capacitances) if capacitances else []
     if arcs is not None:
         problems += _timing_problems(path, cell_states.cell, arcs)
+    if energy is not None:
+        problems += _power_problems(path, cell_states.cell, energy)
     matching = audit.match_groups(written, cell_states)
     problems += [f"{cell_states.cell}: {finding.text}"
                  for finding in audit.coverage_findings(matching)]

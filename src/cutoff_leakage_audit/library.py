@@ -7,7 +7,7 @@ from . import capacitance
 from . import kit as kitmod
 from . import liberty, measure, shipped, states
 from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
-from .timing import delay
+from .timing import constraint, delay, power
 
 
 def cell_model(context, cell, corner):
@@ -38,6 +38,12 @@ def cell_model(context, cell, corner):
         model.timing = timing["arcs"]
         model.max_capacitance = timing["max_capacitance"]
         model.templates = [timing["template"]]
+        checks = constraint.load(context, cell, corner.name)
+        model.constraints = checks["checks"]
+        model.templates += checks["templates"]
+        energy = power.load(context, cell, corner.name)
+        model.power = energy["outputs"] + energy["inputs"]
+        model.power_templates = energy["templates"]
     return model
 
 
@@ -58,12 +64,13 @@ def run(context, sample=False, excluded=()):
         corner = context.corners[name]
         header = kitmod.read_header(corner.liberty)
         models = [cell_model(context, cell, corner) for cell in cells if cell not in excluded]
-        used = {}
+        used, used_power = {}, {}
         for model in models:
-            for template in model.templates:
-                if used.setdefault(template["name"], template) != template:
-                    raise StageError(f"template {template['name']} differs between cells")
+            for found, items in ((used, model.templates), (used_power, model.power_templates)):
+                for template in items:
+                    if found.setdefault(template["name"], template) != template:
+                        raise StageError(f"template {template['name']} differs between cells")
         path = folder / f"{liberty.library_name(name)}.lib"
         liberty.write_library(path, corner, header, models, f"cutoff-leakage-audit {__version__}",
-                              list(used.values()))
+                              list(used.values()), list(used_power.values()))
         log(f"liberty {path} ({len(models)} cells)")

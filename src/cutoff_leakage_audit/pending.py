@@ -11,6 +11,8 @@ GATE_PATTERNS = (
     ("leakage kit median",          re.compile(r"kit.?median", re.I)),
     ("fit at unseen temperatures",  re.compile(r"held.?out|unseen", re.I)),
     ("timed paths",                 re.compile(r"timed.?path|path.?delay", re.I)),
+    ("constraint tables between grid points",
+                                    re.compile(r"constraint.?interpolation|constraint.?gate", re.I)),
     ("the command's arcs",          re.compile(r"^[^:\s]+:arcs(:|$)")),
     ("the command's reference",     re.compile(r"^[^:\s]+:reference(:|$)")),
 )

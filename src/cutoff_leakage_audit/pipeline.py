@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import capacitance, check, fit, library, measure, report, stack, states, thermal
 from .context import SAMPLE_CELLS, TIMED_CELLS, StageError, log
-from .timing import delay
+from .timing import constraint, delay, power
 
 
 def run(context, publish=False, sample=False):
@@ -29,6 +29,9 @@ def run(context, publish=False, sample=False):
              and (not sample or cell in SAMPLE_CELLS)]
     timing_failures, left_out = delay.run(context, timed, command="run")
     failures += timing_failures + [f"arc left out: {text}" for text in left_out]
+    constraint_failures, left_out = constraint.run(context, timed, command="run")
+    failures += constraint_failures + [f"check left out: {text}" for text in left_out]
+    failures += power.run(context, timed, command="run")
     for item in libraries:
         library.run(context, item, excluded=missed)
         check.run(context, item, excluded=missed)
@@ -50,7 +53,7 @@ def publish_files(context):
             log(f"published {target / path.name}")
     parts = [context.path("report", name)
              for name in ("summary.md", "fit_summary.md", "thermal_summary.md",
-                          "timing_summary.md")]
+                          "timing_summary.md", "constraints_summary.md", "power_summary.md")]
     missing = [str(part) for part in parts if not part.is_file()]
     if missing:
         raise StageError(f"cannot publish the summary: {', '.join(missing)} missing")

@@ -116,6 +116,86 @@ def run_ngspice(deck, run_dir, root, extra_files=None):
     return done.returncode, done.stdout, " ".join(command)
 
 
+class Pipe:
+    """One ngspice process in pipe mode: the deck and its models are loaded once,
+    then commands are sent in batches, each answered up to its own marker.
+
+    Every line sent and read goes to deck.log in the run folder.
+    """
+
+    def __init__(self, deck, run_dir, root, extra_files=None):
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        init = kitmod.spiceinit_file(root)
+        if not init.is_file():
+            raise SessionError(f"{init}: the kit's .spiceinit is missing")
+        (self.run_dir / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+        for name, source in (extra_files or {}).items():
+            shutil.copyfile(source, self.run_dir / name)
+        (self.run_dir / "deck.sp").write_text(deck)
+        if not shutil.which("stdbuf"):
+            raise SessionError("stdbuf (coreutils) is needed to read ngspice's answers line by line")
+        env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(Path(root).parent), OMP_NUM_THREADS="1")
+        self.command = "ngspice -p deck.sp"
+        self.log = open(self.run_dir / "deck.log", "w")
+        self.count = 0
+        self.started = children_cpu()
+        try:
+            self.process = subprocess.Popen(
+                ["stdbuf", "-oL", "ngspice", "-p", "deck.sp"], cwd=self.run_dir, env=env,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                text=True, bufsize=1)
+        except FileNotFoundError:
+            raise SessionError("ngspice is not installed or not on PATH") from None
+        self.loading = self.send([])
+
+    def send(self, commands):
+        """Send commands; the lines ngspice printed for them, up to the marker."""
+        self.count += 1
+        marker = f"@@ done {self.count}"
+        text = "".join(f"{command}\n" for command in commands) + f"echo {marker}\n"
+        self.log.write(text)
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SessionError(f"ngspice ended before batch {self.count}; see "
+                               f"{self.run_dir / 'deck.log'}") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SessionError(f"ngspice ended inside batch {self.count}; see "
+                                   f"{self.run_dir / 'deck.log'}")
+            self.log.write(line)
+            if line.strip() == marker:
+                return lines
+            if re.sub(r"^ngspice \d+ -> ", "", line.strip()) != f"echo {marker}":
+                lines.append(line.rstrip("\n"))
+
+    def close(self):
+        """Quit ngspice; its exit code and the CPU it used."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        return code, children_cpu() - self.started
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+
 # ============================================================================
 # Leakage session
 # ============================================================================

@@ -1,6 +1,6 @@
 * cla delay {{ cell }} {{ corner.name }} kit={{ kit_version }} netlist_sha256={{ netlist_sha }}
 * ----------------------------------------------------------------------------
-* delay.sp    Output edges launched from held states, every output loaded
+* delay.sp    Output edges and supply charge from held states
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib {{ corner.section }}
@@ -49,7 +49,11 @@ reset
 option temp={{ '%g' % corner.temp }}
 tran 1p {{ '%.6g' % run.stop_ns }}n 0 {{ '%.6g' % run.max_step_ps }}p
 {% for measure in run.measures %}
+{% if measure.text is defined %}
+meas tran {{ measure.name }} {{ measure.text }}
+{% else %}
 meas tran {{ measure.name }} trig v({{ measure.trig }}) val={{ '%.6g' % measure.trig_v }} {{ measure.trig_edge }}=1 targ v({{ measure.targ }}) val={{ '%.6g' % measure.targ_v }} {{ measure.targ_edge }}=1
+{% endif %}
 {% endfor %}
 print {{ run.measures|map(attribute='name')|join(' ') }}
 destroy all

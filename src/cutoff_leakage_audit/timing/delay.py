@@ -13,7 +13,7 @@ from ..netlist import read_subckt
 from ..states import SwitchNetwork
 from . import grid
 
-RECORD = "delay record 1"
+RECORD = "delay record 2"
 
 # Output arcs and the tables each edge fills
 ARC_TYPES = ("rising_edge", "falling_edge", "clear", "preset", "combinational",
@@ -247,12 +247,21 @@ def make_run(number, launch, slew, load, conv, vdd, nodes, extension=0):
         measures.append({"name": f"s_{safe}", "trig": output, "trig_v": vdd * first,
                          "trig_edge": edge, "targ": output, "targ_v": vdd * second,
                          "targ_edge": edge})
+    # Supply charge from the ramp's start to the stop, and each output's
+    # final voltage, for the internal energy of timing/power.py
+    stop_ns = T1_NS + ramp_ns + (WINDOW_NS + WINDOW_NS_PER_PF * load_pf) * 2 ** extension
+    measures.append({"name": "q_vdd", "raw": True,
+                     "text": f"integ i(VVDD) from={T1_NS:.6g}n to={stop_ns:.6g}n"})
+    for output in launch.start.outputs:
+        safe = re.sub(r"\W", "_", output).lower()
+        measures.append({"name": f"f_{safe}", "raw": True,
+                         "text": f"find v({output}) at={stop_ns - 0.001:.6g}n"})
     storage = {**launch.start.storage, **launch.start.outputs}
     return {
         "number": number, "label": f"{launch.label}, slew {slew:g}, load {load:g}",
         "key": list(launch.key), "slew": slew, "load": load,
         "ramp_ns": ramp_ns, "load_pf": load_pf,
-        "stop_ns": T1_NS + ramp_ns + (WINDOW_NS + WINDOW_NS_PER_PF * load_pf) * 2 ** extension,
+        "stop_ns": stop_ns,
         "extension": extension,
         "max_step_ps": max_step_ps(load_pf),
         "start": dict(launch.start.inputs), "end": dict(launch.end),
@@ -306,6 +315,9 @@ def parse_runs(text, runs, conv, log_path="deck.log"):
             if measure["name"] not in found:
                 record["error"] = f"no value of {measure['name']} was printed (see {log_path})"
                 break
+            if measure.get("raw"):
+                record["values"][measure["name"]] = found[measure["name"]]
+                continue
             scale = conv.derate if measure["name"].startswith("s_") else 1.0
             record["values"][measure["name"]] = found[measure["name"]] * scale / conv.time_unit
         if not record["error"]:
@@ -675,7 +687,7 @@ def result_of(plan):
     """Tables per arc, ready for the writer, with checks and the arcs left out."""
     arcs, left_out = [], []
     for arc in plan.arcs:
-        tables, problems, checks, sides = {}, [], {}, {}
+        tables, problems, checks, sides, energy = {}, [], {}, {}, {}
         mine = [envelope for envelope in plan.envelopes if envelope.arc is arc]
         for envelope in mine:
             problems += envelope.misses
@@ -684,6 +696,10 @@ def result_of(plan):
                     table = envelope.table(plan.series, position)
                     tables[kind] = {"index_1": table.index_1, "index_2": table.index_2,
                                     "values": table.values}
+            except TimingError as error:
+                problems.append(str(error))
+            try:
+                energy[envelope.edge] = energy_table(plan, envelope)
             except TimingError as error:
                 problems.append(str(error))
             checks[envelope.edge] = {measure: {"error": error, "limit": limit, "point": list(point)}
@@ -695,7 +711,7 @@ def result_of(plan):
                 "timing_sense": timing_sense(arc, {envelope.edge: envelope.launches
                                                    for envelope in mine}),
                 "when": arc.when, "sdf_cond": arc.sdf_cond, "tables": tables, "checks": checks,
-                "side_states": sides}
+                "side_states": sides, "energy": energy}
         if problems:
             left_out.append(f"{plan.cell} {arc.name}: " + "; ".join(problems))
         else:
@@ -706,6 +722,76 @@ def result_of(plan):
                          "index_1": plan.template.index_1, "index_2": plan.template.index_2},
             "arcs": arcs, "left_out": left_out, "max_capacitance": loads,
             "transients": plan.transients, "cpu_s": plan.cpu_s}
+
+
+ENERGY_FLOOR_J = 1e-16          # between-point bound of the energy: 5% or 0.1 fJ
+
+
+def _energy(plan, envelope, point, launches):
+    """Event energy (J) of each of launches at point, each with its window (s), start state
+    and the number of outputs the edge moves; None where a run is missing.
+
+    The window is that of the run's first length. A run lengthened for a slow output
+    integrated longer, so its leakage is taken off short by a few nW times a few ns,
+    under 1e-3 of the smallest event energy here.
+    """
+    vdd = plan.corner.vdd
+    found = []
+    for launch in launches:
+        values = plan.series[launch.key].values.get(point)
+        if values is None:
+            return None
+        if "q_vdd" not in values:
+            raise TimingError(f"{envelope.arc.name} {envelope.edge}: no supply charge at "
+                              f"({point[0]:g}, {point[1]:g})")
+        charged = 0.0
+        for pin, level in launch.start.outputs.items():
+            final = values[f"f_{re.sub(r'[^0-9A-Za-z_]', '_', pin).lower()}"]
+            charged += point[1] * plan.conv.load_unit * vdd * max(0.0, final - vdd * level)
+        run = make_run(0, launch, point[0], point[1], plan.conv, vdd, [])
+        found.append([-vdd * values["q_vdd"] - charged, (run["stop_ns"] - T1_NS) * 1e-9,
+                      launch.start.index, len(launch.outputs)])
+    return found
+
+
+def _mean(items):
+    return sum(item[0] for item in items) / len(items)
+
+
+def energy_table(plan, envelope):
+    """Supply energy (J) less the charge that the supply put on the loads, of every kept
+    side state at each point of the delay table's index, with the window (s), its start
+    state and the number of outputs the edge moves. Leakage over the window is left for
+    timing/power.py to take off, which writes the side states' mean.
+
+    The mean is also held against the one at every checked cell centre, as the delay is,
+    within 5% or 0.1 fJ; the worst is returned with it.
+    """
+    rows = []
+    for first in envelope.index_1:
+        row = []
+        for second in envelope.index_2:
+            items = _energy(plan, envelope, (first, second), envelope.kept)
+            if items is None:
+                raise TimingError(f"{envelope.arc.name} {envelope.edge}: no run at "
+                                  f"({first:g}, {second:g})")
+            row.append(items)
+        rows.append(row)
+    table = grid.Table(list(envelope.index_1), list(envelope.index_2),
+                       [[_mean(items) for items in row] for row in rows])
+    worst = None
+    for point in grid.centres(envelope.index_1, envelope.index_2):
+        items = _energy(plan, envelope, point, envelope.kept)
+        if items is None:
+            continue
+        direct = _mean(items)
+        error = abs(table.lookup(*point) - direct)
+        limit = max(grid.RELATIVE * abs(direct), ENERGY_FLOOR_J)
+        if worst is None or error / limit > worst["error"] / worst["limit"]:
+            worst = {"point": list(point), "table": table.lookup(*point), "direct": direct,
+                     "error": error, "limit": limit}
+    return {"index_1": list(envelope.index_1), "index_2": list(envelope.index_2),
+            "values": rows, "check": worst}
 
 
 def _loads(arcs):

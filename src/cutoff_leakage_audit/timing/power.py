@@ -1,0 +1,359 @@
+# ----------------------------------------------------------------------------
+# power.py    Internal energy of output arcs and input pins
+# ----------------------------------------------------------------------------
+
+import re
+import time
+from dataclasses import dataclass
+
+from .. import kit as kitmod
+from .. import measure, session, shipped, states
+from ..context import WRITTEN_CORNERS, log, read_json, run_line, write_json
+from ..liberty import when_string
+from ..netlist import read_subckt
+from ..states import SwitchNetwork
+from . import delay
+
+OUTPUT_TEMPLATE = "POWER_7x7ds1"
+INPUT_TEMPLATE = "passive_POWER_7x1ds1"
+EDGE_POWER = {"rise": "rise_power", "fall": "fall_power"}
+
+
+class PowerError(Exception):
+    """Internal energy that cannot be given; the message names it."""
+
+
+# ============================================================================
+# Templates and units
+# ============================================================================
+
+def power_templates(liberty_path):
+    """power_lut_template groups of the kit's header: name -> (variables, indices)."""
+    library = shipped.read_library(liberty_path)
+    found = {}
+    for group in library.get_groups("power_lut_template"):
+        variables = [delay._text(group[key]) for key in ("variable_1", "variable_2")
+                     if group[key] is not None]
+        indices = [delay._floats(group[key]) for key in ("index_1", "index_2")
+                   if group[key] is not None]
+        found[str(group.args[0]).strip('"')] = {"name": str(group.args[0]).strip('"'),
+                                                "variables": variables, "indices": indices}
+    for name in (OUTPUT_TEMPLATE, INPUT_TEMPLATE):
+        if name not in found:
+            raise PowerError(f"{liberty_path}: the header has no power_lut_template {name}")
+    return found
+
+
+def energy_unit(conv, header):
+    """Joules per Liberty energy unit: the capacitive load unit times the voltage unit squared."""
+    volts = {"1V": 1.0, "1mV": 1e-3}.get(str(header.get("voltage_unit", "")).strip('"'))
+    if volts is None:
+        raise PowerError(f"voltage unit {header.get('voltage_unit')!r} is not one this writer knows")
+    return conv.load_unit * volts * volts
+
+
+def leakage_w(context, cell, corner):
+    """Leakage (W) drawn from VDD alone in every held state at the corner's temperature."""
+    powers = measure.vdd_powers(measure.load_result(context, cell, corner.name), corner)
+    missing = sorted(index for index, value in powers.items() if value is None)
+    if missing:
+        raise PowerError(f"{cell}: held states {missing} have no VDD leakage")
+    return powers
+
+
+# ============================================================================
+# Output arcs: from the delay runs
+# ============================================================================
+
+def output_groups(timing, leakage, unit, checks=None):
+    """internal_power groups of the outputs, from the delay record's energy tables.
+
+    checks, where given, gains each table's worst centre against its interpolation.
+    """
+    groups = []
+    checks = [] if checks is None else checks
+    for arc in timing["arcs"]:
+        tables = {}
+        for edge, table in arc.get("energy", {}).items():
+            # One event moves Q and Q_N alike; each output's group carries its share, so
+            # that OpenSTA, which adds every output pin's internal power, counts it once
+            values = [[_share(items, leakage) / unit for items in row] for row in table["values"]]
+            tables[EDGE_POWER[edge]] = {
+                "index_1": table["index_1"], "index_2": table["index_2"], "values": values}
+            check = table.get("check")
+            if check:
+                checks.append({"arc": f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}"
+                                      + (f" when {arc['when']}" if arc.get("when") else ""),
+                               "edge": edge, **check})
+        if not tables:
+            raise PowerError(f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}: "
+                             "no energy in the delay record")
+        groups.append({"pin": arc["pin"], "related_pin": arc["related_pin"],
+                       "when": arc.get("when"), "template": OUTPUT_TEMPLATE, "tables": tables})
+    return groups
+
+
+def _share(items, leakage):
+    """Mean over the side states of each event's energy less leakage, per output moved."""
+    return sum((energy - leakage[start] * window) / moved
+               for energy, window, start, moved in items) / len(items)
+
+
+SECOND_TOLERANCE = 0.05
+SECOND_POINT = (0, -1)          # least slew and largest load, the slowest to settle
+
+
+def second_method(context, cell, corner, conv, timing, leakage, unit, groups):
+    """One rise_power point of a clock arc against a run four times as long.
+
+    The table's figure comes from the delay run; the second run of the same side state
+    integrates until every node has settled. Both must agree within 5%; the run's fall
+    figure is given beside it, so that a swapped edge shows.
+    """
+    arc = next((item for item in timing["arcs"] if item["timing_type"] == "rising_edge"
+                and "rise" in item.get("energy", {})), None)
+    if arc is None:
+        raise PowerError(f"{cell}: no clock arc with a rising output to check")
+    table = arc["energy"]["rise"]
+    first, second = (table["index_1"][SECOND_POINT[0]], table["index_2"][SECOND_POINT[1]])
+    items = table["values"][SECOND_POINT[0]][SECOND_POINT[1]]
+    start = items[0][2]
+    plan = delay.plan_cell(context, cell, corner, related=[arc["related_pin"]])
+    envelope = next(item for item in plan.envelopes if item.arc.pin == arc["pin"]
+                    and item.arc.timing_type == arc["timing_type"] and item.edge == "rise"
+                    and item.arc.when == arc.get("when"))
+    launch = next(item for item in envelope.launches if item.start.index == start)
+    nodes = [node["name"] for node in delay._ic_nodes(plan.cell_states)]
+    run = delay.make_run(0, launch, first, second, conv, corner.vdd, nodes, extension=2)
+    job = {"root": context.root, "build": context.build, "cell_states": plan.cell_states,
+           "corner": corner, "netlist": plan.netlist,
+           "kit_version": kitmod.kit_version(context.root), "runs": [run], "conventions": conv,
+           "tag": "power_second"}
+    result = delay.simulate(job)
+    record = result["runs"][0]
+    if result.get("error") or record["error"]:
+        raise PowerError(f"{cell} second method: {result.get('error') or record['error']}")
+    charged = sum(second * conv.load_unit * corner.vdd
+                  * max(0.0, record["values"][f"f_{_safe(pin)}"] - corner.vdd * level)
+                  for pin, level in launch.start.outputs.items())
+    window = (run["stop_ns"] - delay.T1_NS) * 1e-9
+    direct = ((-corner.vdd * record["values"]["q_vdd"] - charged - leakage[start] * window)
+              / len(launch.outputs) / unit)
+    written = next(group for group in groups if group["pin"] == arc["pin"]
+                   and group["related_pin"] == arc["related_pin"]
+                   and group.get("when") == arc.get("when"))["tables"]
+    value = _share(items[:1], leakage) / unit
+    if len(items) == 1 and abs(written["rise_power"]["values"][SECOND_POINT[0]][SECOND_POINT[1]]
+                               - value) > 1e-9 * abs(value):
+        raise PowerError(f"{cell} second method: the written rise_power is not the run's figure")
+    fall = written.get("fall_power", {}).get("values", [[None] * 7] * 7)[SECOND_POINT[0]][
+        SECOND_POINT[1]]
+    error = abs(value - direct) / abs(direct)
+    return {"arc": f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}",
+            "slew": first, "load": second, "side_state": launch.start.label,
+            "table": value, "direct": direct, "fall_table": fall, "error": error,
+            "limit": SECOND_TOLERANCE, "cpu_s": result["cpu_s"],
+            "cached": bool(result.get("cached"))}
+
+
+# ============================================================================
+# Input pins: edges that move no output
+# ============================================================================
+
+@dataclass
+class Event:
+    pin: str
+    rising: bool
+    start: object
+    when: str
+
+    def launch(self):
+        end = {**self.start.inputs, self.pin: 1 if self.rising else 0}
+        return delay.Launch(self.start, self.pin, self.rising, end, {})
+
+
+def input_events(network, cell_states):
+    """Each held state and input edge that moves no output, with its when over the rest."""
+    events = []
+    for state in cell_states.states:
+        for pin in cell_states.inputs:
+            rising = state.inputs[pin] == 0
+            end = {**state.inputs, pin: 1 if rising else 0}
+            values = network.propagate(end, state.nodes)
+            if values is None:
+                continue
+            arrived = [other for other in cell_states.states if other.inputs == end
+                       and all(values[node] == level for node, level in other.storage.items())]
+            if len(arrived) != 1 or arrived[0].outputs != state.outputs:
+                continue
+            others = [name for name in cell_states.inputs if name != pin]
+            visible = {name: value for name, value in state.visible.items() if name != pin}
+            events.append(Event(pin, rising, state,
+                                when_string(visible, others, cell_states.outputs)))
+    return events
+
+
+def input_groups(context, cell, corner, conv, template, leakage, unit, tag="power"):
+    """internal_power groups of the input pins, one per pin and when, from their own runs."""
+    cell_states = states.load(context, cell)
+    netlist = context.netlist(cell)
+    network = SwitchNetwork(read_subckt(netlist, cell))
+    events = input_events(network, cell_states)
+    slews = template["indices"][0]
+    load = min(delay.templates(corner.liberty)[next(iter(
+        {arc.template for arc in delay.kit_arcs(corner.liberty, cell)}))].index_2)
+    nodes = [node["name"] for node in delay._ic_nodes(cell_states)]
+    version = kitmod.kit_version(context.root)
+    jobs = []
+    for number, event in enumerate(events):
+        runs = [delay.make_run(index, event.launch(), slew, load, conv, corner.vdd, nodes)
+                for index, slew in enumerate(slews)]
+        jobs.append({"root": context.root, "build": context.build, "cell_states": cell_states,
+                     "corner": corner, "netlist": netlist, "kit_version": version, "runs": runs,
+                     "conventions": conv, "tag": f"{tag}_{number}"})
+    failures, groups, cost = [], {}, {"transients": 0, "cpu_s": 0.0}
+    for event, job, result in zip(events, jobs, session.run_pool(delay.simulate, jobs, context.jobs)):
+        if not result.get("cached"):
+            cost["transients"] += result["transients"]
+            cost["cpu_s"] += result["cpu_s"]
+        if result.get("error"):
+            failures.append(f"{cell} {event.pin} from {event.start.label}: {result['error']}")
+            continue
+        values = []
+        for run, record in zip(job["runs"], result["runs"]):
+            if record["error"]:
+                failures.append(f"{cell} {run['label']}: {record['error']}")
+                break
+            charged = sum(load * conv.load_unit * corner.vdd
+                          * max(0.0, record["values"][f"f_{_safe(pin)}"] - corner.vdd * level)
+                          for pin, level in event.start.outputs.items())
+            window = (run["stop_ns"] - delay.T1_NS) * 1e-9
+            energy = -corner.vdd * record["values"]["q_vdd"] - charged
+            values.append((energy - leakage[event.start.index] * window) / unit)
+        else:
+            group = groups.setdefault((event.pin, event.when),
+                                      {"pin": event.pin, "when": event.when,
+                                       "template": template["name"], "tables": {}, "states": {}})
+            kind = "rise_power" if event.rising else "fall_power"
+            if kind in group["tables"]:
+                failures.append(f"{cell} {event.pin} when {event.when}: two held states give "
+                                f"its {kind}")
+                continue
+            group["tables"][kind] = {"index_1": list(slews), "values": values}
+            group["states"][kind] = event.start.label
+    return list(groups.values()), failures, cost
+
+
+def _safe(pin):
+    return re.sub(r"[^0-9A-Za-z_]", "_", pin).lower()
+
+
+# ============================================================================
+# Stage
+# ============================================================================
+
+def run(context, cells, command="power"):
+    """Internal power of the cells at the written corners: outputs from the delay record."""
+    started = time.monotonic()
+    failures, results = [], []
+    for name in WRITTEN_CORNERS:
+        if name not in context.corners or not cells:
+            continue
+        corner = context.corners[name]
+        header = kitmod.read_header(corner.liberty)
+        conv = delay.conventions(header)
+        found = power_templates(corner.liberty)
+        unit = energy_unit(conv, header)
+        for cell in cells:
+            leakage = leakage_w(context, cell, corner)
+            centres = []
+            outputs = output_groups(delay.load(context, cell, name), leakage, unit, centres)
+            worst = max(centres, key=lambda item: item["error"] / item["limit"], default=None)
+            inputs, problems, cost = input_groups(context, cell, corner, conv,
+                                                  found[INPUT_TEMPLATE], leakage, unit)
+            failures += problems
+            second = second_method(context, cell, corner, conv, delay.load(context, cell, name),
+                                   leakage, unit, outputs)
+            if second["error"] > SECOND_TOLERANCE:
+                failures.append(f"{cell} {second['arc']} rise_power at slew {second['slew']:g}, "
+                                f"load {second['load']:g}: table {second['table']:.5g}, a run four "
+                                f"times as long {second['direct']:.5g}")
+            result = {"cell": cell, "corner": name, "outputs": outputs, "inputs": inputs,
+                      "templates": [found[OUTPUT_TEMPLATE], found[INPUT_TEMPLATE]],
+                      "unit_j": unit, "second_method": second, "centres": worst, **cost}
+            write_json(context.path("power", f"{cell}__{name}.json"), result)
+            results.append(result)
+            log(f"power {cell:18s} {name:16s} {len(outputs)} output and {len(inputs)} input "
+                f"groups, {cost['transients']} transients simulated in {cost['cpu_s']:.1f} s "
+                "ngspice CPU")
+    write_reports(context, results, command)
+    log(f"power done in {time.monotonic() - started:.1f} s")
+    return failures
+
+
+def load(context, cell, corner):
+    return read_json(context.path("power", f"{cell}__{corner}.json"), "power")
+
+
+def write_reports(context, results, command):
+    folder = context.path("report")
+    folder.mkdir(parents=True, exist_ok=True)
+    line = run_line(context, command)
+    intro = ("Internal energy is the supply's energy over the run, less the leakage of the held "
+             "state over the same time and less the charge the supply put on the output loads "
+             "(their capacitance times VDD times each output's actual rise). Output arcs take it "
+             "from the delay runs of the slowest side state at each point of the delay table's "
+             "index, shared equally by the outputs the event moves; input pins from their own "
+             "runs of every held state whose edge moves no output, one group per pin and when.")
+    lines = ["# Internal power", "", line, "", intro]
+    rows = []
+    for result in results:
+        corner_row = [result["cell"], len(result["outputs"]), len(result["inputs"]),
+                      result["transients"], f"{result['cpu_s']:.1f} s"]
+        rows.append(corner_row)
+        lines += ["", f"## {result['cell']} at {result['corner']}", "",
+                  "The first point of each output table (the least slew and load) is given below, "
+                  "in the library's energy unit.", ""]
+        lines += delay._table(["pin", "related pin", "when", "rise_power", "fall_power"], [
+            [group["pin"], group["related_pin"], group["when"] or "",
+             *[f"{group['tables'][kind]['values'][0][0]:.5g}" if kind in group["tables"]
+               else "none" for kind in ("rise_power", "fall_power")]]
+            for group in result["outputs"]])
+    checks = [[result["cell"], result["second_method"]["arc"],
+               f"{result['second_method']['slew']:g}, {result['second_method']['load']:g}",
+               f"{result['second_method']['table']:.5g}", f"{result['second_method']['direct']:.5g}",
+               f"{100 * result['second_method']['error']:.2f}%",
+               "none" if result["second_method"]["fall_table"] is None
+               else f"{result['second_method']['fall_table']:.5g}"] for result in results]
+    second = ["The second method is given below: one rise_power point of each cell's clock arc "
+              "against a run of the same side state four times as long, within 5%, with the "
+              "fall_power of that point beside it.", ""]
+    second += delay._table(["cell", "arc", "slew, load", "table", "long run", "error",
+                            "fall_power there"], checks)
+    lines += [""] + second
+    centre_rows = [[result["cell"], "none" if not result["centres"] else
+                    f"{result['centres']['arc']} {result['centres']['edge']}",
+                    "" if not result["centres"] else
+                    f"{result['centres']['point'][0]:g}, {result['centres']['point'][1]:g}",
+                    "" if not result["centres"] else
+                    f"{result['centres']['error'] * 1e15:.3f} fJ of "
+                    f"{result['centres']['limit'] * 1e15:.3f} fJ"] for result in results]
+    centres = ["Between the grid points, the event energy at every cell centre that the delay "
+               "check ran is held against the table's interpolation within 5% or 0.1 fJ. The "
+               "worst of each cell is given below; a miss is reported here and is not an "
+               "accuracy gate of the specification.", ""]
+    centres += delay._table(["cell", "table", "centre (slew, load)", "error against its limit"],
+                            centre_rows)
+    lines += [""] + centres
+    summary = ["## Internal power", "", line, ""]
+    if rows:
+        table = delay._table(["cell", "output groups", "input groups", "transients",
+                              "ngspice CPU"], rows)
+        summary += ["The groups and the cost of the input pins' own runs are given below (output "
+                    "groups come from the delay runs; cached sessions count zero).", ""] + table
+        lines += ["", "The cost of the input pins' own runs is given below.", ""] + table
+        summary += [""] + second + [""] + centres
+    else:
+        summary.append("No timed cell was characterised in this run.")
+    (folder / "power.md").write_text("\n".join(lines) + "\n")
+    (folder / "power_summary.md").write_text("\n".join(summary) + "\n")

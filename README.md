@@ -25,6 +25,8 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `capacitance` | input pin capacitance at the written corner |
 | `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`) |
 | `timing` | delay and slew tables of every output arc of the timed cells (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1) at the written corner, each checked at every cell centre against direct runs |
+| `constraints` | setup, hold, recovery, removal and minimum pulse width of the timed cells by bisection, each table held against direct searches between its grid points (the constraint interpolation gate) |
+| `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins, with one point checked against a longer run |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
 | `bench` | one session per cell against one ngspice process per state and temperature |
@@ -43,11 +45,11 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | Yosys | reads the written Liberty, through `signoff` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, and compares leakage roughly; `cutoff-leakage-audit run` also reads every written leakage value and capacitance back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, compares leakage and each pin's energy roughly, and tests each constraint at one grid point (the cell must work at its value and be disturbed 30% short of it); `cutoff-leakage-audit run` also reads every written leakage value, capacitance and table back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
 
 ## 3. Results
 
-Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables of sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1; constraints, pulse widths and internal power, and the timing of the latches and the clock gate, are not built yet. CI characterises the timing of sg13g2_dfrbp_1 afresh for the sample; the timing of the other cells is not rebuilt in CI, only judged again by `signoff` on the committed library.
+Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables, constraints, pulse widths and internal power of sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1; the non-sequential setup and hold of sg13g2_sdfbbp_1, and the timing and internal power of the latches and the clock gate, are not built yet. CI characterises the timing, constraints and internal power of sg13g2_dfrbp_1 afresh for the sample; those of the other cells are not rebuilt in CI, only judged again by `signoff` on the committed library.
 
 ## 4. Layout
 
