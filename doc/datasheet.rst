@@ -135,6 +135,15 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
    * - delay and slew tables of sg13g2_dfrbp_1
      - 554 transients, 209.3 s ngspice CPU, 119 s wall
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
+   * - one constraint transient inside a session, 10 ps maximum step
+     - 80 ms for a 0.54 ns trial at 18.6 ps slews, 0.40 s for 5.5 ns at the largest slews; a reset costs 70 ms, so trials from one held state alter only the sources
+     - ``rusage`` in an ngspice pipe session of sg13g2_dfrbp_1
+   * - constraints of sg13g2_dfrbp_1 from an empty cache (384 searches)
+     - 2848 transients, 558.0 s ngspice CPU, 313 s wall, within the 10 min CPU budget
+     - ``cutoff-leakage-audit --build EMPTY --cells sg13g2_dfrbp_1 --corners slow_1p08V_125C --jobs 2 constraints``, pinned to two cores
+   * - internal power of sg13g2_dfrbp_1's input pins
+     - 210 transients, 76.9 s ngspice CPU
+     - ``cutoff-leakage-audit --cells sg13g2_dfrbp_1 --corners slow_1p08V_125C power``, two workers
    * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing of the sample, libraries, read-back checks)
      - 666 s wall
      - CI, two cores
@@ -664,17 +673,180 @@ core, by ``sh tests/faults/double_length.sh`` in a copy of the project and its
 build on 2026-12-20), is caught by the command's arcs check: CLK to Q rise at 18.6 ps and 108 fF
 reads 1212 ps in the table against 750.4 ps in the command's own run.
 
-12. Written library
+12. Constraints and pulse widths
+================================
+
+The written library carries every constraint that the kit's Liberty lists for
+sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 at slow_1p08V_125C, with
+Liberty's own timing types: ``setup_rising`` and ``hold_rising`` of D (and of
+SCD and SCE on the scan flip-flop) against CLK, ``recovery_rising`` and
+``removal_rising`` of RESET_B and SET_B against CLK, and ``min_pulse_width`` of
+CLK (``rise_constraint`` for the high pulse, ``fall_constraint`` for the low
+one) and of the asynchronous pins. The two-axis tables start from the kit's
+``CONSTRAINT_4x4`` index, whose ``variable_1`` must be the constrained pin's
+slew and ``variable_2`` the related pin's, and the pulse widths from
+``mpw_CONSTRAINT_4x4`` (18.6 ps to 2.5074 ns). The kit's
+``non_seq_setup_rising`` and ``non_seq_hold_rising`` of SET_B against RESET_B
+are not built and stand in ``signoff/pending``.
+
+A constraint is the least time between the 50% points of the two edges at which
+the cell stores the right value and the delay of every output that the right
+order moves, taken from the launching edge, stays within 10% of its delay in a
+reference run with the other edge far away. An output that must not move (the
+removal trial) must stay on its side of 50% of VDD through the whole run. Each
+edge is a straight ramp whose 20 to 80% time is the index slew; where the two
+ramps of a narrow pulse overlap, the lines meet at a peak below the rail. Every
+output carries 1 fF and the maximum time step is 10 ps. Side states are the held
+states from which the two edges in the demanded order reach a held state and
+the reverse order stores otherwise. For setup, recovery and the pulse widths
+the right order must move an output; for hold and removal, side states that
+move one are used where there are any. The side states are ranked at one grid
+point and kept where they come within 3% or 2 ps of the largest, and the table
+holds the largest of those kept.
+
+Each search places a window from the results found before (the first point of
+a table from the two ramps' length), runs both ends first, widens an end that
+does not hold four-fold at most three times, and halves until the interval is
+0.5 ps wide, at most 24 times; a window that still does not hold is an error
+that names the table and point. One ngspice process per side state and table
+loads the models once and runs its references and searches in pipe mode. Trials
+from the same held state change only the input sources, because a reset costs
+about a third of a short transient.
+
+The constraint interpolation gate is applied at the centre of every cell of
+every table, off the grid in both axes and in the last interval too. On the
+diagonal cells a direct search gives the error; at the other centres a run at
+each end of the bound (5% or 2 ps) confirms it. Where a centre misses, a probe
+along each axis decides which interval is split, and the new cells are gated in
+turn, for at most four rounds. A table that still misses leaves its check out
+of the library and fails CI.
+
+The constraint tables of the run ``cutoff-leakage-audit --jobs 6 run --publish``
+on 2026-12-20 (slow_1p08V_125C, six workers) are summarised below. They are the
+tables of the committed library. A table's worst unseen error is that of the
+centre of its first cell, searched to 0.5 ps; every other cell centre has its
+bound confirmed by a run at each end. The CPU of this run was measured with six
+workers sharing the machine; section 4 gives the cost from an empty cache.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - timing groups (tables)
+     - searches
+     - transients
+     - ngspice CPU
+     - worst unseen error against its limit
+     - tables that gained points
+   * - sg13g2_dfrbp_1
+     - 6 (9)
+     - 386
+     - 2580
+     - 622.0 s
+     - 10.03 ps of 10.57 ps (removal of RESET_B at 267.5 ps and 267.5 ps)
+     - 7 of 9 (hold of D falling to 7 x 6)
+   * - sg13g2_dfrbpq_2
+     - 6 (9)
+     - 412
+     - 2705
+     - 581.2 s
+     - 9.53 ps of 10.42 ps (removal of RESET_B at 267.5 ps and 267.5 ps)
+     - 8 of 9 (hold of D rising to 6 x 6)
+   * - sg13g2_sdfbbp_1
+     - 13 (20)
+     - 3494
+     - 21331
+     - 7798.3 s
+     - 15.72 ps of 16.45 ps (pulse width of RESET_B at 267.5 ps)
+     - 15 of 20 (recovery of SET_B to 9 x 11)
+
+Points were added mostly in the first interval of the kit's index (18.6 to
+516.4 ps), where a constraint bends, and on the hold and the asynchronous
+recovery and removal of the scan flip-flop at large slews, where the delay
+pushed out by a late edge changes slowly with the edge's time, so that the
+10% point moves far for a small change of shape. With every side state of the
+clock's pulse widths ranked at 516.4 ps, side states that were larger at
+18.6 ps joined the grid when they failed at the table's value there (four of
+eight on each pulse of sg13g2_sdfbbp_1).
+
+The command tests one grid point of every constraint (the cell must work a few
+percent above the table's value and be disturbed 30% short of it). In the
+sign-off runs of section 15 each of them passed, for example setup of D rising
+on sg13g2_dfrbp_1 at 18.6 ps and 516.4 ps: 410.0 ps in the table, working at
+430.5 ps and disturbed at 287.0 ps, and the pulse width of RESET_B on
+sg13g2_sdfbbp_1 at 18.6 ps: 231.7 ps, working at 244.8 ps and disturbed at
+162.2 ps (review row E11).
+
+13. Internal power
+==================
+
+Each output arc carries an ``internal_power`` group with its related pin and
+``when``, holding ``rise_power`` and ``fall_power`` by the output's edge on the
+delay table's own index and the kit's ``POWER_7x7ds1`` template. The energy
+comes from the same transients as the delay tables: the supply's energy from
+the ramp's start to the stop, less the leakage of the held state drawn from VDD
+over that time and less the charge the supply put on the output loads (each
+load's capacitance times VDD times the rise its output actually reached). It is
+the mean over the kept side states, and one event's energy is shared equally by
+the outputs it moves, because OpenSTA adds the internal power of every output
+pin. Input pins carry one group per ``when`` over the other inputs and the
+stored outputs, from their own runs of every held state whose edge moves no
+output, at the seven slews of ``passive_POWER_7x1ds1``. Energies are in the
+header's capacitance unit times its voltage unit squared (pJ).
+
+The figures of the same run are given below. The second method compares one
+rise_power point (CLK to Q at 18.6 ps and 300 fF, where the supply settles
+last) with a run of the same side state four times as long; at that point the
+fall_power is close to it, so a swapped edge would not show there, and the
+output groups' edge mapping has its own test. Between the grid points, the
+energy at every cell centre that the delay check ran is held against the
+table within 5% or 0.1 fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - output groups
+     - input groups
+     - input-pin transients, ngspice CPU
+     - second method (table, long run)
+     - worst centre against its limit
+   * - sg13g2_dfrbp_1
+     - 4
+     - 16
+     - 210, 76.9 s
+     - 10.686 fJ, 10.746 fJ (0.56%)
+     - 0.481 fJ of 0.995 fJ
+   * - sg13g2_dfrbpq_2
+     - 2
+     - 16
+     - 210, 91.4 s
+     - 19.739 fJ, 19.803 fJ (0.32%)
+     - 0.655 fJ of 0.975 fJ
+   * - sg13g2_sdfbbp_1
+     - 8
+     - 208
+     - 2856, 1296.3 s
+     - 11.942 fJ, 12.020 fJ (0.65%)
+     - 0.441 fJ of 1.171 fJ
+
+The command compares each pin's rise plus fall energy with its own run within
+a factor of 1.35 and adds the outputs of one event: on sg13g2_dfrbp_1 the CLK
+groups of Q and Q_N give 20.19 fJ each, and its run gives 40.63 fJ for the
+event.
+
+14. Written library
 ===================
 
 ``liberty/cla_sg13g2_slow_1p08V_125C.lib`` holds all six cells at
 slow_1p08V_125C with the kit's header values for that corner, ``pg_pin``
 groups, the kit's logic groups, ``leakage_power`` with a canonical ``when``
 string per visible state, ``cell_leakage_power`` as the equal-probability mean,
-and measured input capacitance, and the delay and slew tables of section 11 for
-the three flip-flops. The writer's
-own check reads the file back and requires every reachable state to be matched
-by exactly one string, each value equal to the measured one. The input
+and measured input capacitance, and for the three flip-flops the delay and slew
+tables of section 11, the constraints of section 12 and the internal power of
+section 13. The writer's own check reads the file back and requires every
+reachable state to be matched by exactly one string, each value equal to the
+measured one, and every written table equal to the characterised one. The input
 capacitances of the same run are given below (fF).
 
 .. list-table::
@@ -700,7 +872,7 @@ integrated over the swing) agrees within 10% with charge over swing on
 sg13g2_dlhq_1 pin D (2.654 fF against 2.645 fF rise and 2.655 fF fall) and on
 sg13g2_dfrbp_1 pin D with RESET_B high (``tests/test_capacitance.py``).
 
-13. Sign-off
+15. Sign-off
 ============
 
 Sign-off is the ``signoff`` command; only a last line of SIGNOFF PASS is signed
@@ -719,9 +891,14 @@ off. It runs whole in CI on two configurations, described below.
      - the committed six-cell library
      - none
 
-Both ended in SIGNOFF PASS on 2026-12-20 (``signoff run``, slow_1p08V_125C).
-The command compares pin capacitance over several side states of each pin and
-leakage roughly, within a factor of 1.35. On 2026-12-20 ``signoff run
+Both ended in SIGNOFF PASS on 2026-12-20 (``signoff run``, slow_1p08V_125C):
+on the committed library 180 of 180 arc items, each a delay, slew, constraint,
+capacitance, leakage or energy item, and on the sample 50 of 50 with its four
+faults caught. The command's median error against the kit's tables was 2.46%
+for delays and slews (limit 25%) and, as a figure only, 8.66% for the
+constraints, whose definitions vary. The command compares pin capacitance over
+several side states of each pin, and leakage and energy roughly, within a factor
+of 1.35. On 2026-12-20 ``signoff run
 signoff/seq_library.toml -v`` compared all 20 input pins of the six cells and
 passed every one (D of sg13g2_dfrbp_1: library 1.628 fF, ngspice 0.9288 to
 1.63 fF over its side states). The project's own checks go further: the
@@ -729,15 +906,16 @@ writer's read-back check compares every written capacitance and leakage value
 with this build's measurement, on the sample and on the committed library in
 every CI run, and the small-signal second simulation above checks the
 measurement itself, and it reads the written timing tables back against the
-characterised ones for every cell characterised in that build. The timing of
-sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 is not rebuilt in CI, only judged again by
+characterised ones (delay, slew, constraint and internal power) for every cell
+characterised in that build. The timing, constraints and internal power of
+sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 are not rebuilt in CI, only judged again by
 the command on the committed library.
 
-14. Not built yet
+16. Not built yet
 =================
 
 ``signoff/pending`` lists every part of the requirements that is not built,
-one row each: constraints and pulse widths of the flip-flops, the timing of the
-latches and the clock gate, internal power, the constraint interpolation gate,
-the clock gate's glitch criterion, the counter with Yosys and OpenSTA, and the
-paths of written cells. ``make test`` prints it.
+one row each: the non-sequential setup and hold of SET_B against RESET_B on
+sg13g2_sdfbbp_1, the timing and internal power of the latches and the clock
+gate, the clock gate's glitch criterion, the counter with Yosys and OpenSTA, and
+the paths of written cells. ``make test`` prints it.

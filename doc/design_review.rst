@@ -140,7 +140,7 @@ of that part.
      - Constraint tables have no check between their grid points, so an optimistic hold time between two data slews can ship.
      - medium
      - Each constraint table is compared with direct bisections at unseen slew pairs, off the grid in both axes, to 5% or 2 ps, and gains points where it misses.
-     - pending: ``cla:timing:constraint_interpolation``
+     - the constraint interpolation gate of ``cutoff-leakage-audit constraints`` in CI; ``tests/test_constraint.py::test_gate_points_of_two_indices``, ``test_gate_points_of_one_index``; ``tests/test_pending.py`` (the gate may never be pending)
 
 3. Faults found while building
 ==============================
@@ -285,7 +285,7 @@ part is not built yet, its pending row carries the rule.
      - Eight halvings of a window spanning the kit's setup table of sg13g2_dfrbp_1 (0.78 ns) leave about 3 ps, and of its clock pulse width (4 ns) 16 ps, above the 2 ps that the interpolation gate allows near a zero crossing.
      - high
      - A search ends at a 0.5 ps interval with a step count as its limit, from a window placed by the neighbouring result and confirmed at both ends.
-     - pending: ``cla:timing:flip_flop_constraints``, ``cla:timing:constraint_interpolation``
+     - ``tests/test_constraint.py::test_search_converges_just_above_the_threshold``, ``test_unreachable_threshold_is_a_bracket_error``, ``test_halving_limit_is_an_error``
    * - C3
      - Independent probabilities on the inputs and the stored value of sg13g2_slgcp_1 put a quarter of the weight on combinations that are not states (sg13g2_dlhq_1 a quarter, sg13g2_dllrq_1 three eighths), so Pleak comes out low and the critical thermal resistance high.
      - medium
@@ -371,8 +371,8 @@ given below.
    * - D2
      - Internal energy taken from these transients at 18.6 ps and 300 fF would stop before the supply current settles: 334.3 fC delivered against 344.0 fC, about half the internal energy.
      - medium
-     - To be met when internal power is built: energy is integrated to a settle point, and the hand check is made at 18.6 ps and 300 fF.
-     - pending: ``cla:timing:internal_power``
+     - The load's share is taken off as its capacitance times VDD times the rise actually reached by the stop time, so charge still on its way is not counted twice, and one point at 18.6 ps and 300 fF is compared with a run four times as long.
+     - the second method of ``cutoff-leakage-audit power`` (CLK to Q rise_power at 18.6 ps and 300 fF)
    * - D3
      - The slew table followed the delay-slowest side state, so RESET_B to Q_N at 1 fF wrote 39.2 ps where another side state gives 58.0 ps.
      - low
@@ -388,3 +388,86 @@ given below.
      - medium
      - A side state that is slowest or has the largest slew at a checked centre joins the kept set and is run over the whole grid.
      - the centre checks of ``cutoff-leakage-audit timing``
+
+8. Review of the constraint and internal power method
+=====================================================
+
+The method of the constraint, pulse-width and internal power tables was reviewed
+by one reviewer who had no part in it and read only the requirements, the plan
+and a change note. The findings and what was done are given below; E11 to E13
+were found later, while building, by the command and by scans of one trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Both Q and Q_N carried the whole energy of one clock event, and OpenSTA adds the internal power of every output pin, so the event would be counted twice.
+     - high
+     - Each event's energy is shared equally by the outputs it moves. The command's energy check adds both outputs of the event and agrees (CLK to Q and Q_N: 20.19 fJ each, 40.63 fJ in its own run).
+     - the command's energy check on the sample; ``tests/test_power.py::test_share_is_the_mean_per_output_less_leakage``
+   * - E2
+     - The 10% push-out criterion is stricter than a stored-value one, so a value might still work 30% short of it and the command's test would fail.
+     - high
+     - Kept, because it is the specification's criterion. The command's test on the sample shows each kind disturbed 30% short (setup of D rise at 18.6 and 516 ps: 410.1 ps in the table, works at 430.6 ps, disturbed at 287.1 ps).
+     - the command's constraint check in CI
+   * - E3
+     - Only the three diagonal cell centres were gated, so six of nine cells, and the off-diagonal cells a refinement makes, were never checked.
+     - high
+     - Every cell centre is gated. In the first cell, where the tables bend most, a direct search to 0.5 ps gives the error; elsewhere a run at each end of the 5% or 2 ps bound confirms it, and an end that does not hold is a miss.
+     - ``tests/test_constraint.py::test_gate_points_of_two_indices``
+   * - E4
+     - The axes were taken as constrained and related slew without reading the template, so a transposed table would pass its own gate.
+     - high
+     - The template's ``variable_1`` and ``variable_2`` must be ``constrained_pin_transition`` and ``related_pin_transition`` (a pulse width: the first alone), or the cell is refused.
+     - ``tests/test_constraint.py::test_template_bound_otherwise_is_refused``
+   * - E5
+     - The power tables had no check between their points.
+     - medium
+     - The power tables use the delay table's own index, and at every cell centre that the delay check ran the energy, the mean over the kept side states, is held against the table within 5% or 0.1 fJ. The figure is reported. Taking the energy of the slowest side state instead made it jump where the slowest changes (3.16 fJ against a 1.30 fJ bound on RESET_B to Q_N).
+     - the internal power report of every run
+   * - E6
+     - The command adds rise and fall energy, so a swapped edge is not seen.
+     - medium
+     - The second method compares rise_power at one point with a run of a rising output and prints the fall_power beside it. At that point of sg13g2_dfrbp_1 the two differ by only 1.2%, so a swap there would not show; the output groups' edge mapping has its own test.
+     - ``tests/test_power.py::test_output_edges_keep_their_sense``
+   * - E7
+     - Outputs that must not move pass a glitch of up to half of VDD, and storage nodes are not read.
+     - medium
+     - Kept at 50% of VDD on the outputs, because the command judges the stored value at its outputs too and a stricter glitch limit makes the removal value larger than a stored-value test can disturb 30% short. The side-state rule for each kind is tested.
+     - ``tests/test_constraint.py::test_setup_of_rising_d``, ``test_hold_of_falling_d``, ``test_removal_keeps_q_low``, ``test_reset_pulse_width``
+   * - E8
+     - An aborted transient or a garbled answer near the boundary might read as a failed trial.
+     - medium
+     - Every answer line is read: a simulator error, an unexpected echo or a missing value is an error that fails the table by name; only the two lines of a crossing measure that found no crossing count as a failed trial.
+     - ``tests/test_constraint.py::test_error_line_is_returned``, ``test_missing_measure_is_an_error``
+   * - E9
+     - The cost per transient was measured on short runs only, and the input-pin power runs had no budget.
+     - medium
+     - The cost is measured on a run from an empty cache and printed in every report; the datasheet gives it with its run.
+     - the constraint and power reports of CI
+   * - E10
+     - The energy unit was assumed, and the leakage taken off included the input sources.
+     - low
+     - The unit is the header's capacitance unit times its voltage unit squared, and the leakage taken off is the VDD supply's alone.
+     - ``tests/test_power.py::test_energy_unit_of_the_header``
+   * - E11
+     - Found while building: the command's run of the RESET_B pulse width of sg13g2_sdfbbp_1 at 18.6 ps (side state CLK=0 D=0 SCD=0 SCE=1 SET_B=1 Q=1) still failed at 219.5 ps, where the table gave 206.3 ps. The trial read the stored value 0.1 ns after the pulse ended, when Q_N had reached 65% of VDD on its way back; the cell settles wrong below about 226 ps.
+     - high
+     - The stored value is read a clock-to-output time (1.1 times the reference delay) after the last edge as well as after the launching one.
+     - the command's constraint check on the committed library
+   * - E12
+     - Found while building: ranked at the second point of the index, side states of the clock pulse widths that are larger at 18.6 ps were dropped, so a table could lie below a side state at a grid point.
+     - high
+     - Every dropped side state must pass at the table's value at every grid point, and at its upper bound at every gated centre; one that fails joins the grid and the table is gated again.
+     - ``cutoff-leakage-audit constraints`` (four side states of each clock pulse of sg13g2_sdfbbp_1 joined); ``tests/test_constraint.py::test_ranking_keeps_those_near_the_largest``
+   * - E13
+     - Found while building: a maximum step of 1% of the longest ramp (38 ps at 2.27 ns) gave 3 ps of noise in the pushed-out delay, whose slope against the edge's time is near 0.3 there, so the recovery of SET_B on sg13g2_sdfbbp_1 moved by 10 to 20 ps and missed its gate after four rounds.
+     - medium
+     - The maximum step is 10 ps in every trial and reference (1.75 times the CPU of the largest-slew trials).
+     - the constraint interpolation gate of the committed library

@@ -35,6 +35,26 @@ library (cla_sg13g2_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (POWER_7x7ds1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (passive_POWER_7x1ds1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
 
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -108,6 +128,100 @@ library (cla_sg13g2_slow_1p08V_125C) {
       fall_capacitance : 0.003545711;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.1711517, 0.4034515, 0.6321216, 0.8667466" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.2450287, 0.2423217, 0.2868842, 0.3712421, 0.5206815, 0.6638943" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!RESET_B&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.006097589, 0.005807098, 0.005733094, 0.005783762, 0.006101334, 0.006977502, 0.009029896" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.01004116, 0.009773143, 0.009705528, 0.009754751, 0.010053, 0.0108849, 0.01286452" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&RESET_B&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.006098625, 0.005805195, 0.00573062, 0.005783166, 0.006103966, 0.006984247, 0.009041053" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.01003144, 0.009761043, 0.009693295, 0.009743146, 0.0100431, 0.01087767, 0.01286073" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&!RESET_B&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.006093905, 0.005803474, 0.005729833, 0.005781334, 0.006099719, 0.006976639, 0.009029683" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.01003945, 0.009771819, 0.009704535, 0.009754051, 0.01005257, 0.0108848, 0.01286457" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&RESET_B&Q&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.006265519, 0.005971631, 0.005897159, 0.005950064, 0.006271526, 0.007153617, 0.009213343" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.00996324, 0.009698575, 0.009632094, 0.009683594, 0.009984899, 0.01081844, 0.01279685" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&RESET_B&Q&!Q_N";
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.016439, 0.01617834, 0.01612916, 0.01621817, 0.01657266, 0.01748349, 0.01958163" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&RESET_B&!Q&Q_N";
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.01614272, 0.01584687, 0.01575191, 0.01576037, 0.01601436, 0.01681611, 0.0188193" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -116,6 +230,149 @@ library (cla_sg13g2_slow_1p08V_125C) {
       fall_capacitance : 0.001625923;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.06579687, -0.0294645, -0.01213212, 0.02585246, 0.07166009", \
+          "-0.1554054, -0.1238231, -0.1064907, -0.06800611, -0.02144847", \
+          "-0.208514, -0.1931816, -0.1788493, -0.1418647, -0.09605703", \
+          "-0.2640138, -0.2669314, -0.258349, -0.2233645, -0.1780568", \
+          "-0.3045136, -0.3194312, -0.3198488, -0.2876142, -0.2428066", \
+          "-0.3920132, -0.4244797, -0.4595399, -0.4430622, -0.4010046" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.02616406, 0.01747369, 0.05161144, 0.1013869, 0.1943597, 0.2936274", \
+          "-0.132395, -0.08925724, -0.05561949, -0.006343991, 0.08633819, 0.1862264", \
+          "-0.1996023, -0.1667146, -0.1368268, -0.09078537, -0.0007180421, 0.0982395", \
+          "-0.2626663, -0.2467785, -0.2253908, -0.1856287, -0.1015715, -0.005351745", \
+          "-0.3077302, -0.3038425, -0.2919547, -0.2594427, -0.1828855, -0.09042203", \
+          "-0.364352, -0.3729643, -0.3763265, -0.3565645, -0.2930073, -0.2071896", \
+          "-0.4079738, -0.4254385, -0.4412082, -0.4336863, -0.3828791, -0.3045741" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.2178906, 0.1373371, 0.1062835, 0.04873608, -0.01240806", \
+          "0.4099949, 0.3266723, 0.290366, 0.2260686, 0.1611744", \
+          "0.6157565, 0.5224508, 0.476688, 0.3987301, 0.324836", \
+          "0.8475063, 0.743359, 0.6880702, 0.5940969, 0.508173" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.1956406, 0.0881653, 0.02453563, -0.09296539, -0.2119964", \
+          "0.4071886, 0.3013926, 0.237153, 0.1159801, -0.006398606", \
+          "0.6308015, 0.5246748, 0.4610316, 0.340616, 0.2159427", \
+          "0.8849864, 0.7720447, 0.7083196, 0.5912907, 0.468955" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "-0.0006372448, -0.0006366406, -0.0006357368, -0.0006343943, -0.0006321355, -0.0006286383, -0.0006230592" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.0009212808, 0.0009198057, 0.0009196104, 0.0009195816, 0.0009195217, 0.0009194086, 0.0009192924" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.006441849, 0.006378189, 0.006356037, 0.00635332, 0.006439856, 0.006743936, 0.007519603" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.008233151, 0.008149516, 0.00810809, 0.008088318, 0.00817607, 0.008492497, 0.009289369" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B&Q&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.006441661, 0.006377911, 0.006355701, 0.006352848, 0.006439261, 0.006742997, 0.007517901" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.008233193, 0.008149689, 0.00810834, 0.008088691, 0.008176646, 0.008493422, 0.009291017" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&!RESET_B&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "-0.0006375143, -0.0006364469, -0.0006355307, -0.0006341867, -0.0006319398, -0.0006284623, -0.0006229198" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.0009208209, 0.0009197808, 0.000919596, 0.0009195721, 0.000919509, 0.0009193894, 0.0009192615" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.0003579905, 0.0002514876, 0.0002406457, 0.0002723927, 0.0003955081, 0.0007125404, 0.001441099" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.002295421, 0.002170215, 0.002159664, 0.002190206, 0.002307771, 0.002610944, 0.003315829" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B&Q&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.0003577649, 0.0002512611, 0.000240406, 0.0002721066, 0.0003951285, 0.0007119703, 0.001440143" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.002295637, 0.002170432, 0.002159895, 0.002190484, 0.002308121, 0.002611471, 0.003316709" \
+          );
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
@@ -124,6 +381,104 @@ library (cla_sg13g2_slow_1p08V_125C) {
       fall_capacitance : 0.003768262;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.2324922, 0.1521886, 0.1208851, 0.0638608, 0.002678512", \
+          "0.4187633, 0.3364522, 0.3022734, 0.2414991, 0.1788168", \
+          "0.6261355, 0.5366866, 0.4954483, 0.4254372, 0.3575049", \
+          "0.8791403, 0.7817945, 0.7330163, 0.6514026, 0.5754476" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.1725273, -0.08891922, -0.04071391, 0.01150851", \
+          "-0.3568541, -0.2672366, -0.2170313, -0.1643089", \
+          "-0.5473731, -0.4483144, -0.3933591, -0.3388867", \
+          "-0.7706375, -0.6661222, -0.6069652, -0.5486944" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.174852, 0.4136816, 0.6000284, 0.9418304, 1.274731" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!D&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "-0.001933851, -0.001938361, -0.00193817, -0.001938223, -0.001938273, -0.001938224, -0.001938299" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.001968295, 0.001944671, 0.001942379, 0.001941293, 0.00194063, 0.001940182, 0.001940074" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&D&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.005463347, 0.0053239, 0.005268868, 0.005225901, 0.005245903, 0.005468182, 0.006241728" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.01065264, 0.01046768, 0.01038101, 0.01033337, 0.01036674, 0.01070309, 0.0116677" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&!D&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "-0.001934129, -0.001938365, -0.001938183, -0.001938212, -0.001938254, -0.001938204, -0.001938285" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.001972172, 0.001945504, 0.001942956, 0.001941712, 0.00194095, 0.001940444, 0.001940339" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&D&!Q&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "-0.0008835235, -0.0009679712, -0.0009909104, -0.001003993, -0.000981421, -0.0008336426, -0.000314446" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+          "0.004400449, 0.00428304, 0.004265794, 0.004285428, 0.004385389, 0.004657987, 0.005299767" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -219,6 +574,51 @@ library (cla_sg13g2_slow_1p08V_125C) {
           );
         }
       }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.009977591, 0.01033708, 0.01042413, 0.01045988, 0.01066162, 0.01067702, 0.01068572", \
+          "0.00981545, 0.01016621, 0.01021713, 0.01026073, 0.01009497, 0.0101083, 0.01011578", \
+          "0.009756559, 0.01009477, 0.01012907, 0.01013335, 0.01026463, 0.01027935, 0.01028838", \
+          "0.009753903, 0.01009687, 0.01015822, 0.01020056, 0.01023583, 0.01025062, 0.0102583", \
+          "0.009884887, 0.01020808, 0.01028077, 0.01033799, 0.01041892, 0.01043834, 0.01044949", \
+          "0.0103108, 0.01060313, 0.01066667, 0.01072415, 0.01079156, 0.01081609, 0.01083058", \
+          "0.01137954, 0.01161836, 0.01169249, 0.01174234, 0.0116813, 0.01171123, 0.01173133" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.01021169, 0.01056088, 0.01064174, 0.01072492, 0.01078393, 0.01080322, 0.01081556", \
+          "0.01006698, 0.01040948, 0.0104513, 0.01046718, 0.01044454, 0.01046185, 0.01047364", \
+          "0.0100502, 0.01038024, 0.01041322, 0.01042901, 0.01048699, 0.01050487, 0.01051583", \
+          "0.01011276, 0.01045853, 0.01050492, 0.01060084, 0.01069322, 0.01071207, 0.0107244", \
+          "0.01032081, 0.01065947, 0.01071633, 0.01077749, 0.01081327, 0.01083277, 0.01084563", \
+          "0.01081966, 0.01115031, 0.01120258, 0.01123592, 0.011291, 0.01131351, 0.01132816", \
+          "0.01192238, 0.01224941, 0.01230582, 0.01232427, 0.01238653, 0.01240979, 0.01242727" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.01207603, 0.01240384, 0.01246554, 0.01251855, 0.01253489, 0.01255838, 0.01257696", \
+          "0.01195688, 0.012281, 0.01234911, 0.01238777, 0.01243861, 0.01246306, 0.01248073", \
+          "0.01189557, 0.01222148, 0.012283, 0.01234808, 0.01236258, 0.01238528, 0.01240225", \
+          "0.01183534, 0.01215828, 0.0122254, 0.01229738, 0.0123422, 0.0123668, 0.01238361", \
+          "0.01183833, 0.01214923, 0.01221531, 0.01226157, 0.01229404, 0.01231835, 0.01233442", \
+          "0.01204499, 0.01233694, 0.01240775, 0.01247281, 0.01250011, 0.0125295, 0.01254842", \
+          "0.01266514, 0.01293002, 0.0129924, 0.01305082, 0.01306799, 0.0131002, 0.01312289" \
+          );
+        }
+      }
     }
     pin (Q_N) {
       direction : output;
@@ -311,6 +711,51 @@ library (cla_sg13g2_slow_1p08V_125C) {
           "0.05807336, 0.1877288, 0.2737822, 0.4255235, 0.688493, 1.132083, 1.872934", \
           "0.05850533, 0.1877611, 0.273735, 0.4254984, 0.6885147, 1.132055, 1.872991", \
           "0.0594345, 0.1882296, 0.2740278, 0.4256863, 0.6883308, 1.131882, 1.872789" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.01021169, 0.01056088, 0.01064174, 0.01072492, 0.01078393, 0.01080322, 0.01081556", \
+          "0.01006698, 0.01040948, 0.0104513, 0.01046718, 0.01044454, 0.01046185, 0.01047364", \
+          "0.0100502, 0.01038024, 0.01041322, 0.01042901, 0.01048699, 0.01050487, 0.01051583", \
+          "0.01011276, 0.01045853, 0.01050492, 0.01060084, 0.01069322, 0.01071207, 0.0107244", \
+          "0.01032081, 0.01065947, 0.01071633, 0.01077749, 0.01081327, 0.01083277, 0.01084563", \
+          "0.01081966, 0.01115031, 0.01120258, 0.01123592, 0.011291, 0.01131351, 0.01132816", \
+          "0.01192238, 0.01224941, 0.01230582, 0.01232427, 0.01238653, 0.01240979, 0.01242727" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.009977591, 0.01013339, 0.01022664, 0.01033708, 0.01042413, 0.01045988, 0.01066162, 0.01067702, 0.01068572", \
+          "0.00981545, 0.009975247, 0.01007101, 0.01016621, 0.01021713, 0.01026073, 0.01009497, 0.0101083, 0.01011578", \
+          "0.009756559, 0.009910848, 0.0100066, 0.01009477, 0.01012907, 0.01013335, 0.01026463, 0.01027935, 0.01028838", \
+          "0.009753903, 0.009903275, 0.009996324, 0.01009687, 0.01015822, 0.01020056, 0.01023583, 0.01025062, 0.0102583", \
+          "0.009884887, 0.01002249, 0.01010884, 0.01020808, 0.01028077, 0.01033799, 0.01041892, 0.01043834, 0.01044949", \
+          "0.0103108, 0.01042869, 0.01050894, 0.01060313, 0.01066667, 0.01072415, 0.01079156, 0.01081609, 0.01083058", \
+          "0.01137954, 0.01146476, 0.01153281, 0.01161836, 0.01169249, 0.01174234, 0.0116813, 0.01171123, 0.01173133" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+          "0.01207603, 0.01240384, 0.01246554, 0.01251855, 0.01253489, 0.01255838, 0.01257696", \
+          "0.01195688, 0.012281, 0.01234911, 0.01238777, 0.01243861, 0.01246306, 0.01248073", \
+          "0.01189557, 0.01222148, 0.012283, 0.01234808, 0.01236258, 0.01238528, 0.01240225", \
+          "0.01183534, 0.01215828, 0.0122254, 0.01229738, 0.0123422, 0.0123668, 0.01238361", \
+          "0.01183833, 0.01214923, 0.01221531, 0.01226157, 0.01229404, 0.01231835, 0.01233442", \
+          "0.01204499, 0.01233694, 0.01240775, 0.01247281, 0.01250011, 0.0125295, 0.01254842", \
+          "0.01266514, 0.01293002, 0.0129924, 0.01305082, 0.01306799, 0.0131002, 0.01312289" \
           );
         }
       }

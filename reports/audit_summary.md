@@ -105,3 +105,53 @@ The cost of each characterised cell is given below (transients simulated in this
 | sg13g2_sdfbbp_1 | 8 | 0 | 0.0 s |
 
 Arcs left out of the library: none.
+
+## Constraint tables
+
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+
+The cost of each characterised cell is given below (searches and transients simulated in this run and their ngspice CPU; cached sessions count zero).
+
+| cell | checks | searches | transients | ngspice CPU |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 6 | 386 | 2580 | 622.0 s |
+| sg13g2_dfrbpq_2 | 6 | 412 | 2705 | 581.2 s |
+| sg13g2_sdfbbp_1 | 13 | 3494 | 21331 | 7798.3 s |
+
+The worst unseen error of each cell against its limit is given below.
+
+| cell | worst unseen error |
+|---|---|
+| sg13g2_dfrbp_1 | 10.03 ps of 10.57 ps |
+| sg13g2_dfrbpq_2 | 9.53 ps of 10.42 ps |
+| sg13g2_sdfbbp_1 | 15.72 ps of 16.45 ps |
+
+Checks left out of the library: none.
+
+## Internal power
+
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+
+The groups and the cost of the input pins' own runs are given below (output groups come from the delay runs; cached sessions count zero).
+
+| cell | output groups | input groups | transients | ngspice CPU |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 4 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | 2 | 16 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | 8 | 208 | 0 | 0.0 s |
+
+The second method is given below: one rise_power point of each cell's clock arc against a run of the same side state four times as long, within 5%, with the fall_power of that point beside it.
+
+| cell | arc | slew, load | table | long run | error | fall_power there |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK->Q rising_edge | 0.0186, 0.3 | 0.010686 | 0.010746 | 0.56% | 0.010816 |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge | 0.0186, 0.3 | 0.019739 | 0.019803 | 0.32% | 0.02 |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.0186, 0.3 | 0.011942 | 0.01202 | 0.65% | 0.011327 |
+
+Between the grid points, the event energy at every cell centre that the delay check ran is held against the table's interpolation within 5% or 0.1 fJ. The worst of each cell is given below; a miss is reported here and is not an accuracy gate of the specification.
+
+| cell | table | centre (slew, load) | error against its limit |
+|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK->Q rising_edge rise | 0.1353, 0.0864 | 0.481 fJ of 0.995 fJ |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge rise | 0.9519, 0.144 | 0.655 fJ of 0.975 fJ |
+| sg13g2_sdfbbp_1 | CLK->Q_N rising_edge when SCE fall | 0.40725, 0.24 | 0.441 fJ of 1.171 fJ |
