@@ -121,7 +121,7 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
      - figure
      - run
    * - leakage of all six cells at all six corners (792 states, 17 temperatures each)
-     - 672.4 s ngspice CPU, 0.85 s a state
+     - 455.1 s ngspice CPU, 0.57 s a state
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - one session against one process per point
      - 8.64 s against 164.05 s ngspice CPU, ratio 19.0, 204 of 204 points equal
@@ -132,27 +132,27 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
    * - temperature fit of all 792 states, with the corner placement, the second simulation, reports and 36 plots
      - 9.9 s wall
      - ``cutoff-leakage-audit run --publish``, six workers
-   * - delay and slew tables of sg13g2_dfrbp_1
-     - 554 transients, 209.3 s ngspice CPU, 119 s wall
+   * - delay and slew tables of sg13g2_dfrbp_1, with the supply charge of every run
+     - 554 transients, 118.6 s ngspice CPU, 71 s wall
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - one constraint transient inside a session, 10 ps maximum step
      - 80 ms for a 0.54 ns trial at 18.6 ps slews, 0.40 s for 5.5 ns at the largest slews; a reset costs 70 ms, so trials from one held state alter only the sources
      - ``rusage`` in an ngspice pipe session of sg13g2_dfrbp_1
-   * - constraints of sg13g2_dfrbp_1 from an empty cache (384 searches)
-     - 2848 transients, 558.0 s ngspice CPU, 313 s wall, within the 10 min CPU budget
-     - ``cutoff-leakage-audit --build EMPTY --cells sg13g2_dfrbp_1 --corners slow_1p08V_125C --jobs 2 constraints``, pinned to two cores
-   * - internal power of sg13g2_dfrbp_1's input pins
-     - 210 transients, 76.9 s ngspice CPU
-     - ``cutoff-leakage-audit --cells sg13g2_dfrbp_1 --corners slow_1p08V_125C power``, two workers
-   * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing of the sample, libraries, read-back checks)
-     - 666 s wall
+   * - constraints of sg13g2_dfrbp_1 from an empty cache (386 searches)
+     - 2580 transients, 526.1 s ngspice CPU, 305 s wall, within the 10 min CPU budget
+     - ``cutoff-leakage-audit run --sample`` in CI, two workers
+   * - internal power of sg13g2_dfrbp_1's input pins, with the second method
+     - 210 transients, 99.3 s ngspice CPU, 52 s wall
+     - ``cutoff-leakage-audit run --sample`` in CI, two workers
+   * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing, constraints and internal power of the sample, libraries, read-back checks)
+     - 784 s wall
      - CI, two cores
    * - tests, sign-off of the sample with its four faults, sign-off of the library
-     - 73 s, 191 s and 87 s wall
+     - 55 s, 146 s and 94 s wall
      - CI, two cores
    * - CI as a whole
-     - 1091 s wall, within the 45-minute budget
-     - CI, two cores, commit of the delay tables
+     - 1130 s wall, within the 45-minute budget
+     - CI, two cores, commit of the constraints and internal power
 
 5. Kit median error
 ===================
@@ -794,7 +794,10 @@ stored outputs, from their own runs of every held state whose edge moves no
 output, at the seven slews of ``passive_POWER_7x1ds1``. Energies are in the
 header's capacitance unit times its voltage unit squared (pJ).
 
-The figures of the same run are given below. The second method compares one
+The figures of the same run are given below; the input-pin runs were cached
+there, so their transients and CPU are those of the run that simulated them (CI
+for sg13g2_dfrbp_1, an earlier ``cutoff-leakage-audit --jobs 6 run --publish``
+of 2026-12-20 for the other two). The second method compares one
 rise_power point (CLK to Q at 18.6 ps and 300 fF, where the supply settles
 last) with a run of the same side state four times as long; at that point the
 fall_power is close to it, so a swapped edge would not show there, and the
@@ -814,7 +817,7 @@ table within 5% or 0.1 fJ.
    * - sg13g2_dfrbp_1
      - 4
      - 16
-     - 210, 76.9 s
+     - 210, 99.3 s
      - 10.686 fJ, 10.746 fJ (0.56%)
      - 0.481 fJ of 0.995 fJ
    * - sg13g2_dfrbpq_2

@@ -79,7 +79,8 @@ def run(context, sample=False, excluded=(), path=None):
         raise StageError("written library does not read back as measured:\n  " + "\n  ".join(problems))
     for target, _, cells in targets:
         log(f"check: {target} reads back as measured ({len(cells)} cells: when strings, "
-            f"leakage, pin capacitance, and the timing, constraint and internal power tables characterised here)")
+            "leakage, pin capacitance, and the timing, constraint and internal power tables "
+            "characterised here)")
 
 
 def run_committed(context):
