@@ -139,7 +139,7 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
      - 80 ms for a 0.54 ns trial at 18.6 ps slews, 0.40 s for 5.5 ns at the largest slews; a reset costs 70 ms, so trials from one held state alter only the sources
      - ``rusage`` in an ngspice pipe session of sg13g2_dfrbp_1
    * - constraints of sg13g2_dfrbp_1 from an empty cache (386 searches)
-     - 2580 transients, 526.1 s ngspice CPU, 305 s wall, within the 10 min CPU budget
+     - 2580 transients, 526.1 s ngspice CPU (305 s wall) in one CI run and 636.3 s in the next, of the same code; the 10 min CPU budget is met in one of the two, so it stands in ``signoff/pending``
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - internal power of sg13g2_dfrbp_1's input pins, with the second method
      - 210 transients, 99.3 s ngspice CPU, 52 s wall
@@ -151,8 +151,8 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
      - 55 s, 146 s and 94 s wall
      - CI, two cores
    * - CI as a whole
-     - 1130 s wall, within the 45-minute budget
-     - CI, two cores, commit of the constraints and internal power
+     - 1130 s and 1218 s wall in two runs, within the 45-minute budget
+     - CI, two cores, commits of the constraints and internal power
 
 5. Kit median error
 ===================
@@ -921,4 +921,6 @@ the command on the committed library.
 one row each: the non-sequential setup and hold of SET_B against RESET_B on
 sg13g2_sdfbbp_1, the timing and internal power of the latches and the clock
 gate, the clock gate's glitch criterion, the counter with Yosys and OpenSTA, and
-the paths of written cells. ``make test`` prints it.
+the paths of written cells. It also holds the CPU budget of the sample's
+constraints, which one of two CI runs exceeded (section 4). ``make test``
+prints it.
