@@ -692,17 +692,23 @@ are not built and stand in ``signoff/pending``.
 A constraint is the least time between the 50% points of the two edges at which
 the cell stores the right value and the delay of every output that the right
 order moves, taken from the launching edge, stays within 10% of its delay in a
-reference run with the other edge far away. An output that must not move (the
-removal trial) must stay on its side of 50% of VDD through the whole run. Each
+reference run with the other edge far away. The stored value is read once a
+clock-to-output time (1.1 times the reference delay) has passed after the last
+edge as well, because a cell disturbed at the margin can fall back late. An
+output that must not move (the removal trial) must stay on its side of 50% of
+VDD through the whole run. Each
 edge is a straight ramp whose 20 to 80% time is the index slew; where the two
 ramps of a narrow pulse overlap, the lines meet at a peak below the rail. Every
 output carries 1 fF and the maximum time step is 10 ps. Side states are the held
 states from which the two edges in the demanded order reach a held state and
 the reverse order stores otherwise. For setup, recovery and the pulse widths
 the right order must move an output; for hold and removal, side states that
-move one are used where there are any. The side states are ranked at one grid
-point and kept where they come within 3% or 2 ps of the largest, and the table
-holds the largest of those kept.
+move one are used where there are any. The side states are ranked at the
+second point of each index and kept where they come within 3% or 2 ps of the
+largest, and the table holds the largest of those kept. A side state that
+ranking dropped must still pass at the table's value at every grid point, and
+at the table's upper bound at every gated centre; one that fails joins the grid
+and the table is gated again.
 
 Each search places a window from the results found before (the first point of
 a table from the two ramps' length), runs both ends first, widens an end that
@@ -714,9 +720,10 @@ from the same held state change only the input sources, because a reset costs
 about a third of a short transient.
 
 The constraint interpolation gate is applied at the centre of every cell of
-every table, off the grid in both axes and in the last interval too. On the
-diagonal cells a direct search gives the error; at the other centres a run at
-each end of the bound (5% or 2 ps) confirms it. Where a centre misses, a probe
+every table, off the grid in both axes and in the last interval too. At the
+centre of the first cell, where the tables bend most, a direct search gives the
+error; at the other centres a run at each end of the bound (5% or 2 ps)
+confirms it, and an end that does not hold is a miss. Where a centre misses, a probe
 along each axis decides which interval is split, and the new cells are gated in
 turn, for at most four rounds. A table that still misses leaves its check out
 of the library and fails CI.
