@@ -224,3 +224,9 @@ def test_read_back_finds_changed_constraint_and_energy(kit_root, slow_corner, ce
     missing = liberty.check_cell(path, found, powers, arcs=_checks(), energy=_energy()[:1])
     assert missing == ["sg13g2_dfrbp_1: internal_power ('Q', 'CLK', '') is written but was not "
                        "characterised"]
+
+
+def test_timing_group_written_twice_is_caught(kit_root, slow_corner, cell_states, tmp_path):
+    path, found, powers = _timed(kit_root, slow_corner, cell_states, tmp_path, [_arc(), _arc()])
+    problems = liberty.check_cell(path, found, powers, arcs=[_arc()])
+    assert problems == ["sg13g2_dfrbp_1: timing ('Q', 'CLK', 'rising_edge', '') is written twice"]

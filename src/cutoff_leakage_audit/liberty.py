@@ -324,18 +324,25 @@ def _arc_key(related, timing_type, when):
     return (related, timing_type, when or "")
 
 
-def _timing_problems(path, cell, arcs):
-    """Written tables against the characterised ones, value by value."""
-    library = shipped.read_library(path)
-    group = library.get_group("cell", cell)
-    written = {}
+def _written_groups(path, cell, kind, fields):
+    """Tables of every written group of one kind, keyed by pin and the fields' texts,
+    with a problem line for each key written twice."""
+    group = shipped.read_library(path).get_group("cell", cell)
+    written, problems = {}, []
     for pin in group.get_groups("pin"):
         name = str(pin.args[0]).strip('"')
-        for timing in pin.get_groups("timing"):
-            key = (name,) + _arc_key(*(shipped.text(timing[item])
-                                       for item in ("related_pin", "timing_type", "when")))
-            written[key] = {table.group_name: table for table in timing.groups}
-    problems = []
+        for item in pin.get_groups(kind):
+            key = (name,) + tuple(shipped.text(item[field]) or "" for field in fields)
+            if key in written:
+                problems.append(f"{cell}: {kind} {key} is written twice")
+            written[key] = {table.group_name: table for table in item.groups}
+    return written, problems
+
+
+def _timing_problems(path, cell, arcs):
+    """Written tables against the characterised ones, value by value."""
+    written, problems = _written_groups(path, cell, "timing",
+                                        ("related_pin", "timing_type", "when"))
     expected = set()
     for arc in arcs:
         key = (arc["pin"],) + _arc_key(arc["related_pin"], arc["timing_type"], arc.get("when"))
@@ -376,16 +383,7 @@ def _table_problems(name, tables, written):
 
 def _power_problems(path, cell, groups):
     """Written internal_power groups against the characterised ones."""
-    library = shipped.read_library(path)
-    group = library.get_group("cell", cell)
-    written, problems = {}, []
-    for pin in group.get_groups("pin"):
-        name = str(pin.args[0]).strip('"')
-        for power in pin.get_groups("internal_power"):
-            key = (name, shipped.text(power["related_pin"]) or "", shipped.text(power["when"]) or "")
-            if key in written:
-                problems.append(f"{cell}: internal_power {key} is written twice")
-            written[key] = {table.group_name: table for table in power.groups}
+    written, problems = _written_groups(path, cell, "internal_power", ("related_pin", "when"))
     expected = set()
     for item in groups:
         key = (item["pin"], item.get("related_pin") or "", item.get("when") or "")

@@ -146,8 +146,9 @@ def second_method(context, cell, corner, conv, timing, leakage, unit, groups):
     if len(items) == 1 and abs(written["rise_power"]["values"][SECOND_POINT[0]][SECOND_POINT[1]]
                                - value) > 1e-9 * abs(value):
         raise PowerError(f"{cell} second method: the written rise_power is not the run's figure")
-    fall = written.get("fall_power", {}).get("values", [[None] * 7] * 7)[SECOND_POINT[0]][
-        SECOND_POINT[1]]
+    fall = None
+    if "fall_power" in written:
+        fall = written["fall_power"]["values"][SECOND_POINT[0]][SECOND_POINT[1]]
     error = abs(value - direct) / abs(direct)
     return {"arc": f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}",
             "slew": first, "load": second, "side_state": launch.start.label,
@@ -200,8 +201,9 @@ def input_groups(context, cell, corner, conv, template, leakage, unit, tag="powe
     network = SwitchNetwork(read_subckt(netlist, cell))
     events = input_events(network, cell_states)
     slews = template["indices"][0]
-    load = min(delay.templates(corner.liberty)[next(iter(
-        {arc.template for arc in delay.kit_arcs(corner.liberty, cell)}))].index_2)
+    # Outputs carry the least load of the kit's delay index, as in the delay runs
+    arc = delay.kit_arcs(corner.liberty, cell)[0]
+    load = min(delay.templates(corner.liberty)[arc.template].index_2)
     nodes = [node["name"] for node in delay._ic_nodes(cell_states)]
     version = kitmod.kit_version(context.root)
     jobs = []
