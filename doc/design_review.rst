@@ -409,12 +409,12 @@ were found later, while building, by the command and by scans of one trial.
    * - E1
      - Both Q and Q_N carried the whole energy of one clock event, and OpenSTA adds the internal power of every output pin, so the event would be counted twice.
      - high
-     - Each event's energy is shared equally by the outputs it moves. The command's energy check adds both outputs of the event and agrees (CLK to Q and Q_N: 20.19 fJ each, 40.63 fJ in its own run).
+     - Each event's energy is shared equally by the outputs it moves. The command's energy check adds both outputs of the event and agrees (same run: CLK to Q and Q_N of sg13g2_dfrbp_1, 20.19 fJ each, 40.63 fJ in its own run).
      - the command's energy check on the sample; ``tests/test_power.py::test_share_is_the_mean_per_output_less_leakage``
    * - E2
      - The 10% push-out criterion is stricter than a stored-value one, so a value might still work 30% short of it and the command's test would fail.
      - high
-     - Kept, because it is the specification's criterion. The command's test on the sample shows each kind disturbed 30% short (setup of D rise at 18.6 and 516 ps: 410.1 ps in the table, works at 430.6 ps, disturbed at 287.1 ps).
+     - Kept, because it is the specification's criterion. The command's test shows each kind disturbed 30% short (``signoff run signoff/seq_library.toml -v``, 2026-12-20: setup of D rising on sg13g2_dfrbp_1 at 18.6 and 516.4 ps, 410.0 ps in the table, works at 430.5 ps, disturbed at 287.0 ps).
      - the command's constraint check in CI
    * - E3
      - Only the three diagonal cell centres were gated, so six of nine cells, and the off-diagonal cells a refinement makes, were never checked.
