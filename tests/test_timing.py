@@ -87,17 +87,17 @@ def test_centres_and_refinement():
 # ============================================================================
 
 def test_conventions_from_the_kit_header(kit_root, slow_corner):
-    conv = delay.conventions(kit.read_header(slow_corner.liberty))
-    assert conv.time_unit == 1e-9 and conv.load_unit == 1e-12
+    conventions = delay.read_conventions(kit.read_header(slow_corner.liberty))
+    assert conventions.time_unit == 1e-9 and conventions.load_unit == 1e-12
     # 20 to 80% in 18.6 ps: the full ramp is 31 ps
-    assert conv.ramp(0.0186, "rise") == pytest.approx(0.031)
-    assert conv.input_threshold == {"rise": 0.5, "fall": 0.5}
+    assert conventions.ramp(0.0186, "rise") == pytest.approx(0.031)
+    assert conventions.input_threshold == {"rise": 0.5, "fall": 0.5}
 
 
 def test_unknown_units_are_refused():
     header = {"time_unit": '"1fs"', "capacitive_load_unit": "1,pf"}
     with pytest.raises(delay.TimingError, match="units"):
-        delay.conventions(header)
+        delay.read_conventions(header)
 
 
 @pytest.mark.parametrize("load_pf, step", [(0.001, 4.3), (0.0234, 11.02), (0.3, 30.0), (0.0, 4.0)])
@@ -213,12 +213,12 @@ def test_one_run_agrees_with_a_hand_deck(kit_root, ngspice, slow_corner, cell_st
     network = SwitchNetwork(read_subckt(path, "sg13g2_dfrbp_1"))
     arc = next(arc for arc in _arcs(kit_root, "sg13g2_dfrbp_1") if arc.name == "CLK->Q rising_edge")
     (launch,) = delay.launches(network, found, arc, "rise")
-    conv = delay.conventions(kit.read_header(slow_corner.liberty))
-    nodes = [node["name"] for node in delay._ic_nodes(found)]
-    run = delay.make_run(0, launch, 0.0186, 0.108, conv, slow_corner.vdd, nodes)
+    conventions = delay.read_conventions(kit.read_header(slow_corner.liberty))
+    nodes = [node["name"] for node in delay.initial_nodes(found)]
+    run = delay.make_run(0, launch, 0.0186, 0.108, conventions, slow_corner.vdd, nodes)
     result = delay.simulate({"root": kit_root, "build": tmp_path, "cell_states": found,
                              "corner": slow_corner, "netlist": path, "kit_version": "test",
-                             "runs": [run], "conventions": conv, "tag": "hand"})
+                             "runs": [run], "conventions": conventions, "tag": "hand"})
     values = result["runs"][0]["values"]
     assert values["d_q"] == pytest.approx(0.7330, rel=0.005)
     assert values["s_q"] == pytest.approx(0.6801, rel=0.005)
@@ -238,11 +238,11 @@ class _Launch:
 
 
 def _plan(launches):
-    conv = delay.Conventions(1e-9, 1e-12, {"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.5},
+    conventions = delay.Conventions(1e-9, 1e-12, {"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.5},
                              {"rise": 0.2, "fall": 0.2}, {"rise": 0.8, "fall": 0.8}, 1.0)
     cell_states = type("States", (), {"storage_nodes": [], "outputs": ["Q"], "cell": "cell"})()
     corner = type("Corner", (), {"vdd": 1.08, "name": "corner"})()
-    return delay.CellPlan("cell", corner, cell_states, None, conv, None, [], [],
+    return delay.CellPlan("cell", corner, cell_states, None, conventions, None, [], [],
                           {launch.key: delay.Series(launch) for launch in launches})
 
 

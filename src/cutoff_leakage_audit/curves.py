@@ -189,18 +189,19 @@ def floor_fit(temps, logs):
         rates = numpy.atleast_1d(rates)
         terms = numpy.exp(rates[:, None] * (temps[None, :] - RATE_ORIGIN))
         weights = 1 / powers ** 2
-        s11 = weights.sum()
-        s12 = (weights * terms).sum(axis=1)
-        s22 = (weights * terms ** 2).sum(axis=1)
-        b1 = (weights * powers).sum()
-        b2 = (weights * terms * powers).sum(axis=1)
-        det = s11 * s22 - s12 ** 2
+        # Normal equations of the weighted least squares in (floor, scale)
+        weight_sum = weights.sum()
+        cross_sum = (weights * terms).sum(axis=1)
+        term_square_sum = (weights * terms ** 2).sum(axis=1)
+        power_sum = (weights * powers).sum()
+        term_power_sum = (weights * terms * powers).sum(axis=1)
+        determinant = weight_sum * term_square_sum - cross_sum ** 2
         with numpy.errstate(divide="ignore", invalid="ignore"):
-            floor = (b1 * s22 - b2 * s12) / det
-            scale = (s11 * b2 - s12 * b1) / det
+            floor = (power_sum * term_square_sum - term_power_sum * cross_sum) / determinant
+            scale = (weight_sum * term_power_sum - cross_sum * power_sum) / determinant
             negative = floor < 0
             floor = numpy.where(negative, 0.0, floor)
-            scale = numpy.where(negative, b2 / s22, scale)
+            scale = numpy.where(negative, term_power_sum / term_square_sum, scale)
             model = floor[:, None] + scale[:, None] * terms
             cost = numpy.where((model > 0).all(axis=1) & (scale > 0),
                                ((numpy.log(numpy.where(model > 0, model, 1.0)) - logs[None, :]

@@ -228,6 +228,13 @@ def text(value):
     return str(value).strip().strip('"')
 
 
+def numbers(value):
+    """Floats of an index or values attribute, quoted and comma-separated as Liberty has them."""
+    parts = value if isinstance(value, list) else [value]
+    return [float(item) for part in parts
+            for item in str(part).strip('"').replace(",", " ").split()]
+
+
 @lru_cache(maxsize=16)
 def _parse_file(path, stamp):
     try:

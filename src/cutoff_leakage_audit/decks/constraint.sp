@@ -12,7 +12,7 @@
 {% for pin in inputs %}
 .param l0_{{ pin }}=0 l1_{{ pin }}=0 l2_{{ pin }}=0 ta_{{ pin }}=1p tb_{{ pin }}=2p tc_{{ pin }}=3p td_{{ pin }}=4p
 {% endfor %}
-{% for node in ic_nodes %}
+{% for node in initial_nodes %}
 .param {{ node.param }}=0
 {% endfor %}
 
@@ -29,7 +29,7 @@ CLOAD_{{ pin }} {{ pin }} 0 {load}
 {% endfor %}
 
 * Held state at time zero
-.ic {% for node in ic_nodes %}v({{ node.probe }})={vdd*{{ node.param }}} {% endfor %}
+.ic {% for node in initial_nodes %}v({{ node.probe }})={vdd*{{ node.param }}} {% endfor %}
 
 .options temp={{ '%g' % corner.temp }}
 

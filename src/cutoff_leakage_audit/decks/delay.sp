@@ -11,7 +11,7 @@
 {% for pin in inputs %}
 .param a_{{ pin }}=0 b_{{ pin }}=0
 {% endfor %}
-{% for node in ic_nodes %}
+{% for node in initial_nodes %}
 .param {{ node.param }}=0
 {% endfor %}
 
@@ -28,7 +28,7 @@ CLOAD_{{ pin }} {{ pin }} 0 {load}
 {% endfor %}
 
 * Held state at time zero
-.ic {% for node in ic_nodes %}v({{ node.probe }})={vdd*{{ node.param }}} {% endfor %}
+.ic {% for node in initial_nodes %}v({{ node.probe }})={vdd*{{ node.param }}} {% endfor %}
 
 .control
 set num_threads=1
@@ -42,8 +42,8 @@ alterparam load={{ '%.6g' % run.load_pf }}p
 alterparam a_{{ pin }}={{ run.start[pin] }}
 alterparam b_{{ pin }}={{ run.end[pin] }}
 {% endfor %}
-{% for node in ic_nodes %}
-alterparam {{ node.param }}={{ run.ic[node.name] }}
+{% for node in initial_nodes %}
+alterparam {{ node.param }}={{ run.initial[node.name] }}
 {% endfor %}
 reset
 option temp={{ '%g' % corner.temp }}

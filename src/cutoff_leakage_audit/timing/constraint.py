@@ -95,23 +95,19 @@ def kit_checks(liberty_path, cell):
     for pin in group.get_groups("pin"):
         name = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
-            timing_type = _text(timing["timing_type"])
+            timing_type = shipped.text(timing["timing_type"])
             if timing_type not in BEFORE + AFTER + PULSE:
                 if timing_type in NOT_BUILT:
-                    skipped.append(f"{cell} {name} {timing_type} {_text(timing['related_pin'])}")
+                    skipped.append(f"{cell} {name} {timing_type} {shipped.text(timing['related_pin'])}")
                 continue
             tables = {table.group_name: table for table in timing.groups}
             edges = [edge for edge, kind in EDGE_TABLE.items() if kind in tables]
             if not edges:
                 raise ConstraintError(f"{cell} {name}: a {timing_type} arc without tables")
             template = str(tables[EDGE_TABLE[edges[0]]].args[0]).strip('"')
-            found.append(Check(name, _text(timing["related_pin"]), timing_type,
-                               _text(timing["when"]), _text(timing["sdf_cond"]), edges, template))
+            found.append(Check(name, shipped.text(timing["related_pin"]), timing_type,
+                               shipped.text(timing["when"]), shipped.text(timing["sdf_cond"]), edges, template))
     return found, skipped
-
-
-def _text(value):
-    return None if value is None else str(value).strip('"')
 
 
 def templates(liberty_path):
@@ -121,9 +117,9 @@ def templates(liberty_path):
     for group in library.get_groups("lu_table_template"):
         name = str(group.args[0]).strip('"')
         found[name] = {"name": name,
-                       "variables": [_text(group[key]) for key in ("variable_1", "variable_2")
+                       "variables": [shipped.text(group[key]) for key in ("variable_1", "variable_2")
                                      if group[key] is not None],
-                       "indices": [delay._floats(group[key]) for key in ("index_1", "index_2")
+                       "indices": [shipped.numbers(group[key]) for key in ("index_1", "index_2")
                                    if group[key] is not None]}
     return found
 
@@ -276,13 +272,13 @@ class Drive:
 
     def __init__(self, inputs, vdd, temp):
         self.inputs, self.vdd, self.temp = inputs, vdd, temp
-        self.ic, self.waves = None, {}
+        self.initial, self.waves = None, {}
 
-    def lines(self, ic, waves):
-        if ic != self.ic:
-            self.ic, self.waves = dict(ic), dict(waves)
+    def lines(self, initial, waves):
+        if initial != self.initial:
+            self.initial, self.waves = dict(initial), dict(waves)
             lines = [line for pin in self.inputs for line in _alter(pin, waves[pin])]
-            lines += [f"alterparam {name.lower()}={value}" for name, value in ic.items()]
+            lines += [f"alterparam {name.lower()}={value}" for name, value in initial.items()]
             return lines + ["reset", f"option temp={self.temp:g}"]
         lines = []
         for pin in self.inputs:
@@ -300,7 +296,7 @@ def _source(pin, params, vdd):
     return f"alter @V{pin}[pwl] = [ {text} ]"
 
 
-def trial_commands(scenario, x, ramps, refs, conv, drive, ic, outputs):
+def trial_commands(scenario, x, ramps, refs, conventions, drive, initial, outputs):
     """Source, tran and meas lines of one trial; also its stop and launch times (ns)."""
     times = layout(scenario, x, ramps)
     vdd = drive.vdd
@@ -310,7 +306,7 @@ def trial_commands(scenario, x, ramps, refs, conv, drive, ic, outputs):
                                                 1 if edge.rising else 0))
     waves = {pin: pwl(scenario.start.inputs[pin], sorted(by_pin.get(pin, [])))
              for pin in drive.inputs}
-    lines = drive.lines(ic, waves)
+    lines = drive.lines(initial, waves)
     launch_time = times[scenario.launch]
     last_end = max(centre + ramp / 2 for centre, ramp in zip(times, ramps))
     if scenario.changing:
@@ -326,7 +322,7 @@ def trial_commands(scenario, x, ramps, refs, conv, drive, ic, outputs):
         safe = _safe(pin)
         if pin in scenario.changing:
             edge = "rise" if scenario.changing[pin] else "fall"
-            lines.append(f"meas tran x_{safe} when v({pin})={vdd * conv.output_threshold[edge]:.6g} "
+            lines.append(f"meas tran x_{safe} when v({pin})={vdd * conventions.output_threshold[edge]:.6g} "
                          f"{edge}=1 td={start:.6g}n")
         else:
             kind = "max" if scenario.final[pin] == 0 else "min"
@@ -366,7 +362,7 @@ def read_measures(lines, sent):
     return values, missing, None
 
 
-def judge(scenario, measured, missing, times, refs, vdd, conv):
+def judge(scenario, measured, missing, times, refs, vdd, conventions):
     """True where the trial stored the right value in time; the reason where not.
 
     A garbled or incomplete set of measures raises ConstraintError.
@@ -377,7 +373,7 @@ def judge(scenario, measured, missing, times, refs, vdd, conv):
         if name not in measured:
             raise ConstraintError(f"no value of {name} was printed")
         edge = "rise" if level else "fall"
-        threshold = vdd * conv.output_threshold[edge]
+        threshold = vdd * conventions.output_threshold[edge]
         if pin in scenario.changing:
             name = f"x_{safe}"
             if name in missing:
@@ -535,22 +531,22 @@ RECORD_SPEC = {"cell": str, "corner": str, "searches": [{"point": list,
 
 def _ramps(job, point):
     """Full ramps (ns) of the scenario's two edges at an index point."""
-    conv, scenario = job["conventions"], job["scenario"]
+    conventions, scenario = job["conventions"], job["scenario"]
     ramps = []
     for edge in scenario.edges:
         slew = point[0] if edge.pin == scenario.check.pin else point[1]
-        ramps.append(conv.ramp(slew, "rise" if edge.rising else "fall") * conv.time_unit / 1e-9)
+        ramps.append(conventions.ramp(slew, "rise" if edge.rising else "fall") * conventions.time_unit / 1e-9)
     return ramps
 
 
-def _ic(state, nodes):
+def _initial(state, nodes):
     storage = {**state.storage, **state.outputs}
     return {node["param"]: storage[node["name"]] for node in nodes}
 
 
 def reference(pipe, job, ramp, nodes):
     """Delay (ns) of each output the launching edge moves, with the other edge far away."""
-    scenario, conv, corner = job["scenario"], job["conventions"], job["corner"]
+    scenario, conventions, corner = job["scenario"], job["conventions"], job["corner"]
     start = scenario.before_launch
     edge = scenario.edges[scenario.launch]
     centre = PAD_NS + ramp / 2
@@ -559,12 +555,12 @@ def reference(pipe, job, ramp, nodes):
         ramps = [(centre - ramp / 2, centre + ramp / 2, 1 if edge.rising else 0)]
         waves = {pin: pwl(start.inputs[pin], ramps if pin == edge.pin else [])
                  for pin in job["cell_states"].inputs}
-        lines = job["drive"].lines(_ic(start, nodes), waves)
+        lines = job["drive"].lines(_initial(start, nodes), waves)
         lines.append(f"tran 1p {stop:.6g}n 0 {MAX_STEP_PS:g}p")
         for pin, rises in scenario.changing.items():
             kind = "rise" if rises else "fall"
             lines.append(f"meas tran x_{_safe(pin)} when v({pin})="
-                         f"{corner.vdd * conv.output_threshold[kind]:.6g} {kind}=1 "
+                         f"{corner.vdd * conventions.output_threshold[kind]:.6g} {kind}=1 "
                          f"td={centre - ramp / 2:.6g}n")
         values, missing, error = read_measures(pipe.send(lines), lines)
         job["transients"] += 1
@@ -587,12 +583,12 @@ def characterise(job):
     """Worker entry: the searches of one side state of one table, in one ngspice session."""
     cell_states, corner, scenario = job["cell_states"], job["corner"], job["scenario"]
     netlist_text = job["netlist"].read_text()
-    nodes = delay._ic_nodes(cell_states)
+    nodes = delay.initial_nodes(cell_states)
     deck = session.render(
         "constraint.sp", cell=cell_states.cell, corner=corner, kit_version=job["kit_version"],
         netlist_sha=kitmod.sha256_text(netlist_text), netlist_path="cell.sp",
         inputs=cell_states.inputs, outputs=cell_states.outputs, ports=cell_states.ports,
-        ic_nodes=nodes)
+        initial_nodes=nodes)
     spec = {"check": scenario.check.name, "edge": scenario.edge, "scenario": scenario.spec(),
             "points": job["points"], "known": sorted([list(point), value]
                                                      for point, value in job["known"].items()),
@@ -661,9 +657,9 @@ def _point_text(point):
 
 
 def _search_point(pipe, job, point, ramps, ref, nodes, known):
-    scenario, conv, corner = job["scenario"], job["conventions"], job["corner"]
+    scenario, conventions, corner = job["scenario"], job["conventions"], job["corner"]
     cell_states = job["cell_states"]
-    ic = _ic(scenario.start, nodes)
+    initial = _initial(scenario.start, nodes)
     window = job.get("windows", {}).get(tuple(point))
     confirm = False
     if window is None:
@@ -678,13 +674,13 @@ def _search_point(pipe, job, point, ramps, ref, nodes, known):
     low = window[0] if floor is None else max(window[0], floor)
 
     def trial(x):
-        lines, times = trial_commands(scenario, x, ramps, ref, conv, job["drive"], ic,
+        lines, times = trial_commands(scenario, x, ramps, ref, conventions, job["drive"], initial,
                                       cell_states.outputs)
         values, missing, error = read_measures(pipe.send(lines), lines)
         job["transients"] += 1
         if error:
             raise ConstraintError(f"trial at {x * 1000:.2f} ps: {error}")
-        verdict, _ = judge(scenario, values, missing, times, ref, corner.vdd, conv)
+        verdict, _ = judge(scenario, values, missing, times, ref, corner.vdd, conventions)
         return verdict
 
     # A bound to confirm: both ends hold, and no number inside is needed; an end that
@@ -788,7 +784,7 @@ class CellPlan:
     corner: object
     cell_states: object
     netlist: object
-    conv: object
+    conventions: object
     tables: list
     skipped: list
     templates: list
@@ -831,7 +827,7 @@ def plan_cell(context, cell, corner):
                                     None if pulse else list(indices[1])))
     used = [found[name] for name in sorted({check.template for check in checks})]
     return CellPlan(cell, corner, cell_states, netlist,
-                    delay.conventions(kitmod.read_header(corner.liberty)), tables, skipped, used)
+                    delay.read_conventions(kitmod.read_header(corner.liberty)), tables, skipped, used)
 
 
 def _run(context, wanted, tag):
@@ -841,7 +837,7 @@ def _run(context, wanted, tag):
     for number, (plan, table, which, points, windows) in enumerate(wanted):
         jobs.append({"root": context.root, "build": context.build, "cell_states": plan.cell_states,
                      "corner": plan.corner, "netlist": plan.netlist, "kit_version": version,
-                     "conventions": plan.conv, "scenario": table.scenarios[which],
+                     "conventions": plan.conventions, "scenario": table.scenarios[which],
                      "index_1": table.index_1, "index_2": table.index_2,
                      "known": dict(table.values.get(which, {})), "points": [list(p) for p in points],
                      "windows": windows, "tag": f"constraint_{tag}_{number}"})
@@ -1265,7 +1261,7 @@ def write_reports(context, results, left_out, command):
                   "cell's centre), the worst error of a searched point against its limit, and "
                   "the transients of the table's searches in this run (references aside; cached "
                   "sessions count zero).", ""]
-        lines += delay._table(["check", "table", "side states kept", "index",
+        lines += delay.markdown_table(["check", "table", "side states kept", "index",
                                "rounds adding points", "unseen points searched",
                                "unseen bounds confirmed", "worst unseen error",
                                "search transients"], rows)
@@ -1279,13 +1275,13 @@ def write_reports(context, results, left_out, command):
         cost.append([result["cell"], len(result["checks"]), result["searches"],
                      result["transients"], f"{result['cpu_s']:.1f} s"])
     if results:
-        table = delay._table(["cell", "checks", "searches", "transients", "ngspice CPU"], cost)
+        table = delay.markdown_table(["cell", "checks", "searches", "transients", "ngspice CPU"], cost)
         lines += ["", "The cost of each cell is given below (cached sessions count zero).", ""] + table
         summary += ["The cost of each characterised cell is given below (searches and transients "
                     "simulated in this run and their ngspice CPU; cached sessions count zero).",
                     ""] + table
         summary += ["", "The worst unseen error of each cell against its limit is given below.",
-                    ""] + delay._table(["cell", "worst unseen error"], worst_rows)
+                    ""] + delay.markdown_table(["cell", "worst unseen error"], worst_rows)
     lines += ["", "Checks left out of the library:", ""] + ([f"- {text}" for text in left_out]
                                                            or ["- none"])
     summary += ["", "Checks left out of the library: " + ("; ".join(left_out) or "none") + "."]

@@ -65,7 +65,7 @@ class Conventions:
         return slew / self.derate / (self.slew_high[edge] - self.slew_low[edge])
 
 
-def conventions(header):
+def read_conventions(header):
     def number(key):
         if key not in header:
             raise TimingError(f"the kit header lacks {key}")
@@ -93,20 +93,14 @@ class Template:
     index_2: list
 
 
-def _floats(value):
-    parts = value if isinstance(value, list) else [value]
-    return [float(item) for part in parts
-            for item in str(part).strip('"').replace(",", " ").split()]
-
-
 def templates(liberty_path):
     library = shipped.read_library(liberty_path)
     found = {}
     for group in library.get_groups("lu_table_template"):
         name = str(group.args[0]).strip('"')
-        variables = tuple(_text(group[key]) for key in ("variable_1", "variable_2")
+        variables = tuple(shipped.text(group[key]) for key in ("variable_1", "variable_2")
                           if group[key] is not None)
-        indices = [_floats(value) for value in (group["index_1"], group["index_2"])
+        indices = [shipped.numbers(value) for value in (group["index_1"], group["index_2"])
                    if value is not None]
         if len(indices) == 2:
             found[name] = Template(name, variables, indices[0], indices[1])
@@ -137,10 +131,10 @@ def kit_arcs(liberty_path, cell):
         raise TimingError(f"{liberty_path}: no cell {cell}")
     arcs = []
     for pin in group.get_groups("pin"):
-        if _text(pin["direction"]) != "output":
+        if shipped.text(pin["direction"]) != "output":
             continue
         for timing in pin.get_groups("timing"):
-            timing_type = _text(timing["timing_type"]) or "combinational"
+            timing_type = shipped.text(timing["timing_type"]) or "combinational"
             if timing_type not in ARC_TYPES:
                 continue
             tables = {table.group_name: table for table in timing.groups}
@@ -148,14 +142,10 @@ def kit_arcs(liberty_path, cell):
             if not edges:
                 raise TimingError(f"{cell} {pin.args[0]}: a {timing_type} arc without tables")
             template = str(tables[EDGE_TABLES[edges[0]][0]].args[0]).strip('"')
-            arcs.append(Arc(str(pin.args[0]).strip('"'), _text(timing["related_pin"]),
-                            timing_type, _text(timing["when"]), _text(timing["sdf_cond"]),
+            arcs.append(Arc(str(pin.args[0]).strip('"'), shipped.text(timing["related_pin"]),
+                            timing_type, shipped.text(timing["when"]), shipped.text(timing["sdf_cond"]),
                             edges, template))
     return arcs
-
-
-def _text(value):
-    return None if value is None else str(value).strip('"')
 
 
 # ============================================================================
@@ -228,22 +218,22 @@ def max_step_ps(load_pf):
     return min(STEP_MAX_PS, max(STEP_MIN_PS, STEP_MIN_PS + STEP_PS_PER_FF * load_pf * 1000))
 
 
-def make_run(number, launch, slew, load, conv, vdd, nodes, extension=0):
+def make_run(number, launch, slew, load, conventions, vdd, nodes, extension=0):
     """One transient: the launch's edge at an input slew and a load, in Liberty units."""
     pin_edge = "rise" if launch.rising else "fall"
-    ramp = conv.ramp(slew, pin_edge)
-    ramp_ns = ramp * conv.time_unit / 1e-9
-    load_pf = load * conv.load_unit / 1e-12
+    ramp = conventions.ramp(slew, pin_edge)
+    ramp_ns = ramp * conventions.time_unit / 1e-9
+    load_pf = load * conventions.load_unit / 1e-12
     measures = []
     for output, rises in launch.outputs.items():
         edge = "rise" if rises else "fall"
         safe = re.sub(r"\W", "_", output).lower()
         measures.append({"name": f"d_{safe}", "trig": launch.pin,
-                         "trig_v": vdd * conv.input_threshold[pin_edge], "trig_edge": pin_edge,
-                         "targ": output, "targ_v": vdd * conv.output_threshold[edge],
+                         "trig_v": vdd * conventions.input_threshold[pin_edge], "trig_edge": pin_edge,
+                         "targ": output, "targ_v": vdd * conventions.output_threshold[edge],
                          "targ_edge": edge})
-        first, second = ((conv.slew_low[edge], conv.slew_high[edge]) if rises
-                         else (conv.slew_high[edge], conv.slew_low[edge]))
+        first, second = ((conventions.slew_low[edge], conventions.slew_high[edge]) if rises
+                         else (conventions.slew_high[edge], conventions.slew_low[edge]))
         measures.append({"name": f"s_{safe}", "trig": output, "trig_v": vdd * first,
                          "trig_edge": edge, "targ": output, "targ_v": vdd * second,
                          "targ_edge": edge})
@@ -265,11 +255,11 @@ def make_run(number, launch, slew, load, conv, vdd, nodes, extension=0):
         "extension": extension,
         "max_step_ps": max_step_ps(load_pf),
         "start": dict(launch.start.inputs), "end": dict(launch.end),
-        "ic": {node: storage[node] for node in nodes}, "measures": measures,
+        "initial": {node: storage[node] for node in nodes}, "measures": measures,
     }
 
 
-def _ic_nodes(cell_states):
+def initial_nodes(cell_states):
     nodes = []
     for node in cell_states.storage_nodes:
         nodes.append({"name": node, "probe": f"xdut.{node}", "param": "ic_" + re.sub(r"\W", "_", node)})
@@ -283,10 +273,10 @@ def delay_deck(cell_states, corner, netlist_text, kit_version, runs):
         "delay.sp", cell=cell_states.cell, corner=corner, kit_version=kit_version,
         netlist_sha=kitmod.sha256_text(netlist_text), netlist_path="cell.sp",
         inputs=cell_states.inputs, outputs=cell_states.outputs, ports=cell_states.ports,
-        ic_nodes=_ic_nodes(cell_states), t1_ns=T1_NS, runs=runs)
+        initial_nodes=initial_nodes(cell_states), t1_ns=T1_NS, runs=runs)
 
 
-def parse_runs(text, runs, conv, log_path="deck.log"):
+def parse_runs(text, runs, conventions, log_path="deck.log"):
     """Delay and transition of every measured output per run, in Liberty time units."""
     blocks, ended, before = session.split_blocks(text, _MARKER)
     void = session.first_error("\n".join(before))
@@ -318,8 +308,8 @@ def parse_runs(text, runs, conv, log_path="deck.log"):
             if measure.get("raw"):
                 record["values"][measure["name"]] = found[measure["name"]]
                 continue
-            scale = conv.derate if measure["name"].startswith("s_") else 1.0
-            record["values"][measure["name"]] = found[measure["name"]] * scale / conv.time_unit
+            scale = conventions.derate if measure["name"].startswith("s_") else 1.0
+            record["values"][measure["name"]] = found[measure["name"]] * scale / conventions.time_unit
         if not record["error"]:
             for name, value in record["values"].items():
                 if name.startswith("s_") and value <= 0:
@@ -434,7 +424,7 @@ class CellPlan:
     corner: object
     cell_states: object
     netlist: object
-    conv: Conventions
+    conventions: Conventions
     template: Template
     arcs: list
     envelopes: list
@@ -468,7 +458,7 @@ def plan_cell(context, cell, corner, related=None):
             for launch in items:
                 series.setdefault(launch.key, Series(launch))
     return CellPlan(cell, corner, cell_states, netlist,
-                    conventions(kitmod.read_header(corner.liberty)), template, arcs, envelopes,
+                    read_conventions(kitmod.read_header(corner.liberty)), template, arcs, envelopes,
                     series)
 
 
@@ -495,14 +485,14 @@ def _simulate(context, wanted, tag):
         ordered = list(requests.values())
         jobs = []
         for number, (plan, key, items) in enumerate(ordered):
-            nodes = [node["name"] for node in _ic_nodes(plan.cell_states)]
+            nodes = [node["name"] for node in initial_nodes(plan.cell_states)]
             launch = plan.series[key].launch
-            runs = [make_run(index, launch, first, second, plan.conv, plan.corner.vdd, nodes, level)
+            runs = [make_run(index, launch, first, second, plan.conventions, plan.corner.vdd, nodes, level)
                     for index, ((first, second), level) in enumerate(items)]
             jobs.append({"root": context.root, "build": context.build,
                          "cell_states": plan.cell_states, "corner": plan.corner,
                          "netlist": plan.netlist, "kit_version": version, "runs": runs,
-                         "conventions": plan.conv, "tag": f"{tag}{extension}_{number}"})
+                         "conventions": plan.conventions, "tag": f"{tag}{extension}_{number}"})
         pending = []
         for (plan, key, items), job, result in zip(ordered, jobs,
                                                    session.run_pool(simulate, jobs, context.jobs)):
@@ -747,8 +737,8 @@ def _energy(plan, envelope, point, launches):
         charged = 0.0
         for pin, level in launch.start.outputs.items():
             final = values[f"f_{re.sub(r'[^0-9A-Za-z_]', '_', pin).lower()}"]
-            charged += point[1] * plan.conv.load_unit * vdd * max(0.0, final - vdd * level)
-        run = make_run(0, launch, point[0], point[1], plan.conv, vdd, [])
+            charged += point[1] * plan.conventions.load_unit * vdd * max(0.0, final - vdd * level)
+        run = make_run(0, launch, point[0], point[1], plan.conventions, vdd, [])
         found.append([-vdd * values["q_vdd"] - charged, (run["stop_ns"] - T1_NS) * 1e-9,
                       launch.start.index, len(launch.outputs)])
     return found
@@ -846,7 +836,7 @@ def _ps(value):
     return f"{value * 1000:.2f} ps"
 
 
-def _table(header, rows):
+def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return lines
@@ -896,16 +886,16 @@ def write_reports(context, results, left_out, command):
         lines += ["", f"## {result['cell']} at {result['corner']}", "",
                   "The arcs are given below with their side states, index and worst error at a "
                   "cell centre against its limit.", ""]
-        lines += _table(["arc", "edge", "side states kept", "index", "points added",
+        lines += markdown_table(["arc", "edge", "side states kept", "index", "points added",
                          "worst delay error", "worst slew error"], _arc_rows(result))
         cost.append([result["cell"], len(result["arcs"]), result["transients"],
                      f"{result['cpu_s']:.1f} s"])
     if results:
         summary += ["The cost of each characterised cell is given below (transients simulated in "
                     "this run and their ngspice CPU; cached sessions count zero).", ""]
-        summary += _table(["cell", "arcs", "transients", "ngspice CPU"], cost)
+        summary += markdown_table(["cell", "arcs", "transients", "ngspice CPU"], cost)
         lines += ["", "The cost of each cell is given below.", ""]
-        lines += _table(["cell", "arcs", "transients", "ngspice CPU"], cost)
+        lines += markdown_table(["cell", "arcs", "transients", "ngspice CPU"], cost)
     lines += ["", "Arcs left out of the library:", ""] + ([f"- {text}" for text in left_out]
                                                          or ["- none"])
     summary += ["", "Arcs left out of the library: " + ("; ".join(left_out) or "none") + "."]

@@ -32,9 +32,9 @@ def power_templates(liberty_path):
     library = shipped.read_library(liberty_path)
     found = {}
     for group in library.get_groups("power_lut_template"):
-        variables = [delay._text(group[key]) for key in ("variable_1", "variable_2")
+        variables = [shipped.text(group[key]) for key in ("variable_1", "variable_2")
                      if group[key] is not None]
-        indices = [delay._floats(group[key]) for key in ("index_1", "index_2")
+        indices = [shipped.numbers(group[key]) for key in ("index_1", "index_2")
                    if group[key] is not None]
         found[str(group.args[0]).strip('"')] = {"name": str(group.args[0]).strip('"'),
                                                 "variables": variables, "indices": indices}
@@ -44,12 +44,12 @@ def power_templates(liberty_path):
     return found
 
 
-def energy_unit(conv, header):
+def energy_unit(conventions, header):
     """Joules per Liberty energy unit: the capacitive load unit times the voltage unit squared."""
     volts = {"1V": 1.0, "1mV": 1e-3}.get(str(header.get("voltage_unit", "")).strip('"'))
     if volts is None:
         raise PowerError(f"voltage unit {header.get('voltage_unit')!r} is not one this writer knows")
-    return conv.load_unit * volts * volts
+    return conventions.load_unit * volts * volts
 
 
 def leakage_w(context, cell, corner):
@@ -103,7 +103,7 @@ SECOND_TOLERANCE = 0.05
 SECOND_POINT = (0, -1)          # least slew and largest load, the slowest to settle
 
 
-def second_method(context, cell, corner, conv, timing, leakage, unit, groups):
+def second_method(context, cell, corner, conventions, timing, leakage, unit, groups):
     """One rise_power point of a clock arc against a run four times as long.
 
     The table's figure comes from the delay run; the second run of the same side state
@@ -123,17 +123,17 @@ def second_method(context, cell, corner, conv, timing, leakage, unit, groups):
                     and item.arc.timing_type == arc["timing_type"] and item.edge == "rise"
                     and item.arc.when == arc.get("when"))
     launch = next(item for item in envelope.launches if item.start.index == start)
-    nodes = [node["name"] for node in delay._ic_nodes(plan.cell_states)]
-    run = delay.make_run(0, launch, first, second, conv, corner.vdd, nodes, extension=2)
+    nodes = [node["name"] for node in delay.initial_nodes(plan.cell_states)]
+    run = delay.make_run(0, launch, first, second, conventions, corner.vdd, nodes, extension=2)
     job = {"root": context.root, "build": context.build, "cell_states": plan.cell_states,
            "corner": corner, "netlist": plan.netlist,
-           "kit_version": kitmod.kit_version(context.root), "runs": [run], "conventions": conv,
+           "kit_version": kitmod.kit_version(context.root), "runs": [run], "conventions": conventions,
            "tag": "power_second"}
     result = delay.simulate(job)
     record = result["runs"][0]
     if result.get("error") or record["error"]:
         raise PowerError(f"{cell} second method: {result.get('error') or record['error']}")
-    charged = sum(second * conv.load_unit * corner.vdd
+    charged = sum(second * conventions.load_unit * corner.vdd
                   * max(0.0, record["values"][f"f_{_safe(pin)}"] - corner.vdd * level)
                   for pin, level in launch.start.outputs.items())
     window = (run["stop_ns"] - delay.T1_NS) * 1e-9
@@ -194,7 +194,7 @@ def input_events(network, cell_states):
     return events
 
 
-def input_groups(context, cell, corner, conv, template, leakage, unit, tag="power"):
+def input_groups(context, cell, corner, conventions, template, leakage, unit, tag="power"):
     """internal_power groups of the input pins, one per pin and when, from their own runs."""
     cell_states = states.load(context, cell)
     netlist = context.netlist(cell)
@@ -204,15 +204,15 @@ def input_groups(context, cell, corner, conv, template, leakage, unit, tag="powe
     # Outputs carry the least load of the kit's delay index, as in the delay runs
     arc = delay.kit_arcs(corner.liberty, cell)[0]
     load = min(delay.templates(corner.liberty)[arc.template].index_2)
-    nodes = [node["name"] for node in delay._ic_nodes(cell_states)]
+    nodes = [node["name"] for node in delay.initial_nodes(cell_states)]
     version = kitmod.kit_version(context.root)
     jobs = []
     for number, event in enumerate(events):
-        runs = [delay.make_run(index, event.launch(), slew, load, conv, corner.vdd, nodes)
+        runs = [delay.make_run(index, event.launch(), slew, load, conventions, corner.vdd, nodes)
                 for index, slew in enumerate(slews)]
         jobs.append({"root": context.root, "build": context.build, "cell_states": cell_states,
                      "corner": corner, "netlist": netlist, "kit_version": version, "runs": runs,
-                     "conventions": conv, "tag": f"{tag}_{number}"})
+                     "conventions": conventions, "tag": f"{tag}_{number}"})
     failures, groups, cost = [], {}, {"transients": 0, "cpu_s": 0.0}
     for event, job, result in zip(events, jobs, session.run_pool(delay.simulate, jobs, context.jobs)):
         if not result.get("cached"):
@@ -226,7 +226,7 @@ def input_groups(context, cell, corner, conv, template, leakage, unit, tag="powe
             if record["error"]:
                 failures.append(f"{cell} {run['label']}: {record['error']}")
                 break
-            charged = sum(load * conv.load_unit * corner.vdd
+            charged = sum(load * conventions.load_unit * corner.vdd
                           * max(0.0, record["values"][f"f_{_safe(pin)}"] - corner.vdd * level)
                           for pin, level in event.start.outputs.items())
             window = (run["stop_ns"] - delay.T1_NS) * 1e-9
@@ -263,18 +263,18 @@ def run(context, cells, command="power"):
             continue
         corner = context.corners[name]
         header = kitmod.read_header(corner.liberty)
-        conv = delay.conventions(header)
+        conventions = delay.read_conventions(header)
         found = power_templates(corner.liberty)
-        unit = energy_unit(conv, header)
+        unit = energy_unit(conventions, header)
         for cell in cells:
             leakage = leakage_w(context, cell, corner)
             centres = []
             outputs = output_groups(delay.load(context, cell, name), leakage, unit, centres)
             worst = max(centres, key=lambda item: item["error"] / item["limit"], default=None)
-            inputs, problems, cost = input_groups(context, cell, corner, conv,
+            inputs, problems, cost = input_groups(context, cell, corner, conventions,
                                                   found[INPUT_TEMPLATE], leakage, unit)
             failures += problems
-            second = second_method(context, cell, corner, conv, delay.load(context, cell, name),
+            second = second_method(context, cell, corner, conventions, delay.load(context, cell, name),
                                    leakage, unit, outputs)
             if second["error"] > SECOND_TOLERANCE:
                 failures.append(f"{cell} {second['arc']} rise_power at slew {second['slew']:g}, "
@@ -316,7 +316,7 @@ def write_reports(context, results, command):
         lines += ["", f"## {result['cell']} at {result['corner']}", "",
                   "The first point of each output table (the least slew and load) is given below, "
                   "in the library's energy unit.", ""]
-        lines += delay._table(["pin", "related pin", "when", "rise_power", "fall_power"], [
+        lines += delay.markdown_table(["pin", "related pin", "when", "rise_power", "fall_power"], [
             [group["pin"], group["related_pin"], group["when"] or "",
              *[f"{group['tables'][kind]['values'][0][0]:.5g}" if kind in group["tables"]
                else "none" for kind in ("rise_power", "fall_power")]]
@@ -330,7 +330,7 @@ def write_reports(context, results, command):
     second = ["The second method is given below: one rise_power point of each cell's clock arc "
               "against a run of the same side state four times as long, within 5%, with the "
               "fall_power of that point beside it.", ""]
-    second += delay._table(["cell", "arc", "slew, load", "table", "long run", "error",
+    second += delay.markdown_table(["cell", "arc", "slew, load", "table", "long run", "error",
                             "fall_power there"], checks)
     lines += [""] + second
     centre_rows = [[result["cell"], "none" if not result["centres"] else
@@ -344,12 +344,12 @@ def write_reports(context, results, command):
                "check ran is held against the table's interpolation within 5% or 0.1 fJ. The "
                "worst of each cell is given below; a miss is reported here and is not an "
                "accuracy gate of the specification.", ""]
-    centres += delay._table(["cell", "table", "centre (slew, load)", "error against its limit"],
+    centres += delay.markdown_table(["cell", "table", "centre (slew, load)", "error against its limit"],
                             centre_rows)
     lines += [""] + centres
     summary = ["## Internal power", "", line, ""]
     if rows:
-        table = delay._table(["cell", "output groups", "input groups", "transients",
+        table = delay.markdown_table(["cell", "output groups", "input groups", "transients",
                               "ngspice CPU"], rows)
         summary += ["The groups and the cost of the input pins' own runs are given below (output "
                     "groups come from the delay runs; cached sessions count zero).", ""] + table
