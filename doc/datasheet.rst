@@ -401,6 +401,48 @@ six corners.
      - +0.15% (sg13g2_sdfbbp_1, -30 °C)
      - +2.34% (sg13g2_slgcp_1, 150 °C)
 
+The extrapolated points are given per temperature below, as the worst error of
+the fit's extension over every state of the corner, (fit − direct) / direct.
+They are not gated, because the gate covers -40 to 125 °C only, but a state
+without a direct number at one of them fails the fit stage. The figures come
+from ``cutoff-leakage-audit --jobs 2 fit`` on 2026-12-20 over the same 792
+states at the six corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -55 °C
+     - 140 °C
+     - 150 °C
+   * - typ_1p20V_25C
+     - -2.33% (sg13g2_slgcp_1)
+     - +1.62% (sg13g2_dlhq_1)
+     - +3.60% (sg13g2_dlhq_1)
+   * - typ_1p50V_25C
+     - -0.37% (sg13g2_sdfbbp_1)
+     - +0.87% (sg13g2_dlhq_1)
+     - +1.99% (sg13g2_dlhq_1)
+   * - slow_1p08V_125C
+     - +0.42% (sg13g2_sdfbbp_1)
+     - +1.05% (sg13g2_dlhq_1)
+     - +2.42% (sg13g2_dlhq_1)
+   * - slow_1p35V_125C
+     - +0.60% (sg13g2_slgcp_1)
+     - -1.58% (sg13g2_sdfbbp_1)
+     - -2.95% (sg13g2_sdfbbp_1)
+   * - fast_1p32V_m40C
+     - -4.28% (sg13g2_sdfbbp_1)
+     - -1.90% (sg13g2_sdfbbp_1)
+     - +3.43% (sg13g2_dlhq_1)
+   * - fast_1p65V_m40C
+     - -1.42% (sg13g2_sdfbbp_1)
+     - +1.04% (sg13g2_slgcp_1)
+     - +2.34% (sg13g2_slgcp_1)
+
+The error grows quickly past 150 °C, so a block whose operating point or
+tangent lies there is measured directly (section 10).
+
 The per-kelvin coefficient β = d ln P / dT is reported for every state at 25,
 85 and 125 °C, with the single-exponential slope between 25 and 125 °C. The
 kit's cells lie below the 0.05 to 0.07 per kelvin of "Leakage Power and the
@@ -586,6 +628,110 @@ the dynamic power, which at that θ alone raises it by over 100 K. The tangent
 temperatures of both blocks lie above 125 °C and are flagged as extrapolated in
 ``build/report/thermal.md``.
 
+Where a block's operating point or tangent on the fit lies above 125 °C, its
+figures are solved again on direct runs. The states that the block weights are
+measured at its corner every 10 K from 130 °C to at least 50 K past the tangent
+at θc on the fit, and past the operating point where that lies above 125 °C, at
+most 40 temperatures, in one leakage session per cell with the models loaded
+once. Above 125 °C Pleak is the weighted sum of those runs, with ln Pleak
+linear in T between the measured temperatures and the fit's value at 125 °C as
+the first point. At and below 125 °C the fit is kept. θc, the operating point
+and both tangents are solved with the same runaway test.
+
+The list is not stretched to the tangent at the block's own θ. Well below θc
+that tangent lies far higher (about 160 K above the tangent at θc for the
+register file), where a cell's states need not hold and the figure decides
+nothing about θc. Where it lies past the last direct run it has no direct figure, and the report gives the
+fit's value marked as extrapolated beyond the direct runs. A point without a
+held number inside the list, or an operating point or tangent at θc past the
+last direct run, fails that block's direct figures by name and the
+``thermal`` command with them.
+
+``cutoff-leakage-audit --jobs 2 thermal`` on 2026-12-20 measured both
+committed blocks directly. The die block at fast_1p65V_m40C (mos_ff, 1.65 V)
+is measured over 11 temperatures from 130 to 230 °C, which reaches 50 K past
+its tangent at θc. Its tangent at θ lies within the list and keeps its direct
+figure. The
+figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - die_registers_ff
+     - on the fit
+     - on direct runs
+   * - θc
+     - 36.41 K/W
+     - 37.27 K/W
+   * - tangent at θc
+     - 178.01 °C
+     - 182.90 °C
+   * - tangent at θ = 15 K/W
+     - 209.22 °C
+     - 219.33 °C
+   * - Pleak at 178.01 °C
+     - 966.5 mW
+     - 905.5 mW
+   * - Pleak at 209.22 °C
+     - 2.346 W
+     - 2.030 W
+   * - operating point
+     - 101.652 °C
+     - 101.652 °C
+
+On the direct runs θc is 0.86 K/W (2.4%) higher. The fit's extension
+overstates Pleak by 6.7% at its tangent at θc and by 15.6% at its tangent at
+θ, although its worst state at 150 °C is only 2.3% high at this corner,
+because the slope of ln P falls above 125 °C and the extension keeps the slope
+of 125 °C. The operating point lies below 125 °C and does not change.
+
+The register file at slow_1p08V_125C (mos_ss, 1.08 V) is measured over 17
+temperatures from 130 to 290 °C, 50 K past the highest of its tangents at θc on
+the fit (230.43 °C, best weighting). Every state held at every temperature.
+The same run gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - regfile_1k
+     - θc on the fit
+     - θc on direct runs
+     - difference
+     - tangent at θc, fit / direct
+     - Pleak at the fit's tangent, fit / direct
+   * - equal
+     - 6.087e4 K/W
+     - 6.438e4 K/W
+     - +3516 K/W (+5.78%)
+     - 227.96 / 239.28 °C
+     - 348.7 / 253.8 µW
+   * - worst
+     - 6.013e4 K/W
+     - 6.370e4 K/W
+     - +3573 K/W (+5.94%)
+     - 226.98 / 238.37 °C
+     - 361.2 / 262.2 µW
+   * - best
+     - 6.220e4 K/W
+     - 6.574e4 K/W
+     - +3536 K/W (+5.69%)
+     - 230.43 / 242.30 °C
+     - 338.2 / 246.0 µW
+   * - park
+     - 6.138e4 K/W
+     - 6.498e4 K/W
+     - +3600 K/W (+5.87%)
+     - 229.17 / 241.21 °C
+     - 348.8 / 252.8 µW
+
+On the direct runs θc is 5.7 to 5.9% higher under every weighting, because
+the fit's extension overstates Pleak by 37 to 38% at its tangent at θc, more
+than 100 K past the fit's range. The tangent at θ = 30 K/W lies at 389 to
+392 °C on the fit, past the list, so it has no direct figure and is reported
+only as the fit's extrapolated value. The block is stable at θ on the direct
+runs, since θ lies far below the direct θc, and its operating point of
+85.060 °C lies below 125 °C and does not change.
+
 11. Delay and slew tables
 =========================
 
@@ -611,14 +757,19 @@ At the centre of every cell of every table, off the grid in both axes and in the
 last intervals too, every side state is run directly; the table must lie within
 5% or 2 ps of the slowest delay there, and within 5% or 2 ps of the side states'
 range of slews. Where it does not, the index gains the centre's coordinate on
-the axis whose own midpoint misses, for at most two rounds. The maximum time step
-grows with the load from 4.3 ps at 1 fF to 30 ps, because the measure
-interpolates linearly and a 25 ps edge needs steps of about 5 ps.
+the axis whose own midpoint misses, for at most two rounds. A side state without
+a run at a centre fails its arc by name. The maximum time step grows with the
+load from 4.3 ps at 1 fF to 30 ps, because the measure interpolates linearly and
+a 25 ps edge needs steps of about 5 ps.
 
 The tables of a run from an empty cache, ``cutoff-leakage-audit --cells
 sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfbbp_1 --corners slow_1p08V_125C --jobs
 4 timing`` on 2026-12-20, are summarised below. They equal those of the
-committed library.
+committed library. The worst centre of a cell is the one whose error is the
+largest share of its limit, over every arc, edge and cell centre, for delay and
+slew apart. That run picked it by the largest error alone, so the column comes
+from the same command run again on 2026-12-20 with ``--jobs 2`` and every
+session cached (slow_1p08V_125C), whose tables equal the committed library's.
 
 .. list-table::
    :header-rows: 1
@@ -634,21 +785,21 @@ committed library.
      - 4
      - 1 per CLK edge, 4 for RESET_B
      - 2 loads on CLK to Q_N fall (2.8 and 12.2 fF)
-     - delay 17.2 ps of 32.2 ps, slew 3.90 ps of 4.53 ps
+     - delay 16.6 ps of 21.2 ps (RESET_B to Q_N rise at 57.6 ps and 12.2 fF), slew 3.90 ps of 4.53 ps (CLK to Q rise at 1.885 ns and 12.2 fF)
      - 554
      - 189.9 s
    * - sg13g2_dfrbpq_2
      - 2
      - 1 per CLK edge, 4 for RESET_B
      - none
-     - delay 11.0 ps of 32.0 ps, slew 1.54 ps of 2.83 ps
+     - delay 9.1 ps of 26.0 ps (CLK to Q fall at 951.9 ps and 12.2 fF), slew 1.54 ps of 2.83 ps (CLK to Q rise at 1.885 ns and 12.2 fF)
      - 510
      - 152.6 s
    * - sg13g2_sdfbbp_1
      - 8
      - 4 per CLK edge (2 with SCE), 16 for RESET_B, 32 for SET_B
      - 1 load on SET_B to Q rise; 2 slews and 1 load on both CLK to Q_N fall arcs; 1 slew and 1 load on SET_B to Q_N fall
-     - delay 19.7 ps of 36.9 ps, slew 3.49 ps of 4.06 ps
+     - delay 14.7 ps of 23.6 ps (SET_B to Q_N fall at 951.9 ps and 6.6 fF), slew 3.49 ps of 4.06 ps (CLK to Q_N fall at 251.7 ps and 6.6 fF, with and without ``when SCE``)
      - 6280
      - 3209.6 s
 
@@ -721,12 +872,23 @@ about a third of a short transient.
 
 The constraint interpolation gate is applied at the centre of every cell of
 every table, off the grid in both axes and in the last interval too. At the
-centre of the first cell, where the tables bend most, a direct search gives the
-error; at the other centres a run at each end of the bound (5% or 2 ps)
-confirms it, and an end that does not hold is a miss. Where a centre misses, a probe
-along each axis decides which interval is split, and the new cells are gated in
-turn, for at most four rounds. A table that still misses leaves its check out
-of the library and fails CI.
+centre of the first cell, where the tables bend most, a direct search of every
+kept side state gives the error of the table against the largest. At the other
+centres the bound is confirmed on the written table. With v the table's
+interpolation there and b its bound (5% of v or 2 ps, whichever is larger, with
+no floor), every kept side state must hold at v + b and at least one must fail
+at v − b. Only one side state has to fail, because the table holds the largest
+and a lower side state may pass below it. Where a centre misses, a probe along
+each axis, judged in the same way, decides which interval is split, and the new
+cells are gated in turn, for at most four rounds. A confirmed centre whose table
+value moved by more than 0.1 ps after its gate (a side state joined the grid),
+and a searched centre whose kept side states changed, is gated again in the next
+round, and a centre still ungated after the last round fails its table by name.
+A table that still misses leaves its check out of the library. The check must
+then stand in ``signoff/pending`` under the key
+``cla:left_out:CELL/PIN/TIMING_TYPE/RELATED_PIN`` with its measured error, or
+the run fails; a row under that key for a cell that the run characterised and
+wrote fails the run too, so that a mended check does not stay listed.
 
 The constraint tables of the run ``cutoff-leakage-audit --jobs 6 run --publish``
 on 2026-12-20 (slow_1p08V_125C, six workers) are summarised below. They are the
@@ -801,16 +963,13 @@ stored outputs, from their own runs of every held state whose edge moves no
 output, at the seven slews of ``passive_POWER_7x1ds1``. Energies are in the
 header's capacitance unit times its voltage unit squared (pJ).
 
-The figures of the same run are given below; the input-pin runs were cached
-there, so their transients and CPU are those of the run that simulated them (CI
-for sg13g2_dfrbp_1, an earlier ``cutoff-leakage-audit --jobs 6 run --publish``
-of 2026-12-20 for the other two). The second method compares one
-rise_power point (CLK to Q at 18.6 ps and 300 fF, where the supply settles
-last) with a run of the same side state four times as long; at that point the
-fall_power is close to it, so a swapped edge would not show there, and the
-output groups' edge mapping has its own test. Between the grid points, the
-energy at every cell centre that the delay check ran is held against the
-table within 5% or 0.1 fJ.
+Between the grid points, the energy at every cell centre that the delay check
+ran is held against the table within 5% or 0.1 fJ, and the centre whose error
+is the largest share of that limit is reported. The figures of the run of
+section 12 are given below; the input-pin runs were cached there, so their
+transients and CPU are those of the run that simulated them (CI for
+sg13g2_dfrbp_1, an earlier ``cutoff-leakage-audit --jobs 6 run --publish`` of
+2026-12-20 for the other two).
 
 .. list-table::
    :header-rows: 1
@@ -819,26 +978,67 @@ table within 5% or 0.1 fJ.
      - output groups
      - input groups
      - input-pin transients, ngspice CPU
-     - second method (table, long run)
      - worst centre against its limit
    * - sg13g2_dfrbp_1
      - 4
      - 16
      - 210, 99.3 s
-     - 10.686 fJ, 10.746 fJ (0.56%)
      - 0.481 fJ of 0.995 fJ
    * - sg13g2_dfrbpq_2
      - 2
      - 16
      - 210, 91.4 s
-     - 19.739 fJ, 19.803 fJ (0.32%)
      - 0.655 fJ of 0.975 fJ
    * - sg13g2_sdfbbp_1
      - 8
      - 208
      - 2856, 1296.3 s
-     - 11.942 fJ, 12.020 fJ (0.65%)
      - 0.441 fJ of 1.171 fJ
+
+The second method checks one point of each cell against longer runs. The point
+is the grid point of a clock arc (``rising_edge``) where the written rise_power
+and fall_power differ most, as \|rise − fall\| over the larger, because a
+swapped edge shows most there. Every kept side state of the rising output is
+run again at that point with a window four times as long, so that every node
+has settled, and each run's share is taken as in the tables, less the leakage
+over the longer window. The written rise_power must lie within 5% of the mean
+of those shares. The written fall_power is held against the same mean and
+reported beside it, so a swapped edge shows as an error close to the difference
+of the two edges. The method costs one transient per kept side state.
+
+The second method of ``cutoff-leakage-audit --cells sg13g2_dfrbp_1 --corners
+slow_1p08V_125C --jobs 2 power`` on 2026-12-20 is given below. Its one long run
+took 0.64 s of ngspice CPU, and every group of the run equals the committed
+library's to the digits written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc and point
+     - rise_power
+     - fall_power
+     - edges differ
+     - long runs' mean (side states)
+     - rise_power error
+     - fall_power error
+   * - sg13g2_dfrbp_1
+     - CLK to Q at 2.5074 ns and 108 fF
+     - 11.681 fJ
+     - 12.387 fJ
+     - 5.7%
+     - 11.700 fJ (1)
+     - 0.16%
+     - 5.87%
+
+The two edges of a clock arc differ little on these flip-flops. Read from the
+committed library by the same rule, the largest difference is 5.7% on
+sg13g2_dfrbp_1, 4.8% on sg13g2_dfrbpq_2 (CLK to Q at 2.5074 ns and 64.8 fF) and
+8.0% on sg13g2_sdfbbp_1 (CLK to Q at 640.8 ps and 300 fF). A swapped edge is
+therefore caught on sg13g2_dfrbp_1 by a small margin and could pass on
+sg13g2_dfrbpq_2, so the output groups' edge mapping keeps its own test. The
+second method of sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 has not been run at these
+points yet.
 
 The command compares each pin's rise plus fall energy with its own run within
 a factor of 1.35 and adds the outputs of one event: on sg13g2_dfrbp_1 the CLK

@@ -78,7 +78,7 @@ that covers it. A finding whose part is not built yet names its row of
      - Timing of one flip-flop took about 25 minutes of one core.
      - high
      - Side states ranked at one grid point, one session per table, searches of a fixed count.
-     - delay and slew tables: 554 transients and 198 s of ngspice CPU for sg13g2_dfrbp_1 (``cutoff-leakage-audit timing``, printed in CI); constraints pending: ``cla:timing:flip_flop_constraints``
+     - delay and slew tables of sg13g2_dfrbp_1: 554 transients, 118.6 s of ngspice CPU in CI (``cutoff-leakage-audit run --sample``, two workers, 2026-12-20) and 189.9 s from an empty cache (``cutoff-leakage-audit --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfbbp_1 --corners slow_1p08V_125C --jobs 4 timing``, 2026-12-20); constraints: the cost row of the datasheet's section 4 and ``cla:cost:sample_constraints``
    * - B2
      - The faults were left out of the sign-off budget.
      - high
@@ -93,7 +93,7 @@ that covers it. A finding whose part is not built yet names its row of
      - 792 states at 1.87 s on one thread broke the per-state budget.
      - medium
      - The clock-in transient uses a 100 ps maximum step.
-     - measured 0.45 s CPU per state over 17 temperatures (sg13g2_dfrbp_1, slow_1p08V_125C)
+     - 455.1 s of ngspice CPU for 792 states over 17 temperatures, 0.57 s a state (``cutoff-leakage-audit run --sample`` in CI, two workers, 2026-12-20)
    * - B5
      - The CI sample could not satisfy ``[[rebuilt]]``, and the faults touched nothing the command read.
      - high
@@ -248,7 +248,7 @@ finding below is the case shown, with its fix.
    * - S5
      - A session of sg13g2_sdfbbp_1 slowed as plots accumulated over 80 states and 17 temperatures (190 s of CPU without ``destroy all``).
      - medium
-     - Already handled: the session destroys its plots after every state. CI measured 792 states in 626 s of CPU, 0.79 s a state.
+     - Already handled: the session destroys its plots after every state. CI measured 792 states in 455.1 s of ngspice CPU, 0.57 s a state (``cutoff-leakage-audit run --sample``, two workers, 2026-12-20).
      - the CPU line printed by ``cutoff-leakage-audit measure`` in CI
    * - S6
      - CI measured all six cells afresh but held only the two-cell sample against the measurements, so a wrong value in the committed library of another cell would pass.
@@ -396,6 +396,9 @@ The method of the constraint, pulse-width and internal power tables was reviewed
 by one reviewer who had no part in it and read only the requirements, the plan
 and a change note. The findings and what was done are given below; E11 to E13
 were found later, while building, by the command and by scans of one trial.
+E14 was raised later still in an open issue on the thermal solver, and E15 to
+E17 in the same issue on the checks of the timing and power tables, E17 from a
+mutation draw of the tests (14 mutants).
 
 .. list-table::
    :header-rows: 1
@@ -471,3 +474,23 @@ were found later, while building, by the command and by scans of one trial.
      - medium
      - The maximum step is 10 ps in every trial and reference (1.75 times the CPU of the largest-slew trials).
      - the constraint interpolation gate of the committed library
+   * - E14
+     - θc and the tangent of die_registers_ff lie at 178 and 209 °C, where the fit's extension overstates leakage by 6.7% and 15.6%.
+     - medium
+     - The fit report gives the worst error of the extension per corner at -55, 140 and 150 °C, not gated, and a state without a number there fails it. A block whose operating point or tangent on the fit lies above 125 °C is measured directly every 10 K from 130 °C to 50 K past its tangent at θc on the fit (and past the operating point where that lies above 125 °C), and θc is solved again on those runs; both θc figures are reported with their difference, and a point that fails fails the block's direct figures by name. A tangent at the block's own θ past the list has no direct figure and is reported as the fit's extrapolated value. die_registers_ff: 36.41 K/W on the fit, 37.27 K/W on direct runs from 130 to 230 °C (fast_1p65V_m40C). regfile_1k, equal weighting: 6.087e4 K/W on the fit, 6.438e4 K/W on direct runs from 130 to 290 °C (slow_1p08V_125C), its tangent at θ of 389 °C extrapolated. Both from ``cutoff-leakage-audit --jobs 2 thermal`` on 2026-12-20.
+     - ``tests/test_fit.py::test_worst_extrapolated_in_both_orders``, ``test_state_without_a_number_at_140_fails_the_pick``; ``tests/test_thermal.py::test_direct_theta_c_of_the_exponential``, ``test_direct_list_short_of_fifty_kelvin_is_refused``, ``test_list_to_exactly_fifty_past_the_theta_c_tangent_is_accepted``, ``test_own_tangent_past_the_list_is_reported_as_extrapolated``, ``test_missing_or_garbled_direct_record_fails``, ``test_direct_path_by_hand``; the direct table of ``cutoff-leakage-audit thermal``
+   * - E15
+     - The second method compared the first kept side state's energy with its long run and held the written value against it only where one side state is kept, so the written mean of sg13g2_sdfbbp_1 at 18.6 ps and 300 fF (0.01194109 pJ) was never compared; the report's 0.011942 was the first side state's figure. At its point the rise_power and fall_power of sg13g2_dfrbp_1 lie within 1.2%, so a swapped edge could not show.
+     - medium
+     - The point is the grid point of a clock arc where the written rise_power and fall_power differ most. Every kept side state of the rising output is run there four times as long, and the written rise_power must lie within 5% of the mean of their shares; the fall_power's error against the same mean is reported beside it. sg13g2_dfrbp_1: CLK to Q at 2.5074 ns and 108 fF, edges 5.7% apart, rise_power 0.16% and fall_power 5.87% from the long run (``cutoff-leakage-audit --cells sg13g2_dfrbp_1 --corners slow_1p08V_125C --jobs 2 power``, 2026-12-20). The edges differ by 4.8% at most on sg13g2_dfrbpq_2, so a swap could pass there.
+     - ``tests/test_power.py::test_second_method_compares_the_mean_over_unequal_side_states``, ``test_second_method_catches_a_swapped_edge``, ``test_second_method_at_its_limit_and_just_past``, ``test_second_point_is_where_rise_and_fall_differ_most``
+   * - E16
+     - The worst centre of a delay or slew table was the one with the largest error, while constraints and power picked by error over limit, so the datasheet gave 17.2 ps of 32.2 ps for sg13g2_dfrbp_1 where RESET_B to Q_N rise reaches 16.6 ps of 21.2 ps.
+     - low
+     - Every picker of a worst centre of a delay, slew or energy table, and of a cell's energy centres, takes the largest error over its limit, and a checked point that is not a cell centre (an axis probe) never counts.
+     - ``tests/test_timing.py::test_worst_centre_is_the_largest_share_of_its_limit``, ``test_worst_energy_centre_is_the_largest_share_of_its_limit``; ``tests/test_power.py::test_worst_energy_centre_of_a_cell_by_share_of_its_limit``
+   * - E17
+     - Three mutants survived the tests: the read-back failure message of ``check.py`` (``+`` to ``-``), ``Envelope.worst`` counting points that are not centres (``and`` to ``or``), and the report's state row printing "none" for a state that when strings match (``or "none"`` to ``and "none"``).
+     - medium
+     - A test for each, shown to fail on the mutant applied to a copy of the sources.
+     - ``tests/test_liberty.py::test_read_back_failure_lists_every_problem``; ``tests/test_timing.py::test_worst_centre_is_the_largest_share_of_its_limit``; ``tests/test_findings.py::test_state_rows_name_their_when_strings``

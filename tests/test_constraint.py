@@ -9,8 +9,8 @@ import pytest
 from cutoff_leakage_audit import kit
 from cutoff_leakage_audit.netlist import read_subckt
 from cutoff_leakage_audit.states import SwitchNetwork
-from cutoff_leakage_audit.timing import constraint
-from cutoff_leakage_audit.timing.constraint import BracketError, ConstraintError
+from cutoff_leakage_audit.timing import planning, searching
+from cutoff_leakage_audit.timing.planning import BracketError, ConstraintError
 
 SLOW = "slow_1p08V_125C"
 THRESHOLD_NS = 0.1234
@@ -25,8 +25,8 @@ def _step(threshold):
 
 
 def test_search_converges_just_above_the_threshold():
-    value, runs = constraint.search(_step(THRESHOLD_NS), 0.0, 1.0)
-    assert THRESHOLD_NS <= value < THRESHOLD_NS + constraint.RESOLUTION_NS
+    value, runs = searching.search(_step(THRESHOLD_NS), 0.0, 1.0)
+    assert THRESHOLD_NS <= value < THRESHOLD_NS + searching.RESOLUTION_NS
     # Both ends, then 11 halvings take 1 ns below 0.5 ps
     assert [x for x, _ in runs[:2]] == [1.0, 0.0]
     assert len(runs) == 2 + 11
@@ -37,8 +37,8 @@ def test_search_converges_just_above_the_threshold():
     (0.2, 0.3),         # lower end passes
 ])
 def test_window_that_misses_is_widened(low, high):
-    value, runs = constraint.search(_step(THRESHOLD_NS), low, high)
-    assert THRESHOLD_NS <= value < THRESHOLD_NS + constraint.RESOLUTION_NS
+    value, runs = searching.search(_step(THRESHOLD_NS), low, high)
+    assert THRESHOLD_NS <= value < THRESHOLD_NS + searching.RESOLUTION_NS
     assert all(verdict == (x >= THRESHOLD_NS) for x, verdict in runs)
 
     # A failed upper end becomes the lower end without a second run
@@ -49,7 +49,7 @@ def test_window_that_misses_is_widened(low, high):
 def test_unreachable_threshold_is_a_bracket_error(verdict, end):
     assert issubclass(BracketError, ConstraintError)
     with pytest.raises(BracketError, match=end):
-        constraint.search(lambda x: verdict, 0.0, 0.1)
+        searching.search(lambda x: verdict, 0.0, 0.1)
 
 
 def test_floor_stops_a_lower_end_that_always_passes():
@@ -59,25 +59,25 @@ def test_floor_stops_a_lower_end_that_always_passes():
         tried.append(x)
         return True
     with pytest.raises(BracketError, match="lower end"):
-        constraint.search(trial, 0.01, 0.1, floor=0.001)
+        searching.search(trial, 0.01, 0.1, floor=0.001)
     assert min(tried) >= 0.001
 
 
 def test_floor_keeps_a_threshold_above_it():
-    value, _ = constraint.search(_step(0.005), 0.01, 0.1, floor=0.001)
-    assert 0.005 <= value < 0.005 + constraint.RESOLUTION_NS
+    value, _ = searching.search(_step(0.005), 0.01, 0.1, floor=0.001)
+    assert 0.005 <= value < 0.005 + searching.RESOLUTION_NS
 
 
 def test_halving_limit_is_an_error():
     with pytest.raises(ConstraintError, match="2 halvings left") as caught:
-        constraint.search(_step(THRESHOLD_NS), 0.0, 100.0, halvings=2)
+        searching.search(_step(THRESHOLD_NS), 0.0, 100.0, halvings=2)
     assert caught.type is ConstraintError
 
 
 @pytest.mark.parametrize("low, high", [(1.0, 1.0), (1.0, 0.5)])
 def test_empty_window_is_refused(low, high):
     with pytest.raises(ConstraintError, match="empty"):
-        constraint.search(_step(THRESHOLD_NS), low, high)
+        searching.search(_step(THRESHOLD_NS), low, high)
 
 
 # ============================================================================
@@ -91,7 +91,7 @@ NO_CROSSING = ["Error: measure  x_q  when(WHEN) : out of interval",
 def test_measure_values_are_parsed():
     lines = ["x_q                 =  1.907090e-09", "", "m_q = 9.88e-01 at=  5.0e-09",
              "f_Q = 1.08"]
-    values, missing, error = constraint.read_measures(lines, [])
+    values, missing, error = searching.read_measures(lines, [])
     assert error is None and missing == set()
     assert values == pytest.approx({"x_q": 1.90709e-9, "m_q": 0.988, "f_q": 1.08})
 
@@ -105,23 +105,23 @@ def test_measure_values_are_parsed():
     " meas tran f_q when v(Q)=0.54 rise=1 td=0.05n failed!",
 ])
 def test_error_line_is_returned(line):
-    _, missing, error = constraint.read_measures(["f_q = 1.08", line, "x_q = 1e-09"], [])
+    _, missing, error = searching.read_measures(["f_q = 1.08", line, "x_q = 1e-09"], [])
     assert error == line.strip()
     assert missing == set()
 
 
 def test_no_crossing_of_x_is_missing_not_an_error():
-    values, missing, error = constraint.read_measures(NO_CROSSING + ["f_q = 1.08"], [])
+    values, missing, error = searching.read_measures(NO_CROSSING + ["f_q = 1.08"], [])
     assert error is None
     assert missing == {"x_q"} and values == {"f_q": 1.08}
 
 
 def test_echo_is_skipped_only_for_a_sent_command():
     sent = ["tran 1p 3n 0 10p"]
-    values, _, error = constraint.read_measures(["ngspice 12 -> tran 1p 3n 0 10p", "f_q = 1"],
+    values, _, error = searching.read_measures(["ngspice 12 -> tran 1p 3n 0 10p", "f_q = 1"],
                                                 sent)
     assert error is None and values == {"f_q": 1.0}
-    _, _, error = constraint.read_measures(["ngspice 12 -> alterparam l0_d=1"], sent)
+    _, _, error = searching.read_measures(["ngspice 12 -> alterparam l0_d=1"], sent)
     assert error.startswith("unexpected echo")
 
 
@@ -140,7 +140,7 @@ def _scenario(final, changing):
 
 
 def _judge(scenario, measured, missing=()):
-    return constraint.judge(scenario, measured, set(missing), TIMES, REFERENCES, VDD, CONVENTIONS)
+    return searching.judge(scenario, measured, set(missing), TIMES, REFERENCES, VDD, CONVENTIONS)
 
 
 RISING_Q = _scenario({"Q": 1}, {"Q": True})
@@ -168,6 +168,8 @@ def test_wrong_final_value_fails():
 @pytest.mark.parametrize("level, extreme, passed", [
     (0, 0.61, False), (0, 0.10, True),          # max of a low output
     (1, 0.59, False), (1, 1.10, True),          # min of a high output
+    (0, 0.60, True), (0, 0.6001, False),        # a low output at 50% of VDD and just past
+    (1, 0.6001, True), (1, 0.60, False),        # a high output just inside 50% and at it
 ])
 def test_output_that_must_stay(level, extreme, passed):
     scenario = _scenario({"Q": level}, {})
@@ -189,7 +191,7 @@ def test_missing_measure_is_an_error(scenario, measured, name):
 
 def test_unparsed_value_line_fails_in_the_judge():
     # A value ngspice garbled is not an error line; the judge must still refuse it
-    values, missing, error = constraint.read_measures(["x_q = 1.907.090e-09", "f_q = 1.08"], [])
+    values, missing, error = searching.read_measures(["x_q = 1.907.090e-09", "f_q = 1.08"], [])
     assert error is None and "x_q" not in values
     with pytest.raises(ConstraintError, match="x_q"):
         _judge(RISING_Q, values, missing)
@@ -205,12 +207,12 @@ def _increasing(waveform):
 
 
 def test_input_without_ramps_holds():
-    levels = constraint.pwl(1, [])[:3]
+    levels = searching.pwl(1, [])[:3]
     assert levels == (1, 1, 1)
 
 
 def test_one_ramp():
-    waveform = constraint.pwl(0, [(0.3, 0.4, 1)])
+    waveform = searching.pwl(0, [(0.3, 0.4, 1)])
     assert waveform[:5] == (0, 1, 1, 0.3, 0.4)
     assert _increasing(waveform)
 
@@ -220,7 +222,7 @@ def test_one_ramp():
     (0.4, 0.5, 0),      # touching
 ])
 def test_two_separated_ramps(second):
-    waveform = constraint.pwl(0, [(0.3, 0.4, 1), second])
+    waveform = searching.pwl(0, [(0.3, 0.4, 1), second])
     assert waveform[:4] == (0, 1, 0, 0.3) and waveform[-1] == second[1]
     assert _increasing(waveform)
 
@@ -231,7 +233,7 @@ def test_two_separated_ramps(second):
 ])
 def test_overlapping_ramps_meet_at_the_peak(level, edges, meet, peak):
     # Hand values: 0 + t = 1 - (t - 0.5) and 1 - 5 (t - 0.1) = 5 (t - 0.2)
-    waveform = constraint.pwl(level, edges)
+    waveform = searching.pwl(level, edges)
     assert waveform[1] == pytest.approx(peak)
     assert waveform[4] == pytest.approx(meet)
     assert waveform[2] == level and waveform[6] == edges[1][1]
@@ -250,7 +252,7 @@ FULL = {(a, b): ROWS[i][j] for i, a in enumerate(INDEX_1) for j, b in enumerate(
 
 @pytest.mark.parametrize("index_2, point", [(None, (0.5, None)), (INDEX_2, (0.5, 1.0))])
 def test_nothing_known_predicts_nothing(index_2, point):
-    assert constraint.predict(INDEX_1, index_2, {}, point) is None
+    assert searching.predict(INDEX_1, index_2, {}, point) is None
 
 
 @pytest.mark.parametrize("point, value", [
@@ -259,14 +261,14 @@ def test_nothing_known_predicts_nothing(index_2, point):
     ((2.5, 4.25), 0.0625 * 7 + 0.1875 * 8 + 0.1875 * 5 + 0.5625 * 13),
 ])
 def test_full_table_gives_its_interpolation(point, value):
-    centre, half = constraint.predict(INDEX_1, INDEX_2, FULL, point)
+    centre, half = searching.predict(INDEX_1, INDEX_2, FULL, point)
     assert centre == pytest.approx(value)
-    assert half >= constraint.HALF_WIDTH_NS
+    assert half >= searching.HALF_WIDTH_NS
 
 
 def test_row_and_column_extrapolation():
     known = {(0.1, 0.01): 1.0, (0.1, 0.02): 1.5, (0.2, 0.01): 2.0}
-    centre, _ = constraint.predict([0.1, 0.2], [0.01, 0.02], known, (0.2, 0.02))
+    centre, _ = searching.predict([0.1, 0.2], [0.01, 0.02], known, (0.2, 0.02))
     assert centre == pytest.approx(2.0 + 1.5 - 1.0)
 
 
@@ -276,14 +278,14 @@ def test_row_and_column_extrapolation():
 ])
 def test_one_neighbour_window_spans_the_slew_step(point, half):
     known = {(0.0186, 0.0186): 0.2179}
-    centre, width = constraint.predict(KIT_INDEX, KIT_INDEX, known, point)
+    centre, width = searching.predict(KIT_INDEX, KIT_INDEX, known, point)
     assert centre == pytest.approx(0.2179)
     assert width == pytest.approx(half)
 
 
 def test_one_index_interpolation():
     known = {(0.1, None): 0.05, (0.3, None): 0.09}
-    centre, _ = constraint.predict([0.1, 0.2, 0.3], None, known, (0.2, None))
+    centre, _ = searching.predict([0.1, 0.2, 0.3], None, known, (0.2, None))
     assert centre == pytest.approx(0.07)
 
 
@@ -291,13 +293,13 @@ def test_one_index_interpolation():
 # Tables over side states
 # ============================================================================
 
-SETUP = constraint.Check(pin="D", related="CLK", timing_type="setup_rising", when=None,
+SETUP = planning.Check(pin="D", related="CLK", timing_type="setup_rising", when=None,
                          sdf_cond=None, edges=["rise"], template="CONSTRAINT_4x4")
 KIT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]
 
 
 def _plan(values, index_2=(0.01, 0.02)):
-    return constraint.TablePlan(SETUP, "rise", ["first", "second"], [0.1, 0.2],
+    return planning.TablePlan(SETUP, "rise", ["first", "second"], [0.1, 0.2],
                                 None if index_2 is None else list(index_2), values)
 
 
@@ -322,7 +324,7 @@ def test_missing_value_leaves_no_table(index_2, point):
 
 
 def test_gate_points_of_two_indices():
-    plan = constraint.TablePlan(SETUP, "rise", ["only"], KIT_INDEX, KIT_INDEX)
+    plan = planning.TablePlan(SETUP, "rise", ["only"], KIT_INDEX, KIT_INDEX)
     centres = [(a + b) / 2 for a, b in zip(KIT_INDEX, KIT_INDEX[1:])]
     assert plan.gate_points() == [(first, second) for first in centres for second in centres]
     assert plan.gate_points()[-1] == (pytest.approx(1.8852), pytest.approx(1.8852))
@@ -332,7 +334,7 @@ def test_gate_points_of_two_indices():
 
 
 def test_gate_points_of_one_index():
-    plan = constraint.TablePlan(SETUP, "rise", ["only"], KIT_INDEX, None)
+    plan = planning.TablePlan(SETUP, "rise", ["only"], KIT_INDEX, None)
     centres = [(a + b) / 2 for a, b in zip(KIT_INDEX, KIT_INDEX[1:])]
     assert plan.gate_points() == [(centre, None) for centre in centres]
 
@@ -348,11 +350,11 @@ CELL = "sg13g2_dfrbp_1"
 def flop_sides(kit_root, cell_states):
     found, path = cell_states(CELL)
     network = SwitchNetwork(read_subckt(path, CELL))
-    checks, _ = constraint.kit_checks(kit.liberty_file(kit_root, SLOW), CELL)
+    checks, _ = planning.kit_checks(kit.liberty_file(kit_root, SLOW), CELL)
 
     def sides(pin, timing_type, edge):
         (check,) = [item for item in checks if item.pin == pin and item.timing_type == timing_type]
-        return constraint.scenarios(network, found, check, edge)
+        return planning.scenarios(network, found, check, edge)
     return sides
 
 
@@ -363,7 +365,7 @@ def _starts(scenario, inputs, stored):
 def test_setup_of_rising_d(flop_sides):
     (side,) = flop_sides("D", "setup_rising", "rise")
     assert _starts(side, {"CLK": 0, "D": 0, "RESET_B": 1}, 0)
-    assert side.launch == 1 and side.edges[1] == constraint.Edge("CLK", True)
+    assert side.launch == 1 and side.edges[1] == planning.Edge("CLK", True)
 
 
 def test_hold_of_falling_d(flop_sides):
@@ -393,8 +395,8 @@ def _template(variables, indices):
 
 def test_template_binding_of_the_kit():
     pair = ["constrained_pin_transition", "related_pin_transition"]
-    constraint.check_template(_template(pair, [KIT_INDEX, KIT_INDEX]), False, "dfrbp")
-    constraint.check_template(_template(pair[:1], [KIT_INDEX]), True, "dfrbp")
+    planning.check_template(_template(pair, [KIT_INDEX, KIT_INDEX]), False, "dfrbp")
+    planning.check_template(_template(pair[:1], [KIT_INDEX]), True, "dfrbp")
 
 
 @pytest.mark.parametrize("variables, indices, pulse", [
@@ -403,8 +405,8 @@ def test_template_binding_of_the_kit():
     (["constrained_pin_transition", "related_pin_transition"], 2, True),    # two for a pulse
 ])
 def test_template_bound_otherwise_is_refused(variables, indices, pulse):
-    with pytest.raises(constraint.ConstraintError, match="expected"):
-        constraint.check_template(_template(variables, [KIT_INDEX] * indices), pulse, "dfrbp")
+    with pytest.raises(planning.ConstraintError, match="expected"):
+        planning.check_template(_template(variables, [KIT_INDEX] * indices), pulse, "dfrbp")
 
 
 @pytest.mark.parametrize("found, kept", [
@@ -414,4 +416,4 @@ def test_template_bound_otherwise_is_refused(variables, indices, pulse):
     ({0: 0.010, 1: 0.0081, 2: 0.0079}, [0, 1]),      # 2 ps below a small value
 ])
 def test_ranking_keeps_those_near_the_largest(found, kept):
-    assert constraint.keep(found) == kept
+    assert planning.keep(found) == kept

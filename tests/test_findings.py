@@ -513,3 +513,22 @@ def test_clean_cell_leaves_nothing_unchecked():
     item = report.audit_cell(cell, make_states(), powers([100.0] * 6), {}, {}, "corner")
     assert item.problems == []
     assert report.unchecked({"corner": {"test_latch": item}}, {}) == []
+
+
+# ============================================================================
+# Report rows
+# ============================================================================
+
+def test_state_rows_name_their_when_strings():
+    # State 0 is matched by no string and state 5 by two
+    whens = LATCH_WHENS[1:] + ["D&EN"]
+    cell = make_cell(whens, [100.0] * len(whens), figure=100.0)
+    found = states.CellStates("test_latch", ["D", "EN"], ["Q"], [], make_states(), [], [], [])
+    item = report.audit_cell(cell, found, powers([100.0, 101.0, 102.0, 103.0, 104.0, 105.0]),
+                             {}, {}, "corner")
+    lines = report._cell_section("test_latch", {"corner": {"test_latch": item}}, {}, ["corner"],
+                                 None)
+    rows = {line.split(" | ")[0].lstrip("| "): line for line in lines if line.startswith("| D=")}
+    assert rows["D=0 EN=0 Q=0"] == "| D=0 EN=0 Q=0 | none | 100.0 |"
+    assert rows["D=0 EN=0 Q=1"] == "| D=0 EN=0 Q=1 | `!D&!EN&Q` | 101.0 |"
+    assert rows["D=1 EN=1 Q=1"] == "| D=1 EN=1 Q=1 | `D&EN&Q`, `D&EN` | 105.0 |"

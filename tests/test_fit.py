@@ -390,3 +390,53 @@ def test_scalar_and_array_paths_of_the_spline_agree():
     array = curve.log_power(temps)
     for temp, value in zip(temps, array):
         assert curve.log_power(float(temp)) == pytest.approx(value, abs=1e-12)
+
+
+# ============================================================================
+# Worst extrapolated error per corner
+# ============================================================================
+
+def _outside(label, errors):
+    rows = [curves.Comparison(temp, 100e-12 * (1 + error), 100e-12)
+            for temp, error in zip(curves.EXTRAPOLATED_TEMPS, errors)]
+    return SimpleNamespace(cell="sg13g2_dfrbp_1", corner="fast_1p65V_m40C", label=label,
+                           outside=rows)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_extrapolated_in_both_orders(reverse):
+    items = [_outside("A", [-0.020, 0.010, 0.031]), _outside("B", [0.015, -0.012, 0.030])]
+    found = fit.worst_extrapolated(list(reversed(items)) if reverse else items)
+    picked = {temp: (item.label, row.relative) for temp, (item, row) in found.items()}
+    assert picked[-55.0] == ("A", pytest.approx(-0.020))
+    assert picked[140.0] == ("B", pytest.approx(-0.012))
+    assert picked[150.0] == ("A", pytest.approx(0.031))
+
+
+def test_worst_extrapolated_of_no_state_is_none():
+    assert fit.worst_extrapolated([]) == {temp: None for temp in curves.EXTRAPOLATED_TEMPS}
+
+
+def test_state_without_a_number_at_140_fails_the_pick():
+    items = [_outside("A", [0.01, 0.02, 0.03]), _outside("B", [0.0, 0.0, 0.0])]
+    items[1].outside[1] = curves.Comparison(140.0, 1e-10, None, "no record at 140 C")
+    with pytest.raises(FitError, match="sg13g2_dfrbp_1 fast_1p65V_m40C B 140 C: no direct run "
+                                       r"to compare \(no record at 140 C\)"):
+        fit.worst_extrapolated(items)
+    del items[1].outside[1]
+    with pytest.raises(FitError, match=r"B 140 C: no direct run to compare \(not compared\)"):
+        fit.worst_extrapolated(items)
+
+
+def test_extrapolated_table_of_a_measured_state():
+    items, _ = fit.fit_cell(_result())
+    with pytest.raises(FitError, match="-55 C: no direct run"):
+        fit.worst_extrapolated(items)
+    result = _result()
+    result["states"][0]["points"].update(
+        {f"{temp:g}": {"power_w": value * PICOWATT, "error": None}
+         for temp, value in ((-55, 20.0), (140, 4000.0), (150, 6000.0))})
+    items, _ = fit.fit_cell(result)
+    found = fit.worst_extrapolated(items)
+    curve = items[0].fit.curve
+    assert found[140.0][1].relative == pytest.approx(curve.power(140) / (4000 * PICOWATT) - 1)

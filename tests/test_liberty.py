@@ -4,7 +4,7 @@
 
 import pytest
 
-from cutoff_leakage_audit import kit, liberty, shipped
+from cutoff_leakage_audit import check, context, kit, liberty, shipped
 
 
 def _powers(found):
@@ -230,3 +230,33 @@ def test_timing_group_written_twice_is_caught(kit_root, slow_corner, cell_states
     path, found, powers = _timed(kit_root, slow_corner, cell_states, tmp_path, [_arc(), _arc()])
     problems = liberty.check_cell(path, found, powers, arcs=[_arc()])
     assert problems == ["sg13g2_dfrbp_1: timing ('Q', 'CLK', 'rising_edge', '') is written twice"]
+
+
+# Read-back stage
+SLOW = "slow_1p08V_125C"
+
+
+def test_read_back_failure_lists_every_problem(kit_root, tmp_path, monkeypatch):
+    run_context = context.Context(tmp_path, cells=["sg13g2_dlhq_1"], corners=[SLOW])
+    monkeypatch.setattr(check, "check_library",
+                        lambda *args, **kwargs: ["first problem", "second problem"])
+    with pytest.raises(context.StageError) as failure:
+        check.run(run_context)
+    assert str(failure.value) == ("written library does not read back as measured:\n"
+                                  "  first problem\n  second problem")
+
+
+def test_committed_sample_failure_lists_every_problem(kit_root, tmp_path, monkeypatch):
+    run_context = context.Context(tmp_path, cells=["sg13g2_dlhq_1"], corners=[SLOW])
+    monkeypatch.setattr(check.kitmod, "CELLS", ["sg13g2_dlhq_1"])
+    monkeypatch.setattr(check, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(check, "check_library", lambda *args, **kwargs: ["one problem"])
+    with pytest.raises(context.StageError) as failure:
+        check.run_committed(run_context)
+    assert str(failure.value).endswith(".lib does not read back as measured:\n  one problem")
+
+
+def test_read_back_of_a_missing_library_fails(kit_root, tmp_path):
+    run_context = context.Context(tmp_path, cells=["sg13g2_dlhq_1"], corners=[SLOW])
+    with pytest.raises(context.StageError, match="is missing; run the 'liberty' stage first"):
+        check.run(run_context)

@@ -81,3 +81,169 @@ def test_input_events_move_no_output(kit_root, cell_states):
     assert all(event.start.inputs["D"] == event.start.outputs["Q"]
                or event.start.inputs["RESET_B"] == 0 for event in clock_rises)
     assert len(clock_rises) == 4
+
+
+# ============================================================================
+# Worst energy centre of a cell
+# ============================================================================
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_energy_centre_of_a_cell_by_share_of_its_limit(reverse):
+    # 4 fJ of 4.8 fJ has the larger error, 0.09 fJ of 0.1 fJ the larger share
+    large = {"arc": "CLK->Q rising_edge", "edge": "rise", "error": 4e-15, "limit": 4.8e-15}
+    tight = {"arc": "CLK->Q_N rising_edge", "edge": "fall", "error": 0.09e-15, "limit": 0.1e-15}
+    centres = [tight, large] if reverse else [large, tight]
+    assert power.worst_centre(centres) is tight
+    assert power.worst_centre([]) is None
+
+
+# ============================================================================
+# Second method: the written value against long runs of its kept side states
+# ============================================================================
+
+SLEW, LOAD = 0.0186, 0.3
+INDEX_1, INDEX_2 = [0.0186, 0.0966], [0.001, 0.3]
+VDD = 1.08
+FULL = delay.Conventions(1e-9, 1e-12, {"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.5},
+                         {"rise": 0.2, "fall": 0.2}, {"rise": 0.8, "fall": 0.8}, 1.0)
+
+
+class _Start:
+    def __init__(self, index):
+        self.index, self.label = index, f"state {index}"
+        self.inputs, self.storage, self.outputs = {"CLK": 0}, {}, {"Q": 0}
+
+
+class _Launch:
+    def __init__(self, index):
+        self.start, self.label = _Start(index), f"state {index}, CLK rises"
+        self.key, self.pin, self.rising = (index, "CLK", True), "CLK", True
+        self.end, self.outputs = {"CLK": 1}, {"Q": True}
+
+
+def _energy_record(rise, fall, point=(0, 1)):
+    """Delay record of CLK->Q: rise lists each kept side state's energy (J), fall one figure;
+    every other grid point holds 10 fJ for both edges."""
+    def table(energies, first_state):
+        rows = [[[[10e-15, 1e-9, first_state, 1]] for _ in INDEX_2] for _ in INDEX_1]
+        rows[point[0]][point[1]] = [[energy, 1e-9, first_state + number, 1]
+                                    for number, energy in enumerate(energies)]
+        return {"index_1": INDEX_1, "index_2": INDEX_2, "values": rows}
+    return {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                      "when": None, "energy": {"rise": table(rise, 0), "fall": table([fall], 5)}}]}
+
+
+def _second(monkeypatch, record, long_energies, leakage=None, damage=None):
+    """second_method on the record with ngspice replaced: each kept side state's long run
+    gives the energy listed for its held state."""
+    launches = [_Launch(index) for index in range(len(long_energies))]
+    envelope = type("Envelope", (), {"arc": delay.Arc("Q", "CLK", "rising_edge", None, None,
+                                                      ["rise", "fall"], "T"),
+                                     "edge": "rise", "launches": launches})()
+    cell_states = type("States", (), {"storage_nodes": [], "outputs": ["Q"], "cell": "cell"})()
+    plan = type("Plan", (), {"envelopes": [envelope], "cell_states": cell_states,
+                             "netlist": None})()
+    extensions = []
+
+    def fake_pool(function, jobs, workers=None, progress=None):
+        results = []
+        for job in jobs:
+            (run,) = job["runs"]
+            extensions.append(run["extension"])
+            values = {"q_vdd": -long_energies[run["key"][0]] / VDD, "f_q": 0.0}
+            record_ = {"number": 0, "error": None, "values": values}
+            if damage:
+                damage(record_)
+            results.append({"runs": [record_], "transients": 1, "cpu_s": 1.5, "cached": False})
+        return results
+    monkeypatch.setattr(power.delay, "plan_cell", lambda *args, **kwargs: plan)
+    monkeypatch.setattr(power.kitmod, "kit_version", lambda root: "test")
+    monkeypatch.setattr(power.session, "run_pool", fake_pool)
+    leakage = leakage or {index: 0.0 for index in range(10)}
+    groups = power.output_groups(record, leakage, 1e-12)
+    context = type("Context", (), {"root": None, "build": None, "jobs": 1})()
+    corner = type("Corner", (), {"vdd": VDD, "name": "corner"})()
+    result = power.second_method(context, "cell", corner, FULL, record, leakage, 1e-12, groups)
+    return result, extensions
+
+
+def test_second_method_compares_the_mean_over_unequal_side_states(monkeypatch):
+    # Written rise_power: the mean of 30 and 10 fJ less leakage; long runs 31.5 and 10.5 fJ
+    leakage = {0: 2e-9, 1: 4e-9, 5: 0.0}
+    record = _energy_record([30e-15, 10e-15], 5e-15)
+    result, extensions = _second(monkeypatch, record, [31.5e-15, 10.5e-15], leakage)
+    window = (delay.make_run(0, _Launch(0), SLEW, LOAD, FULL, VDD, [], extension=2)["stop_ns"]
+              - delay.T1_NS) * 1e-9
+    written = ((30e-15 - 2e-9 * 1e-9) + (10e-15 - 4e-9 * 1e-9)) / 2 / 1e-12
+    long_runs = [(31.5e-15 - 2e-9 * window) / 1e-12, (10.5e-15 - 4e-9 * window) / 1e-12]
+    assert extensions == [2, 2]
+    assert (result["slew"], result["load"]) == (SLEW, LOAD)
+    assert result["rise"] == pytest.approx(written, rel=1e-12)
+    assert result["long_runs"] == pytest.approx(long_runs, rel=1e-12)
+    assert result["direct"] == pytest.approx(sum(long_runs) / 2, rel=1e-12)
+    # The written mean is 4.5% from the long runs' mean, and over 30% from the first's run
+    assert result["error"] == pytest.approx(abs(written - sum(long_runs) / 2) / (sum(long_runs) / 2))
+    assert 0.045 < result["error"] < 0.046 and result["passed"]
+    assert result["fall"] == pytest.approx(0.005)
+    assert result["difference"] == pytest.approx((written - 0.005) / written, rel=1e-12)
+    assert result["side_states"] == ["state 0", "state 1"]
+
+
+@pytest.mark.parametrize("factor, passed", [(1 + 1e-9, True), (1 - 1e-6, False)])
+def test_second_method_at_its_limit_and_just_past(monkeypatch, factor, passed):
+    # Written 20 fJ; the long runs' mean is 20 / 1.05 fJ, shifted a hair either way
+    mean = 20e-15 / 1.05 * factor
+    result, _ = _second(monkeypatch, _energy_record([25e-15, 15e-15], 5e-15),
+                        [mean + 5e-15, mean - 5e-15])
+    assert result["rise"] == pytest.approx(0.020)
+    assert result["passed"] is passed
+    assert (result["error"] <= power.SECOND_TOLERANCE) is passed
+
+
+def test_second_method_catches_a_swapped_edge(monkeypatch):
+    record = _energy_record([20e-15], 5e-15)
+    groups = power.output_groups(record, {0: 0.0, 5: 0.0}, 1e-12)
+    tables = groups[0]["tables"]
+    tables["rise_power"], tables["fall_power"] = tables["fall_power"], tables["rise_power"]
+    monkeypatch.setattr(power, "output_groups", lambda *args, **kwargs: groups)
+    result, _ = _second(monkeypatch, record, [20e-15])
+    assert not result["passed"] and result["fall_error"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_second_point_is_where_rise_and_fall_differ_most(reverse):
+    # Q differs by 75% at (0.0186, 0.3) and Q_N by 50% at (0.0966, 0.001); the clear arc
+    # differs more but is not a clock arc
+    arcs = [_energy_record([20e-15], 5e-15)["arcs"][0],
+            {**_energy_record([20e-15], 10e-15, point=(1, 0))["arcs"][0], "pin": "Q_N"},
+            {**_energy_record([20e-15], 1e-15)["arcs"][0], "pin": "Q_N",
+             "related_pin": "RESET_B", "timing_type": "clear"}]
+    record = {"arcs": arcs[::-1] if reverse else arcs}
+    point = power.second_point(record, power.output_groups(record, {0: 0.0, 5: 0.0}, 1e-12))
+    assert (point["arc"]["pin"], point["slew"], point["load"]) == ("Q", SLEW, LOAD)
+    assert point["difference"] == pytest.approx(0.75)
+
+
+def test_second_point_skips_points_one_edge_lacks():
+    record = _energy_record([20e-15], 5e-15)
+    record["arcs"][0]["energy"]["fall"]["index_2"] = [0.001, 0.2]
+    point = power.second_point(record, power.output_groups(record, {0: 0.0, 5: 0.0}, 1e-12))
+    assert point["load"] == 0.001 and point["difference"] == pytest.approx(0.0)
+
+
+def test_second_method_without_a_clock_arc_fails():
+    record = _energy_record([20e-15], 5e-15)
+    record["arcs"][0]["timing_type"] = "clear"
+    with pytest.raises(power.PowerError, match="no clock arc"):
+        power.second_point(record, power.output_groups(record, {0: 0.0, 5: 0.0}, 1e-12))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda record: record.update(error="Error: measure  q_vdd  failed"),
+     "state 0, CLK rises: Error: measure  q_vdd"),
+    (lambda record: record["values"].pop("q_vdd"), "state 0, CLK rises: no q_vdd"),
+    (lambda record: record["values"].pop("f_q"), "state 0, CLK rises: no f_q"),
+])
+def test_second_method_with_a_failed_or_garbled_long_run_fails(monkeypatch, damage, message):
+    with pytest.raises(power.PowerError, match=message):
+        _second(monkeypatch, _energy_record([20e-15], 5e-15), [20e-15], damage=damage)

@@ -233,7 +233,7 @@ class _Launch:
     def __init__(self, number, label):
         self.key, self.label = (number, "CLK", True), label
         self.start = type("Start", (), {"inputs": {"CLK": 0}, "storage": {}, "outputs": {"Q": 0},
-                                        "label": label})()
+                                        "label": label, "index": number})()
         self.pin, self.rising, self.end, self.outputs = "CLK", True, {"CLK": 1}, {"Q": True}
 
 
@@ -303,3 +303,249 @@ def test_side_state_worst_at_a_centre_joins_the_grid():
     assert delay.promote(plan, envelope, [centre]) == [dropped]
     assert envelope.kept == [kept, dropped]
     assert delay.promote(plan, envelope, [centre]) == []
+
+
+# ============================================================================
+# Worst centre of a table: by error over its limit
+# ============================================================================
+
+CLOCK_ARC = delay.Arc("Q", "CLK", "rising_edge", None, None, ["rise"], "T")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_centre_is_the_largest_share_of_its_limit(reverse):
+    envelope = delay.Envelope(CLOCK_ARC, "rise", [], [], [0.1, 0.2, 0.4], [0.01, 0.02])
+    large, tight = grid.centres(envelope.index_1, envelope.index_2)
+    # 17.2 ps of 32.2 ps has the larger error, 1.9 ps of 2 ps the larger share; a probe
+    # on a grid load, not a centre, would be larger still and must not count
+    checked = [((large, "d_q"), (0.0172, 0.0322)), ((tight, "d_q"), (0.0019, 0.002)),
+               (((large[0], 0.01), "d_q"), (0.004, 0.002)),
+               ((large, "s_q"), (0.001, 0.002)), ((tight, "s_q"), (0.003, 0.004))]
+    for key, value in (reversed(checked) if reverse else checked):
+        envelope.checked[key] = value
+    assert envelope.worst() == {"d_q": (0.0019, 0.002, tight), "s_q": (0.003, 0.004, tight)}
+
+
+# ============================================================================
+# Centre check of the delay and slew tables
+# ============================================================================
+
+CELL_1, CELL_2 = [0.1, 0.2], [0.01, 0.02]
+CENTRE = (0.15, 0.015)
+
+
+def _centre_plan(table_delay, table_slew, centre, order=(0, 1)):
+    """Two kept side states, alike at the grid points; centre gives each one's (delay, slew)."""
+    launches = [_Launch(1, "first"), _Launch(2, "second")]
+    plan = _plan(launches)
+    for launch, (direct_delay, direct_slew) in zip(launches, centre):
+        for point in [(first, second) for first in CELL_1 for second in CELL_2]:
+            plan.series[launch.key].values[point] = {"d_q": table_delay, "s_q": table_slew}
+        plan.series[launch.key].values[CENTRE] = {"d_q": direct_delay, "s_q": direct_slew}
+    ordered = [launches[number] for number in order]
+    return plan, delay.Envelope(CLOCK_ARC, "rise", ordered, list(ordered), CELL_1, CELL_2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("table, slowest, inside", [
+    (1.05 - 1e-9, 1.0, True), (1.05 + 1e-6, 1.0, False),       # 5% governs
+    (0.95 + 1e-6, 1.0, True), (0.95 - 1e-6, 1.0, False),
+    (0.012 - 1e-9, 0.010, True), (0.012 + 1e-6, 0.010, False),  # 2 ps governs (ns)
+])
+def test_delay_centre_at_its_limit_and_just_past(order, table, slowest, inside):
+    # The slower side state sets the truth in either order; the other is 20% faster
+    plan, envelope = _centre_plan(table, 0.1, [(slowest, 0.1), (0.8 * slowest, 0.1)], order)
+    misses = delay._compare(plan, envelope, [CENTRE])
+    assert [measure for _, measure, *_ in misses] == ([] if inside else ["d_q"])
+    assert not misses or misses[0][4] == "first"
+    error, limit = envelope.checked[(CENTRE, "d_q")]
+    assert limit == pytest.approx(max(0.05 * slowest, 0.002))
+
+
+@pytest.mark.parametrize("table, inside", [
+    (0.20, True),                                   # inside the side states' range
+    (0.315 - 1e-9, True), (0.315 + 1e-6, False),    # 5% above the largest slew
+    (0.095 + 1e-9, True), (0.095 - 1e-6, False),    # 5% below the least
+])
+def test_slew_centre_against_the_range_of_side_states(table, inside):
+    plan, envelope = _centre_plan(0.5, table, [(0.5, 0.10), (0.5, 0.30)])
+    misses = delay._compare(plan, envelope, [CENTRE])
+    assert [measure for _, measure, *_ in misses] == ([] if inside else ["s_q"])
+
+
+@pytest.mark.parametrize("table, inside", [(0.008 + 1e-9, True), (0.008 - 1e-6, False)])
+def test_slew_centre_below_a_short_slew_is_held_to_2_ps(table, inside):
+    plan, envelope = _centre_plan(0.5, table, [(0.5, 0.010), (0.5, 0.012)])
+    assert bool(delay._compare(plan, envelope, [CENTRE])) is not inside
+
+
+def test_centre_without_a_side_state_run_fails_by_name():
+    plan, envelope = _centre_plan(1.0, 0.1, [(1.0, 0.1), (1.0, 0.1)])
+    plan.series[(2, "CLK", True)].values.pop(CENTRE)
+    with pytest.raises(delay.TimingError, match=r"no run of second at \(0.15, 0.015\)"):
+        delay._compare(plan, envelope, [CENTRE])
+
+
+def test_run_without_its_slew_fails_by_name():
+    plan, envelope = _centre_plan(1.0, 0.1, [(1.0, 0.1), (1.0, 0.1)])
+    del plan.series[(1, "CLK", True)].values[CENTRE]["s_q"]
+    with pytest.raises(delay.TimingError, match="the run of first at .* has no d_q or s_q"):
+        delay._compare(plan, envelope, [CENTRE])
+
+
+# ============================================================================
+# Check and refinement on a closed-form cell, without ngspice
+# ============================================================================
+
+def _closed_form(curvature, axis):
+    """Delay and slew of a cell that is bilinear except for a square term along one axis;
+    the second side state is 10% faster and ranks out."""
+    def values(key, point):
+        slew, load = point
+        bend = curvature * (slew if axis == 1 else load) ** 2
+        scale = 1.0 if key[0] == 1 else 0.9
+        return {"d_q": scale * (0.1 + 0.4 * slew + 3.0 * load + bend),
+                "s_q": scale * (0.02 + 0.3 * slew + 2.0 * load)}
+    return values
+
+
+def _worst_share(curvature, axis, index_1, index_2):
+    """Largest error over its bound at any cell centre of the closed-form cell."""
+    cell = _closed_form(curvature, axis)
+    table = grid.Table(index_1, index_2, [[cell((1,), (first, second))["d_q"] for second in index_2]
+                                          for first in index_1])
+    return max(abs(table.lookup(*point) - cell((1,), point)["d_q"])
+               / grid.bound(cell((1,), point)["d_q"]) for point in grid.centres(index_1, index_2))
+
+
+def _critical_curvature(axis, index_1, index_2):
+    """Curvature at which the worst centre sits exactly on its bound, by bisection."""
+    low, high = 0.0, 1000.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if _worst_share(middle, axis, index_1, index_2) < 1 else (low, middle)
+    return low
+
+
+KIT_INDEX = delay.Template("TIMING_DELAY_7x7ds1", ("input_net_transition",
+                                                   "total_output_net_capacitance"),
+                           [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074],
+                           [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3])
+
+
+def _refined(monkeypatch, curvature, axis, skip=None):
+    template = KIT_INDEX
+    slow, fast = _Launch(1, "slow"), _Launch(2, "fast")
+    plan = _plan([slow, fast])
+    plan.template = template
+    envelope = delay.Envelope(CLOCK_ARC, "rise", [slow, fast], [], list(template.index_1),
+                              list(template.index_2))
+    plan.arcs, plan.envelopes = [CLOCK_ARC], [envelope]
+    cell = _closed_form(curvature, axis)
+
+    def fake_simulate(context, wanted, tag):
+        for owner, key, point in wanted:
+            if (key, point) != skip:
+                owner.series[key].values[point] = cell(key, point)
+    monkeypatch.setattr(delay, "_simulate", fake_simulate)
+    delay.rank(None, [plan])
+    delay.fill(None, [plan], "grid")
+    delay.check_and_refine(None, [plan])
+    return plan, envelope, template
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+def test_centre_just_inside_its_bound_adds_no_point(monkeypatch, axis):
+    critical = _critical_curvature(axis, KIT_INDEX.index_1, KIT_INDEX.index_2)
+    _, envelope, template = _refined(monkeypatch, critical * (1 - 1e-6), axis)
+    assert envelope.misses == []
+    assert (envelope.index_1, envelope.index_2) == (template.index_1, template.index_2)
+    assert [launch.label for launch in envelope.kept] == ["slow"]
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+def test_centre_just_past_its_bound_gains_a_point_on_its_axis(monkeypatch, axis):
+    critical = _critical_curvature(axis, KIT_INDEX.index_1, KIT_INDEX.index_2)
+    _, envelope, template = _refined(monkeypatch, critical * (1 + 1e-4), axis)
+    assert envelope.misses == []
+    # The widest interval of the bent axis is split at its middle; the other axis stays
+    if axis == 1:
+        assert envelope.index_1 == sorted(template.index_1 + [(1.263 + 2.5074) / 2])
+        assert envelope.index_2 == template.index_2
+    else:
+        assert envelope.index_1 == template.index_1
+        assert envelope.index_2 == sorted(template.index_2 + [(0.18 + 0.3) / 2])
+
+
+def test_side_state_without_a_centre_run_fails_the_arc_by_name(monkeypatch):
+    centre = ((0.0186 + 0.0966) / 2, (0.001 + 0.0234) / 2)
+    plan, envelope, _ = _refined(monkeypatch, 0.0, 2, skip=((2, "CLK", True), centre))
+    assert envelope.misses == [f"CLK->Q rising_edge rise: no run of fast at "
+                               f"({centre[0]:g}, {centre[1]:g})"]
+    (left_out,) = delay.result_of(plan)["left_out"]
+    assert "no run of fast at" in left_out["text"]
+
+
+# ============================================================================
+# Energy tables and their centre check
+# ============================================================================
+
+def _energy_plan(grid_energy, centre_energy, index_1=(0.1, 0.2), index_2=(0.01, 0.02)):
+    """One kept side state whose event energy is grid_energy[row] along each row of the
+    index and centre_energy[number] at each cell centre, with no charge left on the load."""
+    launch = _Launch(1, "held")
+    plan = _plan([launch])
+    vdd = plan.corner.vdd
+    for row, first in enumerate(index_1):
+        for second in index_2:
+            plan.series[launch.key].values[(first, second)] = {"q_vdd": -grid_energy[row] / vdd,
+                                                               "f_q": 0.0}
+    centres = grid.centres(list(index_1), list(index_2))
+    for point, energy in zip(centres, centre_energy):
+        plan.series[launch.key].values[point] = {"q_vdd": -energy / vdd, "f_q": 0.0}
+    envelope = delay.Envelope(CLOCK_ARC, "rise", [launch], [launch], list(index_1), list(index_2))
+    return plan, envelope, centres
+
+
+@pytest.mark.parametrize("table, direct, limit, inside", [
+    (10.5e-15 * (1 - 1e-9), 10e-15, 0.5e-15, True),         # 5% governs
+    (10.5e-15 * (1 + 1e-6), 10e-15, 0.5e-15, False),
+    (1.1e-15 * (1 - 1e-9), 1e-15, 0.1e-15, True),           # 0.1 fJ governs
+    (1.1e-15 * (1 + 1e-6), 1e-15, 0.1e-15, False),
+])
+def test_energy_centre_at_its_limit_and_just_past(table, direct, limit, inside):
+    plan, envelope, _ = _energy_plan([table, table], [direct])
+    check = delay.energy_table(plan, envelope)["check"]
+    assert check["limit"] == pytest.approx(limit, rel=1e-12)
+    assert check["direct"] == pytest.approx(direct, rel=1e-12)
+    assert (check["error"] <= check["limit"]) is inside
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_worst_energy_centre_is_the_largest_share_of_its_limit(mirror):
+    # Centres read 100 fJ and 1 fJ from the table: 4 fJ of 4.8 fJ against 0.09 fJ of 0.1 fJ
+    grid_energy, centre_energy = [200e-15, 0.0, 2e-15], [96e-15, 1.09e-15]
+    if mirror:
+        grid_energy, centre_energy = grid_energy[::-1], centre_energy[::-1]
+    plan, envelope, centres = _energy_plan(grid_energy, centre_energy, index_1=(0.1, 0.2, 0.3))
+    check = delay.energy_table(plan, envelope)["check"]
+    assert check["point"] == list(centres[0 if mirror else 1])
+    assert check["error"] == pytest.approx(0.09e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("where, measure, message", [
+    ("grid", None, r"no run at \(0.2, 0.02\)"),
+    ("centre", None, r"no run at the centre \(0.15, 0.015\)"),
+    ("grid", "q_vdd", r"no q_vdd in the run of held at \(0.2, 0.02\)"),
+    ("centre", "f_q", r"no f_q in the run of held at \(0.15, 0.015\)"),
+])
+def test_energy_table_with_a_run_missing_or_garbled_fails(where, measure, message):
+    plan, envelope, centres = _energy_plan([10e-15, 10e-15], [10e-15])
+    values = plan.series[(1, "CLK", True)].values
+    point = (0.2, 0.02) if where == "grid" else centres[0]
+    if measure:
+        del values[point][measure]
+    else:
+        del values[point]
+    with pytest.raises(delay.TimingError, match=message):
+        delay.energy_table(plan, envelope)

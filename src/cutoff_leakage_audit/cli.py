@@ -16,7 +16,8 @@ from .timing import constraint, delay, power
 ERRORS = (context.StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
           session.SessionError, shipped.LibertyError, liberty.WriterError,
           capacitance.CapacitanceError, audit.AuditError, stack.StackError, curves.FitError,
-          thermal.ThermalError, delay.TimingError)
+          thermal.ThermalError, delay.TimingError, constraint.ConstraintError, power.PowerError,
+          pending.PendingError)
 
 
 def _audit(run_context, args, command, stacks=None):
@@ -34,15 +35,17 @@ def _fit(run_context, args):
 def _timing(run_context, args):
     cells = _timed(run_context)
     failures, left_out = delay.run(run_context, cells, related=_split(args.related))
-    if failures or left_out:
-        raise context.StageError("timing failed:\n  " + "\n  ".join(failures + left_out))
+    failures += pending.left_out_failures(cells, left_out)
+    if failures:
+        raise context.StageError("timing failed:\n  " + "\n  ".join(failures))
 
 
 def _constraints(run_context, args):
     cells = _timed(run_context)
     failures, left_out = constraint.run(run_context, cells)
-    if failures or left_out:
-        raise context.StageError("constraints failed:\n  " + "\n  ".join(failures + left_out))
+    failures += pending.left_out_failures(cells, left_out)
+    if failures:
+        raise context.StageError("constraints failed:\n  " + "\n  ".join(failures))
 
 
 def _power(run_context, args):
@@ -60,7 +63,10 @@ def _timed(run_context):
 
 
 def _thermal(run_context, args):
-    thermal.run(run_context, args.blocks)
+    _, failures = thermal.run(run_context, args.blocks)
+    if failures:
+        raise context.StageError(f"{len(failures)} direct figure(s) failed:\n  "
+                                 + "\n  ".join(failures))
 
 
 # Subcommand to stage entry

@@ -27,6 +27,16 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def served_corners(context, stage):
+    """The written corners among the run's corners; a stage that serves none of them fails."""
+    served = [name for name in WRITTEN_CORNERS if name in context.corners]
+    if not served:
+        raise StageError(f"{stage} is characterised only at the written corner(s) "
+                         f"{', '.join(WRITTEN_CORNERS)}, and --corners gave "
+                         f"{', '.join(context.corner_names)}")
+    return served
+
+
 class Context:
     """Build folder, kit, cells, corners and worker count of one command."""
 

@@ -173,6 +173,15 @@ def run(context, at=None, command="fit"):
         if groups:
             levels[corner.name] = corner_level(corner.name, groups)
 
+    extension = {}
+    for corner in context.corner_names:
+        items = [item for cell in context.cells for item in fitted.get((cell, corner), [])]
+        try:
+            extension[corner] = worst_extrapolated(items)
+        except FitError as error:
+            extension[corner] = str(error)
+            failures.append(f"extrapolated points: {error}")
+
     checks = second_method(context, fitted)
     for row in checks:
         if abs(row["apart"]) > SECOND_LIMIT:
@@ -180,7 +189,7 @@ def run(context, at=None, command="fit"):
                             f"fit β {row['fit']:.5f}, finite difference {row['difference']:.5f}, "
                             f"apart {row['apart']:+.1%} (limit {SECOND_LIMIT:.0%})")
 
-    write_reports(context, fitted, levels, notes, checks, failures, command)
+    write_reports(context, fitted, levels, notes, checks, failures, extension, command)
     if at is not None:
         print(at_table(fitted, at), end="")
     count = sum(len(items) for items in fitted.values())
@@ -211,6 +220,27 @@ def _worst_of(items, attribute):
     return max(pairs, key=lambda pair: abs(pair[1].relative))
 
 
+def worst_extrapolated(items, temps=EXTRAPOLATED_TEMPS):
+    """Per extrapolated temperature, the state whose fit lies furthest from its direct run.
+
+    Returns temperature to (state, Comparison), or to None where items is
+    empty. A state without a direct number at one of temps fails the whole
+    pick by name, so a missing point is never read as no error.
+    """
+    worst = {}
+    for temp in temps:
+        pairs = []
+        for item in items:
+            row = next((row for row in item.outside if row.temp == temp), None)
+            if row is None or row.direct is None:
+                reason = "not compared" if row is None else row.error
+                raise FitError(f"{item.cell} {item.corner} {item.label} {temp:g} C: "
+                               f"no direct run to compare ({reason})")
+            pairs.append((item, row))
+        worst[temp] = max(pairs, key=lambda pair: abs(pair[1].relative)) if pairs else None
+    return worst
+
+
 def _beta_text(item):
     return f"{item.least:.4f} / {item.median:.4f} / {item.greatest:.4f}"
 
@@ -221,21 +251,43 @@ def beta_spreads(items):
     return {name: spread([(item.label, item.betas[name]) for item in items]) for name in names}
 
 
-def write_reports(context, fitted, levels, notes, checks, failures, command):
+def write_reports(context, fitted, levels, notes, checks, failures, extension, command):
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
     line = run_line(context, command)
-    markdown = _markdown(context, fitted, levels, notes, checks, failures, line)
+    markdown = _markdown(context, fitted, levels, notes, checks, failures, extension, line)
     (folder / "fit.md").write_text("\n".join(markdown) + "\n")
-    (folder / "fit_summary.md").write_text("\n".join(_summary(context, fitted, levels, checks, line))
-                                           + "\n")
+    (folder / "fit_summary.md").write_text(
+        "\n".join(_summary(context, fitted, levels, checks, extension, line)) + "\n")
     (folder / "fit.csv").write_text(_csv(fitted))
     jobs = [{"path": folder / "plots" / f"fit__{cell}__{corner}.png", "title": f"{cell} at {corner}",
              "series": plots.fit_series(items)} for (cell, corner), items in fitted.items() if items]
     session.run_pool(plots.fit_plot, jobs, context.jobs)
 
 
-def _markdown(context, fitted, levels, notes, checks, failures, line):
+EXTENSION_TEXT = ("The fit's extension beyond -40 to 125 °C is held against the direct runs at "
+                  f"{', '.join(f'{temp:g}' for temp in EXTRAPOLATED_TEMPS[:-1])} and "
+                  f"{EXTRAPOLATED_TEMPS[-1]:g} °C below. Each entry "
+                  "is the worst error over every state of the corner, fit against direct run, "
+                  "with the state. These points are extrapolated and not gated, because the gate "
+                  "covers -40 to 125 °C only; a state without a direct number fails the table.")
+
+
+def _extension_table(context, extension):
+    rows = []
+    for corner in context.corner_names:
+        found = extension.get(corner)
+        if isinstance(found, str) or found is None:
+            rows.append([corner] + [f"FAIL: {found or 'not compared'}"] * len(EXTRAPOLATED_TEMPS))
+            continue
+        rows.append([corner] + [
+            "n/a (no fitted state)" if found[temp] is None else
+            f"{_pct(found[temp][1].relative)} ({found[temp][0].cell} {found[temp][0].label})"
+            for temp in EXTRAPOLATED_TEMPS])
+    return _table(["corner"] + [f"{temp:g} °C (extrapolated)" for temp in EXTRAPOLATED_TEMPS], rows)
+
+
+def _markdown(context, fitted, levels, notes, checks, failures, extension, line):
     lines = ["# Temperature fit", "", line, ""]
     lines += ["Each state's ln P is fitted over the fit list "
               f"({', '.join(f'{temp:g}' for temp in FIT_TEMPS)} °C) in the form with the least "
@@ -263,6 +315,7 @@ def _markdown(context, fitted, levels, notes, checks, failures, line):
                      f"{outside[1].temp:g} °C, extrapolated)"])
     lines += _table(["corner", "states", "forms", "worst unseen error", "gate",
                      "worst extrapolated error"], rows)
+    lines += ["", EXTENSION_TEXT, ""] + _extension_table(context, extension)
 
     lines += ["", "The per-kelvin coefficient β = d ln P / dT is given below as least / median / "
                   "greatest over each cell's states, against the 0.05 to 0.07 per kelvin of "
@@ -372,7 +425,7 @@ def _level_table(context, levels):
                    "offset worth", "β at corner", "finding"], rows)
 
 
-def _summary(context, fitted, levels, checks, line):
+def _summary(context, fitted, levels, checks, extension, line):
     lines = ["## Temperature fit", "", line, ""]
     lines += ["The worst error of the fit at the unseen temperatures is given below per corner "
               "(limit 5% or 1 pW), with the range of β over every state.", ""]
@@ -389,6 +442,7 @@ def _summary(context, fitted, levels, checks, line):
                      "n/a" if not slopes else f"{min(slopes):.4f} to {max(slopes):.4f}"])
     lines += _table(["corner", "worst unseen error", "β at 125 °C (per K)",
                      "slope 25 to 125 °C (per K)"], rows)
+    lines += ["", EXTENSION_TEXT, ""] + _extension_table(context, extension)
     lines += ["", _beta_verdict(fitted), ""]
     lines += ["The level offset and apparent temperature of each shipped corner are given below.", ""]
     lines += _level_table(context, levels)

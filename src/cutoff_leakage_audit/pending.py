@@ -17,6 +17,9 @@ GATE_PATTERNS = (
     ("the command's reference",     re.compile(r"^[^:\s]+:reference(:|$)")),
 )
 
+PENDING  = Path("signoff", "pending")
+LEFT_OUT = "cla:left_out:"
+
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 _KEY = re.compile(r"^[\w.*-]+(:[\w.*/!&|()\[\]-]+){1,2}$")
 
@@ -48,6 +51,46 @@ def gate_rows(rows):
             if pattern.search(key):
                 found.append((key, gate, number))
     return found
+
+
+# ============================================================================
+# Parts left out of the written library
+# ============================================================================
+
+def left_out_key(cell, pin, timing_type, related, when=None):
+    """Pending key of an arc or check left out of the library: cell, pins, type and when."""
+    key = f"{LEFT_OUT}{cell}/{pin}/{timing_type}/{related}"
+    return key + (f"/{when.replace(' ', '')}" if when else "")
+
+
+def left_out_failures(cells, left_out, path=PENDING):
+    """Parts left out of the library that the pending list does not name, and rows naming
+    a part of a characterised cell that this run wrote after all."""
+    failures = [f"left out: {text}" for text in unlisted(left_out, path)]
+    rows = read_rows(path)
+    listed = {key for key, _, _ in rows}
+    for item in left_out:
+        if item["key"] in listed:
+            print(f"left out and listed in {path}: {item['text']}", file=sys.stderr, flush=True)
+    keys = {item["key"] for item in left_out}
+    for key, _, number in rows:
+        cell = key.split(":", 2)[2].split("/")[0] if key.startswith(LEFT_OUT) else None
+        if cell in cells and key not in keys:
+            failures.append(f"{path}:{number}: {key} names a part this run wrote; remove the row")
+    return failures
+
+
+def unlisted(left_out, path):
+    """Left-out parts that the pending list does not name by their key, with the reason.
+
+    A part whose model misses is left out of the library and must stand on the list by
+    name with its measured error; one that does not is a failure of the run.
+    """
+    if not left_out:
+        return []
+    keys = {key for key, _, _ in read_rows(path)}
+    return [f"{item['text']} (not listed in {path} as {item['key']})" for item in left_out
+            if item["key"] not in keys]
 
 
 # ============================================================================

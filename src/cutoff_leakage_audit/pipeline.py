@@ -5,12 +5,14 @@
 import shutil
 from pathlib import Path
 
-from . import capacitance, check, fit, library, measure, report, stack, states, thermal
-from .context import SAMPLE_CELLS, TIMED_CELLS, StageError, log
+from . import capacitance, check, fit, library, measure, pending, report, stack, states
+from . import thermal
+from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
 from .timing import constraint, delay, power
 
 
 def run(context, publish=False, sample=False):
+    """Every stage in order; a run with any failure raises before it publishes anything."""
     states.run(context)
     measure.run(context)
     stack.run(context)
@@ -18,29 +20,34 @@ def run(context, publish=False, sample=False):
     fit_failures, fit_missed = fit.run(context, command="run")
     failures += fit_failures
     missed = sorted(set(missed) | set(fit_missed))
-    thermal.run(context, command="run",
-                blocked="the temperature fit failed, so the blocks have no Pleak(T)" if fit_failures
-                else None)
+    _, thermal_failures = thermal.run(
+        context, command="run",
+        blocked="the temperature fit failed, so the blocks have no Pleak(T)" if fit_failures
+        else None)
+    failures += thermal_failures
     libraries = [True] if sample else [False, True]
     if not set(SAMPLE_CELLS) <= set(context.cells):
         libraries = [False]
     capacitance.run(context, [cell for cell in context.cells if cell not in missed])
     timed = [cell for cell in context.cells if cell in TIMED_CELLS and cell not in missed
              and (not sample or cell in SAMPLE_CELLS)]
-    timing_failures, left_out = delay.run(context, timed, command="run")
-    failures += timing_failures + [f"arc left out: {text}" for text in left_out]
-    constraint_failures, left_out = constraint.run(context, timed, command="run")
-    failures += constraint_failures + [f"check left out: {text}" for text in left_out]
-    failures += power.run(context, timed, command="run")
+    if any(name in context.corners for name in WRITTEN_CORNERS):
+        timing_failures, arcs_out = delay.run(context, timed, command="run")
+        constraint_failures, checks_out = constraint.run(context, timed, command="run")
+        failures += timing_failures + constraint_failures + power.run(context, timed, command="run")
+        failures += pending.left_out_failures(timed, arcs_out + checks_out)
+    else:
+        log("timing, constraints and internal power not characterised: none of the run's "
+            f"corners is a written corner ({', '.join(WRITTEN_CORNERS)})")
     for item in libraries:
         library.run(context, item, excluded=missed)
         check.run(context, item, excluded=missed)
-    if publish:
-        publish_files(context)
     check.run_committed(context)
     if failures:
         raise StageError("audit failed; left out of the written library: "
                          + (", ".join(missed) or "none") + "\n  " + "\n  ".join(failures))
+    if publish:
+        publish_files(context)
 
 
 def publish_files(context):

@@ -2,6 +2,7 @@
 # thermal.py    Electrothermal operating point of a block
 # ----------------------------------------------------------------------------
 
+import bisect
 import itertools
 import math
 import time
@@ -9,7 +10,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import audit, fit, measure, plots, states
+from . import audit, fit, measure, plots, session, states
+from . import kit as kitmod
 from .context import StageError, log, run_line
 from .curves import RANGE, extrapolated
 
@@ -425,6 +427,8 @@ class Solved:
     at_ambient_w: float
     at_cold_w: float
     leakage: object
+    parts: list = field(default_factory=list)   # (cell, state index, count × weight)
+    direct: object = None       # Direct, or the text of why it failed
 
 
 def block_corner(context, block):
@@ -437,8 +441,8 @@ def block_corner(context, block):
 
 
 def block_leakage(context, block, corner, weighting):
-    """Pleak(T) of a block under one weighting, and the states each cell weights."""
-    terms, picks = [], {}
+    """Pleak(T) of a block under one weighting, the states each cell weights, and their weights."""
+    terms, picks, parts = [], {}, []
     for entry in block.cells:
         if entry.cell not in context.cells:
             raise ThermalError(f"{block.path}: cell '{entry.cell}' was not measured in this run "
@@ -454,19 +458,21 @@ def block_leakage(context, block, corner, weighting):
             if weight > 0 and index not in curves:
                 raise ThermalError(f"{block.path}: {entry.cell} state {index} has no fit")
             terms.append((entry.count * weight, curves.get(index)))
+            if weight > 0:
+                parts.append((entry.cell, index, entry.count * weight))
         named = [state.label for state in cell_states.states if weights[state.index] > 0]
         picks[entry.cell] = (f"{entry.count} × {chosen}: " + (
             "; ".join(named) if len(named) <= 3 else f"{len(named)} states"))
-    return BlockLeakage(terms), picks
+    return BlockLeakage(terms), picks, parts
 
 
 def solve_block(context, block, weighting):
     corner = block_corner(context, block)
-    leakage, picks = block_leakage(context, block, corner, weighting)
+    leakage, picks, parts = block_leakage(context, block, corner, weighting)
     point = solve(block.ambient, block.theta, block.dynamic_w, leakage)
     return Solved(block, weighting, corner.name, picks, point,
                   critical_theta(block.ambient, block.dynamic_w, leakage),
-                  leakage.power(block.ambient), leakage.power(COLD_C), leakage)
+                  leakage.power(block.ambient), leakage.power(COLD_C), leakage, parts)
 
 
 def default_blocks():
@@ -491,7 +497,9 @@ def run(context, paths=None, command="thermal", blocked=None):
     Given no paths, the committed blocks are solved, and one whose corner or
     cells this run did not measure is listed as not solved. blocked names a
     reason that stops every block, such as a failed fit; it is written into
-    the report in place of the figures.
+    the report in place of the figures. A block whose point or tangent on
+    the fit lies past 125 C is solved again on direct runs. Returns the
+    solved cases and the direct figures that could not be made.
     """
     started = time.monotonic()
     explicit = bool(paths)
@@ -514,10 +522,289 @@ def run(context, paths=None, command="thermal", blocked=None):
                      f"T {point.temperature:.3f} C, margin {point.margin:.3g}")
             log(f"thermal {block.name:16s} {weighting or 'per cell':8s} {state}, θc "
                 + ("none" if item.theta_c is None else f"{item.theta_c:.4g} K/W"))
-    write_reports(context, solved, skipped, run_line(context, command))
+    failures = direct_runs(context, solved)
+    for item in solved:
+        if isinstance(item.direct, Direct):
+            log(f"thermal {item.block.name:16s} {item.weighting or 'per cell':8s} direct θc "
+                + ("none" if item.direct.theta_c is None else f"{item.direct.theta_c:.4g} K/W")
+                + f" over {item.direct.temps[0]:g} to {item.direct.temps[-1]:g} C"
+                + ("" if item.direct.covers_tangent else
+                   f", tangent at θ past the list ({_temp(item.point.tangent).replace('°', '')}"
+                   " on the fit, extrapolated)"))
+    for failure in failures:
+        log(f"thermal direct FAILED: {failure}")
+    write_reports(context, solved, skipped, run_line(context, command), failures)
     log(f"thermal {len(solved)} case(s) solved, {len(skipped)} block(s) not solved, "
-        f"{time.monotonic() - started:.1f} s with reports")
-    return solved
+        f"{len(failures)} direct case(s) failed, {time.monotonic() - started:.1f} s with reports")
+    return solved, failures
+
+
+# ============================================================================
+# Direct runs past 125 C
+# ============================================================================
+
+DIRECT_FIRST_C = 130.0          # first temperature of a direct list
+DIRECT_STEP_K  = 10.0
+DIRECT_REACH_K = 50.0           # past the tangent at θc on the fit
+DIRECT_POINTS  = 40             # 130 to 520 C at most
+
+
+class DirectLeakage:
+    """Pleak(T) on the fit up to 125 C and on direct runs above it.
+
+    Above 125 C ln Pleak is linear in T between neighbouring measured
+    temperatures, with the fit's value at 125 C as the first point, so each
+    interval is one exponential. Past the last direct point the last
+    interval's slope goes on; no reported temperature may lie there.
+    """
+
+    def __init__(self, fitted, temps, powers):
+        if len(temps) != len(powers) or not temps:
+            raise ThermalError(f"{len(temps)} direct temperatures against {len(powers)} powers")
+        if any(later <= earlier for earlier, later in zip([RANGE[1]] + list(temps), temps)):
+            raise ThermalError(f"direct temperatures {', '.join(f'{t:g}' for t in temps)} C "
+                               f"must rise from above {RANGE[1]:g} C")
+        for temp, watts in zip(temps, powers):
+            if isinstance(watts, bool) or not isinstance(watts, (int, float)) \
+                    or not math.isfinite(watts) or watts <= 0:
+                raise ThermalError(f"direct Pleak at {temp:g} C is {watts!r}, not a positive number")
+        self.fitted = fitted
+        self.temps = [RANGE[1]] + [float(temp) for temp in temps]
+        self.logs = [math.log(fitted.power(RANGE[1]))] + [math.log(watts) for watts in powers]
+        self.rates = [(high - low) / (right - left) for left, right, low, high in
+                      zip(self.temps, self.temps[1:], self.logs, self.logs[1:])]
+
+    @property
+    def top(self):
+        return self.temps[-1]
+
+    def _interval(self, temp):
+        return min(bisect.bisect_right(self.temps, temp) - 1, len(self.rates) - 1)
+
+    def power(self, temp):
+        if temp <= RANGE[1]:
+            return self.fitted.power(temp)
+        index = self._interval(temp)
+        return math.exp(self.logs[index] + self.rates[index] * (temp - self.temps[index]))
+
+    def slope(self, temp):
+        if temp <= RANGE[1]:
+            return self.fitted.slope(temp)
+        return self.rates[self._interval(temp)] * self.power(temp)
+
+
+def check_reach(temps, reach):
+    """Refuse a direct list that does not reach DIRECT_REACH_K past the reach temperature."""
+    wanted = reach + DIRECT_REACH_K
+    if not temps or max(temps) < wanted:
+        last = f"ends at {max(temps):g} C" if temps else "is empty"
+        raise ThermalError(f"the direct list {last}, short of {wanted:.1f} C "
+                           f"({DIRECT_REACH_K:g} K past {reach:.2f} C)")
+
+
+def direct_temps(reach):
+    """Every DIRECT_STEP_K from DIRECT_FIRST_C to DIRECT_REACH_K past the reach temperature."""
+    count = math.ceil((reach + DIRECT_REACH_K - DIRECT_FIRST_C) / DIRECT_STEP_K - 1e-9) + 1
+    if count > DIRECT_POINTS:
+        raise ThermalError(f"reaching {DIRECT_REACH_K:g} K past {reach:.2f} C "
+                           f"needs {count} direct temperatures, more than {DIRECT_POINTS}")
+    temps = [DIRECT_FIRST_C + DIRECT_STEP_K * step for step in range(max(count, 1))]
+    check_reach(temps, reach)
+    return temps
+
+
+def direct_powers(parts, records, temps, where):
+    """Block watts at each direct temperature, the weighted sum over its states.
+
+    parts are (cell, state index, weight); records maps each cell to its
+    direct session's result. Any point without a held number fails the
+    whole sum, named by the lowest temperature that failed.
+    """
+    found = []
+    for cell, index, weight in parts:
+        result = records.get(cell)
+        if result is None:
+            raise ThermalError(f"{where}: {cell} has no direct session")
+        if result.get("error"):
+            raise ThermalError(f"{where}: {cell}: {result['error']}")
+        record = next((item for item in result.get("states") or []
+                       if isinstance(item, dict) and item.get("index") == index), None)
+        if record is None:
+            raise ThermalError(f"{where}: {cell} state {index} has no direct record")
+        found.append((cell, record, weight))
+
+    totals, errors = [], []
+    for temp in temps:
+        total = 0.0
+        for cell, record, weight in found:
+            name = f"{cell} {record.get('label', record['index'])} at {float(temp):g} C"
+            points = record.get("points")
+            point = points.get(f"{float(temp):g}") if isinstance(points, dict) else None
+            watts = point.get("power_w") if isinstance(point, dict) else None
+            if not isinstance(point, dict):
+                errors.append(f"{name}: no direct record")
+            elif point.get("error"):
+                errors.append(f"{name}: {point['error']}")
+            elif point.get("held") is not True:
+                errors.append(f"{name}: the state is not recorded as held")
+            elif isinstance(watts, bool) or not isinstance(watts, (int, float)) \
+                    or not math.isfinite(watts) or watts <= 0:
+                errors.append(f"{name}: power {watts!r} is not a positive number")
+            else:
+                total += weight * watts
+        totals.append(total)
+    if errors:
+        more = f" ({len(errors) - 1} more point(s) failed)" if len(errors) > 1 else ""
+        raise ThermalError(f"{where}: {errors[0]}{more}")
+    return totals
+
+
+@dataclass
+class Direct:
+    temps: list
+    leakage: DirectLeakage
+    point: Point                # at the block's θ, on the direct runs
+    theta_c: float | None
+    fit_tangent_c: float | None # tangent at θc, on the fit
+    tangent_c: float | None     # tangent at the direct θc
+    sessions: str               # cached or simulated, per cell
+
+    @property
+    def covers_tangent(self):
+        """The tangent at the block's θ on the direct runs lies within them."""
+        return self.point.tangent is not None and self.point.tangent <= self.leakage.top
+
+
+def _where(item):
+    return f"{item.block.name}, {item.weighting or 'per-cell'} weighting"
+
+
+def fit_reach(item):
+    """Temperature the direct list must pass by DIRECT_REACH_K, or None if none is needed.
+
+    Direct runs are needed where the fit puts the operating point or the
+    tangent at θ above 125 C. The list then serves the direct θc, so it
+    reaches past the tangent at θc on the fit, and past the operating
+    point where that lies above 125 C. The tangent at θ is left out,
+    because well below θc it lies far higher, where states stop holding.
+    """
+    point = item.point
+    if not any(temp is not None and temp > RANGE[1] for temp in (point.temperature, point.tangent)):
+        return None
+    temps = []
+    if item.theta_c is not None:
+        temps.append(_tangent(item.block.ambient, item.theta_c, item.leakage))
+    if point.temperature is not None and point.temperature > RANGE[1]:
+        temps.append(point.temperature)
+    temps = [temp for temp in temps if temp is not None]
+    if not temps:
+        raise ThermalError(f"{_where(item)}: the fit gives no θc and no operating point above "
+                           f"{RANGE[1]:g} C, so the direct list has nothing to reach")
+    return max(temps)
+
+
+def solve_direct(item, temps, records, sessions=""):
+    """θc, operating point and tangent of one solved case on its direct runs.
+
+    The operating point and the tangent at θc must lie within the direct
+    runs. The tangent at θ may lie past them, where it has no direct
+    figure, but only while the block is stable with θ below the direct θc.
+    """
+    block = item.block
+    where = _where(item)
+    reach = fit_reach(item)
+    if reach is not None:
+        check_reach(temps, reach)
+    leakage = DirectLeakage(item.leakage, temps,
+                            direct_powers(item.parts, records, temps, where))
+    point = solve(block.ambient, block.theta, block.dynamic_w, leakage)
+    theta_c = critical_theta(block.ambient, block.dynamic_w, leakage)
+    tangent_c = None if theta_c is None else _tangent(block.ambient, theta_c, leakage)
+    reported = [("operating point", point.temperature), ("tangent at θc", tangent_c)]
+    if point.runaway:
+        reported.append(("tangent at θ", point.tangent))
+    for name, temp in reported:
+        if temp is not None and temp > leakage.top:
+            raise ThermalError(f"{where}: the direct {name} {temp:.2f} C lies past the last "
+                               f"direct run at {leakage.top:g} C")
+    fit_tangent_c = (None if item.theta_c is None
+                     else _tangent(block.ambient, item.theta_c, item.leakage))
+    direct = Direct(list(temps), leakage, point, theta_c, fit_tangent_c, tangent_c, sessions)
+    if not point.runaway and not direct.covers_tangent \
+            and (theta_c is None or block.theta >= theta_c):
+        raise ThermalError(f"{where}: the direct runs to {leakage.top:g} C hold neither the "
+                           f"tangent at θ = {block.theta:g} K/W nor a θc above it")
+    return direct
+
+
+def direct_runs(context, solved):
+    """Direct figures of every case whose point or tangent on the fit lies past 125 C.
+
+    One session per cell of such a block at its corner measures the states
+    that any of those cases weights, over one list that reaches past the
+    highest of their reaches (fit_reach). A case whose figures cannot be
+    made keeps the reason in place of them. Returns those reasons.
+    """
+    by_block = {}
+    for item in solved:
+        by_block.setdefault(item.block.path, []).append(item)
+    version, kit_version = session.ngspice_version(), kitmod.kit_version(context.root)
+    jobs, plans, failures = [], [], []
+    for cases in by_block.values():
+        block = cases[0].block
+        items, reaches = [], []
+        for item in cases:
+            try:
+                reach = fit_reach(item)
+            except ThermalError as error:
+                item.direct = str(error)
+                failures.append(item.direct)
+                continue
+            if reach is not None:
+                items.append(item)
+                reaches.append(reach)
+        if not items:
+            continue
+        try:
+            temps = direct_temps(max(reaches))
+        except ThermalError as error:
+            for item in items:
+                item.direct = f"{block.name}: {error}"
+                failures.append(item.direct)
+            continue
+        corner = context.corners[items[0].corner]
+        wanted = {}
+        for item in items:
+            for cell, index, _ in item.parts:
+                wanted.setdefault(cell, set()).add(index)
+        first = len(jobs)
+        for cell, indices in wanted.items():
+            cell_states = states.load(context, cell)
+            jobs.append({
+                "root": str(context.root), "build": str(context.build),
+                "cell_states": cell_states, "corner": corner,
+                "netlist": str(context.netlist(cell)), "ports": cell_states.ports,
+                "kit_version": kit_version, "temps": temps, "ngspice": version,
+                "states": [state for state in cell_states.states if state.index in indices],
+                "tag": f"direct_{block.name}"})
+        plans.append((items, temps, list(wanted), first))
+
+    def progress(number, total, result):
+        log(f"thermal direct {number}/{total} {result['cell']:18s} {result['corner']:16s} "
+            f"{len(result['states']):3d} states {'cached' if result.get('cached') else 'simulated'}")
+
+    results = session.run_jobs(jobs, context.jobs, progress) if jobs else []
+    for items, temps, cells, first in plans:
+        records = dict(zip(cells, results[first:first + len(cells)]))
+        sessions = ", ".join(f"{cell} {'cached' if records[cell].get('cached') else 'simulated'}"
+                             for cell in cells)
+        for item in items:
+            try:
+                item.direct = solve_direct(item, temps, records, sessions)
+            except ThermalError as error:
+                item.direct = str(error)
+                failures.append(item.direct)
+    return failures
 
 
 # ============================================================================
@@ -570,7 +857,105 @@ def _skipped(skipped):
                                                          for block, reason in skipped]
 
 
-def write_reports(context, solved, skipped, line):
+DIRECT_HEADER = ["block", "weighting", "direct runs", "θc on fit", "θc on direct runs",
+                 "difference", "tangent at θc, fit / direct", "Pleak there, fit against direct",
+                 "tangent at θ, fit / direct", "Pleak there, fit against direct",
+                 "operating point, direct"]
+
+DIRECT_TEXT = ("Where the operating point or the tangent on the fit lies above 125 °C, the states "
+               "that the block weights are measured directly at its corner, every "
+               f"{DIRECT_STEP_K:g} K from {DIRECT_FIRST_C:g} °C to at least {DIRECT_REACH_K:g} K "
+               "past the tangent at θc on the fit, and past the operating point where that lies "
+               "above 125 °C, in one ngspice session per cell. Above 125 °C Pleak is then the "
+               "weighted sum of those runs, with ln Pleak linear in T between the measured "
+               "temperatures and the fit's value at 125 °C as the first point. At and below "
+               "125 °C the fit is kept. θc, the operating point and the tangents are solved "
+               "again with the same runaway test, and the fit's extension is held against Pleak "
+               "on the direct runs at the fit's two tangents, as (fit - direct) / direct. The "
+               "list is not stretched to the tangent at the block's own θ. Where that tangent "
+               "lies past the last direct run it has no direct figure, and only the fit's "
+               "value is given, marked as extrapolated beyond the direct runs.")
+
+
+def _temp(value):
+    return "none" if value is None else f"{value:.2f} °C"
+
+
+def _theta(value):
+    return "never" if value is None else f"{value:.4g} K/W"
+
+
+def _apart(item, temp):
+    if temp is None:
+        return "n/a"
+    if temp > item.direct.leakage.top:
+        return f"not measured (past the last direct run at {item.direct.leakage.top:g} °C)"
+    fitted, direct = item.leakage.power(temp), item.direct.leakage.power(temp)
+    return f"{_watts(fitted)} against {_watts(direct)} ({fitted / direct - 1:+.2%})"
+
+
+def _own_tangent(item):
+    direct = item.direct
+    if direct.covers_tangent:
+        return f"{_temp(item.point.tangent)} / {_temp(direct.point.tangent)}"
+    return (f"{_temp(item.point.tangent)} / none, past the last direct run at "
+            f"{direct.leakage.top:g} °C (fit figure only, extrapolated)")
+
+
+def _beyond(item):
+    """Plain statement for a case whose tangent at θ has no direct figure."""
+    direct = item.direct
+    return (f"{item.block.name}, {item.weighting or 'per-cell'} weighting: the tangent at "
+            f"θ = {item.block.theta:g} K/W lies at {_temp(item.point.tangent)} on the fit, "
+            f"beyond the direct runs, which end at {direct.leakage.top:g} °C. That figure is the "
+            "fit's extension only and was not measured directly. The direct runs still show "
+            f"the block stable at θ, which lies below its direct θc of {_theta(direct.theta_c)}.")
+
+
+def _direct_row(item):
+    head = [item.block.name, item.weighting or "per cell"]
+    direct = item.direct
+    if isinstance(direct, str):
+        return head + ["FAIL (listed below)"] + ["n/a"] * (len(DIRECT_HEADER) - 3)
+    point = direct.point
+    if direct.theta_c is None or item.theta_c is None:
+        difference = "n/a"
+    else:
+        difference = (f"{direct.theta_c - item.theta_c:+.4g} K/W "
+                      f"({direct.theta_c / item.theta_c - 1:+.2%})")
+    return head + [
+        f"{direct.temps[0]:g} to {direct.temps[-1]:g} °C, {len(direct.temps)} points "
+        f"({direct.sessions})",
+        _theta(item.theta_c), _theta(direct.theta_c), difference,
+        f"{_temp(direct.fit_tangent_c)} / {_temp(direct.tangent_c)}",
+        _apart(item, direct.fit_tangent_c),
+        _own_tangent(item),
+        _apart(item, item.point.tangent),
+        "runs away" if point.runaway else
+        f"{point.temperature:.3f} °C, margin {point.margin:.4g}"]
+
+
+def _direct(solved, failures):
+    rows = [_direct_row(item) for item in solved if item.direct is not None]
+    if not solved:
+        return []
+    if not rows:
+        return ["", "No block has its operating point or tangent above 125 °C on the fit, so "
+                    "none is measured directly."]
+    lines = ["", DIRECT_TEXT, "", "The figures on the fit and on the direct runs are given "
+                                  "below.", ""] + _table(DIRECT_HEADER, rows)
+    beyond = [_beyond(item) for item in solved
+              if isinstance(item.direct, Direct) and not item.direct.covers_tangent]
+    if beyond:
+        lines += ["", "Tangents at θ extrapolated beyond the direct runs:", ""]
+        lines += [f"- {text}" for text in beyond]
+    if failures:
+        lines += ["", "Direct figures that could not be made:", ""]
+        lines += [f"- {failure}" for failure in failures]
+    return lines
+
+
+def write_reports(context, solved, skipped, line, failures=()):
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
     intro = ("Each block is solved for the lowest root of g(T) = Ta + θ(Pdyn + Pleak(T)) - T, where "
@@ -584,6 +969,7 @@ def write_reports(context, solved, skipped, line):
              "The operating point of each block and weighting is given below.", ""]
     lines += _table(HEADER, [_row(item) for item in solved])
     lines += _skipped(skipped)
+    lines += _direct(solved, failures)
     for item in solved:
         tag = f"{item.block.name}__{item.weighting or 'cells'}"
         lines += ["", f"## {item.block.name}, {item.weighting or 'per-cell'} weighting", "",
@@ -595,6 +981,7 @@ def write_reports(context, solved, skipped, line):
                "The committed blocks are solved below; a runaway block has no operating point.", ""]
     summary += _table(HEADER, [_row(item) for item in solved])
     summary += _skipped(skipped)
+    summary += _direct(solved, failures)
     (folder / "thermal_summary.md").write_text("\n".join(summary) + "\n")
     for item in solved:
         tag = f"{item.block.name}__{item.weighting or 'cells'}"

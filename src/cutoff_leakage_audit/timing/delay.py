@@ -8,8 +8,9 @@ from dataclasses import dataclass, field
 
 from .. import kit as kitmod
 from .. import session, shipped, states
-from ..context import WRITTEN_CORNERS, log, read_json, run_line, write_json
+from ..context import log, read_json, run_line, served_corners, write_json
 from ..netlist import read_subckt
+from ..pending import left_out_key
 from ..states import SwitchNetwork
 from . import grid
 
@@ -390,6 +391,9 @@ class Envelope:
             values = series[launch.key].values.get(point)
             if values is None:
                 return None
+            if delay not in values or slew not in values:
+                raise TimingError(f"{self.arc.name} {self.edge}: the run of {launch.label} at "
+                                  f"({point[0]:g}, {point[1]:g}) has no {delay} or {slew}")
             found.append((values[delay], values[slew], launch.label))
         return found
 
@@ -410,10 +414,12 @@ class Envelope:
         return grid.Table(list(self.index_1), list(self.index_2), rows)
 
     def worst(self):
+        """Per measure, the checked cell centre whose error is the largest share of its limit."""
         centres = set(grid.centres(self.index_1, self.index_2))
         found = {}
         for (point, measure), (error, limit) in self.checked.items():
-            if point in centres and error >= found.get(measure, (-1.0,))[0]:
+            if point in centres and (measure not in found
+                                     or error / limit > found[measure][0] / found[measure][1]):
                 found[measure] = (error, limit, point)
         return found
 
@@ -557,7 +563,10 @@ def _compare(plan, envelope, points):
     for point in points:
         found = envelope.every(plan.series, point, envelope.launches)
         if found is None:
-            continue
+            missing = next(launch for launch in envelope.launches
+                           if point not in plan.series[launch.key].values)
+            raise TimingError(f"{envelope.arc.name} {envelope.edge}: no run of {missing.label} "
+                              f"at ({point[0]:g}, {point[1]:g})")
 
         # Delay: the slowest side state's
         slowest = max(found, key=lambda item: item[0])
@@ -641,15 +650,19 @@ def check_and_refine(context, plans):
         next_pending = []
         for plan, envelope, points in splits:
             cuts = []
-            for first, second in points:
-                low_2 = max(value for value in envelope.index_2 if value <= second)
-                low_1 = max(value for value in envelope.index_1 if value <= first)
-                first_misses = bool(_compare(plan, envelope, [(first, low_2)]))
-                second_misses = bool(_compare(plan, envelope, [(low_1, second)]))
-                if first_misses or not second_misses:
-                    cuts.append((first, second, 1))
-                if second_misses or not first_misses:
-                    cuts.append((first, second, 2))
+            try:
+                for first, second in points:
+                    low_2 = max(value for value in envelope.index_2 if value <= second)
+                    low_1 = max(value for value in envelope.index_1 if value <= first)
+                    first_misses = bool(_compare(plan, envelope, [(first, low_2)]))
+                    second_misses = bool(_compare(plan, envelope, [(low_1, second)]))
+                    if first_misses or not second_misses:
+                        cuts.append((first, second, 1))
+                    if second_misses or not first_misses:
+                        cuts.append((first, second, 2))
+            except TimingError as error:
+                envelope.misses = [str(error)]
+                continue
             old = (list(envelope.index_1), list(envelope.index_2))
             envelope.index_1, envelope.index_2 = grid.refine(envelope.index_1, envelope.index_2, cuts)
             log(f"timing {plan.cell} {envelope.arc.name} {envelope.edge}: index grows to "
@@ -703,7 +716,9 @@ def result_of(plan):
                 "when": arc.when, "sdf_cond": arc.sdf_cond, "tables": tables, "checks": checks,
                 "side_states": sides, "energy": energy}
         if problems:
-            left_out.append(f"{plan.cell} {arc.name}: " + "; ".join(problems))
+            left_out.append({"key": left_out_key(plan.cell, arc.pin, arc.timing_type,
+                                                 arc.related, arc.when),
+                             "text": f"{plan.cell} {arc.name}: " + "; ".join(problems)})
         else:
             arcs.append(item)
     loads = _loads(arcs)
@@ -731,12 +746,14 @@ def _energy(plan, envelope, point, launches):
         values = plan.series[launch.key].values.get(point)
         if values is None:
             return None
-        if "q_vdd" not in values:
-            raise TimingError(f"{envelope.arc.name} {envelope.edge}: no supply charge at "
-                              f"({point[0]:g}, {point[1]:g})")
+        wanted = ["q_vdd"] + [_name("f", pin) for pin in launch.start.outputs]
+        absent = [name for name in wanted if name not in values]
+        if absent:
+            raise TimingError(f"{envelope.arc.name} {envelope.edge}: no {', '.join(absent)} in the "
+                              f"run of {launch.label} at ({point[0]:g}, {point[1]:g})")
         charged = 0.0
         for pin, level in launch.start.outputs.items():
-            final = values[f"f_{re.sub(r'[^0-9A-Za-z_]', '_', pin).lower()}"]
+            final = values[_name("f", pin)]
             charged += point[1] * plan.conventions.load_unit * vdd * max(0.0, final - vdd * level)
         run = make_run(0, launch, point[0], point[1], plan.conventions, vdd, [])
         found.append([-vdd * values["q_vdd"] - charged, (run["stop_ns"] - T1_NS) * 1e-9,
@@ -754,8 +771,10 @@ def energy_table(plan, envelope):
     state and the number of outputs the edge moves. Leakage over the window is left for
     timing/power.py to take off, which writes the side states' mean.
 
-    The mean is also held against the one at every checked cell centre, as the delay is,
-    within 5% or 0.1 fJ; the worst is returned with it.
+    The mean is also held against the one at every cell centre, as the delay is, within
+    5% or 0.1 fJ; the centre whose error is the largest share of its limit is returned
+    with it. The delay check ran every side state at every centre, so a centre without
+    its runs is an error.
     """
     rows = []
     for first in envelope.index_1:
@@ -773,7 +792,8 @@ def energy_table(plan, envelope):
     for point in grid.centres(envelope.index_1, envelope.index_2):
         items = _energy(plan, envelope, point, envelope.kept)
         if items is None:
-            continue
+            raise TimingError(f"{envelope.arc.name} {envelope.edge}: no run at the centre "
+                              f"({point[0]:g}, {point[1]:g})")
         direct = _mean(items)
         error = abs(table.lookup(*point) - direct)
         limit = max(grid.RELATIVE * abs(direct), ENERGY_FLOOR_J)
@@ -801,8 +821,8 @@ def run(context, cells, command="timing", related=None):
     """
     started = time.monotonic()
     failures, left_out, results = [], [], []
-    for name in WRITTEN_CORNERS:
-        if name not in context.corners or not cells:
+    for name in served_corners(context, "timing"):
+        if not cells:
             continue
         corner = context.corners[name]
         earlier = {cell: load(context, cell, name) for cell in cells} if related else {}
@@ -884,8 +904,8 @@ def write_reports(context, results, left_out, command):
     cost = []
     for result in results:
         lines += ["", f"## {result['cell']} at {result['corner']}", "",
-                  "The arcs are given below with their side states, index and worst error at a "
-                  "cell centre against its limit.", ""]
+                  "The arcs are given below with their side states, index and, for delay and "
+                  "slew, the cell centre whose error is the largest share of its limit.", ""]
         lines += markdown_table(["arc", "edge", "side states kept", "index", "points added",
                          "worst delay error", "worst slew error"], _arc_rows(result))
         cost.append([result["cell"], len(result["arcs"]), result["transients"],
@@ -896,9 +916,11 @@ def write_reports(context, results, left_out, command):
         summary += markdown_table(["cell", "arcs", "transients", "ngspice CPU"], cost)
         lines += ["", "The cost of each cell is given below.", ""]
         lines += markdown_table(["cell", "arcs", "transients", "ngspice CPU"], cost)
-    lines += ["", "Arcs left out of the library:", ""] + ([f"- {text}" for text in left_out]
+    lines += ["", "Arcs left out of the library:", ""] + ([f"- {item['text']} ({item['key']})"
+                                                          for item in left_out]
                                                          or ["- none"])
-    summary += ["", "Arcs left out of the library: " + ("; ".join(left_out) or "none") + "."]
+    summary += ["", "Arcs left out of the library: "
+                + ("; ".join(item["text"] for item in left_out) or "none") + "."]
     (folder / "timing.md").write_text("\n".join(lines) + "\n")
     (folder / "timing_summary.md").write_text("\n".join(summary) + "\n")
 

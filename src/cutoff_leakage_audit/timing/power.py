@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from .. import kit as kitmod
 from .. import measure, session, shipped, states
-from ..context import WRITTEN_CORNERS, log, read_json, run_line, write_json
+from ..context import log, read_json, run_line, served_corners, write_json
 from ..liberty import when_string
 from ..netlist import read_subckt
 from ..states import SwitchNetwork
@@ -82,9 +82,7 @@ def output_groups(timing, leakage, unit, checks=None):
                 "index_1": table["index_1"], "index_2": table["index_2"], "values": values}
             check = table.get("check")
             if check:
-                checks.append({"arc": f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}"
-                                      + (f" when {arc['when']}" if arc.get("when") else ""),
-                               "edge": edge, **check})
+                checks.append({"arc": _arc_name(arc), "edge": edge, **check})
         if not tables:
             raise PowerError(f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}: "
                              "no energy in the delay record")
@@ -99,62 +97,126 @@ def _share(items, leakage):
                for energy, window, start, moved in items) / len(items)
 
 
+def worst_centre(centres):
+    """The energy centre whose error is the largest share of its limit, or None."""
+    return max(centres, key=lambda item: item["error"] / item["limit"], default=None)
+
+
+# ============================================================================
+# Second method: long runs at one point of each cell
+# ============================================================================
+
 SECOND_TOLERANCE = 0.05
-SECOND_POINT = (0, -1)          # least slew and largest load, the slowest to settle
+LONG_RUN         = 2            # window doublings: four times the delay run's window
+
+
+def _arc_name(arc):
+    return (f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}"
+            + (f" when {arc['when']}" if arc.get("when") else ""))
+
+
+def _written(groups, arc):
+    found = [group for group in groups if group["pin"] == arc["pin"]
+             and group.get("related_pin") == arc["related_pin"]
+             and group.get("when") == arc.get("when")]
+    if len(found) != 1:
+        raise PowerError(f"{_arc_name(arc)}: {len(found)} written internal_power groups")
+    return found[0]["tables"]
+
+
+def second_point(timing, groups):
+    """The clock arc and grid point where the written rise_power and fall_power differ most,
+    as |rise - fall| over the larger of the two, because a swapped edge shows most there."""
+    best = None
+    for arc in timing["arcs"]:
+        if arc["timing_type"] != "rising_edge" or set(arc.get("energy", {})) != {"rise", "fall"}:
+            continue
+        tables = _written(groups, arc)
+        rise, fall = tables["rise_power"], tables["fall_power"]
+        for row, first in enumerate(rise["index_1"]):
+            for column, second in enumerate(rise["index_2"]):
+                if first not in fall["index_1"] or second not in fall["index_2"]:
+                    continue
+                rise_value = rise["values"][row][column]
+                fall_value = fall["values"][fall["index_1"].index(first)][
+                    fall["index_2"].index(second)]
+                larger = max(abs(rise_value), abs(fall_value))
+                difference = abs(rise_value - fall_value) / larger if larger else 0.0
+                if best is None or difference > best["difference"]:
+                    best = {"arc": arc, "slew": first, "load": second, "rise": rise_value,
+                            "fall": fall_value, "difference": difference}
+    if best is None:
+        raise PowerError("no clock arc carries both rise_power and fall_power")
+    return best
 
 
 def second_method(context, cell, corner, conventions, timing, leakage, unit, groups):
-    """One rise_power point of a clock arc against a run four times as long.
+    """The written rise_power at one point against runs four times as long.
 
-    The table's figure comes from the delay run; the second run of the same side state
-    integrates until every node has settled. Both must agree within 5%; the run's fall
-    figure is given beside it, so that a swapped edge shows.
+    The point is that of second_point. Every kept side state of the rising edge is run
+    again there with the window four times as long, so that every node has settled, and
+    the mean of their shares must lie within 5% of the written value. The written
+    fall_power is held against the same mean, so that a swapped edge shows.
     """
-    arc = next((item for item in timing["arcs"] if item["timing_type"] == "rising_edge"
-                and "rise" in item.get("energy", {})), None)
-    if arc is None:
-        raise PowerError(f"{cell}: no clock arc with a rising output to check")
+    point = second_point(timing, groups)
+    arc, first, second = point["arc"], point["slew"], point["load"]
+    name = _arc_name(arc)
     table = arc["energy"]["rise"]
-    first, second = (table["index_1"][SECOND_POINT[0]], table["index_2"][SECOND_POINT[1]])
-    items = table["values"][SECOND_POINT[0]][SECOND_POINT[1]]
-    start = items[0][2]
+    if first not in table["index_1"] or second not in table["index_2"]:
+        raise PowerError(f"{cell} {name}: the energy record lacks ({first:g}, {second:g})")
+    items = table["values"][table["index_1"].index(first)][table["index_2"].index(second)]
     plan = delay.plan_cell(context, cell, corner, related=[arc["related_pin"]])
-    envelope = next(item for item in plan.envelopes if item.arc.pin == arc["pin"]
-                    and item.arc.timing_type == arc["timing_type"] and item.edge == "rise"
-                    and item.arc.when == arc.get("when"))
-    launch = next(item for item in envelope.launches if item.start.index == start)
+    envelope = next((item for item in plan.envelopes if item.arc.pin == arc["pin"]
+                     and item.arc.timing_type == arc["timing_type"] and item.edge == "rise"
+                     and item.arc.when == arc.get("when")), None)
+    if envelope is None or not items:
+        raise PowerError(f"{cell} {name}: no kept side state of the rising edge")
+    by_start = {launch.start.index: launch for launch in envelope.launches}
+    missing = [item[2] for item in items if item[2] not in by_start]
+    if missing:
+        raise PowerError(f"{cell} {name}: held states {missing} launch no rising edge")
+    launches = [by_start[item[2]] for item in items]
+
+    # One session per side state, each with a single long run
     nodes = [node["name"] for node in delay.initial_nodes(plan.cell_states)]
-    run = delay.make_run(0, launch, first, second, conventions, corner.vdd, nodes, extension=2)
-    job = {"root": context.root, "build": context.build, "cell_states": plan.cell_states,
-           "corner": corner, "netlist": plan.netlist,
-           "kit_version": kitmod.kit_version(context.root), "runs": [run], "conventions": conventions,
-           "tag": "power_second"}
-    result = delay.simulate(job)
-    record = result["runs"][0]
-    if result.get("error") or record["error"]:
-        raise PowerError(f"{cell} second method: {result.get('error') or record['error']}")
-    charged = sum(second * conventions.load_unit * corner.vdd
-                  * max(0.0, record["values"][f"f_{_safe(pin)}"] - corner.vdd * level)
-                  for pin, level in launch.start.outputs.items())
-    window = (run["stop_ns"] - delay.T1_NS) * 1e-9
-    direct = ((-corner.vdd * record["values"]["q_vdd"] - charged - leakage[start] * window)
-              / len(launch.outputs) / unit)
-    written = next(group for group in groups if group["pin"] == arc["pin"]
-                   and group["related_pin"] == arc["related_pin"]
-                   and group.get("when") == arc.get("when"))["tables"]
-    value = _share(items[:1], leakage) / unit
-    if len(items) == 1 and abs(written["rise_power"]["values"][SECOND_POINT[0]][SECOND_POINT[1]]
-                               - value) > 1e-9 * abs(value):
-        raise PowerError(f"{cell} second method: the written rise_power is not the run's figure")
-    fall = None
-    if "fall_power" in written:
-        fall = written["fall_power"]["values"][SECOND_POINT[0]][SECOND_POINT[1]]
-    error = abs(value - direct) / abs(direct)
-    return {"arc": f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}",
-            "slew": first, "load": second, "side_state": launch.start.label,
-            "table": value, "direct": direct, "fall_table": fall, "error": error,
-            "limit": SECOND_TOLERANCE, "cpu_s": result["cpu_s"],
-            "cached": bool(result.get("cached"))}
+    version = kitmod.kit_version(context.root)
+    jobs = []
+    for number, launch in enumerate(launches):
+        run = delay.make_run(0, launch, first, second, conventions, corner.vdd, nodes,
+                             extension=LONG_RUN)
+        jobs.append({"root": context.root, "build": context.build,
+                     "cell_states": plan.cell_states, "corner": corner, "netlist": plan.netlist,
+                     "kit_version": version, "runs": [run], "conventions": conventions,
+                     "tag": f"power_second_{number}"})
+    shares, cpu_s, simulated = [], 0.0, 0
+    for launch, job, result in zip(launches, jobs,
+                                   session.run_pool(delay.simulate, jobs, context.jobs)):
+        record = result["runs"][0] if result.get("runs") else {"error": "no run"}
+        if result.get("error") or record["error"]:
+            raise PowerError(f"{cell} second method, {launch.label}: "
+                             f"{result.get('error') or record['error']}")
+        values = record["values"]
+        wanted = ["q_vdd"] + [f"f_{_safe(pin)}" for pin in launch.start.outputs]
+        absent = [key for key in wanted if key not in values]
+        if absent:
+            raise PowerError(f"{cell} second method, {launch.label}: no {', '.join(absent)}")
+        charged = sum(second * conventions.load_unit * corner.vdd
+                      * max(0.0, values[f"f_{_safe(pin)}"] - corner.vdd * level)
+                      for pin, level in launch.start.outputs.items())
+        window = (job["runs"][0]["stop_ns"] - delay.T1_NS) * 1e-9
+        energy = -corner.vdd * values["q_vdd"] - charged
+        shares.append((energy - leakage[launch.start.index] * window) / len(launch.outputs) / unit)
+        if not result.get("cached"):
+            cpu_s += result["cpu_s"]
+            simulated += 1
+    direct = sum(shares) / len(shares)
+    error = abs(point["rise"] - direct) / abs(direct)
+    return {"arc": name, "slew": first, "load": second, "rise": point["rise"],
+            "fall": point["fall"], "difference": point["difference"],
+            "side_states": [launch.start.label for launch in launches], "long_runs": shares,
+            "direct": direct, "error": error, "fall_error": abs(point["fall"] - direct) / abs(direct),
+            "limit": SECOND_TOLERANCE, "passed": error <= SECOND_TOLERANCE,
+            "transients": simulated, "cpu_s": cpu_s}
 
 
 # ============================================================================
@@ -258,8 +320,8 @@ def run(context, cells, command="power"):
     """Internal power of the cells at the written corners: outputs from the delay record."""
     started = time.monotonic()
     failures, results = [], []
-    for name in WRITTEN_CORNERS:
-        if name not in context.corners or not cells:
+    for name in served_corners(context, "power"):
+        if not cells:
             continue
         corner = context.corners[name]
         header = kitmod.read_header(corner.liberty)
@@ -270,15 +332,15 @@ def run(context, cells, command="power"):
             leakage = leakage_w(context, cell, corner)
             centres = []
             outputs = output_groups(delay.load(context, cell, name), leakage, unit, centres)
-            worst = max(centres, key=lambda item: item["error"] / item["limit"], default=None)
+            worst = worst_centre(centres)
             inputs, problems, cost = input_groups(context, cell, corner, conventions,
                                                   found[INPUT_TEMPLATE], leakage, unit)
             failures += problems
             second = second_method(context, cell, corner, conventions, delay.load(context, cell, name),
                                    leakage, unit, outputs)
-            if second["error"] > SECOND_TOLERANCE:
+            if not second["passed"]:
                 failures.append(f"{cell} {second['arc']} rise_power at slew {second['slew']:g}, "
-                                f"load {second['load']:g}: table {second['table']:.5g}, a run four "
+                                f"load {second['load']:g}: written {second['rise']:.5g}, runs four "
                                 f"times as long {second['direct']:.5g}")
             result = {"cell": cell, "corner": name, "outputs": outputs, "inputs": inputs,
                       "templates": [found[OUTPUT_TEMPLATE], found[INPUT_TEMPLATE]],
@@ -304,8 +366,8 @@ def write_reports(context, results, command):
     intro = ("Internal energy is the supply's energy over the run, less the leakage of the held "
              "state over the same time and less the charge the supply put on the output loads "
              "(their capacitance times VDD times each output's actual rise). Output arcs take it "
-             "from the delay runs of the slowest side state at each point of the delay table's "
-             "index, shared equally by the outputs the event moves; input pins from their own "
+             "from the delay runs, as the mean over the kept side states at each point of the delay "
+             "table's index, shared equally by the outputs the event moves; input pins from their own "
              "runs of every held state whose edge moves no output, one group per pin and when.")
     lines = ["# Internal power", "", line, "", intro]
     rows = []
@@ -321,17 +383,22 @@ def write_reports(context, results, command):
              *[f"{group['tables'][kind]['values'][0][0]:.5g}" if kind in group["tables"]
                else "none" for kind in ("rise_power", "fall_power")]]
             for group in result["outputs"]])
-    checks = [[result["cell"], result["second_method"]["arc"],
-               f"{result['second_method']['slew']:g}, {result['second_method']['load']:g}",
-               f"{result['second_method']['table']:.5g}", f"{result['second_method']['direct']:.5g}",
-               f"{100 * result['second_method']['error']:.2f}%",
-               "none" if result["second_method"]["fall_table"] is None
-               else f"{result['second_method']['fall_table']:.5g}"] for result in results]
-    second = ["The second method is given below: one rise_power point of each cell's clock arc "
-              "against a run of the same side state four times as long, within 5%, with the "
-              "fall_power of that point beside it.", ""]
-    second += delay.markdown_table(["cell", "arc", "slew, load", "table", "long run", "error",
-                            "fall_power there"], checks)
+    checks = []
+    for result in results:
+        item = result["second_method"]
+        checks.append([result["cell"], item["arc"], f"{item['slew']:g}, {item['load']:g}",
+                       f"{item['rise']:.5g}", f"{item['fall']:.5g}",
+                       f"{100 * item['difference']:.1f}%", len(item["side_states"]),
+                       f"{item['direct']:.5g}", f"{100 * item['error']:.2f}%",
+                       f"{100 * item['fall_error']:.2f}%", "pass" if item["passed"] else "FAIL"])
+    second = ["The second method is given below. At the clock arc and grid point where the "
+              "written rise_power and fall_power differ most, every kept side state of the "
+              "rising output is run again with a window four times as long; the written "
+              "rise_power must lie within 5% of the mean of those runs. The fall_power's distance "
+              "from the same mean shows what a swapped edge would give.", ""]
+    second += delay.markdown_table(["cell", "arc", "slew, load", "rise_power", "fall_power",
+                                    "rise and fall differ", "side states", "long runs' mean",
+                                    "rise_power error", "fall_power error", "result"], checks)
     lines += [""] + second
     centre_rows = [[result["cell"], "none" if not result["centres"] else
                     f"{result['centres']['arc']} {result['centres']['edge']}",
@@ -339,11 +406,13 @@ def write_reports(context, results, command):
                     f"{result['centres']['point'][0]:g}, {result['centres']['point'][1]:g}",
                     "" if not result["centres"] else
                     f"{result['centres']['error'] * 1e15:.3f} fJ of "
-                    f"{result['centres']['limit'] * 1e15:.3f} fJ"] for result in results]
+                    f"{result['centres']['limit'] * 1e15:.3f} fJ"
+                    + ("" if result["centres"]["error"] <= result["centres"]["limit"]
+                       else " (miss)")] for result in results]
     centres = ["Between the grid points, the event energy at every cell centre that the delay "
                "check ran is held against the table's interpolation within 5% or 0.1 fJ. The "
-               "worst of each cell is given below; a miss is reported here and is not an "
-               "accuracy gate of the specification.", ""]
+               "centre of each cell whose error is the largest share of its limit is given below; "
+               "a miss is reported here and is not an accuracy gate of the specification.", ""]
     centres += delay.markdown_table(["cell", "table", "centre (slew, load)", "error against its limit"],
                             centre_rows)
     lines += [""] + centres

@@ -23,7 +23,7 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `audit`, `report` | every finding on the shipped groups, the kit median gate, worst, best and parking states; Markdown and CSV in `build/report/` |
 | `fit [--at T]` | ln P against temperature per state, the unseen-temperature gate, β, and the level offset and apparent temperature of each shipped corner; `--at T` prints every state's fitted leakage at T, flagged outside -40 to 125 °C |
 | `capacitance` | input pin capacitance at the written corner |
-| `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`) |
+| `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`); a block whose point or tangent lies above 125 °C is solved again on direct runs of its states up to 50 K past its θc tangent |
 | `timing` | delay and slew tables of every output arc of the timed cells (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1) at the written corner, each checked at every cell centre against direct runs |
 | `constraints` | setup, hold, recovery, removal and minimum pulse width of the timed cells by bisection, each table held against direct searches between its grid points (the constraint interpolation gate) |
 | `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins, with one point checked against a longer run |
@@ -45,7 +45,7 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | Yosys | reads the written Liberty, through `signoff` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, compares leakage and each pin's energy roughly, and tests each constraint at one grid point (the cell must work at its value and be disturbed 30% short of it); `cutoff-leakage-audit run` also reads every written leakage value, capacitance and table back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, compares leakage and each pin's energy roughly, and tests each constraint at one grid point (the cell must work slightly above the table's value, 5% above in the runs of the datasheet's section 12, and be disturbed 30% short of it); `cutoff-leakage-audit run` also reads every written leakage value, capacitance and table back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
 
 ## 3. Results
 
