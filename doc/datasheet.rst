@@ -157,7 +157,7 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
 5. Kit median error
 ===================
 
-The per-group error is |shipped − measured| / shipped, with measured the mean of
+The per-group error is \|shipped − measured\| / shipped, with measured the mean of
 the group's states at the corner's own temperature. The median over a cell's
 groups, and over all groups of a corner, must be at most 40% (the
 specification's bound; a wider bound is allowed for power because the plain

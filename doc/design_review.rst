@@ -396,9 +396,6 @@ The method of the constraint, pulse-width and internal power tables was reviewed
 by one reviewer who had no part in it and read only the requirements, the plan
 and a change note. The findings and what was done are given below; E11 to E13
 were found later, while building, by the command and by scans of one trial.
-E14 was raised later still in an open issue on the thermal solver, and E15 to
-E17 in the same issue on the checks of the timing and power tables, E17 from a
-mutation draw of the tests (14 mutants).
 
 .. list-table::
    :header-rows: 1
@@ -474,23 +471,88 @@ mutation draw of the tests (14 mutants).
      - medium
      - The maximum step is 10 ps in every trial and reference (1.75 times the CPU of the largest-slew trials).
      - the constraint interpolation gate of the committed library
-   * - E14
-     - θc and the tangent of die_registers_ff lie at 178 and 209 °C, where the fit's extension overstates leakage by 6.7% and 15.6%.
-     - medium
-     - The fit report gives the worst error of the extension per corner at -55, 140 and 150 °C, not gated, and a state without a number there fails it. A block whose operating point or tangent on the fit lies above 125 °C is measured directly every 10 K from 130 °C to 50 K past its tangent at θc on the fit (and past the operating point where that lies above 125 °C), and θc is solved again on those runs; both θc figures are reported with their difference, and a point that fails fails the block's direct figures by name. A tangent at the block's own θ past the list has no direct figure and is reported as the fit's extrapolated value. die_registers_ff: 36.41 K/W on the fit, 37.27 K/W on direct runs from 130 to 230 °C (fast_1p65V_m40C). regfile_1k, equal weighting: 6.087e4 K/W on the fit, 6.438e4 K/W on direct runs from 130 to 290 °C (slow_1p08V_125C), its tangent at θ of 389 °C extrapolated. Both from ``cutoff-leakage-audit --jobs 2 thermal`` on 2026-12-20.
-     - ``tests/test_fit.py::test_worst_extrapolated_in_both_orders``, ``test_state_without_a_number_at_140_fails_the_pick``; ``tests/test_thermal.py::test_direct_theta_c_of_the_exponential``, ``test_direct_list_short_of_fifty_kelvin_is_refused``, ``test_list_to_exactly_fifty_past_the_theta_c_tangent_is_accepted``, ``test_own_tangent_past_the_list_is_reported_as_extrapolated``, ``test_missing_or_garbled_direct_record_fails``, ``test_direct_path_by_hand``; the direct table of ``cutoff-leakage-audit thermal``
-   * - E15
+
+9. Repairs after the review of the timing code
+==============================================
+
+After the constraints landed, the timing code was read against the datasheet
+and a mutation draw was run on the tests (14 mutants, 9 killed, 2
+equivalent). The checks whose code or bound differed from the datasheet, and
+the repairs, are given below. M1 is finding F3 of the review of the plan for
+the latch, clock-gate and path work, and M8 is that review's closing point on
+left-out parts. M13 was found while repairing M1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A centre of a constraint table was confirmed at its side state's own interpolation plus and minus max(8 ps, the bound), so every centre below 160 ps was held to 8 ps, not to 5% or 2 ps (the committed hold of D on sg13g2_dfrbp_1 holds −12 to 72 ps, whose bound is 2 to 3.6 ps). Each side state also had to fail at its own lower end, so a lower side state that passes below the table gave a false miss.
+     - high
+     - A centre is confirmed on the written table's interpolation v with its bound b (5% of v or 2 ps), with no floor. Every kept side state must hold at v + b, and at least one must fail at v − b. Axis probes are judged in the same way. The constraints of the three flip-flops were characterised again; the figures and their run are in the datasheet's section 12.
+     - ``tests/test_gating.py::test_centre_is_confirmed_on_the_table_within_its_bound`` (30 ps at 28 and 32 ps, 100 ps at 95 and 105 ps, 40 and 41 ps at the change of bound), ``test_confirmation_is_centred_on_the_written_table_not_the_side_state``, ``test_two_side_states_five_ps_apart_confirm_in_both_orders``, ``test_bound_that_does_not_hold_is_a_miss``, ``test_bend_just_inside_the_bound_adds_no_point``; the constraint interpolation gate of ``cutoff-leakage-audit constraints``
+   * - M2
+     - A confirmed centre whose table value moved by more than 0.1 ps after a side state joined through the cover step was deleted from the gate, and nothing gated it again, so those cells went unchecked with no message.
+     - high
+     - After each round every centre whose confirmed value moved, and every searched centre whose kept side states changed, is gated again in the next round. A centre still stale or ungated after the last round fails its table by name.
+     - ``tests/test_gating.py::test_joined_side_state_that_moves_a_confirmed_centre_is_gated_again``, ``test_centre_that_moved_after_its_gate_fails_by_name``, ``test_centre_never_gated_fails_by_name``, ``test_centre_moved_by_under_a_tenth_of_a_picosecond_stands``
+   * - M3
+     - ``pipeline.run`` copied the libraries and the summary into ``liberty/`` and ``reports/`` before it raised on the failures it had collected, so a run that failed a gate published.
+     - high
+     - Only a run with no failure publishes.
+     - ``tests/test_pipeline.py::test_run_with_a_failing_gate_publishes_nothing``, ``test_run_without_failure_publishes``
+   * - M4
      - The second method compared the first kept side state's energy with its long run and held the written value against it only where one side state is kept, so the written mean of sg13g2_sdfbbp_1 at 18.6 ps and 300 fF (0.01194109 pJ) was never compared; the report's 0.011942 was the first side state's figure. At its point the rise_power and fall_power of sg13g2_dfrbp_1 lie within 1.2%, so a swapped edge could not show.
      - medium
      - The point is the grid point of a clock arc where the written rise_power and fall_power differ most. Every kept side state of the rising output is run there four times as long, and the written rise_power must lie within 5% of the mean of their shares; the fall_power's error against the same mean is reported beside it. sg13g2_dfrbp_1: CLK to Q at 2.5074 ns and 108 fF, edges 5.7% apart, rise_power 0.16% and fall_power 5.87% from the long run (``cutoff-leakage-audit --cells sg13g2_dfrbp_1 --corners slow_1p08V_125C --jobs 2 power``, 2026-12-20). The edges differ by 4.8% at most on sg13g2_dfrbpq_2, so a swap could pass there.
      - ``tests/test_power.py::test_second_method_compares_the_mean_over_unequal_side_states``, ``test_second_method_catches_a_swapped_edge``, ``test_second_method_at_its_limit_and_just_past``, ``test_second_point_is_where_rise_and_fall_differ_most``
-   * - E16
+   * - M5
      - The worst centre of a delay or slew table was the one with the largest error, while constraints and power picked by error over limit, so the datasheet gave 17.2 ps of 32.2 ps for sg13g2_dfrbp_1 where RESET_B to Q_N rise reaches 16.6 ps of 21.2 ps.
      - low
      - Every picker of a worst centre of a delay, slew or energy table, and of a cell's energy centres, takes the largest error over its limit, and a checked point that is not a cell centre (an axis probe) never counts.
      - ``tests/test_timing.py::test_worst_centre_is_the_largest_share_of_its_limit``, ``test_worst_energy_centre_is_the_largest_share_of_its_limit``; ``tests/test_power.py::test_worst_energy_centre_of_a_cell_by_share_of_its_limit``
-   * - E17
+   * - M6
+     - Several checks had no case at their limit or just past it, and no garbled or missing input: the delay centre check and its slew rule, the delay refinement, the constraint gate's windows, probes, regate and cover, the energy centre check, the second method's 5%, the removal criterion at 50% of VDD, and the read-back failure message.
+     - medium
+     - A case at each limit and one just past it, and a missing or garbled input that must fail, for each; the delay and constraint refinements run on a closed-form cell in place of ngspice, so the real ranking, cover, gate and refinement code is exercised.
+     - ``tests/test_timing.py::test_delay_centre_at_its_limit_and_just_past``, ``test_centre_just_past_its_bound_gains_a_point_on_its_axis``, ``test_energy_centre_at_its_limit_and_just_past``; ``tests/test_gating.py`` (windows, verdicts, probes, cover, end of the gate); ``tests/test_power.py::test_second_method_at_its_limit_and_just_past``; ``tests/test_constraint.py::test_output_that_must_stay`` (50% of VDD and just past); ``tests/test_liberty.py::test_read_back_failure_lists_every_problem``
+   * - M7
      - Three mutants survived the tests: the read-back failure message of ``check.py`` (``+`` to ``-``), ``Envelope.worst`` counting points that are not centres (``and`` to ``or``), and the report's state row printing "none" for a state that when strings match (``or "none"`` to ``and "none"``).
      - medium
      - A test for each, shown to fail on the mutant applied to a copy of the sources.
      - ``tests/test_liberty.py::test_read_back_failure_lists_every_problem``; ``tests/test_timing.py::test_worst_centre_is_the_largest_share_of_its_limit``; ``tests/test_findings.py::test_state_rows_name_their_when_strings``
+   * - M8
+     - Any arc or check left out of the written library failed CI, listed or not, while the rule is that a part whose model misses is left out and stands in ``signoff/pending`` by name with its measured error.
+     - high
+     - Each left-out part has a key ``cla:left_out:CELL/PIN/TIMING_TYPE/RELATED_PIN`` (and its ``when``). A left-out part listed under its key does not fail the run; one not listed does, and so does a row naming a part of a cell that the run characterised and wrote. The aggregate gates (leakage kit median, the fit's unseen temperatures, the reference median, timed paths) still fail whenever they miss.
+     - ``tests/test_pipeline.py::test_listed_left_out_part_does_not_fail``, ``test_unlisted_left_out_part_fails_by_name``, ``test_run_with_a_listed_left_out_part_passes``, ``test_run_with_an_unlisted_left_out_part_fails``, ``test_row_of_a_part_this_run_wrote_fails``, ``test_missing_or_garbled_pending_list_fails``
+   * - M9
+     - θc and the tangent of die_registers_ff lie at 178 and 209 °C, where the fit's extension overstates leakage by 6.7% and 15.6%.
+     - medium
+     - The fit report gives the worst error of the extension per corner at -55, 140 and 150 °C, not gated, and a state without a number there fails it. A block whose operating point or tangent on the fit lies above 125 °C is measured directly every 10 K from 130 °C to 50 K past its tangent at θc on the fit (and past the operating point where that lies above 125 °C), and θc is solved again on those runs; both θc figures are reported with their difference, and a point that fails fails the block's direct figures by name. A tangent at the block's own θ past the list has no direct figure and is reported as the fit's extrapolated value. die_registers_ff: 36.41 K/W on the fit, 37.27 K/W on direct runs from 130 to 230 °C (fast_1p65V_m40C). regfile_1k, equal weighting: 6.087e4 K/W on the fit, 6.438e4 K/W on direct runs from 130 to 290 °C (slow_1p08V_125C), its tangent at θ of 389 °C extrapolated. Both from ``cutoff-leakage-audit --jobs 2 thermal`` on 2026-12-20.
+     - ``tests/test_fit.py::test_worst_extrapolated_in_both_orders``, ``test_state_without_a_number_at_140_fails_the_pick``; ``tests/test_thermal.py::test_direct_theta_c_of_the_exponential``, ``test_direct_list_short_of_fifty_kelvin_is_refused``, ``test_list_to_exactly_fifty_past_the_theta_c_tangent_is_accepted``, ``test_own_tangent_past_the_list_is_reported_as_extrapolated``, ``test_missing_or_garbled_direct_record_fails``, ``test_direct_path_by_hand``; the direct table of ``cutoff-leakage-audit thermal``
+   * - M10
+     - The documents disagreed with the runs that made their figures: row B1 named the pending row of constraints that are built and 198 s for the delay tables, S5 gave 626 s for the 792 states, B4's 0.45 s named no run, the delay report said its slew table holds the chosen side state's slew, the README said the command's constraint test makes the cell work at the table's value, and the thermal report labelled pin probabilities as per cell.
+     - low
+     - Each figure now names the run that made it, and each sentence follows the code.
+     - rows B1, B4 and S5; the delay report; the README's section 2; the thermal report
+   * - M11
+     - ``timing/constraint.py`` held planning, searching and gating in 1.3k lines, reached into the delay module's private helpers, and used abbreviated names.
+     - low
+     - Split into ``timing/planning.py`` (arcs, side states, tables, ranking), ``timing/searching.py`` (trials, bisection, sessions) and ``timing/gating.py`` (centres, probes, refinement), with ``timing/constraint.py`` keeping the stage and its reports; Liberty number lists are read by ``shipped.numbers``, and names are whole words.
+     - the whole test suite, unchanged in what it asserts
+   * - M12
+     - ``cutoff-leakage-audit --corners typ_1p20V_25C timing`` (and ``constraints``, ``power``) did nothing and exited 0, because timing is characterised only at the written corner.
+     - medium
+     - A timing stage asked for no written corner fails with a message that names the written corners.
+     - ``tests/test_pipeline.py::test_timing_stage_at_a_corner_not_written_fails_by_name``
+   * - M13
+     - A search job's cache key held its points and known results but not its windows, so a cover or bound run, whose window comes from other side states' results, could be answered from a record run at another window.
+     - high
+     - The windows are part of the key, and the record format is renamed so that no earlier record is read.
+     - ``tests/test_gating.py::test_windows_are_part_of_the_cache_key``

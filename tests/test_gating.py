@@ -322,3 +322,24 @@ def test_centre_moved_by_under_a_tenth_of_a_picosecond_stands():
     table.gate[table.gate_points()[4]] = GateEntry(None, 0.03009, 0.002, (0,))
     gating.finish([SimpleNamespace(tables=[table])])
     assert table.problems == []
+
+
+# ============================================================================
+# Cache key of a search job
+# ============================================================================
+
+def _job(windows):
+    scenario = SimpleNamespace(check=SETUP, edge="rise", spec=lambda: {"start": 3})
+    return {"scenario": scenario, "points": [[0.2, 0.6]], "known": {(0.0, 0.0): 0.03},
+            "index_1": INDEX, "index_2": INDEX, "windows": windows}
+
+
+def test_windows_are_part_of_the_cache_key():
+    # A cover or bound run's window comes from other side states, so a record run at one
+    # window must never answer another
+    deck = "* deck\n"
+    upper = {(0.2, 0.6): (0.0295, 0.03, UPPER)}
+    moved = {(0.2, 0.6): (0.0297, 0.0302, UPPER)}
+    assert searching.search_key(deck, _job(upper)) == searching.search_key(deck, _job(dict(upper)))
+    assert searching.search_key(deck, _job(upper)) != searching.search_key(deck, _job(moved))
+    assert searching.search_key(deck, _job(upper)) != searching.search_key(deck, _job({}))

@@ -430,7 +430,8 @@ def test_failed_direct_points_are_named_by_the_lowest_temperature():
 
 
 def _case(ambient, theta, leakage):
-    block = SimpleNamespace(name="b", ambient=ambient, theta=theta, dynamic_w=0.0)
+    block = SimpleNamespace(name="b", ambient=ambient, theta=theta, dynamic_w=0.0,
+                            cells=[SimpleNamespace(weighting="pins")])
     point = thermal.solve(ambient, theta, 0.0, leakage)
     return SimpleNamespace(block=block, weighting=None, leakage=leakage, point=point,
                            theta_c=thermal.critical_theta(ambient, 0.0, leakage),
@@ -465,7 +466,7 @@ def test_direct_tangent_at_theta_c_past_the_list_fails():
     truth = thermal.ExponentialLeakage(1.0, 0.01, 150.0)
     item = _case(150.0, 5.0, thermal.ExponentialLeakage(1.5, 0.06, 150.0))
     temps = thermal.direct_temps(thermal.fit_reach(item))
-    with pytest.raises(ThermalError, match=r"b, per-cell weighting: the direct tangent at θc "
+    with pytest.raises(ThermalError, match=r"b, pin probabilities weighting: the direct tangent at θc "
                                            r"250\.00 C lies past the last direct run at 220 C"):
         thermal.solve_direct(item, temps, _records(truth.power, temps))
 
@@ -514,7 +515,7 @@ def test_own_tangent_past_the_list_is_reported_as_extrapolated():
     assert f"{direct.point.tangent:.2f}" not in " ".join(row)
     lines = thermal._direct([item], [])
     at = lines.index("Tangents at θ extrapolated beyond the direct runs:")
-    assert lines[at + 2].startswith("- b, per-cell weighting: the tangent at θ = 0.1 K/W lies at "
+    assert lines[at + 2].startswith("- b, pin probabilities weighting: the tangent at θ = 0.1 K/W lies at "
                                     "255.97 °C on the fit, beyond the direct runs, which end at "
                                     "220 °C.")
 
@@ -523,7 +524,7 @@ def test_own_tangent_past_the_list_without_a_direct_theta_c_fails(monkeypatch):
     item = _case(150.0, 0.1, FIFTY)
     temps = thermal.direct_temps(thermal.fit_reach(item))
     monkeypatch.setattr(thermal, "critical_theta", lambda *args: None)
-    with pytest.raises(ThermalError, match=r"b, per-cell weighting: the direct runs to 220 C hold "
+    with pytest.raises(ThermalError, match=r"b, pin probabilities weighting: the direct runs to 220 C hold "
                                            r"neither the tangent at θ = 0\.1 K/W nor a θc above"):
         thermal.solve_direct(item, temps, _records(FIFTY.power, temps))
 
@@ -542,7 +543,7 @@ def test_state_that_stops_holding_inside_the_list_fails_by_name():
     records = _records(FIFTY.power, temps)
     _point(records["sg13g2_dfrbp_1"], 0, "220").update(
         power_w=None, held=False, error="state did not hold: Q=0.41 V, expected 0")
-    with pytest.raises(ThermalError, match=r"b, per-cell weighting: sg13g2_dfrbp_1 S0 at 220 C: "
+    with pytest.raises(ThermalError, match=r"b, pin probabilities weighting: sg13g2_dfrbp_1 S0 at 220 C: "
                                            r"state did not hold"):
         thermal.solve_direct(item, temps, records)
 
@@ -576,6 +577,6 @@ def test_hot_point_without_theta_c_sets_the_reach():
 def test_nothing_to_reach_fails():
     hot = _case(25.0, 1.0, thermal.ExponentialLeakage(1e-3, 0.03, 25.0))
     hot.theta_c = None
-    with pytest.raises(ThermalError, match="b, per-cell weighting: the fit gives no θc and no "
+    with pytest.raises(ThermalError, match="b, pin probabilities weighting: the fit gives no θc and no "
                                            "operating point above 125 C"):
         thermal.fit_reach(hot)

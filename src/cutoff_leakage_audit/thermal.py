@@ -475,6 +475,15 @@ def solve_block(context, block, weighting):
                   leakage.power(block.ambient), leakage.power(COLD_C), leakage, parts)
 
 
+WEIGHTING_NAMES = {"pins": "pin probabilities", "states": "state probabilities"}
+
+
+def weighting_label(block, weighting):
+    """Name of a block's weighting: the one asked for, or those its cells give."""
+    names = [weighting] if weighting else sorted({entry.weighting for entry in block.cells})
+    return ", ".join(WEIGHTING_NAMES.get(name, name) for name in names)
+
+
 def default_blocks():
     return sorted(Path("blocks").glob("*.toml"))
 
@@ -520,12 +529,12 @@ def run(context, paths=None, command="thermal", blocked=None):
             point = item.point
             state = ("runs away" if point.runaway else
                      f"T {point.temperature:.3f} C, margin {point.margin:.3g}")
-            log(f"thermal {block.name:16s} {weighting or 'per cell':8s} {state}, θc "
+            log(f"thermal {block.name:16s} {weighting_label(block, weighting):8s} {state}, θc "
                 + ("none" if item.theta_c is None else f"{item.theta_c:.4g} K/W"))
     failures = direct_runs(context, solved)
     for item in solved:
         if isinstance(item.direct, Direct):
-            log(f"thermal {item.block.name:16s} {item.weighting or 'per cell':8s} direct θc "
+            log(f"thermal {item.block.name:16s} {weighting_label(item.block, item.weighting):8s} direct θc "
                 + ("none" if item.direct.theta_c is None else f"{item.direct.theta_c:.4g} K/W")
                 + f" over {item.direct.temps[0]:g} to {item.direct.temps[-1]:g} C"
                 + ("" if item.direct.covers_tangent else
@@ -676,7 +685,7 @@ class Direct:
 
 
 def _where(item):
-    return f"{item.block.name}, {item.weighting or 'per-cell'} weighting"
+    return f"{item.block.name}, {weighting_label(item.block, item.weighting)} weighting"
 
 
 def fit_reach(item):
@@ -832,7 +841,7 @@ def _row(item):
                    f"{point.margin:.4g}"]
     ratios = ["n/a", "n/a"] if point.runaway else [
         f"{point.leakage_w / item.at_ambient_w:.4g}", f"{point.leakage_w / item.at_cold_w:.4g}"]
-    return ([item.block.name, item.weighting or "per cell", item.corner,
+    return ([item.block.name, weighting_label(item.block, item.weighting), item.corner,
              f"{item.block.ambient:g} °C", f"{item.block.theta:g} K/W", _watts(item.block.dynamic_w)]
             + figures
             + ["never" if item.theta_c is None else f"{item.theta_c:.4g} K/W"] + ratios
@@ -905,7 +914,7 @@ def _own_tangent(item):
 def _beyond(item):
     """Plain statement for a case whose tangent at θ has no direct figure."""
     direct = item.direct
-    return (f"{item.block.name}, {item.weighting or 'per-cell'} weighting: the tangent at "
+    return (f"{item.block.name}, {weighting_label(item.block, item.weighting)} weighting: the tangent at "
             f"θ = {item.block.theta:g} K/W lies at {_temp(item.point.tangent)} on the fit, "
             f"beyond the direct runs, which end at {direct.leakage.top:g} °C. That figure is the "
             "fit's extension only and was not measured directly. The direct runs still show "
@@ -913,7 +922,7 @@ def _beyond(item):
 
 
 def _direct_row(item):
-    head = [item.block.name, item.weighting or "per cell"]
+    head = [item.block.name, weighting_label(item.block, item.weighting)]
     direct = item.direct
     if isinstance(direct, str):
         return head + ["FAIL (listed below)"] + ["n/a"] * (len(DIRECT_HEADER) - 3)
@@ -972,7 +981,7 @@ def write_reports(context, solved, skipped, line, failures=()):
     lines += _direct(solved, failures)
     for item in solved:
         tag = f"{item.block.name}__{item.weighting or 'cells'}"
-        lines += ["", f"## {item.block.name}, {item.weighting or 'per-cell'} weighting", "",
+        lines += ["", f"## {item.block.name}, {weighting_label(item.block, item.weighting)} weighting", "",
                   item.block.reason, "", "The states weighted per cell are listed below.", ""]
         lines += [f"- {cell}: {text}" for cell, text in item.picks.items()]
         lines += ["", f"Plot of g(T): `plots/thermal__{tag}.png`."]
@@ -986,6 +995,6 @@ def write_reports(context, solved, skipped, line, failures=()):
     for item in solved:
         tag = f"{item.block.name}__{item.weighting or 'cells'}"
         plots.thermal_plot(folder / "plots" / f"thermal__{tag}.png",
-                           f"{item.block.name}, {item.weighting or 'per-cell'} weighting",
+                           f"{item.block.name}, {weighting_label(item.block, item.weighting)} weighting",
                            item.block.ambient, item.block.theta, item.block.dynamic_w,
                            item.leakage, item.point)

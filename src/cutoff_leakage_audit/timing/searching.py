@@ -395,6 +395,22 @@ def reference(pipe, job, ramp, nodes):
                           f"within {REF_WINDOW_NS * 2 ** REF_EXTENSIONS:g} ns")
 
 
+def search_key(deck, job):
+    """Cache key of a job: its deck and everything that decides its runs, windows included,
+    because a cover or bound run's window comes from other side states' results."""
+    scenario = job["scenario"]
+    spec = {"check": scenario.check.name, "edge": scenario.edge, "scenario": scenario.spec(),
+            "points": job["points"], "known": sorted([list(point), value]
+                                                     for point, value in job["known"].items()),
+            "index": [job["index_1"], job["index_2"]],
+            "windows": sorted([list(point), list(window)]
+                              for point, window in job.get("windows", {}).items()),
+            "settings": [PUSHOUT, RESOLUTION_NS, MAX_HALVINGS, WIDENINGS, HALF_WIDTH_NS,
+                         HALF_SHARE, EDGE_SHARE, PAD_NS, SETTLE_NS, STAY_NS, REF_WINDOW_NS, MAX_STEP_PS,
+                         LOAD_PF]}
+    return deck + "* job " + json.dumps(spec, sort_keys=True) + "\n"
+
+
 def characterise(job):
     """Worker entry: the searches of one side state of one table, in one ngspice session."""
     cell_states, corner, scenario = job["cell_states"], job["corner"], job["scenario"]
@@ -405,16 +421,7 @@ def characterise(job):
         netlist_sha=kitmod.sha256_text(netlist_text), netlist_path="cell.sp",
         inputs=cell_states.inputs, outputs=cell_states.outputs, ports=cell_states.ports,
         initial_nodes=nodes)
-    spec = {"check": scenario.check.name, "edge": scenario.edge, "scenario": scenario.spec(),
-            "points": job["points"], "known": sorted([list(point), value]
-                                                     for point, value in job["known"].items()),
-            "index": [job["index_1"], job["index_2"]],
-            "windows": sorted([list(point), list(window)]
-                              for point, window in job.get("windows", {}).items()),
-            "settings": [PUSHOUT, RESOLUTION_NS, MAX_HALVINGS, WIDENINGS, HALF_WIDTH_NS,
-                         HALF_SHARE, EDGE_SHARE, PAD_NS, SETTLE_NS, STAY_NS, REF_WINDOW_NS, MAX_STEP_PS,
-                         LOAD_PF]}
-    key = deck + "* job " + json.dumps(spec, sort_keys=True) + "\n"
+    key = search_key(deck, job)
     hit = session.cached(job["build"], key, RECORD, RECORD_SPEC)
     if hit is not None:
         hit["cached"] = True
