@@ -890,12 +890,15 @@ then stand in ``signoff/pending`` under the key
 the run fails; a row under that key for a cell that the run characterised and
 wrote fails the run too, so that a mended check does not stay listed.
 
-The constraint tables of the run ``cutoff-leakage-audit --jobs 6 run --publish``
-on 2026-12-20 (slow_1p08V_125C, six workers) are summarised below. They are the
-tables of the committed library. A table's worst unseen error is that of the
-centre of its first cell, searched to 0.5 ps; every other cell centre has its
-bound confirmed by a run at each end. The CPU of this run was measured with six
-workers sharing the machine; section 4 gives the cost from an empty cache.
+The constraint tables were characterised again from an empty cache after the
+confirmation was tied to the written table, by ``cutoff-leakage-audit --jobs 7
+--cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfbbp_1 --corners
+slow_1p08V_125C constraints`` on 2026-12-20 (seven workers sharing the machine
+with other runs), and published by ``cutoff-leakage-audit --jobs 7 run
+--publish`` on the same day. They are summarised below and are the tables of
+the committed library. A table's worst unseen error is that of the centre of
+its first cell, searched to 0.5 ps; every other cell centre has its bound
+confirmed on the written table. Section 4 gives the cost in CI.
 
 .. list-table::
    :header-rows: 1
@@ -909,25 +912,33 @@ workers sharing the machine; section 4 gives the cost from an empty cache.
      - tables that gained points
    * - sg13g2_dfrbp_1
      - 6 (9)
-     - 386
-     - 2580
-     - 622.0 s
+     - 481
+     - 3031
+     - 1035.0 s
      - 10.03 ps of 10.57 ps (removal of RESET_B at 267.5 ps and 267.5 ps)
-     - 7 of 9 (hold of D falling to 7 x 6)
+     - 7 of 9 (hold of D falling to 10 x 8)
    * - sg13g2_dfrbpq_2
      - 6 (9)
-     - 412
-     - 2705
-     - 581.2 s
+     - 478
+     - 3005
+     - 930.9 s
      - 9.53 ps of 10.42 ps (removal of RESET_B at 267.5 ps and 267.5 ps)
-     - 8 of 9 (hold of D rising to 6 x 6)
+     - 8 of 9 (hold of D falling to 9 x 8)
    * - sg13g2_sdfbbp_1
      - 13 (20)
-     - 3494
-     - 21331
-     - 7798.3 s
+     - 5592
+     - 30491
+     - 13840.1 s
      - 15.72 ps of 16.45 ps (pulse width of RESET_B at 267.5 ps)
-     - 15 of 20 (recovery of SET_B to 9 x 11)
+     - 15 of 20 (recovery of SET_B to 9 x 13)
+
+Against the tables of the earlier confirmation at 8 ps or more, the bound at
+the written table's own value added 95, 66 and 2098 searches and 451, 300 and
+9160 transients, and grew the largest tables (hold of D falling on
+sg13g2_dfrbp_1 from 7 x 6 to 10 x 8, recovery of SET_B on sg13g2_sdfbbp_1 from
+9 x 11 to 9 x 13). The worst searched errors did not change, because the first
+cells' centres are searched as before. No confirmed centre moved after its gate
+in this run, and no check was left out.
 
 Points were added mostly in the first interval of the kit's index (18.6 to
 516.4 ps), where a constraint bends, and on the hold and the asynchronous

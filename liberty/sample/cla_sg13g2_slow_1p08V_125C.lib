@@ -246,16 +246,19 @@ library (cla_sg13g2_slow_1p08V_125C) {
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_1 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
           values ( \
-          "-0.02616406, 0.01747369, 0.05161144, 0.1013869, 0.1943597, 0.2936274", \
-          "-0.132395, -0.08925724, -0.05561949, -0.006343991, 0.08633819, 0.1862264", \
-          "-0.1996023, -0.1667146, -0.1368268, -0.09078537, -0.0007180421, 0.0982395", \
-          "-0.2626663, -0.2467785, -0.2253908, -0.1856287, -0.1015715, -0.005351745", \
-          "-0.3077302, -0.3038425, -0.2919547, -0.2594427, -0.1828855, -0.09042203", \
-          "-0.364352, -0.3729643, -0.3763265, -0.3565645, -0.2930073, -0.2071896", \
-          "-0.4079738, -0.4254385, -0.4412082, -0.4336863, -0.3828791, -0.3045741" \
+          "-0.02616406, 0.01747369, 0.05161144, 0.1013869, 0.1538733, 0.1943597, 0.2484935, 0.2936274", \
+          "-0.08277953, -0.03789178, -0.004004027, 0.04527147, 0.09750783, 0.1382442, 0.1926281, 0.2375119", \
+          "-0.132395, -0.08925724, -0.05561949, -0.006343991, 0.04585183, 0.08633819, 0.1407221, 0.1861059", \
+          "-0.1702487, -0.1313609, -0.09947315, -0.0519317, -0.0002358839, 0.03995994, 0.09434381, 0.1399175", \
+          "-0.1996023, -0.1667146, -0.1368268, -0.09078537, -0.04041386, -0.0007180421, 0.05291583, 0.0982395", \
+          "-0.2346343, -0.2107465, -0.1846088, -0.1415673, -0.09294584, -0.05450002, -0.001366145, 0.04320752", \
+          "-0.2626663, -0.2467785, -0.2253908, -0.1856153, -0.1390039, -0.101558, -0.04967417, -0.005540293", \
+          "-0.3077302, -0.3038425, -0.2919547, -0.2594427, -0.2178313, -0.1828855, -0.1335016, -0.09042203", \
+          "-0.364352, -0.3729643, -0.3763265, -0.3565645, -0.3232031, -0.2930073, -0.2478734, -0.2072938", \
+          "-0.4079738, -0.4254385, -0.4412082, -0.4336863, -0.4084278, -0.3828791, -0.3424952, -0.3045741" \
           );
         }
       }

@@ -42,12 +42,14 @@ def run(context, publish=False, sample=False):
     for item in libraries:
         library.run(context, item, excluded=missed)
         check.run(context, item, excluded=missed)
-    check.run_committed(context)
     if failures:
         raise StageError("audit failed; left out of the written library: "
                          + (", ".join(missed) or "none") + "\n  " + "\n  ".join(failures))
+
+    # Published files replace the committed ones, which are then read back as they stand
     if publish:
         publish_files(context)
+    check.run_committed(context)
 
 
 def publish_files(context):

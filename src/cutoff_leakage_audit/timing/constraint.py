@@ -118,11 +118,14 @@ def write_reports(context, results, left_out, command):
              "one grid point and kept where they come within 3% or 2 ps of the largest, and a "
              "table holds the largest of those kept. At the centre of every cell of every table, "
              "off the grid in both axes and in the last interval too, the kept side states are "
-             "run against the table's interpolation: in the first cell, where the tables bend "
-             "most, by a direct search, elsewhere by a run at each end of the 5% or 2 ps bound. "
-             "Side states that ranking dropped must pass at the table's value at every grid "
-             "point and at its upper bound at every centre, or they join the grid. Where a "
-             "centre misses, a probe along each axis decides which interval is split.")
+             "run against the written table. In the first cell, where the tables bend most, each "
+             "is searched directly and the largest is the direct value. Elsewhere, with v the "
+             "table's interpolation and b its bound (5% of v or 2 ps, with no floor), every kept "
+             "side state must hold at v + b and at least one must fail at v - b. A centre that "
+             "moves after a side state joins is gated again. Side states that ranking dropped "
+             "must pass at the table's value at every grid point and at its upper bound at every "
+             "centre, or they join the grid. Where a centre misses, a probe along each axis, "
+             "judged the same way, decides which interval is split.")
     lines = ["# Constraint tables", "", line, "", intro]
     summary = ["## Constraint tables", "", line, ""]
     if not results:

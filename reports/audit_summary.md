@@ -65,6 +65,17 @@ The worst error of the fit at the unseen temperatures is given below per corner 
 | fast_1p32V_m40C | -0.99% (sg13g2_sdfbbp_1 CLK=0 D=1 RESET_B=0 SCD=0 SCE=1 SET_B=1 Q=0 Q_N=1, -30 °C) | 0.0281 to 0.0304 | 0.0310 to 0.0326 |
 | fast_1p65V_m40C | +0.15% (sg13g2_sdfbbp_1 CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1, -30 °C) | 0.0280 to 0.0289 | 0.0255 to 0.0285 |
 
+The fit's extension beyond -40 to 125 °C is held against the direct runs at -55, 140 and 150 °C below. Each entry is the worst error over every state of the corner, fit against direct run, with the state. These points are extrapolated and not gated, because the gate covers -40 to 125 °C only; a state without a direct number fails the table.
+
+| corner | -55 °C (extrapolated) | 140 °C (extrapolated) | 150 °C (extrapolated) |
+|---|---|---|---|
+| typ_1p20V_25C | -2.33% (sg13g2_slgcp_1 CLK=1 GATE=0 SCE=1 GCLK=0) | +1.62% (sg13g2_dlhq_1 D=0 GATE=0 Q=1) | +3.60% (sg13g2_dlhq_1 D=0 GATE=0 Q=1) |
+| typ_1p50V_25C | -0.37% (sg13g2_sdfbbp_1 CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1) | +0.87% (sg13g2_dlhq_1 D=0 GATE=0 Q=1) | +1.99% (sg13g2_dlhq_1 D=0 GATE=0 Q=1) |
+| slow_1p08V_125C | +0.42% (sg13g2_sdfbbp_1 CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 SET_B=1 Q=0 Q_N=1) | +1.05% (sg13g2_dlhq_1 D=0 GATE=0 Q=1) | +2.42% (sg13g2_dlhq_1 D=0 GATE=0 Q=1) |
+| slow_1p35V_125C | +0.60% (sg13g2_slgcp_1 CLK=0 GATE=1 SCE=1 GCLK=0) | -1.58% (sg13g2_sdfbbp_1 CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=0 Q=1 Q_N=0) | -2.95% (sg13g2_sdfbbp_1 CLK=0 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=0 Q=1 Q_N=0) |
+| fast_1p32V_m40C | -4.28% (sg13g2_sdfbbp_1 CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1) | -1.90% (sg13g2_sdfbbp_1 CLK=1 D=1 RESET_B=1 SCD=1 SCE=0 SET_B=0 Q=1 Q_N=0) | +3.43% (sg13g2_dlhq_1 D=0 GATE=0 Q=1) |
+| fast_1p65V_m40C | -1.42% (sg13g2_sdfbbp_1 CLK=1 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 Q=0 Q_N=1) | +1.04% (sg13g2_slgcp_1 CLK=1 GATE=0 SCE=0 GCLK=1) | +2.34% (sg13g2_slgcp_1 CLK=1 GATE=0 SCE=0 GCLK=1) |
+
 Over all 792 fitted states, β at 125 °C lies between 0.0280 and 0.0494 per kelvin, and 0 of them lie within the reference's 0.05 to 0.07; the single-exponential slope from 25 to 125 °C lies between 0.0255 and 0.0429 per kelvin.
 
 The level offset and apparent temperature of each shipped corner are given below.
@@ -86,11 +97,30 @@ The committed blocks are solved below; a runaway block has no operating point.
 
 | block | weighting | corner | Ta | θ | Pdyn | T | Pleak(T) | θ·Pleak | T - Ta | margin θ·dPleak/dT | θc | Pleak(T)/Pleak(Ta) | Pleak(T)/Pleak(-40 °C) | flags |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| die_registers_ff | per cell | fast_1p65V_m40C | 70 °C | 15 K/W | 2 W | 101.652 °C | 110.1 mW | 1.652 K | 31.65 K | 0.04738 | 36.41 K/W | 2.479 | 22 | tangent 209.22 C extrapolated (outside -40 to 125 C) |
+| die_registers_ff | pin probabilities | fast_1p65V_m40C | 70 °C | 15 K/W | 2 W | 101.652 °C | 110.1 mW | 1.652 K | 31.65 K | 0.04738 | 36.41 K/W | 2.479 | 22 | tangent 209.22 C extrapolated (outside -40 to 125 C) |
 | regfile_1k | equal | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 422.5 nW | 1.267e-05 K | 0.06001 K | 5.786e-07 | 6.087e+04 K/W | 1.003 | 17.9 | tangent 389.43 C extrapolated (outside -40 to 125 C) |
 | regfile_1k | worst | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 522 nW | 1.566e-05 K | 0.06002 K | 7.208e-07 | 6.013e+04 K/W | 1.003 | 23.34 | tangent 392.08 C extrapolated (outside -40 to 125 C) |
 | regfile_1k | best | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 347.4 nW | 1.042e-05 K | 0.06001 K | 4.679e-07 | 6.22e+04 K/W | 1.003 | 14.36 | tangent 391.06 C extrapolated (outside -40 to 125 C) |
 | regfile_1k | park | slow_1p08V_125C | 85 °C | 30 K/W | 2 mW | 85.060 °C | 423 nW | 1.269e-05 K | 0.06001 K | 5.752e-07 | 6.138e+04 K/W | 1.003 | 17.37 | tangent 392.31 C extrapolated (outside -40 to 125 C) |
+
+Where the operating point or the tangent on the fit lies above 125 °C, the states that the block weights are measured directly at its corner, every 10 K from 130 °C to at least 50 K past the tangent at θc on the fit, and past the operating point where that lies above 125 °C, in one ngspice session per cell. Above 125 °C Pleak is then the weighted sum of those runs, with ln Pleak linear in T between the measured temperatures and the fit's value at 125 °C as the first point. At and below 125 °C the fit is kept. θc, the operating point and the tangents are solved again with the same runaway test, and the fit's extension is held against Pleak on the direct runs at the fit's two tangents, as (fit - direct) / direct. The list is not stretched to the tangent at the block's own θ. Where that tangent lies past the last direct run it has no direct figure, and only the fit's value is given, marked as extrapolated beyond the direct runs.
+
+The figures on the fit and on the direct runs are given below.
+
+| block | weighting | direct runs | θc on fit | θc on direct runs | difference | tangent at θc, fit / direct | Pleak there, fit against direct | tangent at θ, fit / direct | Pleak there, fit against direct | operating point, direct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| die_registers_ff | pin probabilities | 130 to 230 °C, 11 points (sg13g2_dfrbp_1 cached) | 36.41 K/W | 37.27 K/W | +0.8594 K/W (+2.36%) | 178.01 °C / 182.90 °C | 966.5 mW against 905.5 mW (+6.73%) | 209.22 °C / 219.33 °C | 2.346 W against 2.03 W (+15.57%) | 101.652 °C, margin 0.04738 |
+| regfile_1k | equal | 130 to 290 °C, 17 points (sg13g2_dfrbp_1 cached, sg13g2_slgcp_1 cached) | 6.087e+04 K/W | 6.438e+04 K/W | +3516 K/W (+5.78%) | 227.96 °C / 239.28 °C | 348.7 µW against 253.8 µW (+37.39%) | 389.43 °C / none, past the last direct run at 290 °C (fit figure only, extrapolated) | not measured (past the last direct run at 290 °C) | 85.060 °C, margin 5.786e-07 |
+| regfile_1k | worst | 130 to 290 °C, 17 points (sg13g2_dfrbp_1 cached, sg13g2_slgcp_1 cached) | 6.013e+04 K/W | 6.37e+04 K/W | +3573 K/W (+5.94%) | 226.98 °C / 238.37 °C | 361.2 µW against 262.2 µW (+37.77%) | 392.08 °C / none, past the last direct run at 290 °C (fit figure only, extrapolated) | not measured (past the last direct run at 290 °C) | 85.060 °C, margin 7.208e-07 |
+| regfile_1k | best | 130 to 290 °C, 17 points (sg13g2_dfrbp_1 cached, sg13g2_slgcp_1 cached) | 6.22e+04 K/W | 6.574e+04 K/W | +3536 K/W (+5.69%) | 230.43 °C / 242.30 °C | 338.2 µW against 246 µW (+37.48%) | 391.06 °C / none, past the last direct run at 290 °C (fit figure only, extrapolated) | not measured (past the last direct run at 290 °C) | 85.060 °C, margin 4.679e-07 |
+| regfile_1k | park | 130 to 290 °C, 17 points (sg13g2_dfrbp_1 cached, sg13g2_slgcp_1 cached) | 6.138e+04 K/W | 6.498e+04 K/W | +3600 K/W (+5.87%) | 229.17 °C / 241.21 °C | 348.8 µW against 252.8 µW (+38.01%) | 392.31 °C / none, past the last direct run at 290 °C (fit figure only, extrapolated) | not measured (past the last direct run at 290 °C) | 85.060 °C, margin 5.752e-07 |
+
+Tangents at θ extrapolated beyond the direct runs:
+
+- regfile_1k, equal weighting: the tangent at θ = 30 K/W lies at 389.43 °C on the fit, beyond the direct runs, which end at 290 °C. That figure is the fit's extension only and was not measured directly. The direct runs still show the block stable at θ, which lies below its direct θc of 6.438e+04 K/W.
+- regfile_1k, worst weighting: the tangent at θ = 30 K/W lies at 392.08 °C on the fit, beyond the direct runs, which end at 290 °C. That figure is the fit's extension only and was not measured directly. The direct runs still show the block stable at θ, which lies below its direct θc of 6.37e+04 K/W.
+- regfile_1k, best weighting: the tangent at θ = 30 K/W lies at 391.06 °C on the fit, beyond the direct runs, which end at 290 °C. That figure is the fit's extension only and was not measured directly. The direct runs still show the block stable at θ, which lies below its direct θc of 6.574e+04 K/W.
+- regfile_1k, park weighting: the tangent at θ = 30 K/W lies at 392.31 °C on the fit, beyond the direct runs, which end at 290 °C. That figure is the fit's extension only and was not measured directly. The direct runs still show the block stable at θ, which lies below its direct θc of 6.498e+04 K/W.
 
 ## Delay and slew tables
 
@@ -114,9 +144,9 @@ The cost of each characterised cell is given below (searches and transients simu
 
 | cell | checks | searches | transients | ngspice CPU |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 6 | 386 | 2580 | 622.0 s |
-| sg13g2_dfrbpq_2 | 6 | 412 | 2705 | 581.2 s |
-| sg13g2_sdfbbp_1 | 13 | 3494 | 21331 | 7798.3 s |
+| sg13g2_dfrbp_1 | 6 | 481 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | 6 | 478 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | 13 | 5592 | 0 | 0.0 s |
 
 The worst unseen error of each cell against its limit is given below.
 
@@ -140,15 +170,15 @@ The groups and the cost of the input pins' own runs are given below (output grou
 | sg13g2_dfrbpq_2 | 2 | 16 | 0 | 0.0 s |
 | sg13g2_sdfbbp_1 | 8 | 208 | 0 | 0.0 s |
 
-The second method is given below: one rise_power point of each cell's clock arc against a run of the same side state four times as long, within 5%, with the fall_power of that point beside it.
+The second method is given below. At the clock arc and grid point where the written rise_power and fall_power differ most, every kept side state of the rising output is run again with a window four times as long; the written rise_power must lie within 5% of the mean of those runs. The fall_power's distance from the same mean shows what a swapped edge would give.
 
-| cell | arc | slew, load | table | long run | error | fall_power there |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK->Q rising_edge | 0.0186, 0.3 | 0.010686 | 0.010746 | 0.56% | 0.010816 |
-| sg13g2_dfrbpq_2 | CLK->Q rising_edge | 0.0186, 0.3 | 0.019739 | 0.019803 | 0.32% | 0.02 |
-| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.0186, 0.3 | 0.011942 | 0.01202 | 0.65% | 0.011327 |
+| cell | arc | slew, load | rise_power | fall_power | rise and fall differ | side states | long runs' mean | rise_power error | fall_power error | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK->Q rising_edge | 2.5074, 0.108 | 0.011681 | 0.012387 | 5.7% | 1 | 0.0117 | 0.16% | 5.87% | pass |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge | 2.5074, 0.0648 | 0.0222 | 0.023316 | 4.8% | 1 | 0.022232 | 0.15% | 4.88% | pass |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.6408, 0.3 | 0.012094 | 0.011122 | 8.0% | 4 | 0.012158 | 0.52% | 8.52% | pass |
 
-Between the grid points, the event energy at every cell centre that the delay check ran is held against the table's interpolation within 5% or 0.1 fJ. The worst of each cell is given below; a miss is reported here and is not an accuracy gate of the specification.
+Between the grid points, the event energy at every cell centre that the delay check ran is held against the table's interpolation within 5% or 0.1 fJ. The centre of each cell whose error is the largest share of its limit is given below; a miss is reported here and is not an accuracy gate of the specification.
 
 | cell | table | centre (slew, load) | error against its limit |
 |---|---|---|---|
