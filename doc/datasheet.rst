@@ -138,21 +138,24 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
    * - one constraint transient inside a session, 10 ps maximum step
      - 80 ms for a 0.54 ns trial at 18.6 ps slews, 0.40 s for 5.5 ns at the largest slews; a reset costs 70 ms, so trials from one held state alter only the sources
      - ``rusage`` in an ngspice pipe session of sg13g2_dfrbp_1
-   * - constraints of sg13g2_dfrbp_1 from an empty cache (386 searches)
-     - 2580 transients, 526.1 s ngspice CPU (305 s wall) in one CI run and 636.3 s in the next, of the same code; the 10 min CPU budget is met in one of the two, so it stands in ``signoff/pending``
+   * - constraints of sg13g2_dfrbp_1 from an empty cache, bound confirmed at the written table (481 searches)
+     - 3031 transients, 939.7 s ngspice CPU (555 s wall); before the bound moved to the written table, 2580 transients and 526.1 s and 636.3 s in two CI runs. The 10 min CPU budget is not met, so it stands in ``signoff/pending``
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - internal power of sg13g2_dfrbp_1's input pins, with the second method
      - 210 transients, 99.3 s ngspice CPU, 52 s wall
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
+   * - thermal stage with the direct runs of both committed blocks above 125 °C
+     - 14.5 s wall with reports
+     - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing, constraints and internal power of the sample, libraries, read-back checks)
-     - 784 s wall
+     - 1207 s wall
      - CI, two cores
    * - tests, sign-off of the sample with its four faults, sign-off of the library
-     - 55 s, 146 s and 94 s wall
+     - 46 s, 162 s and 124 s wall
      - CI, two cores
    * - CI as a whole
-     - 1130 s and 1218 s wall in two runs, within the 45-minute budget
-     - CI, two cores, commits of the constraints and internal power
+     - 1604 s wall, within the 45-minute budget
+     - CI, two cores, the commit that characterised the constraints again (b96949c)
 
 5. Kit median error
 ===================
@@ -1017,10 +1020,11 @@ of those shares. The written fall_power is held against the same mean and
 reported beside it, so a swapped edge shows as an error close to the difference
 of the two edges. The method costs one transient per kept side state.
 
-The second method of ``cutoff-leakage-audit --cells sg13g2_dfrbp_1 --corners
-slow_1p08V_125C --jobs 2 power`` on 2026-12-20 is given below. Its one long run
-took 0.64 s of ngspice CPU, and every group of the run equals the committed
-library's to the digits written.
+The second method of ``cutoff-leakage-audit --jobs 7 run --publish`` on
+2026-12-20 (slow_1p08V_125C) is given below for the three cells. On
+sg13g2_dfrbp_1 the same figures came from ``cutoff-leakage-audit --cells
+sg13g2_dfrbp_1 --corners slow_1p08V_125C --jobs 2 power`` earlier that day,
+whose one long run took 0.64 s of ngspice CPU.
 
 .. list-table::
    :header-rows: 1
@@ -1041,15 +1045,27 @@ library's to the digits written.
      - 11.700 fJ (1)
      - 0.16%
      - 5.87%
+   * - sg13g2_dfrbpq_2
+     - CLK to Q at 2.5074 ns and 64.8 fF
+     - 22.200 fJ
+     - 23.316 fJ
+     - 4.8%
+     - 22.232 fJ (1)
+     - 0.15%
+     - 4.88%
+   * - sg13g2_sdfbbp_1
+     - CLK to Q at 640.8 ps and 300 fF
+     - 12.094 fJ
+     - 11.122 fJ
+     - 8.0%
+     - 12.158 fJ (4)
+     - 0.52%
+     - 8.52%
 
-The two edges of a clock arc differ little on these flip-flops. Read from the
-committed library by the same rule, the largest difference is 5.7% on
-sg13g2_dfrbp_1, 4.8% on sg13g2_dfrbpq_2 (CLK to Q at 2.5074 ns and 64.8 fF) and
-8.0% on sg13g2_sdfbbp_1 (CLK to Q at 640.8 ps and 300 fF). A swapped edge is
-therefore caught on sg13g2_dfrbp_1 by a small margin and could pass on
-sg13g2_dfrbpq_2, so the output groups' edge mapping keeps its own test. The
-second method of sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 has not been run at these
-points yet.
+The two edges of a clock arc differ little on these flip-flops, 8.0% at most.
+A swapped edge is therefore caught on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 by a
+small margin and would pass on sg13g2_dfrbpq_2 (4.88% against the 5% bound),
+so the output groups' edge mapping keeps its own test.
 
 The command compares each pin's rise plus fall energy with its own run within
 a factor of 1.35 and adds the outputs of one event: on sg13g2_dfrbp_1 the CLK
