@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from cutoff_leakage_audit.timing import constraint, gating, grid, planning, searching
-from cutoff_leakage_audit.timing.planning import GateEntry
+from cutoff_leakage_audit.timing.planning import ConstraintError, GateEntry
 from cutoff_leakage_audit.timing.searching import LOWER_PASSES, MISSED, UPPER
 
 SETUP = planning.Check(pin="D", related="CLK", timing_type="setup_rising", when=None,
@@ -163,7 +163,7 @@ def test_searched_point_just_inside_and_just_past(direct, missed):
     ({0: "garbled", 1: None}, "unknown verdicts"),
 ])
 def test_incomplete_or_garbled_results_fail(found, message):
-    with pytest.raises(ValueError, match=message):
+    with pytest.raises(ConstraintError, match=message):
         gating.verdict(_table_at(0.030, 2), (0.2, 0.6), found)
 
 

@@ -64,11 +64,16 @@ def left_out_key(cell, pin, timing_type, related, when=None):
 
 
 def left_out_failures(cells, left_out, path=PENDING):
-    """Parts left out of the library that the pending list does not name, and rows naming
-    a part of a characterised cell that this run wrote after all."""
-    failures = [f"left out: {text}" for text in unlisted(left_out, path)]
+    """Parts left out of the library that the pending list does not name by their key, and
+    rows naming a part of a characterised cell that this run wrote after all.
+
+    A part whose model misses is left out of the library and must stand on the list by name
+    with its measured error; one that does not is a failure of the run.
+    """
     rows = read_rows(path)
     listed = {key for key, _, _ in rows}
+    failures = [f"left out: {item['text']} (not listed in {path} as {item['key']})"
+                for item in left_out if item["key"] not in listed]
     for item in left_out:
         if item["key"] in listed:
             print(f"left out and listed in {path}: {item['text']}", file=sys.stderr, flush=True)
@@ -78,19 +83,6 @@ def left_out_failures(cells, left_out, path=PENDING):
         if cell in cells and key not in keys:
             failures.append(f"{path}:{number}: {key} names a part this run wrote; remove the row")
     return failures
-
-
-def unlisted(left_out, path):
-    """Left-out parts that the pending list does not name by their key, with the reason.
-
-    A part whose model misses is left out of the library and must stand on the list by
-    name with its measured error; one that does not is a failure of the run.
-    """
-    if not left_out:
-        return []
-    keys = {key for key, _, _ in read_rows(path)}
-    return [f"{item['text']} (not listed in {path} as {item['key']})" for item in left_out
-            if item["key"] not in keys]
 
 
 # ============================================================================

@@ -4,16 +4,12 @@
 
 from ..context import log
 from . import grid
-from .planning import GateEntry, TablePlan
+from .planning import ConstraintError, GateEntry, TablePlan
 from .searching import (HALF_WIDTH_NS, LOWER_PASSES, MISSED, RESOLUTION_NS, UPPER, fill,
-                        run_searches)
+                        point_text, run_searches)
 
 GATE_ROUNDS = 4
 MOVED_NS    = 1e-4              # a table value that moved more than this is gated again
-
-
-def _point_text(point):
-    return ", ".join(f"{value:g}" for value in point if value is not None)
 
 
 # ============================================================================
@@ -50,7 +46,7 @@ def cover(context, plans, tag):
                 joined.add((id(table), which))
                 table.kept = sorted(table.running + [which])
                 log(f"constraint {cells[id(table)]} {table.name}: side state "
-                    f"{table.scenarios[which].label} exceeds the table at {_point_text(point)} "
+                    f"{table.scenarios[which].label} exceeds the table at {point_text(point)} "
                     "and joins the grid")
         if not joined:
             return
@@ -104,7 +100,7 @@ def verdict(table, point, found):
     value = table.lookup(point)
     running = tuple(table.running)
     if set(found) != set(running):
-        raise ValueError(f"{table.name} at {_point_text(point)}: results for side states "
+        raise ConstraintError(f"{table.name} at {point_text(point)}: results for side states "
                          f"{sorted(found)}, kept {list(running)}")
     numbers = [item for item in found.values() if isinstance(item, float)]
     if numbers and len(numbers) == len(found):
@@ -112,11 +108,11 @@ def verdict(table, point, found):
         limit = grid.bound(direct)
         return GateEntry(direct, value, limit, running, not grid.within(value, direct))
     if numbers:
-        raise ValueError(f"{table.name} at {_point_text(point)}: searched and confirmed "
+        raise ConstraintError(f"{table.name} at {point_text(point)}: searched and confirmed "
                          "results mixed")
     unknown = [item for item in found.values() if item not in (None, MISSED, LOWER_PASSES)]
     if unknown:
-        raise ValueError(f"{table.name} at {_point_text(point)}: unknown verdicts {unknown}")
+        raise ConstraintError(f"{table.name} at {point_text(point)}: unknown verdicts {unknown}")
     missed = (any(item == MISSED for item in found.values())
               or all(item == LOWER_PASSES for item in found.values()))
     return GateEntry(None, value, grid.bound(value), running, missed)
@@ -178,7 +174,7 @@ def check_and_refine(context, plans):
             for point in points:
                 found = direct.get((id(table), point), {})
                 if set(found) != set(table.running):
-                    table.problems.append(f"{table.name} at {_point_text(point)}: no gate "
+                    table.problems.append(f"{table.name} at {point_text(point)}: no gate "
                                           "result for every kept side state")
                     continue
                 table.gate[point] = verdict(table, point, found)
@@ -253,7 +249,7 @@ def check_and_refine(context, plans):
             for plan, table, points in following.values():
                 if not table.problems:
                     table.problems.append(
-                        f"{table.name}: centre(s) {'; '.join(map(_point_text, points))} moved "
+                        f"{table.name}: centre(s) {'; '.join(map(point_text, points))} moved "
                         f"after their gate and were not gated again in {GATE_ROUNDS + 1} rounds")
             break
         pending = following
@@ -312,9 +308,9 @@ def probe_axes(context, splits, round_number):
 def _miss_text(table, point):
     entry = table.gate[point]
     if entry.direct is None:
-        return (f"{table.name} at {_point_text(point)}: the cell is outside the table's "
+        return (f"{table.name} at {point_text(point)}: the cell is outside the table's "
                 f"{entry.table * 1000:.2f} ps +- {entry.limit * 1000:.2f} ps")
-    return (f"{table.name} at {_point_text(point)}: table {entry.table * 1000:.2f} ps, direct "
+    return (f"{table.name} at {point_text(point)}: table {entry.table * 1000:.2f} ps, direct "
             f"{entry.direct * 1000:.2f} ps")
 
 
@@ -352,7 +348,7 @@ def finish(plans):
                     table.problems.append(_miss_text(table, point))
             if ungated:
                 table.problems.append(f"{table.name}: centre(s) "
-                                      f"{'; '.join(map(_point_text, ungated))} not gated")
+                                      f"{'; '.join(map(point_text, ungated))} not gated")
 
 
 def _old_gate(point, index_1, index_2):

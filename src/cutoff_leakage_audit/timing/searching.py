@@ -463,7 +463,7 @@ def characterise(job):
                 except ConstraintError as problem:
                     searches.append({"point": list(point), "value": 0.0, "trials": 0,
                                      "error": f"{scenario.check.name} {scenario.edge} from "
-                                              f"{scenario.label} at {_point_text(point)}: {problem}"})
+                                              f"{scenario.label} at {point_text(point)}: {problem}"})
         except session.SessionError as problem:
             error = str(problem)
         code, cpu = pipe.close()
@@ -477,7 +477,7 @@ def characterise(job):
     return result
 
 
-def _point_text(point):
+def point_text(point):
     return ", ".join(f"{value:g}" for value in point if value is not None)
 
 
