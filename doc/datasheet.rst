@@ -739,13 +739,29 @@ runs, since θ lies far below the direct θc, and its operating point of
 =========================
 
 The written library carries a ``timing`` group for every output arc that the
-kit's Liberty lists for sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 at
-slow_1p08V_125C, with Liberty's own timing types (``rising_edge``, ``clear``,
-``preset``), the kit's ``when`` and ``sdf_cond`` on the scan arcs of
-sg13g2_sdfbbp_1, and ``timing_sense`` as the measured edges give it. Each arc has
-``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` as its
-edges allow, on the kit's ``TIMING_DELAY_7x7ds1`` index read from its header,
-and every output has ``max_capacitance``, the largest load measured (300 fF).
+kit's Liberty lists for the flip-flops sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and
+sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 at
+slow_1p08V_125C, with Liberty's own timing types (``rising_edge``,
+``falling_edge``, ``combinational``, ``clear``, ``preset``), the kit's ``when``
+and ``sdf_cond`` on the scan arcs of sg13g2_sdfbbp_1, and ``timing_sense`` as the
+measured edges give it. Each arc has ``cell_rise``, ``cell_fall``,
+``rise_transition`` and ``fall_transition`` as its edges allow, on the kit's
+``TIMING_DELAY_7x7ds1`` index read from its header, and every output has
+``max_capacitance``, the largest load measured (300 fF).
+
+A latch has a transparent arc from D (``combinational``, ``positive_unate``),
+whose side states are the held states with the latch open, and an enable arc
+from the opening edge (``rising_edge`` of GATE on sg13g2_dlhq_1, ``falling_edge``
+of GATE_N on sg13g2_dllrq_1, ``non_unate``), whose side states are those in which
+that edge moves Q. The kit lists Q of sg13g2_dllrq_1 rising as RESET_B rises,
+with the latch open and D high, as a ``preset`` arc. A preset arc asserts the
+output through a preset pin, and the cell's ``latch`` group has none: RESET_B
+rising releases its clear, and with GATE_N low Q is D and RESET_B. The arc is
+therefore written as ``combinational_rise``, ``positive_unate``, beside the
+``clear`` arc of RESET_B falling. The rule is general: a ``clear`` or ``preset``
+arc is written under the kit's type only where its edge asserts the clear or
+preset of the cell's logic group, which holds for every asynchronous arc of the
+flip-flops.
 
 The conventions are those under which the sign-off command simulates again. The
 input is a straight ramp whose 20 to 80% time is the index slew, every output is
@@ -806,21 +822,51 @@ session cached (slow_1p08V_125C), whose tables equal the committed library's.
      - 6280
      - 3209.6 s
 
+The latches' tables come from ``cutoff-leakage-audit --build /tmp/cla/lc --cells
+sg13g2_dlhq_1,sg13g2_dllrq_1 --corners slow_1p08V_125C --jobs 3 timing`` from an
+empty cache on 2026-12-21 (three workers sharing the machine with other runs),
+and equal those of the committed library. They are summarised below in the same
+terms. No latch table gained a point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arcs
+     - side states per edge
+     - points added
+     - worst centre error against its limit
+     - transients
+     - ngspice CPU
+   * - sg13g2_dlhq_1
+     - 2
+     - 1 per edge
+     - none
+     - delay 10.49 ps of 30.24 ps (GATE to Q fall at 1.885 ns and 12.2 fF), slew 2.61 ps of 4.50 ps (GATE to Q rise at 1.885 ns and 12.2 fF)
+     - 340
+     - 57.8 s
+   * - sg13g2_dllrq_1
+     - 4
+     - 1 per edge, 3 for RESET_B falling
+     - none
+     - delay 26.65 ps of 27.67 ps (RESET_B to Q fall at 1.885 ns and 12.2 fF), slew 2.34 ps of 4.78 ps (RESET_B to Q rise at 251.7 ps and 12.2 fF)
+     - 680
+     - 137.5 s
+
 Points were added where a centre missed: at small loads, where the output slew
 of Q_N falling bends between 1 fF and 23.4 fF, and in the widest slew interval,
 1.263 to 2.5074 ns, on the scan flip-flop's Q_N. Every side state came within 3%
 of the slowest at one of the nine ranking points, so none was dropped from the
-grid. The CI sample characterises sg13g2_dfrbp_1 afresh in every run; the other
-two cells are characterised by the full run and judged again by the command in
-CI.
+grid. The CI sample characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh in
+every run; the other three timed cells are characterised by the full run and
+judged again by the command in CI.
 
-The command judged the committed library on 2026-12-20 (``signoff run
-signoff/seq_library.toml``): 125 of 125 arc items passed, each a delay or slew at
-one grid point, one point between the grid points and the sharp bends, within 5%
-or 2 ps. Its median error against the kit's own tables was 2.46% over 2222
-entries (limit 25% for the plain netlists). Per cell, read from its
-``reference.slow_1p08V_125C.csv`` as \|ours − kit\| / kit, the medians are 1.83%
-for sg13g2_dfrbp_1, 3.19% for sg13g2_dfrbpq_2 and 2.71% for sg13g2_sdfbbp_1.
+The command judged the committed library on 2026-12-21 (``signoff run -v
+signoff/seq_library.toml``): every delay and slew item passed, each at one grid
+point, one point between the grid points and the sharp bends, within 5% or
+2 ps. Its median error against the kit's own tables was 1.90% over 3104 entries
+(limit 25% for the plain netlists); section 15 gives it per cell, 1.29% for
+sg13g2_dlhq_1 and 1.30% for sg13g2_dllrq_1.
 The doubled-length fault, with L of XP16 doubled in the netlist copy of
 sg13g2_dfrbp_1 and its CLK arcs characterised again (231 transients, 75 s on one
 core, by ``sh tests/faults/double_length.sh`` in a copy of the project and its
@@ -831,12 +877,18 @@ reads 1212 ps in the table against 750.4 ps in the command's own run.
 ================================
 
 The written library carries every constraint that the kit's Liberty lists for
-sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 at slow_1p08V_125C, with
-Liberty's own timing types: ``setup_rising`` and ``hold_rising`` of D (and of
-SCD and SCE on the scan flip-flop) against CLK, ``recovery_rising`` and
+sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1 and
+sg13g2_dllrq_1 at slow_1p08V_125C, with Liberty's own timing types. On the
+flip-flops these are ``setup_rising`` and ``hold_rising`` of D (and of SCD and
+SCE on the scan flip-flop) against CLK, ``recovery_rising`` and
 ``removal_rising`` of RESET_B and SET_B against CLK, and ``min_pulse_width`` of
 CLK (``rise_constraint`` for the high pulse, ``fall_constraint`` for the low
-one) and of the asynchronous pins. The two-axis tables start from the kit's
+one) and of the asynchronous pins. On the latches they are taken against the
+closing edge: ``setup_falling`` and ``hold_falling`` of D against GATE and the
+pulse width of GATE high on sg13g2_dlhq_1, and on sg13g2_dllrq_1
+``setup_rising`` and ``hold_rising`` of D and ``recovery_rising`` and
+``removal_rising`` of RESET_B against GATE_N, with the pulse widths of GATE_N
+low and RESET_B low. The two-axis tables start from the kit's
 ``CONSTRAINT_4x4`` index, whose ``variable_1`` must be the constrained pin's
 slew and ``variable_2`` the related pin's, and the pulse widths from
 ``mpw_CONSTRAINT_4x4`` (18.6 ps to 2.5074 ns). The kit's
@@ -849,9 +901,12 @@ order moves, taken from the launching edge, stays within 10% of its delay in a
 reference run with the other edge far away. The stored value is read once a
 clock-to-output time (1.1 times the reference delay) has passed after the last
 edge as well, because a cell disturbed at the margin can fall back late. An
-output that must not move (the removal trial) must stay on its side of 50% of
-VDD through the whole run. Each
-edge is a straight ramp whose 20 to 80% time is the index slew; where the two
+output that must not move (the removal trial, and a latch's hold) must stay on
+its side of 50% of VDD through the whole run. The latches use this criterion
+unchanged. The launching edge is whichever edge moves Q in the right order: D
+while the latch is open (setup), the opening edge (the pulse width of the
+enable), or RESET_B's release with the latch open and D high (recovery of
+sg13g2_dllrq_1). Each edge is a straight ramp whose 20 to 80% time is the index slew; where the two
 ramps of a narrow pulse overlap, the lines meet at a peak below the rail. Every
 output carries 1 fF and the maximum time step is 10 ps. Side states are the held
 states from which the two edges in the demanded order reach a held state and
@@ -883,7 +938,7 @@ no floor), every kept side state must hold at v + b and at least one must fail
 at v − b. Only one side state has to fail, because the table holds the largest
 and a lower side state may pass below it. Where a centre misses, a probe along
 each axis, judged in the same way, decides which interval is split, and the new
-cells are gated in turn, for at most four rounds. A confirmed centre whose table
+cells are gated in turn, for at most six rounds. A confirmed centre whose table
 value moved by more than 0.1 ps after its gate (a side state joined the grid),
 and a searched centre whose kept side states changed, is gated again in the next
 round, and a centre still ungated after the last round fails its table by name.
@@ -952,6 +1007,44 @@ clock's pulse widths ranked at 516.4 ps, side states that were larger at
 18.6 ps joined the grid when they failed at the table's value there (four of
 eight on each pulse of sg13g2_sdfbbp_1).
 
+The latches' constraint tables come from ``cutoff-leakage-audit --build
+/tmp/cla/lc --cells sg13g2_dlhq_1,sg13g2_dllrq_1 --corners slow_1p08V_125C --jobs
+3 constraints`` from an empty cache on 2026-12-21, and equal those of the
+committed library. They are summarised below in the same terms. Every latch
+table has one side state except the pulse widths, which have two (Q rising and
+Q falling); ranking kept both on sg13g2_dllrq_1 and one on sg13g2_dlhq_1. No
+check was left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - timing groups (tables)
+     - searches
+     - transients
+     - ngspice CPU
+     - worst unseen error against its limit
+     - tables that gained points
+   * - sg13g2_dlhq_1
+     - 3 (5)
+     - 607
+     - 2986
+     - 502.0 s
+     - 1.32 ps of 2.00 ps (hold of D falling at 80.8 ps and 143.0 ps: table −34.9 ps, direct −36.3 ps)
+     - 4 of 5 (hold of D falling to 9 x 9 in five rounds, setup of D falling to 9 x 11)
+   * - sg13g2_dllrq_1
+     - 6 (8)
+     - 845
+     - 4364
+     - 816.2 s
+     - 7.25 ps of 8.01 ps (hold of D falling at 143.0 ps and 267.5 ps: table −152.9 ps, direct −160.2 ps)
+     - 7 of 8 (setup of D rising to 8 x 11, hold of D rising to 8 x 9)
+
+The latches' tables bend most where D and the enable both switch fast, and the
+hold and setup of D pass through zero inside the index, where the bound is
+2 ps. The hold of D falling on sg13g2_dlhq_1 needed a fifth round of
+refinement (review row T2).
+
 The command tests one grid point of every constraint (the cell must work a few
 percent above the table's value and be disturbed 30% short of it). In the
 sign-off runs of section 15 each of them passed, for example setup of D rising
@@ -972,7 +1065,9 @@ over that time and less the charge the supply put on the output loads (each
 load's capacitance times VDD times the rise its output actually reached). It is
 the mean over the kept side states, and one event's energy is shared equally by
 the outputs it moves, because OpenSTA adds the internal power of every output
-pin. Input pins carry one group per ``when`` over the other inputs and the
+pin. Arcs of one pin pair that are split by edge (the ``clear`` and
+``combinational_rise`` arcs from RESET_B to Q of sg13g2_dllrq_1) share one
+group, since Liberty keys ``internal_power`` by related pin and ``when``. Input pins carry one group per ``when`` over the other inputs and the
 stored outputs, from their own runs of every held state whose edge moves no
 output, at the seven slews of ``passive_POWER_7x1ds1``. Energies are in the
 header's capacitance unit times its voltage unit squared (pJ).
@@ -983,7 +1078,9 @@ is the largest share of that limit is reported. The figures of the run of
 section 12 are given below; the input-pin runs were cached there, so their
 transients and CPU are those of the run that simulated them (CI for
 sg13g2_dfrbp_1, an earlier ``cutoff-leakage-audit --jobs 6 run --publish`` of
-2026-12-20 for the other two).
+2026-12-20 for the other two). The latches' figures come from
+``cutoff-leakage-audit --build /tmp/cla/lc --cells sg13g2_dlhq_1,sg13g2_dllrq_1
+--corners slow_1p08V_125C --jobs 3 power`` on 2026-12-21, from an empty cache.
 
 .. list-table::
    :header-rows: 1
@@ -1008,10 +1105,21 @@ sg13g2_dfrbp_1, an earlier ``cutoff-leakage-audit --jobs 6 run --publish`` of
      - 208
      - 2856, 1296.3 s
      - 0.441 fJ of 1.171 fJ
+   * - sg13g2_dlhq_1
+     - 2
+     - 4
+     - 56, 16.4 s
+     - 0.402 fJ of 0.620 fJ (D to Q rise at 251.7 ps and 240 fF)
+   * - sg13g2_dllrq_1
+     - 3
+     - 11
+     - 154, 44.1 s
+     - 0.142 fJ of 0.279 fJ (RESET_B to Q rise at 251.7 ps and 86.4 fF)
 
 The second method checks one point of each cell against longer runs. The point
-is the grid point of a clock arc (``rising_edge``) where the written rise_power
-and fall_power differ most, as \|rise − fall\| over the larger, because a
+is the grid point of an edge or combinational arc (not ``clear`` or
+``preset``, which have one edge) where the written rise_power and fall_power
+differ most, as \|rise − fall\| over the larger, because a
 swapped edge shows most there. Every kept side state of the rising output is
 run again at that point with a window four times as long, so that every node
 has settled, and each run's share is taken as in the tables, less the leakage
@@ -1021,7 +1129,7 @@ reported beside it, so a swapped edge shows as an error close to the difference
 of the two edges. The method costs one transient per kept side state.
 
 The second method of ``cutoff-leakage-audit --jobs 7 run --publish`` on
-2026-12-20 (slow_1p08V_125C) is given below for the three cells. On
+2026-12-20 (slow_1p08V_125C) is given below for the three flip-flops. On
 sg13g2_dfrbp_1 the same figures came from ``cutoff-leakage-audit --cells
 sg13g2_dfrbp_1 --corners slow_1p08V_125C --jobs 2 power`` earlier that day,
 whose one long run took 0.64 s of ngspice CPU.
@@ -1061,11 +1169,31 @@ whose one long run took 0.64 s of ngspice CPU.
      - 12.158 fJ (4)
      - 0.52%
      - 8.52%
+   * - sg13g2_dlhq_1
+     - D to Q at 174 ps and 64.8 fF
+     - 12.223 fJ
+     - 15.695 fJ
+     - 22.1%
+     - 12.296 fJ (1)
+     - 0.59%
+     - 27.64%
+   * - sg13g2_dllrq_1
+     - D to Q at 96.6 ps and 300 fF
+     - 12.428 fJ
+     - 15.729 fJ
+     - 21.0%
+     - 12.536 fJ (1)
+     - 0.86%
+     - 25.48%
 
-The two edges of a clock arc differ little on these flip-flops, 8.0% at most.
-A swapped edge is therefore caught on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 by a
-small margin and would pass on sg13g2_dfrbpq_2 (4.88% against the 5% bound),
-so the output groups' edge mapping keeps its own test.
+The latches' rows come from the power run of section 13 on 2026-12-21. On
+every flip-flop the point lies on the clock arc, since its other arcs have one
+edge; on both latches it lies on the transparent arc, whose edges differ by
+21 to 22%. The two edges of a clock arc differ little on the flip-flops, 8.0% at
+most. A swapped edge is therefore caught on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1
+by a small margin, on the latches by a wide one, and would pass on
+sg13g2_dfrbpq_2 (4.88% against the 5% bound), so the output groups' edge
+mapping keeps its own test.
 
 The command compares each pin's rise plus fall energy with its own run within
 a factor of 1.35 and adds the outputs of one event: on sg13g2_dfrbp_1 the CLK
@@ -1079,8 +1207,8 @@ event.
 slow_1p08V_125C with the kit's header values for that corner, ``pg_pin``
 groups, the kit's logic groups, ``leakage_power`` with a canonical ``when``
 string per visible state, ``cell_leakage_power`` as the equal-probability mean,
-and measured input capacitance, and for the three flip-flops the delay and slew
-tables of section 11, the constraints of section 12 and the internal power of
+and measured input capacitance, and for the three flip-flops and the two
+latches the delay and slew tables of section 11, the constraints of section 12 and the internal power of
 section 13. The writer's own check reads the file back and requires every
 reachable state to be matched by exactly one string, each value equal to the
 measured one, and every written table equal to the characterised one. The input
@@ -1123,17 +1251,47 @@ off. It runs whole in CI on two configurations, described below.
      - faults
    * - ``signoff/seq_sample.toml``
      - the sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1, written afresh in CI, paired in ``[[rebuilt]]`` with ``liberty/sample/``
-     - stored Q swapped in one ``when`` string (caught by the writer's check); nW written as pW (caught by the command's leakage comparison); XN13 removed from the netlist copy of sg13g2_dfrbp_1 (caught by the function check, which names the four Q=1 states that can no longer be set); L of XP16 doubled in that copy (caught by the command's arcs check)
+     - stored Q swapped in one ``when`` string (caught by the writer's check); nW written as pW (caught by the command's leakage comparison); XN13 removed from the netlist copy of sg13g2_dfrbp_1 (caught by the function check, which names the four Q=1 states that can no longer be set); L of XP16 doubled in that copy (caught by the command's arcs check); the enable of sg13g2_dlhq_1 written as ``!GATE`` with its GATE arcs on the other edge (caught by the command's logic check)
    * - ``signoff/seq_library.toml``
      - the committed six-cell library
      - none
 
-Both ended in SIGNOFF PASS on 2026-12-20 (``signoff run``, slow_1p08V_125C):
-on the committed library 180 of 180 arc items, each a delay, slew, constraint,
-capacitance, leakage or energy item, and on the sample 50 of 50 with its four
-faults caught. The command's median error against the kit's tables was 2.46%
-for delays and slews (limit 25%) and, as a figure only, 8.66% for the
-constraints, whose definitions vary. The command compares pin capacitance over
+Both ended in SIGNOFF PASS on 2026-12-21 (``signoff run -v``,
+slow_1p08V_125C): on the committed library 240 of 240 arc items, each a delay,
+slew, constraint, capacitance, leakage or energy item, and on the sample 74 of 74
+with its five faults caught (the swapped enable of sg13g2_dlhq_1 by the logic
+check: with D rising while GATE is low, Q stays at 0 V where the written
+function says 1, in 6 of 18 steps). The command's median error against the kit's
+tables was 1.90% for delays and slews over 3104 entries (limit 25%) and, as a
+figure only, 9.43% for the constraints, whose definitions vary. Per cell, read
+from its ``reference.slow_1p08V_125C.csv`` as \|ours − kit\| / kit, the latches'
+medians are given below beside the flip-flops'. The command compares no arc of
+the clock gate, which has no timing yet, nor the ``combinational_rise`` arc of
+sg13g2_dllrq_1, for want of a kit table of that type.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - delay and slew median (entries)
+     - constraint median (entries)
+   * - sg13g2_dfrbp_1
+     - 1.83% (616)
+     - 10.37% (201)
+   * - sg13g2_dfrbpq_2
+     - 3.19% (294)
+     - 9.51% (199)
+   * - sg13g2_sdfbbp_1
+     - 2.71% (1312)
+     - 9.48% (737)
+   * - sg13g2_dlhq_1
+     - 1.29% (392)
+     - 6.63% (237)
+   * - sg13g2_dllrq_1
+     - 1.30% (490)
+     - 12.89% (331)
+
+The command compares pin capacitance over
 several side states of each pin, and leakage and energy roughly, within a factor
 of 1.35. On 2026-12-20 ``signoff run
 signoff/seq_library.toml -v`` compared all 20 input pins of the six cells and
@@ -1145,16 +1303,16 @@ every CI run, and the small-signal second simulation above checks the
 measurement itself, and it reads the written timing tables back against the
 characterised ones (delay, slew, constraint and internal power) for every cell
 characterised in that build. The timing, constraints and internal power of
-sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1 are not rebuilt in CI, only judged again by
-the command on the committed library.
+sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 are not rebuilt in CI, only
+judged again by the command on the committed library.
 
 16. Not built yet
 =================
 
 ``signoff/pending`` lists every part of the requirements that is not built,
 one row each: the non-sequential setup and hold of SET_B against RESET_B on
-sg13g2_sdfbbp_1, the timing and internal power of the latches and the clock
-gate, the clock gate's glitch criterion, the counter with Yosys and OpenSTA, and
-the paths of written cells. It also holds the CPU budget of the sample's
-constraints, which one of two CI runs exceeded (section 4). ``make test``
-prints it.
+sg13g2_sdfbbp_1, the timing and internal power of the clock gate, the clock
+gate's glitch criterion, the counter with Yosys and OpenSTA, and the paths of
+written cells. It also holds the CPU budgets of the sample's constraints and of
+the sample latch's timing, which CI exceeds (section 4). ``make test`` prints
+it.

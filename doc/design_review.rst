@@ -556,3 +556,46 @@ left-out parts. M13 was found while repairing M1.
      - high
      - The windows are part of the key, and the record format is renamed so that no earlier record is read.
      - ``tests/test_gating.py::test_windows_are_part_of_the_cache_key``
+
+10. Timing of the latches
+=========================
+
+The latches sg13g2_dlhq_1 and sg13g2_dllrq_1 were characterised through the
+flip-flops' timing code. F4 is the finding of the review of the plan for the
+latch, clock-gate and path work on the latch criterion; T1 to T4 were found
+while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F4
+     - A latch criterion that reads the value a clock-to-output time after the closing edge, and takes the delay from the later of D and the opening edge, has no launching edge in a recovery trial of sg13g2_dllrq_1 (Q launched by RESET_B's release with the latch open and D high), and reads before the last edge in hold and removal trials.
+     - high
+     - The latches use the flip-flops' criterion unchanged. The launching edge is whichever edge moves Q in the right order (D with the latch open in setup, the opening edge in a pulse width, RESET_B's release in recovery); its delay to Q must stay within 10% of the reference run's, the stored value is read 1.1 times the reference delay after the last edge, and an output that must not move (hold, removal) stays on its side of 50% of VDD through the whole run.
+     - ``tests/test_latch_timing.py::test_setup_of_the_open_latch_is_launched_by_d``, ``test_recovery_is_launched_by_the_release_of_reset``, ``test_recovery_trial_in_ngspice``, ``test_hold_of_the_closed_latch_moves_nothing``, ``test_latch_delay_pushed_out_at_the_limit_and_just_past`` (9.9% and 10.1%), ``test_output_that_must_not_move_at_49_and_51_percent``; the constraint interpolation gate of both latches and the command's test of every latch constraint at one grid point
+   * - T1
+     - The kit lists Q of sg13g2_dllrq_1 rising as RESET_B rises, with the latch open and D high, as a ``preset`` arc. A preset arc asserts the output through a preset pin, and this cell has none: RESET_B's rise releases its clear, so a writer that copies the kit's type models a release as an assertion.
+     - medium
+     - A ``clear`` or ``preset`` arc whose every side state releases the cell's clear and preset is written under the type the function gives, ``combinational_rise`` here (Q is D and RESET_B while GATE_N is low), with the sense its edges give. Its internal power shares one group with the ``clear`` arc of the same pins, as Liberty keys ``internal_power`` by related pin and ``when``.
+     - ``tests/test_latch_timing.py::test_latch_arcs_as_the_function_gives_them``, ``test_release_of_reset_launches_q_through_the_open_latch``, ``test_asynchronous_arcs_of_flip_flops_keep_their_types``; ``tests/test_power.py::test_arcs_of_one_pin_pair_split_by_edge_share_one_group``, ``test_second_table_of_one_edge_in_a_group_is_refused``
+   * - T2
+     - The constraint gate of the hold of D falling on sg13g2_dlhq_1 still missed after four rounds of refinement (at D 1.8852 ns and GATE 1.5741 ns the cell lay outside the table's −50.48 ps ± 2.52 ps), because each round split cells near the zero crossing, where the bound is 2 ps, and the new cells missed in turn.
+     - medium
+     - Refinement runs for at most six rounds; the bound is unchanged. The table converged at 9 × 9 in its fifth round, and no flip-flop table changed, as all of them had converged within four.
+     - the constraint interpolation gate of ``cutoff-leakage-audit constraints``
+   * - T3
+     - The doubled-length fault characterised ``timing --related CLK`` on both sample cells, which fails once sg13g2_dlhq_1 is timed, as it has no CLK, and a fault whose build crashes is no catch.
+     - high
+     - The fault characterises the CLK arcs of sg13g2_dfrbp_1 alone and then writes the sample of both cells.
+     - fault ``length_doubled`` of ``signoff/seq_sample.toml``
+   * - T4
+     - Two tests of the command line took sg13g2_dlhq_1 as a cell without timing, so its library could be written without timing records.
+     - low
+     - They take sg13g2_slgcp_1, which has no timing yet.
+     - ``tests/test_cli.py::test_liberty_and_check_exit_zero``, ``test_read_back_of_a_written_library_needs_its_timing``

@@ -56,6 +56,28 @@ def test_output_edges_keep_their_sense():
     assert group["related_pin"] == "CLK" and group["template"] == power.OUTPUT_TEMPLATE
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_arcs_of_one_pin_pair_split_by_edge_share_one_group(reverse):
+    # sg13g2_dllrq_1: RESET_B to Q as clear (fall) and combinational_rise (rise)
+    record = _record(30e-15, 10e-15)["arcs"][0]
+    clear = {**record, "related_pin": "RESET_B", "timing_type": "clear",
+             "energy": {"fall": record["energy"]["fall"]}}
+    release = {**record, "related_pin": "RESET_B", "timing_type": "combinational_rise",
+               "energy": {"rise": record["energy"]["rise"]}}
+    arcs = [release, clear][::-1] if reverse else [release, clear]
+    (group,) = power.output_groups({"arcs": arcs}, {0: 0.0}, 1e-12)
+    assert group["related_pin"] == "RESET_B" and group["when"] is None
+    assert group["tables"]["rise_power"]["values"][0][0] == pytest.approx(0.030)
+    assert group["tables"]["fall_power"]["values"][0][0] == pytest.approx(0.010)
+
+
+def test_second_table_of_one_edge_in_a_group_is_refused():
+    record = _record(30e-15, 10e-15)["arcs"][0]
+    other = {**record, "timing_type": "combinational"}
+    with pytest.raises(power.PowerError, match="a second rise_power for CLK->Q"):
+        power.output_groups({"arcs": [record, other]}, {0: 0.0}, 1e-12)
+
+
 def test_arc_without_energy_is_refused():
     record = {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge"}]}
     with pytest.raises(power.PowerError, match="no energy"):
@@ -213,7 +235,7 @@ def test_second_method_catches_a_swapped_edge(monkeypatch):
 @pytest.mark.parametrize("reverse", [False, True])
 def test_second_point_is_where_rise_and_fall_differ_most(reverse):
     # Q differs by 75% at (0.0186, 0.3) and Q_N by 50% at (0.0966, 0.001); the clear arc
-    # differs more but is not a clock arc
+    # differs more but is not an edge or combinational arc
     arcs = [_energy_record([20e-15], 5e-15)["arcs"][0],
             {**_energy_record([20e-15], 10e-15, point=(1, 0))["arcs"][0], "pin": "Q_N"},
             {**_energy_record([20e-15], 1e-15)["arcs"][0], "pin": "Q_N",
@@ -231,10 +253,10 @@ def test_second_point_skips_points_one_edge_lacks():
     assert point["load"] == 0.001 and point["difference"] == pytest.approx(0.0)
 
 
-def test_second_method_without_a_clock_arc_fails():
+def test_second_method_without_an_edge_or_combinational_arc_fails():
     record = _energy_record([20e-15], 5e-15)
     record["arcs"][0]["timing_type"] = "clear"
-    with pytest.raises(power.PowerError, match="no clock arc"):
+    with pytest.raises(power.PowerError, match="no edge or combinational arc"):
         power.second_point(record, power.output_groups(record, {0: 0.0, 5: 0.0}, 1e-12))
 
 

@@ -199,6 +199,26 @@ def launches(network, cell_states, arc, edge):
     return found
 
 
+def function_type(arc, storage, by_edge):
+    """Liberty's timing type of an arc as the cell's function gives it.
+
+    A clear or preset arc must assert its asynchronous pin. Where every side state's
+    edge releases it instead (Q of sg13g2_dllrq_1 rising as RESET_B rises with the latch
+    open and D high), the output follows its data through the open latch, so the arc is
+    combinational on the edge it moves.
+    """
+    if arc.timing_type not in ("clear", "preset") or storage is None:
+        return arc.timing_type
+    forcing = [storage.attributes[key] for key in ("clear", "preset")
+               if key in storage.attributes]
+    items = [launch for edge_launches in by_edge.values() for launch in edge_launches]
+    if not items or any(expr.eval(launch.end) for expr in forcing for launch in items):
+        return arc.timing_type
+    if len(by_edge) != 1:
+        return "combinational"
+    return f"combinational_{next(iter(by_edge))}"
+
+
 def timing_sense(arc, by_edge):
     if arc.timing_type in ("rising_edge", "falling_edge"):
         return "non_unate"
@@ -440,8 +460,17 @@ class CellPlan:
     cpu_s: float = 0.0
 
 
+def stored(cell_states, error=TimingError):
+    """The cell's states, refused where its netlist stores no value: a latch or flip-flop
+    without a storage loop has no held state for an edge to launch from."""
+    if not cell_states.storage_nodes:
+        raise error(f"{cell_states.cell}: the netlist stores no value (no storage loop), so "
+                    "there is no held state to time")
+    return cell_states
+
+
 def plan_cell(context, cell, corner, related=None):
-    cell_states = states.load(context, cell)
+    cell_states = stored(states.load(context, cell))
     netlist = context.netlist(cell)
     network = SwitchNetwork(read_subckt(netlist, cell))
     arcs = [arc for arc in kit_arcs(corner.liberty, cell) if not related or arc.related in related]
@@ -453,16 +482,20 @@ def plan_cell(context, cell, corner, related=None):
     if len(names) != 1 or next(iter(names)) not in found:
         raise TimingError(f"{cell}: arcs use templates {sorted(names)}, expected one of the header's")
     template = found[next(iter(names))]
+    storage = shipped.read_cell(corner.liberty, cell).storage
     envelopes, series = [], {}
     for arc in arcs:
+        by_edge = {}
         for edge in arc.edges:
             items = launches(network, cell_states, arc, edge)
             if not items:
                 raise TimingError(f"{cell}: no held state launches {arc.pin} {edge} through {arc.name}")
+            by_edge[edge] = items
             envelopes.append(Envelope(arc, edge, items, [], list(template.index_1),
                                       list(template.index_2)))
             for launch in items:
                 series.setdefault(launch.key, Series(launch))
+        arc.timing_type = function_type(arc, storage, by_edge)
     return CellPlan(cell, corner, cell_states, netlist,
                     read_conventions(kitmod.read_header(corner.liberty)), template, arcs, envelopes,
                     series)

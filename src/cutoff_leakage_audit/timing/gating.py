@@ -8,7 +8,7 @@ from .planning import ConstraintError, GateEntry, TablePlan
 from .searching import (HALF_WIDTH_NS, LOWER_PASSES, MISSED, RESOLUTION_NS, UPPER, fill,
                         point_text, run_searches)
 
-GATE_ROUNDS = 4
+GATE_ROUNDS = 6
 MOVED_NS    = 1e-4              # a table value that moved more than this is gated again
 
 

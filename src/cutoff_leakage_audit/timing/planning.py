@@ -313,7 +313,7 @@ def check_template(template, pulse, where):
 
 
 def plan_cell(context, cell, corner):
-    cell_states = states.load(context, cell)
+    cell_states = delay.stored(states.load(context, cell), ConstraintError)
     netlist = context.netlist(cell)
     network = SwitchNetwork(read_subckt(netlist, cell))
     checks, skipped = kit_checks(corner.liberty, cell)

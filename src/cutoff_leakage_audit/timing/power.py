@@ -70,25 +70,32 @@ def output_groups(timing, leakage, unit, checks=None):
 
     checks, where given, gains each table's worst centre against its interpolation.
     """
-    groups = []
+    groups = {}
     checks = [] if checks is None else checks
     for arc in timing["arcs"]:
-        tables = {}
-        for edge, table in arc.get("energy", {}).items():
+        if not arc.get("energy"):
+            raise PowerError(f"{_arc_name(arc)}: no energy in the delay record")
+
+        # Arcs of one pin pair split by edge (clear and combinational_rise from RESET_B
+        # of sg13g2_dllrq_1) share one group, as Liberty keys internal_power that way
+        key = (arc["pin"], arc["related_pin"], arc.get("when"))
+        group = groups.setdefault(key, {"pin": arc["pin"], "related_pin": arc["related_pin"],
+                                        "when": arc.get("when"), "template": OUTPUT_TEMPLATE,
+                                        "tables": {}})
+        for edge, table in arc["energy"].items():
+            if EDGE_POWER[edge] in group["tables"]:
+                raise PowerError(f"{_arc_name(arc)}: a second {EDGE_POWER[edge]} for "
+                                 f"{arc['related_pin']}->{arc['pin']}")
+
             # One event moves Q and Q_N alike; each output's group carries its share, so
             # that OpenSTA, which adds every output pin's internal power, counts it once
             values = [[_share(items, leakage) / unit for items in row] for row in table["values"]]
-            tables[EDGE_POWER[edge]] = {
+            group["tables"][EDGE_POWER[edge]] = {
                 "index_1": table["index_1"], "index_2": table["index_2"], "values": values}
             check = table.get("check")
             if check:
                 checks.append({"arc": _arc_name(arc), "edge": edge, **check})
-        if not tables:
-            raise PowerError(f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']}: "
-                             "no energy in the delay record")
-        groups.append({"pin": arc["pin"], "related_pin": arc["related_pin"],
-                       "when": arc.get("when"), "template": OUTPUT_TEMPLATE, "tables": tables})
-    return groups
+    return list(groups.values())
 
 
 def _share(items, leakage):
@@ -125,11 +132,13 @@ def _written(groups, arc):
 
 
 def second_point(timing, groups):
-    """The clock arc and grid point where the written rise_power and fall_power differ most,
-    as |rise - fall| over the larger of the two, because a swapped edge shows most there."""
+    """The edge or combinational arc and grid point where the written rise_power and
+    fall_power differ most, as |rise - fall| over the larger of the two, because a swapped
+    edge shows most there."""
     best = None
     for arc in timing["arcs"]:
-        if arc["timing_type"] != "rising_edge" or set(arc.get("energy", {})) != {"rise", "fall"}:
+        if (arc["timing_type"] in ("clear", "preset")
+                or set(arc.get("energy", {})) != {"rise", "fall"}):
             continue
         tables = _written(groups, arc)
         rise, fall = tables["rise_power"], tables["fall_power"]
@@ -146,7 +155,7 @@ def second_point(timing, groups):
                     best = {"arc": arc, "slew": first, "load": second, "rise": rise_value,
                             "fall": fall_value, "difference": difference}
     if best is None:
-        raise PowerError("no clock arc carries both rise_power and fall_power")
+        raise PowerError("no edge or combinational arc carries both rise_power and fall_power")
     return best
 
 
@@ -391,9 +400,9 @@ def write_reports(context, results, command):
                        f"{100 * item['difference']:.1f}%", len(item["side_states"]),
                        f"{item['direct']:.5g}", f"{100 * item['error']:.2f}%",
                        f"{100 * item['fall_error']:.2f}%", "pass" if item["passed"] else "FAIL"])
-    second = ["The second method is given below. At the clock arc and grid point where the "
-              "written rise_power and fall_power differ most, every kept side state of the "
-              "rising output is run again with a window four times as long; the written "
+    second = ["The second method is given below. At the edge or combinational arc and grid "
+              "point where the written rise_power and fall_power differ most, every kept side "
+              "state of the rising output is run again with a window four times as long; the written "
               "rise_power must lie within 5% of the mean of those runs. The fall_power's distance "
               "from the same mean shows what a swapped edge would give.", ""]
     second += delay.markdown_table(["cell", "arc", "slew, load", "rise_power", "fall_power",

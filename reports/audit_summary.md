@@ -1,6 +1,6 @@
 # Audit summary
 
-Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-21, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
 
 The kit median error of each cell at each corner is given below (limit 40.0%).
 
@@ -52,7 +52,7 @@ The mislabel and cell-figure findings at slow_1p08V_125C are listed below.
 
 ## Temperature fit
 
-Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-21, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
 
 The worst error of the fit at the unseen temperatures is given below per corner (limit 5% or 1 pW), with the range of β over every state.
 
@@ -91,7 +91,7 @@ The level offset and apparent temperature of each shipped corner are given below
 
 ## Thermal operating points
 
-Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-21, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
 
 The committed blocks are solved below; a runaway block has no operating point.
 
@@ -124,7 +124,7 @@ Tangents at θ extrapolated beyond the direct runs:
 
 ## Delay and slew tables
 
-Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-21, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
 
 The cost of each characterised cell is given below (transients simulated in this run and their ngspice CPU; cached sessions count zero).
 
@@ -133,12 +133,14 @@ The cost of each characterised cell is given below (transients simulated in this
 | sg13g2_dfrbp_1 | 4 | 0 | 0.0 s |
 | sg13g2_dfrbpq_2 | 2 | 0 | 0.0 s |
 | sg13g2_sdfbbp_1 | 8 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | 2 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | 4 | 0 | 0.0 s |
 
 Arcs left out of the library: none.
 
 ## Constraint tables
 
-Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-21, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
 
 The cost of each characterised cell is given below (searches and transients simulated in this run and their ngspice CPU; cached sessions count zero).
 
@@ -147,6 +149,8 @@ The cost of each characterised cell is given below (searches and transients simu
 | sg13g2_dfrbp_1 | 6 | 481 | 0 | 0.0 s |
 | sg13g2_dfrbpq_2 | 6 | 478 | 0 | 0.0 s |
 | sg13g2_sdfbbp_1 | 13 | 5592 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | 3 | 607 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | 6 | 845 | 0 | 0.0 s |
 
 The worst unseen error of each cell against its limit is given below.
 
@@ -155,12 +159,14 @@ The worst unseen error of each cell against its limit is given below.
 | sg13g2_dfrbp_1 | 10.03 ps of 10.57 ps |
 | sg13g2_dfrbpq_2 | 9.53 ps of 10.42 ps |
 | sg13g2_sdfbbp_1 | 15.72 ps of 16.45 ps |
+| sg13g2_dlhq_1 | 1.32 ps of 2.00 ps |
+| sg13g2_dllrq_1 | 7.25 ps of 8.01 ps |
 
 Checks left out of the library: none.
 
 ## Internal power
 
-Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-20, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
+Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-21, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
 
 The groups and the cost of the input pins' own runs are given below (output groups come from the delay runs; cached sessions count zero).
 
@@ -169,14 +175,18 @@ The groups and the cost of the input pins' own runs are given below (output grou
 | sg13g2_dfrbp_1 | 4 | 16 | 0 | 0.0 s |
 | sg13g2_dfrbpq_2 | 2 | 16 | 0 | 0.0 s |
 | sg13g2_sdfbbp_1 | 8 | 208 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | 2 | 4 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | 3 | 11 | 0 | 0.0 s |
 
-The second method is given below. At the clock arc and grid point where the written rise_power and fall_power differ most, every kept side state of the rising output is run again with a window four times as long; the written rise_power must lie within 5% of the mean of those runs. The fall_power's distance from the same mean shows what a swapped edge would give.
+The second method is given below. At the edge or combinational arc and grid point where the written rise_power and fall_power differ most, every kept side state of the rising output is run again with a window four times as long; the written rise_power must lie within 5% of the mean of those runs. The fall_power's distance from the same mean shows what a swapped edge would give.
 
 | cell | arc | slew, load | rise_power | fall_power | rise and fall differ | side states | long runs' mean | rise_power error | fall_power error | result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | CLK->Q rising_edge | 2.5074, 0.108 | 0.011681 | 0.012387 | 5.7% | 1 | 0.0117 | 0.16% | 5.87% | pass |
 | sg13g2_dfrbpq_2 | CLK->Q rising_edge | 2.5074, 0.0648 | 0.0222 | 0.023316 | 4.8% | 1 | 0.022232 | 0.15% | 4.88% | pass |
 | sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.6408, 0.3 | 0.012094 | 0.011122 | 8.0% | 4 | 0.012158 | 0.52% | 8.52% | pass |
+| sg13g2_dlhq_1 | D->Q combinational | 0.174, 0.0648 | 0.012223 | 0.015695 | 22.1% | 1 | 0.012296 | 0.59% | 27.64% | pass |
+| sg13g2_dllrq_1 | D->Q combinational | 0.0966, 0.3 | 0.012428 | 0.015729 | 21.0% | 1 | 0.012536 | 0.86% | 25.48% | pass |
 
 Between the grid points, the event energy at every cell centre that the delay check ran is held against the table's interpolation within 5% or 0.1 fJ. The centre of each cell whose error is the largest share of its limit is given below; a miss is reported here and is not an accuracy gate of the specification.
 
@@ -185,3 +195,5 @@ Between the grid points, the event energy at every cell centre that the delay ch
 | sg13g2_dfrbp_1 | CLK->Q rising_edge rise | 0.1353, 0.0864 | 0.481 fJ of 0.995 fJ |
 | sg13g2_dfrbpq_2 | CLK->Q rising_edge rise | 0.9519, 0.144 | 0.655 fJ of 0.975 fJ |
 | sg13g2_sdfbbp_1 | CLK->Q_N rising_edge when SCE fall | 0.40725, 0.24 | 0.441 fJ of 1.171 fJ |
+| sg13g2_dlhq_1 | D->Q combinational rise | 0.2517, 0.24 | 0.402 fJ of 0.620 fJ |
+| sg13g2_dllrq_1 | RESET_B->Q combinational_rise rise | 0.2517, 0.0864 | 0.142 fJ of 0.279 fJ |
