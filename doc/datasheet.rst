@@ -110,7 +110,7 @@ those vectors of the rise and fall values.
 4. Cost
 =======
 
-The figures below were measured on 2026-12-20, one ngspice thread per run. The
+The figures below were measured on 2026-12-20 and 2026-12-21, one ngspice thread per run. The
 CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
 (``taskset -c 0,1``).
 
@@ -144,18 +144,21 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
    * - internal power of sg13g2_dfrbp_1's input pins, with the second method
      - 210 transients, 99.3 s ngspice CPU, 52 s wall
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
+   * - timing of the sample latch sg13g2_dlhq_1: delay and slew tables, constraints from an empty cache, input-pin power
+     - 340, 2986 and 56 transients; 50.4 s, 472.6 s and 17.1 s ngspice CPU, 540.1 s in all. The 5 min CPU budget of the plan is not met, so it stands in ``signoff/pending``
+     - ``cutoff-leakage-audit run --sample`` in CI, two workers, 2026-12-21
    * - thermal stage with the direct runs of both committed blocks above 125 °C
      - 14.5 s wall with reports
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing, constraints and internal power of the sample, libraries, read-back checks)
-     - 1207 s wall
-     - CI, two cores
-   * - tests, sign-off of the sample with its four faults, sign-off of the library
-     - 46 s, 162 s and 124 s wall
-     - CI, two cores
+     - 1308 s wall with sg13g2_dlhq_1 timed in the sample (1207 s before)
+     - CI, two cores, 2026-12-21
+   * - tests, sign-off of the sample with its five faults, sign-off of the library
+     - 51 s, 156 s and 127 s wall
+     - CI, two cores, 2026-12-21
    * - CI as a whole
-     - 1604 s wall, within the 45-minute budget
-     - CI, two cores, the commit that characterised the constraints again (b96949c)
+     - 1718 s wall, within the 45-minute budget (1604 s before the latches)
+     - CI, two cores, the commit that added the latches' timing (916c6ff)
 
 5. Kit median error
 ===================
