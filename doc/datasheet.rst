@@ -147,6 +147,12 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
    * - timing of the sample latch sg13g2_dlhq_1: delay and slew tables, constraints from an empty cache, input-pin power
      - 340, 2986 and 56 transients; 50.4 s, 472.6 s and 17.1 s ngspice CPU, 540.1 s in all. The 5 min CPU budget of the plan is not met, so it stands in ``signoff/pending``
      - ``cutoff-leakage-audit run --sample`` in CI, two workers, 2026-12-21
+   * - timing of the clock gate sg13g2_slgcp_1 outside CI: delay and slew tables, constraints from an empty cache, input-pin power
+     - 747, 4689 and 203 transients; 114.8 s, 1486.4 s and 69.2 s ngspice CPU, against budgets of 3, 30 and 2 min CPU set after a first run of its constraints in a scratch build (1420.6 s) and before this one
+     - ``cutoff-leakage-audit --jobs 6 --cells sg13g2_slgcp_1 --corners slow_1p08V_125C timing`` (``constraints``, ``power``), 2026-12-21
+   * - non-sequential setup and hold of sg13g2_sdfbbp_1 outside CI (2 tables, 16 side states each, all kept)
+     - 2912 searches, 17018 transients, 8304.9 s ngspice CPU; no budget was set before the run
+     - ``cutoff-leakage-audit --jobs 6 --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners slow_1p08V_125C constraints``, 2026-12-21
    * - thermal stage with the direct runs of both committed blocks above 125 °C
      - 14.5 s wall with reports
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
@@ -743,8 +749,8 @@ runs, since θ lies far below the direct θc, and its operating point of
 
 The written library carries a ``timing`` group for every output arc that the
 kit's Liberty lists for the flip-flops sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and
-sg13g2_sdfbbp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 at
-slow_1p08V_125C, with Liberty's own timing types (``rising_edge``,
+sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gate
+sg13g2_slgcp_1 at slow_1p08V_125C, with Liberty's own timing types (``rising_edge``,
 ``falling_edge``, ``combinational``, ``clear``, ``preset``), the kit's ``when``
 and ``sdf_cond`` on the scan arcs of sg13g2_sdfbbp_1, and ``timing_sense`` as the
 measured edges give it. Each arc has ``cell_rise``, ``cell_fall``,
@@ -765,6 +771,13 @@ therefore written as ``combinational_rise``, ``positive_unate``, beside the
 arc is written under the kit's type only where its edge asserts the clear or
 preset of the cell's logic group, which holds for every asynchronous arc of the
 flip-flops.
+
+The clock gate has one arc, CLK to GCLK, written as the kit lists it
+(``combinational``, ``positive_unate``, no ``when``). Its side states are the
+held states with the gate enabled: CLK low with GATE or SCE high (three) for
+GCLK rising, and CLK high with the latch holding a 1 (four) for GCLK falling.
+The table holds the slowest of them at every point, so no ``when`` over the
+stored enable is needed.
 
 The conventions are those under which the sign-off command simulates again. The
 input is a straight ramp whose 20 to 80% time is the index slew, every output is
@@ -856,6 +869,30 @@ terms. No latch table gained a point.
      - 680
      - 137.5 s
 
+The clock gate's table comes from ``cutoff-leakage-audit --jobs 6 --cells
+sg13g2_slgcp_1 --corners slow_1p08V_125C timing`` on 2026-12-21 and equals that
+of the committed library. It is summarised below in the same terms; the fall
+tables gained a slew point (485.1 ps) and a load point (12.2 fF), where GCLK's
+fall bends at light loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arcs
+     - side states per edge
+     - points added
+     - worst centre error against its limit
+     - transients
+     - ngspice CPU
+   * - sg13g2_slgcp_1
+     - 1
+     - 3 rising, 4 falling
+     - 1 slew and 1 load on CLK to GCLK fall (485.1 ps, 12.2 fF)
+     - delay 23.68 ps of 27.08 ps (CLK to GCLK rise at 1.885 ns and 12.2 fF), slew 2.42 ps of 4.99 ps (CLK to GCLK rise at 485.1 ps and 12.2 fF)
+     - 747
+     - 114.8 s
+
 Points were added where a centre missed: at small loads, where the output slew
 of Q_N falling bends between 1 fF and 23.4 fF, and in the widest slew interval,
 1.263 to 2.5074 ns, on the scan flip-flop's Q_N. Every side state came within 3%
@@ -891,12 +928,13 @@ closing edge: ``setup_falling`` and ``hold_falling`` of D against GATE and the
 pulse width of GATE high on sg13g2_dlhq_1, and on sg13g2_dllrq_1
 ``setup_rising`` and ``hold_rising`` of D and ``recovery_rising`` and
 ``removal_rising`` of RESET_B against GATE_N, with the pulse widths of GATE_N
-low and RESET_B low. The two-axis tables start from the kit's
-``CONSTRAINT_4x4`` index, whose ``variable_1`` must be the constrained pin's
-slew and ``variable_2`` the related pin's, and the pulse widths from
-``mpw_CONSTRAINT_4x4`` (18.6 ps to 2.5074 ns). The kit's
-``non_seq_setup_rising`` and ``non_seq_hold_rising`` of SET_B against RESET_B
-are not built and stand in ``signoff/pending``.
+low and RESET_B low. The clock gate carries ``setup_rising`` and
+``hold_rising`` of GATE and SCE against CLK and the pulse widths of CLK high and
+low, and the scan flip-flop also ``non_seq_setup_rising`` and
+``non_seq_hold_rising`` of SET_B against RESET_B. The two-axis tables start from
+the kit's ``CONSTRAINT_4x4`` index, whose ``variable_1`` must be the constrained
+pin's slew and ``variable_2`` the related pin's, and the pulse widths from
+``mpw_CONSTRAINT_4x4`` (18.6 ps to 2.5074 ns).
 
 A constraint is the least time between the 50% points of the two edges at which
 the cell stores the right value and the delay of every output that the right
@@ -1048,6 +1086,84 @@ hold and setup of D pass through zero inside the index, where the bound is
 2 ps. The hold of D falling on sg13g2_dlhq_1 needed a fifth round of
 refinement (review row T2).
 
+The clock gate is judged on the clock pulse that the rise of CLK starts, because
+a trial that stores the right enable can still pass a runt GCLK pulse, and a
+register clocked by it can store falsely. Every setup and hold trial carries a
+CLK pulse of a fixed high time, the CLK's full ramp plus 0.5 ns between the 50%
+points, whose fall is part of the trial; the low pulse width gains the same fall
+after its rise, and the high pulse width is its own pulse. A cycle is enabled
+where GCLK rises with CLK in the right order and disabled where it stays low,
+and a side state is kept where the wrong order gives the other cycle. The
+criterion is given below; it applies beside the flip-flops' (GCLK's rise within
+10% of the reference delay, the right final value).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cycle
+     - GCLK must
+     - judged against
+   * - enabled, setup and hold
+     - rise above 90% of VDD and stay above it at least 90% as long as the reference pulse
+     - a reference run from the held state before the CLK rise, with the enable far from the clock, the same slews and the same high time
+   * - enabled, high pulse width
+     - rise above 90% of VDD
+     - the pulse alone, since the searched value is its own high time
+   * - disabled
+     - stay below 10% of VDD from the start of the CLK rise to the end of the run
+     - the rail
+
+The clock gate's and the non-sequential tables come from ``cutoff-leakage-audit
+--jobs 6 --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners slow_1p08V_125C
+constraints`` from an empty cache for these tables on 2026-12-21 (six workers
+sharing the machine), and equal those of the committed library. A first run of
+the clock gate in a scratch build, before the trials counted the rejections
+below, gave the same tables. They are summarised below in the same terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - timing groups (tables)
+     - searches
+     - transients
+     - ngspice CPU
+     - worst unseen error against its limit
+     - tables that gained points
+   * - sg13g2_slgcp_1
+     - 5 (10)
+     - 842
+     - 4689
+     - 1486.4 s
+     - 6.50 ps of 6.97 ps (setup of SCE falling at 80.8 ps and 143.0 ps: table 145.9 ps, direct 139.4 ps)
+     - 8 of 10 (setup of GATE falling to 8 x 9)
+   * - sg13g2_sdfbbp_1, non-sequential checks
+     - 2 (2)
+     - 2912
+     - 17018
+     - 8304.9 s
+     - 4.50 ps of 5.83 ps (hold at 80.8 ps and 80.8 ps: table −121.2 ps, direct −116.7 ps)
+     - 2 of 2 (hold to 6 x 7, setup to 5 x 7)
+
+The non-sequential checks follow the flip-flops' criterion. With both
+asynchronous pins low Q is high, as the ``ff`` group's ``clear_preset_var1``
+gives. The last released pin decides the stored value: in the setup's order
+SET_B is released first, Q falls with the clear alone and must do so within 10%
+of its reference delay, and RESET_B's release keeps it low; in the hold's order
+RESET_B is released first and Q must stay high through the run. All 16 side
+states (CLK, D, SCD and SCE at either level) came within 3% or 2 ps of each
+other at the ranking point and were kept, which is what made these two tables
+cost as much as the rest of the cell.
+
+The glitch criterion rejected 763 trials of the clock gate that stored the
+right enable in time, at 282 points of its searches (the gate's report in
+``build/report/constraints.md`` lists them per table). Most fell on the setup of
+GATE and SCE falling (352 and 240 trials), where a GATE or SCE edge close to the
+clock lets GCLK rise part of the way while the latch still closes on the right
+value; the hold of the falling enable (19 and 94 trials) and the pulse widths
+(18 and 34) account for most of the rest. None fell on the setup of a rising
+enable.
+
 The command tests one grid point of every constraint (the cell must work a few
 percent above the table's value and be disturbed 30% short of it). In the
 sign-off runs of section 15 each of them passed, for example setup of D rising
@@ -1083,7 +1199,11 @@ transients and CPU are those of the run that simulated them (CI for
 sg13g2_dfrbp_1, an earlier ``cutoff-leakage-audit --jobs 6 run --publish`` of
 2026-12-20 for the other two). The latches' figures come from
 ``cutoff-leakage-audit --build /tmp/cla/lc --cells sg13g2_dlhq_1,sg13g2_dllrq_1
---corners slow_1p08V_125C --jobs 3 power`` on 2026-12-21, from an empty cache.
+--corners slow_1p08V_125C --jobs 3 power`` on 2026-12-21, from an empty cache, and
+the clock gate's from ``cutoff-leakage-audit --jobs 6 --cells sg13g2_slgcp_1
+--corners slow_1p08V_125C power`` on the same day. The clock gate's CLK groups
+cover the edges that leave GCLK low (the gate disabled), and its GATE and SCE
+groups every held state by ``when``.
 
 .. list-table::
    :header-rows: 1
@@ -1118,6 +1238,11 @@ sg13g2_dfrbp_1, an earlier ``cutoff-leakage-audit --jobs 6 run --publish`` of
      - 11
      - 154, 44.1 s
      - 0.142 fJ of 0.279 fJ (RESET_B to Q rise at 251.7 ps and 86.4 fF)
+   * - sg13g2_slgcp_1
+     - 1
+     - 16
+     - 203, 69.2 s
+     - 0.236 fJ of 0.764 fJ (CLK to GCLK fall at 135.3 ps and 144 fF)
 
 The second method checks one point of each cell against longer runs. The point
 is the grid point of an edge or combinational arc (not ``clear`` or
@@ -1188,11 +1313,19 @@ whose one long run took 0.64 s of ngspice CPU.
      - 12.536 fJ (1)
      - 0.86%
      - 25.48%
+   * - sg13g2_slgcp_1
+     - CLK to GCLK at 329.4 ps and 1 fF
+     - 8.621 fJ
+     - 15.170 fJ
+     - 43.2%
+     - 8.651 fJ (3)
+     - 0.35%
+     - 75.37%
 
-The latches' rows come from the power run of section 13 on 2026-12-21. On
-every flip-flop the point lies on the clock arc, since its other arcs have one
-edge; on both latches it lies on the transparent arc, whose edges differ by
-21 to 22%. The two edges of a clock arc differ little on the flip-flops, 8.0% at
+The latches' and the clock gate's rows come from the power runs of section 13
+on 2026-12-21. On every flip-flop the point lies on the clock arc, since its
+other arcs have one edge; on both latches it lies on the transparent arc, whose
+edges differ by 21 to 22%, and on the clock gate on its one arc. The two edges of a clock arc differ little on the flip-flops, 8.0% at
 most. A swapped edge is therefore caught on sg13g2_dfrbp_1 and sg13g2_sdfbbp_1
 by a small margin, on the latches by a wide one, and would pass on
 sg13g2_dfrbpq_2 (4.88% against the 5% bound), so the output groups' edge
@@ -1210,9 +1343,13 @@ event.
 slow_1p08V_125C with the kit's header values for that corner, ``pg_pin``
 groups, the kit's logic groups, ``leakage_power`` with a canonical ``when``
 string per visible state, ``cell_leakage_power`` as the equal-probability mean,
-and measured input capacitance, and for the three flip-flops and the two
-latches the delay and slew tables of section 11, the constraints of section 12 and the internal power of
-section 13. The writer's own check reads the file back and requires every
+and measured input capacitance, and for every cell the delay and slew tables of
+section 11, the constraints of section 12 and the internal power of
+section 13. The clock gate keeps the kit's ``statetable``,
+``clock_gating_integrated_cell : "latch_posedge_precontrol"`` and the pins'
+``clock_gate_clock_pin``, ``clock_gate_enable_pin``, ``clock_gate_test_pin`` and
+``clock_gate_out_pin``, so that OpenSTA reads it as a clock gate (section 16).
+The writer's own check reads the file back and requires every
 reachable state to be matched by exactly one string, each value equal to the
 measured one, and every written table equal to the characterised one. The input
 capacitances of the same run are given below (fF).
@@ -1260,17 +1397,20 @@ off. It runs whole in CI on two configurations, described below.
      - none
 
 Both ended in SIGNOFF PASS on 2026-12-21 (``signoff run -v``,
-slow_1p08V_125C): on the committed library 240 of 240 arc items, each a delay,
+slow_1p08V_125C): on the committed library 261 of 261 arc items, each a delay,
 slew, constraint, capacitance, leakage or energy item, and on the sample 74 of 74
 with its five faults caught (the swapped enable of sg13g2_dlhq_1 by the logic
 check: with D rising while GATE is low, Q stays at 0 V where the written
 function says 1, in 6 of 18 steps). The command's median error against the kit's
-tables was 1.90% for delays and slews over 3104 entries (limit 25%) and, as a
-figure only, 9.43% for the constraints, whose definitions vary. Per cell, read
-from its ``reference.slow_1p08V_125C.csv`` as \|ours − kit\| / kit, the latches'
-medians are given below beside the flip-flops'. The command compares no arc of
-the clock gate, which has no timing yet, nor the ``combinational_rise`` arc of
-sg13g2_dllrq_1, for want of a kit table of that type.
+tables was 1.76% for delays and slews over 3330 entries (limit 25%) and, as a
+figure only, 10.08% for the constraints, whose definitions vary. Per cell, read
+from its ``reference.slow_1p08V_125C.csv`` as \|ours − kit\| / kit, the medians
+are given below. The command compares no ``combinational_rise`` arc of
+sg13g2_dllrq_1, for want of a kit table of that type. It does not simulate the
+non-sequential checks (``non_seq_setup`` and ``non_seq_hold``, "entry types that
+are not simulated") nor the high pulse width of the clock gate's CLK ("no
+allowed input sequence shows them"), so the constraint interpolation gate of
+section 12 is the only check of those tables between their grid points.
 
 .. list-table::
    :header-rows: 1
@@ -1286,13 +1426,16 @@ sg13g2_dllrq_1, for want of a kit table of that type.
      - 9.51% (199)
    * - sg13g2_sdfbbp_1
      - 2.71% (1312)
-     - 9.48% (737)
+     - 9.60% (814)
    * - sg13g2_dlhq_1
      - 1.29% (392)
      - 6.63% (237)
    * - sg13g2_dllrq_1
      - 1.30% (490)
      - 12.89% (331)
+   * - sg13g2_slgcp_1
+     - 0.84% (226)
+     - 14.12% (332)
 
 The command compares pin capacitance over
 several side states of each pin, and leakage and energy roughly, within a factor
@@ -1306,16 +1449,32 @@ every CI run, and the small-signal second simulation above checks the
 measurement itself, and it reads the written timing tables back against the
 characterised ones (delay, slew, constraint and internal power) for every cell
 characterised in that build. The timing, constraints and internal power of
-sg13g2_dfrbpq_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 are not rebuilt in CI, only
-judged again by the command on the committed library.
+sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1 and sg13g2_slgcp_1 are not
+rebuilt in CI, only judged again by the command on the committed library.
 
-16. Not built yet
+16. Clock gate in OpenSTA
+=========================
+
+``flows/clock_gate/gated_register.tcl`` reads the committed library into
+OpenSTA with the netlist ``gated_register.v``, a sg13g2_dfrbp_1 clocked through
+sg13g2_slgcp_1, propagates the clock (5 ns period, 50 ps input transitions,
+inputs 1 ns after the clock) and reports the checks at the gate's GATE pin.
+OpenSTA takes GATE as a clock gating-check end-point and applies the written
+``setup_rising`` and ``hold_rising`` groups there as library setup and hold
+times. ``report_check_types -clock_gating_setup -clock_gating_hold -verbose``
+finds no path, because it reports the checks that OpenSTA infers on plain gates
+in a clock's path, and the integrated gate's checks are the library's own.
+``tests/test_flows.py`` runs the script on every test run, requires both checks
+with no warning, and holds each reported time against the written table
+interpolated at the two 50 ps slews by hand (0.1 ps). The run of 2026-12-21
+(``sta -no_init -exit flows/clock_gate/gated_register.tcl``) reported a setup
+time of 0.1474 ns and a hold time of −0.0911 ns, with slacks of 3.8526 ns and
+1.0911 ns.
+
+17. Not built yet
 =================
 
 ``signoff/pending`` lists every part of the requirements that is not built,
-one row each: the non-sequential setup and hold of SET_B against RESET_B on
-sg13g2_sdfbbp_1, the timing and internal power of the clock gate, the clock
-gate's glitch criterion, the counter with Yosys and OpenSTA, and the paths of
-written cells. It also holds the CPU budgets of the sample's constraints and of
-the sample latch's timing, which CI exceeds (section 4). ``make test`` prints
-it.
+one row each: the counter with Yosys and OpenSTA, and the paths of written
+cells. It also holds the CPU budgets of the sample's constraints and of the
+sample latch's timing, which CI exceeds (section 4). ``make test`` prints it.

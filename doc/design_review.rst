@@ -599,3 +599,46 @@ while building.
      - low
      - They take sg13g2_slgcp_1, which has no timing yet.
      - ``tests/test_cli.py::test_liberty_and_check_exit_zero``, ``test_read_back_of_a_written_library_needs_its_timing``
+
+11. Timing of the clock gate and the non-sequential checks
+===========================================================
+
+The clock gate sg13g2_slgcp_1 and the non-sequential setup and hold of
+sg13g2_sdfbbp_1 were characterised through the same timing code. F2 is the
+finding of the review of the plan for the latch, clock-gate and path work on the
+enabled-cycle rule; G1 to G4 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F2
+     - GCLK above 90% of VDD for 90% of the clock's high time ignores the gate's own edges: at 18.6 ps it needs a high time of at least 0.59 ns, the kit's own CLK pulse width (362 ps) reaches 84%, and with no clock fall in the trial every enabled trial failed.
+     - high
+     - Every setup and hold trial of the clock gate has a clock pulse of a fixed high time (the clock's full ramp plus 0.5 ns), whose fall is part of the trial. In an enabled cycle GCLK must rise within 10% of the reference delay, peak above 90% of VDD and stay there for at least 90% of the time that a reference run with the enable far from the clock, at the same slews and high time, stays there; in a disabled cycle GCLK must stay below 10% of VDD from the clock's rise to the end of the run.
+     - ``tests/test_clock_gate.py::test_enabled_pulse_peaking_at_89_and_91_percent``, ``test_enabled_pulse_89_and_91_percent_as_long_as_the_reference``, ``test_disabled_cycle_reaching_9_and_11_percent``, ``test_setup_trial_appends_the_clock_fall``, ``test_setup_of_gate_in_ngspice``; the constraint interpolation gate of the clock gate and the command's test of its setup, hold and low pulse width at one grid point
+   * - G1
+     - The flip-flops' rule keeps a setup side state only where the right order moves an output, so the disabling setup of GATE falling, which keeps GCLK low, had no side state, and the pulse widths of CLK, whose two edges both move GCLK, had none either.
+     - high
+     - A clock gate's side states are judged on the clock pulse that the rise of its clock starts, enabled where GCLK rises with it in the right order and disabled where it stays low, and are kept where the wrong order gives the other cycle. Its clock and output pins are read from the kit's ``clock_gate_clock_pin`` and ``clock_gate_out_pin``.
+     - ``tests/test_clock_gate.py::test_setup_and_hold_judge_the_clock_pulse``, ``test_pulse_widths_of_the_clock``, ``test_flip_flop_side_states_are_unchanged_without_a_gate``, ``test_gate_pins_of_the_kit``
+   * - G2
+     - The deck's input sources carry two ramps, and the low pulse width of CLK with the appended fall needs three.
+     - medium
+     - A wave with more than two ramps is sent as PWL points after the reset; a wave with two keeps the deck's parameters, so no flip-flop or latch trial changed and every cached record stayed valid.
+     - ``tests/test_clock_gate.py::test_low_pulse_trial_gives_the_clock_three_ramps``, ``test_three_ramps_make_points_and_two_keep_the_deck_parameters``
+   * - G3
+     - A pulse width's high time is the searched value itself, so no reference run of the same high time exists for the 90%-of-the-reference rule.
+     - medium
+     - The high pulse width of CLK is judged on GCLK's rise within 10% of the reference delay and its peak above 90% of VDD; the command does not simulate that table, so the project's gate between the grid points is its only check.
+     - ``tests/test_clock_gate.py::test_pulse_width_is_judged_on_its_peak_alone``; the constraint interpolation gate of the clock gate
+   * - G4
+     - The tests of the command line needed a cell without timing, and every cell of the first release is now timed.
+     - low
+     - They take sg13g2_dfrbpq_1, a sequential cell of the kit outside the release, from a case file written by ``tools/make_cases.py``.
+     - ``tests/test_cli.py::test_liberty_and_check_exit_zero``, ``test_read_back_of_a_written_library_needs_its_timing``

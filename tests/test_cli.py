@@ -108,16 +108,16 @@ def test_one_corner_audit_makes_no_scaling_finding(kit_root, tmp_path):
 
 # Stages through the command line
 def test_liberty_and_check_exit_zero(kit_root, tmp_path, monkeypatch):
-    # One-cell library of a cell without timing, from the slgcp_1 case file
-    run_context = context.Context(tmp_path, cells=["sg13g2_slgcp_1"], corners=[SLOW])
+    # One-cell library of a sequential cell without timing, from the dfrbpq_1 case file
+    run_context = context.Context(tmp_path, cells=["sg13g2_dfrbpq_1"], corners=[SLOW])
     states.run(run_context)
-    found = states.load(run_context, "sg13g2_slgcp_1")
-    case = json.loads((CASES / f"slgcp_1_{SLOW}_leakage.json").read_text())
+    found = states.load(run_context, "sg13g2_dfrbpq_1")
+    case = json.loads((CASES / f"dfrbpq_1_{SLOW}_leakage.json").read_text())
     _results_from_case(tmp_path, found, case)
     pins = {pin: {"capacitance": 2e-15, "rise_capacitance": 2e-15, "fall_capacitance": 2e-15}
             for pin in found.inputs}
-    context.write_json(tmp_path / "capacitance" / f"sg13g2_slgcp_1__{SLOW}.json", {"pins": pins})
-    options = ["--build", str(tmp_path), "--cells", "sg13g2_slgcp_1", "--corners", SLOW]
+    context.write_json(tmp_path / "capacitance" / f"sg13g2_dfrbpq_1__{SLOW}.json", {"pins": pins})
+    options = ["--build", str(tmp_path), "--cells", "sg13g2_dfrbpq_1", "--corners", SLOW]
     assert cli.main(options + ["liberty"]) == 0
     assert cli.main(options + ["check"]) == 0
 
@@ -128,4 +128,4 @@ def test_read_back_of_a_written_library_needs_its_timing(kit_root, tmp_path):
     with pytest.raises(context.StageError, match="cannot be read back"):
         check.timing_arcs(run_context, "sg13g2_dfrbp_1", SLOW, "written.lib")
     assert check.timing_arcs(run_context, "sg13g2_dfrbp_1", SLOW, "committed.lib", False) is None
-    assert check.timing_arcs(run_context, "sg13g2_slgcp_1", SLOW, "written.lib") == ([], [])
+    assert check.timing_arcs(run_context, "sg13g2_dfrbpq_1", SLOW, "written.lib") == ([], [])

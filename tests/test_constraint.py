@@ -136,7 +136,7 @@ REFERENCES = {"Q": 0.200}
 
 
 def _scenario(final, changing):
-    return SimpleNamespace(final=final, changing=changing)
+    return SimpleNamespace(final=final, changing=changing, cycle=None)
 
 
 def _judge(scenario, measured, missing=()):

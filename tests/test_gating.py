@@ -34,7 +34,7 @@ class Side:
 
     def __init__(self, label, truth, bias=0.0):
         self.label, self.truth, self.bias = label, truth, bias
-        self.check, self.edge = SETUP, "rise"
+        self.check, self.edge, self.cycle = SETUP, "rise", None
 
 
 def _fake_engine(monkeypatch, calls):
@@ -329,7 +329,7 @@ def test_centre_moved_by_under_a_tenth_of_a_picosecond_stands():
 # ============================================================================
 
 def _job(windows):
-    scenario = SimpleNamespace(check=SETUP, edge="rise", spec=lambda: {"start": 3})
+    scenario = SimpleNamespace(check=SETUP, edge="rise", spec=lambda: {"start": 3}, cycle=None)
     return {"scenario": scenario, "points": [[0.2, 0.6]], "known": {(0.0, 0.0): 0.03},
             "index_1": INDEX, "index_2": INDEX, "windows": windows}
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 CORNER = "slow_1p08V_125C"
 TEMP   = "125"
-CELLS  = (("sg13g2_slgcp_1", "slgcp_1"), ("sg13g2_dlhq_1", "dlhq_1"))
+CELLS  = (("sg13g2_slgcp_1", "slgcp_1"), ("sg13g2_dlhq_1", "dlhq_1"), ("sg13g2_dfrbpq_1", "dfrbpq_1"))
 
 
 def main():

@@ -10,7 +10,7 @@ from . import delay, grid
 from .gating import check_and_refine, cover
 from .planning import (EDGE_TABLE, ConstraintError, apply_ranking, plan_cell,
                        ranking_requests)
-from .searching import fill, run_searches
+from .searching import fill, point_text, run_searches
 
 # ============================================================================
 # Stage
@@ -22,7 +22,7 @@ def result_of(plan):
     for check in {id(table.check): table.check for table in plan.tables}.values():
         mine = [table for table in plan.tables if table.check is check]
         problems = [problem for table in mine for problem in table.problems]
-        tables, gates, sides = {}, {}, {}
+        tables, gates, sides, rejects = {}, {}, {}, {}
         for table in mine:
             try:
                 grid_table = table.table()
@@ -46,9 +46,13 @@ def result_of(plan):
             if worst is None:
                 problems.append(f"{table.name}: no point between the grid was checked")
             sides[table.edge] = [scenario.label for scenario in table.scenarios]
+            if any(scenario.cycle for scenario in table.scenarios):
+                rejects[table.edge] = pulse_rejects(table)
         item = {"pin": check.pin, "related_pin": check.related, "timing_type": check.timing_type,
                 "when": check.when, "sdf_cond": check.sdf_cond, "template": check.template,
                 "tables": tables, "gate": gates, "side_states": sides}
+        if rejects:
+            item["pulse_rejects"] = rejects
         if problems:
             left_out.append({"key": left_out_key(plan.cell, check.pin, check.timing_type,
                                                  check.related, check.when),
@@ -58,6 +62,19 @@ def result_of(plan):
     return {"cell": plan.cell, "corner": plan.corner.name, "checks": checks,
             "templates": plan.templates, "left_out": left_out, "not_built": plan.skipped,
             "transients": plan.transients, "cpu_s": plan.cpu_s, "searches": plan.searches}
+
+
+def pulse_rejects(table):
+    """Trials of a clock gate's table that stored the right value in time and failed the
+    pulse criterion alone: their count, and the side states and points that had any."""
+    found = {}
+    for which, point, trials in table.pulse_rejects:
+        key = (table.scenarios[which].label, tuple(value for value in point if value is not None))
+        found[key] = found.get(key, 0) + len(trials)
+    places = sorted(found.items(), key=lambda item: (-item[1], item[0]))
+    return {"trials": sum(found.values()),
+            "at": [{"side_state": label, "point": list(point), "trials": count}
+                   for (label, point), count in places]}
 
 
 def worst_entry(searched):
@@ -108,6 +125,19 @@ def _ps(value):
     return f"{value * 1000:.2f} ps"
 
 
+def _reject_rows(result):
+    """Per table: trials rejected, the points that had any, and the three with the most."""
+    rows = []
+    for item in result["checks"]:
+        for edge, found in item.get("pulse_rejects", {}).items():
+            most = [f"{place['side_state']} at {point_text(place['point'])} ({place['trials']})"
+                    for place in found["at"][:3]]
+            rows.append([f"{item['pin']} {item['timing_type']} {item['related_pin']}",
+                         EDGE_TABLE[edge], found["trials"], len(found["at"]),
+                         "; ".join(most) or "none"])
+    return rows
+
+
 def write_reports(context, results, left_out, command):
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
@@ -155,6 +185,14 @@ def write_reports(context, results, left_out, command):
                                "rounds adding points", "unseen points searched",
                                "unseen bounds confirmed", "worst unseen error",
                                "search transients"], rows)
+        rejected = _reject_rows(result)
+        if rejected:
+            lines += ["", "Trials that stored the right value in time but failed the clock "
+                      "gate's pulse criterion alone are counted below, with the number of points "
+                      "(grid, ranking and gate searches) where any fell and the three points "
+                      "with the most (slews in ns).", ""]
+            lines += delay.markdown_table(["check", "table", "trials rejected", "points",
+                                           "most at"], rejected)
         if result["not_built"]:
             lines += ["", "Kinds the kit lists that are not built: "
                       + "; ".join(result["not_built"]) + "."]

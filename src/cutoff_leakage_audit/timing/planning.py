@@ -11,12 +11,13 @@ from ..states import SwitchNetwork
 from . import delay, grid
 
 # Liberty's constraint kinds
-BEFORE     = ("setup_rising", "setup_falling", "recovery_rising", "recovery_falling")
-AFTER      = ("hold_rising", "hold_falling", "removal_rising", "removal_falling")
+BEFORE     = ("setup_rising", "setup_falling", "recovery_rising", "recovery_falling",
+              "non_seq_setup_rising", "non_seq_setup_falling")
+AFTER      = ("hold_rising", "hold_falling", "removal_rising", "removal_falling",
+              "non_seq_hold_rising", "non_seq_hold_falling")
 PULSE      = ("min_pulse_width",)
-NOT_BUILT  = ("non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising",
-              "non_seq_hold_falling", "skew_rising", "skew_falling", "nochange_high_high",
-              "nochange_high_low", "nochange_low_high", "nochange_low_low", "minimum_period")
+NOT_BUILT  = ("skew_rising", "skew_falling", "nochange_high_high", "nochange_high_low",
+              "nochange_low_high", "nochange_low_low", "minimum_period")
 EDGE_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint"}
 VARIABLES  = ("constrained_pin_transition", "related_pin_transition")
 
@@ -115,15 +116,19 @@ class Scenario:
     before_launch: object       # held state just before the launching edge
     final: dict                 # output -> level of the right outcome
     changing: dict              # output -> True where it rises at the launch
+    cycle: dict | None = None   # clock gate: the clock pulse judged, see gate_scenario
 
     @property
     def label(self):
         return self.start.label
 
     def spec(self):
-        return {"start": self.start.index, "before_launch": self.before_launch.index,
+        spec = {"start": self.start.index, "before_launch": self.before_launch.index,
                 "edges": [[edge.pin, edge.rising] for edge in self.edges],
                 "launch": self.launch, "final": self.final, "changing": self.changing}
+        if self.cycle is not None:
+            spec["cycle"] = self.cycle
+        return spec
 
 
 def _arrive(network, cell_states, state, inputs):
@@ -143,8 +148,12 @@ def _apply(network, cell_states, state, edge):
     return _arrive(network, cell_states, state, {**state.inputs, edge.pin: level})
 
 
-def scenarios(network, cell_states, check, edge):
-    """Side states of one constraint table: the order of its two edges decides the outcome."""
+def scenarios(network, cell_states, check, edge, gate=None):
+    """Side states of one constraint table: the order of its two edges decides the outcome.
+
+    gate, for a clock gate, names its clock and output pins; its side states are then
+    those of gate_scenario.
+    """
     when = shipped.parse_expr(check.when) if check.when else None
     rising = edge == "rise"
     constrained = Edge(check.pin, rising)
@@ -162,6 +171,11 @@ def scenarios(network, cell_states, check, edge):
         if middle is None:
             continue
         end = _apply(network, cell_states, middle, pair[1])
+        if gate is not None:
+            item = gate_scenario(network, cell_states, check, edge, gate, start, pair, middle, end)
+            if item is not None:
+                found.append(item)
+            continue
         if end is None or end.outputs == start.outputs and check.timing_type not in AFTER:
             continue
         if check.timing_type not in PULSE:
@@ -187,6 +201,53 @@ def scenarios(network, cell_states, check, edge):
     if check.timing_type in AFTER and any(item.changing for item in found):
         found = [item for item in found if item.changing]
     return found
+
+
+def gate_scenario(network, cell_states, check, edge, gate, start, pair, middle, end):
+    """Side state of a clock gate's table, judged on the clock pulse that the rise of its
+    clock pin starts, or None where the two orders give the same pulse.
+
+    The cycle is enabled where the output rises with that clock edge in the right order,
+    and disabled where it stays low. A trial whose two edges are not the pulse itself (a
+    setup, a hold, the low pulse width) gains the clock's fall a fixed high time after
+    its rise, so that the whole pulse is judged.
+    """
+    clock, output = gate["clock"], gate["output"]
+    if end is None:
+        return None
+    rises = [index for index, item in enumerate(pair) if item.pin == clock and item.rising]
+    if len(rises) != 1:
+        raise ConstraintError(f"{check.name} {edge}: a clock gate's check needs one rise of "
+                              f"{clock}, not {pair}")
+    rise = rises[0]
+    falls = [index for index, item in enumerate(pair)
+             if item.pin == clock and not item.rising and index > rise]
+    after_rise = middle if rise == 0 else end
+    enabled = after_rise.outputs[output] == 1
+    if check.timing_type in PULSE:
+        if not enabled and end.outputs == start.outputs:
+            return None
+    else:
+        other = _apply(network, cell_states, start, pair[1])
+        wrong = other and _apply(network, cell_states, other, pair[0])
+        if wrong is None:
+            return None
+        wrong_after_rise = other if pair[1].pin == clock else wrong
+        if (wrong_after_rise.outputs[output] == 1) == enabled:
+            return None
+    before_rise = start if rise == 0 else middle
+    if enabled:
+        launch, changing, before_launch = rise, {output: True}, before_rise
+    else:
+        moved = {pin: bool(level) for pin, level in middle.outputs.items()
+                 if level != start.outputs[pin]}
+        launch, changing, before_launch = 0, (moved if rise == 1 else {}), start
+    final = end if falls else _apply(network, cell_states, end, Edge(clock, False))
+    if final is None:
+        raise ConstraintError(f"{check.name} {edge}: {clock} cannot fall after {end.label}")
+    return Scenario(check, edge, start, pair, launch, before_launch, dict(final.outputs),
+                    changing, {"rise": rise, "fall": falls[0] if falls else None,
+                               "enabled": enabled, "clock": clock, "output": output})
 
 
 # ============================================================================
@@ -226,6 +287,7 @@ class TablePlan:
     kept: list | None = None    # side states run over the grid; all where None
     covered: set = field(default_factory=set)       # (side state, point) held below the table
     trials: int = 0             # transients of its searches in this run, references aside
+    pulse_rejects: list = field(default_factory=list)   # failed by a gate's pulse alone
 
     @property
     def name(self):
@@ -312,6 +374,20 @@ def check_template(template, pulse, where):
                               f"indices, expected {wanted}")
 
 
+def gate_pins(kit_cell):
+    """Clock and output pins of an integrated clock gate, or None for another cell."""
+    if not kit_cell.clock_gating:
+        return None
+    found = {}
+    for role, flag in (("clock", "clock_gate_clock_pin"), ("output", "clock_gate_out_pin")):
+        pins = [name for name, pin in kit_cell.pins.items()
+                if str(pin.flags.get(flag, "")).lower() == "true"]
+        if len(pins) != 1:
+            raise ConstraintError(f"{kit_cell.name}: a clock gate needs one {flag}, found {pins}")
+        found[role] = pins[0]
+    return found
+
+
 def plan_cell(context, cell, corner):
     cell_states = delay.stored(states.load(context, cell), ConstraintError)
     netlist = context.netlist(cell)
@@ -320,6 +396,7 @@ def plan_cell(context, cell, corner):
     if not checks:
         raise ConstraintError(f"{cell}: the kit's Liberty lists no constraint")
     found = templates(corner.liberty)
+    gate = gate_pins(shipped.read_cell(corner.liberty, cell))
     tables = []
     for check in checks:
         if check.template not in found:
@@ -328,7 +405,7 @@ def plan_cell(context, cell, corner):
         pulse = check.timing_type in PULSE
         check_template(found[check.template], pulse, f"{cell} {check.name}")
         for edge in check.edges:
-            items = scenarios(network, cell_states, check, edge)
+            items = scenarios(network, cell_states, check, edge, gate)
             if not items:
                 raise ConstraintError(f"{cell}: no held state is decided by {check.name} {edge}")
             tables.append(TablePlan(check, edge, items, list(indices[0]),

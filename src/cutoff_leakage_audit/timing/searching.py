@@ -35,6 +35,13 @@ REF_WINDOW_NS = 1.5             # after the launching ramp, in a reference run
 MAX_STEP_PS   = 10.0            # also on slow ramps: a 1% step gave 3 ps of delay noise
 LOAD_PF       = 0.001           # every output, as in the smallest delay-table load
 
+# Clock gate: the clock pulse of a trial and the criterion on its output pulse
+HIGH_EXTRA_NS = 0.5             # high time of the clock: its full ramp plus this
+GATE_PEAK     = 0.90            # an enabled pulse rises above this share of VDD
+GATE_WIDTH    = 0.90            # and stays there this share of the reference pulse's time
+GATE_QUIET    = 0.10            # a disabled cycle keeps the output below this share
+PULSE_REASON  = "pulse: "       # a verdict of the pulse criterion alone
+
 _VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(?:\s|$)")
 _ECHO = re.compile(r"^ngspice \d+ -> ")
 _NO_CROSSING = (re.compile(r"^Error: measure\s+(\w+)\s+when\(WHEN\) : out of interval$"),
@@ -69,10 +76,42 @@ def pwl(levels, edges):
     return (l0, l1, l2, ta, tb, tc, td)
 
 
+def wave(level, edges):
+    """PWL of one input with any number of ramps: pwl's parameters for up to two, else the
+    points of the first two as pwl joins them and each later ramp in turn."""
+    if len(edges) <= 2:
+        return pwl(level, edges)
+    l0, l1, l2, ta, tb, tc, td = pwl(level, edges[:2])
+    points = [(0.0, l0), (ta, l0), (tb, l1), (tc, l1), (td, l2)]
+    for start, end, target in edges[2:]:
+        if start < points[-1][0] + 1e-6:
+            raise ConstraintError(f"a ramp at {start:g} ns starts before the one before it ends")
+        points += [(start, points[-1][1]), (end, target)]
+    return tuple(points)
+
+
+def high_time(ramp):
+    """Clock high time (ns, 50% to 50%) of a clock gate's trial at a clock ramp."""
+    return ramp + HIGH_EXTRA_NS
+
+
 def layout(scenario, x, ramps):
-    """50% times of the two edges (ns) for a trial at x, and each ramp's start."""
+    """50% times of the edges (ns) for a trial at x; a clock gate's appended fall of the
+    clock comes a high time after its rise."""
     first = PAD_NS + max(ramps[0] / 2, ramps[1] / 2 - x)
-    return [first, first + x]
+    times = [first, first + x]
+    if len(ramps) > 2:
+        rise = scenario.cycle["rise"]
+        times.append(times[rise] + high_time(ramps[rise]))
+    return times
+
+
+def trial_edges(scenario):
+    """The scenario's edges, with a clock gate's appended fall of the clock."""
+    edges = list(scenario.edges)
+    if scenario.cycle and scenario.cycle["fall"] is None:
+        edges.append(type(edges[0])(scenario.cycle["clock"], False))
+    return edges
 
 
 def _safe(pin):
@@ -93,9 +132,14 @@ class Drive:
     def lines(self, initial, waves):
         if initial != self.initial:
             self.initial, self.waves = dict(initial), dict(waves)
-            lines = [line for pin in self.inputs for line in _alter(pin, waves[pin])]
+            lines = [line for pin in self.inputs if not _points(waves[pin])
+                     for line in _alter(pin, waves[pin])]
             lines += [f"alterparam {name.lower()}={value}" for name, value in initial.items()]
-            return lines + ["reset", f"option temp={self.temp:g}"]
+            lines += ["reset", f"option temp={self.temp:g}"]
+
+            # The deck's sources have two ramps; a wave with more is altered after the reset
+            return lines + [_source(pin, waves[pin], self.vdd) for pin in self.inputs
+                            if _points(waves[pin])]
         lines = []
         for pin in self.inputs:
             if waves[pin] != self.waves.get(pin):
@@ -105,9 +149,13 @@ class Drive:
 
 
 def _source(pin, params, vdd):
-    """alter line of one input's PWL, from the same parameters as the deck's."""
-    l0, l1, l2, ta, tb, tc, td = params
-    points = [(0.0, l0), (ta, l0), (tb, l1), (tc, l1), (td, l2)]
+    """alter line of one input's PWL, from the same parameters as the deck's or from the
+    points of a wave with more ramps."""
+    if _points(params):
+        points = list(params)
+    else:
+        l0, l1, l2, ta, tb, tc, td = params
+        points = [(0.0, l0), (ta, l0), (tb, l1), (tc, l1), (td, l2)]
     text = " ".join(f"{time:.9g}n {level * vdd:.9g}" for time, level in points)
     return f"alter @V{pin}[pwl] = [ {text} ]"
 
@@ -117,10 +165,10 @@ def trial_commands(scenario, x, ramps, refs, conventions, drive, initial, output
     times = layout(scenario, x, ramps)
     vdd = drive.vdd
     by_pin = {}
-    for edge, centre, ramp in zip(scenario.edges, times, ramps):
+    for edge, centre, ramp in zip(trial_edges(scenario), times, ramps):
         by_pin.setdefault(edge.pin, []).append((centre - ramp / 2, centre + ramp / 2,
                                                 1 if edge.rising else 0))
-    waves = {pin: pwl(scenario.start.inputs[pin], sorted(by_pin.get(pin, [])))
+    waves = {pin: wave(scenario.start.inputs[pin], sorted(by_pin.get(pin, [])))
              for pin in drive.inputs}
     lines = drive.lines(initial, waves)
     launch_time = times[scenario.launch]
@@ -128,7 +176,9 @@ def trial_commands(scenario, x, ramps, refs, conventions, drive, initial, output
     if scenario.changing:
         # The stored value is read once a clock-to-output time has passed after the
         # last edge too, because a cell disturbed at the margin can fall back late
-        late = (1 + PUSHOUT) * max(refs[pin] for pin in scenario.changing)
+        delays = [refs[pin] for pin in scenario.changing]
+        delays += [value for key, value in refs.items() if key.startswith("fall:")]
+        late = (1 + PUSHOUT) * max(delays)
         stop = max(launch_time, last_end) + late + SETTLE_NS
     else:
         stop = last_end + STAY_NS
@@ -144,7 +194,28 @@ def trial_commands(scenario, x, ramps, refs, conventions, drive, initial, output
             kind = "max" if scenario.final[pin] == 0 else "min"
             lines.append(f"meas tran m_{safe} {kind} v({pin}) from=0 to={stop:.6g}n")
         lines.append(f"meas tran f_{safe} find v({pin}) at={stop - 0.001:.6g}n")
+    if scenario.cycle:
+        rise = scenario.cycle["rise"]
+        lines += pulse_measures(scenario.cycle, times[rise] - ramps[rise] / 2, stop, vdd)
     return lines, {"stop": stop, "launch": launch_time}
+
+
+def pulse_measures(cycle, begin, stop, vdd):
+    """Measures of a clock gate's output over the clock pulse from begin (ns): its peak and
+    the first rise and last fall through 90% of VDD where enabled, its peak where not."""
+    safe = _safe(cycle["output"])
+    pin = cycle["output"]
+    if not cycle["enabled"]:
+        return [f"meas tran g_{safe} max v({pin}) from={begin:.6g}n to={stop:.6g}n"]
+    level = vdd * GATE_PEAK
+    return [f"meas tran p_{safe} max v({pin}) from={begin:.6g}n to={stop:.6g}n",
+            f"meas tran u_{safe} when v({pin})={level:.6g} rise=1 td={begin:.6g}n",
+            f"meas tran d_{safe} when v({pin})={level:.6g} fall=LAST"]
+
+
+def _points(params):
+    """A wave given as PWL points, not as the deck's parameters."""
+    return isinstance(params[0], tuple)
 
 
 def _alter(pin, params):
@@ -167,7 +238,7 @@ def read_measures(lines, sent):
             continue
         crossing = next((pattern.match(stripped) for pattern in _NO_CROSSING
                          if pattern.match(stripped)), None)
-        if crossing and crossing.group(1).lower().startswith("x_"):
+        if crossing and crossing.group(1).lower()[:2] in ("x_", "w_", "u_", "d_"):
             missing.add(crossing.group(1).lower())
             continue
         if session.ERROR_LINE.search(stripped):
@@ -207,6 +278,35 @@ def judge(scenario, measured, missing, times, refs, vdd, conventions):
                 return False, f"{pin} was disturbed"
         if (measured[f"f_{safe}"] > threshold) != bool(level):
             return False, f"{pin} stored the wrong value"
+    if scenario.cycle:
+        return judge_pulse(scenario.cycle, measured, missing, refs, vdd)
+    return True, "stored in time"
+
+
+def judge_pulse(cycle, measured, missing, refs, vdd):
+    """A clock gate's output over the clock pulse: where enabled, it must rise above 90% of
+    VDD and, under a clock of the fixed high time, stay there at least 90% of the
+    reference pulse's time; where disabled, it must stay below 10% of VDD."""
+    safe = _safe(cycle["output"])
+    pin = cycle["output"]
+    names = ["g_"] if not cycle["enabled"] else ["p_", "u_", "d_"]
+    for name in names:
+        if name + safe not in measured and name + safe not in missing:
+            raise ConstraintError(f"no value of {name}{safe} was printed")
+    if not cycle["enabled"]:
+        if measured["g_" + safe] >= GATE_QUIET * vdd:
+            return False, f"{PULSE_REASON}{pin} glitched to {measured['g_' + safe] / vdd:.1%} of VDD"
+        return True, "stored in time"
+    if measured["p_" + safe] <= GATE_PEAK * vdd:
+        return False, f"{PULSE_REASON}{pin} peaked below {GATE_PEAK:.0%} of VDD"
+    if "u_" + safe in missing or "d_" + safe in missing:
+        return False, f"{PULSE_REASON}{pin} did not pass {GATE_PEAK:.0%} of VDD both ways"
+    if cycle["fall"] is None:
+        up = (measured["d_" + safe] - measured["u_" + safe]) * 1e9
+        wanted = GATE_WIDTH * refs[f"up:{pin}"]
+        if up < wanted:
+            return False, (f"{PULSE_REASON}{pin} was high {up * 1000:.2f} ps, under "
+                           f"{wanted * 1000:.2f} ps")
     return True, "stored in time"
 
 
@@ -349,10 +449,22 @@ def _ramps(job, point):
     """Full ramps (ns) of the scenario's two edges at an index point."""
     conventions, scenario = job["conventions"], job["scenario"]
     ramps = []
-    for edge in scenario.edges:
+    for edge in trial_edges(scenario):
         slew = point[0] if edge.pin == scenario.check.pin else point[1]
         ramps.append(conventions.ramp(slew, "rise" if edge.rising else "fall") * conventions.time_unit / 1e-9)
     return ramps
+
+
+def _fall_ramp(job, point):
+    """Ramp (ns) of a clock gate's clock falling after an enabled rise, for its reference;
+    None for any other side state."""
+    scenario, conventions = job["scenario"], job["conventions"]
+    cycle = scenario.cycle
+    if not cycle or not cycle["enabled"] or scenario.launch != cycle["rise"]:
+        return None
+    clock = scenario.edges[cycle["rise"]]
+    slew = point[0] if clock.pin == scenario.check.pin else point[1]
+    return conventions.ramp(slew, "fall") * conventions.time_unit / 1e-9
 
 
 def _initial(state, nodes):
@@ -360,15 +472,25 @@ def _initial(state, nodes):
     return {node["param"]: storage[node["name"]] for node in nodes}
 
 
-def reference(pipe, job, ramp, nodes):
-    """Delay (ns) of each output the launching edge moves, with the other edge far away."""
+def reference(pipe, job, ramp, nodes, fall_ramp=None):
+    """Delay (ns) of each output the launching edge moves, with the other edge far away.
+
+    For a clock gate's enabled cycle (fall_ramp given) the clock falls a high time after
+    its rise, and the output's fall delay and time above 90% of VDD are given too, under
+    the keys fall:PIN and up:PIN.
+    """
     scenario, conventions, corner = job["scenario"], job["conventions"], job["corner"]
     start = scenario.before_launch
     edge = scenario.edges[scenario.launch]
     centre = PAD_NS + ramp / 2
     for extension in range(REF_EXTENSIONS + 1):
-        stop = centre + ramp / 2 + REF_WINDOW_NS * 2 ** extension
         ramps = [(centre - ramp / 2, centre + ramp / 2, 1 if edge.rising else 0)]
+        end = centre + ramp / 2
+        if fall_ramp is not None:
+            fall = centre + high_time(ramp)
+            ramps.append((fall - fall_ramp / 2, fall + fall_ramp / 2, 0))
+            end = fall + fall_ramp / 2
+        stop = end + REF_WINDOW_NS * 2 ** extension
         waves = {pin: pwl(start.inputs[pin], ramps if pin == edge.pin else [])
                  for pin in job["cell_states"].inputs}
         lines = job["drive"].lines(_initial(start, nodes), waves)
@@ -378,6 +500,12 @@ def reference(pipe, job, ramp, nodes):
             lines.append(f"meas tran x_{_safe(pin)} when v({pin})="
                          f"{corner.vdd * conventions.output_threshold[kind]:.6g} {kind}=1 "
                          f"td={centre - ramp / 2:.6g}n")
+        if fall_ramp is not None:
+            pin = scenario.cycle["output"]
+            lines.append(f"meas tran w_{_safe(pin)} when v({pin})="
+                         f"{corner.vdd * conventions.output_threshold['fall']:.6g} fall=1 "
+                         f"td={fall - fall_ramp / 2:.6g}n")
+            lines += pulse_measures(scenario.cycle, centre - ramp / 2, stop, corner.vdd)[1:]
         values, missing, error = read_measures(pipe.send(lines), lines)
         job["transients"] += 1
         if error:
@@ -390,6 +518,14 @@ def reference(pipe, job, ramp, nodes):
             if name not in values:
                 raise ConstraintError(f"reference run: no value of {name} was printed")
             found[pin] = values[name] * 1e9 - centre
+        if fall_ramp is not None:
+            pin = scenario.cycle["output"]
+            names = [f"{kind}_{_safe(pin)}" for kind in ("w", "u", "d")]
+            absent = [name for name in names if name not in values]
+            if absent:
+                raise ConstraintError(f"reference run: no value of {', '.join(absent)} was printed")
+            found[f"fall:{pin}"] = values[names[0]] * 1e9 - fall
+            found[f"up:{pin}"] = (values[names[2]] - values[names[1]]) * 1e9
         return found
     raise ConstraintError(f"reference run: {', '.join(sorted(missing))} did not cross "
                           f"within {REF_WINDOW_NS * 2 ** REF_EXTENSIONS:g} ns")
@@ -408,6 +544,8 @@ def search_key(deck, job):
             "settings": [PUSHOUT, RESOLUTION_NS, MAX_HALVINGS, WIDENINGS, HALF_WIDTH_NS,
                          HALF_SHARE, EDGE_SHARE, PAD_NS, SETTLE_NS, STAY_NS, REF_WINDOW_NS, MAX_STEP_PS,
                          LOAD_PF]}
+    if scenario.cycle:
+        spec["settings"] += [HIGH_EXTRA_NS, GATE_PEAK, GATE_WIDTH, GATE_QUIET]
     return deck + "* job " + json.dumps(spec, sort_keys=True) + "\n"
 
 
@@ -445,7 +583,8 @@ def characterise(job):
                 launch_ramp = _ramps(job, point)[scenario.launch]
                 if scenario.changing and launch_ramp not in refs and launch_ramp not in failed:
                     try:
-                        refs[launch_ramp] = reference(pipe, job, launch_ramp, nodes)
+                        refs[launch_ramp] = reference(pipe, job, launch_ramp, nodes,
+                                                      _fall_ramp(job, point))
                     except ConstraintError as problem:
                         failed[launch_ramp] = problem
             for point in [tuple(item) for item in job["points"]]:
@@ -455,11 +594,14 @@ def characterise(job):
                     if launch_ramp in failed:
                         raise failed[launch_ramp]
                     ref = refs.get(launch_ramp, {})
+                    job["pulse_rejects"] = []
                     value, runs = _search_point(pipe, job, point, ramps, ref, nodes, known)
                     if isinstance(value, float):
                         known[point] = value
                     searches.append({"point": list(point), "value": value, "trials": len(runs),
                                      "error": None})
+                    if scenario.cycle:
+                        searches[-1]["pulse_rejects"] = job["pulse_rejects"]
                 except ConstraintError as problem:
                     searches.append({"point": list(point), "value": 0.0, "trials": 0,
                                      "error": f"{scenario.check.name} {scenario.edge} from "
@@ -493,7 +635,9 @@ def _search_point(pipe, job, point, ramps, ref, nodes, known):
         job["transients"] += 1
         if error:
             raise ConstraintError(f"trial at {x * 1000:.2f} ps: {error}")
-        verdict, _ = judge(scenario, values, missing, times, ref, corner.vdd, conventions)
+        verdict, reason = judge(scenario, values, missing, times, ref, corner.vdd, conventions)
+        if reason.startswith(PULSE_REASON):
+            job["pulse_rejects"].append(x)
         return verdict
 
     return resolve(trial, job, point, ramps, known)
@@ -566,6 +710,8 @@ def run_searches(context, wanted, tag):
             plan.failures.append(f"{plan.cell} {table.name}: {result['error']}")
         for item in result["searches"]:
             point = tuple(item["point"])
+            if item.get("pulse_rejects"):
+                table.pulse_rejects.append((which, point, list(item["pulse_rejects"])))
             if item["error"]:
                 table.problems.append(item["error"])
             else:

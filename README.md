@@ -24,8 +24,8 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `fit [--at T]` | ln P against temperature per state, the unseen-temperature gate, β, and the level offset and apparent temperature of each shipped corner; `--at T` prints every state's fitted leakage at T, flagged outside -40 to 125 °C |
 | `capacitance` | input pin capacitance at the written corner |
 | `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`); a block whose point or tangent lies above 125 °C is solved again on direct runs of its states up to 50 K past its θc tangent |
-| `timing` | delay and slew tables of every output arc of the timed cells (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1) at the written corner, each checked at every cell centre against direct runs |
-| `constraints` | setup, hold, recovery, removal and minimum pulse width of the timed cells by bisection, each table held against direct searches between its grid points (the constraint interpolation gate) |
+| `timing` | delay and slew tables of every output arc of the six cells at the written corner, each checked at every cell centre against direct runs |
+| `constraints` | setup, hold, recovery, removal, non-sequential setup and hold, and minimum pulse width of the timed cells by bisection, the clock gate's judged on its whole output pulse, each table held against direct searches between its grid points (the constraint interpolation gate) |
 | `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins, with one point checked against a longer run |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
@@ -41,7 +41,7 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | tool | use |
 |---|---|
 | ngspice | every measurement, with the kit's `.spiceinit` and `cornerMOSlv.lib` |
-| OpenSTA (`sta`) | reads the written Liberty, through `signoff` |
+| OpenSTA (`sta`) | reads the written Liberty, through `signoff`, and times the clock gate of `flows/clock_gate/` in the tests |
 | Yosys | reads the written Liberty, through `signoff` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
@@ -49,7 +49,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SI
 
 ## 3. Results
 
-Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables, constraints, pulse widths and internal power of the three flip-flops (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1) and the two latches (sg13g2_dlhq_1, sg13g2_dllrq_1); the non-sequential setup and hold of sg13g2_sdfbbp_1, and the timing and internal power of the clock gate sg13g2_slgcp_1, are not built yet. CI characterises the timing, constraints and internal power of the sample cells sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh; those of the other timed cells are not rebuilt in CI, only judged again by `signoff` on the committed library.
+Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables, constraints, pulse widths and internal power of all six cells: the three flip-flops (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, the last with its non-sequential setup and hold), the two latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the clock gate sg13g2_slgcp_1. CI characterises the timing, constraints and internal power of the sample cells sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh; those of the other four are not rebuilt in CI, only judged again by `signoff` on the committed library. `flows/clock_gate/` holds an OpenSTA script that times a register clocked through the written clock gate; the tests run it.
 
 ## 4. Layout
 
@@ -61,6 +61,7 @@ The repository is laid out as follows.
 | `blocks/` | block files of the thermal solver |
 | `signoff/` | sign-off configurations, their locked limits files and the pending list |
 | `liberty/` | committed Liberty written by the tool, and `liberty/sample/` for CI |
+| `flows/clock_gate/` | a register clocked through sg13g2_slgcp_1, in Verilog, and its OpenSTA script |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the deliberate test bugs |
 | `doc/` | datasheet and design review table |
 | `tools/check` | the test stages that `make test` runs |

@@ -135,6 +135,7 @@ The cost of each characterised cell is given below (transients simulated in this
 | sg13g2_sdfbbp_1 | 8 | 0 | 0.0 s |
 | sg13g2_dlhq_1 | 2 | 0 | 0.0 s |
 | sg13g2_dllrq_1 | 4 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | 1 | 0 | 0.0 s |
 
 Arcs left out of the library: none.
 
@@ -148,9 +149,10 @@ The cost of each characterised cell is given below (searches and transients simu
 |---|---|---|---|---|
 | sg13g2_dfrbp_1 | 6 | 481 | 0 | 0.0 s |
 | sg13g2_dfrbpq_2 | 6 | 478 | 0 | 0.0 s |
-| sg13g2_sdfbbp_1 | 13 | 5592 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | 15 | 8504 | 0 | 0.0 s |
 | sg13g2_dlhq_1 | 3 | 607 | 0 | 0.0 s |
 | sg13g2_dllrq_1 | 6 | 845 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | 5 | 842 | 0 | 0.0 s |
 
 The worst unseen error of each cell against its limit is given below.
 
@@ -161,6 +163,7 @@ The worst unseen error of each cell against its limit is given below.
 | sg13g2_sdfbbp_1 | 15.72 ps of 16.45 ps |
 | sg13g2_dlhq_1 | 1.32 ps of 2.00 ps |
 | sg13g2_dllrq_1 | 7.25 ps of 8.01 ps |
+| sg13g2_slgcp_1 | 6.50 ps of 6.97 ps |
 
 Checks left out of the library: none.
 
@@ -177,6 +180,7 @@ The groups and the cost of the input pins' own runs are given below (output grou
 | sg13g2_sdfbbp_1 | 8 | 208 | 0 | 0.0 s |
 | sg13g2_dlhq_1 | 2 | 4 | 0 | 0.0 s |
 | sg13g2_dllrq_1 | 3 | 11 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | 1 | 16 | 0 | 0.0 s |
 
 The second method is given below. At the edge or combinational arc and grid point where the written rise_power and fall_power differ most, every kept side state of the rising output is run again with a window four times as long; the written rise_power must lie within 5% of the mean of those runs. The fall_power's distance from the same mean shows what a swapped edge would give.
 
@@ -187,6 +191,7 @@ The second method is given below. At the edge or combinational arc and grid poin
 | sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.6408, 0.3 | 0.012094 | 0.011122 | 8.0% | 4 | 0.012158 | 0.52% | 8.52% | pass |
 | sg13g2_dlhq_1 | D->Q combinational | 0.174, 0.0648 | 0.012223 | 0.015695 | 22.1% | 1 | 0.012296 | 0.59% | 27.64% | pass |
 | sg13g2_dllrq_1 | D->Q combinational | 0.0966, 0.3 | 0.012428 | 0.015729 | 21.0% | 1 | 0.012536 | 0.86% | 25.48% | pass |
+| sg13g2_slgcp_1 | CLK->GCLK combinational | 0.3294, 0.001 | 0.0086205 | 0.01517 | 43.2% | 3 | 0.0086505 | 0.35% | 75.37% | pass |
 
 Between the grid points, the event energy at every cell centre that the delay check ran is held against the table's interpolation within 5% or 0.1 fJ. The centre of each cell whose error is the largest share of its limit is given below; a miss is reported here and is not an accuracy gate of the specification.
 
@@ -197,3 +202,4 @@ Between the grid points, the event energy at every cell centre that the delay ch
 | sg13g2_sdfbbp_1 | CLK->Q_N rising_edge when SCE fall | 0.40725, 0.24 | 0.441 fJ of 1.171 fJ |
 | sg13g2_dlhq_1 | D->Q combinational rise | 0.2517, 0.24 | 0.402 fJ of 0.620 fJ |
 | sg13g2_dllrq_1 | RESET_B->Q combinational_rise rise | 0.2517, 0.0864 | 0.142 fJ of 0.279 fJ |
+| sg13g2_slgcp_1 | CLK->GCLK combinational fall | 0.1353, 0.144 | 0.236 fJ of 0.764 fJ |
