@@ -1471,10 +1471,184 @@ interpolated at the two 50 ps slews by hand (0.1 ps). The run of 2026-12-21
 time of 0.1474 ns and a hold time of −0.0911 ns, with slacks of 3.8526 ns and
 1.0911 ns.
 
-17. Not built yet
+17. Paths of written cells
+==========================
+
+The timed-path gate is applied to a netlist made only of written cells, so that
+it judges the written library and not the kit's combinational tables. The
+netlist is a shift register of sg13g2_dfrbp_1 with a transparent sg13g2_dlhq_1
+(GATE tied high) between the first two stages, clocked through sg13g2_slgcp_1
+(GATE tied high, SCE low). ``flows/paths/shift_register.toml`` describes it
+once, and ``cutoff-leakage-audit paths --write`` generates from it the
+structural Verilog, the SPICE netlist on the kit's cell subcircuits (the netlist
+the library was characterised on) and the OpenSTA script, all committed; the
+paths stage fails when a committed file differs from the generator's output.
+Each net carries a fixed wire capacitance, given below, as ``set_load`` in
+OpenSTA and as a capacitor in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - driven by
+     - wire (fF)
+   * - gclk
+     - sg13g2_slgcp_1 GCLK
+     - 6
+   * - q1
+     - s1 Q (sg13g2_dfrbp_1)
+     - 3
+   * - q2
+     - l1 Q (sg13g2_dlhq_1)
+     - 4
+   * - q3
+     - s2 Q (sg13g2_dfrbp_1)
+     - 25
+   * - dout
+     - s3 Q (sg13g2_dfrbp_1)
+     - 5
+
+OpenSTA propagates the clock through the clock gate from the clock port, whose
+ramp is an input transition of 50 ps (``set_input_transition``, not an ideal
+clock's transition), and reports the data arrival at each capturing pin for each
+edge (``-rise_to`` and ``-fall_to``) from the launching clock edge at the port.
+ngspice runs the same netlist with the same 50 ps ramps (83.3 ps from rail to
+rail), a 5 ns period and data that alternate at every clock fall, and measures
+each capturing pin's first rise and fall after the first clock edge from the
+latest clock rise before it, from 50% to 50%. Every pin and edge must agree
+within 10% of the ngspice arrival; this accuracy gate runs in CI on the
+committed library and fails it when missed. Required times are not compared,
+because the clock period inside them hides a setup value off by a factor of 2.
+The run of ``cutoff-leakage-audit paths`` on the committed library on
+2026-12-21 (slow_1p08V_125C, 16.5 s of ngspice CPU, 17.8 s wall) gave the
+arrivals below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capturing pin
+     - edge
+     - path
+     - OpenSTA
+     - ngspice
+     - error
+   * - s2/D
+     - rise
+     - clk, gate, s1 CLK to Q, l1 D to Q
+     - 839.9 ps
+     - 856.4 ps
+     - 1.93%
+   * - s2/D
+     - fall
+     - clk, gate, s1 CLK to Q, l1 D to Q
+     - 772.4 ps
+     - 781.8 ps
+     - 1.20%
+   * - s3/D
+     - rise
+     - clk, gate, s2 CLK to Q into 25 fF
+     - 629.0 ps
+     - 646.0 ps
+     - 2.63%
+   * - s3/D
+     - fall
+     - clk, gate, s2 CLK to Q into 25 fF
+     - 592.0 ps
+     - 602.7 ps
+     - 1.77%
+
+A wrong model must fail this gate. The sample library of the doubled-length
+fault (L of XP16, the pull-up of Q in sg13g2_dfrbp_1, doubled and its CLK arcs
+characterised again by ``sh tests/faults/double_length.sh`` in a copy of the
+project and its build on 2026-12-21) was given to OpenSTA with the committed
+library, while ngspice ran the kit's own netlist. OpenSTA links each cell to the
+last library read that holds it, and warns when two libraries share a name, so
+the fault's library was renamed and read after the committed one (``cutoff-leakage-audit
+paths --library liberty/cla_sg13g2_slow_1p08V_125C.lib --library FAULT.lib``).
+Before the run, the fault's CLK to Q rise table at s2's operating point (122.1 ps
+clock slew, 26.6 fF on q3) gave 568.8 ps against the committed 428.7 ps, so
+the arrival at s3/D rising was expected at 768.9 ps, 19.0% above ngspice's
+646.0 ps. The run gave 769.2 ps, 19.07% apart, and the gate failed on that pin
+and edge; s2/D rising, whose Q net carries 3 fF, moved to 909.9 ps (6.25%) and
+stayed within the bound. The fault's run is not part of CI.
+
+OpenSTA reports a slew of 0 at l1/Q in ``report_checks``, while
+``report_dcalc`` gives 88.5 ps for the same D to Q arc. The latch drives only a
+capturing pin here, whose arrival does not depend on that slew; a path through a
+latch into further logic is not gated (review row H2).
+
+18. Counter through Yosys and OpenSTA
+=====================================
+
+``flows/counter/counter.v`` is an 8-bit counter with an asynchronous active-low
+reset and an enable. ``cutoff-leakage-audit counter`` maps it with Yosys
+(``flows/counter/synth.tcl``): ``synth -noabc``, the flip-flops by
+``dfflibmap -liberty`` on the committed library, the logic by ``abc -liberty``
+on the kit's Liberty of slow_1p08V_125C. The mapped netlist is committed as
+``flows/counter/counter_mapped.v``, and the flow fails when a fresh mapping
+differs from it. Yosys chose sg13g2_dfrbpq_2 for all eight flip-flops. Two
+settings keep Yosys's log free of warnings, and the flow fails on any warning
+or error of either tool: ``synth`` skips its own ABC step, and ``abc`` runs a
+fixed script without ``scorr`` and ``dretime``, which only warn that the
+network is combinational once the flip-flops are mapped.
+
+OpenSTA (``flows/counter/counter.tcl``) reads the written library first and
+the kit's second, links the mapped netlist and fails unless every register links
+to a cell of the written library. A later library's cell of the same name is
+mapped onto the linked written cell, and OpenSTA then times and powers it with
+the later library's tables, with warnings 1110 and 1111 as the only sign (the
+flip-flops' internal power read 40.0 µW with the kit's tables against 14.8 µW
+with the written ones). The kit's Liberty is therefore given to OpenSTA as a
+copy, in the build folder and never committed, without the written library's
+six cells. The clock has a 10 ns period, high for 4 ns, propagated, with 50 ps
+input transitions and 1 ns input and output delays. The run of
+``cutoff-leakage-audit counter`` on the committed library on 2026-12-21 gave the
+worst paths below, all met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - path
+     - slack
+   * - setup
+     - enable to ``_39_``
+     - 7.8623 ns
+   * - recovery
+     - reset_n to ``_32_``
+     - 8.7706 ns
+   * - hold
+     - ``_39_`` to ``_39_``
+     - 0.3803 ns
+   * - removal
+     - reset_n to ``_32_``
+     - 1.1751 ns
+
+``report_power`` with the script's activities (enable toggling 0.2 per cycle,
+reset_n high for 90% of the time) gave 15.915 µW internal, 1.287 µW switching
+and 31.90 nW leakage, 17.234 µW in all; the flip-flops account for 14.790 µW of
+the internal power and 22.745 nW of the leakage. The logic cells' figures in
+these totals are the kit's.
+
+The flip-flops' leakage is held against a hand sum within 1%. Every
+flip-flop pin's duty is annotated (unequal from bit to bit, and read back as the
+duty OpenSTA uses), and for each instance the sum over its ``leakage_power``
+groups of value times the probability of the ``when`` string, with every pin
+high for its duty independently, plus ``cell_leakage_power`` times one less the
+probabilities of the groups of nonzero value, is the leakage OpenSTA computes;
+the formula was found by running OpenSTA on made-up cells, which
+``tests/test_counter.py`` repeats. OpenSTA gave 22744.83 pW for the eight
+flip-flops and the hand sum 22744.83 pW. The comparison reaches far enough: a
+factor of 2 moves the sum by 100%, and exchanging the most probable state's
+``when`` string (``!CLK&D&RESET_B&!Q``) with its twin of inverted Q moves it by
+−3.72%; the flow fails if such an exchange would move it by 1% or less, which
+would be the case with sg13g2_dfrbp_1 (0.48%). The whole flow took 0.9 s within
+a 2.3 s command, against the 4 minutes of wall time on two cores that the plan
+gives both flows (the paths flow takes about 18 s).
+
+19. Not built yet
 =================
 
-``signoff/pending`` lists every part of the requirements that is not built,
-one row each: the counter with Yosys and OpenSTA, and the paths of written
-cells. It also holds the CPU budgets of the sample's constraints and of the
-sample latch's timing, which CI exceeds (section 4). ``make test`` prints it.
+``signoff/pending`` holds no part of the requirements that is not built. It
+holds the CPU budgets of the sample's constraints and of the sample latch's
+timing, which CI exceeds (section 4). ``make test`` prints it.

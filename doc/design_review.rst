@@ -130,7 +130,7 @@ of that part.
      - The counter's timed path is mostly kit gates, so a 15% table error there fails a perfect flip-flop and a 30% flip-flop error can pass.
      - medium
      - The 10% path gate is applied to paths made only of written cells, simulated from the same netlists; the counter stays for mapping and power.
-     - pending: ``cla:flow:written_cell_paths``
+     - ``tests/test_paths.py::test_arrival_9_9_and_10_1_percent_off``, ``test_arrival_missing_from_either_side_fails``; the paths stage of CI (``cutoff-leakage-audit paths`` on the committed library)
    * - R4
      - The fit's form chosen by the held-out error is then gated on the same points, so an error at a truly unseen temperature can pass.
      - medium
@@ -305,7 +305,7 @@ part is not built yet, its pending row carries the rule.
      - A 10% bound on required times hides a setup value off by a factor of 2 behind the clock period.
      - medium
      - The path gate compares data arrival times only; constraints have their own gate between grid points.
-     - pending: ``cla:flow:written_cell_paths``
+     - ``tests/test_paths.py::test_arrivals_are_read_per_capture_and_edge`` (the data arrival line, not the required time); the paths stage of CI
 
 6. Repairs after a run on a clean clone
 =======================================
@@ -642,3 +642,55 @@ enabled-cycle rule; G1 to G4 were found while building.
      - low
      - They take sg13g2_dfrbpq_1, a sequential cell of the kit outside the release, from a case file written by ``tools/make_cases.py``.
      - ``tests/test_cli.py::test_liberty_and_check_exit_zero``, ``test_read_back_of_a_written_library_needs_its_timing``
+
+12. Paths of written cells and the counter
+==========================================
+
+The path gate and the counter were built on the committed library. F1 and F5
+are findings of the review of the plan for the latch, clock-gate and path work;
+H1 to H5 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - With the clock's slew set as an ideal clock's transition, OpenSTA starts each arrival at the flip-flop's CLK pin while ngspice starts at the design's clock port and goes through sg13g2_slgcp_1, so a correct library reads 30 to 45% early; the worse of rise and fall at a pin also differs by 11% at 1 fF.
+     - high
+     - The clock is propagated (``set_propagated_clock``) from the port, whose ramp is an input transition, and each capturing pin is compared per edge (``-rise_to``, ``-fall_to``) with ngspice's arrival from the port's 50% crossing.
+     - ``tests/test_paths.py::test_verilog_and_script_from_the_same_description``, ``test_arrival_is_taken_from_the_latest_clock_rise``, ``test_arrivals_are_read_per_capture_and_edge``; the paths stage of CI, 1.20 to 2.63% on the committed library (``cutoff-leakage-audit paths``, 2026-12-21)
+   * - F5
+     - The doubled-length fault rewrites only the sample library, which the path flow does not read, and on a 5 fF net it moves the arrival by 6 to 7%, under the 10% bound.
+     - high
+     - The flow takes any list of libraries; the fault's sample library is read with the committed one, ngspice runs the kit's own netlist, and the stage s2 to s3 drives 25 fF on q3. The expected arrival at s3/D rising, from the fault's table, was 768.9 ps (19.0% over ngspice's 646.0 ps); the run gave 769.2 ps and failed the gate.
+     - ``cutoff-leakage-audit paths --library liberty/cla_sg13g2_slow_1p08V_125C.lib --library FAULT.lib`` on 2026-12-21 (datasheet section 17), not in CI
+   * - H1
+     - OpenSTA links a cell to the last library read that holds it, so the plan's order (the fault's library before the committed one) timed the committed cells and the fault showed nothing (839.9 ps as without it); two libraries of one name also draw a warning, which fails the flow.
+     - medium
+     - The fault's library is renamed and read last. The flow reads ``--library`` in the order given and fails on any OpenSTA warning.
+     - ``tests/test_paths.py::test_sta_warning_fails``; the fault's run of F5
+   * - H2
+     - OpenSTA reports a slew of 0 at the output of a latch's D to Q arc (l1/Q) in ``report_checks``, while ``report_dcalc`` gives 88.5 ps for the same arc, so a cell that the latch drove would be timed from a zero slew.
+     - low
+     - In the path netlist the latch drives only a capturing pin, whose arrival does not depend on its slew. A path through a latch into further logic is not gated.
+     - the paths stage of CI; named in the datasheet's section 17
+   * - H3
+     - With the kit's Liberty read whole after the written library, OpenSTA maps the kit's copies of the written cells onto the linked written flip-flops and times and powers them with the kit's tables, so a check that the registers link to the written library passes while their figures are the kit's (internal power 40.0 µW against 14.8 µW); warnings 1110 and 1111 are the only sign.
+     - high
+     - OpenSTA reads the written library first and a copy of the kit's Liberty without the written library's cells, made in the build folder for each run and never committed; the flow fails on any warning.
+     - ``tests/test_counter.py::test_full_kit_liberty_warns_and_replaces_the_written_flops``, ``test_kit_copy_drops_the_written_cells_alone``, ``test_register_of_another_library_fails``, ``test_kit_read_first_fails``
+   * - H4
+     - Yosys's log held ABC warnings ("The network is combinational") from ``synth``'s own ABC step and from the sequential steps of ``abc``'s default script, which have nothing to do once the flip-flops are mapped, so a flow that fails on any warning could not pass.
+     - medium
+     - ``synth -noabc`` and one ``abc -liberty`` call with a fixed script without ``scorr`` and ``dretime``; any other warning still fails the flow.
+     - ``tests/test_counter.py::test_yosys_log_with_a_warning_fails``, ``test_flow_passes_on_the_committed_library``
+   * - H5
+     - A hand sum of the flip-flops' leakage that the duties leave insensitive to the states would pass a swapped state: with sg13g2_dfrbp_1 mapped, exchanging its most probable state with the twin of inverted Q moves the sum by 0.48%, under the 1% bound.
+     - medium
+     - The duties are annotated unequal from pin to pin and bit to bit, and the flow fails unless exchanging the most probable state with its twin moves the hand sum by more than 1% (3.72% on the committed library's sg13g2_dfrbpq_2).
+     - ``tests/test_counter.py::test_swapped_state_fails``, ``test_factor_of_two_fails``, ``test_leakage_at_its_limit_and_just_past_it``

@@ -7,17 +7,17 @@ import sys
 import time
 
 from . import __version__
-from . import audit, bench, capacitance, check, context, curves, fit, library, liberty, measure
-from . import netlist
+from . import audit, bench, capacitance, check, context, counter, curves, fit, library, liberty
+from . import measure, netlist
 from . import kit as kitmod
-from . import pending, pipeline, report, session, shipped, stack, states, thermal
+from . import paths, pending, pipeline, report, session, shipped, stack, states, thermal
 from .timing import constraint, delay, power
 
 ERRORS = (context.StageError, kitmod.KitError, netlist.NetlistError, states.StateError,
           session.SessionError, shipped.LibertyError, liberty.WriterError,
           capacitance.CapacitanceError, audit.AuditError, stack.StackError, curves.FitError,
           thermal.ThermalError, delay.TimingError, constraint.ConstraintError, power.PowerError,
-          pending.PendingError)
+          pending.PendingError, paths.PathError)
 
 
 def _audit(run_context, args, command, stacks=None):
@@ -62,6 +62,18 @@ def _timed(run_context):
     return cells
 
 
+def _paths(run_context, args):
+    failures = paths.run(run_context, args.library, args.write)
+    if failures:
+        raise context.StageError("paths of written cells failed:\n  " + "\n  ".join(failures))
+
+
+def _counter(run_context, args):
+    failures = counter.run(run_context, args.library)
+    if failures:
+        raise context.StageError("counter flow failed:\n  " + "\n  ".join(failures))
+
+
 def _thermal(run_context, args):
     _, failures = thermal.run(run_context, args.blocks)
     if failures:
@@ -83,12 +95,14 @@ STAGES = {
     "timing":      _timing,
     "constraints": _constraints,
     "power":       _power,
+    "paths":       _paths,
     "liberty":     lambda run_context, args: library.run(run_context, args.sample),
     "check":       lambda run_context, args: check.run(run_context, args.sample,
                                                        path=args.library),
     "bench":       lambda run_context, args: bench.run(
         run_context.root, run_context.build, args.cell, args.corner,
         [float(item) for item in _split(args.temps)] or None, args.jobs or 1),
+    "counter":     _counter,
     "run":         lambda run_context, args: pipeline.run(run_context, args.publish, args.sample),
 }
 
@@ -136,6 +150,14 @@ def _parser():
     commands.add_parser("constraints", help="setup, hold, recovery, removal and pulse-width "
                                             "tables of the timed cells, with their gate")
     commands.add_parser("power", help="internal power of the timed cells' outputs and inputs")
+    paths_command = commands.add_parser(
+        "paths", help="data arrival of written-cell paths, OpenSTA against ngspice")
+    paths_command.add_argument("--library", action="append",
+                               help="Liberty file read by OpenSTA, in order; repeat for more "
+                                    "(default: the committed library)")
+    paths_command.add_argument("--write", action="store_true",
+                               help="write the netlists and script of flows/paths/ from its "
+                                    "description")
     thermal_command = commands.add_parser(
         "thermal", help="operating point, margin or runaway and θc of blocks")
     thermal_command.add_argument("blocks", nargs="*",
@@ -151,6 +173,11 @@ def _parser():
         item.add_argument("--sample", action="store_true", help="the CI sample library")
         if name == "check":
             item.add_argument("--library", help="check this Liberty file instead")
+    counter_command = commands.add_parser(
+        "counter", help="map the 8-bit counter with Yosys, time it and check its flip-flops' "
+                        "leakage in OpenSTA")
+    counter_command.add_argument("--library", help="written Liberty to map and time (default: "
+                                                   "liberty/cla_sg13g2_slow_1p08V_125C.lib)")
     pending_command = commands.add_parser("pending", help="print the pending list; fail on a gate")
     pending_command.add_argument("path", nargs="?", default="signoff/pending")
     run = commands.add_parser("run", help="every stage in order")

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine of this project's kind. The first 
 | main job | `make run` |
 | tests | `make test` |
 
-`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at slow_1p08V_125C. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
+`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at slow_1p08V_125C. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations, runs the timed-path gate and the counter flow on the committed library and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
 
 Each stage also has its own subcommand, which reads only what the stage before it wrote into `build/`.
 
@@ -27,9 +27,11 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `timing` | delay and slew tables of every output arc of the six cells at the written corner, each checked at every cell centre against direct runs |
 | `constraints` | setup, hold, recovery, removal, non-sequential setup and hold, and minimum pulse width of the timed cells by bisection, the clock gate's judged on its whole output pulse, each table held against direct searches between its grid points (the constraint interpolation gate) |
 | `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins, with one point checked against a longer run |
+| `paths [--library LIB ...] [--write]` | data arrival at the capturing pins of a netlist of written cells, OpenSTA against ngspice, within 10% (the timed-path gate); `--write` generates the netlists and script of `flows/paths/` from its description |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
 | `bench` | one session per cell against one ngspice process per state and temperature |
+| `counter [--library FILE]` | the 8-bit counter of `flows/counter/` mapped by Yosys onto the written library's flip-flops and the kit's logic cells, the mapped netlist held against the committed one, its worst setup and hold paths and power in OpenSTA, and the flip-flops' leakage in OpenSTA held within 1% of a hand sum over the written `leakage_power` groups |
 | `pending [FILE]` | the pending list, failing on a row that names an accuracy gate |
 
 The options `--cells`, `--corners` and `--jobs` come before the subcommand, for example `cutoff-leakage-audit --cells sg13g2_dlhq_1 --corners slow_1p08V_125C measure`. `--cells` takes any cell of the kit's `sg13g2_stdcell` Liberty that has an `ff`, `latch` or `statetable` group, such as sg13g2_dfrbpq_1 or sg13g2_lgcp_1; a combinational cell or a name the kit does not hold is refused with the reason. The six cells of the first release are the default and are CI's population. `--jobs` must be 1 or more.
@@ -41,8 +43,8 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | tool | use |
 |---|---|
 | ngspice | every measurement, with the kit's `.spiceinit` and `cornerMOSlv.lib` |
-| OpenSTA (`sta`) | reads the written Liberty, through `signoff`, and times the clock gate of `flows/clock_gate/` in the tests |
-| Yosys | reads the written Liberty, through `signoff` |
+| OpenSTA (`sta`) | reads the written Liberty, through `signoff`, times the clock gate of `flows/clock_gate/` in the tests, and times and powers the counter of `flows/counter/` |
+| Yosys | reads the written Liberty, through `signoff`, and maps the counter of `flows/counter/` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, compares leakage and each pin's energy roughly, and tests each constraint at one grid point (the cell must work slightly above the table's value, 5% above in the runs of the datasheet's section 12, and be disturbed 30% short of it); `cutoff-leakage-audit run` also reads every written leakage value, capacitance and table back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
@@ -62,6 +64,8 @@ The repository is laid out as follows.
 | `signoff/` | sign-off configurations, their locked limits files and the pending list |
 | `liberty/` | committed Liberty written by the tool, and `liberty/sample/` for CI |
 | `flows/clock_gate/` | a register clocked through sg13g2_slgcp_1, in Verilog, and its OpenSTA script |
+| `flows/counter/` | an 8-bit counter in Verilog, its Yosys script, its committed mapped netlist and its OpenSTA script |
+| `flows/paths/` | the written-cell paths: their description, and the Verilog, SPICE netlist and OpenSTA script generated from it |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the deliberate test bugs |
 | `doc/` | datasheet and design review table |
 | `tools/check` | the test stages that `make test` runs |
