@@ -1651,4 +1651,7 @@ gives both flows (the paths flow takes about 18 s).
 
 ``signoff/pending`` holds no part of the requirements that is not built. It
 holds the CPU budgets of the sample's constraints and of the sample latch's
-timing, which CI exceeds (section 4). ``make test`` prints it.
+timing, which CI exceeds (section 4), and one listed miss of the tests: at
+-40 °C a state of sg13g2_dfrbp_1 measured alone and inside its session differs
+by one count in the sixth printed digit (4.6e-6), over the 1e-6 its test asks
+(review row I2). ``make test`` prints it.

@@ -694,3 +694,95 @@ H1 to H5 were found while building.
      - medium
      - The duties are annotated unequal from pin to pin and bit to bit, and the flow fails unless exchanging the most probable state with its twin moves the hand sum by more than 1% (3.72% on the committed library's sg13g2_dfrbpq_2).
      - ``tests/test_counter.py::test_swapped_state_fails``, ``test_factor_of_two_fails``, ``test_leakage_at_its_limit_and_just_past_it``
+
+13. Mutants that the tests let through
+======================================
+
+The review after the repairs of the timing code ran a mutation draw (seed
+20261223, 14 mutants, each applied to a copy and judged by ``python -m
+pytest``). The nine that changed a figure or a verdict and passed every test, and
+the one caught only by a crash in CI, each have a test now, shown to fail on the
+mutant applied to a copy of the sources and to pass on the project. Every
+stage's Markdown report is rendered in a test from small fake results, with one
+figure of each table read back from the text. I1 to I3 were found while doing
+so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - ``timing/power.py``, output energy: ``energy - leakage * window`` to ``+``. The leakage correction had no test by hand (the mutant was in fact also caught by the second method's test).
+     - medium
+     - A hand figure of one event: 400 fC drawn at 1.08 V, less a 0.3 pF load taken up 1.0 V, less 50 nA of leakage over 2 ns, 0.107892 pJ.
+     - ``tests/test_power.py::test_written_energy_is_the_event_less_load_charge_and_leakage``
+   * - K2
+     - ``timing/power.py``, ``second_method``: the envelope matched on pin, type, edge ``or`` ``when``, so a cell with ``when``-split arcs can be checked on the wrong envelope.
+     - medium
+     - Two envelopes differing only in ``when``, the wrong one first.
+     - ``tests/test_power.py::test_second_method_takes_the_envelope_of_its_own_when``
+   * - K3
+     - ``timing/power.py``, the report's energy-centre rows: ``"none" if not`` to ``"none" if``. No test rendered that report with a centre check.
+     - low
+     - The power reports rendered with a centre within its limit, one just past it and a cell without one.
+     - ``tests/test_timing_reports.py::test_power_reports_carry_their_figures``
+   * - K4
+     - ``timing/delay.py``, ``simulate``: ``hit["cached"] = True`` to ``False``, so cached sessions would count in the cost figures.
+     - medium
+     - A real cache record in a temporary build; the session comes back cached and adds no transients or CPU.
+     - ``tests/test_timing.py::test_cached_session_adds_no_cost``
+   * - K5
+     - ``timing/searching.py``, ``predict``: the column's known points sorted by ``abs(a + first)``, so windows are placed from the wrong neighbours.
+     - low
+     - Known values at 0.1, 0.5 and 0.9 ns and a point at 0.8 ns: the two nearest give 7.5, the mutant's two 4.5.
+     - ``tests/test_constraint.py::test_column_extrapolation_takes_the_two_nearest_points``
+   * - K6
+     - ``fit.py``, ``SECOND_TEMPS`` ``(25.0, 125.0)`` to ``(25.0, 250.0)``: β's second simulation at the wrong temperature passed.
+     - medium
+     - The second simulation on a closed-form curve of known β (0.035 at 25 °C, 0.055 at 125 °C): its four temperatures and its difference quotient against the fit.
+     - ``tests/test_fit.py::test_second_method_runs_either_side_of_25_and_125``
+   * - K7
+     - ``fit.py``, the states a shipped group lacks: ``is None or ... not in curves`` to ``and``, so a group with a state without a number or a fit would be placed.
+     - medium
+     - A group with a state without a number, and one with a state without a fit; each is left out and named.
+     - ``tests/test_fit.py::test_group_without_a_number_or_fit_is_not_placed``
+   * - K8
+     - ``thermal.py``, ``rise_k``: ``temperature - ambient`` to ``+``.
+     - medium
+     - By hand: 25 °C + 0.2 K/W × 6 W is 26.2 °C, a rise of 1.2 K.
+     - ``tests/test_thermal.py::test_rise_above_ambient_by_hand``, ``tests/test_stage_reports.py::test_thermal_report_reads_back``
+   * - K9
+     - ``curves.py``, ``apparent_temperature``: the bracket ``gaps[index + 1]`` to ``gaps[index - 1]``.
+     - medium
+     - A group shipped at 14.8823 pW, whose root lies at −38.5 °C in the second grid interval; the mutant gives −37 °C.
+     - ``tests/test_fit.py::test_apparent_temperature_in_the_second_grid_interval``
+   * - K10
+     - ``fit.py``, ``_extension_table``: ``+`` to ``-`` in its header, caught only by a crash of ``run --sample`` in CI, because no test rendered the table.
+     - low
+     - The fit reports rendered with every kind of extension row.
+     - ``tests/test_fit.py::test_extension_table_by_corner``, ``tests/test_stage_reports.py::test_fit_report_reads_back``
+   * - K11
+     - No test rendered the stage reports (fit, thermal, timing, constraints, power, audit), so a report line first ran in CI.
+     - medium
+     - Each is rendered from small fake results, with one figure of every table read back by column.
+     - ``tests/test_stage_reports.py`` (fit, thermal, audit), ``tests/test_timing_reports.py`` (timing, constraints with the pulse rejections, power)
+   * - I1
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless one is given, so every comparison of joules, farads or watts below about 1e-12 passed whatever the value: the share of leakage in internal power (``test_share_is_the_mean_per_output_less_leakage``), the energy centre's limit and error, the capacitance parse, the energy unit of 1 mV, the power from all sources and the counter's hand sum.
+     - high
+     - Those comparisons state ``abs=0`` and a relative bound. A run of the whole suite with no absolute floor anywhere (a probe, not kept) found no other.
+     - the tests named, in ``tests/test_power.py``, ``test_timing.py``, ``test_capacitance.py``, ``test_session.py``, ``test_counter.py`` and ``test_fit.py``
+   * - I2
+     - With its floor gone, ``tests/test_session.py::test_state_alone_equals_state_in_session`` fails: at -40 °C state 8 of sg13g2_dfrbp_1 measured alone and inside the session differ by one count in the sixth printed digit (4.6e-6 apart in power, 5.7e-6 from VDD), over the 1e-6 it asks; at 125 °C they are equal.
+     - low
+     - The case stays as it is, held as an expected failure that turns into a failure if it ever passes, and stands in ``signoff/pending`` as a listed miss with its figures.
+     - ``signoff/pending`` row ``cla:miss:test_session.state_alone_equals_state_in_session``
+   * - I3
+     - The hand figure of K9's test was 14.884 pW, 0.01% from the exact 14.8823 pW, and passed only under the absolute floor of I1.
+     - low
+     - The exact figure, held to 1e-5 with no floor.
+     - ``tests/test_fit.py::test_apparent_temperature_in_the_second_grid_interval``

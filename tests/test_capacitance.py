@@ -160,9 +160,9 @@ charge_fall = 2.86453e-15
 
 def test_parse_gives_capacitance_from_charge_over_swing():
     record, = capacitance.parse_capacitance(_GOOD, _RUNS, _CORNER)
-    assert record["rise_charge"] == pytest.approx(2.85435e-15)
-    assert record["rise_capacitance"] == pytest.approx(2.85435e-15 / 1.08)
-    assert record["fall_capacitance"] == pytest.approx(2.86453e-15 / 1.08)
+    assert record["rise_charge"] == pytest.approx(2.85435e-15, rel=1e-6, abs=0)
+    assert record["rise_capacitance"] == pytest.approx(2.85435e-15 / 1.08, rel=1e-6, abs=0)
+    assert record["fall_capacitance"] == pytest.approx(2.86453e-15 / 1.08, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("garbled", [

@@ -283,6 +283,14 @@ def test_one_neighbour_window_spans_the_slew_step(point, half):
     assert width == pytest.approx(half)
 
 
+def test_column_extrapolation_takes_the_two_nearest_points():
+    # Nearest are 0.9 and 0.5: 9 + (3 - 9) (0.8 - 0.9) / (0.5 - 0.9) = 7.5
+    known = {(0.1, 0.01): 1.0, (0.5, 0.01): 3.0, (0.9, 0.01): 9.0}
+    centre, half = searching.predict([0.1, 0.5, 0.9], [0.01, 0.02], known, (0.8, 0.01))
+    assert centre == pytest.approx(7.5)
+    assert half == pytest.approx(searching.HALF_SHARE * (9.0 - 7.5))
+
+
 def test_one_index_interpolation():
     known = {(0.1, None): 0.05, (0.3, None): 0.09}
     centre, _ = searching.predict([0.1, 0.2, 0.3], None, known, (0.2, None))

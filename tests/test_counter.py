@@ -123,7 +123,7 @@ def test_hand_sum_of_a_made_up_cell(tmp_path):
     rest = 100 * (1 - 0.42 - 0.12 - 0.144 - 0.036)      # 28
     assert counter.hand_leakage(model, duties) == pytest.approx(
         (first + second + third + fourth + rest) * 1e-12)
-    assert counter.hand_leakage(model, duties) == pytest.approx(41.44e-12)
+    assert counter.hand_leakage(model, duties) == pytest.approx(41.44e-12, rel=1e-12, abs=0)
 
 
 # Cells whose groups overlap, are zero, lack a when, or use an or

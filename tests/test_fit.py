@@ -9,8 +9,9 @@ import numpy
 import pytest
 from scipy.interpolate import CubicSpline
 
-from cutoff_leakage_audit import curves, fit, kit, session
+from cutoff_leakage_audit import curves, fit, kit, session, states
 from cutoff_leakage_audit.curves import FitError
+from latch_cells import LATCH_WHENS, make_cell, make_states
 
 PICOWATT = 1e-12
 
@@ -278,6 +279,17 @@ def test_shipped_value_outside_the_range_has_no_apparent_temperature():
     assert apparent is None and "lies below the fit's range" in note and side == -1
 
 
+def test_apparent_temperature_in_the_second_grid_interval():
+    # Group mean 100 pW at 25 C with β = 0.03, so a shipped value of
+    # 100 pW·exp(0.03 × (-38.5 - 25)) = 14.8823 pW lies at -38.5 C, between the
+    # grid points -39 and -38 C.
+    own = [_exponential(0.03, 50.0), _exponential(0.03, 150.0)]
+    shipped = 100 * PICOWATT * math.exp(0.03 * (-38.5 - 25))
+    assert shipped == pytest.approx(14.8823 * PICOWATT, rel=1e-5, abs=0)
+    apparent, note, side = curves.apparent_temperature(own, shipped, 25)
+    assert apparent == pytest.approx(-38.5, abs=1e-6) and note == "" and side == 0
+
+
 def test_median_apparent_temperature_beyond_the_range_is_not_a_number():
     groups = [curves.GroupLevel(str(index), 0.01, None, 0.04, "above", 1) for index in range(3)]
     groups.append(curves.GroupLevel("solved", 0.01, 120.0, 0.04))
@@ -323,8 +335,83 @@ def test_level_flag_against_three_half_ranges():
 
 
 # ============================================================================
+# Placement of shipped groups
+# ============================================================================
+
+@pytest.mark.parametrize("missing", [None, "number", "fit"])
+def test_group_without_a_number_or_fit_is_not_placed(monkeypatch, missing):
+    corner = SimpleNamespace(name="slow_1p08V_125C", temp=125.0, liberty="test.lib")
+    measured = [(100 + 10 * index) * PICOWATT for index in range(6)]
+    records = [{"index": state.index, "label": state.label,
+                "points": {"125": {"power_w": measured[state.index], "error": None}}}
+               for state in make_states()]
+    fitted = [SimpleNamespace(index=index, fit=SimpleNamespace(curve=curves.Curve(
+        "spline", curves.FIT_TEMPS, [math.log(watts) + 0.03 * (temp - 125)
+                                     for temp in curves.FIT_TEMPS])))
+        for index, watts in enumerate(measured)]
+
+    # State 0 loses its number or its fit
+    if missing == "number":
+        records[0]["points"]["125"] = {"power_w": None, "error": "state did not hold"}
+    if missing == "fit":
+        del fitted[0]
+
+    kit_cell = make_cell(LATCH_WHENS, [0.9 * watts / PICOWATT for watts in measured])
+    monkeypatch.setattr(states, "load", lambda context, cell: make_states())
+    monkeypatch.setattr(fit.measure, "load_result",
+                        lambda context, cell, name: {"states": records})
+    monkeypatch.setattr(fit.shipped, "read_cell", lambda path, cell: kit_cell)
+    context = SimpleNamespace(cells=["test_latch"])
+    groups, notes = fit.corner_groups(context, corner, {("test_latch", corner.name): fitted})
+
+    placed = LATCH_WHENS[1:] if missing else LATCH_WHENS
+    assert [group.name for group in groups] == [f"test_latch: {when}" for when in placed]
+    assert notes == ([] if missing is None else
+                     ["test_latch: !D&!EN&!Q: not placed, no number or fit for D=0 EN=0 Q=0"])
+    # Shipped at 0.9 times: ln 0.9 / 0.03 = -3.512 K below 125 C
+    assert groups[-1].log_ratio == pytest.approx(math.log(0.9))
+    assert groups[-1].apparent == pytest.approx(121.488, abs=1e-3)
+
+
+# ============================================================================
 # Second simulation of β
 # ============================================================================
+
+def test_second_method_runs_either_side_of_25_and_125(monkeypatch, tmp_path):
+    # ln P = ln P0 + aT + bT², so β = a + 2bT is 0.035 per K at 25 C and 0.055
+    # per K at 125 C. The central difference over 1 K and the cubic form are
+    # both exact on it.
+    def log_power(temp):
+        return math.log(10 * PICOWATT) + 0.03 * temp + 1e-4 * temp ** 2
+
+    asked = []
+
+    def measure(job):
+        asked.extend(job["temps"])
+        points = {f"{temp:g}": {"power_w": math.exp(log_power(temp)), "error": None}
+                  for temp in job["temps"]}
+        return {"error": None, "states": [{"index": 0, "points": points}]}
+
+    found = SimpleNamespace(states=[SimpleNamespace(index=0)], ports=[])
+    monkeypatch.setattr(states, "load", lambda context, cell: found)
+    monkeypatch.setattr(session, "measure", measure)
+    monkeypatch.setattr(session, "ngspice_version", lambda: "test")
+    monkeypatch.setattr(kit, "kit_version", lambda root: "test")
+    corner = "slow_1p08V_125C"
+    context = SimpleNamespace(corners={corner: None}, corner_names=[corner],
+                              cells=["sg13g2_dfrbp_1"], root=tmp_path, build=tmp_path,
+                              netlist=lambda cell: tmp_path / f"{cell}.cir")
+    curve = curves.Curve("cubic", curves.FIT_TEMPS, [log_power(temp) for temp in curves.FIT_TEMPS])
+    item = SimpleNamespace(index=0, label="S0", fit=SimpleNamespace(curve=curve))
+
+    rows = fit.second_method(context, {("sg13g2_dfrbp_1", corner): [item]})
+    assert asked == [24.5, 25.5, 124.5, 125.5]
+    assert [row["temp"] for row in rows] == [25.0, 125.0]
+    for row, beta in zip(rows, (0.035, 0.055)):
+        assert row["difference"] == pytest.approx(beta, rel=1e-9)
+        assert row["fit"] == pytest.approx(beta, rel=1e-6)
+        assert abs(row["apart"]) < 1e-6
+
 
 @pytest.mark.spice
 def test_beta_agrees_with_a_finite_difference(kit_root, ngspice, slow_corner, cell_states, tmp_path):
@@ -440,3 +527,21 @@ def test_extrapolated_table_of_a_measured_state():
     found = fit.worst_extrapolated(items)
     curve = items[0].fit.curve
     assert found[140.0][1].relative == pytest.approx(curve.power(140) / (4000 * PICOWATT) - 1)
+
+
+def test_extension_table_by_corner():
+    items = [_outside("A", [-0.020, 0.010, 0.031]), _outside("B", [0.015, -0.012, 0.030])]
+    context = SimpleNamespace(corner_names=["fast_1p65V_m40C", "slow_1p08V_125C",
+                                            "typ_1p20V_25C", "typ_1p50V_25C"])
+    extension = {"fast_1p65V_m40C": fit.worst_extrapolated(items),
+                 "slow_1p08V_125C": "B 140 C: no direct run to compare",
+                 "typ_1p50V_25C": fit.worst_extrapolated([])}
+    lines = fit._extension_table(context, extension)
+    assert lines[0] == ("| corner | -55 °C (extrapolated) | 140 °C (extrapolated) "
+                        "| 150 °C (extrapolated) |")
+    assert lines[1] == "|---|---|---|---|"
+    assert lines[2] == ("| fast_1p65V_m40C | -2.00% (sg13g2_dfrbp_1 A) | -1.20% (sg13g2_dfrbp_1 B) "
+                        "| +3.10% (sg13g2_dfrbp_1 A) |")
+    assert lines[3] == "| slow_1p08V_125C |" + " FAIL: B 140 C: no direct run to compare |" * 3
+    assert lines[4] == "| typ_1p20V_25C |" + " FAIL: not compared |" * 3
+    assert lines[5] == "| typ_1p50V_25C |" + " n/a (no fitted state) |" * 3

@@ -17,8 +17,8 @@ CONVENTIONS = delay.Conventions(1e-9, 1e-12, {}, {}, {}, {}, 1.0)
 
 def test_energy_unit_of_the_header():
     # Hand value: 1 pF times 1 V squared is 1 pJ
-    assert power.energy_unit(CONVENTIONS, {"voltage_unit": '"1V"'}) == pytest.approx(1e-12)
-    assert power.energy_unit(CONVENTIONS, {"voltage_unit": "1mV"}) == pytest.approx(1e-18)
+    assert power.energy_unit(CONVENTIONS, {"voltage_unit": '"1V"'}) == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert power.energy_unit(CONVENTIONS, {"voltage_unit": "1mV"}) == pytest.approx(1e-18, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("header", [{}, {"voltage_unit": "1kV"}])
@@ -32,8 +32,8 @@ def test_share_is_the_mean_per_output_less_leakage():
     items = [[40e-15, 1e-9, 3, 2], [30e-15, 2e-9, 7, 1]]
     # Hand value: ((40 fJ - 2 nW x 1 ns) / 2 + (30 fJ - 4 nW x 2 ns) / 1) / 2
     expected = ((40e-15 - 2e-18) / 2 + (30e-15 - 8e-18)) / 2
-    assert power._share(items, leakage) == pytest.approx(expected, rel=1e-12)
-    assert power._share(list(reversed(items)), leakage) == pytest.approx(expected, rel=1e-12)
+    assert power._share(items, leakage) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert power._share(list(reversed(items)), leakage) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # ============================================================================
@@ -76,6 +76,22 @@ def test_second_table_of_one_edge_in_a_group_is_refused():
     other = {**record, "timing_type": "combinational"}
     with pytest.raises(power.PowerError, match="a second rise_power for CLK->Q"):
         power.output_groups({"arcs": [record, other]}, {0: 0.0}, 1e-12)
+
+
+def test_written_energy_is_the_event_less_load_charge_and_leakage():
+    # One CLK->Q event at 1.08 V: 400 fC drawn, 0.3 pF load that Q took 1.0 V up,
+    # 50 nA of leakage over a 2 ns window
+    vdd, charge, load, rise, current, window = 1.08, 400e-15, 0.3e-12, 1.0, 50e-9, 2e-9
+    event = charge * vdd - load * vdd * rise
+    written = (event - current * vdd * window) / 1e-12
+    table = {"index_1": [0.0186], "index_2": [0.3], "values": [[[[event, window, 0, 1]]]]}
+    record = {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                        "when": None, "energy": {"rise": table}}]}
+    (group,) = power.output_groups(record, {0: current * vdd}, 1e-12)
+
+    # Hand value: 432 fJ less 324 fJ on the load less 0.108 fJ of leakage
+    assert written == pytest.approx(0.107892, rel=1e-12)
+    assert group["tables"]["rise_power"]["values"][0][0] == pytest.approx(written, rel=1e-12)
 
 
 def test_arc_without_energy_is_refused():
@@ -155,15 +171,20 @@ def _energy_record(rise, fall, point=(0, 1)):
                       "when": None, "energy": {"rise": table(rise, 0), "fall": table([fall], 5)}}]}
 
 
-def _second(monkeypatch, record, long_energies, leakage=None, damage=None):
+def _envelope(when, launches):
+    return type("Envelope", (), {"arc": delay.Arc("Q", "CLK", "rising_edge", when, None,
+                                                  ["rise", "fall"], "T"),
+                                 "edge": "rise", "launches": launches})()
+
+
+def _second(monkeypatch, record, long_energies, leakage=None, damage=None, before=()):
     """second_method on the record with ngspice replaced: each kept side state's long run
-    gives the energy listed for its held state."""
+    gives the energy listed for its held state. Envelopes in before are listed ahead of
+    the record's own."""
     launches = [_Launch(index) for index in range(len(long_energies))]
-    envelope = type("Envelope", (), {"arc": delay.Arc("Q", "CLK", "rising_edge", None, None,
-                                                      ["rise", "fall"], "T"),
-                                     "edge": "rise", "launches": launches})()
+    envelope = _envelope(None, launches)
     cell_states = type("States", (), {"storage_nodes": [], "outputs": ["Q"], "cell": "cell"})()
-    plan = type("Plan", (), {"envelopes": [envelope], "cell_states": cell_states,
+    plan = type("Plan", (), {"envelopes": [*before, envelope], "cell_states": cell_states,
                              "netlist": None})()
     extensions = []
 
@@ -220,6 +241,16 @@ def test_second_method_at_its_limit_and_just_past(monkeypatch, factor, passed):
     assert result["rise"] == pytest.approx(0.020)
     assert result["passed"] is passed
     assert (result["error"] <= power.SECOND_TOLERANCE) is passed
+
+
+def test_second_method_takes_the_envelope_of_its_own_when(monkeypatch):
+    # sg13g2_sdfbbp_1: CLK->Q rising_edge with and without when SCE; the envelope of
+    # when SCE comes first and lacks state 1
+    scan = _envelope("SCE", [_Launch(0)])
+    result, _ = _second(monkeypatch, _energy_record([30e-15, 10e-15], 5e-15),
+                        [30e-15, 10e-15], before=[scan])
+    assert result["side_states"] == ["state 0", "state 1"]
+    assert result["direct"] == pytest.approx(0.020)
 
 
 def test_second_method_catches_a_swapped_edge(monkeypatch):

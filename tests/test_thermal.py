@@ -56,6 +56,15 @@ def test_constant_five_watts_at_a_fifth_of_a_kelvin_per_watt():
     assert thermal.critical_theta(25.0, 0.0, thermal.ConstantLeakage(5.0)) is None
 
 
+def test_rise_above_ambient_by_hand():
+    # 25 C + 0.2 K/W × (1 W + 5 W) = 26.2 C: a rise of 1.2 K, of which 1 K is leakage
+    point = thermal.solve(25.0, 0.2, 1.0, thermal.ConstantLeakage(5.0))
+    assert point.temperature == pytest.approx(26.2, abs=1e-12)
+    assert point.rise_k == pytest.approx(1.2, abs=1e-12)
+    assert point.self_heating_k == pytest.approx(1.0, abs=1e-12)
+    assert thermal.solve(25.0, 1.0001 * THETA_C, 0.0, REFERENCE).rise_k is None
+
+
 def test_margin_reaches_one_at_critical_theta_with_dynamic_power():
     class TwoSlopes:
         def power(self, temp):

@@ -292,6 +292,31 @@ def test_output_that_never_crosses_is_an_error_by_name(monkeypatch):
     assert plan.failures[0].startswith("cell held, slew 0.0186, load 0.3: ")
 
 
+def test_cached_session_adds_no_cost(monkeypatch, tmp_path):
+    launch = _Launch(1, "held")
+    plan = _plan([launch])
+    plan.netlist = tmp_path / "cell.sp"
+    plan.netlist.write_text(".subckt cell CLK Q\n.ends\n")
+
+    # A stored record keeps the cached False of the session that wrote it
+    deck = "* delay deck of cell\n"
+    stored = {"cell": "cell", "corner": "corner", "deck_sha256": session.deck_key(deck),
+              "transients": 1, "cpu_s": 2.5, "cached": False, "error": None,
+              "runs": [{"number": 0, "values": {"d_q": 0.2, "s_q": 0.05}, "error": None}]}
+    session.store(tmp_path, deck, stored, delay.RECORD)
+    monkeypatch.setattr(delay, "delay_deck", lambda *args: deck)
+    monkeypatch.setattr(session, "run_ngspice", lambda *args: pytest.fail("ngspice was run"))
+    monkeypatch.setattr(delay.kitmod, "kit_version", lambda root: "test")
+
+    job = {"cell_states": plan.cell_states, "corner": plan.corner, "netlist": plan.netlist,
+           "kit_version": "test", "runs": [], "build": tmp_path}
+    assert delay.simulate(job)["cached"] is True
+    context = type("Context", (), {"root": None, "build": tmp_path, "jobs": 1})()
+    delay._simulate(context, [(plan, launch.key, (0.0186, 0.3))], "test")
+    assert plan.series[launch.key].values[(0.0186, 0.3)] == {"d_q": 0.2, "s_q": 0.05}
+    assert (plan.transients, plan.cpu_s) == (0, 0.0)
+
+
 def test_side_state_worst_at_a_centre_joins_the_grid():
     kept, dropped = _Launch(1, "kept"), _Launch(2, "dropped")
     plan = _plan([kept, dropped])
@@ -516,8 +541,8 @@ def _energy_plan(grid_energy, centre_energy, index_1=(0.1, 0.2), index_2=(0.01, 
 def test_energy_centre_at_its_limit_and_just_past(table, direct, limit, inside):
     plan, envelope, _ = _energy_plan([table, table], [direct])
     check = delay.energy_table(plan, envelope)["check"]
-    assert check["limit"] == pytest.approx(limit, rel=1e-12)
-    assert check["direct"] == pytest.approx(direct, rel=1e-12)
+    assert check["limit"] == pytest.approx(limit, rel=1e-12, abs=0)
+    assert check["direct"] == pytest.approx(direct, rel=1e-12, abs=0)
     assert (check["error"] <= check["limit"]) is inside
 
 
@@ -530,7 +555,7 @@ def test_worst_energy_centre_is_the_largest_share_of_its_limit(mirror):
     plan, envelope, centres = _energy_plan(grid_energy, centre_energy, index_1=(0.1, 0.2, 0.3))
     check = delay.energy_table(plan, envelope)["check"]
     assert check["point"] == list(centres[0 if mirror else 1])
-    assert check["error"] == pytest.approx(0.09e-15, rel=1e-9)
+    assert check["error"] == pytest.approx(0.09e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("where, measure, message", [
