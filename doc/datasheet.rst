@@ -162,9 +162,12 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
    * - tests, sign-off of the sample with its five faults, sign-off of the library
      - 51 s, 156 s and 127 s wall
      - CI, two cores, 2026-12-21
+   * - paths of written cells and the counter flow, on the committed library
+     - 24 s and 6 s wall (18.4 s of ngspice CPU for the paths), against the plan's 4 minutes on two cores for both
+     - CI, two cores, 2026-12-21 (85eb568)
    * - CI as a whole
-     - 1718 s wall, within the 45-minute budget (1604 s before the latches)
-     - CI, two cores, the commit that added the latches' timing (916c6ff)
+     - 1924 s wall with both flows, within the 45-minute budget (1718 s with the latches' timing alone, 1604 s before it)
+     - CI, two cores, the commit with the mutant tests (85eb568); 916c6ff for 1718 s
 
 5. Kit median error
 ===================
@@ -1643,8 +1646,9 @@ factor of 2 moves the sum by 100%, and exchanging the most probable state's
 ``when`` string (``!CLK&D&RESET_B&!Q``) with its twin of inverted Q moves it by
 −3.72%; the flow fails if such an exchange would move it by 1% or less, which
 would be the case with sg13g2_dfrbp_1 (0.48%). The whole flow took 0.9 s within
-a 2.3 s command, against the 4 minutes of wall time on two cores that the plan
-gives both flows (the paths flow takes about 18 s).
+a 2.3 s command. In CI on two cores the counter stage took 6 s and the paths
+stage 24 s, against the 4 minutes of wall time that the plan gives both flows
+(section 4).
 
 19. Not built yet
 =================
