@@ -901,7 +901,7 @@ of Q_N falling bends between 1 fF and 23.4 fF, and in the widest slew interval,
 1.263 to 2.5074 ns, on the scan flip-flop's Q_N. Every side state came within 3%
 of the slowest at one of the nine ranking points, so none was dropped from the
 grid. The CI sample characterises sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh in
-every run; the other three timed cells are characterised by the full run and
+every run; the other four timed cells are characterised by the full run and
 judged again by the command in CI.
 
 The command judged the committed library on 2026-12-21 (``signoff run -v
