@@ -105,6 +105,27 @@ def test_small_signal_charge_agrees_with_transient(measured):
           f"fall {vector['fall_capacitance']:.4g} F, small-signal {check['capacitance']:.4g} F")
 
 
+def test_cached_small_signal_session_is_marked_cached(monkeypatch, tmp_path):
+    netlist_path = tmp_path / "cell.sp"
+    netlist_path.write_text(".subckt cell D GATE Q VDD VSS\n.ends\n")
+    deck = "* small-signal deck of cell\n"
+    rows = [{"index": 0, "voltage": 0.0}, {"index": 1, "voltage": 1.08}]
+
+    # A stored record keeps the cached False of the session that wrote it
+    stored = {"cell": "cell", "corner": "corner", "pin": "D", "capacitance": 1.5e-15,
+              "charge": 1.62e-15, "deck_sha256": session.deck_key(deck), "cached": False,
+              "error": None}
+    session.store(tmp_path, deck, stored, capacitance.AC_RECORD)
+    monkeypatch.setattr(capacitance, "ac_deck", lambda *args: (deck, rows))
+    monkeypatch.setattr(capacitance.kitmod, "kit_version", lambda root: "test")
+    monkeypatch.setattr(session, "run_ngspice", lambda *args: pytest.fail("ngspice was run"))
+
+    corner = SimpleNamespace(name="corner", vdd=1.08)
+    hit = capacitance.ac_capacitance(None, tmp_path, None, corner, netlist_path, "D", {"GATE": 1})
+    assert hit["cached"] is True
+    assert hit["capacitance"] == stored["capacitance"]
+
+
 # ============================================================================
 # Garbled input
 # ============================================================================

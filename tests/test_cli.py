@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from cutoff_leakage_audit import cli, context, report, session, states
+from cutoff_leakage_audit import (cli, context, counter, fit, paths, report, session, stack,
+                                  states, thermal)
+from cutoff_leakage_audit.timing import constraint, delay, power
 
 CASES = Path(__file__).parent / "cases"
 SLOW = "slow_1p08V_125C"
@@ -129,3 +131,32 @@ def test_read_back_of_a_written_library_needs_its_timing(kit_root, tmp_path):
         check.timing_arcs(run_context, "sg13g2_dfrbp_1", SLOW, "written.lib")
     assert check.timing_arcs(run_context, "sg13g2_dfrbp_1", SLOW, "committed.lib", False) is None
     assert check.timing_arcs(run_context, "sg13g2_dfrbpq_1", SLOW, "written.lib") == ([], [])
+
+
+# Stage failures through the command line
+FAILURES = ["first failure", "second failure"]
+STAGE_FAILURES = [
+    ("timing",      delay,      (FAILURES, []), "timing failed:"),
+    ("constraints", constraint, (FAILURES, []), "constraints failed:"),
+    ("power",       power,      FAILURES,       "power failed:"),
+    ("paths",       paths,      FAILURES,       "paths of written cells failed:"),
+    ("counter",     counter,    FAILURES,       "counter flow failed:"),
+    ("audit",       report,     (FAILURES, []), "audit failed:"),
+    ("report",      report,     (FAILURES, []), "audit failed:"),
+    ("fit",         fit,        (FAILURES, []), "2 fit failure(s):"),
+    ("thermal",     thermal,    ([], FAILURES), "2 direct figure(s) failed:"),
+]
+
+
+@pytest.mark.parametrize("stage, module, returned, heading",
+                         [pytest.param(*row, id=row[0]) for row in STAGE_FAILURES])
+def test_failing_stage_exits_one_with_its_failures(kit_root, tmp_path, capsys, monkeypatch,
+                                                   stage, module, returned, heading):
+    monkeypatch.setattr(module, "run", lambda *args, **kwargs: returned)
+    monkeypatch.setattr(cli.pending, "left_out_failures", lambda cells, left_out: [])
+    monkeypatch.setattr(stack, "load_sections", lambda run_context: None)
+    options = ["--build", str(tmp_path), "--cells", "sg13g2_dfrbp_1", "--corners", SLOW]
+    assert cli.main(options + [stage]) == 1
+    err = capsys.readouterr().err
+    assert (f"cutoff-leakage-audit {stage}: FAILED: {heading}\n  first failure\n  second failure\n"
+            in err)

@@ -583,9 +583,33 @@ def test_hot_point_without_theta_c_sets_the_reach():
     assert thermal.fit_reach(item) == pytest.approx(130.0)
 
 
+@pytest.mark.parametrize("theta, reach", [(10.0, None), (10.001, 125.001)],
+                         ids=["at 125 C", "just above 125 C"])
+def test_point_at_125_keeps_the_fit_and_one_just_above_needs_direct_runs(theta, reach):
+    # 1 W constant from 115 C: the point lies θ x 1 W above, with no tangent and no θc
+    item = _case(115.0, theta, thermal.ConstantLeakage(1.0))
+    assert item.point.tangent is None and item.theta_c is None
+    if reach is None:
+        assert item.point.temperature == 125.0
+        assert thermal.fit_reach(item) is None
+    else:
+        assert item.point.temperature == pytest.approx(reach, abs=1e-9)
+        assert thermal.fit_reach(item) == pytest.approx(reach, abs=1e-9)
+        assert thermal.direct_temps(reach) == [130.0 + 10 * step for step in range(6)]
+
+
 def test_nothing_to_reach_fails():
     hot = _case(25.0, 1.0, thermal.ExponentialLeakage(1e-3, 0.03, 25.0))
     hot.theta_c = None
     with pytest.raises(ThermalError, match="b, pin probabilities weighting: the fit gives no θc and no "
                                            "operating point above 125 C"):
         thermal.fit_reach(hot)
+
+
+def test_point_at_125_is_not_a_reach():
+    item = _case(150.0, 2.0, FIFTY)
+    item.theta_c = None
+    item.point = SimpleNamespace(temperature=125.0, tangent=196.05)
+    with pytest.raises(ThermalError, match="the fit gives no θc and no operating point "
+                                           "above 125 C"):
+        thermal.fit_reach(item)

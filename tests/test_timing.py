@@ -204,6 +204,47 @@ def test_garbled_or_failed_output_is_an_error(text, message):
     assert message in record["error"]
 
 
+def _clock_launch():
+    # CLK rising from a held state of a flip-flop with Q low: Q rises and Q_N falls
+    start = type("State", (), {"inputs": {"CLK": 0, "D": 1}, "storage": {}, "index": 4,
+                               "outputs": {"Q": 0, "Q_N": 1}, "label": "CLK=0 D=1 Q=0"})()
+    return delay.Launch(start, "CLK", True, {"CLK": 1, "D": 1}, {"Q": True, "Q_N": False})
+
+
+def test_parse_keeps_final_voltages_in_volts_and_supply_charge_in_coulombs():
+    plan = _plan([])
+    launch = _clock_launch()
+    plan.series = {launch.key: delay.Series(launch)}
+    point = (0.0186, 0.3)
+    run = delay.make_run(0, launch, *point, plan.conventions, 1.08, [])
+    printed = {"d_q": "7.330000e-10", "s_q": "6.801000e-10", "d_q_n": "6.120000e-10",
+               "s_q_n": "5.400000e-10", "q_vdd": "-3.520000e-13", "f_q": "1.079900e+00",
+               "f_q_n": "3.200000e-05"}
+    assert [measure["name"] for measure in run["measures"]] == list(printed)
+
+    # Measure lines as ngspice echoes them, then the print of every measure
+    stop = f"{run['stop_ns'] * 1e-9:.6e}"
+    lines = ["@@ run 0",
+             "d_q                 =  7.330000e-10 targ=  7.830000e-10 trig=  5.000000e-11",
+             f"q_vdd               =  -3.520000e-13 from=  5.000000e-11 to=  {stop}",
+             "f_q                 =  1.079900e+00"]
+    lines += [f"{name} = {value}" for name, value in printed.items()] + ["@@ end"]
+    (record,) = delay.parse_runs("\n".join(lines) + "\n", [run], plan.conventions)
+    assert record["error"] is None
+    values = record["values"]
+    assert values["d_q"] == pytest.approx(0.733, rel=1e-9, abs=0)
+    assert values["s_q_n"] == pytest.approx(0.540, rel=1e-9, abs=0)
+    assert values["f_q"] == pytest.approx(1.0799, rel=1e-9, abs=0)
+    assert values["f_q_n"] == pytest.approx(3.2e-5, rel=1e-9, abs=0)
+    assert values["q_vdd"] == pytest.approx(-3.52e-13, rel=1e-9, abs=0)
+
+    # Hand value: 1.08 V x 0.352 pC from the supply, less 0.3 pF x 1.08 V x 1.0799 V on Q
+    plan.series[launch.key].values[point] = values
+    ((energy, _, index, outputs),) = delay._energy(plan, None, point, [launch])
+    assert energy == pytest.approx(1.08 * 3.52e-13 - 3e-13 * 1.08 * 1.0799, rel=1e-9, abs=0)
+    assert (index, outputs) == (4, 2)
+
+
 @pytest.mark.spice
 def test_one_run_agrees_with_a_hand_deck(kit_root, ngspice, slow_corner, cell_states, tmp_path):
     # Second simulation: a hand-written deck of sg13g2_dfrbp_1 (.ic on the

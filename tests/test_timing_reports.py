@@ -84,6 +84,7 @@ def test_timing_reports_carry_their_figures(context):
     assert "- sg13g2_dfrbp_1 RESET_B->Q_N preset: no run at (0.0186, 0.3)" in full
     assert _entry(summary, "transients", CELL) == "240"
     assert summary.rstrip().endswith("RESET_B->Q_N preset: no run at (0.0186, 0.3).")
+    assert "No timed cell" not in full and "No timed cell" not in summary
 
 
 def test_timing_reports_without_a_cell(context):
@@ -137,6 +138,18 @@ def test_constraint_reports_carry_their_figures(context):
     assert _entry(summary, "ngspice CPU", CELL) == "4.6 s"
     assert _entry(summary, "worst unseen error", CELL) == "8.96 ps of 13.20 ps"
     assert summary.rstrip().endswith("Checks left out of the library: none.")
+
+
+def test_constraint_reports_say_no_cell_only_without_one(context):
+    constraint.write_reports(context, [], [], "constraints")
+    for name in ("constraints.md", "constraints_summary.md"):
+        assert "No timed cell was characterised in this run." in _read(context, name)
+
+    result = _constraint_result(CELL, "D", _gate(0.00896, 0.0132))
+    constraint.write_reports(context, [result], [], "constraints")
+    for name in ("constraints.md", "constraints_summary.md"):
+        assert "No timed cell" not in _read(context, name)
+    assert _entry(_read(context, "constraints_summary.md"), "checks", CELL) == "1"
 
 
 def test_pulse_rejects_of_a_table_without_any(context):
