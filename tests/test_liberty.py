@@ -2,6 +2,8 @@
 # test_liberty.py    Liberty writer and its read-back check
 # ----------------------------------------------------------------------------
 
+import dataclasses
+
 import pytest
 
 from cutoff_leakage_audit import check, context, kit, liberty, shipped
@@ -118,6 +120,46 @@ def test_truncated_written_file_fails(written):
     path.write_text(text[:len(text) // 2])
     with pytest.raises(shipped.LibertyError):
         liberty.check_cell(path, found, powers)
+
+
+# The kit's dont_use
+def _withheld(kit_root, corner, cell_states, path):
+    models = []
+    for cell in ("sg13g2_sdfbbp_1", "sg13g2_dfrbp_1"):
+        found, _ = cell_states(cell)
+        models.append(_model(found, kit_root, corner, _powers(found)))
+    liberty.write_library(path, corner, kit.read_header(corner.liberty), models, "test")
+    return {cell: shipped.read_cell(path, cell).dont_use for cell in ("sg13g2_sdfbbp_1",
+                                                                      "sg13g2_dfrbp_1")}
+
+
+def test_kit_dont_use_is_written_and_reads_back(kit_root, slow_corner, cell_states, tmp_path):
+    path = tmp_path / "withheld.lib"
+    written = _withheld(kit_root, slow_corner, cell_states, path)
+    assert written == {"sg13g2_sdfbbp_1": True, "sg13g2_dfrbp_1": False}
+    for cell, flag in written.items():
+        assert shipped.read_cell(slow_corner.liberty, cell).dont_use is flag
+    group = shipped.read_library(path).get_group("cell", "sg13g2_dfrbp_1")
+    assert group["dont_use"] is None
+    found, _ = cell_states("sg13g2_sdfbbp_1")
+    assert liberty.check_cell(path, found, _powers(found)) == []
+
+
+def test_dont_use_follows_the_kit_file(kit_root, slow_corner, cell_states, tmp_path):
+    # A copy of the kit's Liberty with the attribute moved from sdfbbp_1 to dfrbp_1
+    text = slow_corner.liberty.read_text()
+    start = text.index("  cell (sg13g2_sdfbbp_1) {")
+    end = text.index("  cell (", start + 1)
+    assert text[start:end].count("    dont_use : true;\n") == 1
+    text = text[:start] + text[start:end].replace("    dont_use : true;\n", "") + text[end:]
+    head = "  cell (sg13g2_dfrbp_1) {\n"
+    assert text.count(head) == 1
+    text = text.replace(head, head + "    dont_use : true;\n")
+    copy = tmp_path / slow_corner.liberty.name
+    copy.write_text(text)
+    corner = dataclasses.replace(slow_corner, liberty=copy)
+    written = _withheld(kit_root, corner, cell_states, tmp_path / "moved.lib")
+    assert written == {"sg13g2_sdfbbp_1": False, "sg13g2_dfrbp_1": True}
 
 
 # Timing groups

@@ -180,8 +180,10 @@ def write_library(path, corner, header, cells, generator, templates=(), power_te
         lines += _template_lines(template)
     for template in power_templates:
         lines += _template_lines(template, "power_lut_template")
+    # Keep the kit's dont_use, so that a flow reading this library beside the kit's
+    # places no cell that the kit withholds.
     for cell in cells:
-        lines += _cell_text(cell)
+        lines += _cell_text(cell, shipped.read_cell(corner.liberty, cell.name).dont_use)
     lines.append("}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -189,13 +191,14 @@ def write_library(path, corner, header, cells, generator, templates=(), power_te
     return path
 
 
-def _cell_text(cell):
+def _cell_text(cell, dont_use=False):
     values = [value for _, value, _ in cell.groups]
     lines = [
         "",
         f"  cell ({cell.name}) {{",
         f"    area : {_number(cell.area)};",
         *([f'    clock_gating_integrated_cell : "{cell.clock_gating}";'] if cell.clock_gating else []),
+        *(["    dont_use : true;"] if dont_use else []),
         f"    cell_leakage_power : {_number(statistics.fmean(values) / LEAKAGE_SCALE)};",
         "    pg_pin (VDD) {",
         "      pg_type : primary_power;",

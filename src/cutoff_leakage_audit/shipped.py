@@ -212,6 +212,7 @@ class Cell:
     leakage_power_unit: str
     source: Path
     clock_gating: str | None = None
+    dont_use: bool = False
 
     @property
     def inputs(self):
@@ -319,6 +320,7 @@ def read_cell(path, name):
         leakage_power_unit=unit,
         source=Path(path),
         clock_gating=text(group["clock_gating_integrated_cell"]),
+        dont_use=text(group["dont_use"]) == "true",
     )
 
 
