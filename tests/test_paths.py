@@ -2,6 +2,8 @@
 # test_paths.py    Written-cell paths: generator, reports, the 10% gate
 # ----------------------------------------------------------------------------
 
+import re
+import tomllib
 from types import SimpleNamespace
 
 import pytest
@@ -156,17 +158,14 @@ def test_verilog_and_script_from_the_same_description():
 
 def test_committed_description_is_well_formed():
     description = paths.load_description()
+    assert description["inputs"] == ["din", "reset_n"]
+    assert [item["port"] for item in paths.sources(description, 1.08, 0.0833)] == [
+        "clk", "din", "reset_n"]
     assert description["captures"] == ["s2/D", "s3/D"]
     assert description["wires"]["q3"] >= 20.0
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda data: data.update(captures=["s9/D"]), "capture s9/D"),
-    (lambda data: data["wires"].update(nowhere=1.0), "wire nowhere"),
-    (lambda data: data.pop("clock"), "no 'clock'"),
-])
-def test_broken_description_is_refused(tmp_path, change, message):
-    import tomllib
+def _refused(tmp_path, change, message):
     data = tomllib.loads(paths.DESCRIPTION.read_text())
     change(data)
     lines = []
@@ -182,8 +181,44 @@ def test_broken_description_is_refused(tmp_path, change, message):
     lines += [f"{net} = {value}" for net, value in data["wires"].items()]
     path = tmp_path / "broken.toml"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(PathError, match=message):
+    with pytest.raises(PathError, match=re.escape(message)):
         paths.load_description(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(captures=["s9/D"]), "capture s9/D"),
+    (lambda data: data["wires"].update(nowhere=1.0), "wire nowhere"),
+    (lambda data: data.pop("clock"), "no 'clock'"),
+])
+def test_broken_description_is_refused(tmp_path, change, message):
+    _refused(tmp_path, change, message)
+
+
+SHAPE = "inputs must be the data port and then the reset port"
+
+
+@pytest.mark.parametrize("inputs, message", [
+    (["din"], SHAPE),                                   # the reset missing
+    (["reset_n"], SHAPE),                               # the data missing
+    ([], SHAPE),
+    (["din", "reset_n", "scan"], SHAPE),                # an extra input last
+    (["scan", "din", "reset_n"], SHAPE),                # an extra input first
+    (["din", "din"], SHAPE),                            # one port twice
+    ("din", SHAPE),                                     # not a list
+    (["reset_n", "din"], "the data input reset_n drives s1/RESET_B, s2/RESET_B, s3/RESET_B"),
+    (["din", "clk"], "input clk is also the clock"),
+    (["din", "dout"], "input dout is also the output"),
+    (["din", "scan"], "input scan is on no pin"),
+])
+def test_inputs_other_than_data_and_reset_are_refused(tmp_path, inputs, message):
+    _refused(tmp_path, lambda data: data.update(inputs=inputs), message)
+
+
+def test_reset_input_on_a_data_pin_is_refused(tmp_path):
+    def change(data):
+        data["instance"][2]["pins"]["D"] = "reset_n"
+    _refused(tmp_path, change, "the reset input reset_n drives l1/D, which is no RESET_B or "
+                               "SET_B pin")
 
 
 def test_garbled_description_is_refused(tmp_path):

@@ -28,6 +28,7 @@ STEP_PS     = 5.0
 STA_SECONDS = 300               # a hung OpenSTA is a failure, not a wait
 
 EDGES = ("rise", "fall")
+RESET_PINS = ("RESET_B", "SET_B")      # asynchronous, active low
 _ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$", re.M)
 _SECTION = re.compile(r"^=== arrival (\S+) (rise|fall)$")
 
@@ -52,6 +53,7 @@ def load_description(path=DESCRIPTION):
                 "instance", "wires"):
         if key not in data:
             raise PathError(f"{path}: no '{key}'")
+    check_inputs(path, data)
     names = [item["name"] for item in data["instance"]]
     nets = {net for item in data["instance"] for net in item["pins"].values()}
     for capture in data["captures"]:
@@ -63,6 +65,38 @@ def load_description(path=DESCRIPTION):
         if net not in nets:
             raise PathError(f"{path}: wire {net} is on no pin")
     return data
+
+
+def check_inputs(path, data):
+    """Refuse inputs other than the data port and then the reset port, which sources()
+    drives with the data pattern and the reset's release."""
+    inputs = data["inputs"]
+    if not isinstance(inputs, list) or len(inputs) != 2 \
+            or not all(isinstance(port, str) for port in inputs) or inputs[0] == inputs[1]:
+        raise PathError(f"{path}: inputs must be the data port and then the reset port, "
+                        f"not {inputs!r}")
+    for port in inputs:
+        for role in ("clock", "output"):
+            if port == data[role]:
+                raise PathError(f"{path}: input {port} is also the {role}")
+
+    pins = {port: [] for port in inputs}
+    for item in data["instance"]:
+        for pin, net in item["pins"].items():
+            if net in pins:
+                pins[net].append((f"{item['name']}/{pin}", pin in RESET_PINS))
+    data_port, reset_port = inputs
+    for port, found in pins.items():
+        if not found:
+            raise PathError(f"{path}: input {port} is on no pin")
+    reset = [name for name, on_reset in pins[data_port] if on_reset]
+    if reset:
+        raise PathError(f"{path}: the data input {data_port} drives {', '.join(reset)}; "
+                        "inputs list the data port and then the reset port")
+    other = [name for name, on_reset in pins[reset_port] if not on_reset]
+    if other:
+        raise PathError(f"{path}: the reset input {reset_port} drives {', '.join(other)}, "
+                        f"which is no {' or '.join(RESET_PINS)} pin")
 
 
 def capture_net(description, capture):
