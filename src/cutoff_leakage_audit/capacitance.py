@@ -309,11 +309,6 @@ def cell_capacitance(root, build, cell, corner_name, pins=None, use_cache=True):
 
 
 # ============================================================================
-# Functional operation, by pin name as the kit's cells use them
-ASYNC_INACTIVE   = {"RESET_B": 1, "SET_B": 1}
-TEST_MODE        = {"SCE": 0}
-SCAN_DATA        = {"SCD": {"SCE": 1}}
-
 # Small-signal check
 # ============================================================================
 
