@@ -1384,7 +1384,13 @@ sg13g2_dfrbp_1 pin D with RESET_B high (``tests/test_capacitance.py``).
 ============
 
 Sign-off is the ``signoff`` command; only a last line of SIGNOFF PASS is signed
-off. It runs whole in CI on two configurations, described below.
+off. It runs whole in CI on two configurations, described below. The locked
+limits of the written library name all six kit corners. A corner whose file is
+not written yet stands in ``signoff/pending`` as
+``seq_library:liberty:CORNER/present``, so the library's last line is SIGNOFF
+OPEN until every corner is written. CI accepts that verdict and a release does
+not. The sample is written at slow_1p08V_125C alone and must end in SIGNOFF
+PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1653,7 +1659,10 @@ stage 24 s, against the 4 minutes of wall time that the plan gives both flows
 19. Not built yet
 =================
 
-``signoff/pending`` holds no part of the requirements that is not built. It
+``signoff/pending`` holds the parts of the requirements that are not built: the
+written library at the five kit corners other than slow_1p08V_125C, and the
+later release (all MOS corners in the leakage measurement, the hv cells, and
+the thermal solver over a placed block), each under its own key. It also
 holds the CPU budgets of the sample's constraints and of the sample latch's
 timing, which CI exceeds (section 4), and one listed miss of the tests: at
 -40 °C a state of sg13g2_dfrbp_1 measured alone and inside its session differs

@@ -791,8 +791,9 @@ so.
 =====================================================================
 
 Five more changes passed every test. Each has a test now, shown to fail on the
-change applied to a copy of the sources and to pass on the project. L6 and L7
-came with them; L8 and L9 were found while doing so.
+change applied to a copy of the sources and to pass on the project. U6 and U7
+came with them; U8 and U9 were found while doing so. U10 and U11 bring the
+pending list up to the locked limits and the requirements' later release.
 
 .. list-table::
    :header-rows: 1
@@ -803,48 +804,58 @@ came with them; L8 and L9 were found while doing so.
      - severity
      - fix
      - covered by
-   * - L1
+   * - U1
      - ``capacitance.py``, ``ac_capacitance``: ``hit["cached"] = True`` to ``False``, so cached small-signal sessions would count as simulated.
      - low
      - A stored record of the small-signal deck, read with ngspice replaced by a failure.
      - ``tests/test_capacitance.py::test_cached_small_signal_session_is_marked_cached``
-   * - L2
+   * - U2
      - ``thermal.py``, ``fit_reach``: ``temp > RANGE[1]`` to ``>=``. No test held a block whose point lies exactly at 125 °C.
      - medium
      - 1 W of constant leakage from 115 °C at 10 K/W puts the point at 125 °C, which keeps the fit, and at 10.001 K/W at 125.001 °C, which asks for direct runs from 130 to 180 °C.
      - ``tests/test_thermal.py::test_point_at_125_keeps_the_fit_and_one_just_above_needs_direct_runs``
-   * - L3
+   * - U3
      - ``timing/constraint.py``, ``write_reports``: ``if not results`` to ``if results``, so a report with results would say that no timed cell was characterised.
      - low
      - The constraint reports rendered without a cell and with one.
      - ``tests/test_timing_reports.py::test_constraint_reports_say_no_cell_only_without_one``
-   * - L4
+   * - U4
      - ``cli.py``, the constraints stage's failure: ``+`` to ``-``. No test drove a failing stage through the command line, so a failure would end in a TypeError traceback instead of its message.
      - medium
      - Each stage that collects failures (timing, constraints, power, paths, counter, audit, report, fit, thermal) is driven through ``cli.main`` with its run function returning two failures; the exit code is 1 and both stand under the stage's heading on stderr.
      - ``tests/test_cli.py::test_failing_stage_exits_one_with_its_failures``
-   * - L5
+   * - U5
      - ``timing/delay.py``, the outputs' final voltages: ``"raw": True`` to ``False``, which scales a voltage as a time. No test parsed a delay session's final voltages and supply charge, which feed internal power.
      - medium
      - A delay session's output built from the run's own measure names, read back with Q's final voltage in volts and the supply charge in coulombs, and the event energy of that run by hand.
      - ``tests/test_timing.py::test_parse_keeps_final_voltages_in_volts_and_supply_charge_in_coulombs``
-   * - L6
+   * - U6
      - The kit marks sg13g2_sdfbbp_1 and sg13g2_slgcp_1 (and sg13g2_lgcp_1) ``dont_use : true``, and the written library dropped it, so a flow that reads the written library beside the kit's may place a cell that the kit withholds.
      - medium
      - The writer reads each cell's ``dont_use`` from the kit's Liberty of its corner and writes it where the kit has it. The read-back check does not compare it, so the committed library, written before this change, lacks it and still reads back until it is published again.
      - ``tests/test_liberty.py::test_kit_dont_use_is_written_and_reads_back``, ``test_dont_use_follows_the_kit_file``
-   * - L7
+   * - U7
      - ``paths.sources`` takes the description's ``inputs`` as the data port and then the reset port, and any other list ended in a ValueError traceback; a swapped pair would drive the reset with the data pattern.
      - low
      - ``load_description`` refuses by name a list that is not two distinct ports, a port that is also the clock or the output or on no pin, a data port on a RESET_B or SET_B pin, and a reset port on any other pin.
      - ``tests/test_paths.py::test_inputs_other_than_data_and_reset_are_refused``, ``test_reset_input_on_a_data_pin_is_refused``, ``test_committed_description_is_well_formed``
-   * - L8
+   * - U8
      - ``thermal.py``, ``fit_reach``, the second test past 125 °C (whether the operating point joins the reach): ``>`` to ``>=`` passed every test too.
      - low
      - A point exactly at 125 °C with its tangent above and no θc has nothing to reach.
      - ``tests/test_thermal.py::test_point_at_125_is_not_a_reach``
-   * - L9
+   * - U9
      - ``capacitance.py`` held a second copy of the functional-operation constants inside the small-signal banner.
      - low
      - The copy is removed; the values were equal.
      - the tests of ``tests/test_capacitance.py``
+   * - U10
+     - The locked limits of the written library now name all six kit corners, and five have no written file, so the command fails each one's ``present`` item.
+     - medium
+     - Each of the five stands in ``signoff/pending`` as ``seq_library:liberty:CORNER/present`` until its file is written, so the library's verdict is SIGNOFF OPEN, which CI accepts and a release does not. The sample stays at slow_1p08V_125C and at SIGNOFF PASS.
+     - ``signoff run signoff/seq_library.toml`` (SIGNOFF OPEN, five corners with no lib), ``signoff lock``
+   * - U11
+     - The requirements' later release (the hv cells, all MOS corners, the thermal solver over a placed block) was built nowhere and listed nowhere.
+     - medium
+     - One row each in ``signoff/pending`` under ``cla:later:``, naming the step of the architecture's order of work that builds it.
+     - ``cutoff-leakage-audit pending``

@@ -47,7 +47,7 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | Yosys | reads the written Liberty, through `signoff`, and maps the counter of `flows/counter/` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The command compares pin capacitance in both configurations, over several side states of each pin, compares leakage and each pin's energy roughly, and tests each constraint at one grid point (the cell must work slightly above the table's value, 5% above in the runs of the datasheet's section 12, and be disturbed 30% short of it); `cutoff-leakage-audit run` also reads every written leakage value, capacitance and table back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The library's configuration ends in SIGNOFF OPEN while any of the six kit corners that its locked limits name has no written file, each such corner standing on the pending list; the sample's ends in SIGNOFF PASS. The command compares pin capacitance in both configurations, over several side states of each pin, compares leakage and each pin's energy roughly, and tests each constraint at one grid point (the cell must work slightly above the table's value, 5% above in the runs of the datasheet's section 12, and be disturbed 30% short of it); `cutoff-leakage-audit run` also reads every written leakage value, capacitance and table back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
 
 ## 3. Results
 
