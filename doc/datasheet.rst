@@ -956,38 +956,59 @@ output carries 1 fF and the maximum time step is 10 ps. Side states are the held
 states from which the two edges in the demanded order reach a held state and
 the reverse order stores otherwise. For setup, recovery and the pulse widths
 the right order must move an output; for hold and removal, side states that
-move one are used where there are any. The side states are ranked at the
-second point of each index and kept where they come within 3% or 2 ps of the
-largest, and the table holds the largest of those kept. A side state that
-ranking dropped must still pass at the table's value at every grid point, and
-at the table's upper bound at every gated centre; one that fails joins the grid
-and the table is gated again.
+move one are used where there are any. Every side state is searched at the
+second point of each index, and the one with the largest value there, the top
+one, is searched at every grid point. Every other side state gets one trial at
+exactly the table's value at every grid point, which it must pass. One that
+fails is searched at that point alone, from the value it failed at, the table
+takes the larger value, and the others are tried again at it, until every point
+is settled; a table still unsettled after as many rounds as it has side states
+fails by name. Because the pass region of a trial is one interval, a side state
+that passes at the table's value needs no more than it, so the table is the
+largest over all side states at every grid point, at the cost of one transient
+per further side state instead of a search.
 
 Each search places a window from the results found before (the first point of
-a table from the two ramps' length), runs both ends first, widens an end that
-does not hold four-fold at most three times, and halves until the interval is
-0.5 ps wide, at most 24 times; a window that still does not hold is an error
-that names the table and point. One ngspice process per side state and table
-loads the models once and runs its references and searches in pipe mode. Trials
-from the same held state change only the input sources, because a reset costs
-about a third of a short transient.
+a table from the two ramps' length), runs both ends first, and widens an end
+that does not hold four-fold at most three times; a window that still does not
+hold is an error that names the table and point. Each trial gives a measure for
+every output beside its verdict: the delay push-out against 10% of the reference
+delay for an output that the launching edge moves, and the excursion toward the
+other rail against half the swing for one that must not move. Between a
+passing trial and one that failed a limit alone, the next trial is placed where
+the binding output's measure interpolates to its limit, on a line in the
+logarithm of the measure, because near the limit it falls about exponentially
+with the time between the edges, and a quarter of the 0.5 ps resolution past
+that point away from the end that moved last, so that the interval closes from
+both sides. The interval is halved instead where an end failed without measures
+(a wrong stored value, an output that did not move, the clock gate's pulse),
+where the interpolation lands outside the interval, and after two steps that
+moved the same end. A search ends when the interval is 0.5 ps wide, with at
+most 24 steps. One ngspice process per side state and
+table loads the models once and runs its references and trials in pipe mode.
+Trials from the same held state change only the input sources, because a reset
+costs about a third of a short transient.
 
 The constraint interpolation gate is applied at the centre of every cell of
 every table, off the grid in both axes and in the last interval too. At the
-centre of the first cell, where the tables bend most, a direct search of every
-kept side state gives the error of the table against the largest. At the other
-centres the bound is confirmed on the written table. With v the table's
-interpolation there and b its bound (5% of v or 2 ps, whichever is larger, with
-no floor), every kept side state must hold at v + b and at least one must fail
-at v − b. Only one side state has to fail, because the table holds the largest
+centre of the first cell, where the tables bend most, the top side state is
+searched, every other side state is tried at that direct value and searched
+where it fails, and the largest is the direct value, because two side states
+can cross inside the first cell. At the other centres the bound is confirmed on
+the written table. With v the table's interpolation there, the ends of the
+confirmation are the least and greatest direct values that v meets within their
+bound of 5% or 2 ps, whichever is larger, with no floor (v/1.05 and v/0.95 where
+5% governs for a positive v). Every side state must hold at the upper end, and
+at the lower end the top side state is run, then the others in rank order, until
+one fails. Only one side state has to fail, because the table holds the largest
 and a lower side state may pass below it. Where a centre misses, a probe along
 each axis, judged in the same way, decides which interval is split, and the new
-cells are gated in turn, for at most six rounds. A confirmed centre whose table
-value moved by more than 0.1 ps after its gate (a side state joined the grid),
-and a searched centre whose kept side states changed, is gated again in the next
-round, and a centre still ungated after the last round fails its table by name.
-A table that still misses leaves its check out of the library. The check must
-then stand in ``signoff/pending`` under the key
+grid points are searched and settled and the new cells gated in turn, for at
+most six rounds. A confirmed centre whose table value moved by more than 0.1 ps
+after its gate is gated again in the next round, and a centre still ungated
+after the last round fails its table by name. A gate run that fails leaves out
+its own table only. A table that still misses leaves its check out of the
+library. The check must then stand in ``signoff/pending`` under the key
 ``cla:left_out:CELL/PIN/TIMING_TYPE/RELATED_PIN`` with its measured error, or
 the run fails; a row under that key for a cell that the run characterised and
 wrote fails the run too, so that a mended check does not stay listed.

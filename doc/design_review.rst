@@ -859,3 +859,50 @@ pending list up to the locked limits and the requirements' later release.
      - medium
      - One row each in ``signoff/pending`` under ``cla:later:``, naming the step of the architecture's order of work that builds it.
      - ``cutoff-leakage-audit pending``
+
+15. Cheaper constraints
+=======================
+
+The constraint method was changed so that only the largest side state at the
+ranking point is searched over the grid, the others being tried once at the
+table's value, and so that a search places its trials by the delay push-out.
+One reviewer who had no part in the change read the requirements, the plan and
+the change before the publishing run, and worked cases through it with the
+fake engine of the tests and a swept push-out of sg13g2_dfrbp_1; V1 to V4 are
+its findings. The rows 6.P2 and 6.P4 are the cases of the review of the plan
+past the first release (its section 6) that the change had to survive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A search that fails at a gated centre of one table (its upper end still failing after three widenings) was sent again in every round of the gate's runs, and the runs then raised one error that was added to every pending table, so a correct table of another cell was left out.
+     - high
+     - A table with a problem gets no more runs; the gate's points still undecided after the last round fail their own table by name, and the others are gated as usual.
+     - ``tests/test_gating.py::test_failed_gate_search_leaves_out_its_own_table_alone``
+   * - V2
+     - Every table of sg13g2_dlhq_1 has one side state but the pulse width, so trying side states once saves nothing there, and its holds had no measure to place a trial by, as no output moves. Over its refined grids (hold of D falling 9 × 9, setup of D falling 9 × 11) a search costs at least four transients, which puts the cell's timing above 2613 transients against the target of 2500.
+     - high
+     - An output that must not move gives its excursion toward the other rail, held against half the swing, as the measure that places the next trial, as a late output gives its push-out; a wrong stored value stays a bare fail. The latch's searches still mostly end at a wrong stored value, which leaves bisection, so the target is not met and its row stays on the pending list with the measured count.
+     - ``tests/test_constraint.py::test_excursion_of_an_output_that_must_stay``, ``test_disturbed_output_that_flipped_is_a_bare_fail``; the count of ``cutoff-leakage-audit --cells sg13g2_dlhq_1 constraints`` in the datasheet's section 12
+   * - V3
+     - A confirmed centre was run at v ± b with b taken of the table's value v, while the gate takes the bound of the direct value, so a cell at 285.30 ps under a table of 300 ps (14.70 ps off, over 5% of 285.30 ps) was confirmed.
+     - low
+     - The two ends are the least and greatest direct values that v meets within their own bound (v/1.05 and v/0.95 where 5% governs for a positive v, v ± 2 ps where the floor does).
+     - ``tests/test_gating.py::test_band_ends_meet_the_bound_and_just_past_them_do_not``, ``test_confirmed_band_rejects_what_the_searched_gate_rejects``, ``test_centre_is_confirmed_on_the_table_within_its_bound``
+   * - V4
+     - The search's placement share (a quarter of the resolution) and the pulse floor were not in the cache key, so a record made under one setting would answer a search under another, and the placement share alone moves a result by 0.125 ps.
+     - low
+     - Both are in the key beside the other search settings.
+     - ``tests/test_gating.py::test_search_settings_are_part_of_the_cache_key``
+   * - 6.P2
+     - Two side states that cross inside the first cell: with only the top-ranked one bisected at the searched centre, a second side state larger there passes its one trial at the table's value and the direct value comes from the smaller one.
+     - high
+     - At a searched centre every other side state is tried at the direct value, any that fails is searched from there, the others are tried again at the larger value, and the direct value is the largest. At grid points the same holds for the table.
+     - ``tests/test_gating.py::test_crossing_side_state_is_taken_by_the_table_and_the_searched_centre``, ``test_side_state_above_at_one_grid_point_is_searched_there_alone``, ``test_trial_at_exactly_the_table_value_and_just_above``

@@ -92,6 +92,7 @@ def test_largest_of_unequal_gate_side_states_in_both_orders(cell, reverse):
     if reverse:
         values = {0: values[1], 1: values[0]}
     table = planning.TablePlan(check, "fall", sides, [0.1, 0.5], None, values)
+    table.order = planning.rank({which: found[(0.5, None)] for which, found in values.items()})
     assert table.value((0.1, None)) == 0.160 and table.value((0.5, None)) == 0.420
 
 

@@ -2,6 +2,7 @@
 # test_constraint.py    Constraint searches: bisection, measures, waveforms, tables
 # ----------------------------------------------------------------------------
 
+import math
 from types import SimpleNamespace
 
 import pytest
@@ -68,9 +69,9 @@ def test_floor_keeps_a_threshold_above_it():
     assert 0.005 <= value < 0.005 + searching.RESOLUTION_NS
 
 
-def test_halving_limit_is_an_error():
-    with pytest.raises(ConstraintError, match="2 halvings left") as caught:
-        searching.search(_step(THRESHOLD_NS), 0.0, 100.0, halvings=2)
+def test_step_limit_is_an_error():
+    with pytest.raises(ConstraintError, match="2 steps left") as caught:
+        searching.search(_step(THRESHOLD_NS), 0.0, 100.0, steps=2)
     assert caught.type is ConstraintError
 
 
@@ -78,6 +79,107 @@ def test_halving_limit_is_an_error():
 def test_empty_window_is_refused(low, high):
     with pytest.raises(ConstraintError, match="empty"):
         searching.search(_step(THRESHOLD_NS), low, high)
+
+
+# ============================================================================
+# Search placed by the delay push-out
+# ============================================================================
+
+LIMIT_NS = 0.040            # 10% of a 400 ps clock-to-output delay
+
+
+def _exponential(root, tau=0.030, below=None):
+    """Trial of one output whose push-out falls as exp(-x / tau) and reaches its limit at
+    root; below `below` the cell stores the wrong value, a bare fail."""
+    def trial(x):
+        if below is not None and x <= below:
+            return False, None
+        push = LIMIT_NS * math.exp(-(x - root) / tau)
+        return push <= LIMIT_NS, {"Q": (push, LIMIT_NS)}
+    return trial
+
+
+def test_interpolation_in_the_log_of_the_push_out_by_hand():
+    # ln 0.08 = ln 0.04 + ln 2 at 0, ln 0.01 = ln 0.04 - ln 4 at 0.03: the limit lies a third
+    # of the way, at 0.01
+    x = searching.interpolate(0.0, {"Q": (0.08, LIMIT_NS)}, 0.03, {"Q": (0.01, LIMIT_NS)})
+    assert x == pytest.approx(0.01)
+
+
+def test_interpolation_takes_the_binding_output_in_both_orders():
+    low = {"Q": (0.08, LIMIT_NS), "Q_N": (0.06, 0.030)}
+    high = {"Q": (0.01, LIMIT_NS), "Q_N": (0.0075, 0.030)}
+    for order in (1, -1):
+        x = searching.interpolate(0.0, dict(list(low.items())[::order]), 0.03,
+                                  dict(list(high.items())[::order]))
+        # Q_N: ln 2 of ln 8 of the way; Q: ln 2 of ln 8 too, so both at 0.01
+        assert x == pytest.approx(0.01)
+    low["Q_N"] = (0.12, 0.030)
+    x = searching.interpolate(0.0, low, 0.03, high)
+    assert x == pytest.approx(0.03 * math.log(4) / math.log(16))
+
+
+def test_interpolation_in_the_push_out_where_one_end_is_not_positive():
+    x = searching.interpolate(0.0, {"Q": (0.06, LIMIT_NS)}, 0.02, {"Q": (-0.002, LIMIT_NS)})
+    assert x == pytest.approx(0.02 * 0.02 / 0.062)
+
+
+@pytest.mark.parametrize("low_pushes", [None, {}, {"Q_N": (0.06, LIMIT_NS)}])
+def test_no_interpolation_without_push_outs_at_both_ends(low_pushes):
+    assert searching.interpolate(0.0, low_pushes, 0.03, {"Q": (0.01, LIMIT_NS)}) is None
+
+
+@pytest.mark.parametrize("root", [0.1234, 0.2871, -0.0153])
+def test_push_out_search_ends_just_above_the_root_in_fewer_trials(root):
+    value, runs = searching.search(_exponential(root), root - 0.008, root + 0.008)
+    assert root - 1e-12 <= value < root + searching.RESOLUTION_NS
+    _, halved = searching.search(_step(root), root - 0.008, root + 0.008)
+    assert len(runs) <= 5 < len(halved)
+
+
+def test_bare_fail_at_the_lower_end_is_halved_first():
+    root = 0.2871
+    trial = _exponential(root, below=root - 0.004)
+    value, runs = searching.search(trial, root - 0.010, root + 0.008)
+    assert root <= value < root + searching.RESOLUTION_NS
+    assert runs[2][0] == pytest.approx(root - 0.001)
+
+
+def test_interpolation_outside_the_window_is_halved():
+    # The passing end reports a push-out over its limit, so the line through both ends
+    # crosses the limit above the window: the next trial is its midpoint
+    tried = []
+
+    def trial(x):
+        tried.append(x)
+        if x >= 0.01:
+            return True, {"Q": (0.05, LIMIT_NS)}
+        return False, {"Q": (0.06, LIMIT_NS)}
+    value, runs = searching.search(trial, 0.0, 0.016)
+    assert tried[2] == pytest.approx(0.008)
+    assert 0.01 <= value < 0.01 + searching.RESOLUTION_NS
+
+
+def test_two_steps_on_the_same_side_halve_the_window():
+    # A push-out that falls far more slowly near the limit than the line through the ends
+    # says: the interpolated trials keep passing, and the third step is a halving
+    def trial(x):
+        push = LIMIT_NS * (1.0 + 20.0 * (0.005 - x)) if x < 0.005 else \
+            LIMIT_NS * (1.0 - 0.2 * (x - 0.005))
+        return push <= LIMIT_NS, {"Q": (push, LIMIT_NS)}
+    value, runs = searching.search(trial, 0.0, 0.1)
+    sides = [verdict for _, verdict in runs[2:]]
+    assert sides[:2] == [True, True]
+    low = max(x for x, verdict in runs[:4] if not verdict)
+    high = min(x for x, verdict in runs[:4] if verdict)
+    assert runs[4][0] == pytest.approx((low + high) / 2)
+    assert 0.005 <= value < 0.005 + searching.RESOLUTION_NS
+
+
+def test_lower_end_known_to_fail_is_not_run_again():
+    value, runs = searching.search(_exponential(0.0312), 0.030, 0.040, low_failed=True)
+    assert 0.030 not in [x for x, _ in runs]
+    assert 0.0312 <= value < 0.0312 + searching.RESOLUTION_NS
 
 
 # ============================================================================
@@ -140,7 +242,9 @@ def _scenario(final, changing):
 
 
 def _judge(scenario, measured, missing=()):
-    return searching.judge(scenario, measured, set(missing), TIMES, REFERENCES, VDD, CONVENTIONS)
+    verdict, reason, _ = searching.judge(scenario, measured, set(missing), TIMES, REFERENCES,
+                                         VDD, CONVENTIONS)
+    return verdict, reason
 
 
 RISING_Q = _scenario({"Q": 1}, {"Q": True})
@@ -157,6 +261,35 @@ def test_pushout_just_inside_and_just_past(delay_ns, passed):
 def test_output_that_did_not_cross_fails():
     verdict, reason = _judge(RISING_Q, {"f_q": 1.2}, {"x_q"})
     assert verdict is False and "did not move" in reason
+
+
+def test_measures_of_a_late_output_and_none_of_a_wrong_value():
+    late = searching.judge(RISING_Q, {"x_q": 1.2201e-9, "f_q": 1.2}, set(), TIMES, REFERENCES,
+                           VDD, CONVENTIONS)
+    assert late[0] is False and late[2]["Q"] == (pytest.approx(0.0201), pytest.approx(0.020))
+    wrong = searching.judge(RISING_Q, {"x_q": 1.2201e-9, "f_q": 0.3}, set(), TIMES,
+                            REFERENCES, VDD, CONVENTIONS)
+    assert wrong[0] is False and wrong[2] is None
+
+
+@pytest.mark.parametrize("level, extreme, excursion, passed", [
+    (0, 0.61, 0.61, False), (0, 0.10, 0.10, True),
+    (1, 0.59, 0.61, False), (1, 1.10, 0.10, True),
+])
+def test_excursion_of_an_output_that_must_stay(level, extreme, excursion, passed):
+    # The excursion toward the other rail against half the 1.2 V swing
+    scenario = _scenario({"Q": level}, {})
+    verdict, _, measures = searching.judge(scenario, {"m_q": extreme, "f_q": 1.2 * level},
+                                           set(), TIMES, REFERENCES, VDD, CONVENTIONS)
+    assert verdict is passed
+    assert measures["Q"] == (pytest.approx(excursion), pytest.approx(0.6))
+
+
+def test_disturbed_output_that_flipped_is_a_bare_fail():
+    scenario = _scenario({"Q": 0}, {})
+    verdict, reason, measures = searching.judge(scenario, {"m_q": 1.2, "f_q": 1.2}, set(),
+                                                TIMES, REFERENCES, VDD, CONVENTIONS)
+    assert verdict is False and "wrong value" in reason and measures is None
 
 
 def test_wrong_final_value_fails():
@@ -307,28 +440,51 @@ KIT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]
 
 
 def _plan(values, index_2=(0.01, 0.02)):
-    return planning.TablePlan(SETUP, "rise", ["first", "second"], [0.1, 0.2],
+    sides = [SimpleNamespace(label="first"), SimpleNamespace(label="second")]
+    return planning.TablePlan(SETUP, "rise", sides, [0.1, 0.2],
                                 None if index_2 is None else list(index_2), values)
 
 
-def test_slowest_side_state_in_both_orders():
-    # first is slower at (0.2, 0.02) only
-    first = {(0.1, 0.01): 0.10, (0.1, 0.02): 0.11, (0.2, 0.01): 0.12, (0.2, 0.02): 0.20}
-    second = {(0.1, 0.01): 0.15, (0.1, 0.02): 0.16, (0.2, 0.01): 0.17, (0.2, 0.02): 0.18}
-    for values in ({0: first, 1: second}, {0: second, 1: first}):
-        plan = _plan(values)
-        assert plan.value((0.1, 0.01)) == 0.15 and plan.value((0.2, 0.02)) == 0.20
-        assert plan.table().values == [[0.15, 0.16], [0.17, 0.20]]
+POINTS = [(0.1, 0.01), (0.1, 0.02), (0.2, 0.01), (0.2, 0.02)]
+
+
+@pytest.mark.parametrize("top", [0, 1])
+def test_largest_side_state_in_both_orders(top):
+    # The top side state is searched everywhere; the other was searched at (0.2, 0.02) only,
+    # where it is the larger, and passed its trials at the table's value elsewhere
+    other = 1 - top
+    plan = _plan({top: dict(zip(POINTS, (0.15, 0.16, 0.17, 0.18))),
+                  other: {(0.2, 0.02): 0.20}})
+    plan.order = [top, other]
+    plan.passed = {(other, point): plan.value(point) for point in POINTS[:3]}
+    assert plan.value((0.1, 0.01)) == 0.15 and plan.value((0.2, 0.02)) == 0.20
+    assert plan.table().values == [[0.15, 0.16], [0.17, 0.20]]
+    assert plan.settled() == []
+
+
+def test_trial_below_the_table_value_leaves_the_point_unsettled():
+    plan = _plan({0: dict(zip(POINTS, (0.15, 0.16, 0.17, 0.18))), 1: {(0.2, 0.02): 0.20}})
+    plan.order = [0, 1]
+    plan.passed = {(1, point): plan.value(point) for point in POINTS[:3]}
+    plan.passed[(1, (0.1, 0.02))] = 0.16 - 0.0005
+    assert plan.unverified((0.1, 0.02)) == [1]
+    assert plan.settled() == ["second at 0.1, 0.02"]
 
 
 @pytest.mark.parametrize("index_2, point", [((0.01, 0.02), (0.1, 0.01)), (None, (0.1, None))])
 def test_missing_value_leaves_no_table(index_2, point):
     points = _plan({}, index_2).points()
-    full = {item: 0.1 for item in points}
-    plan = _plan({0: full, 1: {item: 0.1 for item in points if item != point}}, index_2)
+    plan = _plan({0: {item: 0.1 for item in points if item != point},
+                  1: {item: 0.2 for item in points}}, index_2)
+    plan.order = [0, 1]
     assert plan.value(point) is None
     with pytest.raises(ConstraintError, match="a point has no number"):
         plan.table()
+
+
+def test_unranked_table_of_several_side_states_has_no_top():
+    plan = _plan({0: {point: 0.1 for point in POINTS}})
+    assert plan.top is None and plan.value(POINTS[0]) is None
 
 
 def test_gate_points_of_two_indices():
@@ -417,11 +573,11 @@ def test_template_bound_otherwise_is_refused(variables, indices, pulse):
         planning.check_template(_template(variables, [KIT_INDEX] * indices), pulse, "dfrbp")
 
 
-@pytest.mark.parametrize("found, kept", [
-    ({0: 0.300, 1: 0.250}, [0]),
-    ({0: 0.250, 1: 0.300}, [1]),
-    ({0: 0.300, 1: 0.2911, 2: 0.2909}, [0, 1]),      # 3% of 300 ps is 9 ps
-    ({0: 0.010, 1: 0.0081, 2: 0.0079}, [0, 1]),      # 2 ps below a small value
+@pytest.mark.parametrize("found, order", [
+    ({0: 0.300, 1: 0.250}, [0, 1]),
+    ({0: 0.250, 1: 0.300}, [1, 0]),
+    ({0: 0.2909, 1: 0.300, 2: 0.2911}, [1, 2, 0]),
+    ({0: 0.010, 1: 0.010}, [0, 1]),                 # equal values by number
 ])
-def test_ranking_keeps_those_near_the_largest(found, kept):
-    assert planning.keep(found) == kept
+def test_ranking_orders_side_states_largest_first(found, order):
+    assert planning.rank(found) == order

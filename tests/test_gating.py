@@ -8,11 +8,12 @@ import pytest
 
 from cutoff_leakage_audit.timing import constraint, gating, grid, planning, searching
 from cutoff_leakage_audit.timing.planning import ConstraintError, GateEntry
-from cutoff_leakage_audit.timing.searching import LOWER_PASSES, MISSED, UPPER
+from cutoff_leakage_audit.timing.searching import ABOVE, LOWER_PASSES, MISSED, UPPER
 
 SETUP = planning.Check(pin="D", related="CLK", timing_type="setup_rising", when=None,
                        sdf_cond=None, edges=["rise"], template="CONSTRAINT_4x4")
 INDEX = [0.0, 0.4, 0.8, 1.2]
+RESOLUTION = searching.RESOLUTION_NS
 
 
 # ============================================================================
@@ -30,7 +31,7 @@ def _triangle(value, centre, half):
 
 class Side:
     """A side state whose least passing time is truth(point); a search lands `bias`
-    above it, as a bisection may within its 0.5 ps resolution."""
+    above it, as a search may within its 0.5 ps resolution."""
 
     def __init__(self, label, truth, bias=0.0):
         self.label, self.truth, self.bias = label, truth, bias
@@ -43,11 +44,15 @@ def _fake_engine(monkeypatch, calls):
         searches = []
         for point in map(tuple, job["points"]):
             window = job["windows"].get(point)
-            calls.append((job["tag"], side.label, point, None if window is None else window[2]))
-            if window is not None and window[2]:
+            kind = None if window is None else window[2]
+            calls.append((job["tag"], side.label, point, kind,
+                          None if window is None else window[1]))
+            if kind in (True, UPPER):
                 value, runs = searching.decide(lambda x: x >= side.truth(point),
-                                               window[:2], window[2])
+                                               window[:2], kind)
             else:
+                if kind == ABOVE:
+                    assert side.truth(point) > window[0], "searched above a passing value"
                 value, runs = side.truth(point) + side.bias, [True]
             searches.append({"point": list(point), "value": value, "trials": len(runs),
                              "error": None})
@@ -62,7 +67,7 @@ def _plans(sides, index_1=INDEX, index_2=INDEX):
     plan = SimpleNamespace(cell="fake_cell", tables=[table], cell_states=None,
                            corner=SimpleNamespace(name="slow"),
                            netlist=None, conventions=None, failures=[], transients=0,
-                           cpu_s=0.0, searches=0)
+                           cpu_s=0.0, searches=0, single=0)
     return [plan], table
 
 
@@ -73,50 +78,67 @@ def _characterise(plans):
     searching.run_searches(CONTEXT, planning.ranking_requests(plans), "rank")
     planning.apply_ranking(plans)
     searching.fill(CONTEXT, plans, "grid")
-    gating.cover(CONTEXT, plans, "cover")
+    gating.settle(CONTEXT, plans, "settle")
     gating.check_and_refine(CONTEXT, plans)
 
 
+def _calls(calls, prefix, label=None):
+    return [call for call in calls if call[0].startswith(f"constraint_{prefix}")
+            and (label is None or call[1] == label)]
+
+
 # ============================================================================
-# Windows of a centre to confirm
+# Windows of an unseen point
 # ============================================================================
 
 def _flat(value, sides=1):
     points = [(first, second) for first in INDEX for second in INDEX]
-    return planning.TablePlan(SETUP, "rise", ["side"] * sides, INDEX, INDEX,
-                              {number: {point: value for point in points}
-                               for number in range(sides)})
+    table = planning.TablePlan(SETUP, "rise", [Side(f"side{number}", None)
+                                               for number in range(sides)], INDEX, INDEX,
+                               {0: {point: value for point in points}})
+    table.order = list(range(sides))
+    table.passed = {(which, point): value for which in range(1, sides) for point in points}
+    return table
 
 
 @pytest.mark.parametrize("value, low, high", [
-    (0.030, 0.028, 0.032),          # 2 ps below 40 ps
-    (0.040, 0.038, 0.042),          # 5% is exactly 2 ps
-    (0.041, 0.03895, 0.04305),      # just past: 5%
-    (0.100, 0.095, 0.105),
+    (0.030, 0.028, 0.032),              # 2 ps at 30 ps
+    (0.040, 0.038, 0.040 / 0.95),       # 2 ps below; above, 5% of the direct value governs
+    (0.041, 0.039, 0.041 / 0.95),       # a direct 39 ps is 2 ps below: 5% of it is 1.95 ps
+    (0.100, 0.100 / 1.05, 0.100 / 0.95),
+    (-0.100, -0.100 / 0.95, -0.100 / 1.05),
 ])
 def test_centre_is_confirmed_on_the_table_within_its_bound(value, low, high):
-    table = _flat(value)
-    found = gating.windows(table, 0, [(0.2, 0.6)], lambda point: True)
-    assert found[(0.2, 0.6)][:2] == (pytest.approx(low), pytest.approx(high))
-    assert found[(0.2, 0.6)][2] is True
+    evidence = gating.Evidence(_flat(value, 2), (0.2, 0.6), False, value)
+    (top, window), (other, upper) = evidence.wanted()
+    assert top == 0 and window[:2] == (pytest.approx(low), pytest.approx(high))
+    assert window[2] is True
+    assert other == 1 and upper[1:] == (pytest.approx(high), UPPER)
 
 
-def test_confirmation_is_centred_on_the_written_table_not_the_side_state():
-    # Side state 1 lies 5 ps under the table everywhere; its bound is still the table's
-    table = _flat(0.030, sides=2)
-    table.values[1] = {point: 0.025 for point in table.values[1]}
-    found = gating.windows(table, 1, [(0.2, 0.6)], lambda point: True)
-    assert found[(0.2, 0.6)][:2] == (pytest.approx(0.028), pytest.approx(0.032))
+@pytest.mark.parametrize("value", [0.300, 0.042, 0.041, 0.030, 0.001, 0.0, -0.001, -0.030,
+                                   -0.041, -0.100])
+def test_band_ends_meet_the_bound_and_just_past_them_do_not(value):
+    # Each end meets the bound with equality, to rounding; a femtosecond past it does not
+    low, high = grid.band(value)
+    for end in (low, high):
+        assert abs(value - end) == pytest.approx(grid.bound(end), rel=1e-9)
+    assert not grid.within(value, low - 1e-6) and not grid.within(value, high + 1e-6)
+    assert low < value < high
+
+
+def test_confirmed_band_rejects_what_the_searched_gate_rejects():
+    # Table 300 ps, cell 285.3 ps: 14.7 ps over 5% of 285.3 ps (14.27 ps) is a miss, so
+    # the cell must pass the lower end
+    low, _ = grid.band(0.300)
+    assert 0.2853 < low
+    assert _confirm(0.300, (0.2853,)).entry().missed
 
 
 def test_searched_point_keeps_the_floor_of_its_window():
-    found = gating.windows(_flat(0.030), 0, [(0.2, 0.2)], lambda point: False)
-    assert found[(0.2, 0.2)] == (pytest.approx(0.022), pytest.approx(0.038), False)
+    evidence = gating.Evidence(_flat(0.030), (0.2, 0.2), True, 0.030)
+    assert evidence.wanted() == [(0, (pytest.approx(0.022), pytest.approx(0.038), False))]
 
-
-# ============================================================================
-# Verdicts
-# ============================================================================
 
 def test_bound_ends():
     def trial(threshold):
@@ -128,43 +150,74 @@ def test_bound_ends():
     assert searching.decide(trial(0.030), (0.028, 0.032), UPPER) == (None, [True])
 
 
-def _table_at(value, sides):
-    table = _flat(value, sides)
-    table.kept = list(range(sides))
-    return table
+# ============================================================================
+# Verdicts
+# ============================================================================
+
+def _confirm(value, thresholds):
+    """Evidence of a confirmed centre run to its end on side states of given thresholds."""
+    evidence = gating.Evidence(_flat(value, len(thresholds)), (0.2, 0.6), False, value)
+    for _ in range(len(thresholds) + 1):
+        for which, window in evidence.wanted():
+            result, _ = searching.decide(lambda x: x >= thresholds[which], window[:2],
+                                         window[2])
+            evidence.absorb(which, window, result)
+    return evidence
 
 
-@pytest.mark.parametrize("found", [{0: None, 1: LOWER_PASSES}, {0: LOWER_PASSES, 1: None}])
-def test_two_side_states_five_ps_apart_confirm_in_both_orders(found):
+@pytest.mark.parametrize("thresholds", [(0.030, 0.025), (0.025, 0.030)])
+def test_two_side_states_five_ps_apart_confirm_in_both_orders(thresholds):
     # The table holds the larger (30 ps); the other, at 25 ps, passes at 28 ps too
-    entry = gating.verdict(_table_at(0.030, 2), (0.2, 0.6), found)
+    evidence = _confirm(0.030, thresholds)
+    entry = evidence.entry()
     assert not entry.missed and entry.direct is None and entry.limit == pytest.approx(0.002)
 
 
-@pytest.mark.parametrize("found", [
-    {0: LOWER_PASSES, 1: LOWER_PASSES},     # the table is high
-    {0: MISSED, 1: None},                   # one side state is above it
-    {0: None, 1: MISSED},
+def test_lower_end_tried_in_rank_order_until_one_fails():
+    # The top side state passes at v - b; the second fails there, so the third is not run
+    evidence = _confirm(0.030, (0.020, 0.0285, 0.010))
+    assert evidence.lower == {0: True, 1: False}
+    assert not evidence.entry().missed
+
+
+@pytest.mark.parametrize("thresholds", [
+    (0.025, 0.020),         # every side state holds at v - b: the table is high
+    (0.0321, 0.030),        # the top side state is above v + b
+    (0.030, 0.0321),        # another is
 ])
-def test_bound_that_does_not_hold_is_a_miss(found):
-    assert gating.verdict(_table_at(0.030, 2), (0.2, 0.6), found).missed
+def test_bound_that_does_not_hold_is_a_miss(thresholds):
+    assert _confirm(0.030, thresholds).entry().missed
 
 
 @pytest.mark.parametrize("direct, missed", [(0.0280, False), (0.0279, True),
                                             (0.0320 - 1e-12, False), (0.0321, True)])
 def test_searched_point_just_inside_and_just_past(direct, missed):
-    entry = gating.verdict(_table_at(0.030, 1), (0.2, 0.2), {0: direct})
+    evidence = gating.Evidence(_flat(0.030), (0.2, 0.2), True, 0.030)
+    evidence.absorb(0, (0.022, 0.038, False), direct)
+    entry = evidence.entry()
     assert entry.missed is missed and entry.direct == direct
 
 
-@pytest.mark.parametrize("found, message", [
-    ({0: 0.030}, "results for side states"),
-    ({0: 0.030, 1: None}, "mixed"),
-    ({0: "garbled", 1: None}, "unknown verdicts"),
-])
-def test_incomplete_or_garbled_results_fail(found, message):
-    with pytest.raises(ConstraintError, match=message):
-        gating.verdict(_table_at(0.030, 2), (0.2, 0.6), found)
+def test_incomplete_evidence_fails():
+    evidence = gating.Evidence(_flat(0.030, 2), (0.2, 0.6), False, 0.030)
+    evidence.absorb(0, (0.028, 0.032, True), None)
+    with pytest.raises(ConstraintError, match="runs still wanted"):
+        evidence.entry()
+
+
+@pytest.mark.parametrize("window", [(0.028, 0.032, True), (0.0315, 0.032, UPPER)])
+def test_garbled_verdict_fails(window):
+    evidence = gating.Evidence(_flat(0.030, 2), (0.2, 0.6), False, 0.030)
+    with pytest.raises(ConstraintError, match="unknown verdict"):
+        evidence.absorb(0, window, "garbled")
+
+
+def test_searched_point_without_its_search_is_undecided():
+    evidence = gating.Evidence(_flat(0.030, 2), (0.2, 0.2), True, 0.030)
+    with pytest.raises(ConstraintError, match="runs still wanted"):
+        evidence.entry()
+    evidence.absorb(0, (0.022, 0.038, False), 0.030)
+    assert evidence.wanted() == [(1, (pytest.approx(0.0295), 0.030, UPPER))]
 
 
 # ============================================================================
@@ -174,8 +227,8 @@ def test_incomplete_or_garbled_results_fail(found, message):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_entry_by_ratio_in_both_orders(order):
     # 17.2 ps of 32.2 ps against 1.9 ps of 2 ps: the second is the worse
-    large = ((0.6, 0.6), GateEntry(0.644 - 0.0172, 0.644, 0.0322, (0,)))
-    tight = ((0.2, 0.2), GateEntry(0.0200, 0.0219, 0.002, (0,)))
+    large = ((0.6, 0.6), GateEntry(0.644 - 0.0172, 0.644, 0.0322))
+    tight = ((0.2, 0.2), GateEntry(0.0200, 0.0219, 0.002))
     worst = constraint.worst_entry([large, tight][::order])
     assert worst[0] == (0.2, 0.2)
 
@@ -191,7 +244,88 @@ def test_no_searched_point_has_no_worst():
 
 
 # ============================================================================
-# Cover, probes and refinement on the fake cell
+# Side states at grid points on the fake cell
+# ============================================================================
+
+def test_side_state_below_everywhere_gets_one_trial_per_grid_point(monkeypatch):
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    below = lambda point: _linear(point) - 0.010
+    plans, table = _plans([Side("main", _linear), Side("below", below)])
+    _characterise(plans)
+    assert table.order == [0, 1] and table.added == 0 and table.problems == []
+    trials = _calls(calls, "settle", "below")
+    assert len(trials) == len(table.points()) - 1 and all(call[3] == UPPER for call in trials)
+    assert set(table.values[1]) == {table.rank_point()}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_side_state_above_at_one_grid_point_is_searched_there_alone(monkeypatch, order):
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    bump = lambda point: _linear(point) + (0.004 if point == (1.2, 1.2) else -0.001)
+    third = lambda point: _linear(point) - 0.0005
+    sides = [Side("main", _linear), Side("bump", bump)][::1 if order == 0 else -1]
+    plans, table = _plans(sides + [Side("third", third)])
+    searching.run_searches(CONTEXT, planning.ranking_requests(plans), "rank")
+    planning.apply_ranking(plans)
+    searching.fill(CONTEXT, plans, "grid")
+    gating.settle(CONTEXT, plans, "settle")
+    main, bumped = (0, 1) if order == 0 else (1, 0)
+    assert table.top == main
+    assert table.value((1.2, 1.2)) == pytest.approx(_linear((1.2, 1.2)) + 0.004)
+    assert set(table.values[bumped]) == {table.rank_point(), (1.2, 1.2)}
+
+    # The third side state passed at the main one's value there and is tried again at the
+    # larger one
+    tried = [call[4] for call in _calls(calls, "settle", "third") if call[2] == (1.2, 1.2)]
+    assert tried == [pytest.approx(_linear((1.2, 1.2))),
+                     pytest.approx(_linear((1.2, 1.2)) + 0.004)]
+    assert table.settled() == []
+
+
+@pytest.mark.parametrize("offset, searched", [(0.0, False), (RESOLUTION, True)])
+def test_trial_at_exactly_the_table_value_and_just_above(monkeypatch, offset, searched):
+    # A side state whose least passing time is the table's value passes its trial; one
+    # 0.5 ps above it fails and is searched there
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    point = (0.8, 0.8)
+    twin = lambda at: _linear(at) + (offset if at == point else -0.003)
+    plans, table = _plans([Side("main", _linear), Side("twin", twin)])
+    searching.run_searches(CONTEXT, planning.ranking_requests(plans), "rank")
+    planning.apply_ranking(plans)
+    searching.fill(CONTEXT, plans, "grid")
+    gating.settle(CONTEXT, plans, "settle")
+    assert (point in table.values[1]) is searched
+    assert table.value(point) == pytest.approx(_linear(point) + offset)
+    assert table.settled() == []
+
+
+def test_crossing_side_state_is_taken_by_the_table_and_the_searched_centre(monkeypatch):
+    # The second side state lies under the first at the ranking point and at every grid
+    # point but (0, 0), and above it at the first cell's centre: both take its value
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    def bump(point, centre, height):
+        return height * _triangle(point[0], centre, 0.2) * _triangle(point[1], centre, 0.2)
+    first = lambda point: _linear(point) + 0.004
+    second = lambda point: _linear(point) + 0.006 * bump(point, 0.2, 1.0) + \
+        0.005 * _triangle(point[0], 0.0, 0.4) * _triangle(point[1], 0.0, 0.4)
+    plans, table = _plans([Side("first", first), Side("second", second)])
+    _characterise(plans)
+    assert table.top == 0 and table.problems == []
+    assert table.value((0.0, 0.0)) == pytest.approx(second((0.0, 0.0)))
+    assert table.value((0.4, 0.0)) == pytest.approx(first((0.4, 0.0)))
+    centre = (0.2, 0.2)
+    assert second(centre) > first(centre)
+    assert table.gate[centre].direct == pytest.approx(second(centre))
+    searched = [call for call in _calls(calls, "gate0", "second") if call[2] == centre]
+    assert [call[3] for call in searched] == [UPPER, ABOVE]
+
+
+# ============================================================================
+# Probes and refinement on the fake cell
 # ============================================================================
 
 def _main(point):
@@ -199,42 +333,17 @@ def _main(point):
     return _linear(point) + 0.008 * _triangle(first, 1.0, 0.2)
 
 
-def _dropped(point):
-    # 10 ps under the main side state at small slews, so ranking drops it; 10 ps over it
-    # where the bend of the main one lies at the least related slew
-    first, second = point
-    low = 0.010 * min(1.0, max(0.0, (0.8 - first) / 0.4))
-    return (_linear(point) - low
-            + 0.010 * _triangle(first, 1.0, 0.2) * max(0.0, 1.0 - second / 0.4))
-
-
-def test_joined_side_state_that_moves_a_confirmed_centre_is_gated_again(monkeypatch):
+def test_side_state_above_a_centre_splits_its_cell(monkeypatch):
     calls = []
     _fake_engine(monkeypatch, calls)
-    plans, table = _plans([Side("main", _main), Side("dropped", _dropped, bias=0.0004)])
+    dropped = lambda point: (_linear(point) - 0.010
+                             + 0.024 * _triangle(point[0], 1.0, 0.2)
+                             * max(0.0, 1.0 - point[1] / 0.8))
+    plans, table = _plans([Side("main", _linear), Side("dropped", dropped, bias=0.0004)])
     _characterise(plans)
-
-    # The bend at 1.0 ns splits the first index; the dropped side state exceeds the new
-    # grid point, joins, and its search lands 0.4 ps high at 0.8 ns, which moves the
-    # centres at 0.6 ns that round 0 confirmed
-    assert 1.0 in table.index_1 and table.running == [0, 1]
-    again = [call for call in calls if call[0].startswith("constraint_gate1")
-             and call[2][0] == pytest.approx(0.6)]
-    assert again, "a moved centre was not gated again"
-    assert {call[1] for call in again} == {"main", "dropped"}
-    assert table.problems == []
+    assert 1.0 in table.index_1 and table.problems == []
+    assert table.value((1.0, 0.0)) == pytest.approx(dropped((1.0, 0.0)) + 0.0004)
     assert set(table.gate) >= set(table.gate_points())
-
-
-def test_dropped_side_state_below_everywhere_stays_out(monkeypatch):
-    calls = []
-    _fake_engine(monkeypatch, calls)
-    below = lambda point: _linear(point) - 0.010
-    plans, table = _plans([Side("main", _linear), Side("below", below)])
-    _characterise(plans)
-    assert table.running == [0] and table.added == 0 and table.problems == []
-    covers = [call for call in calls if call[1] == "below" and call[0].startswith("constraint_cover")]
-    assert len(covers) == len(table.points()) and all(call[3] == UPPER for call in covers)
 
 
 @pytest.mark.parametrize("bend, cut", [
@@ -276,8 +385,7 @@ def test_table_that_still_misses_after_the_last_round_fails_by_name(monkeypatch)
     calls = []
     _fake_engine(monkeypatch, calls)
     monkeypatch.setattr(gating, "GATE_ROUNDS", 0)
-    plans, table = _plans([Side("main", lambda point: _linear(point)
-                                + 0.008 * _triangle(point[0], 1.0, 0.2))])
+    plans, table = _plans([Side("main", _main)])
     _characterise(plans)
     assert table.problems and all("outside the table's" in text for text in table.problems)
     result = constraint.result_of(SimpleNamespace(**vars(plans[0]), templates=[], skipped=[]))
@@ -285,14 +393,52 @@ def test_table_that_still_misses_after_the_last_round_fails_by_name(monkeypatch)
         "cla:left_out:fake_cell/D/setup_rising/CLK"
 
 
+def test_unsettled_side_state_fails_its_table_by_name(monkeypatch):
+    # A trial that never answers leaves the point unsettled after every round
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    plans, table = _plans([Side("main", _linear), Side("other", lambda point: 0.0)])
+    searching.run_searches(CONTEXT, planning.ranking_requests(plans), "rank")
+    planning.apply_ranking(plans)
+    searching.fill(CONTEXT, plans, "grid")
+    monkeypatch.setattr(gating, "run_gate", lambda context, wanted, tag: [])
+    gating.settle(CONTEXT, plans, "settle")
+    assert table.problems and "still unsettled" in table.problems[0]
+    assert "other at 0, 0" in table.problems[0]
+
+
+def test_failed_gate_search_leaves_out_its_own_table_alone(monkeypatch):
+    # The second table's search at the first cell's centre errs; it is not sent again,
+    # and the first table is gated and kept
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    engine = searching.characterise
+
+    def characterise(job):
+        result = engine(job)
+        if job["scenario"].label == "bad" and job["tag"].startswith("constraint_gate"):
+            for item in result["searches"]:
+                item["error"] = "the upper end 130.00 ps still fails after 3 widenings"
+        return result
+    monkeypatch.setattr(searching, "characterise", characterise)
+    good_plans, good = _plans([Side("good", _linear)])
+    bad_plans, bad = _plans([Side("bad", _linear)])
+    plans = good_plans + bad_plans
+    _characterise(plans)
+    assert good.problems == [] and set(good.gate) == set(good.gate_points())
+    assert bad.problems and "still fails" in bad.problems[0]
+    assert len([call for call in calls if call[1] == "bad" and call[0].startswith(
+        "constraint_gate")]) == len(bad.gate_points())
+
+
 # ============================================================================
 # End of the gate: every centre of the final table
 # ============================================================================
 
 def _gated(value=0.030):
-    table = _table_at(value, 1)
+    table = _flat(value)
     for point in table.gate_points():
-        table.gate[point] = GateEntry(None, value, grid.bound(value), (0,))
+        table.gate[point] = GateEntry(None, value, grid.bound(value))
     return table
 
 
@@ -305,7 +451,7 @@ def test_finished_table_with_every_centre_gated_passes():
 def test_centre_that_moved_after_its_gate_fails_by_name():
     table = _gated()
     point = table.gate_points()[4]
-    table.gate[point] = GateEntry(None, 0.0302, 0.002, (0,))
+    table.gate[point] = GateEntry(None, 0.0302, 0.002)
     gating.finish([SimpleNamespace(tables=[table])])
     assert table.problems == ["D setup_rising CLK rise_constraint: centre(s) 0.6, 0.6 not gated"]
 
@@ -319,7 +465,7 @@ def test_centre_never_gated_fails_by_name():
 
 def test_centre_moved_by_under_a_tenth_of_a_picosecond_stands():
     table = _gated()
-    table.gate[table.gate_points()[4]] = GateEntry(None, 0.03009, 0.002, (0,))
+    table.gate[table.gate_points()[4]] = GateEntry(None, 0.03009, 0.002)
     gating.finish([SimpleNamespace(tables=[table])])
     assert table.problems == []
 
@@ -334,8 +480,17 @@ def _job(windows):
             "index_1": INDEX, "index_2": INDEX, "windows": windows}
 
 
+@pytest.mark.parametrize("name, value", [("NUDGE", 0.5), ("PULSE_FLOOR_NS", 0.002),
+                                         ("SAME_SIDE", 3), ("MAX_STEPS", 20)])
+def test_search_settings_are_part_of_the_cache_key(monkeypatch, name, value):
+    deck = "* deck\n"
+    before = searching.search_key(deck, _job({}))
+    monkeypatch.setattr(searching, name, value)
+    assert searching.search_key(deck, _job({})) != before
+
+
 def test_windows_are_part_of_the_cache_key():
-    # A cover or bound run's window comes from other side states, so a record run at one
+    # A trial's or bound's window comes from other side states, so a record run at one
     # window must never answer another
     deck = "* deck\n"
     upper = {(0.2, 0.6): (0.0295, 0.03, UPPER)}

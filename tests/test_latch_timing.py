@@ -200,7 +200,7 @@ def test_latch_delay_pushed_out_at_the_limit_and_just_past(latch, pushout, passe
     item = latch(HIGH)
     (side,) = planning.scenarios(item.network, item.states, _check(item, "D", "setup_falling"), "rise")
     measured = {"x_q": (TIMES["launch"] + REFERENCE_NS * (1 + pushout)) * 1e-9, "f_q": VDD}
-    verdict, reason = searching.judge(side, measured, set(), TIMES, {"Q": REFERENCE_NS}, VDD,
+    verdict, reason, _ = searching.judge(side, measured, set(), TIMES, {"Q": REFERENCE_NS}, VDD,
                                       CONVENTIONS)
     assert verdict is passed
     assert passed or "late" in reason
@@ -217,7 +217,7 @@ def test_output_that_must_not_move_at_49_and_51_percent(latch, cell, pin, timing
     (side,) = planning.scenarios(item.network, item.states, _check(item, pin, timing_type), edge)
     level = side.final["Q"]
     extreme = VDD * (share if level == 0 else 1 - share)
-    verdict, reason = searching.judge(side, {"m_q": extreme, "f_q": VDD * level}, set(), TIMES,
+    verdict, reason, _ = searching.judge(side, {"m_q": extreme, "f_q": VDD * level}, set(), TIMES,
                                       {}, VDD, CONVENTIONS)
     assert verdict is (share < 0.5)
     assert verdict or "disturbed" in reason

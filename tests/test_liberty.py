@@ -161,6 +161,17 @@ def test_dont_use_follows_the_kit_file(kit_root, slow_corner, cell_states, tmp_p
     written = _withheld(kit_root, corner, cell_states, tmp_path / "moved.lib")
     assert written == {"sg13g2_sdfbbp_1": False, "sg13g2_dfrbp_1": True}
 
+    # Read back against the kit's own file, both cells differ, each in its own sense
+    problems = [line for cell in written
+                for line in liberty.dont_use_problems(tmp_path / "moved.lib", cell,
+                                                      slow_corner.liberty)]
+    assert problems == [
+        "sg13g2_sdfbbp_1: dont_use is missing, and the kit's "
+        f"{slow_corner.liberty.name} has it",
+        f"sg13g2_dfrbp_1: dont_use is written, and the kit's {slow_corner.liberty.name} has none"]
+    assert [liberty.dont_use_problems(tmp_path / "moved.lib", cell, copy) for cell in written] \
+        == [[], []]
+
 
 # Timing groups
 TEMPLATE = {"name": "TIMING_DELAY_7x7ds1", "variables": ["input_net_transition",

@@ -99,7 +99,8 @@ def test_timing_reports_without_a_cell(context):
 
 def _gate(error, limit):
     return {"point": [0.0676, 0.0676], "direct": 0.1, "table": 0.1, "error": error,
-            "limit": limit, "points": 2, "confirmed": 11, "added": 1, "kept": 1, "trials": 14}
+            "limit": limit, "points": 2, "confirmed": 11, "added": 1, "others_searched": 3,
+            "trials": 14}
 
 
 def _constraint_result(cell, pin, gate, rejects=None):
@@ -111,7 +112,7 @@ def _constraint_result(cell, pin, gate, rejects=None):
     if rejects is not None:
         item["pulse_rejects"] = {"rise": rejects}
     return {"cell": cell, "corner": CORNER, "checks": [item], "left_out": [], "not_built": [],
-            "transients": 180, "cpu_s": 4.56, "searches": 37}
+            "transients": 180, "cpu_s": 4.56, "searches": 37, "single": 52}
 
 
 def test_constraint_reports_carry_their_figures(context):
@@ -135,6 +136,8 @@ def test_constraint_reports_carry_their_figures(context):
         "CLK=0 GATE=1 SCE=0 GCLK=0 at 0.0186, 0.51636 (3); ")
     assert full.count("failed the clock gate's pulse criterion") == 1
     assert _entry(full, "searches", GATE) == "37"
+    assert _entry(full, "single trials", GATE) == "52"
+    assert _entry(full, "grid points searched again", "D setup_rising CLK") == "3"
     assert _entry(summary, "ngspice CPU", CELL) == "4.6 s"
     assert _entry(summary, "worst unseen error", CELL) == "8.96 ps of 13.20 ps"
     assert summary.rstrip().endswith("Checks left out of the library: none.")

@@ -28,6 +28,7 @@ def check_library(context, path, corner_name, cells, timing_required=True):
         cell_states = states.load(context, cell)
         powers, _ = measure.corner_powers(measure.load_result(context, cell, corner_name), corner)
         arcs = timing_arcs(context, cell, corner_name, path, timing_required)
+        problems += liberty.dont_use_problems(path, cell, corner.liberty)
         problems += liberty.check_cell(path, cell_states, powers,
                                        capacitance.load(context, cell, corner_name),
                                        None if arcs is None else arcs[0],

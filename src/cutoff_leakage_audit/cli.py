@@ -7,7 +7,8 @@ import sys
 import time
 
 from . import __version__
-from . import audit, bench, capacitance, check, context, counter, curves, fit, library, liberty
+from . import audit, bench, capacitance, check, compare, context, counter, curves, fit
+from . import library, liberty
 from . import measure, netlist
 from . import kit as kitmod
 from . import paths, pending, pipeline, report, session, shipped, stack, states, thermal
@@ -103,6 +104,7 @@ STAGES = {
         run_context.root, run_context.build, args.cell, args.corner,
         [float(item) for item in _split(args.temps)] or None, args.jobs or 1),
     "counter":     _counter,
+    "compare":     lambda run_context, args: compare.run(run_context, args.old, args.new),
     "run":         lambda run_context, args: pipeline.run(run_context, args.publish, args.sample),
 }
 
@@ -178,6 +180,10 @@ def _parser():
                         "leakage in OpenSTA")
     counter_command.add_argument("--library", help="written Liberty to map and time (default: "
                                                    "liberty/cla_sg13g2_slow_1p08V_125C.lib)")
+    compare_command = commands.add_parser(
+        "compare", help="constraint tables of two written libraries side by side")
+    compare_command.add_argument("old", help="Liberty file, such as the committed library")
+    compare_command.add_argument("new", help="Liberty file, such as one just written")
     pending_command = commands.add_parser("pending", help="print the pending list; fail on a gate")
     pending_command.add_argument("path", nargs="?", default="signoff/pending")
     run = commands.add_parser("run", help="every stage in order")

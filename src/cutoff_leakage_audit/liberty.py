@@ -426,6 +426,16 @@ def check_cell(path, cell_states, powers, capacitances=None, arcs=None, energy=N
     return problems
 
 
+def dont_use_problems(path, cell, kit_liberty):
+    """The written cell's dont_use against the kit's Liberty of its corner."""
+    written = shipped.read_cell(path, cell).dont_use
+    kit = shipped.read_cell(kit_liberty, cell).dont_use
+    if written == kit:
+        return []
+    return [f"{cell}: dont_use is {'written' if written else 'missing'}, and the kit's "
+            f"{Path(kit_liberty).name} has {'it' if kit else 'none'}"]
+
+
 def _capacitance_problems(path, cell_states, capacitances):
     library = shipped.read_library(path)
     group = library.get_group("cell", cell_states.cell)

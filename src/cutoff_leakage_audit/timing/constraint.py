@@ -7,7 +7,7 @@ import time
 from ..context import log, read_json, run_line, served_corners, write_json
 from ..pending import left_out_key
 from . import delay, grid
-from .gating import check_and_refine, cover
+from .gating import check_and_refine, settle
 from .planning import (EDGE_TABLE, ConstraintError, apply_ranking, plan_cell,
                        ranking_requests)
 from .searching import fill, point_text, run_searches
@@ -42,10 +42,10 @@ def result_of(plan):
                 "direct": worst[1].direct, "table": worst[1].table, "error": worst[1].error,
                 "limit": worst[1].limit, "points": len(searched),
                 "confirmed": len(table.gate) - len(searched), "added": table.added,
-                "kept": len(table.running), "trials": table.trials}
+                "others_searched": others_searched(table), "trials": table.trials}
             if worst is None:
                 problems.append(f"{table.name}: no point between the grid was checked")
-            sides[table.edge] = [scenario.label for scenario in table.scenarios]
+            sides[table.edge] = [table.scenarios[which].label for which in table.ranked]
             if any(scenario.cycle for scenario in table.scenarios):
                 rejects[table.edge] = pulse_rejects(table)
         item = {"pin": check.pin, "related_pin": check.related, "timing_type": check.timing_type,
@@ -61,7 +61,16 @@ def result_of(plan):
             checks.append(item)
     return {"cell": plan.cell, "corner": plan.corner.name, "checks": checks,
             "templates": plan.templates, "left_out": left_out, "not_built": plan.skipped,
-            "transients": plan.transients, "cpu_s": plan.cpu_s, "searches": plan.searches}
+            "transients": plan.transients, "cpu_s": plan.cpu_s, "searches": plan.searches,
+            "single": plan.single}
+
+
+def others_searched(table):
+    """Grid points, the ranking point aside, where a side state other than the top one
+    failed its trial at the table's value and was searched."""
+    rank = table.rank_point()
+    return len({point for which, found in table.values.items() if which != table.top
+                for point in found if point != rank})
 
 
 def pulse_rejects(table):
@@ -100,7 +109,7 @@ def run(context, cells, command="constraints"):
         run_searches(context, ranking_requests(plans), "rank")
         apply_ranking(plans)
         fill(context, plans, "grid")
-        cover(context, plans, "cover")
+        settle(context, plans, "settle")
         check_and_refine(context, plans)
         for plan in plans:
             result = result_of(plan)
@@ -109,7 +118,8 @@ def run(context, cells, command="constraints"):
             failures += plan.failures
             left_out += result["left_out"]
             log(f"constraints {plan.cell:18s} {name:16s} {len(result['checks'])} checks, "
-                f"{plan.searches} searches, {plan.transients} transients simulated in "
+                f"{plan.searches} searches, {plan.single} single trials, "
+                f"{plan.transients} transients simulated in "
                 f"{plan.cpu_s:.1f} s ngspice CPU"
                 + (f", {len(result['left_out'])} check(s) left out" if result["left_out"] else ""))
     write_reports(context, results, left_out, command)
@@ -142,20 +152,22 @@ def write_reports(context, results, left_out, command):
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
     line = run_line(context, command)
-    intro = ("Each constraint is the least time, found by bisection to 0.5 ps, at which the cell "
-             "stores the right value and every output's delay from the launching edge stays "
-             "within 10% of its delay with the other edge far away. Side states are ranked at "
-             "one grid point and kept where they come within 3% or 2 ps of the largest, and a "
-             "table holds the largest of those kept. At the centre of every cell of every table, "
-             "off the grid in both axes and in the last interval too, the kept side states are "
-             "run against the written table. In the first cell, where the tables bend most, each "
-             "is searched directly and the largest is the direct value. Elsewhere, with v the "
-             "table's interpolation and b its bound (5% of v or 2 ps, with no floor), every kept "
-             "side state must hold at v + b and at least one must fail at v - b. A centre that "
-             "moves after a side state joins is gated again. Side states that ranking dropped "
-             "must pass at the table's value at every grid point and at its upper bound at every "
-             "centre, or they join the grid. Where a centre misses, a probe along each axis, "
-             "judged the same way, decides which interval is split.")
+    intro = ("Each constraint is the least time, searched to 0.5 ps, at which the cell stores "
+             "the right value and every output's delay from the launching edge stays within 10% "
+             "of its delay with the other edge far away. Between a trial in time and a late one "
+             "the next trial lies where the delay push-out interpolates to that limit. Every "
+             "side state is searched at one grid point, and the largest there is searched at "
+             "every grid point. Each other side state gets one trial at the table's value at "
+             "each grid point, and one that fails is searched there, so the table holds the "
+             "largest side state at every point. At the centre of every cell of every table, off "
+             "the grid in both axes and in the last interval too, the side states are run "
+             "against the written table. In the first cell, where the tables bend most, the "
+             "largest side state is searched, every other one is tried at that direct value and "
+             "searched where it fails, and the largest is the direct value. Elsewhere, with v "
+             "the table's interpolation and b its bound (5% of v or 2 ps, with no floor), every "
+             "side state must hold at v + b, and at v - b the largest side state, then the "
+             "others in rank order, are run until one fails. Where a centre misses, a probe "
+             "along each axis, judged the same way, decides which interval is split.")
     lines = ["# Constraint tables", "", line, "", intro]
     summary = ["## Constraint tables", "", line, ""]
     if not results:
@@ -170,18 +182,20 @@ def write_reports(context, results, left_out, command):
                 size = f"{len(table['index_1'])}" + (f" x {len(table['index_2'])}"
                                                       if table["index_2"] else "")
                 rows.append([f"{item['pin']} {item['timing_type']} {item['related_pin']}",
-                             EDGE_TABLE[edge],
-                             f"{gate['kept']} of {len(item['side_states'][edge])}", size,
+                             EDGE_TABLE[edge], len(item["side_states"][edge]),
+                             gate["others_searched"], size,
                              gate["added"], gate["points"], gate["confirmed"],
                              f"{_ps(gate['error'])} of {_ps(gate['limit'])}", gate["trials"]])
         lines += ["", f"## {result['cell']} at {result['corner']}", "",
-                  "The tables are given below with their side states, index, the rounds that "
-                  "added points, the unseen points searched to 0.5 ps (the first cells' "
+                  "The tables are given below with their side states, the grid points where "
+                  "another side state than the largest failed its trial and was searched, the "
+                  "index, the rounds that added points, the unseen points searched (the first cells' "
                   "centres), those whose bound was confirmed by a run at each end (every other "
                   "cell's centre), the worst error of a searched point against its limit, and "
                   "the transients of the table's searches in this run (references aside; cached "
                   "sessions count zero).", ""]
-        lines += delay.markdown_table(["check", "table", "side states kept", "index",
+        lines += delay.markdown_table(["check", "table", "side states",
+                                       "grid points searched again", "index",
                                "rounds adding points", "unseen points searched",
                                "unseen bounds confirmed", "worst unseen error",
                                "search transients"], rows)
@@ -199,10 +213,11 @@ def write_reports(context, results, left_out, command):
         worst = worst_gate(gate for item in result["checks"] for gate in item["gate"].values())
         worst_rows.append([result["cell"], "n/a" if worst is None else
                            f"{_ps(worst['error'])} of {_ps(worst['limit'])}"])
-        cost.append([result["cell"], len(result["checks"]), result["searches"],
+        cost.append([result["cell"], len(result["checks"]), result["searches"], result["single"],
                      result["transients"], f"{result['cpu_s']:.1f} s"])
     if results:
-        table = delay.markdown_table(["cell", "checks", "searches", "transients", "ngspice CPU"], cost)
+        table = delay.markdown_table(["cell", "checks", "searches", "single trials",
+                                      "transients", "ngspice CPU"], cost)
         lines += ["", "The cost of each cell is given below (cached sessions count zero).", ""] + table
         summary += ["The cost of each characterised cell is given below (searches and transients "
                     "simulated in this run and their ngspice CPU; cached sessions count zero).",

@@ -2,135 +2,254 @@
 # gating.py      Constraint tables against direct searches between points
 # ----------------------------------------------------------------------------
 
+from dataclasses import dataclass, field
+
 from ..context import log
 from . import grid
-from .planning import ConstraintError, GateEntry, TablePlan
-from .searching import (HALF_WIDTH_NS, LOWER_PASSES, MISSED, RESOLUTION_NS, UPPER, fill,
+from .planning import ConstraintError, GateEntry
+from .searching import (ABOVE, HALF_WIDTH_NS, LOWER_PASSES, MISSED, RESOLUTION_NS, UPPER, fill,
                         point_text, run_searches)
 
 GATE_ROUNDS = 6
 MOVED_NS    = 1e-4              # a table value that moved more than this is gated again
 
 
+def above(value):
+    """Window of a side state that failed its trial at value: searched from there up."""
+    return (value, value + max(HALF_WIDTH_NS, grid.bound(value)), ABOVE)
+
+
+def trial_at(value):
+    """Window of one trial at exactly value."""
+    return (value - RESOLUTION_NS, value, UPPER)
+
+
 # ============================================================================
-# Side states that ranking dropped
+# Other side states at the grid points
 # ============================================================================
 
-def cover(context, plans, tag):
-    """Side states that ranking dropped must pass at the table's value at every grid point.
+def settle(context, plans, tag):
+    """Every other side state is tried once at the table's value of every grid point.
 
-    One run each, at the table's value; a side state that fails there joins the kept ones
-    and is searched over the whole grid, until none fails.
+    A side state that fails its trial is searched at that point, the table takes the
+    larger value, and the others are tried again at it, until every point is settled.
+    A table still unsettled after as many rounds as it has side states fails by name.
     """
-    for round_number in range(max(len(table.scenarios) for plan in plans
-                                  for table in plan.tables)):
+    tables = [(plan, table) for plan in plans for table in plan.tables]
+    rounds = max((len(table.scenarios) for _, table in tables), default=0)
+    for round_number in range(rounds + 1):
         wanted = []
-        for plan in plans:
-            for table in plan.tables:
-                if table.problems:
+        for plan, table in tables:
+            if table.problems or table.ranked is None:
+                continue
+            by_side = {}
+            for point in table.points():
+                value = table.value(point)
+                if value is None:
                     continue
-                for which in table.others:
-                    points = [point for point in table.points()
-                              if (which, point) not in table.covered]
-                    windows = {point: (table.value(point) - RESOLUTION_NS, table.value(point),
-                                       UPPER) for point in points}
-                    if points:
-                        wanted.append((plan, table, which, points, windows))
+                for which in table.unverified(point):
+                    by_side.setdefault(which, {})[point] = trial_at(value)
+            wanted += [(plan, table, which, list(windows), windows)
+                       for which, windows in sorted(by_side.items())]
         if not wanted:
             return
-        joined = set()
-        cells = {id(table): plan.cell for plan in plans for table in plan.tables}
-        for table, which, point, value in run_gate(context, wanted, f"{tag}_{round_number}"):
-            table.covered.add((which, point))
-            if value == MISSED and (id(table), which) not in joined:
-                joined.add((id(table), which))
-                table.kept = sorted(table.running + [which])
-                log(f"constraint {cells[id(table)]} {table.name}: side state "
-                    f"{table.scenarios[which].label} exceeds the table at {point_text(point)} "
-                    "and joins the grid")
-        if not joined:
+        if round_number == rounds:
+            break
+        failed = {}
+        tried = {(id(table), which): windows for _, table, which, _, windows in wanted}
+        for table, which, point, verdict in run_gate(context, wanted, f"{tag}_{round_number}"):
+            value = tried[(id(table), which)][point][1]
+            if verdict is None:
+                table.passed[(which, point)] = value
+            elif verdict == MISSED:
+                failed.setdefault((id(table), which), {})[point] = above(value)
+            else:
+                table.problems.append(f"{table.name} at {point_text(point)}: trial of "
+                                      f"{table.scenarios[which].label} gave {verdict}")
+        owners = {id(table): (plan, table) for plan, table in tables}
+        searches = []
+        for (key, which), windows in sorted(failed.items(), key=lambda item: item[0][1]):
+            plan, table = owners[key]
+            searches.append((plan, table, which, list(windows), windows))
+            log(f"constraint {plan.cell} {table.name}: side state "
+                f"{table.scenarios[which].label} fails at the table's value at "
+                f"{'; '.join(point_text(point) for point in windows)} and is searched there")
+        run_searches(context, searches, f"{tag}_{round_number}_above")
+    for plan, table in tables:
+        unsettled = table.settled()
+        if unsettled and not table.problems:
+            table.problems.append(f"{table.name}: still unsettled after {rounds} rounds: "
+                                  + "; ".join(unsettled))
+
+
+# ============================================================================
+# Evidence at unseen points
+# ============================================================================
+
+@dataclass
+class Evidence:
+    """Runs of every side state at one unseen point of a table.
+
+    A searched point gathers numbers: the top side state's search, then one trial of
+    every other at the largest number so far, and a search of each that fails. A
+    confirmed point gathers verdicts at the ends of the band of direct values that the
+    written table's value v meets (grid.band): every side state at its upper end, and at
+    its lower end the top one first, then the others in rank order until one fails.
+    """
+    table: object
+    point: tuple
+    searched: bool
+    value: float                # the table's interpolation when gated
+    numbers: dict = field(default_factory=dict)     # side state -> ns
+    passes: dict = field(default_factory=dict)      # side state -> ns it passed at
+    upper: dict = field(default_factory=dict)       # side state -> held at v + b
+    lower: dict = field(default_factory=dict)       # side state -> held at v - b
+    searching: dict = field(default_factory=dict)   # side state -> window of its next search
+
+    @property
+    def band(self):
+        return grid.band(self.value)
+
+    def direct(self):
+        return max(self.numbers.values()) if self.numbers else None
+
+    def wanted(self):
+        """(side state, window) of the next runs; empty when the point is decided."""
+        ranked, top = self.table.ranked, self.table.top
+        if self.searched:
+            if top not in self.numbers:
+                return [(top, self.searching.get(top) or own_window(self.table, top,
+                                                                   self.point))]
+            if self.searching:
+                return sorted(self.searching.items())
+            direct = self.direct()
+            return [(which, trial_at(direct)) for which in ranked
+                    if which not in self.numbers and self.passes.get(which) != direct]
+        low, high = self.band
+        unrun = [which for which in ranked if which not in self.upper]
+        if unrun:
+            return [(which, (low, high, True) if which == top else trial_at(high))
+                    for which in unrun]
+        if not all(self.upper.values()) or not all(self.lower.values()):
+            return []
+        following = [which for which in ranked if which not in self.lower]
+        return [(following[0], trial_at(low))] if following else []
+
+    def absorb(self, which, window, result):
+        """One side state's result at this point, for the window it was run in."""
+        kind = window[2]
+        if self.searched:
+            if kind in (False, ABOVE):
+                self.searching.pop(which, None)
+                self.numbers[which] = result
+            elif result is None:
+                self.passes[which] = window[1]
+            elif result == MISSED:
+                self.searching[which] = above(window[1])
+            else:
+                raise ConstraintError(f"{self.table.name} at {point_text(self.point)}: "
+                                      f"unknown verdict {result}")
             return
-        fill(context, plans, f"{tag}_join{round_number}")
-
-
-# ============================================================================
-# Windows and verdicts at unseen points
-# ============================================================================
-
-def windows(table, which, points, confirmed):
-    """Windows of one kept side state at unseen points.
-
-    A point to confirm lies on the written table's interpolation v, with the bound b
-    (5% or 2 ps of v) on each side and no floor. A searched point is centred on the side
-    state's own interpolation; its window may keep a floor, because the search widens it
-    where an end does not hold and the number found is judged against the bound.
-    """
-    own = TablePlan(table.check, table.edge, [table.scenarios[which]], table.index_1,
-                    table.index_2, {0: table.values[which]})
-    found = {}
-    for point in points:
-        if confirmed(point):
-            centre = table.lookup(point)
-            half = grid.bound(centre)
+        if kind is True:
+            if result not in (None, MISSED, LOWER_PASSES):
+                raise ConstraintError(f"{self.table.name} at {point_text(self.point)}: "
+                                      f"unknown verdict {result}")
+            self.upper[which] = result != MISSED
+            if result != MISSED:
+                self.lower[which] = result == LOWER_PASSES
+        elif result not in (None, MISSED):
+            raise ConstraintError(f"{self.table.name} at {point_text(self.point)}: "
+                                  f"unknown verdict {result}")
+        elif which not in self.upper:
+            self.upper[which] = result is None
         else:
-            centre = own.lookup(point)
-            half = max(HALF_WIDTH_NS, grid.bound(centre))
-        found[point] = (centre - half, centre + half, confirmed(point))
-    return found
+            self.lower[which] = result is None
+
+    def entry(self):
+        """GateEntry of the decided point.
+
+        A searched point is missed where its direct value lies outside the table's
+        bound. A confirmed one is missed where a side state fails at v + b, or where
+        every side state holds at v - b too, because then the table is high.
+        """
+        if self.wanted():
+            raise ConstraintError(f"{self.table.name} at {point_text(self.point)}: "
+                                  "runs still wanted")
+        if self.searched:
+            direct = self.direct()
+            return GateEntry(direct, self.value, grid.bound(direct),
+                             not grid.within(self.value, direct))
+        if set(self.upper) != set(self.table.ranked):
+            raise ConstraintError(f"{self.table.name} at {point_text(self.point)}: results "
+                                  f"for side states {sorted(self.upper)}, expected "
+                                  f"{sorted(self.table.ranked)}")
+        missed = not all(self.upper.values()) or (
+            len(self.lower) == len(self.upper) and all(self.lower.values()))
+        return GateEntry(None, self.value, grid.bound(self.value), missed)
 
 
+def own_window(table, which, point):
+    """Search window of a side state at an unseen point, centred on its own table."""
+    own = type(table)(table.check, table.edge, [table.scenarios[which]], table.index_1,
+                      table.index_2, {0: table.values[which]})
+    centre = own.lookup(point)
+    half = max(HALF_WIDTH_NS, grid.bound(centre))
+    return (centre - half, centre + half, False)
 
-def upper_windows(table, points):
-    """Side states that ranking dropped: one run each at the table's upper bound."""
-    found = {}
-    for point in points:
-        top = table.lookup(point) + grid.bound(table.lookup(point))
-        found[point] = (top - RESOLUTION_NS, top, UPPER)
-    return found
 
+def gather(context, items, tag):
+    """Evidence of every (plan, table, point, searched) item, run in rounds of sessions
+    until each point is decided; the table's values are left as they were.
 
-def verdict(table, point, found):
-    """GateEntry of one unseen point from the kept side states' results there.
-
-    A searched point holds numbers: the slowest is the direct value, which the table must
-    meet within 5% or 2 ps. A confirmed point holds the verdicts of its bound: every kept
-    side state must hold at v + b, and at least one must fail at v - b, because the table
-    holds the largest side state and a lower one may pass below it.
+    A table with a problem (a run that failed) gets no more runs, and its points are left
+    out of the result; a point still undecided after the last round fails its table.
     """
-    value = table.lookup(point)
-    running = tuple(table.running)
-    if set(found) != set(running):
-        raise ConstraintError(f"{table.name} at {point_text(point)}: results for side states "
-                         f"{sorted(found)}, kept {list(running)}")
-    numbers = [item for item in found.values() if isinstance(item, float)]
-    if numbers and len(numbers) == len(found):
-        direct = max(numbers)
-        limit = grid.bound(direct)
-        return GateEntry(direct, value, limit, running, not grid.within(value, direct))
-    if numbers:
-        raise ConstraintError(f"{table.name} at {point_text(point)}: searched and confirmed "
-                         "results mixed")
-    unknown = [item for item in found.values() if item not in (None, MISSED, LOWER_PASSES)]
-    if unknown:
-        raise ConstraintError(f"{table.name} at {point_text(point)}: unknown verdicts {unknown}")
-    missed = (any(item == MISSED for item in found.values())
-              or all(item == LOWER_PASSES for item in found.values()))
-    return GateEntry(None, value, grid.bound(value), running, missed)
+    evidence = [(plan, Evidence(table, point, searched, table.lookup(point)))
+                for plan, table, point, searched in items]
+    rounds = 2 * max((len(item.table.scenarios) for _, item in evidence), default=0) + 2
+    for round_number in range(rounds):
+        by_side = {}
+        for plan, item in evidence:
+            if item.table.problems:
+                continue
+            for which, window in item.wanted():
+                key = (id(item.table), which)
+                entry = by_side.setdefault(key, (plan, item.table, which, {}, {}))
+                entry[3][item.point] = window
+                entry[4][item.point] = item
+        if not by_side:
+            break
+        wanted = [(plan, table, which, list(windows), windows)
+                  for plan, table, which, windows, _ in by_side.values()]
+        for table, which, point, result in run_gate(context, wanted, f"{tag}_{round_number}"):
+            _, _, _, windows, owners = by_side[(id(table), which)]
+            try:
+                owners[point].absorb(which, windows[point], result)
+            except ConstraintError as error:
+                table.problems.append(str(error))
+    found = {}
+    for _, item in evidence:
+        if item.table.problems:
+            continue
+        if item.wanted():
+            item.table.problems.append(f"{item.table.name} at {point_text(item.point)}: "
+                                       f"undecided after {rounds} rounds of gate runs")
+            continue
+        found[(id(item.table), item.point)] = item
+    return found
 
 
 def stale(table, point, entry):
-    """An entry that no longer judges the table: a confirmed bound whose value moved, or
-    a searched point whose kept side states changed."""
+    """A confirmed bound whose table value moved since it was gated."""
     if entry.direct is None:
         return abs(table.lookup(point) - entry.table) > MOVED_NS
-    return tuple(table.running) != entry.running
+    return False
 
 
 def refreshed(table, point, entry):
     """A searched entry held against the table as it is now."""
     value = table.lookup(point)
-    return GateEntry(entry.direct, value, entry.limit, entry.running,
-                     not grid.within(value, entry.direct))
+    return GateEntry(entry.direct, value, entry.limit, not grid.within(value, entry.direct))
 
 
 # ============================================================================
@@ -138,52 +257,35 @@ def refreshed(table, point, entry):
 # ============================================================================
 
 def check_and_refine(context, plans):
-    """Direct searches at unseen points against each table; points added where one misses.
+    """Direct runs at unseen points against each table; points added where one misses.
 
     Every centre is gated in a round. A centre whose entry went stale (the table moved
-    there after a side state joined) is gated again in the next round, and one still
-    stale or ungated after the last round fails its table by name.
+    there) is gated again in the next round, and one still stale or ungated after the
+    last round fails its table by name.
     """
     pending = {id(table): (plan, table, table.gate_points()) for plan in plans
                for table in plan.tables}
     for round_number in range(GATE_ROUNDS + 1):
         last = round_number == GATE_ROUNDS
-        wanted = []
+        items = [(plan, table, point, table.searched(point))
+                 for plan, table, points in pending.values() if not table.problems
+                 for point in points]
+        found = gather(context, items, f"gate{round_number}")
+
+        # Verdicts
+        splits = []
         for plan, table, points in pending.values():
             if table.problems:
                 continue
-            for which in table.running:
-                wanted.append((plan, table, which, points,
-                               windows(table, which, points,
-                                       lambda point, table=table: not table.searched(point))))
-            for which in table.others:
-                wanted.append((plan, table, which, points, upper_windows(table, points)))
-        direct, dropped = {}, {}
-        for table, which, point, value in run_gate(context, wanted, f"gate{round_number}"):
-            if which in table.running:
-                direct.setdefault((id(table), point), {})[which] = value
-            elif value == MISSED:
-                dropped.setdefault(id(table), set()).add(which)
-
-        # Verdicts of tables whose side states stayed below
-        splits = []
-        for plan, table, points in pending.values():
-            if table.problems or dropped.get(id(table)):
-                continue
             misses = []
             for point in points:
-                found = direct.get((id(table), point), {})
-                if set(found) != set(table.running):
-                    table.problems.append(f"{table.name} at {point_text(point)}: no gate "
-                                          "result for every kept side state")
-                    continue
-                table.gate[point] = verdict(table, point, found)
+                table.gate[point] = found[(id(table), point)].entry()
                 if table.gate[point].missed:
                     misses.append(point)
 
             # Earlier searched points against the table now
             for point, entry in list(table.gate.items()):
-                if point in points or entry.direct is None or stale(table, point, entry):
+                if point in points or entry.direct is None:
                     continue
                 table.gate[point] = refreshed(table, point, entry)
                 if table.gate[point].missed:
@@ -193,23 +295,7 @@ def check_and_refine(context, plans):
             elif misses:
                 table.problems += [_miss_text(table, point) for point in misses]
 
-        # Joined side states: the whole table again
         following = {}
-        for plan, table, points in pending.values():
-            if not dropped.get(id(table)):
-                continue
-            table.kept = sorted(set(table.running) | dropped[id(table)])
-            table.gate = {}
-            log(f"constraint {plan.cell} {table.name}: {len(dropped[id(table)])} side "
-                "state(s) above the table between its points join the grid")
-            if last:
-                table.problems.append(f"{table.name}: side states joined in the last round "
-                                      "and were not gated")
-            following[id(table)] = (plan, table, table.gate_points())
-        if dropped:
-            fill(context, plans, f"joined{round_number}")
-            cover(context, plans, f"joined_cover{round_number}")
-
         if splits:
             axes = probe_axes(context, splits, round_number)
             for plan, table, misses in splits:
@@ -227,7 +313,7 @@ def check_and_refine(context, plans):
                 following[id(table)] = (plan, table, [
                     point for point in table.gate_points() if not _old_gate(point, old_1, old_2)])
             fill(context, plans, f"refine{round_number}")
-            cover(context, plans, f"cover{round_number}")
+            settle(context, plans, f"settle{round_number}")
 
         # Moved centres
         for plan in plans:
@@ -269,7 +355,7 @@ def probe_axes(context, splits, round_number):
     neither misses, the bend lies across the cell and both are split. A pulse width's one
     index is always split.
     """
-    wanted, probes = [], {}
+    items, probes = [], {}
     for plan, table, misses in splits:
         if table.index_2 is None:
             for point in misses:
@@ -281,13 +367,8 @@ def probe_axes(context, splits, round_number):
             probes[(id(table), (first, second))] = ((first, low_2), (low_1, second))
         points = sorted({probe for (key, _), pair in probes.items() if key == id(table) and pair
                          for probe in pair})
-        for which in table.running:
-            wanted.append((plan, table, which, points,
-                           windows(table, which, points, lambda point: True)))
-    found = {}
-    for table, which, point, value in run_gate(context, wanted, f"axis{round_number}"):
-        found.setdefault((id(table), point), {})[which] = value
-    tables = {id(table): table for _, table, _ in splits}
+        items += [(plan, table, point, False) for point in points]
+    found = gather(context, items, f"axis{round_number}")
     axes = {}
     for (key, point), pair in probes.items():
         if pair is None:
@@ -295,12 +376,12 @@ def probe_axes(context, splits, round_number):
             continue
         missed = []
         for probe in pair:
-            results = found.get((key, probe), {})
-            if set(results) != set(tables[key].running):
+            evidence = found.get((key, probe))
+            if evidence is None:
                 # A probe without every result says nothing: split both axes
                 missed.append(True)
                 continue
-            missed.append(verdict(tables[key], probe, results).missed)
+            missed.append(evidence.entry().missed)
         axes[(key, point)] = (missed[0] or not missed[1], missed[1] or not missed[0])
     return axes
 
@@ -330,7 +411,7 @@ def finish(plans):
                     continue
 
                 # A searched point whose cell was split is still an unseen point
-                if entry.direct is None or stale(table, point, entry):
+                if entry.direct is None:
                     del table.gate[point]
                     continue
                 table.gate[point] = refreshed(table, point, table.gate[point])
@@ -360,7 +441,7 @@ def _old_gate(point, index_1, index_2):
 
 
 def run_gate(context, wanted, tag):
-    """Gate searches must not enter the table's values: their points are off the grid."""
+    """Runs that must not enter the table's values: off the grid, or single trials."""
     saved = [(table, which, dict(table.values.get(which, {}))) for _, table, which, _, _ in wanted]
     found = run_searches(context, wanted, tag)
     for table, which, values in saved:

@@ -22,6 +22,20 @@ def within(table_value, direct):
     return abs(table_value - direct) <= bound(direct)
 
 
+def band(table_value):
+    """Least and greatest direct values that the table's value meets within their bound.
+
+    The bound belongs to the direct value, so the band is not symmetric: where 5% governs
+    it runs from v / 1.05 to v / 0.95 for a positive v. Each end is one of the four values
+    at which the bound is met with equality.
+    """
+    candidates = [table_value - ABSOLUTE, table_value + ABSOLUTE]
+    candidates += [table_value / (1 + RELATIVE), table_value / (1 - RELATIVE)]
+    inside = [value for value in candidates
+              if abs(table_value - value) <= bound(value) * (1 + 1e-12)]
+    return min(inside), max(inside)
+
+
 @dataclass
 class Table:
     """Values over (index_1, index_2), as Liberty's values group holds them."""

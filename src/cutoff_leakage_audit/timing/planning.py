@@ -258,13 +258,13 @@ def gate_scenario(network, cell_states, check, edge, gate, start, pair, middle, 
 class GateEntry:
     """One unseen point of a table as last gated.
 
-    A searched point has the slowest kept side state's direct value; a confirmed one has
-    none, its bound having been run at both ends around the table's value then.
+    A searched point has the direct value, the largest over the side states; a
+    confirmed one has none, its bound having been run at both ends around the table's
+    value then.
     """
     direct: float | None
     table: float                # the table's interpolation when it was gated
     limit: float                # 5% or 2 ps: of the direct value, or of the table's
-    running: tuple              # side states kept when it was gated
     missed: bool = False
 
     @property
@@ -274,18 +274,23 @@ class GateEntry:
 
 @dataclass
 class TablePlan:
-    """One constraint table: the slowest of its side states at every point."""
+    """One constraint table: the largest of its side states at every point.
+
+    The side state with the largest value at the ranking point (the top one) is
+    searched at every grid point. Every other side state has one trial at the table's
+    value there, which it must pass, or a search of its own where it failed one.
+    """
     check: Check
     edge: str
     scenarios: list
     index_1: list
     index_2: list | None        # None for a pulse width's one index
-    values: dict = field(default_factory=dict)      # scenario number -> {point: ns}
+    values: dict = field(default_factory=dict)      # side state -> {point: ns}, searched
+    passed: dict = field(default_factory=dict)      # (side state, point) -> ns it passed at
     gate: dict = field(default_factory=dict)        # point -> GateEntry
     problems: list = field(default_factory=list)
     added: int = 0
-    kept: list | None = None    # side states run over the grid; all where None
-    covered: set = field(default_factory=set)       # (side state, point) held below the table
+    order: list | None = None   # side states by value at the ranking point, largest first
     trials: int = 0             # transients of its searches in this run, references aside
     pulse_rejects: list = field(default_factory=list)   # failed by a gate's pulse alone
 
@@ -299,39 +304,55 @@ class TablePlan:
         return [(first, second) for first in self.index_1 for second in self.index_2]
 
     @property
-    def running(self):
-        return list(range(len(self.scenarios))) if self.kept is None else self.kept
+    def ranked(self):
+        """Every side state, the top one first."""
+        if self.order is not None:
+            return list(self.order)
+        if len(self.scenarios) == 1:
+            return [0]
+        return None
+
+    @property
+    def top(self):
+        ranked = self.ranked
+        return None if ranked is None else ranked[0]
 
     def value(self, point):
-        found = [self.values.get(number, {}).get(point) for number in self.running]
-        if any(item is None for item in found):
+        """Largest searched value at a grid point, or None before the top one's search."""
+        if self.top is None or point not in self.values.get(self.top, {}):
             return None
-        return max(found)
+        return max(found[point] for found in self.values.values() if point in found)
+
+    def unverified(self, point):
+        """Side states with neither a search nor a passing trial at the table's value."""
+        value = self.value(point)
+        return [which for which in self.ranked if point not in self.values.get(which, {})
+                and self.passed.get((which, point)) != value]
 
     def table(self):
-        """grid.Table of the slowest side state; a pulse width's one index is doubled."""
+        """grid.Table of the largest side state; a pulse width's one index is doubled."""
+        for point in self.points():
+            if self.value(point) is None:
+                raise ConstraintError(f"{self.name}: a point has no number")
         if self.index_2 is None:
             row = [self.value(point) for point in self.points()]
-            if any(item is None for item in row):
-                raise ConstraintError(f"{self.name}: a point has no number")
             return grid.Table(list(self.index_1), [0.0, 1.0], [[item, item] for item in row])
-        rows = []
-        for first in self.index_1:
-            row = [self.value((first, second)) for second in self.index_2]
-            if any(item is None for item in row):
-                raise ConstraintError(f"{self.name}: a point has no number")
-            rows.append(row)
+        rows = [[self.value((first, second)) for second in self.index_2]
+                for first in self.index_1]
         return grid.Table(list(self.index_1), list(self.index_2), rows)
+
+    def settled(self):
+        """Grid points where a side state has neither a search nor a passing trial at the
+        table's value, by name; an empty list where every point is settled."""
+        return [f"{self.scenarios[which].label} at {', '.join(f'{value:g}' for value in point if value is not None)}"
+                for point in self.points() if self.value(point) is not None
+                for which in self.unverified(point)]
 
     def lookup(self, point):
         return self.table().lookup(point[0], 0.0 if point[1] is None else point[1])
 
     def rank_point(self):
         return (self.index_1[1], None if self.index_2 is None else self.index_2[1])
-
-    @property
-    def others(self):
-        return [which for which in range(len(self.scenarios)) if which not in self.running]
 
     def gate_points(self):
         """Unseen points: the centre of every cell, off the grid in both axes and in the
@@ -362,6 +383,7 @@ class CellPlan:
     transients: int = 0
     cpu_s: float = 0.0
     searches: int = 0
+    single: int = 0             # points judged by one trial or a bound's two ends
 
 
 def check_template(template, pulse, where):
@@ -416,9 +438,6 @@ def plan_cell(context, cell, corner):
                     skipped, used)
 
 
-RANK_MARGIN = 0.03
-
-
 def ranking_requests(plans):
     """Searches that rank side states: every side state of a table with more than one, at
     the second point of each index."""
@@ -432,7 +451,7 @@ def ranking_requests(plans):
 
 
 def apply_ranking(plans):
-    """Side states kept for the grid: within 3% or 2 ps of the largest at the ranking point."""
+    """Side states of each table in order of their value at the ranking point."""
     for plan in plans:
         for table in plan.tables:
             if len(table.scenarios) < 2:
@@ -442,12 +461,9 @@ def apply_ranking(plans):
                      for which in range(len(table.scenarios))}
             if any(value is None for value in found.values()):
                 continue
-            table.kept = keep(found)
+            table.order = rank(found)
 
 
-def keep(found):
-    """Side states within 3% or 2 ps of the largest value, by number."""
-    top = max(found.values())
-    return sorted(which for which, value in found.items()
-                  if value >= top - max(grid.ABSOLUTE, RANK_MARGIN * abs(top)))
-
+def rank(found):
+    """Side-state numbers by value, largest first; equal values by number."""
+    return sorted(found, key=lambda which: (-found[which], which))

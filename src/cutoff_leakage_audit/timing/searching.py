@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import re
 
 from .. import kit as kitmod
@@ -10,14 +11,16 @@ from .. import session
 from . import delay, grid
 from .planning import PULSE, BracketError, ConstraintError
 
-RECORD = "constraint record 7"
+RECORD = "constraint record 8"
 
 # Pass criterion: output delay pushed out by at most 10%
 PUSHOUT = 0.10
 
 # Search limits
 RESOLUTION_NS  = 0.0005
-MAX_HALVINGS   = 24
+MAX_STEPS      = 24
+SAME_SIDE      = 2              # steps moving one end before the window is halved
+NUDGE          = 0.25           # share of the resolution a trial lies past the interpolation
 WIDENINGS      = 3
 HALF_WIDTH_NS  = 0.008          # least half-width of a predicted window
 HALF_SHARE     = 0.10           # and this share of the step from the nearest result
@@ -26,6 +29,7 @@ PULSE_FLOOR_NS = 0.001          # a pulse is never narrower than this
 MISSED         = "missed"       # a bound whose upper end did not hold
 LOWER_PASSES   = "lower passes" # a bound whose lower end held too
 UPPER          = "upper"        # a window to run at its upper end alone
+ABOVE          = "above"        # a window whose lower end already failed, searched from it
 
 # Trial transient
 PAD_NS        = 0.05            # before the first ramp starts
@@ -250,10 +254,17 @@ def read_measures(lines, sent):
 
 
 def judge(scenario, measured, missing, times, refs, vdd, conventions):
-    """True where the trial stored the right value in time; the reason where not.
+    """Verdict, reason and measures of one trial.
 
+    The measures map each output to (measure, limit): the delay push-out and 10% of
+    the reference delay for an output the launching edge moves, and the excursion toward
+    the other rail and half the swing for one that must not move. A trial passes where
+    every measure is within its limit, every output stores the right value and a clock
+    gate's pulse holds. The measures are given where only a limit failed, or none did,
+    and are None for a wrong value, an output that did not move or a failed pulse.
     A garbled or incomplete set of measures raises ConstraintError.
     """
+    measures, failed = {}, None
     for pin, level in scenario.final.items():
         safe = _safe(pin)
         name = f"f_{safe}"
@@ -264,23 +275,30 @@ def judge(scenario, measured, missing, times, refs, vdd, conventions):
         if pin in scenario.changing:
             name = f"x_{safe}"
             if name in missing:
-                return False, f"{pin} did not move"
+                return False, f"{pin} did not move", None
             if name not in measured:
                 raise ConstraintError(f"no value of {name} was printed")
-            late = (measured[name] * 1e9 - times["launch"]) - (1 + PUSHOUT) * refs[pin]
-            if late > 0:
-                return False, f"{pin} {late * 1000:.2f} ps late"
+            delay = measured[name] * 1e9 - times["launch"]
+            measures[pin] = (delay - refs[pin], PUSHOUT * refs[pin])
+            if measures[pin][0] > measures[pin][1] and failed is None:
+                failed = f"{pin} {(measures[pin][0] - measures[pin][1]) * 1000:.2f} ps late"
         else:
             name = f"m_{safe}"
             if name not in measured:
                 raise ConstraintError(f"no value of {name} was printed")
-            if (measured[name] > threshold) != bool(level):
-                return False, f"{pin} was disturbed"
+            extreme = measured[name]
+            measures[pin] = (vdd - extreme, vdd - threshold) if level else (extreme, threshold)
+            if (extreme > threshold) != bool(level) and failed is None:
+                failed = f"{pin} was disturbed"
         if (measured[f"f_{safe}"] > threshold) != bool(level):
-            return False, f"{pin} stored the wrong value"
+            return False, f"{pin} stored the wrong value", None
     if scenario.cycle:
-        return judge_pulse(scenario.cycle, measured, missing, refs, vdd)
-    return True, "stored in time"
+        verdict, reason = judge_pulse(scenario.cycle, measured, missing, refs, vdd)
+        if not verdict:
+            return verdict, reason, None
+    if failed:
+        return False, failed, measures
+    return True, "stored in time", measures
 
 
 def judge_pulse(cycle, measured, missing, refs, vdd):
@@ -314,54 +332,120 @@ def judge_pulse(cycle, measured, missing, refs, vdd):
 # Search
 # ============================================================================
 
-def search(trial, low, high, floor=None, resolution=RESOLUTION_NS, halvings=MAX_HALVINGS,
-           widenings=WIDENINGS):
-    """Least passing x, to resolution, by bisection of a confirmed window.
+def outcome(result):
+    """(verdict, push-outs) of a trial that returns either, or a bare verdict."""
+    if isinstance(result, tuple):
+        return bool(result[0]), result[1]
+    return bool(result), None
 
-    trial(x) is True where the cell passes; passing is taken to hold for every
-    larger x. Returns (value, trials). The window's ends are run first: an end
-    that does not hold moves outward, four times the width each time, and
-    after `widenings` moves the search fails by name.
+
+def interpolate(low, low_pushes, high, high_pushes):
+    """x at which the binding output's measure reaches its limit, or None.
+
+    Each output past its limit at the failing end is placed on the line between the two
+    ends, in the logarithm of its measure (a delay push-out or an excursion) where both
+    are positive, since near the limit it falls about exponentially with x, and in the
+    measure itself elsewhere. The binding output is the one with the largest x.
+    """
+    if not low_pushes or not high_pushes:
+        return None
+    roots = []
+    for pin, (push_high, limit) in high_pushes.items():
+        if pin not in low_pushes:
+            return None
+        push_low = low_pushes[pin][0]
+        if push_low <= limit:
+            continue
+        if push_low > 0 and push_high > 0 and limit > 0:
+            first, second, target = math.log(push_low), math.log(push_high), math.log(limit)
+        else:
+            first, second, target = push_low, push_high, limit
+        if first == second:
+            return None
+        roots.append(low + (first - target) * (high - low) / (first - second))
+    return max(roots) if roots else None
+
+
+def search(trial, low, high, floor=None, resolution=RESOLUTION_NS, steps=MAX_STEPS,
+           widenings=WIDENINGS, low_failed=False):
+    """Least passing x, to resolution, in a confirmed window.
+
+    trial(x) is True where the cell passes (or gives (verdict, push-outs), see judge);
+    passing is taken to hold for every larger x. The window's ends are run first: an
+    end that does not hold moves outward, four times the width each time, and after
+    `widenings` moves the search fails by name. low_failed says that the lower end has
+    failed already and is not run again.
+
+    Between a passing end and one that failed a limit alone (a late or a disturbed
+    output), the next trial is placed where the measure interpolates to its limit, a
+    quarter of the resolution past it away from the end that moved last, so that the
+    window closes from both sides. The window is halved instead where an end has no
+    measures (a wrong value, an output that did not move, a failed pulse), where the
+    interpolation lands outside, and after two steps that moved the same end.
+    Returns (value, runs).
     """
     runs = []
 
     def run(x):
-        verdict = trial(x)
+        verdict, pushes = outcome(trial(x))
         runs.append((x, verdict))
-        return verdict
+        return verdict, pushes
 
     if not high > low:
         raise ConstraintError(f"window {low:g} to {high:g} is empty")
     width = high - low
     moved = 0
-    low_failed = False
-    while not run(high):
+    low_pushes = None
+    while True:
+        passed, high_pushes = run(high)
+        if passed:
+            break
         if moved == widenings:
             raise BracketError(f"the upper end {high * 1000:.2f} ps still fails after "
                                f"{widenings} widenings")
-        low, high, moved, width = high, high + 4 * width, moved + 1, 4 * width
+        low, low_pushes = high, high_pushes
+        high, moved, width = high + 4 * width, moved + 1, 4 * width
         low_failed = True
 
     # A failed upper end is the new lower end, and is not run again
     moved = 0
-    while not low_failed and run(low):
+    while not low_failed:
+        passed, pushes = run(low)
+        if not passed:
+            low_pushes = pushes
+            break
         if moved == widenings or (floor is not None and low <= floor):
             raise BracketError(f"the lower end {low * 1000:.2f} ps still passes after "
                                f"{moved} widenings")
-        high, low, moved, width = low, low - 4 * width, moved + 1, 4 * width
+        high, high_pushes = low, pushes
+        low, moved, width = low - 4 * width, moved + 1, 4 * width
         if floor is not None:
             low = max(low, floor)
-    for _ in range(halvings):
+
+    last, same = None, 0
+    for _ in range(steps):
         if high - low <= resolution:
             return high, runs
-        middle = (low + high) / 2
-        if run(middle):
-            high = middle
+        x = None
+        if same < SAME_SIDE:
+            x = interpolate(low, low_pushes, high, high_pushes)
+            if x is not None and last is not None:
+                x += NUDGE * resolution if last == "low" else -NUDGE * resolution
+            if x is not None and not low < x < high:
+                x = None
+        if x is None:
+            x, same = (low + high) / 2, 0
+        passed, pushes = run(x)
+        side = "high" if passed else "low"
+        if passed:
+            high, high_pushes = x, pushes
         else:
-            low = middle
+            low, low_pushes = x, pushes
+        same = same + 1 if side == last else 1
+        last = side
     if high - low <= resolution:
         return high, runs
-    raise ConstraintError(f"{halvings} halvings left {(high - low) * 1000:.2f} ps, "
+    raise ConstraintError(f"{steps} steps left {(high - low) * 1000:.2f} ps, "
                           f"more than {resolution * 1000:g} ps")
 
 
@@ -541,7 +625,8 @@ def search_key(deck, job):
             "index": [job["index_1"], job["index_2"]],
             "windows": sorted([list(point), list(window)]
                               for point, window in job.get("windows", {}).items()),
-            "settings": [PUSHOUT, RESOLUTION_NS, MAX_HALVINGS, WIDENINGS, HALF_WIDTH_NS,
+            "settings": [PUSHOUT, RESOLUTION_NS, MAX_STEPS, SAME_SIDE, NUDGE, PULSE_FLOOR_NS,
+                         WIDENINGS, HALF_WIDTH_NS,
                          HALF_SHARE, EDGE_SHARE, PAD_NS, SETTLE_NS, STAY_NS, REF_WINDOW_NS, MAX_STEP_PS,
                          LOAD_PF]}
     if scenario.cycle:
@@ -635,10 +720,11 @@ def _search_point(pipe, job, point, ramps, ref, nodes, known):
         job["transients"] += 1
         if error:
             raise ConstraintError(f"trial at {x * 1000:.2f} ps: {error}")
-        verdict, reason = judge(scenario, values, missing, times, ref, corner.vdd, conventions)
+        verdict, reason, pushes = judge(scenario, values, missing, times, ref, corner.vdd,
+                                        conventions)
         if reason.startswith(PULSE_REASON):
             job["pulse_rejects"].append(x)
-        return verdict
+        return verdict, pushes
 
     return resolve(trial, job, point, ramps, known)
 
@@ -661,6 +747,8 @@ def resolve(trial, job, point, ramps, known):
     else:
         window, confirm = window[:2], window[2]
     floor = PULSE_FLOOR_NS if scenario.check.timing_type in PULSE else None
+    if confirm == ABOVE:
+        return search(trial, window[0], window[1], floor, low_failed=True)
     if confirm:
         return decide(trial, window, confirm)
     low = window[0] if floor is None else max(window[0], floor)
@@ -673,12 +761,12 @@ def decide(trial, window, confirm):
     end fails. UPPER runs the upper end alone. The lower end is run exactly where it lies,
     with no floor, because the bound is the gate's own."""
     low, high = window
-    verdicts = [trial(high)]
+    verdicts = [outcome(trial(high))[0]]
     if not verdicts[0]:
         return MISSED, verdicts
     if confirm == UPPER:
         return None, verdicts
-    verdicts.append(trial(low))
+    verdicts.append(outcome(trial(low))[0])
     return (LOWER_PASSES if verdicts[1] else None), verdicts
 
 
@@ -687,7 +775,11 @@ def decide(trial, window, confirm):
 # ============================================================================
 
 def run_searches(context, wanted, tag):
-    """wanted: (plan, table, scenario number, points, windows); results go into the tables."""
+    """wanted: (plan, table, scenario number, points, windows); results go into the tables.
+
+    A point whose window is a bound or a single trial counts as a trial, any other as a
+    search.
+    """
     version = kitmod.kit_version(context.root)
     jobs = []
     for number, (plan, table, which, points, windows) in enumerate(wanted):
@@ -698,14 +790,18 @@ def run_searches(context, wanted, tag):
                      "known": dict(table.values.get(which, {})), "points": [list(p) for p in points],
                      "windows": windows, "tag": f"constraint_{tag}_{number}"})
     found = []
-    for (plan, table, which, points, _), result in zip(wanted, session.run_pool(characterise, jobs,
-                                                                               context.jobs)):
+    for (plan, table, which, points, windows), result in zip(
+            wanted, session.run_pool(characterise, jobs, context.jobs)):
         if not result.get("cached"):
             plan.transients += result["transients"]
             plan.cpu_s += result["cpu_s"]
-        plan.searches += len(result["searches"])
-        if not result.get("cached"):
             table.trials += sum(item["trials"] for item in result["searches"])
+        for item in result["searches"]:
+            window = windows.get(tuple(item["point"]))
+            if window is not None and window[2] in (True, UPPER):
+                plan.single += 1
+            else:
+                plan.searches += 1
         if result.get("error"):
             plan.failures.append(f"{plan.cell} {table.name}: {result['error']}")
         for item in result["searches"]:
@@ -721,13 +817,14 @@ def run_searches(context, wanted, tag):
 
 
 def fill(context, plans, tag):
+    """The top side state of every table searched at each grid point it lacks."""
     wanted = []
     for plan in plans:
         for table in plan.tables:
-            for which in table.running:
-                points = [point for point in table.points()
-                          if point not in table.values.get(which, {})]
-                if points:
-                    wanted.append((plan, table, which, points, {}))
+            if table.problems or table.top is None:
+                continue
+            points = [point for point in table.points()
+                      if point not in table.values.get(table.top, {})]
+            if points:
+                wanted.append((plan, table, table.top, points, {}))
     run_searches(context, wanted, tag)
-

@@ -25,13 +25,14 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `capacitance` | input pin capacitance at the written corner |
 | `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`); a block whose point or tangent lies above 125 °C is solved again on direct runs of its states up to 50 K past its θc tangent |
 | `timing` | delay and slew tables of every output arc of the six cells at the written corner, each checked at every cell centre against direct runs |
-| `constraints` | setup, hold, recovery, removal, non-sequential setup and hold, and minimum pulse width of the timed cells by bisection, the clock gate's judged on its whole output pulse, each table held against direct searches between its grid points (the constraint interpolation gate) |
+| `constraints` | setup, hold, recovery, removal, non-sequential setup and hold, and minimum pulse width of the timed cells, each searched to 0.5 ps with its trials placed by the output's delay push-out; the largest side state is searched at every grid point and the others are tried once at the table's value, the clock gate's judged on its whole output pulse, and each table is held against direct runs between its grid points (the constraint interpolation gate) |
 | `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins, with one point checked against a longer run |
 | `paths [--library LIB ...] [--write]` | data arrival at the capturing pins of a netlist of written cells, OpenSTA against ngspice, within 10% (the timed-path gate); `--write` generates the netlists and script of `flows/paths/` from its description |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
 | `bench` | one session per cell against one ngspice process per state and temperature |
 | `counter [--library FILE]` | the 8-bit counter of `flows/counter/` mapped by Yosys onto the written library's flip-flops and the kit's logic cells, the mapped netlist held against the committed one, its worst setup and hold paths and power in OpenSTA, and the flip-flops' leakage in OpenSTA held within 1% of a hand sum over the written `leakage_power` groups |
+| `compare OLD NEW` | the constraint tables of two written libraries side by side: shared grid points within 0.5 ps, every other point within 5% or 2 ps of the other table's interpolation, and each index difference named by the cell centre behind it (`build/report/compare.md`) |
 | `pending [FILE]` | the pending list, failing on a row that names an accuracy gate |
 
 The options `--cells`, `--corners` and `--jobs` come before the subcommand, for example `cutoff-leakage-audit --cells sg13g2_dlhq_1 --corners slow_1p08V_125C measure`. `--cells` takes any cell of the kit's `sg13g2_stdcell` Liberty that has an `ff`, `latch` or `statetable` group, such as sg13g2_dfrbpq_1 or sg13g2_lgcp_1; a combinational cell or a name the kit does not hold is refused with the reason. The six cells of the first release are the default and are CI's population. `--jobs` must be 1 or more.
