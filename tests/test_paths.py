@@ -2,13 +2,18 @@
 # test_paths.py    Written-cell paths: generator, reports, the 10% gate
 # ----------------------------------------------------------------------------
 
+import json
+import os
 import re
+import shutil
+import subprocess
 import tomllib
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from cutoff_leakage_audit import paths
+from cutoff_leakage_audit import cli, context, paths
 from cutoff_leakage_audit.paths import PathError
 
 DESCRIPTION = {"name": "chain", "clock": "clk", "inputs": ["din", "reset_n"], "output": "dout",
@@ -228,3 +233,109 @@ def test_garbled_description_is_refused(tmp_path):
         paths.load_description(path)
     with pytest.raises(PathError, match="no path description"):
         paths.load_description(tmp_path / "absent.toml")
+
+
+# ============================================================================
+# Written corners
+# ============================================================================
+
+ROOT = Path(__file__).resolve().parents[1]
+SLOW, FAST, TYPICAL = "slow_1p08V_125C", "fast_1p32V_m40C", "typ_1p20V_25C"
+CELLS = ["sg13g2_dfrbp_1"]
+
+
+def _project_copy(folder, corners):
+    """A folder holding flows/paths and, for each corner given, a written library."""
+    shutil.copytree(ROOT / "flows" / "paths", folder / "flows" / "paths")
+    (folder / "liberty").mkdir()
+    for name in corners:
+        shutil.copy(ROOT / "liberty" / f"cla_sg13g2_{SLOW}.lib",
+                    folder / "liberty" / f"cla_sg13g2_{name}.lib")
+    return folder
+
+
+def _fake_tools(monkeypatch):
+    """OpenSTA and ngspice replaced by figures 1.25% apart; the calls are listed."""
+    calls = []
+
+    def run_sta(script, libraries, run_dir):
+        calls.append(("OpenSTA", [str(item) for item in libraries]))
+        description = paths.load_description()
+        return "".join(_section(capture, edge, "0.8100") for capture in description["captures"]
+                       for edge in paths.EDGES) + "=== end\n"
+
+    def simulate(run_context, description, netlist, run_dir, corner_name):
+        calls.append(("ngspice", corner_name))
+        return {(capture, edge): 0.8 for capture in description["captures"]
+                for edge in paths.EDGES}, 0.0
+
+    monkeypatch.setattr(paths, "run_sta", run_sta)
+    monkeypatch.setattr(paths, "simulate", simulate)
+    return calls
+
+
+def test_each_written_corner_runs_on_its_committed_library(kit_root, tmp_path, monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    monkeypatch.chdir(_project_copy(tmp_path, [SLOW, FAST]))
+    calls = _fake_tools(monkeypatch)
+    run_context = context.Context(tmp_path / "build", cells=CELLS, corners=[TYPICAL, FAST, SLOW])
+    assert paths.run(run_context) == []
+    assert calls == [("OpenSTA", [f"liberty/cla_sg13g2_{SLOW}.lib"]), ("ngspice", SLOW),
+                     ("OpenSTA", [f"liberty/cla_sg13g2_{FAST}.lib"]), ("ngspice", FAST)]
+    for name in (SLOW, FAST):
+        record = json.loads((tmp_path / "build" / "paths" / name / "result.json").read_text())
+        assert record["corner"] == name and len(record["rows"]) == 4
+        assert (tmp_path / "build" / "report" / f"paths_{name}.md").is_file()
+
+
+def test_missing_library_of_a_written_corner_fails_by_name(kit_root, tmp_path, monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    monkeypatch.chdir(_project_copy(tmp_path, [SLOW]))
+    calls = _fake_tools(monkeypatch)
+    run_context = context.Context(tmp_path / "build", cells=CELLS, corners=[FAST, SLOW])
+    assert paths.run(run_context) == [f"{FAST}: no Liberty file liberty/cla_sg13g2_{FAST}.lib"]
+    assert calls == [("OpenSTA", [f"liberty/cla_sg13g2_{SLOW}.lib"]), ("ngspice", SLOW)]
+    record = json.loads((tmp_path / "build" / "paths" / FAST / "result.json").read_text())
+    assert record["rows"] == [] and record["failures"]
+
+
+def test_library_is_read_at_the_one_written_corner(kit_root, tmp_path, monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    monkeypatch.chdir(_project_copy(tmp_path, [SLOW]))
+    calls = _fake_tools(monkeypatch)
+    Path("fault.lib").write_text("library (fault) {}\n")
+    given = [f"liberty/cla_sg13g2_{SLOW}.lib", "fault.lib"]
+    run_context = context.Context(tmp_path / "build", cells=CELLS, corners=[TYPICAL, SLOW])
+    assert paths.run(run_context, given) == []
+    assert calls == [("OpenSTA", given), ("ngspice", SLOW)]
+
+
+def test_library_with_two_written_corners_is_refused(kit_root, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    library = str(ROOT / "liberty" / f"cla_sg13g2_{SLOW}.lib")
+    options = ["--build", str(tmp_path), "--cells", CELLS[0], "--corners", f"{FAST},{SLOW}"]
+    assert cli.main(options + ["paths", "--library", library]) == 1
+    assert (f"paths --library is read at one written corner, and --corners gave the written "
+            f"corners {SLOW}, {FAST}") in capsys.readouterr().err
+    assert not (tmp_path / "paths").exists()
+
+
+def test_run_without_a_written_corner_fails_by_name(kit_root, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    options = ["--build", str(tmp_path), "--cells", CELLS[0], "--corners", TYPICAL]
+    assert cli.main(options + ["paths"]) == 1
+    assert (f"paths is characterised only at the written corner(s) {SLOW}, {FAST}, and "
+            f"--corners gave {TYPICAL}") in capsys.readouterr().err
+    assert not (tmp_path / "paths").exists()
+
+
+def test_committed_script_reads_only_the_libraries_given(tmp_path):
+    script = ROOT / paths.FLOW / "shift_register.tcl"
+    assert ".lib" not in script.read_text() and "cla_sg13g2" not in script.read_text()
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is needed and is not on PATH")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
+                          env={"PATH": os.environ["PATH"]}, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode != 0
+    assert "shift_register.tcl needs the environment variable LIBERTY" in done.stdout + done.stderr

@@ -6,12 +6,10 @@
 
 # Libraries: LIBERTY lists them in reading order
 set here [file dirname [info script]]
-if {[info exists env(LIBERTY)]} {
-    set libraries $env(LIBERTY)
-} else {
-    set libraries [list [file join $here .. .. liberty cla_sg13g2_slow_1p08V_125C.lib]]
+if {![info exists env(LIBERTY)]} {
+    error "shift_register.tcl needs the environment variable LIBERTY"
 }
-foreach library $libraries {
+foreach library $env(LIBERTY) {
     read_liberty $library
 }
 read_verilog [file join $here shift_register.v]

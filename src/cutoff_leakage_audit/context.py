@@ -38,6 +38,17 @@ def served_corners(context, stage):
     return served
 
 
+def library_corner(context, stage):
+    """The one written corner at which a stage reads the library given by --library; a run
+    of several written corners is refused, since one file cannot stand for each."""
+    served = served_corners(context, stage)
+    if len(served) != 1:
+        raise StageError(f"{stage} --library is read at one written corner, and --corners "
+                         f"gave the written corners {', '.join(served)}; name one of them "
+                         "alone with --corners")
+    return served[0]
+
+
 class Context:
     """Build folder, kit, cells, corners and worker count of one command."""
 
