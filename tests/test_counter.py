@@ -33,7 +33,7 @@ def flow(tools, kit_root, tmp_path_factory):
         patch.chdir(ROOT)
         run_context = context.Context(build, cells=[FLOP], corners=[SLOW])
         failures = counter.run(run_context)
-    folder = build / "counter"
+    folder = build / "counter" / SLOW
     output = (folder / "sta.log").read_text()
     report, unread = counter.read_report(output)
     assert not unread, unread
@@ -57,7 +57,7 @@ def test_flow_passes_on_the_committed_library(flow):
     assert {library for _, library in report.registers.values()} == {"cla_sg13g2_slow_1p08V_125C"}
     assert all(path.verdict == "MET" for paths in report.checks.values() for path in paths)
     assert flow["hand"] == pytest.approx(flow["reported"], rel=1e-5)
-    markdown = (flow["build"] / "report" / "counter.md").read_text()
+    markdown = (flow["build"] / "report" / f"counter_{SLOW}.md").read_text()
     assert markdown.count("slack (MET)") == len(report.checks["max"]) + len(report.checks["min"])
     for heading in ("## Worst paths", "## Power", "## Flip-flop leakage", "Reach:"):
         assert heading in markdown
@@ -289,7 +289,8 @@ def test_full_kit_liberty_warns_and_replaces_the_written_flops(flow, tmp_path, k
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
         report, failures = counter.time_and_power(WRITTEN, kit.liberty_file(kit_root, SLOW),
-                                                  flow["folder"] / "counter_mapped.v", tmp_path)
+                                                  flow["folder"] / "counter_mapped.v", tmp_path,
+                                                  "cla_sg13g2_slow_1p08V_125C")
     assert any("Warning 1110" in failure for failure in failures)
     reported = sum(values[2] for values in report.register_power.values())
     assert reported != pytest.approx(flow["hand"], rel=1e-3)
@@ -329,3 +330,99 @@ def test_counter_command_takes_a_library():
     assert cli._parser().parse_args(["counter"]).library is None
     assert cli._parser().parse_args(["counter", "--library", "a.lib"]).library == "a.lib"
     assert "counter" in cli.STAGES
+
+
+# ============================================================================
+# Written corners
+# ============================================================================
+
+FAST = "fast_1p32V_m40C"
+TYPICAL = "typ_1p20V_25C"
+
+
+def _project_copy(folder):
+    """A folder holding flows/counter and the committed slow library alone."""
+    shutil.copytree(ROOT / "flows" / "counter", folder / "flows" / "counter")
+    (folder / "liberty").mkdir()
+    shutil.copy(WRITTEN, folder / "liberty" / WRITTEN.name)
+    return folder
+
+
+def test_missing_library_of_a_written_corner_fails_by_name(tools, kit_root, tmp_path,
+                                                           monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    monkeypatch.chdir(_project_copy(tmp_path))
+    run_context = context.Context(tmp_path / "build", cells=[FLOP], corners=[TYPICAL, SLOW, FAST])
+    failures = counter.run(run_context)
+    assert failures == [f"{FAST}: liberty/cla_sg13g2_{FAST}.lib is missing"]
+
+    # Each corner keeps its own record and report
+    assert '"failures": []' in (tmp_path / "build" / "counter" / SLOW / "counter.json").read_text()
+    assert f"cla_sg13g2_{FAST}.lib is missing" in \
+        (tmp_path / "build" / "report" / f"counter_{FAST}.md").read_text()
+    assert not (tmp_path / "build" / "counter" / TYPICAL).exists()
+
+
+def test_mapping_is_held_against_the_file_of_its_corner(tools, kit_root, tmp_path, monkeypatch):
+    monkeypatch.chdir(_project_copy(tmp_path))
+    shared = Path("flows", "counter", "counter_mapped.v")
+    own = Path("flows", "counter", f"counter_mapped_{SLOW}.v")
+    own.write_text(shared.read_text().replace("sg13g2_nor2_1", "sg13g2_nor2_2", 1))
+    run_context = context.Context(tmp_path / "build", cells=[FLOP], corners=[SLOW])
+    (failure,) = counter.run(run_context)
+    assert failure.startswith(f"{SLOW}: mapped netlist: ")
+    assert f"differs from the committed {own} from line" in failure
+
+    own.unlink()
+    assert counter.run(run_context) == []
+
+
+def test_committed_netlist_of_each_corner(tmp_path):
+    shared = tmp_path / "counter_mapped.v"
+    shared.write_text("module counter;\n")
+    assert counter.committed_netlist(FAST, tmp_path) == shared
+    own = tmp_path / f"counter_mapped_{FAST}.v"
+    own.write_text("module counter;\n")
+    assert counter.committed_netlist(FAST, tmp_path) == own
+    assert counter.committed_netlist(SLOW, tmp_path) == shared
+
+
+def test_changed_netlist_against_the_shared_file_names_the_corner_file(tmp_path):
+    fresh, shared = tmp_path / "fresh.v", tmp_path / "counter_mapped.v"
+    fresh.write_text("module counter;\n  sg13g2_nor2_2 _1_ (\n")
+    shared.write_text("module counter;\n  sg13g2_nor2_1 _1_ (\n")
+    (failure,) = counter.compare_netlist(fresh, shared, FAST)
+    assert f"differs from the committed {shared} from line 2" in failure
+    assert str(tmp_path / f"counter_mapped_{FAST}.v") in failure
+
+
+def test_run_without_a_written_corner_fails_by_name(kit_root, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    options = ["--build", str(tmp_path), "--cells", FLOP, "--corners", TYPICAL]
+    assert cli.main(options + ["counter"]) == 1
+    assert (f"counter is characterised only at the written corner(s) {SLOW}, {FAST}, and "
+            f"--corners gave {TYPICAL}") in capsys.readouterr().err
+    assert not (tmp_path / "counter").exists()
+
+
+def test_library_with_two_written_corners_is_refused(kit_root, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    options = ["--build", str(tmp_path), "--cells", FLOP, "--corners", f"{SLOW},{FAST}"]
+    assert cli.main(options + ["counter", "--library", str(WRITTEN)]) == 1
+    assert (f"counter --library is read at one written corner, and --corners gave the written "
+            f"corners {SLOW}, {FAST}") in capsys.readouterr().err
+    assert not (tmp_path / "counter").exists()
+
+
+def test_library_is_read_at_the_one_written_corner(kit_root, tmp_path, monkeypatch):
+    monkeypatch.setattr(context, "WRITTEN_CORNERS", (SLOW, FAST))
+    calls = []
+
+    def flow(run_context, corner_name, library=None):
+        calls.append((corner_name, library))
+        return counter.FlowResult(corner_name, Path(library), failures=["made up"])
+
+    monkeypatch.setattr(counter, "flow", flow)
+    run_context = context.Context(tmp_path, cells=[FLOP], corners=[TYPICAL, SLOW])
+    assert counter.run(run_context, "fault.lib") == [f"{SLOW}: made up"]
+    assert calls == [(SLOW, "fault.lib")]

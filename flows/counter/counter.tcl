@@ -2,26 +2,26 @@
 # counter.tcl    OpenSTA timing and power of the mapped counter
 # ----------------------------------------------------------------------------
 
-# Run as: LIBERTY=written.lib KIT_LIBERTY=kit.lib NETLIST=mapped.v
-#         sta -no_init -no_splash -exit counter.tcl
+# Run as: LIBERTY=written.lib WRITTEN_NAME=cla_sg13g2_CORNER KIT_LIBERTY=kit.lib
+#         NETLIST=mapped.v sta -no_init -no_splash -exit counter.tcl
 #
 # KIT_LIBERTY must hold none of the written library's cells. OpenSTA maps a
 # later library's cell onto the linked cell of the same name and then times
 # and powers the flip-flops with the later library's tables (warnings 1110
 # and 1111), so `cutoff-leakage-audit counter` passes a copy of the kit's
 # Liberty without them.
-set written_name cla_sg13g2_slow_1p08V_125C
 
 proc fail {message} {
     puts "=== failed: $message"
     exit 1
 }
 
-foreach name {LIBERTY KIT_LIBERTY NETLIST} {
+foreach name {LIBERTY WRITTEN_NAME KIT_LIBERTY NETLIST} {
     if {![info exists env($name)]} {
         fail "counter.tcl needs the environment variable $name"
     }
 }
+set written_name $env(WRITTEN_NAME)
 
 # Libraries, the written one first
 read_liberty $env(LIBERTY)

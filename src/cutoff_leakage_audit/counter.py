@@ -12,7 +12,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import liberty, shipped
-from .context import log, run_line, served_corners, write_json
+from .context import library_corner, log, run_line, served_corners, write_json
 from .timing.delay import markdown_table
 
 FLOW = Path("flows", "counter")
@@ -121,7 +121,14 @@ def netlist_flops(text, written_cells):
     return flops, failures
 
 
-def compare_netlist(fresh, committed):
+def committed_netlist(corner_name, flow=FLOW):
+    """The committed mapping a corner's fresh one is held against: the corner's own file,
+    where the kit's tables of that corner lead ABC to other cells, else the shared one."""
+    own = Path(flow) / f"counter_mapped_{corner_name}.v"
+    return own if own.is_file() else Path(flow) / "counter_mapped.v"
+
+
+def compare_netlist(fresh, committed, corner_name=None):
     """A failure naming both files and the first differing line, or none."""
     if not committed.is_file():
         return [f"mapped netlist: {committed} is missing; copy {fresh} there to commit it"]
@@ -130,8 +137,12 @@ def compare_netlist(fresh, committed):
         return []
     line = next((index for index, pair in enumerate(zip(new, old), 1) if pair[0] != pair[1]),
                 min(len(new), len(old)) + 1)
+    hint = "copy it there if the change is meant"
+    if corner_name and committed.name == "counter_mapped.v":
+        own = committed.with_name(f"counter_mapped_{corner_name}.v")
+        hint += f", or to {own} if the mapping holds at {corner_name} alone"
     return [f"mapped netlist: {fresh} differs from the committed {committed} from line {line}; "
-            f"copy it there if the change is meant"]
+            + hint]
 
 
 # ============================================================================
@@ -361,12 +372,13 @@ def check_report(report, flops, library_name):
     return failures
 
 
-def time_and_power(written, kit_liberty, netlist, folder):
+def time_and_power(written, kit_liberty, netlist, folder, written_name):
     """counter.tcl run on the netlist; its report (None if unread) and failures."""
     output, failures = run_tool(["sta", "-no_init", "-no_splash", "-exit",
                                  str(FLOW / "counter.tcl")],
-                                {"LIBERTY": str(written), "KIT_LIBERTY": str(kit_liberty),
-                                 "NETLIST": str(netlist)}, "OpenSTA")
+                                {"LIBERTY": str(written), "WRITTEN_NAME": written_name,
+                                 "KIT_LIBERTY": str(kit_liberty), "NETLIST": str(netlist)},
+                                "OpenSTA")
     (folder / "sta.log").write_text(output)
     failures += log_problems(output, "OpenSTA log")
     report, unread = read_report(output)
@@ -536,9 +548,11 @@ def compare_leakage(reported, hand, limit=LEAKAGE_LIMIT):
 
 @dataclass
 class FlowResult:
+    corner: str
     written: Path
     failures: list = field(default_factory=list)
     netlist: Path | None = None
+    committed: Path | None = None
     cells: dict = field(default_factory=dict)
     report: TimingReport | None = None
     models: dict = field(default_factory=dict)
@@ -550,16 +564,16 @@ class FlowResult:
     seconds: float = 0.0
 
 
-def flow(context, library=None):
-    """Every step of the counter flow; a step that cannot run fails, never passes."""
+def flow(context, corner_name, library=None):
+    """Every step of the counter flow at one corner; a step that cannot run fails, never
+    passes."""
     started = time.monotonic()
-    corner_name = served_corners(context, "counter")[0]
     library_name = liberty.library_name(corner_name)
     written = Path(library) if library else Path("liberty") / f"{library_name}.lib"
     kit_liberty = context.corners[corner_name].liberty
-    folder = context.path("counter")
+    folder = context.path("counter", corner_name)
     folder.mkdir(parents=True, exist_ok=True)
-    result = FlowResult(written)
+    result = FlowResult(corner_name, written)
     for path in (written, kit_liberty, FLOW / "counter.v", FLOW / "synth.tcl",
                  FLOW / "counter.tcl"):
         if not Path(path).is_file():
@@ -577,7 +591,8 @@ def flow(context, library=None):
     for cell, _ in instances(text):
         result.cells[cell] = result.cells.get(cell, 0) + 1
     flops, failures = netlist_flops(text, written_cells)
-    result.failures += failures + compare_netlist(result.netlist, FLOW / "counter_mapped.v")
+    result.committed = committed_netlist(corner_name)
+    result.failures += failures + compare_netlist(result.netlist, result.committed, corner_name)
 
     # Timing and power
     kit_copy = folder / "kit_less_written_cells.lib"
@@ -586,7 +601,8 @@ def flow(context, library=None):
     except ReportError as error:
         result.failures.append(str(error))
         return _finished(result, started)
-    result.report, failures = time_and_power(written, kit_copy, result.netlist, folder)
+    result.report, failures = time_and_power(written, kit_copy, result.netlist, folder,
+                                             library_name)
     result.failures += failures
     if result.report is None:
         return _finished(result, started)
@@ -626,17 +642,26 @@ def _finished(result, started):
 
 
 def run(context, library=None):
-    """The counter flow on the written library; returns its failures, empty when all pass."""
-    result = flow(context, library)
-    write_report(context, result)
-    write_json(context.path("counter", "counter.json"), _record(result))
-    log(f"counter done in {result.seconds:.1f} s, {len(result.failures)} failure(s)")
-    return result.failures
+    """The counter flow at every written corner of the run, each on its committed library, or
+    on the library given at the run's one written corner; failures led by their corner."""
+    corners = [library_corner(context, "counter")] if library else \
+        served_corners(context, "counter")
+    failures = []
+    for name in corners:
+        result = flow(context, name, library)
+        write_report(context, result)
+        write_json(context.path("counter", name, "counter.json"), _record(result))
+        log(f"counter {name} done in {result.seconds:.1f} s, "
+            f"{len(result.failures)} failure(s)")
+        failures += [f"{name}: {failure}" for failure in result.failures]
+    return failures
 
 
 def _record(result):
     report = result.report
-    return {"failures": result.failures, "cells": result.cells, "seconds": result.seconds,
+    return {"corner": result.corner, "written": str(result.written),
+            "committed_netlist": None if result.committed is None else str(result.committed),
+            "failures": result.failures, "cells": result.cells, "seconds": result.seconds,
             "leakage_W": {"opensta": result.reported, "hand": result.total,
                           "error": result.error,
                           "instances": {name: {"opensta": report.register_power[name][2],
@@ -666,16 +691,18 @@ def write_report(context, result):
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
     tools = f"Tools: {tool_version(['yosys', '-V'])}; OpenSTA {tool_version(['sta', '-version'])}."
-    lines = ["# Counter flow", "", f"{run_line(context, 'counter')} {tools}",
+    lines = [f"# Counter flow at {result.corner}", "", f"{run_line(context, 'counter')} {tools}",
              "", f"The 8-bit counter of `{FLOW / 'counter.v'}` is mapped by Yosys "
              f"(`{FLOW / 'synth.tcl'}`): its flip-flops onto the written library "
-             f"`{result.written}` and its logic onto the kit's cells. "
+             f"`{result.written}` and its logic onto the kit's cells of {result.corner}. "
              "OpenSTA reads the written library first and then the kit's Liberty without "
              "the written library's cells, whose copies would otherwise replace the written "
              "flip-flops' tables. The figures of the logic cells, in the slacks and power "
              "totals, are the kit's."]
     if result.cells:
         lines += ["", "## Mapped netlist", ""]
+        if result.committed is not None:
+            lines += [f"Held against the committed `{result.committed}`.", ""]
         lines += markdown_table(["cell", "instances"], sorted(result.cells.items()))
     report = result.report
     if report is not None:
@@ -718,4 +745,4 @@ def write_report(context, result):
                       f"hand sum by {_percent(shift)}; a factor of 2 moves it by +100%."]
     lines += ["", f"Flow time: {result.seconds:.1f} s.", "", "Failures:", ""]
     lines += [f"- {failure}" for failure in result.failures] or ["- none"]
-    (folder / "counter.md").write_text("\n".join(lines) + "\n")
+    (folder / f"counter_{result.corner}.md").write_text("\n".join(lines) + "\n")
