@@ -153,8 +153,9 @@ def _parser():
     paths_command = commands.add_parser(
         "paths", help="data arrival of written-cell paths, OpenSTA against ngspice")
     paths_command.add_argument("--library", action="append",
-                               help="Liberty file read by OpenSTA, in order; repeat for more "
-                                    "(default: the committed library)")
+                               help="Liberty file read by OpenSTA, in order; repeat for more; "
+                                    "only with one written corner in --corners (default: each "
+                                    "written corner's committed library)")
     paths_command.add_argument("--write", action="store_true",
                                help="write the netlists and script of flows/paths/ from its "
                                     "description")
@@ -176,8 +177,10 @@ def _parser():
     counter_command = commands.add_parser(
         "counter", help="map the 8-bit counter with Yosys, time it and check its flip-flops' "
                         "leakage in OpenSTA")
-    counter_command.add_argument("--library", help="written Liberty to map and time (default: "
-                                                   "liberty/cla_sg13g2_slow_1p08V_125C.lib)")
+    counter_command.add_argument("--library", help="written Liberty to map and time; only with "
+                                                   "one written corner in --corners (default: "
+                                                   "liberty/cla_sg13g2_CORNER.lib at each "
+                                                   "written corner)")
     pending_command = commands.add_parser("pending", help="print the pending list; fail on a gate")
     pending_command.add_argument("path", nargs="?", default="signoff/pending")
     run = commands.add_parser("run", help="every stage in order")

@@ -27,11 +27,11 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `timing` | delay and slew tables of every output arc of the six cells at the written corner, each checked at every cell centre against direct runs |
 | `constraints` | setup, hold, recovery, removal, non-sequential setup and hold, and minimum pulse width of the timed cells by bisection, the clock gate's judged on its whole output pulse, each table held against direct searches between its grid points (the constraint interpolation gate) |
 | `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins, with one point checked against a longer run |
-| `paths [--library LIB ...] [--write]` | data arrival at the capturing pins of a netlist of written cells, OpenSTA against ngspice, within 10% (the timed-path gate); `--write` generates the netlists and script of `flows/paths/` from its description |
+| `paths [--library LIB ...] [--write]` | data arrival at the capturing pins of a netlist of written cells, OpenSTA against ngspice, within 10% (the timed-path gate), at every written corner of `--corners`, each on its committed `liberty/cla_sg13g2_CORNER.lib` and ngspice at that corner; `--library` replaces the committed library and is taken only when `--corners` holds one written corner; `--write` generates the netlists and script of `flows/paths/` from its description |
 | `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
 | `check [--sample]` | the written library read back against the measurements |
 | `bench` | one session per cell against one ngspice process per state and temperature |
-| `counter [--library FILE]` | the 8-bit counter of `flows/counter/` mapped by Yosys onto the written library's flip-flops and the kit's logic cells, the mapped netlist held against the committed one, its worst setup and hold paths and power in OpenSTA, and the flip-flops' leakage in OpenSTA held within 1% of a hand sum over the written `leakage_power` groups |
+| `counter [--library FILE]` | at every written corner of `--corners`, the 8-bit counter of `flows/counter/` mapped by Yosys onto the written library's flip-flops and the kit's logic cells of that corner, the mapped netlist held against the corner's committed `counter_mapped_CORNER.v` where there is one and against `counter_mapped.v` otherwise, its worst setup and hold paths and power in OpenSTA, and the flip-flops' leakage in OpenSTA held within 1% of a hand sum over the written `leakage_power` groups; `--library` is taken only when `--corners` holds one written corner |
 | `pending [FILE]` | the pending list, failing on a row that names an accuracy gate |
 
 The options `--cells`, `--corners` and `--jobs` come before the subcommand, for example `cutoff-leakage-audit --cells sg13g2_dlhq_1 --corners slow_1p08V_125C measure`. `--cells` takes any cell of the kit's `sg13g2_stdcell` Liberty that has an `ff`, `latch` or `statetable` group, such as sg13g2_dfrbpq_1 or sg13g2_lgcp_1; a combinational cell or a name the kit does not hold is refused with the reason. The six cells of the first release are the default and are CI's population. `--jobs` must be 1 or more.
@@ -64,7 +64,7 @@ The repository is laid out as follows.
 | `signoff/` | sign-off configurations, their locked limits files and the pending list |
 | `liberty/` | committed Liberty written by the tool, and `liberty/sample/` for CI |
 | `flows/clock_gate/` | a register clocked through sg13g2_slgcp_1, in Verilog, and its OpenSTA script |
-| `flows/counter/` | an 8-bit counter in Verilog, its Yosys script, its committed mapped netlist and its OpenSTA script |
+| `flows/counter/` | an 8-bit counter in Verilog, its Yosys script, its committed mapped netlist (and one per corner where that corner maps it otherwise) and its OpenSTA script |
 | `flows/paths/` | the written-cell paths: their description, and the Verilog, SPICE netlist and OpenSTA script generated from it |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the deliberate test bugs |
 | `doc/` | datasheet and design review table |
