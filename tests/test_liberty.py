@@ -299,6 +299,21 @@ def test_read_back_failure_lists_every_problem(kit_root, tmp_path, monkeypatch):
                                   "  first problem\n  second problem")
 
 
+def test_committed_libraries_at_every_written_corner_and_the_sample_at_its_own(
+        kit_root, tmp_path, monkeypatch):
+    fast = "fast_1p32V_m40C"
+    run_context = context.Context(tmp_path, cells=["sg13g2_dlhq_1"], corners=[fast, SLOW])
+    monkeypatch.setattr(check.kitmod, "CELLS", ["sg13g2_dlhq_1"])
+    monkeypatch.setattr(check, "WRITTEN_CORNERS", (SLOW, fast))
+    read, checked = [], []
+    monkeypatch.setattr(check, "run", lambda context, path=None: read.append(path.name))
+    monkeypatch.setattr(check, "check_library", lambda context, path, name, *args, **kwargs:
+                        checked.append((str(path), name)) or [])
+    check.run_committed(run_context)
+    assert read == [f"cla_sg13g2_{SLOW}.lib", f"cla_sg13g2_{fast}.lib"]
+    assert checked == [(f"liberty/sample/cla_sg13g2_{SLOW}.lib", SLOW)]
+
+
 def test_committed_sample_failure_lists_every_problem(kit_root, tmp_path, monkeypatch):
     run_context = context.Context(tmp_path, cells=["sg13g2_dlhq_1"], corners=[SLOW])
     monkeypatch.setattr(check.kitmod, "CELLS", ["sg13g2_dlhq_1"])

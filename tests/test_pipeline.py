@@ -153,3 +153,50 @@ def test_timing_stage_at_a_corner_not_written_fails_by_name(kit_root, tmp_path, 
                      stage])
     assert code == 1
     assert "written corner(s) slow_1p08V_125C" in capsys.readouterr().err
+
+
+# ============================================================================
+# The sample at its own corner among several written corners
+# ============================================================================
+
+FAST = "fast_1p32V_m40C"
+
+
+def _two_corner_context(tmp_path):
+    context = _project(tmp_path)
+    context.corners = {"slow_1p08V_125C": None, FAST: None}
+    context.corner_names = ["slow_1p08V_125C", FAST]
+
+    def narrowed(names):
+        return SimpleNamespace(**{**vars(context), "corner_names": [
+            name for name in context.corner_names if name in names]})
+    context.narrowed = narrowed
+    return context
+
+
+@pytest.mark.parametrize("sample, characterised", [
+    (True, [["slow_1p08V_125C"]] * 4),
+    (False, [["slow_1p08V_125C", FAST]] * 4),
+])
+def test_sample_characterises_at_its_corner_alone(monkeypatch, tmp_path, sample, characterised):
+    monkeypatch.chdir(tmp_path)
+    _stub_stages(monkeypatch)
+    monkeypatch.setattr(pipeline, "WRITTEN_CORNERS", ("slow_1p08V_125C", FAST))
+    seen = []
+    for module in (pipeline.stack, pipeline.delay, pipeline.constraint):
+        monkeypatch.setattr(module, "run", lambda context, *args, **kwargs:
+                            seen.append(list(context.corner_names)) or ([], []))
+    monkeypatch.setattr(pipeline.power, "run", lambda context, *args, **kwargs:
+                        seen.append(list(context.corner_names)) or [])
+    pipeline.run(_two_corner_context(tmp_path), sample=sample)
+    assert seen == characterised
+
+
+@pytest.mark.parametrize("sample, corners", [(True, ["slow_1p08V_125C"]),
+                                             (False, ["slow_1p08V_125C", FAST])])
+def test_library_targets_of_the_sample_and_the_library(monkeypatch, tmp_path, sample, corners):
+    monkeypatch.setattr(pipeline.library, "WRITTEN_CORNERS", ("slow_1p08V_125C", FAST))
+    context = _two_corner_context(tmp_path)
+    cells, folder, found = pipeline.library.targets(context, sample)
+    assert found == corners
+    assert folder == tmp_path / ("build/liberty/sample" if sample else "build/liberty")

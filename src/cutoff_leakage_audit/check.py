@@ -8,7 +8,7 @@ from . import capacitance
 from . import kit as kitmod
 from . import liberty, library, measure, shipped, states
 from .timing import constraint, delay, power
-from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
+from .context import SAMPLE_CELLS, SAMPLE_CORNER, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
 
 
 def check_library(context, path, corner_name, cells, timing_required=True):
@@ -64,10 +64,10 @@ def timing_arcs(context, cell, corner_name, path, required=True):
 def run(context, sample=False, excluded=(), path=None):
     """Read back this build's library, or the Liberty file given, which may be committed."""
     if path is None:
-        cells, folder = library.targets(context, sample)
+        cells, folder, corners = library.targets(context, sample)
         cells = [cell for cell in cells if cell not in excluded]
         targets = [(folder / f"{liberty.library_name(name)}.lib", name, cells)
-                   for name in WRITTEN_CORNERS if name in context.corners]
+                   for name in corners]
     else:
         names = [name for name in WRITTEN_CORNERS if liberty.library_name(name) == Path(path).stem]
         if not names or names[0] not in context.corners:
@@ -94,6 +94,8 @@ def run_committed(context):
         if name not in context.corners:
             continue
         run(context, path=Path("liberty") / f"{liberty.library_name(name)}.lib")
+        if name != SAMPLE_CORNER:
+            continue
         sample = Path("liberty", "sample") / f"{liberty.library_name(name)}.lib"
         problems = check_library(context, sample, name, list(SAMPLE_CELLS), timing_required=False)
         if problems:

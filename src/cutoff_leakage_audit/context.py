@@ -2,6 +2,7 @@
 # context.py    Run context shared by every stage
 # ----------------------------------------------------------------------------
 
+import copy
 import json
 import os
 import sys
@@ -16,6 +17,7 @@ SAMPLE_CELLS    = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
 DEFAULT_CORNERS = ("typ_1p20V_25C", "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C",
                    "fast_1p32V_m40C", "fast_1p65V_m40C")
 WRITTEN_CORNERS = ("slow_1p08V_125C",)
+SAMPLE_CORNER   = "slow_1p08V_125C"
 TIMED_CELLS     = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1",
                    "sg13g2_dllrq_1", "sg13g2_slgcp_1")
 
@@ -70,6 +72,13 @@ class Context:
 
     def path(self, *parts):
         return self.build.joinpath(*parts)
+
+    def narrowed(self, names):
+        """The same context with only those of its corners named."""
+        other = copy.copy(self)
+        other.corner_names = [name for name in self.corner_names if name in names]
+        other.corners = {name: self.corners[name] for name in other.corner_names}
+        return other
 
     def netlist(self, cell):
         return kitmod.write_netlist_copy(self.root, cell, self.path("netlists"))

@@ -6,7 +6,7 @@ from . import __version__
 from . import capacitance
 from . import kit as kitmod
 from . import liberty, measure, shipped, states
-from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
+from .context import SAMPLE_CELLS, SAMPLE_CORNER, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
 from .timing import constraint, delay, power
 
 
@@ -48,19 +48,19 @@ def cell_model(context, cell, corner):
 
 
 def targets(context, sample):
-    """Cells and folder of the six-cell library or of the CI sample."""
+    """Cells, folder and corners of the six-cell library or of the CI sample."""
     cells = [cell for cell in context.cells if not sample or cell in SAMPLE_CELLS]
     if sample and sorted(cells) != sorted(SAMPLE_CELLS):
         raise StageError(f"the sample needs {', '.join(SAMPLE_CELLS)}; --cells gave {', '.join(cells)}")
     folder = context.path("liberty", "sample") if sample else context.path("liberty")
-    return cells, folder
+    corners = [name for name in ((SAMPLE_CORNER,) if sample else WRITTEN_CORNERS)
+               if name in context.corners]
+    return cells, folder, corners
 
 
 def run(context, sample=False, excluded=()):
-    cells, folder = targets(context, sample)
-    for name in WRITTEN_CORNERS:
-        if name not in context.corners:
-            continue
+    cells, folder, corners = targets(context, sample)
+    for name in corners:
         corner = context.corners[name]
         header = kitmod.read_header(corner.liberty)
         models = [cell_model(context, cell, corner) for cell in cells if cell not in excluded]

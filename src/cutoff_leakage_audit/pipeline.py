@@ -7,16 +7,22 @@ from pathlib import Path
 
 from . import capacitance, check, fit, library, measure, pending, report, stack, states
 from . import thermal
-from .context import SAMPLE_CELLS, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
+from .context import SAMPLE_CELLS, SAMPLE_CORNER, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
 from .timing import constraint, delay, power
 
 
 def run(context, publish=False, sample=False):
-    """Every stage in order; a run with any failure raises before it publishes anything."""
+    """Every stage in order; a run with any failure raises before it publishes anything.
+
+    The sample characterises its stacks and timing at the sample corner alone; leakage
+    and capacitance are measured at every corner of the run, so that the committed
+    libraries of every written corner are read back against them.
+    """
+    characterised = context.narrowed([SAMPLE_CORNER]) if sample else context
     states.run(context)
     measure.run(context)
-    stack.run(context)
-    failures, missed = report.run(context, "run", stack.load_sections(context))
+    stack.run(characterised)
+    failures, missed = report.run(context, "run", stack.load_sections(characterised))
     fit_failures, fit_missed = fit.run(context, command="run")
     failures += fit_failures
     missed = sorted(set(missed) | set(fit_missed))
@@ -31,10 +37,11 @@ def run(context, publish=False, sample=False):
     capacitance.run(context, [cell for cell in context.cells if cell not in missed])
     timed = [cell for cell in context.cells if cell in TIMED_CELLS and cell not in missed
              and (not sample or cell in SAMPLE_CELLS)]
-    if any(name in context.corners for name in WRITTEN_CORNERS):
-        timing_failures, arcs_out = delay.run(context, timed, command="run")
-        constraint_failures, checks_out = constraint.run(context, timed, command="run")
-        failures += timing_failures + constraint_failures + power.run(context, timed, command="run")
+    if any(name in characterised.corners for name in WRITTEN_CORNERS):
+        timing_failures, arcs_out = delay.run(characterised, timed, command="run")
+        constraint_failures, checks_out = constraint.run(characterised, timed, command="run")
+        failures += timing_failures + constraint_failures + power.run(characterised, timed,
+                                                                      command="run")
         failures += pending.left_out_failures(timed, arcs_out + checks_out)
     else:
         log("timing, constraints and internal power not characterised: none of the run's "

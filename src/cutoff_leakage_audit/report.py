@@ -7,7 +7,7 @@ import io
 from dataclasses import dataclass, field
 
 from . import audit, measure, shipped, states
-from .context import log, run_line
+from .context import WRITTEN_CORNERS, log, run_line
 
 PICOWATT = 1e-12
 
@@ -247,7 +247,7 @@ def _summary(audits, gates, scaling, run_line, corners, cells):
             counts[finding.kind] += 1
         rows.append([cell] + [counts[kind] for kind in kinds])
     lines += _table(["cell"] + kinds, rows)
-    written = "slow_1p08V_125C" if "slow_1p08V_125C" in corners else corners[0]
+    written = next((name for name in WRITTEN_CORNERS if name in corners), corners[0])
     lines += ["", f"Parking at {written} is given below (pW, all sources).", ""]
     rows = []
     for cell in cells:

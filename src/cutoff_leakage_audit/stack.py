@@ -617,7 +617,8 @@ def load_sections(context):
             path = context.path("stacks", f"{cell}__{name}.json")
             if name in context.corners and path.is_file():
                 table = read_json(path, "stacks")
-                sections[cell] = [
+                sections.setdefault(cell, [])
+                sections[cell] += ([""] if sections[cell] else []) + [
                     f"The off series stacks of each state at {name} are listed below, each with "
                     "the current of a lone off device of the same size at the same bias.", "",
                     markdown(table).rstrip("\n")]
