@@ -200,3 +200,18 @@ def test_library_targets_of_the_sample_and_the_library(monkeypatch, tmp_path, sa
     cells, folder, found = pipeline.library.targets(context, sample)
     assert found == corners
     assert folder == tmp_path / ("build/liberty/sample" if sample else "build/liberty")
+
+
+# ============================================================================
+# Table entries under the gate's 2 ps floor
+# ============================================================================
+
+def test_entries_under_two_picoseconds_by_kind():
+    arc = {"tables": {"cell_rise": {"values": [[0.0019, 0.0021], [0.0100, 0.2]]},
+                      "rise_transition": {"values": [[0.0015, 0.003]]}}}
+    check = {"tables": {"rise_constraint": {"values": [[-0.0019, -0.002], [0.0, 0.3]]},
+                        "fall_constraint": {"values": [0.001, 0.0025]}}}
+    models = [SimpleNamespace(timing=[arc], constraints=[check]),
+              SimpleNamespace(timing=None, constraints=None)]
+    assert pipeline.library.small_entries(models) == {
+        "delay": [1, 4], "slew": [1, 2], "constraint": [3, 6]}

@@ -47,6 +47,30 @@ def cell_model(context, cell, corner):
     return model
 
 
+SMALL_NS = 0.002               # the gate's floor: entries under it are judged by 2 ps
+
+
+def small_entries(models):
+    """Table entries under 2 ps in magnitude, and all entries, by kind (delay and slew of
+    the output arcs, constraints), where the 2 ps floor of the gate decides."""
+    counts = {kind: [0, 0] for kind in ("delay", "slew", "constraint")}
+    for model in models:
+        groups = [("constraint", item["tables"]) for item in model.constraints or []]
+        for arc in model.timing or []:
+            groups.append(("delay", {kind: table for kind, table in arc["tables"].items()
+                                     if kind.startswith("cell_")}))
+            groups.append(("slew", {kind: table for kind, table in arc["tables"].items()
+                                    if not kind.startswith("cell_")}))
+        for kind, tables in groups:
+            for table in tables.values():
+                rows = table["values"]
+                values = [value for row in rows for value in row] \
+                    if rows and isinstance(rows[0], list) else list(rows)
+                counts[kind][0] += sum(abs(value) < SMALL_NS for value in values)
+                counts[kind][1] += len(values)
+    return counts
+
+
 def targets(context, sample):
     """Cells, folder and corners of the six-cell library or of the CI sample."""
     cells = [cell for cell in context.cells if not sample or cell in SAMPLE_CELLS]
@@ -73,4 +97,6 @@ def run(context, sample=False, excluded=()):
         path = folder / f"{liberty.library_name(name)}.lib"
         liberty.write_library(path, corner, header, models, f"cutoff-leakage-audit {__version__}",
                               list(used.values()), list(used_power.values()))
-        log(f"liberty {path} ({len(models)} cells)")
+        small = small_entries(models)
+        log(f"liberty {path} ({len(models)} cells); entries under 2 ps: "
+            + ", ".join(f"{kind} {under} of {total}" for kind, (under, total) in small.items()))
