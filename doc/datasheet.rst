@@ -112,7 +112,10 @@ those vectors of the rise and fall values.
 
 The figures below were measured on 2026-12-20 and 2026-12-21, one ngspice thread per run. The
 CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
-(``taskset -c 0,1``).
+(``taskset -c 0,1``). A characterisation budget is a count of transients, which
+does not move with the machine's load; the CPU of the same transients varied by
+a factor of up to 2.1 between runs on a shared machine and is given beside the
+count.
 
 .. list-table::
    :header-rows: 1
@@ -138,21 +141,24 @@ CI figures come from ``bash .ci/run`` on a clean clone pinned to two cores
    * - one constraint transient inside a session, 10 ps maximum step
      - 80 ms for a 0.54 ns trial at 18.6 ps slews, 0.40 s for 5.5 ns at the largest slews; a reset costs 70 ms, so trials from one held state alter only the sources
      - ``rusage`` in an ngspice pipe session of sg13g2_dfrbp_1
-   * - constraints of sg13g2_dfrbp_1 from an empty cache, bound confirmed at the written table (481 searches)
-     - 3031 transients, 939.7 s ngspice CPU (555 s wall); before the bound moved to the written table, 2580 transients and 526.1 s and 636.3 s in two CI runs. The 10 min CPU budget is not met, so it stands in ``signoff/pending``
-     - ``cutoff-leakage-audit run --sample`` in CI, two workers
+   * - constraints of sg13g2_dfrbp_1 from an empty cache (220 searches, 232 single trials)
+     - 2181 transients against a budget of 2200, 869.9 s ngspice CPU on a loaded machine (3031 transients and 1131.9 s in CI before the change)
+     - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21; CI before the change, 2026-12-21
    * - internal power of sg13g2_dfrbp_1's input pins, with the second method
      - 210 transients, 99.3 s ngspice CPU, 52 s wall
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - timing of the sample latch sg13g2_dlhq_1: delay and slew tables, constraints from an empty cache, input-pin power
-     - 340, 2986 and 56 transients; 50.4 s, 472.6 s and 17.1 s ngspice CPU, 540.1 s in all. The 5 min CPU budget of the plan is not met, so it stands in ``signoff/pending``
-     - ``cutoff-leakage-audit run --sample`` in CI, two workers, 2026-12-21
+     - 340, 2647 and 56 transients, 3043 in all against a budget of 2500, which is not met, so it stands in ``signoff/pending``; 50.9 s and 18.7 s ngspice CPU for delay and power in CI, 543.9 s for the constraints on a loaded machine
+     - CI, two workers, 2026-12-21, for delay and power; ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21, for the constraints
    * - timing of the clock gate sg13g2_slgcp_1 outside CI: delay and slew tables, constraints from an empty cache, input-pin power
      - 747, 4689 and 203 transients; 114.8 s, 1486.4 s and 69.2 s ngspice CPU, against budgets of 3, 30 and 2 min CPU set after a first run of its constraints in a scratch build (1420.6 s) and before this one
      - ``cutoff-leakage-audit --jobs 6 --cells sg13g2_slgcp_1 --corners slow_1p08V_125C timing`` (``constraints``, ``power``), 2026-12-21
-   * - non-sequential setup and hold of sg13g2_sdfbbp_1 outside CI (2 tables, 16 side states each, all kept)
-     - 2912 searches, 17018 transients, 8304.9 s ngspice CPU; no budget was set before the run
-     - ``cutoff-leakage-audit --jobs 6 --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners slow_1p08V_125C constraints``, 2026-12-21
+   * - constraints of sg13g2_sdfbbp_1 from an empty cache, non-sequential checks included
+     - 24152 transients against a budget of 20000, which is not met, so it stands in ``signoff/pending`` (47509 before the change); 14098.0 s ngspice CPU on a loaded machine
+     - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21
+   * - timing of the six cells at one corner: delay, constraints and internal power
+     - 51855 transients against a budget of 40000, which is not met, so it stands in ``signoff/pending`` (delay 9111 and internal power 3689 as in the run of 2026-12-20, whose tables the republished library keeps unchanged; constraints 39055, 65584 before the change)
+     - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21; delay and power from the run of 2026-12-20
    * - thermal stage with the direct runs of both committed blocks above 125 °C
      - 14.5 s wall with reports
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
@@ -1013,102 +1019,153 @@ library. The check must then stand in ``signoff/pending`` under the key
 the run fails; a row under that key for a cell that the run characterised and
 wrote fails the run too, so that a mended check does not stay listed.
 
-The constraint tables were characterised again from an empty cache after the
-confirmation was tied to the written table, by ``cutoff-leakage-audit --jobs 7
---cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfbbp_1 --corners
-slow_1p08V_125C constraints`` on 2026-12-20 (seven workers sharing the machine
-with other runs), and published by ``cutoff-leakage-audit --jobs 7 run
---publish`` on the same day. They are summarised below and are the tables of
-the committed library. A table's worst unseen error is that of the centre of
-its first cell, searched to 0.5 ps; every other cell centre has its bound
-confirmed on the written table. Section 4 gives the cost in CI.
+The constraint tables of all six cells were characterised from an empty
+constraint cache by ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C
+constraints`` on 2026-12-21 (six workers on a machine loaded with eight to nine
+processes), and published by ``cutoff-leakage-audit --jobs 6 run --publish`` on
+the same day. They are the tables of the committed library. The table below
+gives each cell's cost beside that of the committed runs before the change
+(the runs named in the earlier edition of this section: 2026-12-20 for the
+flip-flops, 2026-12-21 for the latches, the clock gate and the non-sequential
+checks). A point run is a search, or a single trial or bound run at a point
+whose value is known; the earlier method counted both as searches. The CPU
+figures vary with the machine's load, the transients do not.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - timing groups (tables)
-     - searches
-     - transients
-     - ngspice CPU
+     - points run before, now (searched, single)
+     - transients before, now
+     - ngspice CPU before, now
      - worst unseen error against its limit
      - tables that gained points
    * - sg13g2_dfrbp_1
      - 6 (9)
-     - 481
-     - 3031
-     - 1035.0 s
-     - 10.03 ps of 10.57 ps (removal of RESET_B at 267.5 ps and 267.5 ps)
-     - 7 of 9 (hold of D falling to 10 x 8)
+     - 481; 452 (220, 232)
+     - 3031; 2181
+     - 1035.0 s; 869.9 s
+     - 1.97 ps of 2.00 ps (hold of D falling)
+     - 7 of 9 (hold of D falling to 9 x 8)
    * - sg13g2_dfrbpq_2
      - 6 (9)
-     - 478
-     - 3005
-     - 930.9 s
-     - 9.53 ps of 10.42 ps (removal of RESET_B at 267.5 ps and 267.5 ps)
+     - 478; 475 (229, 246)
+     - 3005; 2235
+     - 930.9 s; 822.5 s
+     - 9.53 ps of 10.42 ps (removal of RESET_B)
      - 8 of 9 (hold of D falling to 9 x 8)
-   * - sg13g2_sdfbbp_1
-     - 13 (20)
-     - 5592
-     - 30491
-     - 13840.1 s
-     - 15.72 ps of 16.45 ps (pulse width of RESET_B at 267.5 ps)
-     - 15 of 20 (recovery of SET_B to 9 x 13)
+   * - sg13g2_sdfbbp_1, all 15 timing groups
+     - 15 (22)
+     - 8504; 10541 (1585, 8956)
+     - 47509; 24152
+     - 22145.0 s; 14098.0 s
+     - 2.74 ps of 2.80 ps (recovery of SET_B)
+     - 17 of 22 (hold of D falling to 9 x 12)
+   * - sg13g2_dlhq_1
+     - 3 (5)
+     - 607; 581 (241, 340)
+     - 2986; 2647
+     - 502.0 s; 543.9 s
+     - 6.96 ps of 8.19 ps (hold of D rising)
+     - 4 of 5 (setup of D falling to 9 x 11)
+   * - sg13g2_dllrq_1
+     - 6 (8)
+     - 845; 814 (348, 466)
+     - 4364; 3699
+     - 816.2 s; 847.8 s
+     - 7.25 ps of 8.01 ps (hold of D falling)
+     - 6 of 8 (setup of D rising to 8 x 11)
+   * - sg13g2_slgcp_1
+     - 5 (10)
+     - 842; 845 (371, 474)
+     - 4689; 4141
+     - 1486.4 s; 1529.7 s
+     - 6.50 ps of 6.97 ps (setup of SCE falling)
+     - 8 of 10 (setup of GATE falling to 8 x 9)
 
-Against the tables of the earlier confirmation at 8 ps or more, the bound at
-the written table's own value added 95, 66 and 2098 searches and 451, 300 and
-9160 transients, and grew the largest tables (hold of D falling on
-sg13g2_dfrbp_1 from 7 x 6 to 10 x 8, recovery of SET_B on sg13g2_sdfbbp_1 from
-9 x 11 to 9 x 13). The worst searched errors did not change, because the first
-cells' centres are searched as before. No confirmed centre moved after its gate
-in this run, and no check was left out.
+The constraints of the six cells took 39055 transients against 65584 before.
+The flip-flops gain most, because their searches end in a late output, where the
+push-out places the next trial, and sg13g2_sdfbbp_1 gains from trying 14 or 15 of
+its 16 side states once instead of searching them. The latches gain least:
+every latch table has one side state but the pulse widths, and a latch's
+searches mostly end at a wrong stored value, which is a bare fail and leaves
+them at halving. The budgets of section 4 are met for sg13g2_dfrbp_1 (2181 of
+2200 transients) and missed for the timing of sg13g2_dlhq_1 (3043 of 2500), the
+constraints of sg13g2_sdfbbp_1 (24152 of 20000) and the timing of the six cells
+(51855 of 40000); the three stand in ``signoff/pending`` with their counts. No
+check was left out.
+
+The republished tables were held against the committed ones by
+``cutoff-leakage-audit --corners slow_1p08V_125C compare OLD
+liberty/cla_sg13g2_slow_1p08V_125C.lib``, with OLD the committed file before the
+change, on 2026-12-21. Everything else in the two files is equal: delay and
+slew tables, internal power, leakage and capacitance, with ``dont_use`` added
+on sg13g2_sdfbbp_1 and sg13g2_slgcp_1. Of the 63 constraint tables 54 kept their
+index, and every grid point the two share agrees within 0.5 ps but one: the
+non-sequential setup of sg13g2_sdfbbp_1 at 18.6 ps and 2.5074 ns, 879.86 ps
+before and 878.61 ps now. That point has the longest ramps of the index, where
+the 10 ps maximum step moves the 10% point of the delay by about a picosecond,
+so a trial 1.25 ps short of an earlier search can pass; the bound there is
+44 ps. At the 130 points where one index has a point that the other lacks, the
+other table's interpolation was held against the value there. The 17 points
+below, in 7 tables, lie outside the bound. All but one lie on a grid line of
+the table that misses them, between two cell centres, where the gate does not
+run: a bend along a grid line shows fully there and is halved or lost at the
+centres beside it. The gate passes its own population in both runs, and this
+weakness is held as the listed miss
+``tests/test_gating.py::test_bend_along_a_grid_line_between_centres_is_caught``
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - point (ps)
+     - measured at the point
+     - the other table
+     - error against its limit
+   * - sg13g2_dlhq_1, hold of D rising (``rise_constraint``), new table
+     - 18.6, 143.0; 143.0, 1263.0; 143.0, 2507.4
+     - −117.62; −128.79; −99.18 ps (earlier run)
+     - −126.87; −121.90; −92.55 ps
+     - 9.25 of 5.88; 6.88 of 6.44; 6.63 of 4.96 ps
+   * - sg13g2_dllrq_1, setup of D falling (``fall_constraint``), new table
+     - 18.6, 267.5; 267.5, 18.6; 267.5, 516.4; 516.4, 267.5
+     - 125.87; 238.70; 220.68; 263.01 ps (earlier run)
+     - 144.08; 220.08; 203.74; 279.74 ps
+     - 18.21 of 6.29; 18.63 of 11.94; 16.93 of 11.03; 16.73 of 13.15 ps
+   * - sg13g2_sdfbbp_1, setup of D falling, earlier table
+     - 18.6, 889.7
+     - 36.89 ps (new run)
+     - 45.73 ps
+     - 8.83 of 2.00 ps
+   * - sg13g2_sdfbbp_1, recovery of RESET_B, earlier table
+     - 703.0, 1885.2; 703.0, 2507.4
+     - 31.57; −18.06 ps (new run)
+     - 28.42; −21.23 ps
+     - 3.15 of 2.00; 3.16 of 2.00 ps
+   * - sg13g2_sdfbbp_1, recovery of SET_B, new table
+     - 18.6, 143.0; 143.0, 267.5; 267.5, 143.0; 267.5, 391.9
+     - 7.02; 6.35; 99.34; 9.11 ps (earlier run)
+     - 12.54; 3.29; 105.14; 12.05 ps
+     - 5.51 of 2.00; 3.06 of 2.00; 5.80 of 4.97; 2.95 of 2.00 ps
+   * - sg13g2_sdfbbp_1, removal of SET_B, earlier table
+     - 1263.0, 703.0; 1885.2, 703.0; 2196.3, 703.0
+     - 32.38; −20.80; −44.45 ps (new run)
+     - 29.65; −23.60; −46.77 ps
+     - 2.72 of 2.00; 2.80 of 2.00; 2.32 of 2.22 ps
 
 Points were added mostly in the first interval of the kit's index (18.6 to
 516.4 ps), where a constraint bends, and on the hold and the asynchronous
 recovery and removal of the scan flip-flop at large slews, where the delay
 pushed out by a late edge changes slowly with the edge's time, so that the
-10% point moves far for a small change of shape. With every side state of the
-clock's pulse widths ranked at 516.4 ps, side states that were larger at
-18.6 ps joined the grid when they failed at the table's value there (four of
-eight on each pulse of sg13g2_sdfbbp_1).
-
-The latches' constraint tables come from ``cutoff-leakage-audit --build
-/tmp/cla/lc --cells sg13g2_dlhq_1,sg13g2_dllrq_1 --corners slow_1p08V_125C --jobs
-3 constraints`` from an empty cache on 2026-12-21, and equal those of the
-committed library. They are summarised below in the same terms. Every latch
-table has one side state except the pulse widths, which have two (Q rising and
-Q falling); ranking kept both on sg13g2_dllrq_1 and one on sg13g2_dlhq_1. No
-check was left out.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - timing groups (tables)
-     - searches
-     - transients
-     - ngspice CPU
-     - worst unseen error against its limit
-     - tables that gained points
-   * - sg13g2_dlhq_1
-     - 3 (5)
-     - 607
-     - 2986
-     - 502.0 s
-     - 1.32 ps of 2.00 ps (hold of D falling at 80.8 ps and 143.0 ps: table −34.9 ps, direct −36.3 ps)
-     - 4 of 5 (hold of D falling to 9 x 9 in five rounds, setup of D falling to 9 x 11)
-   * - sg13g2_dllrq_1
-     - 6 (8)
-     - 845
-     - 4364
-     - 816.2 s
-     - 7.25 ps of 8.01 ps (hold of D falling at 143.0 ps and 267.5 ps: table −152.9 ps, direct −160.2 ps)
-     - 7 of 8 (setup of D rising to 8 x 11, hold of D rising to 8 x 9)
-
-The latches' tables bend most where D and the enable both switch fast, and the
-hold and setup of D pass through zero inside the index, where the bound is
-2 ps. The hold of D falling on sg13g2_dlhq_1 needed a fifth round of
-refinement (review row T2).
+10% point moves far for a small change of shape. The latches' tables bend most
+where D and the enable both switch fast, and their hold and setup of D pass
+through zero inside the index, where the bound is 2 ps. The removal of SET_B
+and RESET_B on the scan flip-flop has the most grid points where a side state
+other than the top one was searched (41 and 24), because its four side states
+lie within a picosecond of each other there.
 
 The clock gate is judged on the clock pulse that the rise of CLK starts, because
 a trial that stores the right enable can still pass a runt GCLK pulse, and a
@@ -1137,56 +1194,26 @@ criterion is given below; it applies beside the flip-flops' (GCLK's rise within
      - stay below 10% of VDD from the start of the CLK rise to the end of the run
      - the rail
 
-The clock gate's and the non-sequential tables come from ``cutoff-leakage-audit
---jobs 6 --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners slow_1p08V_125C
-constraints`` from an empty cache for these tables on 2026-12-21 (six workers
-sharing the machine), and equal those of the committed library. A first run of
-the clock gate in a scratch build, before the trials counted the rejections
-below, gave the same tables. They are summarised below in the same terms.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - timing groups (tables)
-     - searches
-     - transients
-     - ngspice CPU
-     - worst unseen error against its limit
-     - tables that gained points
-   * - sg13g2_slgcp_1
-     - 5 (10)
-     - 842
-     - 4689
-     - 1486.4 s
-     - 6.50 ps of 6.97 ps (setup of SCE falling at 80.8 ps and 143.0 ps: table 145.9 ps, direct 139.4 ps)
-     - 8 of 10 (setup of GATE falling to 8 x 9)
-   * - sg13g2_sdfbbp_1, non-sequential checks
-     - 2 (2)
-     - 2912
-     - 17018
-     - 8304.9 s
-     - 4.50 ps of 5.83 ps (hold at 80.8 ps and 80.8 ps: table −121.2 ps, direct −116.7 ps)
-     - 2 of 2 (hold to 6 x 7, setup to 5 x 7)
-
 The non-sequential checks follow the flip-flops' criterion. With both
 asynchronous pins low Q is high, as the ``ff`` group's ``clear_preset_var1``
 gives. The last released pin decides the stored value: in the setup's order
 SET_B is released first, Q falls with the clear alone and must do so within 10%
 of its reference delay, and RESET_B's release keeps it low; in the hold's order
-RESET_B is released first and Q must stay high through the run. All 16 side
-states (CLK, D, SCD and SCE at either level) came within 3% or 2 ps of each
-other at the ranking point and were kept, which is what made these two tables
-cost as much as the rest of the cell.
+RESET_B is released first and Q must stay high through the run. Its 16 side
+states (CLK, D, SCD and SCE at either level) lie within a picosecond or two of
+each other, so at 14 and 20 grid points of the hold and the setup a side state
+other than the top one failed its trial and was searched; the two tables took
+7203 of the cell's search transients.
 
-The glitch criterion rejected 763 trials of the clock gate that stored the
-right enable in time, at 282 points of its searches (the gate's report in
-``build/report/constraints.md`` lists them per table). Most fell on the setup of
-GATE and SCE falling (352 and 240 trials), where a GATE or SCE edge close to the
-clock lets GCLK rise part of the way while the latch still closes on the right
-value; the hold of the falling enable (19 and 94 trials) and the pulse widths
-(18 and 34) account for most of the rest. None fell on the setup of a rising
-enable.
+The glitch criterion rejected 1361 trials of the clock gate that stored the
+right enable in time, at 496 points of its searches, trials and bound runs, in
+the run above (the gate's report in ``build/report/constraints.md`` lists them
+per table). Most fell on the setup of GATE and SCE falling (432 and 286 trials),
+where a GATE or SCE edge close to the clock lets GCLK rise part of the way
+while the latch still closes on the right value, and on the hold of GATE and
+SCE rising (245 and 177); the hold of the falling enable (25 and 138 trials)
+and the pulse widths (17 and 36) account for the rest but five on the setups of
+a rising enable. Such a trial is a bare fail, so these searches are halved.
 
 The command tests one grid point of every constraint (the cell must work a few
 percent above the table's value and be disturbed 30% short of it). In the

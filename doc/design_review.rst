@@ -906,3 +906,8 @@ past the first release (its section 6) that the change had to survive.
      - high
      - At a searched centre every other side state is tried at the direct value, any that fails is searched from there, the others are tried again at the larger value, and the direct value is the largest. At grid points the same holds for the table.
      - ``tests/test_gating.py::test_crossing_side_state_is_taken_by_the_table_and_the_searched_centre``, ``test_side_state_above_at_one_grid_point_is_searched_there_alone``, ``test_trial_at_exactly_the_table_value_and_just_above``
+   * - 6.P4
+     - Tables characterised by two correct runs can differ point by point, because the newer run may confirm centres that the older one split, so their indices differ.
+     - low
+     - The two libraries are compared by the ``compare`` stage: shared grid points within 0.5 ps, and at every point of one index that the other lacks, the other table's interpolation within 5% or 2 ps of the value there, each index difference named by the cell centre behind it. Against the committed library, one shared point is 1.25 ps apart (the longest ramps, where the 10 ps step moves the 10% point by about a picosecond), and 17 points of 7 tables lie outside the bound, all but one on a grid line between two cell centres of the table that misses, where the gate does not run. That weakness of the gate is listed in ``signoff/pending`` as an expected failure; the gate is unchanged in this step.
+     - ``cutoff-leakage-audit compare`` (the datasheet's section 12); ``tests/test_compare.py``; ``tests/test_gating.py::test_bend_along_a_grid_line_between_centres_is_caught`` (expected failure)

@@ -381,6 +381,22 @@ def test_bend_just_inside_the_bound_adds_no_point(monkeypatch):
         assert table.added == added and table.problems == []
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the gate samples cell centres only, so a "
+                   "bend along a grid line, between two centres, is not seen")
+def test_bend_along_a_grid_line_between_centres_is_caught(monkeypatch):
+    # A ridge 10 ps high along index_2 = 0.4 between index_1 = 0.4 and 0.8: at the edge
+    # midpoint (0.6, 0.4) the table is 10 ps low against a bound of about 6.5 ps, while at
+    # the centres beside it, (0.6, 0.2) and (0.6, 0.6), the ridge has fallen to nothing
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    ridge = lambda point: 0.010 * _triangle(point[0], 0.6, 0.2) * _triangle(point[1], 0.4, 0.2)
+    plans, table = _plans([Side("main", lambda point: _linear(point) + ridge(point))])
+    _characterise(plans)
+    edge = (0.6, 0.4)
+    truth = _linear(edge) + ridge(edge)
+    assert table.problems or grid.within(table.lookup(edge), truth)
+
+
 def test_table_that_still_misses_after_the_last_round_fails_by_name(monkeypatch):
     calls = []
     _fake_engine(monkeypatch, calls)

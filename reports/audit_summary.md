@@ -145,23 +145,23 @@ Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g
 
 The cost of each characterised cell is given below (searches and transients simulated in this run and their ngspice CPU; cached sessions count zero).
 
-| cell | checks | searches | transients | ngspice CPU |
-|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 6 | 481 | 0 | 0.0 s |
-| sg13g2_dfrbpq_2 | 6 | 478 | 0 | 0.0 s |
-| sg13g2_sdfbbp_1 | 15 | 8504 | 0 | 0.0 s |
-| sg13g2_dlhq_1 | 3 | 607 | 0 | 0.0 s |
-| sg13g2_dllrq_1 | 6 | 845 | 0 | 0.0 s |
-| sg13g2_slgcp_1 | 5 | 842 | 0 | 0.0 s |
+| cell | checks | searches | single trials | transients | ngspice CPU |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 6 | 220 | 232 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | 6 | 229 | 246 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | 15 | 1585 | 8956 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | 3 | 241 | 340 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | 6 | 348 | 466 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | 5 | 371 | 474 | 0 | 0.0 s |
 
 The worst unseen error of each cell against its limit is given below.
 
 | cell | worst unseen error |
 |---|---|
-| sg13g2_dfrbp_1 | 10.03 ps of 10.57 ps |
+| sg13g2_dfrbp_1 | 1.97 ps of 2.00 ps |
 | sg13g2_dfrbpq_2 | 9.53 ps of 10.42 ps |
-| sg13g2_sdfbbp_1 | 15.72 ps of 16.45 ps |
-| sg13g2_dlhq_1 | 1.32 ps of 2.00 ps |
+| sg13g2_sdfbbp_1 | 2.74 ps of 2.80 ps |
+| sg13g2_dlhq_1 | 6.96 ps of 8.19 ps |
 | sg13g2_dllrq_1 | 7.25 ps of 8.01 ps |
 | sg13g2_slgcp_1 | 6.50 ps of 6.97 ps |
 
