@@ -207,3 +207,18 @@ def test_power_reports_carry_their_figures(context):
     assert _entry(summary, "ngspice CPU", CELL) == "7.9 s"
     assert _entry(summary, "result", CELL) == "pass"
     assert _entry(summary, "table", CELL) == "CLK->Q rising_edge rise"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_delay_and_slew_of_a_cell_by_share_of_limit_in_both_orders(order):
+    # 9 ps of 20 ps against 1.9 ps of 2 ps: the second is the worse delay; slew has one
+    arcs = [{"pin": "Q", "related_pin": "CLK",
+             "checks": {"rise": {"d_q": {"error": 0.009, "limit": 0.020, "point": [0.5, 0.01]},
+                                 "s_q": {"error": 0.001, "limit": 0.002, "point": [0.1, 0.02]}}}},
+            {"pin": "Q_N", "related_pin": "CLK",
+             "checks": {"fall": {"d_q_n": {"error": 0.0019, "limit": 0.002,
+                                           "point": [0.0186, 0.001]}}}}][::order]
+    result = {"arcs": arcs}
+    assert delay.worst_text(result, "d") == "1.90 ps of 2.00 ps (CLK->Q_N fall at 0.0186, 0.001)"
+    assert delay.worst_text(result, "s") == "1.00 ps of 2.00 ps (CLK->Q rise at 0.1, 0.02)"
+    assert delay.worst_text({"arcs": []}, "d") == "n/a"

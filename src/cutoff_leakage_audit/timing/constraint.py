@@ -211,19 +211,20 @@ def write_reports(context, results, left_out, command):
             lines += ["", "Kinds the kit lists that are not built: "
                       + "; ".join(result["not_built"]) + "."]
         worst = worst_gate(gate for item in result["checks"] for gate in item["gate"].values())
-        worst_rows.append([result["cell"], "n/a" if worst is None else
+        worst_rows.append([result["cell"], result["corner"], "n/a" if worst is None else
                            f"{_ps(worst['error'])} of {_ps(worst['limit'])}"])
-        cost.append([result["cell"], len(result["checks"]), result["searches"], result["single"],
-                     result["transients"], f"{result['cpu_s']:.1f} s"])
+        cost.append([result["cell"], result["corner"], len(result["checks"]), result["searches"],
+                     result["single"], result["transients"], f"{result['cpu_s']:.1f} s"])
     if results:
-        table = delay.markdown_table(["cell", "checks", "searches", "single trials",
+        table = delay.markdown_table(["cell", "corner", "checks", "searches", "single trials",
                                       "transients", "ngspice CPU"], cost)
         lines += ["", "The cost of each cell is given below (cached sessions count zero).", ""] + table
         summary += ["The cost of each characterised cell is given below (searches and transients "
                     "simulated in this run and their ngspice CPU; cached sessions count zero).",
                     ""] + table
         summary += ["", "The worst unseen error of each cell against its limit is given below.",
-                    ""] + delay.markdown_table(["cell", "worst unseen error"], worst_rows)
+                    ""] + delay.markdown_table(["cell", "corner", "worst unseen error"],
+                                               worst_rows)
     lines += ["", "Checks left out of the library:", ""] + ([f"- {item['text']} ({item['key']})"
                                                              for item in left_out]
                                                            or ["- none"])

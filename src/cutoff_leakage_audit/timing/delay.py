@@ -917,6 +917,20 @@ def _arc_rows(result):
     return rows
 
 
+def worst_text(result, kind):
+    """The error of a cell's arcs, delay (d) or slew (s), that is the largest share of its
+    limit, with its arc and point; n/a where no centre was checked."""
+    found = [(item["error"] / item["limit"], item, arc, edge)
+             for arc in result["arcs"] for edge, check in arc["checks"].items()
+             for item in [check.get(_name(kind, arc["pin"]))] if item]
+    if not found:
+        return "n/a"
+    _, item, arc, edge = max(found, key=lambda entry: entry[0])
+    point = ", ".join(f"{value:g}" for value in item["point"])
+    return (f"{_ps(item['error'])} of {_ps(item['limit'])} "
+            f"({arc['related_pin']}->{arc['pin']} {edge} at {point})")
+
+
 def write_reports(context, results, left_out, command):
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
@@ -941,14 +955,18 @@ def write_reports(context, results, left_out, command):
                   "slew, the cell centre whose error is the largest share of its limit.", ""]
         lines += markdown_table(["arc", "edge", "side states kept", "index", "points added",
                          "worst delay error", "worst slew error"], _arc_rows(result))
-        cost.append([result["cell"], len(result["arcs"]), result["transients"],
-                     f"{result['cpu_s']:.1f} s"])
+        cost.append([result["cell"], result["corner"], len(result["arcs"]),
+                     result["transients"], f"{result['cpu_s']:.1f} s"]
+                    + [worst_text(result, kind) for kind in ("d", "s")])
     if results:
+        header = ["cell", "corner", "arcs", "transients", "ngspice CPU", "worst delay error",
+                  "worst slew error"]
         summary += ["The cost of each characterised cell is given below (transients simulated in "
-                    "this run and their ngspice CPU; cached sessions count zero).", ""]
-        summary += markdown_table(["cell", "arcs", "transients", "ngspice CPU"], cost)
+                    "this run and their ngspice CPU; cached sessions count zero), with the cell "
+                    "centre whose delay or slew error is the largest share of its limit.", ""]
+        summary += markdown_table(header, cost)
         lines += ["", "The cost of each cell is given below.", ""]
-        lines += markdown_table(["cell", "arcs", "transients", "ngspice CPU"], cost)
+        lines += markdown_table(header, cost)
     lines += ["", "Arcs left out of the library:", ""] + ([f"- {item['text']} ({item['key']})"
                                                           for item in left_out]
                                                          or ["- none"])

@@ -381,8 +381,8 @@ def write_reports(context, results, command):
     lines = ["# Internal power", "", line, "", intro]
     rows = []
     for result in results:
-        corner_row = [result["cell"], len(result["outputs"]), len(result["inputs"]),
-                      result["transients"], f"{result['cpu_s']:.1f} s"]
+        corner_row = [result["cell"], result["corner"], len(result["outputs"]),
+                      len(result["inputs"]), result["transients"], f"{result['cpu_s']:.1f} s"]
         rows.append(corner_row)
         lines += ["", f"## {result['cell']} at {result['corner']}", "",
                   "The first point of each output table (the least slew and load) is given below, "
@@ -427,8 +427,8 @@ def write_reports(context, results, command):
     lines += [""] + centres
     summary = ["## Internal power", "", line, ""]
     if rows:
-        table = delay.markdown_table(["cell", "output groups", "input groups", "transients",
-                              "ngspice CPU"], rows)
+        table = delay.markdown_table(["cell", "corner", "output groups", "input groups",
+                                      "transients", "ngspice CPU"], rows)
         summary += ["The groups and the cost of the input pins' own runs are given below (output "
                     "groups come from the delay runs; cached sessions count zero).", ""] + table
         lines += ["", "The cost of the input pins' own runs is given below.", ""] + table
