@@ -34,7 +34,8 @@ def latch(kit_root, cell_states):
 
 
 def _by_edge(item, arc):
-    return {edge: delay.launches(item.network, item.states, arc, edge) for edge in arc.edges}
+    return {edge: delay.launches(item.network, item.states, arc, edge, item.storage)
+            for edge in arc.edges}
 
 
 # ============================================================================

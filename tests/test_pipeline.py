@@ -9,6 +9,7 @@ from types import SimpleNamespace
 import pytest
 
 from cutoff_leakage_audit import cli, pending, pipeline
+from cutoff_leakage_audit import context as context_module
 from cutoff_leakage_audit.context import StageError
 from cutoff_leakage_audit.pending import left_out_key
 
@@ -148,7 +149,10 @@ def test_run_with_a_listed_left_out_part_passes(tmp_path, monkeypatch):
 # ============================================================================
 
 @pytest.mark.parametrize("stage", ["timing", "constraints", "power"])
-def test_timing_stage_at_a_corner_not_written_fails_by_name(kit_root, tmp_path, capsys, stage):
+def test_timing_stage_at_a_corner_not_written_fails_by_name(kit_root, tmp_path, capsys, monkeypatch,
+                                                           stage):
+    # every kit corner is written once the library is whole, so the written list is narrowed
+    monkeypatch.setattr(context_module, "WRITTEN_CORNERS", ("slow_1p08V_125C",))
     code = cli.main(["--build", str(tmp_path), "--cells", CELL, "--corners", "typ_1p20V_25C",
                      stage])
     assert code == 1

@@ -4,7 +4,7 @@
 
 import pytest
 
-from cutoff_leakage_audit import kit, liberty, session
+from cutoff_leakage_audit import kit, liberty, session, shipped
 from cutoff_leakage_audit.netlist import read_subckt
 from cutoff_leakage_audit.states import SwitchNetwork
 from cutoff_leakage_audit.timing import delay, grid
@@ -125,6 +125,23 @@ def test_side_state_counts(kit_root, cell_states, cell, counts):
     arcs = {arc.name: arc for arc in _arcs(kit_root, cell)}
     for (name, edge), count in counts.items():
         assert len(delay.launches(network, found, arcs[name], edge)) == count, name
+
+
+@pytest.mark.parametrize("name, edge, free, timed", [
+    ("SET_B->Q_N clear", "fall", 32, 16),
+    ("SET_B->Q preset", "rise", 32, 16),
+    ("RESET_B->Q clear", "fall", 16, 16),
+])
+def test_preset_arc_is_timed_with_the_clear_released(kit_root, cell_states, name, edge, free, timed):
+    found, path = cell_states("sg13g2_sdfbbp_1")
+    network = SwitchNetwork(read_subckt(path, "sg13g2_sdfbbp_1"))
+    storage = shipped.read_cell(kit.liberty_file(kit_root, SLOW), "sg13g2_sdfbbp_1").storage
+    arc = {arc.name: arc for arc in _arcs(kit_root, "sg13g2_sdfbbp_1")}[name]
+    assert len(delay.launches(network, found, arc, edge)) == free
+    kept = delay.launches(network, found, arc, edge, storage)
+    assert len(kept) == timed
+    other = "RESET_B" if arc.related == "SET_B" else "SET_B"
+    assert all(launch.start.inputs[other] == 1 for launch in kept)
 
 
 def test_clock_edge_launches_the_stored_value(kit_root, cell_states):

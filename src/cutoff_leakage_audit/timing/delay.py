@@ -170,9 +170,23 @@ class Launch:
         return f"{self.start.label}, {self.pin} {'rises' if self.rising else 'falls'}"
 
 
-def launches(network, cell_states, arc, edge):
-    """Held states from which an edge of the related pin moves arc.pin in edge's direction."""
+def forcing(storage):
+    """The storage group's clear and preset expressions, parsed; none without them."""
+    if storage is None:
+        return []
+    return [shipped.parse_expr(value) if isinstance(value, str) else value
+            for key, value in storage.attributes.items() if key in ("clear", "preset")]
+
+
+def launches(network, cell_states, arc, edge, storage=None):
+    """Held states from which an edge of the related pin moves arc.pin in edge's direction.
+
+    A clear or preset arc is timed with every other asynchronous control released: a
+    state that holds one asserted across the edge (SET_B falling while RESET_B is low)
+    gives the output that clear_preset_var names, which is not the arc's own.
+    """
     when = shipped.parse_expr(arc.when) if arc.when else None
+    held = forcing(storage) if arc.timing_type in ("clear", "preset") else []
     found = []
     for state in cell_states.states:
         if arc.related not in state.inputs:
@@ -185,6 +199,8 @@ def launches(network, cell_states, arc, edge):
         if when is not None and not when.eval(state.visible):
             continue
         end = {**state.inputs, arc.related: 1 - state.inputs[arc.related]}
+        if any(expr.eval(state.inputs) and expr.eval(end) for expr in held):
+            continue
         values = network.propagate(end, state.nodes)
         if values is None:
             continue
@@ -487,7 +503,7 @@ def plan_cell(context, cell, corner, related=None):
     for arc in arcs:
         by_edge = {}
         for edge in arc.edges:
-            items = launches(network, cell_states, arc, edge)
+            items = launches(network, cell_states, arc, edge, storage)
             if not items:
                 raise TimingError(f"{cell}: no held state launches {arc.pin} {edge} through {arc.name}")
             by_edge[edge] = items

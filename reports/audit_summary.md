@@ -126,16 +126,28 @@ Tangents at θ extrapolated beyond the direct runs:
 
 Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1; corners typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C) on 2026-12-21, kit ihp-sg13g2 sg13g2_stdcell 0.1.4, ngspice 45.
 
-The cost of each characterised cell is given below (transients simulated in this run and their ngspice CPU; cached sessions count zero).
+The cost of each characterised cell is given below (transients simulated in this run and their ngspice CPU; cached sessions count zero), with the cell centre whose delay or slew error is the largest share of its limit.
 
-| cell | arcs | transients | ngspice CPU |
-|---|---|---|---|
-| sg13g2_dfrbp_1 | 4 | 0 | 0.0 s |
-| sg13g2_dfrbpq_2 | 2 | 0 | 0.0 s |
-| sg13g2_sdfbbp_1 | 8 | 0 | 0.0 s |
-| sg13g2_dlhq_1 | 2 | 0 | 0.0 s |
-| sg13g2_dllrq_1 | 4 | 0 | 0.0 s |
-| sg13g2_slgcp_1 | 1 | 0 | 0.0 s |
+| cell | corner | arcs | transients | ngspice CPU | worst delay error | worst slew error |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | slow_1p08V_125C | 4 | 0 | 0.0 s | 16.64 ps of 21.23 ps (RESET_B->Q_N rise at 0.0576, 0.0122) | 3.90 ps of 4.53 ps (CLK->Q rise at 1.8852, 0.0122) |
+| sg13g2_dfrbpq_2 | slow_1p08V_125C | 2 | 0 | 0.0 s | 9.09 ps of 26.03 ps (CLK->Q fall at 0.9519, 0.0122) | 1.54 ps of 2.83 ps (CLK->Q rise at 1.8852, 0.0122) |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | 8 | 0 | 0.0 s | 15.99 ps of 23.15 ps (SET_B->Q_N fall at 0.9519, 0.0066) | 3.49 ps of 4.06 ps (CLK->Q_N fall at 0.2517, 0.0066) |
+| sg13g2_dlhq_1 | slow_1p08V_125C | 2 | 0 | 0.0 s | 10.49 ps of 30.24 ps (GATE->Q fall at 1.8852, 0.0122) | 2.61 ps of 4.50 ps (GATE->Q rise at 1.8852, 0.0122) |
+| sg13g2_dllrq_1 | slow_1p08V_125C | 4 | 0 | 0.0 s | 26.65 ps of 27.67 ps (RESET_B->Q fall at 1.8852, 0.0122) | 2.34 ps of 4.78 ps (RESET_B->Q rise at 0.2517, 0.0122) |
+| sg13g2_slgcp_1 | slow_1p08V_125C | 1 | 0 | 0.0 s | 23.68 ps of 27.08 ps (CLK->GCLK rise at 1.8852, 0.0122) | 2.42 ps of 4.99 ps (CLK->GCLK rise at 0.4851, 0.0122) |
+| sg13g2_dfrbp_1 | fast_1p32V_m40C | 4 | 0 | 0.0 s | 5.87 ps of 6.57 ps (CLK->Q_N rise at 0.0576, 0.0122) | 1.99 ps of 2.36 ps (CLK->Q_N rise at 0.4851, 0.0122) |
+| sg13g2_dfrbpq_2 | fast_1p32V_m40C | 2 | 0 | 0.0 s | 3.14 ps of 6.58 ps (CLK->Q fall at 0.0576, 0.0122) | 0.71 ps of 2.01 ps (RESET_B->Q fall at 1.8852, 0.0312) |
+| sg13g2_sdfbbp_1 | fast_1p32V_m40C | 8 | 0 | 0.0 s | 4.99 ps of 7.42 ps (RESET_B->Q_N rise at 0.0576, 0.0122) | 1.85 ps of 2.00 ps (CLK->Q rise at 1.8852, 0.0122) |
+| sg13g2_dlhq_1 | fast_1p32V_m40C | 2 | 0 | 0.0 s | 3.87 ps of 6.85 ps (GATE->Q fall at 0.0576, 0.0122) | 1.26 ps of 2.00 ps (D->Q rise at 0.2517, 0.0122) |
+| sg13g2_dllrq_1 | fast_1p32V_m40C | 4 | 0 | 0.0 s | 4.94 ps of 7.50 ps (RESET_B->Q fall at 0.4851, 0.0066) | 2.51 ps of 2.87 ps (RESET_B->Q rise at 1.5741, 0.0066) |
+| sg13g2_slgcp_1 | fast_1p32V_m40C | 1 | 0 | 0.0 s | 11.09 ps of 12.17 ps (CLK->GCLK fall at 1.8852, 0.0122) | 1.89 ps of 2.38 ps (CLK->GCLK rise at 0.9519, 0.0066) |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 4 | 0 | 0.0 s | 10.20 ps of 13.47 ps (RESET_B->Q_N rise at 0.0576, 0.0122) | 2.89 ps of 2.93 ps (CLK->Q rise at 1.8852, 0.0122) |
+| sg13g2_dfrbpq_2 | typ_1p20V_25C | 2 | 0 | 0.0 s | 5.08 ps of 14.81 ps (CLK->Q fall at 0.4851, 0.0122) | 0.97 ps of 2.00 ps (CLK->Q rise at 0.4851, 0.0122) |
+| sg13g2_sdfbbp_1 | typ_1p20V_25C | 8 | 0 | 0.0 s | 12.11 ps of 16.70 ps (SET_B->Q_N fall at 0.9519, 0.0066) | 2.30 ps of 2.56 ps (CLK->Q_N fall at 0.1353, 0.0066) |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 2 | 0 | 0.0 s | 3.51 ps of 9.77 ps (GATE->Q fall at 0.0576, 0.0122) | 1.80 ps of 2.92 ps (GATE->Q rise at 1.8852, 0.0122) |
+| sg13g2_dllrq_1 | typ_1p20V_25C | 4 | 0 | 0.0 s | 18.35 ps of 19.37 ps (RESET_B->Q rise at 1.8852, 0.0122) | 3.93 ps of 4.86 ps (RESET_B->Q rise at 1.8852, 0.0122) |
+| sg13g2_slgcp_1 | typ_1p20V_25C | 1 | 0 | 0.0 s | 17.63 ps of 18.45 ps (CLK->GCLK rise at 1.8852, 0.0122) | 2.44 ps of 2.81 ps (CLK->GCLK fall at 0.4851, 0.0122) |
 
 Arcs left out of the library: none.
 
@@ -145,25 +157,49 @@ Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g
 
 The cost of each characterised cell is given below (searches and transients simulated in this run and their ngspice CPU; cached sessions count zero).
 
-| cell | checks | searches | single trials | transients | ngspice CPU |
-|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 6 | 220 | 232 | 0 | 0.0 s |
-| sg13g2_dfrbpq_2 | 6 | 229 | 246 | 0 | 0.0 s |
-| sg13g2_sdfbbp_1 | 15 | 1585 | 8956 | 0 | 0.0 s |
-| sg13g2_dlhq_1 | 3 | 241 | 340 | 0 | 0.0 s |
-| sg13g2_dllrq_1 | 6 | 348 | 466 | 0 | 0.0 s |
-| sg13g2_slgcp_1 | 5 | 371 | 474 | 0 | 0.0 s |
+| cell | corner | checks | searches | single trials | transients | ngspice CPU |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | slow_1p08V_125C | 6 | 220 | 232 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | slow_1p08V_125C | 6 | 229 | 246 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | 15 | 1585 | 8956 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | slow_1p08V_125C | 3 | 241 | 340 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | slow_1p08V_125C | 6 | 348 | 466 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | slow_1p08V_125C | 5 | 371 | 474 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | fast_1p32V_m40C | 6 | 320 | 452 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | fast_1p32V_m40C | 6 | 366 | 525 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | fast_1p32V_m40C | 15 | 1716 | 10875 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | fast_1p32V_m40C | 3 | 202 | 293 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | fast_1p32V_m40C | 6 | 322 | 469 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | fast_1p32V_m40C | 5 | 414 | 604 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 6 | 322 | 430 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | typ_1p20V_25C | 6 | 309 | 408 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | typ_1p20V_25C | 15 | 1645 | 9772 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 3 | 231 | 335 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | typ_1p20V_25C | 6 | 376 | 539 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | typ_1p20V_25C | 5 | 358 | 482 | 0 | 0.0 s |
 
 The worst unseen error of each cell against its limit is given below.
 
-| cell | worst unseen error |
-|---|---|
-| sg13g2_dfrbp_1 | 1.97 ps of 2.00 ps |
-| sg13g2_dfrbpq_2 | 9.53 ps of 10.42 ps |
-| sg13g2_sdfbbp_1 | 2.74 ps of 2.80 ps |
-| sg13g2_dlhq_1 | 6.96 ps of 8.19 ps |
-| sg13g2_dllrq_1 | 7.25 ps of 8.01 ps |
-| sg13g2_slgcp_1 | 6.50 ps of 6.97 ps |
+| cell | corner | worst unseen error |
+|---|---|---|
+| sg13g2_dfrbp_1 | slow_1p08V_125C | 1.97 ps of 2.00 ps |
+| sg13g2_dfrbpq_2 | slow_1p08V_125C | 9.53 ps of 10.42 ps |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | 2.74 ps of 2.80 ps |
+| sg13g2_dlhq_1 | slow_1p08V_125C | 6.96 ps of 8.19 ps |
+| sg13g2_dllrq_1 | slow_1p08V_125C | 7.25 ps of 8.01 ps |
+| sg13g2_slgcp_1 | slow_1p08V_125C | 6.50 ps of 6.97 ps |
+| sg13g2_dfrbp_1 | fast_1p32V_m40C | 4.27 ps of 4.46 ps |
+| sg13g2_dfrbpq_2 | fast_1p32V_m40C | 3.23 ps of 3.49 ps |
+| sg13g2_sdfbbp_1 | fast_1p32V_m40C | 2.84 ps of 3.03 ps |
+| sg13g2_dlhq_1 | fast_1p32V_m40C | 1.81 ps of 2.00 ps |
+| sg13g2_dllrq_1 | fast_1p32V_m40C | 1.75 ps of 2.00 ps |
+| sg13g2_slgcp_1 | fast_1p32V_m40C | 3.11 ps of 3.47 ps |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 5.71 ps of 6.23 ps |
+| sg13g2_dfrbpq_2 | typ_1p20V_25C | 10.74 ps of 11.30 ps |
+| sg13g2_sdfbbp_1 | typ_1p20V_25C | 10.04 ps of 10.29 ps |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 6.67 ps of 6.78 ps |
+| sg13g2_dllrq_1 | typ_1p20V_25C | 5.69 ps of 5.77 ps |
+| sg13g2_slgcp_1 | typ_1p20V_25C | 5.12 ps of 5.76 ps |
 
 Checks left out of the library: none.
 
@@ -173,14 +209,26 @@ Made by `cutoff-leakage-audit run` (cells sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g
 
 The groups and the cost of the input pins' own runs are given below (output groups come from the delay runs; cached sessions count zero).
 
-| cell | output groups | input groups | transients | ngspice CPU |
-|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 4 | 16 | 0 | 0.0 s |
-| sg13g2_dfrbpq_2 | 2 | 16 | 0 | 0.0 s |
-| sg13g2_sdfbbp_1 | 8 | 208 | 0 | 0.0 s |
-| sg13g2_dlhq_1 | 2 | 4 | 0 | 0.0 s |
-| sg13g2_dllrq_1 | 3 | 11 | 0 | 0.0 s |
-| sg13g2_slgcp_1 | 1 | 16 | 0 | 0.0 s |
+| cell | corner | output groups | input groups | transients | ngspice CPU |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | slow_1p08V_125C | 4 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | slow_1p08V_125C | 2 | 16 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | 8 | 208 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | slow_1p08V_125C | 2 | 4 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | slow_1p08V_125C | 3 | 11 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | slow_1p08V_125C | 1 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | fast_1p32V_m40C | 4 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | fast_1p32V_m40C | 2 | 16 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | fast_1p32V_m40C | 8 | 208 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | fast_1p32V_m40C | 2 | 4 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | fast_1p32V_m40C | 3 | 11 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | fast_1p32V_m40C | 1 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 4 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | typ_1p20V_25C | 2 | 16 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | typ_1p20V_25C | 8 | 208 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 2 | 4 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | typ_1p20V_25C | 3 | 11 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | typ_1p20V_25C | 1 | 16 | 0 | 0.0 s |
 
 The second method is given below. At the edge or combinational arc and grid point where the written rise_power and fall_power differ most, every kept side state of the rising output is run again with a window four times as long; the written rise_power must lie within 5% of the mean of those runs. The fall_power's distance from the same mean shows what a swapped edge would give.
 
@@ -192,6 +240,18 @@ The second method is given below. At the edge or combinational arc and grid poin
 | sg13g2_dlhq_1 | D->Q combinational | 0.174, 0.0648 | 0.012223 | 0.015695 | 22.1% | 1 | 0.012296 | 0.59% | 27.64% | pass |
 | sg13g2_dllrq_1 | D->Q combinational | 0.0966, 0.3 | 0.012428 | 0.015729 | 21.0% | 1 | 0.012536 | 0.86% | 25.48% | pass |
 | sg13g2_slgcp_1 | CLK->GCLK combinational | 0.3294, 0.001 | 0.0086205 | 0.01517 | 43.2% | 3 | 0.0086505 | 0.35% | 75.37% | pass |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge | 0.0186, 0.3 | 0.016024 | 0.017831 | 10.1% | 1 | 0.016057 | 0.20% | 11.04% | pass |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge | 0.3294, 0.108 | 0.028713 | 0.034911 | 17.8% | 1 | 0.028736 | 0.08% | 21.49% | pass |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.174, 0.3 | 0.018984 | 0.017258 | 9.1% | 4 | 0.019054 | 0.37% | 9.42% | pass |
+| sg13g2_dlhq_1 | D->Q combinational | 0.174, 0.3 | 0.019142 | 0.025809 | 25.8% | 1 | 0.019205 | 0.33% | 34.39% | pass |
+| sg13g2_dllrq_1 | D->Q combinational | 0.0186, 0.108 | 0.01847 | 0.025169 | 26.6% | 1 | 0.018506 | 0.19% | 36.01% | pass |
+| sg13g2_slgcp_1 | CLK->GCLK combinational | 0.0966, 0.108 | 0.013168 | 0.025171 | 47.7% | 3 | 0.013188 | 0.16% | 90.86% | pass |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge | 0.0966, 0.3 | 0.0126 | 0.013829 | 8.9% | 1 | 0.012622 | 0.18% | 9.56% | pass |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge | 0.6408, 0.108 | 0.024191 | 0.026998 | 10.4% | 1 | 0.024225 | 0.14% | 11.44% | pass |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.3294, 0.108 | 0.015081 | 0.013887 | 7.9% | 4 | 0.015121 | 0.27% | 8.16% | pass |
+| sg13g2_dlhq_1 | D->Q combinational | 0.0966, 0.108 | 0.015296 | 0.020106 | 23.9% | 1 | 0.015389 | 0.60% | 30.66% | pass |
+| sg13g2_dllrq_1 | D->Q combinational | 0.0966, 0.3 | 0.015418 | 0.02027 | 23.9% | 1 | 0.015475 | 0.37% | 30.98% | pass |
+| sg13g2_slgcp_1 | CLK->GCLK combinational | 0.174, 0.001 | 0.010719 | 0.019292 | 44.4% | 3 | 0.010745 | 0.24% | 79.54% | pass |
 
 Between the grid points, the event energy at every cell centre that the delay check ran is held against the table's interpolation within 5% or 0.1 fJ. The centre of each cell whose error is the largest share of its limit is given below; a miss is reported here and is not an accuracy gate of the specification.
 
@@ -203,3 +263,15 @@ Between the grid points, the event energy at every cell centre that the delay ch
 | sg13g2_dlhq_1 | D->Q combinational rise | 0.2517, 0.24 | 0.402 fJ of 0.620 fJ |
 | sg13g2_dllrq_1 | RESET_B->Q combinational_rise rise | 0.2517, 0.0864 | 0.142 fJ of 0.279 fJ |
 | sg13g2_slgcp_1 | CLK->GCLK combinational fall | 0.1353, 0.144 | 0.236 fJ of 0.764 fJ |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge rise | 0.1353, 0.24 | 2.342 fJ of 1.729 fJ (miss) |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge rise | 0.4851, 0.24 | 3.086 fJ of 1.734 fJ (miss) |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge when SCE fall | 0.4851, 0.24 | 2.139 fJ of 2.027 fJ (miss) |
+| sg13g2_dlhq_1 | GATE->Q rising_edge rise | 0.1353, 0.144 | 2.955 fJ of 1.177 fJ (miss) |
+| sg13g2_dllrq_1 | RESET_B->Q combinational_rise rise | 0.1353, 0.144 | 0.707 fJ of 0.427 fJ (miss) |
+| sg13g2_slgcp_1 | CLK->GCLK combinational rise | 0.1353, 0.144 | 1.740 fJ of 0.764 fJ (miss) |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge rise | 0.1353, 0.24 | 1.026 fJ of 1.264 fJ |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge rise | 0.1353, 0.24 | 1.635 fJ of 1.141 fJ (miss) |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge when SCE fall | 0.1353, 0.24 | 0.622 fJ of 1.375 fJ |
+| sg13g2_dlhq_1 | D->Q combinational rise | 0.2517, 0.144 | 0.684 fJ of 0.775 fJ |
+| sg13g2_dllrq_1 | RESET_B->Q combinational_rise rise | 0.1353, 0.0864 | 0.354 fJ of 0.340 fJ (miss) |
+| sg13g2_slgcp_1 | CLK->GCLK combinational rise | 0.1353, 0.24 | 0.378 fJ of 0.556 fJ |
