@@ -163,17 +163,17 @@ count.
      - 14.5 s wall with reports
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing, constraints and internal power of the sample, libraries, read-back checks)
-     - 1308 s wall with sg13g2_dlhq_1 timed in the sample (1207 s before)
-     - CI, two cores, 2026-12-21
-   * - tests, sign-off of the sample with its five faults, sign-off of the library
-     - 51 s, 156 s and 127 s wall
-     - CI, two cores, 2026-12-21
-   * - paths of written cells and the counter flow, on the committed library
-     - 24 s and 6 s wall (18.4 s of ngspice CPU for the paths), against the plan's 4 minutes on two cores for both
-     - CI, two cores, 2026-12-21 (85eb568)
+     - 1735 s wall with three written corners on two cores of a loaded machine (1308 s with one, 2026-12-21, and 1207 s before the latch was timed in the sample)
+     - ``bash .ci/run`` on a clean clone of 92f7cf9, two cores of a loaded machine, 2026-12-21
+   * - tests, sign-off of the sample with its five faults, sign-off of the library at three written corners
+     - 100 s, 184 s and 372 s wall (51 s, 156 s and 127 s with one written corner)
+     - the same run
+   * - paths of written cells and the counter flow, on the committed libraries of three written corners
+     - 62 s and 8 s wall, against the plan's 4 minutes on two cores for both (24 s and 6 s with one written corner)
+     - the same run
    * - CI as a whole
-     - 1924 s wall with both flows, within the 45-minute budget (1718 s with the latches' timing alone, 1604 s before it)
-     - CI, two cores, the commit with the mutant tests (85eb568); 916c6ff for 1718 s
+     - 2525 s wall on two cores of a loaded machine, within the 60 minutes that the budget allows a loaded machine; the budget itself, 30 minutes on two quiet cores, is not yet measured with three written corners and stands in ``signoff/pending`` (section 19.6); 1924 s with one written corner
+     - the same run; 85eb568 for 1924 s
 
 5. Kit median error
 ===================
@@ -779,7 +779,16 @@ therefore written as ``combinational_rise``, ``positive_unate``, beside the
 ``clear`` arc of RESET_B falling. The rule is general: a ``clear`` or ``preset``
 arc is written under the kit's type only where its edge asserts the clear or
 preset of the cell's logic group, which holds for every asynchronous arc of the
-flip-flops.
+flip-flops. Such an arc is timed with every other asynchronous control released:
+on sg13g2_sdfbbp_1, SET_B falling while RESET_B is held low moves Q and Q_N to
+the levels that ``clear_preset_var1`` and ``clear_preset_var2`` name, which is
+the overlap of the two controls and not the preset arc, so those 16 side states
+of each SET_B arc are not timed. Kept in, they set the table at
+fast_1p32V_m40C, where they are the slowest (SET_B to Q_N fall at 1.263 ns and
+23.4 fF: 326.65 ps with CLK high and RESET_B low, against 300.19 ps with RESET_B
+high), and the command's arcs check, which times the arc with RESET_B high,
+failed it by 8.8% in delay and 23.5% in slew (``signoff run -v
+signoff/seq_library.toml``, 2026-12-21; section 19).
 
 The clock gate has one arc, CLK to GCLK, written as the kit lists it
 (``combinational``, ``positive_unate``, no ``when``). Its side states are the
@@ -813,7 +822,12 @@ committed library. The worst centre of a cell is the one whose error is the
 largest share of its limit, over every arc, edge and cell centre, for delay and
 slew apart. That run picked it by the largest error alone, so the column comes
 from the same command run again on 2026-12-20 with ``--jobs 2`` and every
-session cached (slow_1p08V_125C), whose tables equal the committed library's.
+session cached (slow_1p08V_125C). The SET_B arcs of sg13g2_sdfbbp_1 were
+characterised again with their side states of RESET_B high
+(``cutoff-leakage-audit --jobs 3 --cells sg13g2_sdfbbp_1 --corners
+slow_1p08V_125C,fast_1p32V_m40C,typ_1p20V_25C timing --related SET_B``,
+2026-12-21); their row gives that run's figures, and every table equals the
+committed library's.
 
 .. list-table::
    :header-rows: 1
@@ -841,11 +855,11 @@ session cached (slow_1p08V_125C), whose tables equal the committed library's.
      - 152.6 s
    * - sg13g2_sdfbbp_1
      - 8
-     - 4 per CLK edge (2 with SCE), 16 for RESET_B, 32 for SET_B
-     - 1 load on SET_B to Q rise; 2 slews and 1 load on both CLK to Q_N fall arcs; 1 slew and 1 load on SET_B to Q_N fall
-     - delay 14.7 ps of 23.6 ps (SET_B to Q_N fall at 951.9 ps and 6.6 fF), slew 3.49 ps of 4.06 ps (CLK to Q_N fall at 251.7 ps and 6.6 fF, with and without ``when SCE``)
-     - 6280
-     - 3209.6 s
+     - 4 per CLK edge (2 with SCE), 16 for RESET_B, 16 for SET_B (RESET_B high)
+     - 1 slew and 1 load on SET_B to Q rise; 2 slews and 1 load on both CLK to Q_N fall arcs; 1 slew and 1 load on SET_B to Q_N fall
+     - delay 15.99 ps of 23.15 ps (SET_B to Q_N fall at 951.9 ps and 6.6 fF), slew 3.49 ps of 4.06 ps (CLK to Q_N fall at 251.7 ps and 6.6 fF, with and without ``when SCE``)
+     - 6280, and 576 for the SET_B arcs again
+     - 3209.6 s, and 303.1 s
 
 The latches' tables come from ``cutoff-leakage-audit --build /tmp/cla/lc --cells
 sg13g2_dlhq_1,sg13g2_dllrq_1 --corners slow_1p08V_125C --jobs 3 timing`` from an
@@ -913,9 +927,10 @@ judged again by the command in CI.
 The command judged the committed library on 2026-12-21 (``signoff run -v
 signoff/seq_library.toml``): every delay and slew item passed, each at one grid
 point, one point between the grid points and the sharp bends, within 5% or
-2 ps. Its median error against the kit's own tables was 1.90% over 3104 entries
-(limit 25% for the plain netlists); section 15 gives it per cell, 1.29% for
-sg13g2_dlhq_1 and 1.30% for sg13g2_dllrq_1.
+2 ps. Its median error against the kit's own tables at slow_1p08V_125C was
+1.71% over 3346 entries (limit 25% for the plain netlists); section 15 gives it
+per cell, 1.29% for sg13g2_dlhq_1 and 1.30% for sg13g2_dllrq_1, and section 19
+at the other written corners.
 The doubled-length fault, with L of XP16 doubled in the netlist copy of
 sg13g2_dfrbp_1 and its CLK arcs characterised again (231 transients, 75 s on one
 core, by ``sh tests/faults/double_length.sh`` in a copy of the project and its
@@ -1390,8 +1405,9 @@ event.
 14. Written library
 ===================
 
-``liberty/cla_sg13g2_slow_1p08V_125C.lib`` holds all six cells at
-slow_1p08V_125C with the kit's header values for that corner, ``pg_pin``
+``liberty/cla_sg13g2_CORNER.lib`` holds all six cells at each written corner
+(slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C; section 19) with the kit's
+header values for that corner, ``pg_pin``
 groups, the kit's logic groups, ``leakage_power`` with a canonical ``when``
 string per visible state, ``cell_leakage_power`` as the equal-probability mean,
 and measured input capacitance, and for every cell the delay and slew tables of
@@ -1403,7 +1419,7 @@ section 13. The clock gate keeps the kit's ``statetable``,
 The writer's own check reads the file back and requires every
 reachable state to be matched by exactly one string, each value equal to the
 measured one, and every written table equal to the characterised one. The input
-capacitances of the same run are given below (fF).
+capacitances at slow_1p08V_125C are given below (fF).
 
 .. list-table::
    :header-rows: 1
@@ -1433,8 +1449,9 @@ sg13g2_dfrbp_1 pin D with RESET_B high (``tests/test_capacitance.py``).
 
 Sign-off is the ``signoff`` command; only a last line of SIGNOFF PASS is signed
 off. It runs whole in CI on two configurations, described below. The locked
-limits of the written library name all six kit corners. A corner whose file is
-not written yet stands in ``signoff/pending`` as
+limits of the written library name all six kit corners, and
+``signoff/seq_library.toml`` gives the file of each written corner as its
+``lib``. A corner whose file is not written yet stands in ``signoff/pending`` as
 ``seq_library:liberty:CORNER/present``, so the library's last line is SIGNOFF
 OPEN until every corner is written. CI accepts that verdict and a release does
 not. The sample is written at slow_1p08V_125C alone and must end in SIGNOFF
@@ -1453,21 +1470,25 @@ PASS.
      - the committed six-cell library
      - none
 
-Both ended in SIGNOFF PASS on 2026-12-21 (``signoff run -v``,
-slow_1p08V_125C): on the committed library 261 of 261 arc items, each a delay,
-slew, constraint, capacitance, leakage or energy item, and on the sample 74 of 74
-with its five faults caught (the swapped enable of sg13g2_dlhq_1 by the logic
-check: with D rising while GATE is low, Q stays at 0 V where the written
-function says 1, in 6 of 18 steps). The command's median error against the kit's
-tables was 1.76% for delays and slews over 3330 entries (limit 25%) and, as a
-figure only, 10.08% for the constraints, whose definitions vary. Per cell, read
-from its ``reference.slow_1p08V_125C.csv`` as \|ours − kit\| / kit, the medians
-are given below. The command compares no ``combinational_rise`` arc of
-sg13g2_dllrq_1, for want of a kit table of that type. It does not simulate the
-non-sequential checks (``non_seq_setup`` and ``non_seq_hold``, "entry types that
-are not simulated") nor the high pulse width of the clock gate's CLK ("no
-allowed input sequence shows them"), so the constraint interpolation gate of
-section 12 is the only check of those tables between their grid points.
+On 2026-12-21 (``signoff run -v``) the sample ended in SIGNOFF PASS, 74 of 74
+arc items with its five faults caught (the swapped enable of sg13g2_dlhq_1 by
+the logic check: with D rising while GATE is low, Q stays at 0 V where the
+written function says 1, in 6 of 18 steps). The library, written at
+slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C, ended in SIGNOFF OPEN on the
+three corners not yet written, with every check of the written corners passed:
+786 of 786 arc items (261, 261 and 264), each a delay, slew, constraint,
+capacitance, leakage or energy item, 24 of 24 logic items and the reference
+check at each corner (section 19). At slow_1p08V_125C the command's median error
+against the kit's tables was 1.71% for delays and slews over 3346 entries
+(limit 25%) and, as a figure only, 10.27% for the constraints over 2130 entries,
+whose definitions vary. Per cell, read from its ``reference.slow_1p08V_125C.csv``
+as \|ours − kit\| / kit, the medians are given below. The command compares no
+``combinational_rise`` arc of sg13g2_dllrq_1, for want of a kit table of that
+type. It does not simulate the non-sequential checks (``non_seq_setup`` and
+``non_seq_hold``, "entry types that are not simulated") nor the high pulse width
+of the clock gate's CLK ("no allowed input sequence shows them"), so the
+constraint interpolation gate of section 12 is the only check of those tables
+between their grid points.
 
 .. list-table::
    :header-rows: 1
@@ -1477,19 +1498,19 @@ section 12 is the only check of those tables between their grid points.
      - constraint median (entries)
    * - sg13g2_dfrbp_1
      - 1.83% (616)
-     - 10.37% (201)
+     - 10.41% (193)
    * - sg13g2_dfrbpq_2
      - 3.19% (294)
      - 9.51% (199)
    * - sg13g2_sdfbbp_1
-     - 2.71% (1312)
-     - 9.60% (814)
+     - 2.58% (1328)
+     - 9.86% (858)
    * - sg13g2_dlhq_1
      - 1.29% (392)
-     - 6.63% (237)
+     - 6.56% (226)
    * - sg13g2_dllrq_1
      - 1.30% (490)
-     - 12.89% (331)
+     - 13.18% (322)
    * - sg13g2_slgcp_1
      - 0.84% (226)
      - 14.12% (332)
@@ -1576,9 +1597,10 @@ latest clock rise before it, from 50% to 50%. Every pin and edge must agree
 within 10% of the ngspice arrival; this accuracy gate runs in CI on the
 committed library and fails it when missed. Required times are not compared,
 because the clock period inside them hides a setup value off by a factor of 2.
-The run of ``cutoff-leakage-audit paths`` on the committed library on
-2026-12-21 (slow_1p08V_125C, 16.5 s of ngspice CPU, 17.8 s wall) gave the
-arrivals below.
+The gate runs at every written corner, each on its committed library with
+ngspice at that corner. The run of ``cutoff-leakage-audit paths`` on the
+committed libraries on 2026-12-21 gave the arrivals at slow_1p08V_125C below
+(17.6 s of ngspice CPU, 17.7 s wall); section 19 gives the other corners.
 
 .. list-table::
    :header-rows: 1
@@ -1639,11 +1661,12 @@ latch into further logic is not gated (review row H2).
 
 ``flows/counter/counter.v`` is an 8-bit counter with an asynchronous active-low
 reset and an enable. ``cutoff-leakage-audit counter`` maps it with Yosys
-(``flows/counter/synth.tcl``): ``synth -noabc``, the flip-flops by
-``dfflibmap -liberty`` on the committed library, the logic by ``abc -liberty``
-on the kit's Liberty of slow_1p08V_125C. The mapped netlist is committed as
-``flows/counter/counter_mapped.v``, and the flow fails when a fresh mapping
-differs from it. Yosys chose sg13g2_dfrbpq_2 for all eight flip-flops. Two
+(``flows/counter/synth.tcl``) at every written corner: ``synth -noabc``, the
+flip-flops by ``dfflibmap -liberty`` on the committed library of that corner,
+the logic by ``abc -liberty`` on the kit's Liberty of the same corner. The
+mapped netlist is committed as ``flows/counter/counter_mapped.v``, and the flow
+fails when a fresh mapping differs from it; a corner whose mapping differs would
+keep its own ``counter_mapped_CORNER.v``, and none does (section 19). Yosys chose sg13g2_dfrbpq_2 for all eight flip-flops. Two
 settings keep Yosys's log free of warnings, and the flow fails on any warning
 or error of either tool: ``synth`` skips its own ABC step, and ``abc`` runs a
 fixed script without ``scorr`` and ``dretime``, which only warn that the
@@ -1659,8 +1682,9 @@ with the written ones). The kit's Liberty is therefore given to OpenSTA as a
 copy, in the build folder and never committed, without the written library's
 six cells. The clock has a 10 ns period, high for 4 ns, propagated, with 50 ps
 input transitions and 1 ns input and output delays. The run of
-``cutoff-leakage-audit counter`` on the committed library on 2026-12-21 gave the
-worst paths below, all met.
+``cutoff-leakage-audit counter`` on the committed libraries on 2026-12-21 gave
+the worst paths below at slow_1p08V_125C, all met; section 19 gives the other
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -1673,10 +1697,10 @@ worst paths below, all met.
      - 7.8623 ns
    * - recovery
      - reset_n to ``_32_``
-     - 8.7706 ns
+     - 8.7708 ns
    * - hold
      - ``_39_`` to ``_39_``
-     - 0.3803 ns
+     - 0.3802 ns
    * - removal
      - reset_n to ``_32_``
      - 1.1751 ns
@@ -1704,15 +1728,469 @@ a 2.3 s command. In CI on two cores the counter stage took 6 s and the paths
 stage 24 s, against the 4 minutes of wall time that the plan gives both flows
 (section 4).
 
-19. Not built yet
+19. Written corners
+===================
+
+The library is written at slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C,
+one file per corner, ``liberty/cla_sg13g2_CORNER.lib``, each holding all six
+cells. Every stage that characterises at a written corner (stacks, capacitance,
+timing, constraints, internal power, the writer and its read-back check) runs at
+each of them with that corner's model section, supply and temperature, and
+reads the units, thresholds, operating-condition name and slew and load index
+from the kit's Liberty of that corner. The list of written corners
+(``WRITTEN_CORNERS`` in ``context.py``) is the only thing typed per corner, and a
+run whose ``--corners`` names no written corner fails by name
+(``tests/test_pipeline.py``). Each file's ``leakage_power`` groups hold the
+states measured at the corner's own temperature, and its cells carry the kit's
+``dont_use``. No cell, arc or check missed at either new corner, so none is
+left out of a file.
+
+19.1 Cost
+---------
+
+The transients of the six cells at each written corner are given below against
+the budget of 40000, with their ngspice CPU on a machine shared with other
+characterisation runs. The new corners come from ``cutoff-leakage-audit --jobs 3
+--corners fast_1p32V_m40C,typ_1p20V_25C timing`` (then ``constraints`` and
+``power``) from an empty cache on 2026-12-21, on the code of the publishing run
+with the two corners added to the written list. The constraints at
+typ_1p20V_25C were cut short by the end of a session and resumed from the
+session cache; their counts are summed over the run's cached sessions, each
+counted once. The figures of slow_1p08V_125C are those of section 4 (delay and
+internal power from the run of 2026-12-20, whose CPU for internal power was not
+kept, and constraints from the publishing run of 2026-12-21). The SET_B
+arcs of sg13g2_sdfbbp_1 were characterised again with the clear released
+(section 11): 576 transients at slow_1p08V_125C, 912 at typ_1p20V_25C and none
+at fast_1p32V_m40C, whose runs were all in the cache. They are not in the totals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay and slew
+     - constraints
+     - internal power
+     - all, against 40000
+     - ngspice CPU
+   * - slow_1p08V_125C
+     - 9111
+     - 39055
+     - 3689
+     - 51855, not met
+     - 3862 s, 18712 s, not kept
+   * - fast_1p32V_m40C
+     - 9894
+     - 46171
+     - 3689
+     - 59754, not met
+     - 4190 s, 17006 s, 2608 s
+   * - typ_1p20V_25C
+     - 9605
+     - 43038
+     - 3689
+     - 56332, not met
+     - 3971 s, 18925 s, 2590 s
+
+The budget is missed at every written corner, by 30% to 49%, and stands in
+``signoff/pending`` with the count of each corner. The scan flip-flop takes most
+of it: 37918 transients at fast_1p32V_m40C and 35381 at typ_1p20V_25C, of which
+its constraints take 28190 and 25713 against their target of 20000, with 10875
+and 9772 single trials of its 16 side states. At −40 °C the searches of the
+other cells cost more than at 125 °C as well (sg13g2_dfrbp_1 3518 against 2181),
+because the constraint interpolation gate adds more points where its 2 ps floor
+is the bound (section 19.3).
+
+19.2 Accuracy of each cell
+--------------------------
+
+The worst error of each cell at the new corners is given below against its
+limit: for delay and slew the cell centre whose error is the largest share of
+its limit, over every arc and edge, and for constraints the unseen point
+searched by the constraint interpolation gate whose error is the largest share
+of its limit. The limits are 5% or 2 ps of the direct value. The transients and
+ngspice CPU are by kind (delay and slew, constraints, internal power), from the
+runs of section 19.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - worst delay error
+     - worst slew error
+     - worst constraint error
+     - transients
+     - ngspice CPU
+   * - fast_1p32V_m40C
+     - sg13g2_dfrbp_1
+     - 5.87 ps of 6.57 ps
+     - 1.99 ps of 2.36 ps
+     - 4.27 ps of 4.46 ps
+     - 574, 3518, 210
+     - 190 s, 1099 s, 110 s
+   * - fast_1p32V_m40C
+     - sg13g2_dfrbpq_2
+     - 3.14 ps of 6.58 ps
+     - 0.71 ps of 2.01 ps
+     - 3.23 ps of 3.49 ps
+     - 510, 3912, 210
+     - 150 s, 1109 s, 107 s
+   * - fast_1p32V_m40C
+     - sg13g2_sdfbbp_1
+     - 4.99 ps of 7.42 ps
+     - 1.85 ps of 2.00 ps
+     - 2.84 ps of 3.03 ps
+     - 6872 (SET_B again from cached runs alone), 28190, 2856
+     - 3443 s, 12532 s, 2253 s
+   * - fast_1p32V_m40C
+     - sg13g2_dlhq_1
+     - 3.87 ps of 6.85 ps
+     - 1.26 ps of 2.00 ps
+     - 1.81 ps of 2.00 ps
+     - 340, 2238, 56
+     - 61 s, 340 s, 17 s
+   * - fast_1p32V_m40C
+     - sg13g2_dllrq_1
+     - 4.94 ps of 7.50 ps
+     - 2.51 ps of 2.87 ps
+     - 1.75 ps of 2.00 ps
+     - 889, 3629, 154
+     - 187 s, 613 s, 49 s
+   * - fast_1p32V_m40C
+     - sg13g2_slgcp_1
+     - 11.09 ps of 12.17 ps
+     - 1.89 ps of 2.38 ps
+     - 3.11 ps of 3.47 ps
+     - 709, 4684, 203
+     - 160 s, 1313 s, 72 s
+   * - typ_1p20V_25C
+     - sg13g2_dfrbp_1
+     - 10.20 ps of 13.47 ps
+     - 2.89 ps of 2.93 ps
+     - 5.71 ps of 6.23 ps
+     - 554, 3443, 210
+     - 178 s, 1199 s, 109 s
+   * - typ_1p20V_25C
+     - sg13g2_dfrbpq_2
+     - 5.08 ps of 14.81 ps
+     - 0.97 ps of 2.00 ps
+     - 10.74 ps of 11.30 ps
+     - 510, 3222, 210
+     - 145 s, 1074 s, 95 s
+   * - typ_1p20V_25C
+     - sg13g2_sdfbbp_1
+     - 12.11 ps of 16.70 ps
+     - 2.30 ps of 2.56 ps
+     - 10.04 ps of 10.29 ps
+     - 6812 and 912 for SET_B again, 25713, 2856
+     - 3298 s and 435 s, 13906 s, 2237 s
+   * - typ_1p20V_25C
+     - sg13g2_dlhq_1
+     - 3.51 ps of 9.77 ps
+     - 1.80 ps of 2.92 ps
+     - 6.67 ps of 6.78 ps
+     - 340, 2569, 56
+     - 60 s, 507 s, 17 s
+   * - typ_1p20V_25C
+     - sg13g2_dllrq_1
+     - 18.35 ps of 19.37 ps
+     - 3.93 ps of 4.86 ps
+     - 5.69 ps of 5.77 ps
+     - 794, 4107, 154
+     - 161 s, 874 s, 53 s
+   * - typ_1p20V_25C
+     - sg13g2_slgcp_1
+     - 17.63 ps of 18.45 ps
+     - 2.44 ps of 2.81 ps
+     - 5.12 ps of 5.76 ps
+     - 595, 3984, 203
+     - 129 s, 1366 s, 78 s
+
+19.3 Points added and the 2 ps floor
+------------------------------------
+
+Delay and slew tables gain an index point where a cell centre misses the slowest
+side state's delay, or the side states' range of slews, by more than 5% or
+2 ps, and constraint tables where an unseen point searched by the gate lies
+outside its bound. The counts of the publishing run are given below, with the
+table entries under 2 ps in magnitude, where the 2 ps floor of a bound is wider
+than 5% of the value and so decides, as the liberty stage logs them
+(``cutoff-leakage-audit --jobs 3 run --publish``, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay and slew tables that gained points
+     - constraint tables that gained points
+     - constraint entries under 2 ps
+     - delay and slew entries under 2 ps
+   * - slow_1p08V_125C
+     - 6 of 33 (14 points)
+     - 50 of 63
+     - 13 of 2130
+     - 0 of 1722 and 0 of 1722
+   * - fast_1p32V_m40C
+     - 9 of 33 (19 points)
+     - 60 of 63
+     - 24 of 2509
+     - 0 of 1759 and 0 of 1759
+   * - typ_1p20V_25C
+     - 6 of 33 (10 points)
+     - 59 of 63
+     - 12 of 2400
+     - 0 of 1690 and 0 of 1690
+
+At −40 °C the constraints are smaller and more of their bounds are the 2 ps
+floor, which a straight line between grid points meets less often, so the gate
+adds more points: the constraint files hold 2509 entries at fast_1p32V_m40C
+against 2130 at slow_1p08V_125C. The delay tables gained points at light loads
+on CLK to Q_N falling of the flip-flops and on both SET_B arcs of
+sg13g2_sdfbbp_1 at every written corner, and on RESET_B to Q of sg13g2_dllrq_1
+at the two new corners, on CLK to GCLK of the clock gate at slow_1p08V_125C
+(falling) and fast_1p32V_m40C (rising), and at fast_1p32V_m40C on CLK to Q
+rising of sg13g2_dfrbp_1. No delay or slew entry
+lies under 2 ps, the smallest delay being 41.0 ps (CLK to GCLK falling at
+fast_1p32V_m40C).
+
+19.4 Sign-off at each corner
+----------------------------
+
+``signoff run -v signoff/seq_library.toml`` on the committed libraries on
+2026-12-21 passed every item of the three written corners, and its last line was
+SIGNOFF OPEN on the three corners not yet written. Its arc items and its median
+errors against the kit's tables at each corner are given below; the constraint
+median is a figure only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arc items
+     - delay and slew median (entries, limit 25%)
+     - constraint median (entries)
+   * - slow_1p08V_125C
+     - 261 of 261
+     - 1.71% (3346)
+     - 10.27% (2130)
+   * - fast_1p32V_m40C
+     - 261 of 261
+     - 1.73% (3390)
+     - 12.37% (2509)
+   * - typ_1p20V_25C
+     - 264 of 264
+     - 1.71% (3282)
+     - 10.13% (2400)
+
+The medians of each cell, read from the command's ``reference.CORNER.csv`` as
+\|ours − kit\| / kit, are given below for the new corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fast_1p32V_m40C, delay and slew
+     - fast_1p32V_m40C, constraints
+     - typ_1p20V_25C, delay and slew
+     - typ_1p20V_25C, constraints
+   * - sg13g2_dfrbp_1
+     - 1.72% (646)
+     - 7.76% (286)
+     - 1.90% (616)
+     - 6.80% (290)
+   * - sg13g2_dfrbpq_2
+     - 2.07% (294)
+     - 7.31% (325)
+     - 2.83% (294)
+     - 5.79% (276)
+   * - sg13g2_sdfbbp_1
+     - 2.30% (1296)
+     - 14.56% (1058)
+     - 2.32% (1264)
+     - 9.93% (965)
+   * - sg13g2_dlhq_1
+     - 1.08% (392)
+     - 9.14% (184)
+     - 1.03% (392)
+     - 7.39% (213)
+   * - sg13g2_dllrq_1
+     - 1.26% (536)
+     - 12.53% (288)
+     - 1.38% (520)
+     - 12.11% (340)
+   * - sg13g2_slgcp_1
+     - 1.18% (226)
+     - 21.32% (368)
+     - 0.94% (196)
+     - 15.81% (316)
+
+The first run of the command on the two new files failed three arc items at
+fast_1p32V_m40C, all on SET_B to Q_N of sg13g2_sdfbbp_1: the delay at 1.263 ns
+and 23.4 fF (326.7 ps against 300.2 ps, 8.8%), the slew there (98.27 ps against
+79.57 ps, 23.5%) and the slew between grid points at 57.6 ps and 31.2 fF
+(78.04 ps against 73.96 ps). The table had taken the side states with RESET_B
+held low, which the command does not time for a preset arc; the method now
+times a clear or preset arc with every other asynchronous control released
+(section 11), the SET_B arcs were characterised again at the three corners, and
+the run above passed the same items (300.2 ps and 80.0 ps against 300.2 ps and
+79.56 ps; 74.52 ps against 72.59 to 73.88 ps).
+
+19.5 Paths and counter at each corner
+-------------------------------------
+
+The timed-path gate and the counter flow run at every written corner on its
+committed library. ``cutoff-leakage-audit paths`` on 2026-12-21 gave the
+arrivals below at the new corners, every pin and edge within the gate's 10%
+(section 17 gives slow_1p08V_125C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - capturing pin
+     - edge
+     - OpenSTA
+     - ngspice
+     - error
+   * - fast_1p32V_m40C
+     - s2/D
+     - rise
+     - 354.8 ps
+     - 361.7 ps
+     - 1.92%
+   * - fast_1p32V_m40C
+     - s2/D
+     - fall
+     - 330.6 ps
+     - 333.9 ps
+     - 1.00%
+   * - fast_1p32V_m40C
+     - s3/D
+     - rise
+     - 269.0 ps
+     - 274.7 ps
+     - 2.06%
+   * - fast_1p32V_m40C
+     - s3/D
+     - fall
+     - 254.8 ps
+     - 257.7 ps
+     - 1.13%
+   * - typ_1p20V_25C
+     - s2/D
+     - rise
+     - 537.9 ps
+     - 547.8 ps
+     - 1.80%
+   * - typ_1p20V_25C
+     - s2/D
+     - fall
+     - 490.2 ps
+     - 495.3 ps
+     - 1.03%
+   * - typ_1p20V_25C
+     - s3/D
+     - rise
+     - 405.1 ps
+     - 415.1 ps
+     - 2.41%
+   * - typ_1p20V_25C
+     - s3/D
+     - fall
+     - 376.3 ps
+     - 381.5 ps
+     - 1.35%
+
+The paths took 21.4 s and 18.5 s of ngspice CPU at the two corners.
+``cutoff-leakage-audit counter`` on 2026-12-21 mapped the counter at each
+written corner onto the same cells (eight sg13g2_dfrbpq_2 and the same logic
+cells), and the fresh mapping equals the committed ``counter_mapped.v`` at all
+three corners, so no corner keeps its own netlist. The worst slacks, the power
+totals and the flip-flops' leakage against the hand sum are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup, recovery
+     - hold, removal
+     - internal, switching, leakage
+     - flip-flop leakage, OpenSTA against hand sum
+   * - slow_1p08V_125C
+     - 7.8623 ns, 8.7708 ns
+     - 0.3802 ns, 1.1751 ns
+     - 15.915 µW, 1.287 µW, 31.90 nW
+     - 22744.83 pW, 0.0000%
+   * - fast_1p32V_m40C
+     - 8.5311 ns, 8.9133 ns
+     - 0.1638 ns, 1.0704 ns
+     - 25.023 µW, 2.153 µW, 14.55 nW
+     - 9392.99 pW, 0.0000%
+   * - typ_1p20V_25C
+     - 8.2960 ns, 8.8658 ns
+     - 0.2426 ns, 1.1050 ns
+     - 19.990 µW, 1.669 µW, 6.76 nW
+     - 4488.18 pW, 0.0000%
+
+The leakage comparison reaches far enough at each corner: exchanging the most
+probable state's ``when`` string with its twin of inverted Q moves the hand sum
+by −3.72%, −1.57% and −2.07%, past the 1% that the flow requires.
+
+19.6 CI
+-------
+
+CI characterises the sample at slow_1p08V_125C alone and signs off the library
+at every written corner, with the paths and the counter at each. ``bash
+.ci/run`` on a clean clone of 92f7cf9, pinned to two cores (``taskset -c 0,1``)
+while six characterisation workers ran on the other six, passed in 2525 s on
+2026-12-21. Its stages are given below beside the last run with one written
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - three written corners, loaded
+     - one written corner, loaded (85eb568)
+   * - audit
+     - 1735 s
+     - 1308 s
+   * - tests
+     - 100 s
+     - 51 s
+   * - sign-off of the sample
+     - 184 s
+     - 156 s
+   * - sign-off of the library
+     - 372 s
+     - 127 s
+   * - paths and counter
+     - 62 s and 8 s
+     - 24 s and 6 s
+   * - whole run
+     - 2525 s
+     - 1924 s
+
+The library's sign-off grows by about 120 s per written corner on two cores,
+and the audit by the capacitance and stack tables of each written corner and by
+the load. The budget is 30 minutes on two quiet cores (review P1), so that a
+load of 2.1 still ends within 60 minutes. The loaded run ended within the 60
+minutes; the quiet run was not made, because the machine was shared with the
+characterisation of the remaining corners, and the budget stands in
+``signoff/pending`` until it is measured.
+
+20. Not built yet
 =================
 
 ``signoff/pending`` holds the parts of the requirements that are not built: the
-written library at the five kit corners other than slow_1p08V_125C, and the
+written library at slow_1p35V_125C, typ_1p50V_25C and fast_1p65V_m40C, and the
 later release (all MOS corners in the leakage measurement, the hv cells, and
 the thermal solver over a placed block), each under its own key. It also
-holds the CPU budgets of the sample's constraints and of the sample latch's
-timing, which CI exceeds (section 4), and one listed miss of the tests: at
+holds the transient budgets that are not met: the six cells' timing at every
+written corner, the scan flip-flop's constraints and the sample latch's timing
+(sections 4 and 19.1). Two listed misses of the tests stand there as well: at
 -40 °C a state of sg13g2_dfrbp_1 measured alone and inside its session differs
 by one count in the sixth printed digit (4.6e-6), over the 1e-6 its test asks
-(review row I2). ``make test`` prints it.
+(review row I2), and the constraint interpolation gate does not see a bend
+along a grid line between two cell centres (section 12). ``make test`` prints
+the list.

@@ -911,3 +911,32 @@ past the first release (its section 6) that the change had to survive.
      - low
      - The two libraries are compared by the ``compare`` stage: shared grid points within 0.5 ps, and at every point of one index that the other lacks, the other table's interpolation within 5% or 2 ps of the value there, each index difference named by the cell centre behind it. Against the committed library, one shared point is 1.25 ps apart (the longest ramps, where the 10 ps step moves the 10% point by about a picosecond), and 17 points of 7 tables lie outside the bound, all but one on a grid line between two cell centres of the table that misses, where the gate does not run. That weakness of the gate is listed in ``signoff/pending`` as an expected failure; the gate is unchanged in this step.
      - ``cutoff-leakage-audit compare`` (the datasheet's section 12); ``tests/test_compare.py``; ``tests/test_gating.py::test_bend_along_a_grid_line_between_centres_is_caught`` (expected failure)
+
+16. Written corners
+===================
+
+The library was written at fast_1p32V_m40C and typ_1p20V_25C beside
+slow_1p08V_125C. W1 is the fault that the command found in the first files of
+the new corners. P1 is the row of the shared review of the plan past the first
+release (its section on CI with six written corners), with the CI runs that
+measure it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - At fast_1p32V_m40C the SET_B to Q_N table of sg13g2_sdfbbp_1 held 326.7 ps at 1.263 ns and 23.4 fF, from side states that hold RESET_B low while SET_B falls, where the outputs go to the levels of ``clear_preset_var1`` and ``clear_preset_var2``; with RESET_B high the slowest is 300.2 ps, and the command failed the delay by 8.8% and the slew by 23.5%. At the other two corners the command's items on these arcs passed with the same side states kept.
+     - high
+     - A clear or preset arc is timed with every other asynchronous control released, so each SET_B arc of the scan flip-flop has 16 side states of 32; its SET_B arcs were characterised again at the written corners.
+     - ``tests/test_timing.py::test_preset_arc_is_timed_with_the_clear_released``; the command's arcs check in CI at every written corner (datasheet section 19.4)
+   * - P1
+     - CI with six written corners breaks its budget under load: each corner adds library sign-off, paths and counter to a run already near its limit.
+     - high
+     - CI is budgeted at 30 minutes on two quiet cores, so that a load of 2.1 ends within 60 minutes, with loaded figures beside quiet ones. With three written corners CI took 2525 s on two cores of a loaded machine (clean clone of 92f7cf9, 2026-12-21), within the 60 minutes; the library's sign-off grew from 127 s to 372 s. No quiet run has been made yet, so the budget stands in ``signoff/pending`` as ``cla:cost:ci_budget``.
+     - ``bash .ci/run`` on a clean clone (datasheet sections 4 and 19.6)

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine of this project's kind. The first 
 | main job | `make run` |
 | tests | `make test` |
 
-`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at slow_1p08V_125C. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations, runs the timed-path gate and the counter flow on the committed library and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
+`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at each written corner: slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations, runs the timed-path gate and the counter flow on the committed library of every written corner and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
 
 Each stage also has its own subcommand, which reads only what the stage before it wrote into `build/`.
 
@@ -19,16 +19,16 @@ Each stage also has its own subcommand, which reads only what the stage before i
 |---|---|
 | `states` | static states from the netlist, checked against the kit's `ff`, `latch` or `statetable` group |
 | `measure` | one ngspice session per cell and corner over all states and 17 temperatures, and the function check with the transient's verdict |
-| `stacks` | the off series stacks of every state at the written corner, against a lone off device |
+| `stacks` | the off series stacks of every state at each written corner, against a lone off device |
 | `audit`, `report` | every finding on the shipped groups, the kit median gate, worst, best and parking states; Markdown and CSV in `build/report/` |
 | `fit [--at T]` | ln P against temperature per state, the unseen-temperature gate, β, and the level offset and apparent temperature of each shipped corner; `--at T` prints every state's fitted leakage at T, flagged outside -40 to 125 °C |
-| `capacitance` | input pin capacitance at the written corner |
+| `capacitance` | input pin capacitance at each written corner |
 | `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`); a block whose point or tangent lies above 125 °C is solved again on direct runs of its states up to 50 K past its θc tangent |
-| `timing` | delay and slew tables of every output arc of the six cells at the written corner, each checked at every cell centre against direct runs |
+| `timing` | delay and slew tables of every output arc of the six cells at each written corner, each checked at every cell centre against direct runs |
 | `constraints` | setup, hold, recovery, removal, non-sequential setup and hold, and minimum pulse width of the timed cells, each searched to 0.5 ps with its trials placed by the output's delay push-out; the largest side state is searched at every grid point and the others are tried once at the table's value, the clock gate's judged on its whole output pulse, and each table is held against direct runs between its grid points (the constraint interpolation gate) |
 | `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins, with one point checked against a longer run |
 | `paths [--library LIB ...] [--write]` | data arrival at the capturing pins of a netlist of written cells, OpenSTA against ngspice, within 10% (the timed-path gate), at every written corner of `--corners`, each on its committed `liberty/cla_sg13g2_CORNER.lib` and ngspice at that corner; `--library` replaces the committed library and is taken only when `--corners` holds one written corner; `--write` generates the netlists and script of `flows/paths/` from its description |
-| `liberty [--sample]` | the written library, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 |
+| `liberty [--sample]` | the written library at each written corner, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at slow_1p08V_125C |
 | `check [--sample]` | the written library read back against the measurements |
 | `bench` | one session per cell against one ngspice process per state and temperature |
 | `counter [--library FILE]` | at every written corner of `--corners`, the 8-bit counter of `flows/counter/` mapped by Yosys onto the written library's flip-flops and the kit's logic cells of that corner, the mapped netlist held against the corner's committed `counter_mapped_CORNER.v` where there is one and against `counter_mapped.v` otherwise, its worst setup and hold paths and power in OpenSTA, and the flip-flops' leakage in OpenSTA held within 1% of a hand sum over the written `leakage_power` groups; `--library` is taken only when `--corners` holds one written corner |
@@ -52,7 +52,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SI
 
 ## 3. Results
 
-Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables, constraints, pulse widths and internal power of all six cells: the three flip-flops (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, the last with its non-sequential setup and hold), the two latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the clock gate sg13g2_slgcp_1. CI characterises the timing, constraints and internal power of the sample cells sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh; those of the other four are not rebuilt in CI, only judged again by `signoff` on the committed library. `flows/clock_gate/` holds an OpenSTA script that times a register clocked through the written clock gate; the tests run it.
+Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, one file per written corner (slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C), the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables, constraints, pulse widths and internal power of all six cells: the three flip-flops (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, the last with its non-sequential setup and hold), the two latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the clock gate sg13g2_slgcp_1. CI characterises the timing, constraints and internal power of the sample cells sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh; those of the other four are not rebuilt in CI, only judged again by `signoff` on the committed library of every written corner. `flows/clock_gate/` holds an OpenSTA script that times a register clocked through the written clock gate; the tests run it.
 
 ## 4. Layout
 
