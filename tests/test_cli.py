@@ -153,7 +153,7 @@ STAGE_FAILURES = [
 def test_failing_stage_exits_one_with_its_failures(kit_root, tmp_path, capsys, monkeypatch,
                                                    stage, module, returned, heading):
     monkeypatch.setattr(module, "run", lambda *args, **kwargs: returned)
-    monkeypatch.setattr(cli.pending, "left_out_failures", lambda cells, left_out: [])
+    monkeypatch.setattr(cli.pending, "left_out_failures", lambda cells, corners, left_out: [])
     monkeypatch.setattr(stack, "load_sections", lambda run_context: None)
     options = ["--build", str(tmp_path), "--cells", "sg13g2_dfrbp_1", "--corners", SLOW]
     assert cli.main(options + [stage]) == 1

@@ -403,10 +403,26 @@ def test_table_that_still_misses_after_the_last_round_fails_by_name(monkeypatch)
     monkeypatch.setattr(gating, "GATE_ROUNDS", 0)
     plans, table = _plans([Side("main", _main)])
     _characterise(plans)
-    assert table.problems and all("outside the table's" in text for text in table.problems)
+    assert table.problems and all("outside the table's" not in text for text in table.problems)
     result = constraint.result_of(SimpleNamespace(**vars(plans[0]), templates=[], skipped=[]))
     assert result["checks"] == [] and result["left_out"][0]["key"] == \
-        "cla:left_out:fake_cell/D/setup_rising/CLK"
+        "cla:left_out:fake_cell/slow/D/setup_rising/CLK"
+
+
+def test_miss_after_the_last_round_names_its_measured_error(monkeypatch):
+    # the peak of _main sits at first = 1.0, the centre of the last cell (0.8 to 1.2)
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    monkeypatch.setattr(gating, "GATE_ROUNDS", 0)
+    plans, table = _plans([Side("main", _main)])
+    _characterise(plans)
+    # by hand at (1.0, 0.2): direct 100 + 20 + 2 + 8 = 130 ps, table on the line between
+    # 0.8 and 1.2 where the peak is 0: 122 ps; 8 ps apart against 5% of 130 ps
+    entry = table.gate[(1.0, 0.2)]
+    assert entry.missed and entry.direct == pytest.approx(0.130, abs=RESOLUTION)
+    assert ("D setup_rising CLK rise_constraint at 1, 0.2: table 122.00 ps, direct 130.00 ps, "
+            "8.00 ps apart against 6.50 ps") in table.problems
+    assert _calls(calls, "gate0_measured")
 
 
 def test_unsettled_side_state_fails_its_table_by_name(monkeypatch):

@@ -84,49 +84,61 @@ def test_run_without_failure_publishes(tmp_path, monkeypatch):
 # Left-out parts and the pending list
 # ============================================================================
 
-HOLD = {"key": left_out_key(CELL, "D", "hold_rising", "CLK"),
+SLOW = "slow_1p08V_125C"
+HOLD = {"key": left_out_key(CELL, SLOW, "D", "hold_rising", "CLK"),
         "text": f"{CELL} D hold_rising CLK: table 30.00 ps, direct 33.10 ps"}
 
 
 def test_key_of_a_left_out_part():
-    assert HOLD["key"] == "cla:left_out:sg13g2_dfrbp_1/D/hold_rising/CLK"
-    assert left_out_key("sg13g2_sdfbbp_1", "Q", "rising_edge", "CLK", "!SCE & D") == \
-        "cla:left_out:sg13g2_sdfbbp_1/Q/rising_edge/CLK/!SCE&D"
+    assert HOLD["key"] == "cla:left_out:sg13g2_dfrbp_1/slow_1p08V_125C/D/hold_rising/CLK"
+    assert left_out_key("sg13g2_sdfbbp_1", "fast_1p65V_m40C", "Q", "rising_edge", "CLK",
+                        "!SCE & D") == \
+        "cla:left_out:sg13g2_sdfbbp_1/fast_1p65V_m40C/Q/rising_edge/CLK/!SCE&D"
 
 
 def test_listed_left_out_part_does_not_fail(tmp_path):
     path = tmp_path / "pending"
     path.write_text(f"{HOLD['key']}  left out: table 30.00 ps, direct 33.10 ps at 0.27, 0.27\n")
-    assert pending.left_out_failures([CELL], [HOLD], path) == []
+    assert pending.left_out_failures([CELL], [SLOW], [HOLD], path) == []
 
 
 def test_unlisted_left_out_part_fails_by_name(tmp_path):
     path = tmp_path / "pending"
     path.write_text("cla:flow:counter  not built yet\n")
-    (failure,) = pending.left_out_failures([CELL], [HOLD], path)
+    (failure,) = pending.left_out_failures([CELL], [SLOW], [HOLD], path)
     assert "D hold_rising CLK" in failure and HOLD["key"] in failure
 
 
 def test_row_of_a_part_this_run_wrote_fails(tmp_path):
     path = tmp_path / "pending"
     path.write_text(f"{HOLD['key']}  left out earlier\n")
-    (failure,) = pending.left_out_failures([CELL], [], path)
+    (failure,) = pending.left_out_failures([CELL], [SLOW], [], path)
     assert "remove the row" in failure
 
 
 def test_row_of_a_cell_this_run_did_not_characterise_stands(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("cla:left_out:sg13g2_sdfbbp_1/D/hold_rising/CLK  left out earlier\n")
-    assert pending.left_out_failures([CELL], [], path) == []
+    path.write_text("cla:left_out:sg13g2_sdfbbp_1/slow_1p08V_125C/D/hold_rising/CLK  left out "
+                    "earlier\n")
+    assert pending.left_out_failures([CELL], [SLOW], [], path) == []
+
+
+def test_row_of_a_corner_this_run_did_not_characterise_stands(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"{left_out_key(CELL, 'fast_1p65V_m40C', 'D', 'hold_rising', 'CLK')}  left "
+                    "out there\n")
+    assert pending.left_out_failures([CELL], [SLOW], [], path) == []
+    (failure,) = pending.left_out_failures([CELL], [SLOW, "fast_1p65V_m40C"], [], path)
+    assert "remove the row" in failure
 
 
 def test_missing_or_garbled_pending_list_fails(tmp_path):
     with pytest.raises(Exception, match="no pending list"):
-        pending.left_out_failures([CELL], [HOLD], tmp_path / "absent")
+        pending.left_out_failures([CELL], [SLOW], [HOLD], tmp_path / "absent")
     path = tmp_path / "pending"
     path.write_text("not a key at all\n")
     with pytest.raises(Exception, match="cannot read"):
-        pending.left_out_failures([CELL], [HOLD], path)
+        pending.left_out_failures([CELL], [SLOW], [HOLD], path)
 
 
 def test_run_with_an_unlisted_left_out_part_fails(tmp_path, monkeypatch):

@@ -36,7 +36,8 @@ def _fit(run_context, args):
 def _timing(run_context, args):
     cells = _timed(run_context)
     failures, left_out = delay.run(run_context, cells, related=_split(args.related))
-    failures += pending.left_out_failures(cells, left_out)
+    failures += pending.left_out_failures(cells, context.served_corners(run_context, "timing"),
+                                           left_out)
     if failures:
         raise context.StageError("timing failed:\n  " + "\n  ".join(failures))
 
@@ -44,7 +45,8 @@ def _timing(run_context, args):
 def _constraints(run_context, args):
     cells = _timed(run_context)
     failures, left_out = constraint.run(run_context, cells)
-    failures += pending.left_out_failures(cells, left_out)
+    failures += pending.left_out_failures(cells, context.served_corners(run_context, "timing"),
+                                           left_out)
     if failures:
         raise context.StageError("constraints failed:\n  " + "\n  ".join(failures))
 

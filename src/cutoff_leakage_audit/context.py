@@ -16,7 +16,8 @@ DEFAULT_CELLS   = kitmod.CELLS
 SAMPLE_CELLS    = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
 DEFAULT_CORNERS = ("typ_1p20V_25C", "typ_1p50V_25C", "slow_1p08V_125C", "slow_1p35V_125C",
                    "fast_1p32V_m40C", "fast_1p65V_m40C")
-WRITTEN_CORNERS = ("slow_1p08V_125C", "fast_1p32V_m40C", "typ_1p20V_25C")
+WRITTEN_CORNERS = ("slow_1p08V_125C", "fast_1p32V_m40C", "typ_1p20V_25C", "slow_1p35V_125C",
+                   "typ_1p50V_25C", "fast_1p65V_m40C")
 SAMPLE_CORNER   = "slow_1p08V_125C"
 TIMED_CELLS     = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1",
                    "sg13g2_dllrq_1", "sg13g2_slgcp_1")

@@ -57,15 +57,16 @@ def gate_rows(rows):
 # Parts left out of the written library
 # ============================================================================
 
-def left_out_key(cell, pin, timing_type, related, when=None):
-    """Pending key of an arc or check left out of the library: cell, pins, type and when."""
-    key = f"{LEFT_OUT}{cell}/{pin}/{timing_type}/{related}"
+def left_out_key(cell, corner, pin, timing_type, related, when=None):
+    """Pending key of an arc or check left out of a corner's library: cell, corner, pins,
+    type and when."""
+    key = f"{LEFT_OUT}{cell}/{corner}/{pin}/{timing_type}/{related}"
     return key + (f"/{when.replace(' ', '')}" if when else "")
 
 
-def left_out_failures(cells, left_out, path=PENDING):
+def left_out_failures(cells, corners, left_out, path=PENDING):
     """Parts left out of the library that the pending list does not name by their key, and
-    rows naming a part of a characterised cell that this run wrote after all.
+    rows naming a part of a cell and corner characterised here that this run wrote after all.
 
     A part whose model misses is left out of the library and must stand on the list by name
     with its measured error; one that does not is a failure of the run.
@@ -79,8 +80,10 @@ def left_out_failures(cells, left_out, path=PENDING):
             print(f"left out and listed in {path}: {item['text']}", file=sys.stderr, flush=True)
     keys = {item["key"] for item in left_out}
     for key, _, number in rows:
-        cell = key.split(":", 2)[2].split("/")[0] if key.startswith(LEFT_OUT) else None
-        if cell in cells and key not in keys:
+        if not key.startswith(LEFT_OUT):
+            continue
+        cell, corner = (key[len(LEFT_OUT):].split("/") + [None])[:2]
+        if cell in cells and corner in corners and key not in keys:
             failures.append(f"{path}:{number}: {key} names a part this run wrote; remove the row")
     return failures
 

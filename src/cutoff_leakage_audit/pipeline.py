@@ -8,6 +8,7 @@ from pathlib import Path
 from . import capacitance, check, fit, library, measure, pending, report, stack, states
 from . import thermal
 from .context import SAMPLE_CELLS, SAMPLE_CORNER, TIMED_CELLS, WRITTEN_CORNERS, StageError, log
+from .context import served_corners
 from .timing import constraint, delay, power
 
 
@@ -42,7 +43,8 @@ def run(context, publish=False, sample=False):
         constraint_failures, checks_out = constraint.run(characterised, timed, command="run")
         failures += timing_failures + constraint_failures + power.run(characterised, timed,
                                                                       command="run")
-        failures += pending.left_out_failures(timed, arcs_out + checks_out)
+        failures += pending.left_out_failures(timed, served_corners(characterised, "timing"),
+                                              arcs_out + checks_out)
     else:
         log("timing, constraints and internal power not characterised: none of the run's "
             f"corners is a written corner ({', '.join(WRITTEN_CORNERS)})")

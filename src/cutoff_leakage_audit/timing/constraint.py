@@ -54,8 +54,8 @@ def result_of(plan):
         if rejects:
             item["pulse_rejects"] = rejects
         if problems:
-            left_out.append({"key": left_out_key(plan.cell, check.pin, check.timing_type,
-                                                 check.related, check.when),
+            left_out.append({"key": left_out_key(plan.cell, plan.corner.name, check.pin,
+                                                 check.timing_type, check.related, check.when),
                              "text": f"{plan.cell} {check.name}: " + "; ".join(problems)})
         else:
             checks.append(item)

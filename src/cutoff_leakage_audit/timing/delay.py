@@ -765,8 +765,8 @@ def result_of(plan):
                 "when": arc.when, "sdf_cond": arc.sdf_cond, "tables": tables, "checks": checks,
                 "side_states": sides, "energy": energy}
         if problems:
-            left_out.append({"key": left_out_key(plan.cell, arc.pin, arc.timing_type,
-                                                 arc.related, arc.when),
+            left_out.append({"key": left_out_key(plan.cell, plan.corner.name, arc.pin,
+                                                 arc.timing_type, arc.related, arc.when),
                              "text": f"{plan.cell} {arc.name}: " + "; ".join(problems)})
         else:
             arcs.append(item)

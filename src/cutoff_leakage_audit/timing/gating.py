@@ -273,7 +273,7 @@ def check_and_refine(context, plans):
         found = gather(context, items, f"gate{round_number}")
 
         # Verdicts
-        splits = []
+        splits, missed = [], []
         for plan, table, points in pending.values():
             if table.problems:
                 continue
@@ -293,7 +293,9 @@ def check_and_refine(context, plans):
             if misses and not last:
                 splits.append((plan, table, misses))
             elif misses:
-                table.problems += [_miss_text(table, point) for point in misses]
+                missed.append((plan, table, misses))
+        if missed:
+            measure_misses(context, missed, f"gate{round_number}_measured")
 
         following = {}
         if splits:
@@ -386,13 +388,30 @@ def probe_axes(context, splits, round_number):
     return axes
 
 
+def measure_misses(context, missed, tag):
+    """A table that still misses after the last round fails by name with its measured
+    error: each missed point that was only confirmed is searched, so that its direct
+    value is known; a point that the search finds within the bound is gated there."""
+    items = [(plan, table, point, True) for plan, table, points in missed for point in points
+             if table.gate[point].direct is None]
+    found = gather(context, items, tag) if items else {}
+    for plan, table, points in missed:
+        for point in points:
+            evidence = found.get((id(table), point))
+            if evidence is not None:
+                table.gate[point] = evidence.entry()
+        table.problems += [_miss_text(table, point) for point in points
+                           if table.gate[point].missed]
+
+
 def _miss_text(table, point):
     entry = table.gate[point]
     if entry.direct is None:
         return (f"{table.name} at {point_text(point)}: the cell is outside the table's "
                 f"{entry.table * 1000:.2f} ps +- {entry.limit * 1000:.2f} ps")
     return (f"{table.name} at {point_text(point)}: table {entry.table * 1000:.2f} ps, direct "
-            f"{entry.direct * 1000:.2f} ps")
+            f"{entry.direct * 1000:.2f} ps, {entry.error * 1000:.2f} ps apart against "
+            f"{entry.limit * 1000:.2f} ps")
 
 
 def finish(plans):

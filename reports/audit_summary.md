@@ -148,6 +148,24 @@ The cost of each characterised cell is given below (transients simulated in this
 | sg13g2_dlhq_1 | typ_1p20V_25C | 2 | 0 | 0.0 s | 3.51 ps of 9.77 ps (GATE->Q fall at 0.0576, 0.0122) | 1.80 ps of 2.92 ps (GATE->Q rise at 1.8852, 0.0122) |
 | sg13g2_dllrq_1 | typ_1p20V_25C | 4 | 0 | 0.0 s | 18.35 ps of 19.37 ps (RESET_B->Q rise at 1.8852, 0.0122) | 3.93 ps of 4.86 ps (RESET_B->Q rise at 1.8852, 0.0122) |
 | sg13g2_slgcp_1 | typ_1p20V_25C | 1 | 0 | 0.0 s | 17.63 ps of 18.45 ps (CLK->GCLK rise at 1.8852, 0.0122) | 2.44 ps of 2.81 ps (CLK->GCLK fall at 0.4851, 0.0122) |
+| sg13g2_dfrbp_1 | slow_1p35V_125C | 4 | 0 | 0.0 s | 9.93 ps of 13.66 ps (RESET_B->Q_N rise at 0.0576, 0.0122) | 3.11 ps of 3.15 ps (CLK->Q rise at 1.8852, 0.0122) |
+| sg13g2_dfrbpq_2 | slow_1p35V_125C | 2 | 0 | 0.0 s | 5.58 ps of 16.09 ps (CLK->Q fall at 0.9519, 0.0122) | 1.16 ps of 2.00 ps (CLK->Q rise at 0.1353, 0.0122) |
+| sg13g2_sdfbbp_1 | slow_1p35V_125C | 8 | 0 | 0.0 s | 7.44 ps of 11.93 ps (SET_B->Q_N fall at 0.4851, 0.0066) | 2.78 ps of 3.16 ps (CLK->Q rise at 0.2517, 0.0122) |
+| sg13g2_dlhq_1 | slow_1p35V_125C | 2 | 0 | 0.0 s | 6.38 ps of 16.92 ps (GATE->Q fall at 1.8852, 0.0122) | 2.33 ps of 3.13 ps (GATE->Q rise at 1.8852, 0.0122) |
+| sg13g2_dllrq_1 | slow_1p35V_125C | 4 | 0 | 0.0 s | 16.25 ps of 16.34 ps (RESET_B->Q rise at 1.8852, 0.0122) | 4.40 ps of 5.09 ps (RESET_B->Q rise at 1.8852, 0.0122) |
+| sg13g2_slgcp_1 | slow_1p35V_125C | 1 | 0 | 0.0 s | 15.54 ps of 15.55 ps (CLK->GCLK rise at 1.8852, 0.0122) | 4.02 ps of 5.14 ps (CLK->GCLK rise at 1.8852, 0.0122) |
+| sg13g2_dfrbp_1 | typ_1p50V_25C | 4 | 0 | 0.0 s | 5.52 ps of 6.46 ps (CLK->Q_N rise at 0.0576, 0.0122) | 1.29 ps of 2.00 ps (CLK->Q rise at 0.9519, 0.0066) |
+| sg13g2_dfrbpq_2 | typ_1p50V_25C | 2 | 0 | 0.0 s | 3.31 ps of 6.46 ps (CLK->Q fall at 0.0576, 0.0122) | 0.67 ps of 2.00 ps (CLK->Q rise at 0.0576, 0.0122) |
+| sg13g2_sdfbbp_1 | typ_1p50V_25C | 8 | 0 | 0.0 s | 4.57 ps of 7.39 ps (RESET_B->Q_N rise at 0.0576, 0.0122) | 2.03 ps of 2.15 ps (CLK->Q rise at 0.2517, 0.0122) |
+| sg13g2_dlhq_1 | typ_1p50V_25C | 2 | 0 | 0.0 s | 3.92 ps of 6.78 ps (GATE->Q fall at 0.0576, 0.0122) | 1.67 ps of 2.14 ps (GATE->Q rise at 1.8852, 0.0122) |
+| sg13g2_dllrq_1 | typ_1p50V_25C | 4 | 0 | 0.0 s | 5.39 ps of 8.22 ps (RESET_B->Q rise at 0.9519, 0.0066) | 1.98 ps of 2.43 ps (RESET_B->Q rise at 0.9519, 0.0066) |
+| sg13g2_slgcp_1 | typ_1p50V_25C | 1 | 0 | 0.0 s | 7.68 ps of 9.70 ps (CLK->GCLK fall at 0.9519, 0.0122) | 1.66 ps of 2.45 ps (CLK->GCLK rise at 0.9519, 0.0066) |
+| sg13g2_dfrbp_1 | fast_1p65V_m40C | 4 | 0 | 0.0 s | 3.45 ps of 4.49 ps (CLK->Q_N fall at 0.0576, 0.0066) | 1.59 ps of 2.00 ps (CLK->Q_N fall at 1.8852, 0.0066) |
+| sg13g2_dfrbpq_2 | fast_1p65V_m40C | 2 | 0 | 0.0 s | 2.98 ps of 4.73 ps (CLK->Q fall at 0.0576, 0.0122) | 1.80 ps of 3.73 ps (CLK->Q fall at 1.8852, 0.0864) |
+| sg13g2_sdfbbp_1 | fast_1p65V_m40C | 8 | 0 | 0.0 s | 4.31 ps of 5.42 ps (RESET_B->Q_N rise at 0.0576, 0.0122) | 1.70 ps of 2.00 ps (SET_B->Q rise at 1.8852, 0.0122) |
+| sg13g2_dlhq_1 | fast_1p65V_m40C | 2 | 0 | 0.0 s | 3.54 ps of 4.92 ps (GATE->Q fall at 0.0576, 0.0122) | 1.08 ps of 2.00 ps (GATE->Q rise at 1.8852, 0.0122) |
+| sg13g2_dllrq_1 | fast_1p65V_m40C | 4 | 0 | 0.0 s | 7.44 ps of 7.86 ps (RESET_B->Q rise at 1.8852, 0.0122) | 2.70 ps of 3.09 ps (RESET_B->Q rise at 1.8852, 0.0122) |
+| sg13g2_slgcp_1 | fast_1p65V_m40C | 1 | 0 | 0.0 s | 6.80 ps of 7.21 ps (CLK->GCLK rise at 1.8852, 0.0122) | 2.09 ps of 3.13 ps (CLK->GCLK rise at 1.8852, 0.0122) |
 
 Arcs left out of the library: none.
 
@@ -177,6 +195,24 @@ The cost of each characterised cell is given below (searches and transients simu
 | sg13g2_dlhq_1 | typ_1p20V_25C | 3 | 231 | 335 | 0 | 0.0 s |
 | sg13g2_dllrq_1 | typ_1p20V_25C | 6 | 376 | 539 | 0 | 0.0 s |
 | sg13g2_slgcp_1 | typ_1p20V_25C | 5 | 358 | 482 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | slow_1p35V_125C | 6 | 284 | 376 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | slow_1p35V_125C | 6 | 265 | 342 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | slow_1p35V_125C | 15 | 1462 | 9177 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | slow_1p35V_125C | 3 | 242 | 349 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | slow_1p35V_125C | 6 | 336 | 487 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | slow_1p35V_125C | 5 | 364 | 475 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | typ_1p50V_25C | 6 | 326 | 452 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | typ_1p50V_25C | 6 | 297 | 414 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | typ_1p50V_25C | 15 | 1571 | 9252 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | typ_1p50V_25C | 3 | 186 | 251 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | typ_1p50V_25C | 6 | 315 | 453 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | typ_1p50V_25C | 5 | 379 | 528 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | fast_1p65V_m40C | 6 | 348 | 524 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | fast_1p65V_m40C | 6 | 330 | 473 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | fast_1p65V_m40C | 14 | 1995 | 11826 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | fast_1p65V_m40C | 3 | 217 | 299 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | fast_1p65V_m40C | 6 | 282 | 385 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | fast_1p65V_m40C | 5 | 407 | 582 | 0 | 0.0 s |
 
 The worst unseen error of each cell against its limit is given below.
 
@@ -200,8 +236,26 @@ The worst unseen error of each cell against its limit is given below.
 | sg13g2_dlhq_1 | typ_1p20V_25C | 6.67 ps of 6.78 ps |
 | sg13g2_dllrq_1 | typ_1p20V_25C | 5.69 ps of 5.77 ps |
 | sg13g2_slgcp_1 | typ_1p20V_25C | 5.12 ps of 5.76 ps |
+| sg13g2_dfrbp_1 | slow_1p35V_125C | 1.63 ps of 2.00 ps |
+| sg13g2_dfrbpq_2 | slow_1p35V_125C | 1.83 ps of 2.00 ps |
+| sg13g2_sdfbbp_1 | slow_1p35V_125C | 9.27 ps of 9.54 ps |
+| sg13g2_dlhq_1 | slow_1p35V_125C | 3.50 ps of 4.69 ps |
+| sg13g2_dllrq_1 | slow_1p35V_125C | 5.37 ps of 5.74 ps |
+| sg13g2_slgcp_1 | slow_1p35V_125C | 5.46 ps of 6.00 ps |
+| sg13g2_dfrbp_1 | typ_1p50V_25C | 3.66 ps of 4.05 ps |
+| sg13g2_dfrbpq_2 | typ_1p50V_25C | 5.20 ps of 6.36 ps |
+| sg13g2_sdfbbp_1 | typ_1p50V_25C | 4.24 ps of 4.28 ps |
+| sg13g2_dlhq_1 | typ_1p50V_25C | 2.43 ps of 3.60 ps |
+| sg13g2_dllrq_1 | typ_1p50V_25C | 3.44 ps of 4.12 ps |
+| sg13g2_slgcp_1 | typ_1p50V_25C | 3.00 ps of 3.29 ps |
+| sg13g2_dfrbp_1 | fast_1p65V_m40C | 2.75 ps of 2.75 ps |
+| sg13g2_dfrbpq_2 | fast_1p65V_m40C | 1.90 ps of 2.00 ps |
+| sg13g2_sdfbbp_1 | fast_1p65V_m40C | 3.25 ps of 3.26 ps |
+| sg13g2_dlhq_1 | fast_1p65V_m40C | 2.53 ps of 2.62 ps |
+| sg13g2_dllrq_1 | fast_1p65V_m40C | 2.50 ps of 2.70 ps |
+| sg13g2_slgcp_1 | fast_1p65V_m40C | 3.57 ps of 3.74 ps |
 
-Checks left out of the library: none.
+Checks left out of the library: sg13g2_sdfbbp_1 SET_B recovery_rising CLK: SET_B recovery_rising CLK rise_constraint at 0.656355, 2.46851: table 1.94 ps, direct 4.55 ps, 2.61 ps apart against 2.00 ps; SET_B recovery_rising CLK rise_constraint at 0.819683, 1.80742: table 41.95 ps, direct 44.69 ps, 2.74 ps apart against 2.23 ps; SET_B recovery_rising CLK rise_constraint at 0.866348, 2.46851: table 34.80 ps, direct 37.86 ps, 3.06 ps apart against 2.00 ps; SET_B recovery_rising CLK rise_constraint at 0.936345, 2.46851: table 46.76 ps, direct 50.23 ps, 3.47 ps apart against 2.51 ps.
 
 ## Internal power
 
@@ -229,6 +283,24 @@ The groups and the cost of the input pins' own runs are given below (output grou
 | sg13g2_dlhq_1 | typ_1p20V_25C | 2 | 4 | 0 | 0.0 s |
 | sg13g2_dllrq_1 | typ_1p20V_25C | 3 | 11 | 0 | 0.0 s |
 | sg13g2_slgcp_1 | typ_1p20V_25C | 1 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | slow_1p35V_125C | 4 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | slow_1p35V_125C | 2 | 16 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | slow_1p35V_125C | 8 | 208 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | slow_1p35V_125C | 2 | 4 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | slow_1p35V_125C | 3 | 11 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | slow_1p35V_125C | 1 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | typ_1p50V_25C | 4 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | typ_1p50V_25C | 2 | 16 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | typ_1p50V_25C | 8 | 208 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | typ_1p50V_25C | 2 | 4 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | typ_1p50V_25C | 3 | 11 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | typ_1p50V_25C | 1 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbp_1 | fast_1p65V_m40C | 4 | 16 | 0 | 0.0 s |
+| sg13g2_dfrbpq_2 | fast_1p65V_m40C | 2 | 16 | 0 | 0.0 s |
+| sg13g2_sdfbbp_1 | fast_1p65V_m40C | 8 | 208 | 0 | 0.0 s |
+| sg13g2_dlhq_1 | fast_1p65V_m40C | 2 | 4 | 0 | 0.0 s |
+| sg13g2_dllrq_1 | fast_1p65V_m40C | 3 | 11 | 0 | 0.0 s |
+| sg13g2_slgcp_1 | fast_1p65V_m40C | 1 | 16 | 0 | 0.0 s |
 
 The second method is given below. At the edge or combinational arc and grid point where the written rise_power and fall_power differ most, every kept side state of the rising output is run again with a window four times as long; the written rise_power must lie within 5% of the mean of those runs. The fall_power's distance from the same mean shows what a swapped edge would give.
 
@@ -252,6 +324,24 @@ The second method is given below. At the edge or combinational arc and grid poin
 | sg13g2_dlhq_1 | D->Q combinational | 0.0966, 0.108 | 0.015296 | 0.020106 | 23.9% | 1 | 0.015389 | 0.60% | 30.66% | pass |
 | sg13g2_dllrq_1 | D->Q combinational | 0.0966, 0.3 | 0.015418 | 0.02027 | 23.9% | 1 | 0.015475 | 0.37% | 30.98% | pass |
 | sg13g2_slgcp_1 | CLK->GCLK combinational | 0.174, 0.001 | 0.010719 | 0.019292 | 44.4% | 3 | 0.010745 | 0.24% | 79.54% | pass |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge | 0.0966, 0.3 | 0.016226 | 0.017485 | 7.2% | 1 | 0.016262 | 0.23% | 7.52% | pass |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge | 0.6408, 0.3 | 0.033237 | 0.035785 | 7.1% | 1 | 0.033286 | 0.15% | 7.51% | pass |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.3294, 0.108 | 0.019816 | 0.018128 | 8.5% | 4 | 0.019876 | 0.30% | 8.80% | pass |
+| sg13g2_dlhq_1 | D->Q combinational | 0.3294, 0.3 | 0.020537 | 0.026663 | 23.0% | 1 | 0.020627 | 0.43% | 29.26% | pass |
+| sg13g2_dllrq_1 | D->Q combinational | 0.0966, 0.108 | 0.019558 | 0.025399 | 23.0% | 1 | 0.019627 | 0.35% | 29.41% | pass |
+| sg13g2_slgcp_1 | CLK->GCLK combinational | 0.174, 0.0648 | 0.014453 | 0.025757 | 43.9% | 3 | 0.014489 | 0.25% | 77.77% | pass |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge | 0.3294, 0.108 | 0.022862 | 0.025196 | 9.3% | 1 | 0.022891 | 0.13% | 10.07% | pass |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge | 0.6408, 0.3 | 0.046807 | 0.053218 | 12.0% | 1 | 0.046867 | 0.13% | 13.55% | pass |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.174, 0.3 | 0.024805 | 0.02219 | 10.5% | 4 | 0.024891 | 0.35% | 10.85% | pass |
+| sg13g2_dlhq_1 | D->Q combinational | 0.174, 0.3 | 0.025339 | 0.033647 | 24.7% | 1 | 0.025416 | 0.30% | 32.38% | pass |
+| sg13g2_dllrq_1 | D->Q combinational | 0.0186, 0.108 | 0.023888 | 0.031895 | 25.1% | 1 | 0.023943 | 0.23% | 33.21% | pass |
+| sg13g2_slgcp_1 | CLK->GCLK combinational | 0.0966, 0.108 | 0.016988 | 0.03269 | 48.0% | 3 | 0.017016 | 0.17% | 92.11% | pass |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge | 0.174, 0.3 | 0.02995 | 0.033755 | 11.3% | 1 | 0.02996 | 0.04% | 12.67% | pass |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge | 0.3294, 0.18 | 0.058457 | 0.065132 | 10.2% | 1 | 0.058509 | 0.09% | 11.32% | pass |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge | 0.0966, 0.0648 | 0.03308 | 0.030225 | 8.6% | 4 | 0.03313 | 0.15% | 8.77% | pass |
+| sg13g2_dlhq_1 | D->Q combinational | 0.3294, 0.108 | 0.038596 | 0.052861 | 27.0% | 1 | 0.038642 | 0.12% | 36.80% | pass |
+| sg13g2_dllrq_1 | D->Q combinational | 0.3294, 0.108 | 0.038447 | 0.051176 | 24.9% | 1 | 0.038515 | 0.18% | 32.87% | pass |
+| sg13g2_slgcp_1 | CLK->GCLK combinational | 0.0966, 0.039 | 0.02484 | 0.045268 | 45.1% | 3 | 0.024864 | 0.10% | 82.06% | pass |
 
 Between the grid points, the event energy at every cell centre that the delay check ran is held against the table's interpolation within 5% or 0.1 fJ. The centre of each cell whose error is the largest share of its limit is given below; a miss is reported here and is not an accuracy gate of the specification.
 
@@ -275,3 +365,21 @@ Between the grid points, the event energy at every cell centre that the delay ch
 | sg13g2_dlhq_1 | D->Q combinational rise | 0.2517, 0.144 | 0.684 fJ of 0.775 fJ |
 | sg13g2_dllrq_1 | RESET_B->Q combinational_rise rise | 0.1353, 0.0864 | 0.354 fJ of 0.340 fJ (miss) |
 | sg13g2_slgcp_1 | CLK->GCLK combinational rise | 0.1353, 0.24 | 0.378 fJ of 0.556 fJ |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge rise | 0.2517, 0.24 | 1.291 fJ of 1.671 fJ |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge rise | 0.1353, 0.24 | 1.631 fJ of 1.470 fJ (miss) |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge when SCE rise | 0.2517, 0.24 | 1.654 fJ of 1.886 fJ |
+| sg13g2_dlhq_1 | GATE->Q rising_edge rise | 0.1353, 0.0864 | 1.233 fJ of 1.187 fJ (miss) |
+| sg13g2_dllrq_1 | RESET_B->Q combinational_rise rise | 0.1353, 0.24 | 0.543 fJ of 0.438 fJ (miss) |
+| sg13g2_slgcp_1 | CLK->GCLK combinational fall | 0.2517, 0.24 | 0.729 fJ of 1.315 fJ |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge fall | 0.4851, 0.144 | 4.515 fJ of 2.454 fJ (miss) |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge rise | 0.2517, 0.0864 | 4.659 fJ of 1.838 fJ (miss) |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge when SCE fall | 0.1353, 0.24 | 3.334 fJ of 2.397 fJ (miss) |
+| sg13g2_dlhq_1 | GATE->Q rising_edge rise | 0.1353, 0.144 | 2.989 fJ of 1.508 fJ (miss) |
+| sg13g2_dllrq_1 | GATE_N->Q falling_edge rise | 0.1353, 0.24 | 2.555 fJ of 2.004 fJ (miss) |
+| sg13g2_slgcp_1 | CLK->GCLK combinational rise | 0.1353, 0.144 | 2.372 fJ of 1.010 fJ (miss) |
+| sg13g2_dfrbp_1 | CLK->Q rising_edge rise | 0.4851, 0.144 | 5.157 fJ of 3.671 fJ (miss) |
+| sg13g2_dfrbpq_2 | CLK->Q rising_edge rise | 0.4851, 0.0864 | 10.076 fJ of 3.272 fJ (miss) |
+| sg13g2_sdfbbp_1 | CLK->Q rising_edge when SCE fall | 0.2517, 0.24 | 5.876 fJ of 3.622 fJ (miss) |
+| sg13g2_dlhq_1 | GATE->Q rising_edge rise | 0.1353, 0.24 | 4.616 fJ of 1.867 fJ (miss) |
+| sg13g2_dllrq_1 | RESET_B->Q combinational_rise rise | 0.1353, 0.144 | 3.454 fJ of 0.892 fJ (miss) |
+| sg13g2_slgcp_1 | CLK->GCLK combinational rise | 0.0576, 0.0519 | 2.686 fJ of 1.111 fJ (miss) |
