@@ -156,24 +156,24 @@ count.
    * - constraints of sg13g2_sdfbbp_1 from an empty cache, non-sequential checks included
      - 24152 transients against a budget of 20000, which is not met, so it stands in ``signoff/pending`` (47509 before the change); 14098.0 s ngspice CPU on a loaded machine
      - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21
-   * - timing of the six cells at one corner: delay, constraints and internal power
+   * - timing of the six cells at slow_1p08V_125C (section 19.2 gives every corner): delay, constraints and internal power
      - 51855 transients against a budget of 40000, which is not met, so it stands in ``signoff/pending`` (delay 9111 and internal power 3689 as in the run of 2026-12-20, whose tables the republished library keeps unchanged; constraints 39055, 65584 before the change)
      - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21; delay and power from the run of 2026-12-20
    * - thermal stage with the direct runs of both committed blocks above 125 °C
      - 14.5 s wall with reports
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing, constraints and internal power of the sample, libraries, read-back checks)
-     - 1735 s wall with three written corners on two cores of a loaded machine (1308 s with one, 2026-12-21, and 1207 s before the latch was timed in the sample)
-     - ``bash .ci/run`` on a clean clone of 92f7cf9, two cores of a loaded machine, 2026-12-21
-   * - tests, sign-off of the sample with its five faults, sign-off of the library at three written corners
-     - 100 s, 184 s and 372 s wall (51 s, 156 s and 127 s with one written corner)
-     - the same run
-   * - paths of written cells and the counter flow, on the committed libraries of three written corners
-     - 62 s and 8 s wall, against the plan's 4 minutes on two cores for both (24 s and 6 s with one written corner)
-     - the same run
+     - 1766 s wall with six written corners on two quiet cores (1735 s with three on two cores of a loaded machine; 1308 s with one)
+     - ``bash .ci/run`` on a clean clone of 511c7cf, two quiet cores, 2026-12-21; 92f7cf9 loaded for three corners
+   * - tests, sign-off of the sample with its five faults, sign-off of the library at six written corners
+     - 89 s, 224 s and 860 s wall (100 s, 184 s and 372 s with three corners, loaded; 51 s, 156 s and 127 s with one)
+     - the same runs
+   * - paths of written cells and the counter flow, on the committed libraries of six written corners
+     - 128 s and 13 s wall, against the plan's 4 minutes on two cores for both (62 s and 8 s with three corners, loaded)
+     - the same runs
    * - CI as a whole
-     - 2525 s wall on two cores of a loaded machine, within the 60 minutes that the budget allows a loaded machine; the budget itself, 30 minutes on two quiet cores, is not yet measured with three written corners and stands in ``signoff/pending`` (section 19.6); 1924 s with one written corner
-     - the same run; 85eb568 for 1924 s
+     - 3154 s wall on two quiet cores with six written corners, which misses the budget of 30 minutes on two quiet cores by 1354 s, so it stands in ``signoff/pending`` (section 19.8); 2525 s with three corners on two cores of a loaded machine, 1924 s with one
+     - the same runs; 85eb568 for 1924 s
 
 5. Kit median error
 ===================
@@ -1406,7 +1406,7 @@ event.
 ===================
 
 ``liberty/cla_sg13g2_CORNER.lib`` holds all six cells at each written corner
-(slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C; section 19) with the kit's
+(all six kit corners; section 19) with the kit's
 header values for that corner, ``pg_pin``
 groups, the kit's logic groups, ``leakage_power`` with a canonical ``when``
 string per visible state, ``cell_leakage_power`` as the equal-probability mean,
@@ -1450,12 +1450,11 @@ sg13g2_dfrbp_1 pin D with RESET_B high (``tests/test_capacitance.py``).
 Sign-off is the ``signoff`` command; only a last line of SIGNOFF PASS is signed
 off. It runs whole in CI on two configurations, described below. The locked
 limits of the written library name all six kit corners, and
-``signoff/seq_library.toml`` gives the file of each written corner as its
-``lib``. A corner whose file is not written yet stands in ``signoff/pending`` as
-``seq_library:liberty:CORNER/present``, so the library's last line is SIGNOFF
-OPEN until every corner is written. CI accepts that verdict and a release does
-not. The sample is written at slow_1p08V_125C alone and must end in SIGNOFF
-PASS.
+``signoff/seq_library.toml`` gives the file of each as its ``lib``. Until every
+corner was written, a corner without its file stood in ``signoff/pending`` as
+``seq_library:liberty:CORNER/present`` and the library's last line was SIGNOFF
+OPEN; with all six written it is SIGNOFF PASS. The sample is written at
+slow_1p08V_125C alone and must end in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1473,12 +1472,10 @@ PASS.
 On 2026-12-21 (``signoff run -v``) the sample ended in SIGNOFF PASS, 74 of 74
 arc items with its five faults caught (the swapped enable of sg13g2_dlhq_1 by
 the logic check: with D rising while GATE is low, Q stays at 0 V where the
-written function says 1, in 6 of 18 steps). The library, written at
-slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C, ended in SIGNOFF OPEN on the
-three corners not yet written, with every check of the written corners passed:
-786 of 786 arc items (261, 261 and 264), each a delay, slew, constraint,
-capacitance, leakage or energy item, 24 of 24 logic items and the reference
-check at each corner (section 19). At slow_1p08V_125C the command's median error
+written function says 1, in 6 of 18 steps). The library, written at all six kit
+corners, ended in SIGNOFF PASS: 1575 of 1575 arc items (261 to 264 a corner),
+each a delay, slew, constraint, capacitance, leakage or energy item, 48 of 48
+logic items and the reference check at each corner (section 19.5). At slow_1p08V_125C the command's median error
 against the kit's tables was 1.71% for delays and slews over 3346 entries
 (limit 25%) and, as a figure only, 10.27% for the constraints over 2130 entries,
 whose definitions vary. Per cell, read from its ``reference.slow_1p08V_125C.csv``
@@ -1731,37 +1728,106 @@ stage 24 s, against the 4 minutes of wall time that the plan gives both flows
 19. Written corners
 ===================
 
-The library is written at slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C,
-one file per corner, ``liberty/cla_sg13g2_CORNER.lib``, each holding all six
-cells. Every stage that characterises at a written corner (stacks, capacitance,
-timing, constraints, internal power, the writer and its read-back check) runs at
-each of them with that corner's model section, supply and temperature, and
-reads the units, thresholds, operating-condition name and slew and load index
-from the kit's Liberty of that corner. The list of written corners
-(``WRITTEN_CORNERS`` in ``context.py``) is the only thing typed per corner, and a
-run whose ``--corners`` names no written corner fails by name
-(``tests/test_pipeline.py``). Each file's ``leakage_power`` groups hold the
-states measured at the corner's own temperature, and its cells carry the kit's
-``dont_use``. No cell, arc or check missed at either new corner, so none is
-left out of a file.
+The library is written at all six kit corners, one file per corner,
+``liberty/cla_sg13g2_CORNER.lib``, each holding all six cells. Every stage that
+characterises at a written corner (stacks, capacitance, timing, constraints,
+internal power, the writer and its read-back check) runs at each of them with
+that corner's model section, supply and temperature, and reads the units,
+thresholds, operating-condition name and slew and load index from the kit's
+Liberty of that corner. The list of written corners (``WRITTEN_CORNERS`` in
+``context.py``) is the only thing typed per corner, and a run whose
+``--corners`` names no written corner fails by name (``tests/test_pipeline.py``).
+Each file's ``leakage_power`` groups hold the states measured at the corner's
+own temperature, and its cells carry the kit's ``dont_use``. One check misses
+and is left out: recovery of SET_B against CLK on sg13g2_sdfbbp_1 at
+fast_1p65V_m40C (section 19.4). Every other cell, arc and check is written at
+every corner.
 
-19.1 Cost
+19.1 The six corners side by side
+---------------------------------
+
+The figures of each corner are given below: the command's median error of
+delays and slews against the kit's tables and, as a figure, of the constraints
+(``signoff run -v signoff/seq_library.toml``, 2026-12-21), the worst error of
+any cell against its limit (delay and slew at a cell centre, constraints at an
+unseen point searched by the gate; limits of 5% or 2 ps, with the cell that
+has it), and the transients of the six cells from an empty cache (section
+19.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay and slew median
+     - constraint median
+     - worst delay error
+     - worst slew error
+     - worst constraint error
+     - transients
+   * - slow_1p08V_125C
+     - 1.71%
+     - 10.27%
+     - 26.65 ps of 27.67 ps, sg13g2_dllrq_1
+     - 3.90 ps of 4.53 ps, sg13g2_dfrbp_1
+     - 1.97 ps of 2.00 ps, sg13g2_dfrbp_1
+     - 51855
+   * - slow_1p35V_125C
+     - 1.51%
+     - 13.28%
+     - 15.54 ps of 15.55 ps, sg13g2_slgcp_1
+     - 3.11 ps of 3.15 ps, sg13g2_dfrbp_1
+     - 9.27 ps of 9.54 ps, sg13g2_sdfbbp_1
+     - 52315
+   * - typ_1p20V_25C
+     - 1.71%
+     - 10.13%
+     - 17.63 ps of 18.45 ps, sg13g2_slgcp_1
+     - 2.89 ps of 2.93 ps, sg13g2_dfrbp_1
+     - 5.69 ps of 5.77 ps, sg13g2_dllrq_1
+     - 56332
+   * - typ_1p50V_25C
+     - 1.43%
+     - 12.76%
+     - 5.52 ps of 6.46 ps, sg13g2_dfrbp_1
+     - 2.03 ps of 2.15 ps, sg13g2_sdfbbp_1
+     - 4.24 ps of 4.28 ps, sg13g2_sdfbbp_1
+     - 54717
+   * - fast_1p32V_m40C
+     - 1.73%
+     - 12.37%
+     - 11.09 ps of 12.17 ps, sg13g2_slgcp_1
+     - 1.85 ps of 2.00 ps, sg13g2_sdfbbp_1
+     - 4.27 ps of 4.46 ps, sg13g2_dfrbp_1
+     - 59754
+   * - fast_1p65V_m40C
+     - 1.68%
+     - 11.98%
+     - 7.44 ps of 7.86 ps, sg13g2_dllrq_1
+     - 2.70 ps of 3.09 ps, sg13g2_dllrq_1
+     - 2.75 ps of 2.75 ps, sg13g2_dfrbp_1, and the left-out recovery of SET_B
+     - 60924
+
+19.2 Cost
 ---------
 
 The transients of the six cells at each written corner are given below against
 the budget of 40000, with their ngspice CPU on a machine shared with other
-characterisation runs. The new corners come from ``cutoff-leakage-audit --jobs 3
---corners fast_1p32V_m40C,typ_1p20V_25C timing`` (then ``constraints`` and
-``power``) from an empty cache on 2026-12-21, on the code of the publishing run
-with the two corners added to the written list. The constraints at
-typ_1p20V_25C were cut short by the end of a session and resumed from the
-session cache; their counts are summed over the run's cached sessions, each
-counted once. The figures of slow_1p08V_125C are those of section 4 (delay and
+characterisation runs. The corners beyond slow_1p08V_125C come from
+``cutoff-leakage-audit --jobs 3 --corners CORNERS timing`` (then ``constraints``
+and ``power``) from an empty cache on 2026-12-21, on the code of the publishing
+run of section 12 with the corners added to the written list. Constraint runs
+that were cut short (typ_1p20V_25C and typ_1p50V_25C by the end of a session,
+fast_1p65V_m40C when it was moved to more workers and finished inside
+``cutoff-leakage-audit --jobs 8 run --publish``) were resumed from the session
+cache; their counts are summed over the run's cached sessions, each counted
+once, and the 60 transients that measured the left-out recovery of SET_B are
+included. The figures of slow_1p08V_125C are those of section 4 (delay and
 internal power from the run of 2026-12-20, whose CPU for internal power was not
-kept, and constraints from the publishing run of 2026-12-21). The SET_B
-arcs of sg13g2_sdfbbp_1 were characterised again with the clear released
-(section 11): 576 transients at slow_1p08V_125C, 912 at typ_1p20V_25C and none
-at fast_1p32V_m40C, whose runs were all in the cache. They are not in the totals.
+kept, and constraints from the publishing run of 2026-12-21). The SET_B arcs of
+sg13g2_sdfbbp_1 were characterised again with the clear released (section 11):
+576 transients at slow_1p08V_125C, 912 at slow_1p35V_125C and typ_1p20V_25C, 656
+at typ_1p50V_25C, 608 at fast_1p65V_m40C and none at fast_1p32V_m40C, whose runs
+were all in the cache. They are not in the totals.
 
 .. list-table::
    :header-rows: 1
@@ -1778,38 +1844,56 @@ at fast_1p32V_m40C, whose runs were all in the cache. They are not in the totals
      - 3689
      - 51855, not met
      - 3862 s, 18712 s, not kept
-   * - fast_1p32V_m40C
-     - 9894
-     - 46171
+   * - slow_1p35V_125C
+     - 8965
+     - 39661
      - 3689
-     - 59754, not met
-     - 4190 s, 17006 s, 2608 s
+     - 52315, not met
+     - 3407 s, 16626 s, 2638 s
    * - typ_1p20V_25C
      - 9605
      - 43038
      - 3689
      - 56332, not met
      - 3971 s, 18925 s, 2590 s
+   * - typ_1p50V_25C
+     - 9105
+     - 41923
+     - 3689
+     - 54717, not met
+     - 3094 s, 17780 s, 2989 s
+   * - fast_1p32V_m40C
+     - 9894
+     - 46171
+     - 3689
+     - 59754, not met
+     - 4190 s, 17006 s, 2608 s
+   * - fast_1p65V_m40C
+     - 7724
+     - 49511
+     - 3689
+     - 60924, not met
+     - 2233 s, 19594 s, 2908 s
 
-The budget is missed at every written corner, by 30% to 49%, and stands in
+The budget is missed at every written corner, by 30% to 52%, and stands in
 ``signoff/pending`` with the count of each corner. The scan flip-flop takes most
-of it: 37918 transients at fast_1p32V_m40C and 35381 at typ_1p20V_25C, of which
-its constraints take 28190 and 25713 against their target of 20000, with 10875
-and 9772 single trials of its 16 side states. At −40 °C the searches of the
-other cells cost more than at 125 °C as well (sg13g2_dfrbp_1 3518 against 2181),
-because the constraint interpolation gate adds more points where its 2 ps floor
-is the bound (section 19.3).
+of it, 32609 to 39482 transients, of which its constraints take 23581 to 31866
+against their target of 20000. At −40 °C the searches of the other cells cost
+more than at 125 °C as well (sg13g2_dfrbp_1 3518 and 3924 against 2181 and
+2980), because the constraint interpolation gate adds more points where its
+2 ps floor is the bound (section 19.4).
 
-19.2 Accuracy of each cell
+19.3 Accuracy of each cell
 --------------------------
 
-The worst error of each cell at the new corners is given below against its
+The worst error of each cell at the corners beyond slow_1p08V_125C (sections 11
+and 12) is given below against its
 limit: for delay and slew the cell centre whose error is the largest share of
 its limit, over every arc and edge, and for constraints the unseen point
 searched by the constraint interpolation gate whose error is the largest share
 of its limit. The limits are 5% or 2 ps of the direct value. The transients and
 ngspice CPU are by kind (delay and slew, constraints, internal power), from the
-runs of section 19.1.
+runs of section 19.2.
 
 .. list-table::
    :header-rows: 1
@@ -1905,8 +1989,134 @@ runs of section 19.1.
      - 5.12 ps of 5.76 ps
      - 595, 3984, 203
      - 129 s, 1366 s, 78 s
+   * - slow_1p35V_125C
+     - sg13g2_dfrbp_1
+     - 9.93 ps of 13.66 ps
+     - 3.11 ps of 3.15 ps
+     - 1.63 ps of 2.00 ps
+     - 554, 2980, 210
+     - 162 s, 1006 s, 114 s
+   * - slow_1p35V_125C
+     - sg13g2_dfrbpq_2
+     - 5.58 ps of 16.09 ps
+     - 1.16 ps of 2.00 ps
+     - 1.83 ps of 2.00 ps
+     - 510, 2729, 210
+     - 139 s, 848 s, 112 s
+   * - slow_1p35V_125C
+     - sg13g2_sdfbbp_1
+     - 7.44 ps of 11.93 ps
+     - 2.78 ps of 3.16 ps
+     - 9.27 ps of 9.54 ps
+     - 6172 and 912 for SET_B again, 23581, 2856
+     - 2799 s and 480 s, 12237 s, 2240 s
+   * - slow_1p35V_125C
+     - sg13g2_dlhq_1
+     - 6.38 ps of 16.92 ps
+     - 2.33 ps of 3.13 ps
+     - 3.50 ps of 4.69 ps
+     - 340, 2694, 56
+     - 53 s, 508 s, 20 s
+   * - slow_1p35V_125C
+     - sg13g2_dllrq_1
+     - 16.25 ps of 16.34 ps
+     - 4.40 ps of 5.09 ps
+     - 5.37 ps of 5.74 ps
+     - 794, 3694, 154
+     - 143 s, 740 s, 62 s
+   * - slow_1p35V_125C
+     - sg13g2_slgcp_1
+     - 15.54 ps of 15.55 ps
+     - 4.02 ps of 5.14 ps
+     - 5.46 ps of 6.00 ps
+     - 595, 3983, 203
+     - 110 s, 1287 s, 90 s
+   * - typ_1p50V_25C
+     - sg13g2_dfrbp_1
+     - 5.52 ps of 6.46 ps
+     - 1.29 ps of 2.00 ps
+     - 3.66 ps of 4.05 ps
+     - 574, 3497, 210
+     - 163 s, 1169 s, 141 s
+   * - typ_1p50V_25C
+     - sg13g2_dfrbpq_2
+     - 3.31 ps of 6.46 ps
+     - 0.67 ps of 2.00 ps
+     - 5.20 ps of 6.36 ps
+     - 510, 3218, 210
+     - 129 s, 1058 s, 130 s
+   * - typ_1p50V_25C
+     - sg13g2_sdfbbp_1
+     - 4.57 ps of 7.39 ps
+     - 2.03 ps of 2.15 ps
+     - 4.24 ps of 4.28 ps
+     - 6140 and 656 for SET_B again, 25555, 2856
+     - 2481 s and 435 s, 13028 s, 2543 s
+   * - typ_1p50V_25C
+     - sg13g2_dlhq_1
+     - 3.92 ps of 6.78 ps
+     - 1.67 ps of 2.14 ps
+     - 2.43 ps of 3.60 ps
+     - 340, 2046, 56
+     - 51 s, 361 s, 20 s
+   * - typ_1p50V_25C
+     - sg13g2_dllrq_1
+     - 5.39 ps of 8.22 ps
+     - 1.98 ps of 2.43 ps
+     - 3.44 ps of 4.12 ps
+     - 832, 3479, 154
+     - 142 s, 731 s, 63 s
+   * - typ_1p50V_25C
+     - sg13g2_slgcp_1
+     - 7.68 ps of 9.70 ps
+     - 1.66 ps of 2.45 ps
+     - 3.00 ps of 3.29 ps
+     - 709, 4128, 203
+     - 129 s, 1433 s, 92 s
+   * - fast_1p65V_m40C
+     - sg13g2_dfrbp_1
+     - 3.45 ps of 4.49 ps
+     - 1.59 ps of 2.00 ps
+     - 2.75 ps of 2.75 ps
+     - 573, 3924, 210
+     - 145 s, 1274 s, 138 s
+   * - fast_1p65V_m40C
+     - sg13g2_dfrbpq_2
+     - 2.98 ps of 4.73 ps
+     - 1.80 ps of 3.73 ps
+     - 1.90 ps of 2.00 ps
+     - 510, 3631, 210
+     - 111 s, 1162 s, 123 s
+   * - fast_1p65V_m40C
+     - sg13g2_sdfbbp_1
+     - 4.31 ps of 5.42 ps
+     - 1.70 ps of 2.00 ps
+     - 3.25 ps of 3.26 ps, recovery of SET_B left out at 3.47 ps against 2.51 ps
+     - 4760 and 608 for SET_B again, 31866, 2856
+     - 1670 s and 291 s, 14577 s, 2485 s
+   * - fast_1p65V_m40C
+     - sg13g2_dlhq_1
+     - 3.54 ps of 4.92 ps
+     - 1.08 ps of 2.00 ps
+     - 2.53 ps of 2.62 ps
+     - 340, 2433, 56
+     - 46 s, 431 s, 19 s
+   * - fast_1p65V_m40C
+     - sg13g2_dllrq_1
+     - 7.44 ps of 7.86 ps
+     - 2.70 ps of 3.09 ps
+     - 2.50 ps of 2.70 ps
+     - 794, 3136, 154
+     - 125 s, 634 s, 58 s
+   * - fast_1p65V_m40C
+     - sg13g2_slgcp_1
+     - 6.80 ps of 7.21 ps
+     - 2.09 ps of 3.13 ps
+     - 3.57 ps of 3.74 ps
+     - 747, 4521, 203
+     - 135 s, 1516 s, 86 s
 
-19.3 Points added and the 2 ps floor
+19.4 Points added and the 2 ps floor
 ------------------------------------
 
 Delay and slew tables gain an index point where a cell centre misses the slowest
@@ -1915,7 +2125,7 @@ side state's delay, or the side states' range of slews, by more than 5% or
 outside its bound. The counts of the publishing run are given below, with the
 table entries under 2 ps in magnitude, where the 2 ps floor of a bound is wider
 than 5% of the value and so decides, as the liberty stage logs them
-(``cutoff-leakage-audit --jobs 3 run --publish``, 2026-12-21).
+(``cutoff-leakage-audit --jobs 8 run --publish``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -1930,37 +2140,63 @@ than 5% of the value and so decides, as the liberty stage logs them
      - 50 of 63
      - 13 of 2130
      - 0 of 1722 and 0 of 1722
-   * - fast_1p32V_m40C
-     - 9 of 33 (19 points)
-     - 60 of 63
-     - 24 of 2509
-     - 0 of 1759 and 0 of 1759
+   * - slow_1p35V_125C
+     - 6 of 33 (10 points)
+     - 57 of 63
+     - 10 of 2131
+     - 0 of 1690 and 0 of 1690
    * - typ_1p20V_25C
      - 6 of 33 (10 points)
      - 59 of 63
      - 12 of 2400
      - 0 of 1690 and 0 of 1690
+   * - typ_1p50V_25C
+     - 9 of 33 (15 points)
+     - 58 of 63
+     - 21 of 2302
+     - 0 of 1727 and 0 of 1727
+   * - fast_1p32V_m40C
+     - 9 of 33 (19 points)
+     - 60 of 63
+     - 24 of 2509
+     - 0 of 1759 and 0 of 1759
+   * - fast_1p65V_m40C
+     - 5 of 33 (9 points)
+     - 58 of 62
+     - 20 of 2144
+     - 0 of 1684 and 0 of 1684
 
-At −40 °C the constraints are smaller and more of their bounds are the 2 ps
-floor, which a straight line between grid points meets less often, so the gate
-adds more points: the constraint files hold 2509 entries at fast_1p32V_m40C
-against 2130 at slow_1p08V_125C. The delay tables gained points at light loads
-on CLK to Q_N falling of the flip-flops and on both SET_B arcs of
-sg13g2_sdfbbp_1 at every written corner, and on RESET_B to Q of sg13g2_dllrq_1
-at the two new corners, on CLK to GCLK of the clock gate at slow_1p08V_125C
-(falling) and fast_1p32V_m40C (rising), and at fast_1p32V_m40C on CLK to Q
-rising of sg13g2_dfrbp_1. No delay or slew entry
-lies under 2 ps, the smallest delay being 41.0 ps (CLK to GCLK falling at
-fast_1p32V_m40C).
+At −40 °C and at 25 °C the constraints are smaller and more of their bounds are
+the 2 ps floor, which a straight line between grid points meets less often, so
+the gate adds more points: the constraint files hold 2509 entries at
+fast_1p32V_m40C and 2400 at typ_1p20V_25C against 2130 at slow_1p08V_125C. The
+recovery of SET_B against CLK on the scan flip-flop gains the most at every
+corner (from 4 x 4 to 11 x 15 at slow_1p35V_125C, 13 x 14 at typ_1p50V_25C and
+15 x 19 at fast_1p65V_m40C), where the recovery bends steeply with the two
+slews. At fast_1p65V_m40C it still missed after the gate's last round at four
+points, where the cell needs 2.61 to 3.47 ps more than the table gives against
+bounds of 2.00 to 2.51 ps (4.55 ps direct against 1.94 ps in the table at
+656 ps SET_B slew and 2.469 ns CLK slew), so the check is left out of that
+corner's file and listed in ``signoff/pending`` by name with these errors. The
+gate searches such points at the end, so that a left-out table is listed with
+its measured error and not only with the band it fell outside
+(``tests/test_gating.py::test_miss_after_the_last_round_names_its_measured_error``).
+The delay tables gained points at light loads on CLK to Q_N falling of the
+flip-flops and on both SET_B arcs of sg13g2_sdfbbp_1, on RESET_B to Q of
+sg13g2_dllrq_1, and on CLK to GCLK of the clock gate at some corners. No delay
+or slew entry lies under 2 ps, the smallest delay being 30.3 ps (CLK to GCLK
+falling at fast_1p65V_m40C).
 
-19.4 Sign-off at each corner
+19.5 Sign-off at each corner
 ----------------------------
 
-``signoff run -v signoff/seq_library.toml`` on the committed libraries on
-2026-12-21 passed every item of the three written corners, and its last line was
-SIGNOFF OPEN on the three corners not yet written. Its arc items and its median
-errors against the kit's tables at each corner are given below; the constraint
-median is a figure only.
+``signoff run -v signoff/seq_library.toml`` on the committed libraries of all
+six corners on 2026-12-21 ended in SIGNOFF PASS: 1575 of 1575 arc items, 132 of
+132 Liberty items, 48 of 48 logic items and the reference check at each corner.
+Its arc items and median errors against the kit's tables at each corner are
+given below; the constraint median is a figure only. The command does not judge
+a missing recovery, so the left-out check of fast_1p65V_m40C shows only in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -1973,56 +2209,77 @@ median is a figure only.
      - 261 of 261
      - 1.71% (3346)
      - 10.27% (2130)
-   * - fast_1p32V_m40C
-     - 261 of 261
-     - 1.73% (3390)
-     - 12.37% (2509)
+   * - slow_1p35V_125C
+     - 263 of 263
+     - 1.51% (3282)
+     - 13.28% (2130)
    * - typ_1p20V_25C
      - 264 of 264
      - 1.71% (3282)
      - 10.13% (2400)
+   * - typ_1p50V_25C
+     - 264 of 264
+     - 1.43% (3326)
+     - 12.76% (2302)
+   * - fast_1p32V_m40C
+     - 261 of 261
+     - 1.73% (3390)
+     - 12.37% (2509)
+   * - fast_1p65V_m40C
+     - 262 of 262
+     - 1.68% (3270)
+     - 11.98% (2143)
 
 The medians of each cell, read from the command's ``reference.CORNER.csv`` as
-\|ours − kit\| / kit, are given below for the new corners.
+\|ours − kit\| / kit, are given below for the corners beyond
+slow_1p08V_125C (section 15 gives that one), delay and slew first, then
+constraints.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - fast_1p32V_m40C, delay and slew
-     - fast_1p32V_m40C, constraints
-     - typ_1p20V_25C, delay and slew
-     - typ_1p20V_25C, constraints
+     - slow_1p35V_125C
+     - typ_1p20V_25C
+     - typ_1p50V_25C
+     - fast_1p32V_m40C
+     - fast_1p65V_m40C
    * - sg13g2_dfrbp_1
-     - 1.72% (646)
-     - 7.76% (286)
-     - 1.90% (616)
-     - 6.80% (290)
+     - 1.72%, 9.21%
+     - 1.90%, 6.80%
+     - 1.46%, 8.89%
+     - 1.72%, 7.76%
+     - 1.92%, 9.93%
    * - sg13g2_dfrbpq_2
-     - 2.07% (294)
-     - 7.31% (325)
-     - 2.83% (294)
-     - 5.79% (276)
+     - 2.72%, 8.93%
+     - 2.83%, 5.79%
+     - 1.90%, 8.43%
+     - 2.07%, 7.31%
+     - 2.06%, 8.01%
    * - sg13g2_sdfbbp_1
-     - 2.30% (1296)
-     - 14.56% (1058)
-     - 2.32% (1264)
-     - 9.93% (965)
+     - 2.05%, 16.07%
+     - 2.32%, 9.93%
+     - 1.86%, 15.07%
+     - 2.30%, 14.56%
+     - 2.21%, 11.24%
    * - sg13g2_dlhq_1
-     - 1.08% (392)
-     - 9.14% (184)
-     - 1.03% (392)
-     - 7.39% (213)
+     - 1.07%, 8.42%
+     - 1.03%, 7.39%
+     - 0.85%, 8.73%
+     - 1.08%, 9.14%
+     - 1.20%, 10.46%
    * - sg13g2_dllrq_1
-     - 1.26% (536)
-     - 12.53% (288)
-     - 1.38% (520)
-     - 12.11% (340)
+     - 1.10%, 15.48%
+     - 1.38%, 12.11%
+     - 1.06%, 16.13%
+     - 1.26%, 12.53%
+     - 1.21%, 16.00%
    * - sg13g2_slgcp_1
-     - 1.18% (226)
-     - 21.32% (368)
-     - 0.94% (196)
-     - 15.81% (316)
+     - 0.68%, 19.19%
+     - 0.94%, 15.81%
+     - 0.98%, 21.72%
+     - 1.18%, 21.32%
+     - 1.08%, 22.09%
 
 The first run of the command on the two new files failed three arc items at
 fast_1p32V_m40C, all on SET_B to Q_N of sg13g2_sdfbbp_1: the delay at 1.263 ns
@@ -2035,13 +2292,13 @@ times a clear or preset arc with every other asynchronous control released
 the run above passed the same items (300.2 ps and 80.0 ps against 300.2 ps and
 79.56 ps; 74.52 ps against 72.59 to 73.88 ps).
 
-19.5 Paths and counter at each corner
+19.6 Paths and counter at each corner
 -------------------------------------
 
 The timed-path gate and the counter flow run at every written corner on its
 committed library. ``cutoff-leakage-audit paths`` on 2026-12-21 gave the
-arrivals below at the new corners, every pin and edge within the gate's 10%
-(section 17 gives slow_1p08V_125C).
+arrivals below at the corners beyond slow_1p08V_125C (section 17), every pin
+and edge within the gate's 10%.
 
 .. list-table::
    :header-rows: 1
@@ -2100,12 +2357,84 @@ arrivals below at the new corners, every pin and edge within the gate's 10%
      - 376.3 ps
      - 381.5 ps
      - 1.35%
+   * - slow_1p35V_125C
+     - s2/D
+     - rise
+     - 539.5 ps
+     - 547.1 ps
+     - 1.39%
+   * - slow_1p35V_125C
+     - s2/D
+     - fall
+     - 495.5 ps
+     - 499.0 ps
+     - 0.70%
+   * - slow_1p35V_125C
+     - s3/D
+     - rise
+     - 407.7 ps
+     - 415.3 ps
+     - 1.83%
+   * - slow_1p35V_125C
+     - s3/D
+     - fall
+     - 385.6 ps
+     - 388.7 ps
+     - 0.81%
+   * - typ_1p50V_25C
+     - s2/D
+     - rise
+     - 358.8 ps
+     - 364.4 ps
+     - 1.53%
+   * - typ_1p50V_25C
+     - s2/D
+     - fall
+     - 327.9 ps
+     - 330.2 ps
+     - 0.69%
+   * - typ_1p50V_25C
+     - s3/D
+     - rise
+     - 273.2 ps
+     - 278.0 ps
+     - 1.73%
+   * - typ_1p50V_25C
+     - s3/D
+     - fall
+     - 255.2 ps
+     - 256.7 ps
+     - 0.58%
+   * - fast_1p65V_m40C
+     - s2/D
+     - rise
+     - 247.3 ps
+     - 251.4 ps
+     - 1.62%
+   * - fast_1p65V_m40C
+     - s2/D
+     - fall
+     - 231.0 ps
+     - 233.2 ps
+     - 0.94%
+   * - fast_1p65V_m40C
+     - s3/D
+     - rise
+     - 188.0 ps
+     - 192.0 ps
+     - 2.06%
+   * - fast_1p65V_m40C
+     - s3/D
+     - fall
+     - 179.4 ps
+     - 181.4 ps
+     - 1.08%
 
-The paths took 21.4 s and 18.5 s of ngspice CPU at the two corners.
+The paths took 14.3 to 21.4 s of ngspice CPU at each corner.
 ``cutoff-leakage-audit counter`` on 2026-12-21 mapped the counter at each
 written corner onto the same cells (eight sg13g2_dfrbpq_2 and the same logic
 cells), and the fresh mapping equals the committed ``counter_mapped.v`` at all
-three corners, so no corner keeps its own netlist. The worst slacks, the power
+six corners, so no corner keeps its own netlist. The worst slacks, the power
 totals and the flip-flops' leakage against the hand sum are given below.
 
 .. list-table::
@@ -2131,66 +2460,119 @@ totals and the flip-flops' leakage against the hand sum are given below.
      - 0.2426 ns, 1.1050 ns
      - 19.990 µW, 1.669 µW, 6.76 nW
      - 4488.18 pW, 0.0000%
+   * - slow_1p35V_125C
+     - 8.3067 ns, 8.8680 ns
+     - 0.2495 ns, 1.1055 ns
+     - 25.213 µW, 2.093 µW, 50.64 nW
+     - 36018.46 pW, 0.0000%
+   * - typ_1p50V_25C
+     - 8.5493 ns, 8.9161 ns
+     - 0.1673 ns, 1.0672 ns
+     - 32.065 µW, 2.716 µW, 19.72 nW
+     - 13223.89 pW, 0.0000%
+   * - fast_1p65V_m40C
+     - 8.6779 ns, 8.9403 ns
+     - 0.1194 ns, 1.0488 ns
+     - 41.222 µW, 3.518 µW, 60.55 nW
+     - 40607.67 pW, 0.0000%
 
 The leakage comparison reaches far enough at each corner: exchanging the most
 probable state's ``when`` string with its twin of inverted Q moves the hand sum
-by −3.72%, −1.57% and −2.07%, past the 1% that the flow requires.
+by −3.72%, −1.57%, −2.07%, −3.70%, −2.24% and −2.29% in the order of the table,
+past the 1% that the flow requires.
 
-19.6 CI
+19.7 The overdrive corners
+--------------------------
+
+typ_1p50V_25C and fast_1p65V_m40C run the low-voltage devices above their
+nominal 1.2 V. The method needed no change there: the kit's Liberty of both
+corners gives the same thresholds (50%; 20 and 80%), the same
+``TIMING_DELAY_7x7ds1`` and ``CONSTRAINT_4x4`` indices and its own supply and
+temperature, which the decks take from it, and the kit's ``dont_use`` is the
+same. The fastest output edge is 8.0 ps from 20 to 80% (fast_1p65V_m40C, 1 fF),
+against 10.4 ps at fast_1p32V_m40C, and the maximum time step of 4.3 ps at 1 fF
+still resolves it: the command's items at 1 fF passed at that corner (SET_B to
+Q rising at 96.6 ps and 1 fF, slew 9.50 ps in the table against 9.08 to 9.15 ps
+in its own runs). The smallest delay is 30.3 ps (CLK to GCLK falling at
+fast_1p65V_m40C), so no delay lies under the 2 ps floor. The leakage rises with
+the supply: the counter's flip-flops leak 13.22 nW at typ_1p50V_25C against
+4.49 nW at typ_1p20V_25C, and 40.61 nW at fast_1p65V_m40C against 9.39 nW at
+fast_1p32V_m40C. The one check that misses, recovery of SET_B on the scan
+flip-flop at fast_1p65V_m40C, is the table that grows the most at every corner
+(section 19.4); it is steepest at the fastest corner, where the gate's rounds
+end before it meets its bound, and the gate's rounds were not raised for one
+corner, so the check is left out there.
+
+19.8 CI
 -------
 
 CI characterises the sample at slow_1p08V_125C alone and signs off the library
 at every written corner, with the paths and the counter at each. ``bash
-.ci/run`` on a clean clone of 92f7cf9, pinned to two cores (``taskset -c 0,1``)
-while six characterisation workers ran on the other six, passed in 2525 s on
-2026-12-21. Its stages are given below beside the last run with one written
-corner.
+.ci/run`` on a clean clone, pinned to two cores (``taskset -c 0,1``), passed in
+3154 s with all six corners on an otherwise idle machine (511c7cf, 2026-12-21),
+and in 2525 s with three corners while six characterisation workers ran on the
+other six cores (92f7cf9, 2026-12-21). Its stages are given below beside the
+last run with one written corner.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - three written corners, loaded
-     - one written corner, loaded (85eb568)
+     - six corners, quiet (511c7cf)
+     - three corners, loaded (92f7cf9)
+     - one corner, loaded (85eb568)
+   * - install
+     - 72 s
+     - 61 s
+     - not kept
    * - audit
+     - 1766 s
      - 1735 s
      - 1308 s
    * - tests
+     - 89 s
      - 100 s
      - 51 s
    * - sign-off of the sample
+     - 224 s
      - 184 s
      - 156 s
    * - sign-off of the library
+     - 860 s
      - 372 s
      - 127 s
    * - paths and counter
+     - 128 s and 13 s
      - 62 s and 8 s
      - 24 s and 6 s
    * - whole run
+     - 3154 s
      - 2525 s
      - 1924 s
 
-The library's sign-off grows by about 120 s per written corner on two cores,
-and the audit by the capacitance and stack tables of each written corner and by
-the load. The budget is 30 minutes on two quiet cores (review P1), so that a
-load of 2.1 still ends within 60 minutes. The loaded run ended within the 60
-minutes; the quiet run was not made, because the machine was shared with the
-characterisation of the remaining corners, and the budget stands in
-``signoff/pending`` until it is measured.
+The budget is 30 minutes on two quiet cores (review P1), so that a load of 2.1
+still ends within 60 minutes. With six corners CI misses it by 1354 s, and it
+stands in ``signoff/pending``. Two stages carry the miss: the audit alone takes
+1766 s, of which the sample's constraints take 659 s, its delay tables 118 s and
+its internal power 71 s, and the rest, which the run does not time stage by
+stage, covers the leakage of all cells at all six corners, the capacitance of
+every pin at each written corner for the read-back check, and the six libraries
+read back; and the library's sign-off grows by about 145 s per written corner to
+860 s. The paths and the counter stay within
+the plan's 4 minutes.
 
 20. Not built yet
 =================
 
 ``signoff/pending`` holds the parts of the requirements that are not built: the
-written library at slow_1p35V_125C, typ_1p50V_25C and fast_1p65V_m40C, and the
 later release (all MOS corners in the leakage measurement, the hv cells, and
-the thermal solver over a placed block), each under its own key. It also
-holds the transient budgets that are not met: the six cells' timing at every
-written corner, the scan flip-flop's constraints and the sample latch's timing
-(sections 4 and 19.1). Two listed misses of the tests stand there as well: at
--40 °C a state of sg13g2_dfrbp_1 measured alone and inside its session differs
-by one count in the sixth printed digit (4.6e-6), over the 1e-6 its test asks
-(review row I2), and the constraint interpolation gate does not see a bend
-along a grid line between two cell centres (section 12). ``make test`` prints
-the list.
+the thermal solver over a placed block), each under its own key. It also holds
+the one check left out of the written library, recovery of SET_B on
+sg13g2_sdfbbp_1 at fast_1p65V_m40C with its measured errors (section 19.4), the
+budgets that are not met: the six cells' timing at every corner, the scan
+flip-flop's constraints, the sample latch's timing (sections 4 and 19.2) and
+CI's time (section 19.8), and two listed misses of the tests: at -40 °C a state
+of sg13g2_dfrbp_1 measured alone and inside its session differs by one count
+in the sixth printed digit (4.6e-6), over the 1e-6 its test asks (review row
+I2), and the constraint interpolation gate does not see a bend along a grid
+line between two cell centres (section 12). ``make test`` prints the list.

@@ -157,6 +157,16 @@ fixed at its cause, and the plan was changed to match.
      - severity
      - fix
      - covered by
+   * - W2
+     - The pending key of a left-out arc or check named cell, pins and type but no corner. With the recovery of SET_B left out at fast_1p65V_m40C alone, a run that writes that check at slow_1p08V_125C would call the row stale and ask for its removal, and a miss at a second corner would share the first one's row.
+     - medium
+     - The key names the corner after the cell (``cla:left_out:CELL/CORNER/PIN/TYPE/RELATED``), and a row is stale only where its cell and corner were characterised in the run.
+     - ``tests/test_pipeline.py::test_key_of_a_left_out_part``, ``test_row_of_a_corner_this_run_did_not_characterise_stands``
+   * - W3
+     - A table that still missed after the gate's last round failed with the band its confirmed points fell outside ("the cell is outside the table's 1.94 ps +- 2.00 ps"), so its left-out row could not give the measured error the requirements ask for.
+     - medium
+     - Those points are searched once more at the end, and the text gives table, direct value, error and limit (4.55 ps direct against 1.94 ps, 2.61 ps apart against 2.00 ps); a point that the search finds within its bound stands.
+     - ``tests/test_gating.py::test_miss_after_the_last_round_names_its_measured_error`` (against a hand calculation), ``test_table_that_still_misses_after_the_last_round_fails_by_name``
    * - P1
      - At fast_1p32V_m40C, sg13g2_dlhq_1 D=0 GATE=0 Q=0 came out with the latch flipped at 125 °C only. Nodesets on nodes between off devices kept their 27 °C transient values and pulled Newton into the other state.
      - high
@@ -915,9 +925,10 @@ past the first release (its section 6) that the change had to survive.
 16. Written corners
 ===================
 
-The library was written at fast_1p32V_m40C and typ_1p20V_25C beside
-slow_1p08V_125C. W1 is the fault that the command found in the first files of
-the new corners. P1 is the row of the shared review of the plan past the first
+The library was written at the five kit corners beside slow_1p08V_125C. W1 is the fault that the command found in the first files of
+the new corners, and W2 and W3 the faults that the first left-out check, at
+fast_1p65V_m40C, showed in the pending list's keys and texts. P1 is the row of
+the shared review of the plan past the first
 release (its section on CI with six written corners), with the CI runs that
 measure it.
 
@@ -934,9 +945,19 @@ measure it.
      - At fast_1p32V_m40C the SET_B to Q_N table of sg13g2_sdfbbp_1 held 326.7 ps at 1.263 ns and 23.4 fF, from side states that hold RESET_B low while SET_B falls, where the outputs go to the levels of ``clear_preset_var1`` and ``clear_preset_var2``; with RESET_B high the slowest is 300.2 ps, and the command failed the delay by 8.8% and the slew by 23.5%. At the other two corners the command's items on these arcs passed with the same side states kept.
      - high
      - A clear or preset arc is timed with every other asynchronous control released, so each SET_B arc of the scan flip-flop has 16 side states of 32; its SET_B arcs were characterised again at the written corners.
-     - ``tests/test_timing.py::test_preset_arc_is_timed_with_the_clear_released``; the command's arcs check in CI at every written corner (datasheet section 19.4)
+     - ``tests/test_timing.py::test_preset_arc_is_timed_with_the_clear_released``; the command's arcs check in CI at every written corner (datasheet section 19.5)
+   * - W2
+     - The pending key of a left-out arc or check named cell, pins and type but no corner. With the recovery of SET_B left out at fast_1p65V_m40C alone, a run that writes that check at slow_1p08V_125C would call the row stale and ask for its removal, and a miss at a second corner would share the first one's row.
+     - medium
+     - The key names the corner after the cell (``cla:left_out:CELL/CORNER/PIN/TYPE/RELATED``), and a row is stale only where its cell and corner were characterised in the run.
+     - ``tests/test_pipeline.py::test_key_of_a_left_out_part``, ``test_row_of_a_corner_this_run_did_not_characterise_stands``
+   * - W3
+     - A table that still missed after the gate's last round failed with the band its confirmed points fell outside ("the cell is outside the table's 1.94 ps +- 2.00 ps"), so its left-out row could not give the measured error the requirements ask for.
+     - medium
+     - Those points are searched once more at the end, and the text gives table, direct value, error and limit (4.55 ps direct against 1.94 ps, 2.61 ps apart against 2.00 ps); a point that the search finds within its bound stands.
+     - ``tests/test_gating.py::test_miss_after_the_last_round_names_its_measured_error`` (against a hand calculation), ``test_table_that_still_misses_after_the_last_round_fails_by_name``
    * - P1
      - CI with six written corners breaks its budget under load: each corner adds library sign-off, paths and counter to a run already near its limit.
      - high
-     - CI is budgeted at 30 minutes on two quiet cores, so that a load of 2.1 ends within 60 minutes, with loaded figures beside quiet ones. With three written corners CI took 2525 s on two cores of a loaded machine (clean clone of 92f7cf9, 2026-12-21), within the 60 minutes; the library's sign-off grew from 127 s to 372 s. No quiet run has been made yet, so the budget stands in ``signoff/pending`` as ``cla:cost:ci_budget``.
-     - ``bash .ci/run`` on a clean clone (datasheet sections 4 and 19.6)
+     - CI is budgeted at 30 minutes on two quiet cores, so that a load of 2.1 ends within 60 minutes, with loaded figures beside quiet ones. With all six written corners CI took 3154 s on two quiet cores (clean clone of 511c7cf, 2026-12-21), 1354 s over the budget: the audit alone took 1766 s and the library's sign-off 860 s (127 s with one corner). With three corners it took 2525 s on two cores of a loaded machine (92f7cf9). The budget is not met and stands in ``signoff/pending`` as ``cla:cost:ci_budget``.
+     - ``bash .ci/run`` on a clean clone (datasheet sections 4 and 19.8)

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine of this project's kind. The first 
 | main job | `make run` |
 | tests | `make test` |
 
-`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at each written corner: slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations, runs the timed-path gate and the counter flow on the committed library of every written corner and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
+`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at each written corner, which are all six. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations, runs the timed-path gate and the counter flow on the committed library of every written corner and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
 
 Each stage also has its own subcommand, which reads only what the stage before it wrote into `build/`.
 
@@ -48,11 +48,11 @@ The tools below must be on `PATH`, with `stdbuf` from coreutils. The PDK is foun
 | Yosys | reads the written Liberty, through `signoff`, and maps the counter of `flows/counter/` |
 | `signoff` | the project's sign-off; CI runs `signoff run` whole on `signoff/seq_sample.toml` and `signoff/seq_library.toml` |
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The library's configuration ends in SIGNOFF OPEN while any of the six kit corners that its locked limits name has no written file, each such corner standing on the pending list; the sample's ends in SIGNOFF PASS. The command compares pin capacitance in both configurations, over several side states of each pin, compares leakage and each pin's energy roughly, and tests each constraint at one grid point (the cell must work slightly above the table's value, 5% above in the runs of the datasheet's section 12, and be disturbed 30% short of it); `cutoff-leakage-audit run` also reads every written leakage value, capacitance and table back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`; the test stage accepts it, but a release needs PASS. The library is written at all six kit corners that its locked limits name, and both configurations end in SIGNOFF PASS; a corner without its written file would stand on the pending list and leave the library's last line at SIGNOFF OPEN. The command compares pin capacitance in both configurations, over several side states of each pin, compares leakage and each pin's energy roughly, and tests each constraint at one grid point (the cell must work slightly above the table's value, 5% above in the runs of the datasheet's section 12, and be disturbed 30% short of it); `cutoff-leakage-audit run` also reads every written leakage value, capacitance and table back against this build's measurement. The Python packages (numpy, scipy, matplotlib, jinja2, liberty-parser and pytest) are installed from PyPI by `make`.
 
 ## 3. Results
 
-Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, one file per written corner (slow_1p08V_125C, fast_1p32V_m40C and typ_1p20V_25C), the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables, constraints, pulse widths and internal power of all six cells: the three flip-flops (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, the last with its non-sequential setup and hold), the two latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the clock gate sg13g2_slgcp_1. CI characterises the timing, constraints and internal power of the sample cells sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh; those of the other four are not rebuilt in CI, only judged again by `signoff` on the committed library of every written corner. `flows/clock_gate/` holds an OpenSTA script that times a register clocked through the written clock gate; the tests run it.
+Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, one file per kit corner, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library carries the delay and slew tables, constraints, pulse widths and internal power of all six cells: the three flip-flops (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, the last with its non-sequential setup and hold), the two latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the clock gate sg13g2_slgcp_1. CI characterises the timing, constraints and internal power of the sample cells sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh; those of the other four are not rebuilt in CI, only judged again by `signoff` on the committed library of every written corner. `flows/clock_gate/` holds an OpenSTA script that times a register clocked through the written clock gate; the tests run it.
 
 ## 4. Layout
 
