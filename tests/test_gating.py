@@ -397,12 +397,19 @@ def test_bend_along_a_grid_line_between_centres_is_caught(monkeypatch):
     assert table.problems or grid.within(table.lookup(edge), truth)
 
 
-def test_table_that_still_misses_after_the_last_round_fails_by_name(monkeypatch):
+def _missed_after_the_last_round(monkeypatch):
+    """The peaked cell gated in one round only, so its misses stay; the peak of _main
+    sits at first = 1.0, the centre of the last cell (0.8 to 1.2)."""
     calls = []
     _fake_engine(monkeypatch, calls)
     monkeypatch.setattr(gating, "GATE_ROUNDS", 0)
     plans, table = _plans([Side("main", _main)])
     _characterise(plans)
+    return plans, table, calls
+
+
+def test_table_that_still_misses_after_the_last_round_fails_by_name(monkeypatch):
+    plans, table, _ = _missed_after_the_last_round(monkeypatch)
     assert table.problems and all("outside the table's" not in text for text in table.problems)
     result = constraint.result_of(SimpleNamespace(**vars(plans[0]), templates=[], skipped=[]))
     assert result["checks"] == [] and result["left_out"][0]["key"] == \
@@ -410,12 +417,7 @@ def test_table_that_still_misses_after_the_last_round_fails_by_name(monkeypatch)
 
 
 def test_miss_after_the_last_round_names_its_measured_error(monkeypatch):
-    # the peak of _main sits at first = 1.0, the centre of the last cell (0.8 to 1.2)
-    calls = []
-    _fake_engine(monkeypatch, calls)
-    monkeypatch.setattr(gating, "GATE_ROUNDS", 0)
-    plans, table = _plans([Side("main", _main)])
-    _characterise(plans)
+    _, table, calls = _missed_after_the_last_round(monkeypatch)
     # by hand at (1.0, 0.2): direct 100 + 20 + 2 + 8 = 130 ps, table on the line between
     # 0.8 and 1.2 where the peak is 0: 122 ps; 8 ps apart against 5% of 130 ps
     entry = table.gate[(1.0, 0.2)]

@@ -45,7 +45,8 @@ def _timing(run_context, args):
 def _constraints(run_context, args):
     cells = _timed(run_context)
     failures, left_out = constraint.run(run_context, cells)
-    failures += pending.left_out_failures(cells, context.served_corners(run_context, "timing"),
+    failures += pending.left_out_failures(cells,
+                                           context.served_corners(run_context, "constraints"),
                                            left_out)
     if failures:
         raise context.StageError("constraints failed:\n  " + "\n  ".join(failures))

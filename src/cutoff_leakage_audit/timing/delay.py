@@ -171,11 +171,11 @@ class Launch:
 
 
 def forcing(storage):
-    """The storage group's clear and preset expressions, parsed; none without them."""
+    """The storage group's clear and preset expressions (parsed by shipped); none without
+    a storage group."""
     if storage is None:
         return []
-    return [shipped.parse_expr(value) if isinstance(value, str) else value
-            for key, value in storage.attributes.items() if key in ("clear", "preset")]
+    return [storage.attributes[key] for key in ("clear", "preset") if key in storage.attributes]
 
 
 def launches(network, cell_states, arc, edge, storage=None):
@@ -225,10 +225,8 @@ def function_type(arc, storage, by_edge):
     """
     if arc.timing_type not in ("clear", "preset") or storage is None:
         return arc.timing_type
-    forcing = [storage.attributes[key] for key in ("clear", "preset")
-               if key in storage.attributes]
     items = [launch for edge_launches in by_edge.values() for launch in edge_launches]
-    if not items or any(expr.eval(launch.end) for expr in forcing for launch in items):
+    if not items or any(expr.eval(launch.end) for expr in forcing(storage) for launch in items):
         return arc.timing_type
     if len(by_edge) != 1:
         return "combinational"
