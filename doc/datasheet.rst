@@ -2489,8 +2489,9 @@ nominal 1.2 V. The method needed no change there: the kit's Liberty of both
 corners gives the same thresholds (50%; 20 and 80%), the same
 ``TIMING_DELAY_7x7ds1`` and ``CONSTRAINT_4x4`` indices and its own supply and
 temperature, which the decks take from it, and the kit's ``dont_use`` is the
-same. The fastest output edge is 8.0 ps from 20 to 80% (fast_1p65V_m40C, 1 fF),
-against 10.4 ps at fast_1p32V_m40C, and the maximum time step of 4.3 ps at 1 fF
+same. In the tables of the publishing run (``cutoff-leakage-audit --jobs 8 run
+--publish``, 2026-12-21) the fastest output edge is 8.0 ps from 20 to 80%
+(fast_1p65V_m40C, 1 fF), against 10.4 ps at fast_1p32V_m40C, and the maximum time step of 4.3 ps at 1 fF
 still resolves it: the command's items at 1 fF passed at that corner (SET_B to
 Q rising at 96.6 ps and 1 fF, slew 9.50 ps in the table against 9.08 to 9.15 ps
 in its own runs). The smallest delay is 30.3 ps (CLK to GCLK falling at
