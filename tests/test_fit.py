@@ -237,6 +237,30 @@ def test_spread_of_nothing_fails():
         curves.spread([])
 
 
+def _betas(pairs):
+    return [SimpleNamespace(betas={"beta_125": beta, "slope_25_125": slope}) for beta, slope in pairs]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_beta_verdict_counts_the_reference_range_at_its_ends(reverse):
+    # Both ends of 0.05 to 0.07 per K are inside, the next float past either is not
+    low, high = curves.REFERENCE_BETA
+    pairs = [(0.031, 0.045), (low, 0.052), (high, 0.066), (math.nextafter(low, 0.0), 0.050),
+             (math.nextafter(high, 1.0), 0.071), (0.083, 0.077)]
+    pairs = pairs[::-1] if reverse else pairs
+    fitted = {("sg13g2_dlhq_1", "slow_1p08V_125C"): _betas(pairs[:3]),
+              ("sg13g2_dfrbp_1", "slow_1p08V_125C"): _betas(pairs[3:])}
+    assert fit._beta_verdict(fitted) == (
+        "Over all 6 fitted states, β at 125 °C lies between 0.0310 and 0.0830 per kelvin, and "
+        "2 of them lie within the reference's 0.05 to 0.07; the single-exponential slope from "
+        "25 to 125 °C lies between 0.0450 and 0.0770 per kelvin.")
+
+
+@pytest.mark.parametrize("fitted", [{}, {("sg13g2_dlhq_1", "slow_1p08V_125C"): []}])
+def test_beta_verdict_without_a_fitted_state(fitted):
+    assert fit._beta_verdict(fitted) == "No state was fitted, so β is not placed against the reference."
+
+
 # ============================================================================
 # Apparent temperature and level offset
 # ============================================================================

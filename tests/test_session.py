@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import re
 from pathlib import Path
 
@@ -139,6 +140,16 @@ def test_held_limit_just_past_ten_percent(cell_states, slow_corner):
     assert not outside["held"] and "did not hold" in outside["error"]
     low_one = _parse(cell_states, slow_corner, _printout(0.0, 1.08 - 0.109, 0.0))
     assert not low_one["held"]
+
+
+def test_held_limit_exactly_at_ten_percent(cell_states, slow_corner):
+    # qint printed exactly 10% of VDD above its low rail has held; the next float up has not
+    limit = session.HELD_FRACTION * slow_corner.vdd
+    at = _parse(cell_states, slow_corner, _printout(limit, slow_corner.vdd, 0.0))
+    past = _parse(cell_states, slow_corner, _printout(math.nextafter(limit, 1.0), slow_corner.vdd, 0.0))
+    assert at["held"] and at["error"] is None
+    assert at["voltages"]["qint"] == limit
+    assert not past["held"] and past["error"].startswith("state did not hold: qint=")
 
 
 def test_missing_print_is_an_error(cell_states, slow_corner):
