@@ -308,3 +308,13 @@ def test_pipe_that_ended_is_an_error(kit_root, ngspice, tmp_path):
     with session.Pipe(DIVIDER, tmp_path / "pipe", kit_root) as pipe:
         with pytest.raises(session.SessionError, match="ended"):
             pipe.send(["quit"])
+
+
+def test_backward_pwl_warning_voids_the_runs():
+    # ngspice 45 loads a PWL source whose times go backwards with this warning alone
+    warning = "Warning : voltage source v1 has non-increasing PWL time points."
+    assert session.ERROR_LINE.search(warning)
+    assert not session.ERROR_LINE.search("Circuit: pwl backwards")
+    text = "\n".join([warning, "@@ run 0", "d_q = 1.0e-10", "@@ done"])
+    found = session.first_error(text)
+    assert found and "non-increasing" in found

@@ -35,10 +35,11 @@ HELD_FRACTION = 0.10
 RECORD = "leakage record 1"
 
 # Lines that void a point: ngspice falls back to a transient operating point
-# and still reports success, so that note is an error too.
+# and still reports success, so that note is an error too. A PWL source whose
+# times go backwards draws only a warning, and its wave is then not the one asked.
 ERROR_LINE = re.compile(r"error|fail|singular|timestep too small|abort|transient op|"
                         r"no convergence|iteration limit|not found|cannot|unknown|no such|"
-                        r"\bnan\b|\binf\b", re.I)
+                        r"non-increasing|\bnan\b|\binf\b", re.I)
 _VALUE = re.compile(r"^\s*([\w().:\[\]]+)\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*$")
 _MARKER = re.compile(r"^@@ state (\d+) (tran|temp -?[\d.]+)\s*$")
 
