@@ -490,11 +490,19 @@ def test_unranked_table_of_several_side_states_has_no_top():
 def test_gate_points_of_two_indices():
     plan = planning.TablePlan(SETUP, "rise", ["only"], KIT_INDEX, KIT_INDEX)
     centres = [(a + b) / 2 for a, b in zip(KIT_INDEX, KIT_INDEX[1:])]
-    assert plan.gate_points() == [(first, second) for first in centres for second in centres]
-    assert plan.gate_points()[-1] == (pytest.approx(1.8852), pytest.approx(1.8852))
+    along_1 = [(first, second) for first in centres for second in KIT_INDEX]
+    along_2 = [(first, second) for first in KIT_INDEX for second in centres]
+    assert plan.gate_points() == ([(first, second) for first in centres for second in centres]
+                                  + along_1 + along_2)
+    assert plan.gate_points()[8] == (pytest.approx(1.8852), pytest.approx(1.8852))
 
-    # Searched in the first cell, bound confirmed elsewhere
-    assert [plan.searched(point) for point in plan.gate_points()] == [True] + [False] * 8
+    # Edge midpoints in the last interval of each axis, on the last grid line of the other
+    assert (pytest.approx(1.8852), 2.5074) in plan.gate_points()
+    assert (2.5074, pytest.approx(1.8852)) in plan.gate_points()
+    assert len(set(plan.gate_points())) == 9 + 24
+
+    # Searched at the first cell's centre, bound confirmed elsewhere
+    assert [plan.searched(point) for point in plan.gate_points()] == [True] + [False] * 32
 
 
 def test_gate_points_of_one_index():

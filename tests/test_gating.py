@@ -381,8 +381,6 @@ def test_bend_just_inside_the_bound_adds_no_point(monkeypatch):
         assert table.added == added and table.problems == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the gate samples cell centres only, so a "
-                   "bend along a grid line, between two centres, is not seen")
 def test_bend_along_a_grid_line_between_centres_is_caught(monkeypatch):
     # A ridge 10 ps high along index_2 = 0.4 between index_1 = 0.4 and 0.8: at the edge
     # midpoint (0.6, 0.4) the table is 10 ps low against a bound of about 6.5 ps, while at
@@ -395,6 +393,136 @@ def test_bend_along_a_grid_line_between_centres_is_caught(monkeypatch):
     edge = (0.6, 0.4)
     truth = _linear(edge) + ridge(edge)
     assert table.problems or grid.within(table.lookup(edge), truth)
+
+    # The edge midpoint splits its own axis only, and every point of the final grid holds
+    assert table.problems == [] and table.added >= 1
+    assert table.index_1 == [0.0, 0.4, pytest.approx(0.6), 0.8, 1.2] and table.index_2 == INDEX
+    assert set(table.gate) == set(table.gate_points())
+
+
+# ============================================================================
+# Grid-edge midpoints on the fake cell
+# ============================================================================
+
+MIDDLE = (0.4 + 0.8) / 2        # as the gate computes it, one ulp above 0.6
+LAST = (0.8 + 1.2) / 2
+
+
+@pytest.mark.parametrize("edge, grown_1, grown_2", [
+    ((LAST, 1.2), [0.0, 0.4, 0.8, LAST, 1.2], INDEX),   # last interval of index_1
+    ((1.2, LAST), INDEX, [0.0, 0.4, 0.8, LAST, 1.2]),   # last interval of index_2
+])
+def test_edge_midpoint_in_the_last_interval_splits_that_axis(monkeypatch, edge, grown_1,
+                                                             grown_2):
+    # A ridge of 10 ps along the table's outer grid line: the edge midpoint sees all of it
+    # (10 ps against about 7 ps), the centre (1.0, 1.0) none
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    ridge = lambda point: 0.010 * _triangle(point[0], edge[0], 0.2) * _triangle(point[1], edge[1], 0.2)
+    plans, table = _plans([Side("main", lambda point: _linear(point) + ridge(point))])
+    _characterise(plans)
+    assert table.problems == [] and table.added == 1
+    assert (table.index_1, table.index_2) == (grown_1, grown_2)
+    confirmed = [call for call in _calls(calls, "gate0") if call[2] == edge]
+    assert [call[3] for call in confirmed] == [True]
+    assert _calls(calls, "axis") == []
+    assert set(table.gate) == set(table.gate_points())
+
+
+def _written_linear(point):
+    table = grid.Table(INDEX, INDEX, [[_linear((a, b)) for b in INDEX] for a in INDEX])
+    return table.lookup(*point)
+
+
+@pytest.mark.parametrize("end, offset, added", [
+    (1, 0.0, 0),        # the cell needs exactly v + b: the table is low by its bound
+    (1, 1e-6, 1),       # a femtosecond more
+    (0, 1e-6, 0),       # the cell needs a femtosecond over v - b
+    (0, -1e-6, 1),      # it works a femtosecond under v - b: the table is high
+])
+def test_edge_midpoint_exactly_at_its_bound_and_just_past(monkeypatch, end, offset, added):
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    edge = (MIDDLE, 0.4)
+    needed = grid.band(_written_linear(edge))[end] + offset
+    plans, table = _plans([Side("main", lambda point: needed if point == edge
+                                else _linear(point))])
+    _characterise(plans)
+    assert table.problems == [] and table.added == added
+    assert table.index_2 == INDEX
+    assert table.index_1 == (INDEX if not added else [0.0, 0.4, MIDDLE, 0.8, 1.2])
+    if not added:
+        assert table.gate[edge] == GateEntry(None, pytest.approx(_written_linear(edge)),
+                                             pytest.approx(grid.bound(_written_linear(edge))))
+    else:
+        assert edge not in table.gate and table.value(edge) == needed
+
+
+TWO_EDGES = ((MIDDLE, 0.4), (0.8, MIDDLE))     # off index_1, off index_2
+
+
+def _two_ridges(heights):
+    """Ridges of unequal heights along two grid lines, each seen whole at one edge
+    midpoint of TWO_EDGES and not at all at the centres."""
+    def truth(point):
+        return _linear(point) + sum(
+            height * _triangle(point[0], edge[0], 0.2) * _triangle(point[1], edge[1], 0.2)
+            for height, edge in zip(heights, TWO_EDGES))
+    return truth
+
+
+@pytest.mark.parametrize("heights", [(0.008, 0.011), (0.011, 0.008)])
+def test_two_unequal_edge_misses_both_split_in_either_order(monkeypatch, heights):
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    plans, table = _plans([Side("main", _two_ridges(heights))])
+    _characterise(plans)
+    assert table.problems == [] and table.added == 1
+    assert table.index_1 == table.index_2 == [0.0, 0.4, MIDDLE, 0.8, 1.2]
+    assert set(table.gate) == set(table.gate_points())
+
+
+@pytest.mark.parametrize("heights, worst", [((0.008, 0.011), 1), ((0.011, 0.008), 0)])
+def test_two_unequal_edge_misses_after_the_last_round_name_the_worse(monkeypatch, heights,
+                                                                    worst):
+    # By hand: 8 ps against 5% of 124 ps is 1.29 of its limit and 11 ps against 5% of
+    # 133 ps is 1.65; swapped, 11 ps against 5% of 127 ps is 1.73 and 8 ps of 6.5 ps 1.23
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    monkeypatch.setattr(gating, "GATE_ROUNDS", 0)
+    plans, table = _plans([Side("main", _two_ridges(heights))])
+    _characterise(plans)
+    for height, edge in zip(heights, TWO_EDGES):
+        assert table.gate[edge].missed
+        assert table.gate[edge].error == pytest.approx(height, abs=1e-9)
+    assert len(table.problems) == 2
+    searched = [(point, entry) for point, entry in table.gate.items() if entry.direct is not None]
+    assert len(searched) == 3
+    assert constraint.worst_entry(searched)[0] == TWO_EDGES[worst]
+    assert constraint.worst_entry(searched[::-1])[0] == TWO_EDGES[worst]
+
+
+@pytest.mark.parametrize("bend, grown_2", [
+    # A ridge across every row at index_1 = 1.0: the centres and the edge midpoints on
+    # that line all miss, and each cuts index_1 at 1.0
+    (lambda point: 0.008 * _triangle(point[0], LAST, 0.2), INDEX),
+    # A bump inside the cell (0.8..1.2, 0.4..0.8): only its centre misses, both axes are
+    # cut there, and the edge midpoints on both new lines, which passed, are now grid points
+    (lambda point: 0.010 * _triangle(point[0], LAST, 0.2) * _triangle(point[1], MIDDLE, 0.2),
+     [0.0, 0.4, MIDDLE, 0.8, 1.2]),
+], ids=["ridge", "bump"])
+def test_edge_midpoint_on_a_value_added_in_the_same_round(monkeypatch, bend, grown_2):
+    calls = []
+    _fake_engine(monkeypatch, calls)
+    plans, table = _plans([Side("main", lambda point: _linear(point) + bend(point))])
+    _characterise(plans)
+    assert table.problems == [] and table.added == 1
+    assert (table.index_1, table.index_2) == ([0.0, 0.4, 0.8, LAST, 1.2], grown_2)
+    assert not any(table.on_grid(point) for point in table.gate)
+    assert set(table.gate) == set(table.gate_points())
+
+    # The missed centres took their probes from the edge midpoints' own gate runs
+    assert _calls(calls, "axis") == []
 
 
 def _missed_after_the_last_round(monkeypatch):
@@ -487,14 +615,14 @@ def test_centre_that_moved_after_its_gate_fails_by_name():
     point = table.gate_points()[4]
     table.gate[point] = GateEntry(None, 0.0302, 0.002)
     gating.finish([SimpleNamespace(tables=[table])])
-    assert table.problems == ["D setup_rising CLK rise_constraint: centre(s) 0.6, 0.6 not gated"]
+    assert table.problems == ["D setup_rising CLK rise_constraint: point(s) 0.6, 0.6 not gated"]
 
 
 def test_centre_never_gated_fails_by_name():
     table = _gated()
     del table.gate[table.gate_points()[6]]
     gating.finish([SimpleNamespace(tables=[table])])
-    assert "centre(s) 1, 0.2 not gated" in table.problems[0]
+    assert "point(s) 1, 0.2 not gated" in table.problems[0]
 
 
 def test_centre_moved_by_under_a_tenth_of_a_picosecond_stands():
@@ -502,6 +630,22 @@ def test_centre_moved_by_under_a_tenth_of_a_picosecond_stands():
     table.gate[table.gate_points()[4]] = GateEntry(None, 0.03009, 0.002)
     gating.finish([SimpleNamespace(tables=[table])])
     assert table.problems == []
+
+
+def test_edge_midpoint_never_gated_fails_by_name():
+    table = _gated()
+    del table.gate[(0.4, 1.0)]
+    gating.finish([SimpleNamespace(tables=[table])])
+    assert table.problems == ["D setup_rising CLK rise_constraint: point(s) 0.4, 1 not gated"]
+
+
+def test_entry_left_on_a_grid_point_is_dropped():
+    # An entry at (0.4, 0.4), searched far off, from before a split put it on the grid
+    table = _gated()
+    table.gate[(0.4, 0.4)] = GateEntry(0.050, 0.030, 0.0025, True)
+    gating.finish([SimpleNamespace(tables=[table])])
+    assert table.problems == [] and (0.4, 0.4) not in table.gate
+    assert set(table.gate) == set(table.gate_points())
 
 
 # ============================================================================

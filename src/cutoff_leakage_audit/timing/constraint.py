@@ -159,15 +159,18 @@ def write_reports(context, results, left_out, command):
              "side state is searched at one grid point, and the largest there is searched at "
              "every grid point. Each other side state gets one trial at the table's value at "
              "each grid point, and one that fails is searched there, so the table holds the "
-             "largest side state at every point. At the centre of every cell of every table, off "
-             "the grid in both axes and in the last interval too, the side states are run "
-             "against the written table. In the first cell, where the tables bend most, the "
-             "largest side state is searched, every other one is tried at that direct value and "
-             "searched where it fails, and the largest is the direct value. Elsewhere, with v "
-             "the table's interpolation and b its bound (5% of v or 2 ps, with no floor), every "
-             "side state must hold at v + b, and at v - b the largest side state, then the "
-             "others in rank order, are run until one fails. Where a centre misses, a probe "
-             "along each axis, judged the same way, decides which interval is split.")
+             "largest side state at every point. At the centre of every cell of every table (off "
+             "the grid in both axes, the last interval included) and at the midpoint of every "
+             "grid edge (off the grid in one axis, on a grid line of the other), the side states "
+             "are run against the written table. At the first cell's centre, where the tables "
+             "bend most, the largest side state is searched, every other one is tried at that "
+             "direct value and searched where it fails, and the largest is the direct value. "
+             "Elsewhere, with v the table's interpolation and b its bound (5% of v or 2 ps, with "
+             "no floor), every side state must hold at v + b, and at v - b the largest side "
+             "state, then the others in rank order, are run until one fails. Where an edge "
+             "midpoint, or the midpoint of a pulse width's interval, misses, its interval is "
+             "split there. Where a centre misses, the edge midpoints of its lower and left "
+             "edges, judged the same way, decide which interval is split.")
     lines = ["# Constraint tables", "", line, "", intro]
     summary = ["## Constraint tables", "", line, ""]
     if not results:
@@ -191,7 +194,8 @@ def write_reports(context, results, left_out, command):
                   "another side state than the largest failed its trial and was searched, the "
                   "index, the rounds that added points, the unseen points searched (the first cells' "
                   "centres), those whose bound was confirmed by a run at each end (every other "
-                  "cell's centre), the worst error of a searched point against its limit, and "
+                  "centre and edge midpoint of the final grid), the worst error of a searched "
+                  "point against its limit, and "
                   "the transients of the table's searches in this run (references aside; cached "
                   "sessions count zero).", ""]
         lines += delay.markdown_table(["check", "table", "side states",

@@ -259,9 +259,10 @@ def refreshed(table, point, entry):
 def check_and_refine(context, plans):
     """Direct runs at unseen points against each table; points added where one misses.
 
-    Every centre is gated in a round. A centre whose entry went stale (the table moved
-    there) is gated again in the next round, and one still stale or ungated after the
-    last round fails its table by name.
+    The first round gates every cell centre and grid-edge midpoint. After a split, the
+    next round gates the points of the new grid that were not gated before, and every
+    point whose entry went stale (the table moved there); one still stale or ungated
+    after the last round fails its table by name.
     """
     pending = {id(table): (plan, table, table.gate_points()) for plan in plans
                for table in plan.tables}
@@ -301,23 +302,25 @@ def check_and_refine(context, plans):
         if splits:
             axes = probe_axes(context, splits, round_number)
             for plan, table, misses in splits:
-                old_1, old_2 = list(table.index_1), table.index_2 and list(table.index_2)
-                for first, second in misses:
-                    cut_1, cut_2 = axes[(id(table), (first, second))]
-                    if cut_1 and first not in table.index_1:
-                        table.index_1 = grid.insert(table.index_1, first)
-                    if cut_2 and second not in table.index_2:
-                        table.index_2 = grid.insert(table.index_2, second)
+                before = set(table.gate_points())
+                for point in misses:
+                    cut_1, cut_2 = axes[(id(table), point)]
+                    if cut_1 and not grid.on_index(point[0], table.index_1):
+                        table.index_1 = grid.insert(table.index_1, point[0])
+                    if cut_2 and not grid.on_index(point[1], table.index_2):
+                        table.index_2 = grid.insert(table.index_2, point[1])
                 table.added += 1
+                forget_grid_points(table)
                 log(f"constraint {plan.cell} {table.name}: index grows to {len(table.index_1)}"
                     + (f" x {len(table.index_2)}" if table.index_2 else "")
-                    + f" after {len(misses)} missed point(s)")
-                following[id(table)] = (plan, table, [
-                    point for point in table.gate_points() if not _old_gate(point, old_1, old_2)])
+                    + f" after {len(misses)} missed point(s): "
+                    + "; ".join(map(point_text, misses)))
+                following[id(table)] = (plan, table, [point for point in table.gate_points()
+                                                      if point not in before])
             fill(context, plans, f"refine{round_number}")
             settle(context, plans, f"settle{round_number}")
 
-        # Moved centres
+        # Moved points
         for plan in plans:
             for table in plan.tables:
                 if table.problems:
@@ -326,7 +329,7 @@ def check_and_refine(context, plans):
                          if point in table.gate and stale(table, point, table.gate[point])]
                 if not again:
                     continue
-                log(f"constraint {plan.cell} {table.name}: {len(again)} centre(s) moved after "
+                log(f"constraint {plan.cell} {table.name}: {len(again)} point(s) moved after "
                     "their gate and are gated again")
                 owner, _, points = following.get(id(table), (plan, table, []))
                 following[id(table)] = (owner, table, sorted(set(points) | set(again),
@@ -337,7 +340,7 @@ def check_and_refine(context, plans):
             for plan, table, points in following.values():
                 if not table.problems:
                     table.problems.append(
-                        f"{table.name}: centre(s) {'; '.join(map(point_text, points))} moved "
+                        f"{table.name}: point(s) {'; '.join(map(point_text, points))} moved "
                         f"after their gate and were not gated again in {GATE_ROUNDS + 1} rounds")
             break
         pending = following
@@ -349,43 +352,59 @@ def _order(point):
 
 
 def probe_axes(context, splits, round_number):
-    """Which axis to split at each missed centre: (first, second) as booleans.
+    """Which axis to split at each missed point: (first, second) as booleans.
 
-    The table is probed along each axis alone, at the centre's coordinate on that axis
-    and the lower grid value of the other, by its bound run at both ends around the
-    written table, as a centre is confirmed. An axis whose probe misses is split; where
-    neither misses, the bend lies across the cell and both are split. A pulse width's one
-    index is always split.
+    A grid-edge midpoint, and a pulse width's interval midpoint, lie off the grid in one
+    axis, and that axis is split with no probe. A centre is probed along each axis
+    alone, at its coordinate on that axis and the lower grid value of the other, by its
+    bound run at both ends around the written table, as a centre is confirmed. An axis
+    whose probe misses is split; where neither misses, the bend lies across the cell and
+    both are split. Both probes are edge midpoints of the cell, so a current gate entry
+    there is the probe's verdict, and only a probe without one is run.
     """
-    items, probes = [], {}
+    items, probes, axes = [], {}, {}
     for plan, table, misses in splits:
-        if table.index_2 is None:
-            for point in misses:
-                probes[(id(table), point)] = None
-            continue
-        for first, second in misses:
+        wanted = set()
+        for point in misses:
+            off = grid.off_axes(point, table.index_1, table.index_2)
+            if not all(off):
+                axes[(id(table), point)] = off
+                continue
+            first, second = point
             low_1 = max(value for value in table.index_1 if value <= first)
             low_2 = max(value for value in table.index_2 if value <= second)
-            probes[(id(table), (first, second))] = ((first, low_2), (low_1, second))
-        points = sorted({probe for (key, _), pair in probes.items() if key == id(table) and pair
-                         for probe in pair})
-        items += [(plan, table, point, False) for point in points]
+            pair = ((first, low_2), (low_1, second))
+            probes[(id(table), point)] = (table, pair)
+            wanted.update(probe for probe in pair if not _current(table, probe))
+        items += [(plan, table, probe, False) for probe in sorted(wanted)]
     found = gather(context, items, f"axis{round_number}")
-    axes = {}
-    for (key, point), pair in probes.items():
-        if pair is None:
-            axes[(key, point)] = (True, False)
-            continue
+    for key, (table, pair) in probes.items():
         missed = []
         for probe in pair:
-            evidence = found.get((key, probe))
+            if _current(table, probe):
+                missed.append(table.gate[probe].missed)
+                continue
+            evidence = found.get((id(table), probe))
             if evidence is None:
                 # A probe without every result says nothing: split both axes
                 missed.append(True)
                 continue
             missed.append(evidence.entry().missed)
-        axes[(key, point)] = (missed[0] or not missed[1], missed[1] or not missed[0])
+        axes[key] = (missed[0] or not missed[1], missed[1] or not missed[0])
     return axes
+
+
+def _current(table, point):
+    """A gate entry at point that holds against the table as it is now."""
+    entry = table.gate.get(point)
+    return entry is not None and not stale(table, point, entry)
+
+
+def forget_grid_points(table):
+    """Gate entries at points that a split put on the grid are dropped: a grid point is
+    searched, not gated."""
+    for point in [point for point in table.gate if table.on_grid(point)]:
+        del table.gate[point]
 
 
 def measure_misses(context, missed, tag):
@@ -415,21 +434,24 @@ def _miss_text(table, point):
 
 
 def finish(plans):
-    """Every centre of every final table has a live entry, or the table fails by name.
+    """Every unseen point of every final table has a live entry, or the table fails by
+    name.
 
-    Searched points are held against the final table again; entries at points that are no
-    longer centres (their cell was split) are dropped.
+    Entries at points that a split put on the grid are dropped, and searched points are
+    held against the final table again. Every earlier unseen point is a grid point or an
+    unseen point of the final grid, because each split lies at a point's coordinate; an
+    entry elsewhere is dropped where it was confirmed and judged again where it was
+    searched.
     """
     for plan in plans:
         for table in plan.tables:
             if table.problems:
                 continue
-            centres = table.gate_points()
+            forget_grid_points(table)
+            population = table.gate_points()
             for point, entry in list(table.gate.items()):
-                if point in centres:
+                if point in population:
                     continue
-
-                # A searched point whose cell was split is still an unseen point
                 if entry.direct is None:
                     del table.gate[point]
                     continue
@@ -437,7 +459,7 @@ def finish(plans):
                 if table.gate[point].missed:
                     table.problems.append(_miss_text(table, point))
             ungated = []
-            for point in centres:
+            for point in population:
                 entry = table.gate.get(point)
                 if entry is None or stale(table, point, entry):
                     ungated.append(point)
@@ -447,16 +469,8 @@ def finish(plans):
                 if table.gate[point].missed:
                     table.problems.append(_miss_text(table, point))
             if ungated:
-                table.problems.append(f"{table.name}: centre(s) "
+                table.problems.append(f"{table.name}: point(s) "
                                       f"{'; '.join(map(point_text, ungated))} not gated")
-
-
-def _old_gate(point, index_1, index_2):
-    first, second = point
-    inside = any(abs(first - (a + b) / 2) < 1e-12 for a, b in zip(index_1, index_1[1:]))
-    if second is None:
-        return inside
-    return inside and any(abs(second - (c + d) / 2) < 1e-12 for c, d in zip(index_2, index_2[1:]))
 
 
 def run_gate(context, wanted, tag):

@@ -74,24 +74,48 @@ def centres(index_1, index_2):
             for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
 
 
+def edge_midpoints(index_1, index_2):
+    """Points off the grid in one axis only: the middle of every grid edge, those along
+    index_1 first."""
+    along_1 = [((a + b) / 2, c) for a, b in zip(index_1, index_1[1:]) for c in index_2]
+    along_2 = [(a, (c + d) / 2) for a in index_1 for c, d in zip(index_2, index_2[1:])]
+    return along_1 + along_2
+
+
+def population(index_1, index_2):
+    """Unseen points of a gate: every cell centre, then every grid-edge midpoint."""
+    return centres(index_1, index_2) + edge_midpoints(index_1, index_2)
+
+
+def on_index(value, index):
+    return any(abs(value - item) <= 1e-12 * max(1.0, abs(item)) for item in index)
+
+
+def off_axes(point, index_1, index_2):
+    """(first, second) as booleans: the axes in which point lies between grid values."""
+    return (not on_index(point[0], index_1),
+            point[1] is not None and not on_index(point[1], index_2))
+
+
 def insert(index, value):
     """index with value added in order; a value already present is refused."""
-    if any(abs(value - item) <= 1e-12 * max(1.0, abs(item)) for item in index):
+    if on_index(value, index):
         raise GridError(f"{value} is already on the index {index}")
     return sorted(index + [value])
 
 
 def refine(index_1, index_2, misses):
-    """New indices from the cells whose centre missed.
+    """New indices from the unseen points that missed.
 
     misses lists (first, second, axis) with axis 1 or 2 naming the axis whose
-    interval is to be split at the centre's coordinate.
+    interval is to be split at the point's coordinate. A value already on the index,
+    cut by another miss of the same round, is passed over.
     """
     first, second = list(index_1), list(index_2)
     for point_1, point_2, axis in misses:
-        if axis == 1 and point_1 not in first:
+        if axis == 1 and not on_index(point_1, first):
             first = insert(first, point_1)
-        elif axis == 2 and point_2 not in second:
+        elif axis == 2 and not on_index(point_2, second):
             second = insert(second, point_2)
         elif axis not in (1, 2):
             raise GridError(f"axis {axis} is not 1 or 2")

@@ -355,12 +355,18 @@ class TablePlan:
         return (self.index_1[1], None if self.index_2 is None else self.index_2[1])
 
     def gate_points(self):
-        """Unseen points: the centre of every cell, off the grid in both axes and in the
-        last interval too. The first cell's centre, where the tables bend most, is searched
-        to 0.5 ps; the others have their bound confirmed by a run at each end."""
+        """Unseen points: the centre of every cell (off the grid in both axes, the last
+        interval included) and the midpoint of every grid edge (off the grid in one axis,
+        on a grid line of the other). A pulse width's one index has its interval midpoints
+        alone. The first cell's centre, where the tables bend most, is searched to 0.5 ps;
+        the others have their bound confirmed by a run at each end."""
         if self.index_2 is None:
             return [((a + b) / 2, None) for a, b in zip(self.index_1, self.index_1[1:])]
-        return grid.centres(self.index_1, self.index_2)
+        return grid.population(self.index_1, self.index_2)
+
+    def on_grid(self, point):
+        """A point whose every coordinate is a grid value."""
+        return not any(grid.off_axes(point, self.index_1, self.index_2))
 
     def searched(self, point):
         first = (self.index_1[0] + self.index_1[1]) / 2
