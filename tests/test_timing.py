@@ -389,24 +389,27 @@ def test_side_state_worst_at_a_centre_joins_the_grid():
 
 
 # ============================================================================
-# Worst centre of a table: by error over its limit
+# Worst unseen point of a table: by error over its limit
 # ============================================================================
 
 CLOCK_ARC = delay.Arc("Q", "CLK", "rising_edge", None, None, ["rise"], "T")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_worst_centre_is_the_largest_share_of_its_limit(reverse):
+def test_worst_unseen_point_is_the_largest_share_of_its_limit(reverse):
     envelope = delay.Envelope(CLOCK_ARC, "rise", [], [], [0.1, 0.2, 0.4], [0.01, 0.02])
     large, tight = grid.centres(envelope.index_1, envelope.index_2)
-    # 17.2 ps of 32.2 ps has the larger error, 1.9 ps of 2 ps the larger share; a probe
-    # on a grid load, not a centre, would be larger still and must not count
-    checked = [((large, "d_q"), (0.0172, 0.0322)), ((tight, "d_q"), (0.0019, 0.002)),
-               (((large[0], 0.01), "d_q"), (0.004, 0.002)),
-               ((large, "s_q"), (0.001, 0.002)), ((tight, "s_q"), (0.003, 0.004))]
+    edge = ((0.2 + 0.4) / 2, 0.02)
+    # 17.2 ps of 32.2 ps at a centre has the larger error, 1.9 ps of 2 ps at an edge
+    # midpoint the larger share; an entry left on a grid point by a split would be larger
+    # still and must not count
+    checked = [((large, "d_q"), (0.0172, 0.0322)), ((edge, "d_q"), (0.0019, 0.002)),
+               (((0.2, 0.01), "d_q"), (0.004, 0.002)),
+               ((large, "s_q"), (0.001, 0.002)), ((tight, "s_q"), (0.003, 0.004)),
+               (((0.15, 0.01), "s_q"), (0.0029, 0.004))]
     for key, value in (reversed(checked) if reverse else checked):
         envelope.checked[key] = value
-    assert envelope.worst() == {"d_q": (0.0019, 0.002, tight), "s_q": (0.003, 0.004, tight)}
+    assert envelope.worst() == {"d_q": (0.0019, 0.002, edge), "s_q": (0.003, 0.004, tight)}
 
 
 # ============================================================================
@@ -493,16 +496,17 @@ def _closed_form(curvature, axis):
 
 
 def _worst_share(curvature, axis, index_1, index_2):
-    """Largest error over its bound at any cell centre of the closed-form cell."""
+    """Largest error over its bound at any unseen point of the closed-form cell."""
     cell = _closed_form(curvature, axis)
     table = grid.Table(index_1, index_2, [[cell((1,), (first, second))["d_q"] for second in index_2]
                                           for first in index_1])
     return max(abs(table.lookup(*point) - cell((1,), point)["d_q"])
-               / grid.bound(cell((1,), point)["d_q"]) for point in grid.centres(index_1, index_2))
+               / grid.bound(cell((1,), point)["d_q"])
+               for point in grid.population(index_1, index_2))
 
 
 def _critical_curvature(axis, index_1, index_2):
-    """Curvature at which the worst centre sits exactly on its bound, by bisection."""
+    """Curvature at which the worst unseen point sits exactly on its bound, by bisection."""
     low, high = 0.0, 1000.0
     for _ in range(200):
         middle = (low + high) / 2
@@ -538,7 +542,7 @@ def _refined(monkeypatch, curvature, axis, skip=None):
 
 
 @pytest.mark.parametrize("axis", [1, 2])
-def test_centre_just_inside_its_bound_adds_no_point(monkeypatch, axis):
+def test_unseen_point_just_inside_its_bound_adds_no_point(monkeypatch, axis):
     critical = _critical_curvature(axis, KIT_INDEX.index_1, KIT_INDEX.index_2)
     _, envelope, template = _refined(monkeypatch, critical * (1 - 1e-6), axis)
     assert envelope.misses == []
@@ -547,11 +551,12 @@ def test_centre_just_inside_its_bound_adds_no_point(monkeypatch, axis):
 
 
 @pytest.mark.parametrize("axis", [1, 2])
-def test_centre_just_past_its_bound_gains_a_point_on_its_axis(monkeypatch, axis):
+def test_unseen_point_just_past_its_bound_gains_a_point_on_its_axis(monkeypatch, axis):
     critical = _critical_curvature(axis, KIT_INDEX.index_1, KIT_INDEX.index_2)
     _, envelope, template = _refined(monkeypatch, critical * (1 + 1e-4), axis)
     assert envelope.misses == []
-    # The widest interval of the bent axis is split at its middle; the other axis stays
+    # The worst point is the edge midpoint of the widest interval of the bent axis on the
+    # grid line of least delay, which splits that interval at its middle alone
     if axis == 1:
         assert envelope.index_1 == sorted(template.index_1 + [(1.263 + 2.5074) / 2])
         assert envelope.index_2 == template.index_2
@@ -560,13 +565,167 @@ def test_centre_just_past_its_bound_gains_a_point_on_its_axis(monkeypatch, axis)
         assert envelope.index_2 == sorted(template.index_2 + [(0.18 + 0.3) / 2])
 
 
-def test_side_state_without_a_centre_run_fails_the_arc_by_name(monkeypatch):
-    centre = ((0.0186 + 0.0966) / 2, (0.001 + 0.0234) / 2)
-    plan, envelope, _ = _refined(monkeypatch, 0.0, 2, skip=((2, "CLK", True), centre))
+@pytest.mark.parametrize("point", [
+    ((0.0186 + 0.0966) / 2, (0.001 + 0.0234) / 2),     # centre of the first cell
+    ((1.263 + 2.5074) / 2, 0.3),                         # edge midpoint, last slew interval
+])
+def test_side_state_without_an_unseen_run_fails_the_arc_by_name(monkeypatch, point):
+    plan, envelope, _ = _refined(monkeypatch, 0.0, 2, skip=((2, "CLK", True), point))
     assert envelope.misses == [f"CLK->Q rising_edge rise: no run of fast at "
-                               f"({centre[0]:g}, {centre[1]:g})"]
+                               f"({point[0]:g}, {point[1]:g})"]
     (left_out,) = delay.result_of(plan)["left_out"]
     assert "no run of fast at" in left_out["text"]
+
+
+# ============================================================================
+# Grid-edge midpoints of the delay table
+# ============================================================================
+
+SMALL_1 = [0.1, 0.2, 0.4, 0.8]
+SMALL_2 = [0.01, 0.02, 0.04, 0.08]
+SLEW_3, SLEW_6 = (0.2 + 0.4) / 2, (0.4 + 0.8) / 2        # midpoints as the gate computes them
+LOAD_3, LOAD_6 = (0.02 + 0.04) / 2, (0.04 + 0.08) / 2
+
+
+def _triangle(value, centre, half):
+    return max(0.0, 1.0 - abs(value - centre) / half)
+
+
+def _plain(point):
+    slew, load = point
+    return 0.1 + 0.4 * slew + 3.0 * load
+
+
+def _gate(monkeypatch, slow_delay):
+    """Gate of a table of SMALL_1 x SMALL_2 whose slow side state has slow_delay(point) and
+    a bilinear slew; a second side state, 10% faster throughout, is run at the unseen points
+    alone. Returns the plan, the envelope and the points run, by tag."""
+    slow, fast = _Launch(1, "slow"), _Launch(2, "fast")
+    plan = _plan([slow, fast])
+    plan.template = delay.Template("T", ("input_net_transition", "total_output_net_capacitance"),
+                                   list(SMALL_1), list(SMALL_2))
+    envelope = delay.Envelope(CLOCK_ARC, "rise", [slow, fast], [slow], list(SMALL_1),
+                              list(SMALL_2))
+    plan.arcs, plan.envelopes = [CLOCK_ARC], [envelope]
+    runs = {}
+
+    def fake_simulate(context, wanted, tag):
+        for owner, key, point in wanted:
+            scale = 1.0 if key[0] == 1 else 0.9
+            runs.setdefault(tag, set()).add(point)
+            owner.series[key].values[point] = {
+                "d_q": scale * slow_delay(point),
+                "s_q": scale * (0.02 + 0.3 * point[0] + 2.0 * point[1])}
+    monkeypatch.setattr(delay, "_simulate", fake_simulate)
+    delay.fill(None, [plan], "grid")
+    delay.check_and_refine(None, [plan])
+    return plan, envelope, runs
+
+
+def _ridge(edge, height, half_1, half_2):
+    return lambda point: _plain(point) + height * _triangle(point[0], edge[0], half_1) \
+        * _triangle(point[1], edge[1], half_2)
+
+
+def test_delay_bend_along_a_grid_line_between_centres_is_caught(monkeypatch):
+    # A ridge of 20 ps along the load line 0.02 between slews 0.2 and 0.4: the edge
+    # midpoint (0.3, 0.02) sees it whole against a bound of 14 ps, the centres (0.3, 0.015)
+    # and (0.3, 0.03) beside it see nothing
+    edge = (SLEW_3, 0.02)
+    plan, envelope, runs = _gate(monkeypatch, _ridge(edge, 0.020, 0.1, 0.005))
+    assert envelope.misses == []
+    assert envelope.index_1 == [0.1, 0.2, SLEW_3, 0.4, 0.8] and envelope.index_2 == SMALL_2
+    assert edge in runs["check0"]
+    assert envelope.table(plan.series, 0).lookup(*edge) == pytest.approx(_plain(edge) + 0.020)
+
+
+@pytest.mark.parametrize("edge, half_1, half_2, grown_1, grown_2", [
+    ((SLEW_6, 0.08), 0.2, 0.02, [0.1, 0.2, 0.4, SLEW_6, 0.8], SMALL_2),   # last slew interval
+    ((0.8, LOAD_6), 0.2, 0.02, SMALL_1, [0.01, 0.02, 0.04, LOAD_6, 0.08]),   # last load interval
+])
+def test_delay_edge_midpoint_in_the_last_interval_splits_that_axis(monkeypatch, edge, half_1,
+                                                                   half_2, grown_1, grown_2):
+    # 40 ps on the table's outer grid line against a bound of 29 or 30 ps; the centre
+    # (0.6, 0.06) beside it sees none
+    _, envelope, _ = _gate(monkeypatch, _ridge(edge, 0.040, half_1, half_2))
+    assert envelope.misses == []
+    assert (envelope.index_1, envelope.index_2) == (grown_1, grown_2)
+
+
+@pytest.mark.parametrize("share, added", [(1 - 1e-6, False), (1 + 1e-6, True)])
+@pytest.mark.parametrize("high", [True, False])
+def test_delay_edge_midpoint_at_its_bound_and_just_past(monkeypatch, share, added, high):
+    # The slow side state at the edge midpoint (0.3, 0.02) lies 5% of itself, times share,
+    # below the table (high) or above it
+    edge = (SLEW_3, 0.02)
+    written = grid.Table(SMALL_1, SMALL_2, [[_plain((a, b)) for b in SMALL_2]
+                                            for a in SMALL_1]).lookup(*edge)
+    direct = written / (1 + 0.05 * share) if high else written / (1 - 0.05 * share)
+    _, envelope, _ = _gate(monkeypatch, lambda point: direct if point == edge else _plain(point))
+    assert envelope.misses == []
+    assert envelope.index_2 == SMALL_2
+    assert envelope.index_1 == ([0.1, 0.2, SLEW_3, 0.4, 0.8] if added else SMALL_1)
+    if not added:
+        error, limit = envelope.checked[(edge, "d_q")]
+        assert error / limit == pytest.approx(share, abs=1e-9)
+
+
+TWO_EDGES = ((SLEW_3, 0.02), (0.4, LOAD_3))          # off index_1, off index_2
+
+
+def _two_ridges(heights):
+    """Ridges of unequal heights, each seen whole at one edge midpoint of TWO_EDGES, not at
+    all at the centres, and within the bound everywhere once both axes are split there."""
+    def slow_delay(point):
+        return (_plain(point)
+                + heights[0] * _triangle(point[0], SLEW_3, 0.1) * _triangle(point[1], 0.02, 0.005)
+                + heights[1] * _triangle(point[0], 0.4, 0.1) * _triangle(point[1], LOAD_3, 0.01))
+    return slow_delay
+
+
+@pytest.mark.parametrize("heights", [(0.019, 0.025), (0.025, 0.019)])
+def test_delay_two_unequal_edge_misses_both_split_in_either_order(monkeypatch, heights):
+    _, envelope, _ = _gate(monkeypatch, _two_ridges(heights))
+    assert envelope.misses == []
+    assert envelope.index_1 == [0.1, 0.2, SLEW_3, 0.4, 0.8]
+    assert envelope.index_2 == [0.01, 0.02, LOAD_3, 0.04, 0.08]
+
+
+@pytest.mark.parametrize("heights, worst", [((0.019, 0.025), 1), ((0.025, 0.019), 0)])
+def test_delay_two_unequal_misses_after_the_last_round_name_the_worse(monkeypatch, heights,
+                                                                      worst):
+    # By hand: 19 ps against 5% of 299 ps is 1.27 of its limit and 25 ps against 5% of
+    # 375 ps 1.33; swapped, 25 ps of 15.25 ps is 1.64 and 19 ps of 18.45 ps 1.03
+    monkeypatch.setattr(delay, "REFINE_ROUNDS", 0)
+    plan, envelope, _ = _gate(monkeypatch, _two_ridges(heights))
+    assert [text.split(":")[0] for text in envelope.misses] == [
+        "at slew 0.3, load 0.02", "at slew 0.4, load 0.03"]
+    error, limit, point = envelope.worst()["d_q"]
+    assert point == TWO_EDGES[worst] and error == pytest.approx(heights[worst])
+    (left_out,) = delay.result_of(plan)["left_out"]
+    assert "at slew 0.3, load 0.02" in left_out["text"]
+    assert "at slew 0.4, load 0.03" in left_out["text"]
+
+
+@pytest.mark.parametrize("slow_delay, grown_2", [
+    # A ridge across every load at slew 0.3: the centres and edge midpoints there all miss
+    # and each cuts the slew index at 0.3
+    (lambda point: _plain(point) + 0.024 * _triangle(point[0], SLEW_3, 0.1), SMALL_2),
+    # A bump inside the cell (0.2..0.4, 0.02..0.04): only its centre misses, both axes are
+    # cut there, and the edge midpoints on both new lines, which passed, are grid points
+    (_ridge((SLEW_3, LOAD_3), 0.024, 0.1, 0.01), [0.01, 0.02, LOAD_3, 0.04, 0.08]),
+], ids=["ridge", "bump"])
+def test_delay_edge_midpoint_on_a_value_added_in_the_same_round(monkeypatch, slow_delay,
+                                                                grown_2):
+    plan, envelope, runs = _gate(monkeypatch, slow_delay)
+    assert envelope.misses == []
+    assert (envelope.index_1, envelope.index_2) == ([0.1, 0.2, SLEW_3, 0.4, 0.8], grown_2)
+    population = set(grid.population(envelope.index_1, envelope.index_2))
+    assert {point for point, _ in envelope.checked} == population
+    assert set(envelope.worst()) == {"d_q", "s_q"}
+
+    # The second round ran the new points alone
+    assert runs["check1"] == population - set(grid.population(SMALL_1, SMALL_2))
 
 
 # ============================================================================

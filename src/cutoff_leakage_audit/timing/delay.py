@@ -448,11 +448,12 @@ class Envelope:
         return grid.Table(list(self.index_1), list(self.index_2), rows)
 
     def worst(self):
-        """Per measure, the checked cell centre whose error is the largest share of its limit."""
-        centres = set(grid.centres(self.index_1, self.index_2))
+        """Per measure, the checked unseen point (cell centre or grid-edge midpoint) whose
+        error is the largest share of its limit."""
+        population = set(grid.population(self.index_1, self.index_2))
         found = {}
         for (point, measure), (error, limit) in self.checked.items():
-            if point in centres and (measure not in found
+            if point in population and (measure not in found
                                      or error / limit > found[measure][0] / found[measure][1]):
                 found[measure] = (error, limit, point)
         return found
@@ -656,8 +657,14 @@ def promote(plan, envelope, points):
 
 
 def check_and_refine(context, plans):
-    """Direct runs of every side state at every cell centre; points are added where it misses."""
-    pending = [(plan, envelope, grid.centres(envelope.index_1, envelope.index_2))
+    """Direct runs of every side state at every unseen point, each cell centre and grid-edge
+    midpoint; points are added where the table misses.
+
+    Each round runs the points not run before and holds the whole population against the
+    table as it is then, because a side state that joins the grid, or a split, moves the
+    table at points that passed earlier. The runs are kept, so this costs no transient.
+    """
+    pending = [(plan, envelope, grid.population(envelope.index_1, envelope.index_2))
                for plan in plans for envelope in plan.envelopes]
     for round_number in range(REFINE_ROUNDS + 1):
         _simulate(context, [(plan, launch.key, point) for plan, envelope, points in pending
@@ -668,12 +675,14 @@ def check_and_refine(context, plans):
         for plan, envelope, launches in joined:
             if launches:
                 log(f"timing {plan.cell} {envelope.arc.name} {envelope.edge}: "
-                    f"{len(launches)} side state(s) worst at a centre join the grid")
+                    f"{len(launches)} side state(s) worst at an unseen point join the grid")
         fill(context, plans, f"join{round_number}")
         splits = []
-        for plan, envelope, points in pending:
+        for plan, envelope, _ in pending:
+            envelope.checked = {}
             try:
-                misses = _compare(plan, envelope, points)
+                misses = _compare(plan, envelope,
+                                  grid.population(envelope.index_1, envelope.index_2))
             except TimingError as error:
                 envelope.misses = [str(error)]
                 continue
@@ -685,48 +694,46 @@ def check_and_refine(context, plans):
         if not splits:
             return
 
-        # Which axis: the table along one axis at a grid value of the other
-        probes = []
-        for plan, envelope, points in splits:
-            for first, second in points:
-                low_2 = max(value for value in envelope.index_2 if value <= second)
-                low_1 = max(value for value in envelope.index_1 if value <= first)
-                probes += [(plan, launch.key, probe) for launch in envelope.launches
-                           for probe in ((first, low_2), (low_1, second))]
-        _simulate(context, probes, f"axis{round_number}")
         next_pending = []
         for plan, envelope, points in splits:
-            cuts = []
-            try:
-                for first, second in points:
-                    low_2 = max(value for value in envelope.index_2 if value <= second)
-                    low_1 = max(value for value in envelope.index_1 if value <= first)
-                    first_misses = bool(_compare(plan, envelope, [(first, low_2)]))
-                    second_misses = bool(_compare(plan, envelope, [(low_1, second)]))
-                    if first_misses or not second_misses:
-                        cuts.append((first, second, 1))
-                    if second_misses or not first_misses:
-                        cuts.append((first, second, 2))
-            except TimingError as error:
-                envelope.misses = [str(error)]
-                continue
-            old = (list(envelope.index_1), list(envelope.index_2))
-            envelope.index_1, envelope.index_2 = grid.refine(envelope.index_1, envelope.index_2, cuts)
+            before = set(grid.population(envelope.index_1, envelope.index_2))
+            envelope.index_1, envelope.index_2 = grid.refine(envelope.index_1, envelope.index_2,
+                                                             _cuts(envelope, points))
             log(f"timing {plan.cell} {envelope.arc.name} {envelope.edge}: index grows to "
                 f"{len(envelope.index_1)} x {len(envelope.index_2)} after {len(points)} missed "
-                "centre(s)")
+                "point(s): " + "; ".join(f"{first:g}, {second:g}" for first, second in points))
             next_pending.append((plan, envelope, [
-                centre for centre in grid.centres(envelope.index_1, envelope.index_2)
-                if not _inside_old_cell(centre, old)]))
+                point for point in grid.population(envelope.index_1, envelope.index_2)
+                if point not in before]))
         fill(context, plans, f"refine{round_number}")
         pending = next_pending
 
 
-def _inside_old_cell(centre, old):
-    """A centre of a cell that the refinement left as it was."""
-    first, second = centre
-    return (any(abs(first - (a + b) / 2) < 1e-12 for a, b in zip(old[0], old[0][1:]))
-            and any(abs(second - (c + d) / 2) < 1e-12 for c, d in zip(old[1], old[1][1:])))
+def _cuts(envelope, missed):
+    """(first, second, axis) cuts for grid.refine from the points that missed in a round.
+
+    A grid-edge midpoint lies off the grid in one axis, which is cut at its coordinate. A
+    centre is judged by the edge midpoints of its lower and left edges, held against the
+    same table in the same round: an axis whose edge midpoint missed is cut, and both are
+    cut where neither missed, because the bend then lies across the cell.
+    """
+    missed = set(missed)
+    cuts = []
+    for point in sorted(missed):
+        first, second = point
+        off_1, off_2 = grid.off_axes(point, envelope.index_1, envelope.index_2)
+        if not (off_1 and off_2):
+            cuts.append((first, second, 1 if off_1 else 2))
+            continue
+        low_1 = max(value for value in envelope.index_1 if value <= first)
+        low_2 = max(value for value in envelope.index_2 if value <= second)
+        first_misses = (first, low_2) in missed
+        second_misses = (low_1, second) in missed
+        if first_misses or not second_misses:
+            cuts.append((first, second, 1))
+        if second_misses or not first_misses:
+            cuts.append((first, second, 2))
+    return cuts
 
 
 # ============================================================================
@@ -933,7 +940,7 @@ def _arc_rows(result):
 
 def worst_text(result, kind):
     """The error of a cell's arcs, delay (d) or slew (s), that is the largest share of its
-    limit, with its arc and point; n/a where no centre was checked."""
+    limit, with its arc and point; n/a where no unseen point was checked."""
     found = [(item["error"] / item["limit"], item, arc, edge)
              for arc in result["arcs"] for edge, check in arc["checks"].items()
              for item in [check.get(_name(kind, arc["pin"]))] if item]
@@ -953,10 +960,13 @@ def write_reports(context, results, left_out, command):
              "allows; its slew table holds that side state's slew. Every output is loaded alike, "
              "and the input is a straight ramp whose 20 to 80% time is the index slew. Side states "
              "are ranked at nine points of the kit's index and kept for the whole grid where they "
-             "come within 3% of the slowest. At the centre of every cell of the table, off the grid "
-             "in both axes and in the last intervals too, every side state is run directly; where "
-             "the table misses the slowest delay, or the side states' range of slews, by more than "
-             "5% or 2 ps, points are added to the index.")
+             "come within 3% of the slowest. At the centre of every cell of the table (off the grid "
+             "in both axes, the last intervals included) and at the midpoint of every grid edge "
+             "(off the grid in one axis, on a grid line of the other), every side state is run "
+             "directly. Where the table misses the slowest delay, or the side states' range of "
+             "slews, by more than 5% or 2 ps, points are added to the index: an edge midpoint "
+             "splits the interval it lies in, and a centre the interval of each axis whose "
+             "lower or left edge midpoint missed, or both where neither did.")
     lines = ["# Delay and slew tables", "", line, "", intro]
     summary = ["## Delay and slew tables", "", line, ""]
     if not results:
@@ -966,7 +976,8 @@ def write_reports(context, results, left_out, command):
     for result in results:
         lines += ["", f"## {result['cell']} at {result['corner']}", "",
                   "The arcs are given below with their side states, index and, for delay and "
-                  "slew, the cell centre whose error is the largest share of its limit.", ""]
+                  "slew, the error at the unseen point (cell centre or grid-edge midpoint) that "
+                  "is the largest share of its limit.", ""]
         lines += markdown_table(["arc", "edge", "side states kept", "index", "points added",
                          "worst delay error", "worst slew error"], _arc_rows(result))
         cost.append([result["cell"], result["corner"], len(result["arcs"]),
@@ -976,8 +987,8 @@ def write_reports(context, results, left_out, command):
         header = ["cell", "corner", "arcs", "transients", "ngspice CPU", "worst delay error",
                   "worst slew error"]
         summary += ["The cost of each characterised cell is given below (transients simulated in "
-                    "this run and their ngspice CPU; cached sessions count zero), with the cell "
-                    "centre whose delay or slew error is the largest share of its limit.", ""]
+                    "this run and their ngspice CPU; cached sessions count zero), with the unseen "
+                    "point whose delay or slew error is the largest share of its limit.", ""]
         summary += markdown_table(header, cost)
         lines += ["", "The cost of each cell is given below.", ""]
         lines += markdown_table(header, cost)
