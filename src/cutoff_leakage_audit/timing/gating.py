@@ -438,10 +438,8 @@ def finish(plans):
     name.
 
     Entries at points that a split put on the grid are dropped, and searched points are
-    held against the final table again. Every earlier unseen point is a grid point or an
-    unseen point of the final grid, because each split lies at a point's coordinate; an
-    entry elsewhere is dropped where it was confirmed and judged again where it was
-    searched.
+    held against the final table again. Any other entry outside the final population is
+    dropped where it was confirmed and judged again where it was searched.
     """
     for plan in plans:
         for table in plan.tables:
