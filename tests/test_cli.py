@@ -138,7 +138,7 @@ FAILURES = ["first failure", "second failure"]
 STAGE_FAILURES = [
     ("timing",      delay,      (FAILURES, []), "timing failed:"),
     ("constraints", constraint, (FAILURES, []), "constraints failed:"),
-    ("power",       power,      FAILURES,       "power failed:"),
+    ("power",       power,      (FAILURES, []), "power failed:"),
     ("paths",       paths,      FAILURES,       "paths of written cells failed:"),
     ("counter",     counter,    FAILURES,       "counter flow failed:"),
     ("audit",       report,     (FAILURES, []), "audit failed:"),

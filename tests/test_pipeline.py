@@ -34,7 +34,7 @@ def _stub_stages(monkeypatch, failures=(), left_out=()):
     monkeypatch.setattr(pipeline.thermal, "run", lambda *args, **kwargs: ([], []))
     monkeypatch.setattr(pipeline.delay, "run", lambda *args, **kwargs: ([], []))
     monkeypatch.setattr(pipeline.constraint, "run", lambda *args, **kwargs: ([], list(left_out)))
-    monkeypatch.setattr(pipeline.power, "run", lambda *args, **kwargs: [])
+    monkeypatch.setattr(pipeline.power, "run", lambda *args, **kwargs: ([], []))
 
 
 def _project(tmp_path, pending_rows=""):
@@ -203,7 +203,7 @@ def test_sample_characterises_at_its_corner_alone(monkeypatch, tmp_path, sample,
         monkeypatch.setattr(module, "run", lambda context, *args, **kwargs:
                             seen.append(list(context.corner_names)) or ([], []))
     monkeypatch.setattr(pipeline.power, "run", lambda context, *args, **kwargs:
-                        seen.append(list(context.corner_names)) or [])
+                        seen.append(list(context.corner_names)) or ([], []))
     pipeline.run(_two_corner_context(tmp_path), sample=sample)
     assert seen == characterised
 

@@ -100,7 +100,7 @@ def test_unknown_units_are_refused():
         delay.read_conventions(header)
 
 
-@pytest.mark.parametrize("load_pf, step", [(0.001, 4.3), (0.0234, 11.02), (0.3, 30.0), (0.0, 4.0)])
+@pytest.mark.parametrize("load_pf, step", [(0.001, 4.3), (0.0234, 11.02), (0.3, 15.0), (0.0, 4.0)])
 def test_maximum_step_follows_the_load(load_pf, step):
     assert delay.max_step_ps(load_pf) == pytest.approx(step)
 

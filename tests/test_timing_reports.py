@@ -176,9 +176,17 @@ def _power_result(cell, centres):
     group = {"pin": "Q", "related_pin": "CLK", "when": None, "tables": tables}
     second = {"arc": "CLK->Q rising_edge", "slew": 2.5074, "load": 0.108, "rise": 0.011681,
               "fall": 0.012387, "difference": 0.057, "side_states": ["CLK=0 D=1 RESET_B=1 Q=0"],
-              "direct": 0.0117, "error": 0.0016, "fall_error": 0.0587, "passed": True}
+              "direct": 0.0117, "error": 0.0016, "fall_error": 0.0587, "passed": True,
+              "max_step_ps": 15.0, "transients": 1}
+    worst = {"slew": 0.174, "load": 0.3, "step_ps": 15.0, "quarter_ps": 3.75,
+             "written": 0.012963, "direct": 0.012958, "error": 0.00039}
+    table = {"arc": "CLK->Q rising_edge", "kind": "rise_power", "steps_ps": [4.3, 11.02, 15.0],
+             "points": [worst] * 21, "missing": [], "worst": worst, "passed": True}
+    convergence = {"tables": [table], "transients": 42, "cpu_s": 25.2,
+                   "steps_ps": [1.075, 2.755, 3.75]}
     return {"cell": cell, "corner": CORNER, "outputs": [group], "inputs": [{}] * 16,
-            "second_method": second, "centres": centres, "transients": 64, "cpu_s": 7.89}
+            "second_method": second, "centres": centres, "step_convergence": convergence,
+            "left_out": [], "transients": 64, "cpu_s": 7.89, "max_step_ps": 4.3}
 
 
 def _centre(error, limit):
@@ -191,7 +199,9 @@ def test_power_reports_carry_their_figures(context):
     results = [_power_result(CELL, _centre(0.481e-15, 0.995e-15)),
                _power_result("sg13g2_dfrbpq_2", _centre(0.1001e-15, 0.1e-15)),
                _power_result(GATE, None)]
-    power.write_reports(context, results, "power")
+    left_out = [{"key": "cla:left_out:sg13g2_dfrbp_1/slow_1p08V_125C/Q/rise_power/CLK",
+                 "text": "sg13g2_dfrbp_1 Q rise_power from CLK: 1.20% apart"}]
+    power.write_reports(context, results, left_out, "power")
     full, summary = _read(context, "power.md"), _read(context, "power_summary.md")
     assert _entry(full, "rise_power", "Q") == "0.011681"
     assert _entry(full, "fall_power", "Q") == "0.012387"
@@ -207,6 +217,19 @@ def test_power_reports_carry_their_figures(context):
     assert _entry(summary, "ngspice CPU", CELL) == "7.9 s"
     assert _entry(summary, "result", CELL) == "pass"
     assert _entry(summary, "table", CELL) == "CLK->Q rising_edge rise"
+    assert _entry(summary, "power table", CELL) == "CLK->Q rising_edge rise_power"
+    assert _entry(summary, "error against its limit", CELL) == "0.481 fJ of 0.995 fJ"
+
+    # Maximum step beside every count, and the step convergence's worst point
+    assert _entry(summary, "maximum step", CELL) == "4.3 ps"
+    assert _entry(summary, "CPU per transient", CELL) == "0.123 s"
+    assert _entry(summary, "maximum steps", CELL) == "1.075, 2.755, 3.75 ps"
+    assert _entry(summary, "transients", CELL) == "64"
+    assert _entry(full, "worst error", CELL) == "0.039%"
+    assert _entry(full, "at (slew, load, step)", CELL) == "0.174, 0.3 at 15 ps"
+    assert _entry(full, "steps", CELL) == "4.3, 11.02, 15 ps"
+    assert _entry(full, "points", CELL) == "21"
+    assert "- sg13g2_dfrbp_1 Q rise_power from CLK: 1.20% apart (cla:left_out:" in summary
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -53,7 +53,10 @@ def _constraints(run_context, args):
 
 
 def _power(run_context, args):
-    failures = power.run(run_context, _timed(run_context))
+    cells = _timed(run_context)
+    failures, left_out = power.run(run_context, cells)
+    failures += pending.left_out_failures(cells, context.served_corners(run_context, "power"),
+                                           left_out)
     if failures:
         raise context.StageError("power failed:\n  " + "\n  ".join(failures))
 

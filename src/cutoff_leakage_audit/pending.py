@@ -13,6 +13,8 @@ GATE_PATTERNS = (
     ("timed paths",                 re.compile(r"timed.?path|path.?delay", re.I)),
     ("constraint tables between grid points",
                                     re.compile(r"constraint.?interpolation|constraint.?gate", re.I)),
+    ("the energy's step convergence",
+                                    re.compile(r"energy.?step|step.?convergence", re.I)),
     ("the command's arcs",          re.compile(r"^[^:\s]+:arcs(:|$)")),
     ("the command's reference",     re.compile(r"^[^:\s]+:reference(:|$)")),
 )

@@ -41,10 +41,10 @@ def run(context, publish=False, sample=False):
     if any(name in characterised.corners for name in WRITTEN_CORNERS):
         timing_failures, arcs_out = delay.run(characterised, timed, command="run")
         constraint_failures, checks_out = constraint.run(characterised, timed, command="run")
-        failures += timing_failures + constraint_failures + power.run(characterised, timed,
-                                                                      command="run")
+        power_failures, tables_out = power.run(characterised, timed, command="run")
+        failures += timing_failures + constraint_failures + power_failures
         failures += pending.left_out_failures(timed, served_corners(characterised, "timing"),
-                                              arcs_out + checks_out)
+                                              arcs_out + checks_out + tables_out)
     else:
         log("timing, constraints and internal power not characterised: none of the run's "
             f"corners is a written corner ({', '.join(WRITTEN_CORNERS)})")

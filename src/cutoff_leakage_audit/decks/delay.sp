@@ -49,7 +49,17 @@ reset
 option temp={{ '%g' % corner.temp }}
 tran 1p {{ '%.6g' % run.stop_ns }}n 0 {{ '%.6g' % run.max_step_ps }}p
 {% for measure in run.measures %}
-{% if measure.text is defined %}
+{% if measure.supply is defined %}
+* {{ measure.name }}: trapezoid sum of i({{ measure.supply }}) over the solver's own points.
+* meas integ takes Simpson's rule wherever steps are equal, which does not
+* hold the charge of a trapezoidal solution (up to 6% of the energy at 30 ps).
+let cla_n = length(time)
+let cla_lo = time[0,cla_n-2]
+let cla_hi = time[1,cla_n-1]
+let cla_i = i({{ measure.supply }})
+let cla_dq = (cla_hi - cla_lo) * (cla_i[0,cla_n-2] + cla_i[1,cla_n-1]) / 2 * ((cla_lo + cla_hi) / 2 ge {{ '%.6g' % measure.from_ns }}n)
+let {{ measure.name }} = mean(cla_dq) * length(cla_dq)
+{% elif measure.text is defined %}
 meas tran {{ measure.name }} {{ measure.text }}
 {% else %}
 meas tran {{ measure.name }} trig v({{ measure.trig }}) val={{ '%.6g' % measure.trig_v }} {{ measure.trig_edge }}=1 targ v({{ measure.targ }}) val={{ '%.6g' % measure.targ_v }} {{ measure.targ_edge }}=1

@@ -25,9 +25,14 @@ EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "
 T1_NS            = 0.05         # ramp start; the held state is set by .ic at time zero
 WINDOW_NS        = 0.6          # after the ramp, plus the load's share below
 WINDOW_NS_PER_PF = 12.0
-STEP_MIN_PS      = 4.0          # maximum time step: 4.3 ps at 1 fF up to 30 ps,
-STEP_MAX_PS      = 30.0         # because meas interpolates linearly and a 25 ps
-STEP_PS_PER_FF   = 0.3          # edge needs 5 ps steps to stay within 0.3 ps
+
+# Maximum time step: 4.3 ps at 1 fF, rising with the load to 15 ps. meas
+# interpolates linearly, so a 25 ps edge needs 5 ps steps to stay within 0.3 ps.
+# The cap is set by the energy, which at 30 ps came up to 0.85% from a quarter
+# step and at 15 ps within 0.3% (sg13g2_dfrbp_1 at 300 fF, typ_1p20V_25C).
+STEP_MIN_PS      = 4.0
+STEP_MAX_PS      = 15.0
+STEP_PS_PER_FF   = 0.3
 
 REFINE_ROUNDS = 2
 
@@ -253,8 +258,14 @@ def max_step_ps(load_pf):
     return min(STEP_MAX_PS, max(STEP_MIN_PS, STEP_MIN_PS + STEP_PS_PER_FF * load_pf * 1000))
 
 
-def make_run(number, launch, slew, load, conventions, vdd, nodes, extension=0):
-    """One transient: the launch's edge at an input slew and a load, in Liberty units."""
+def step_at(load, conventions):
+    """Maximum time step (ps) of a run at a load in Liberty units."""
+    return max_step_ps(load * conventions.load_unit / 1e-12)
+
+
+def make_run(number, launch, slew, load, conventions, vdd, nodes, extension=0, step_ps=None):
+    """One transient: the launch's edge at an input slew and a load, in Liberty units, at
+    the load's maximum step unless step_ps is given."""
     pin_edge = "rise" if launch.rising else "fall"
     ramp = conventions.ramp(slew, pin_edge)
     ramp_ns = ramp * conventions.time_unit / 1e-9
@@ -275,20 +286,21 @@ def make_run(number, launch, slew, load, conventions, vdd, nodes, extension=0):
     # Supply charge from the ramp's start to the stop, and each output's
     # final voltage, for the internal energy of timing/power.py
     stop_ns = T1_NS + ramp_ns + (WINDOW_NS + WINDOW_NS_PER_PF * load_pf) * 2 ** extension
-    measures.append({"name": "q_vdd", "raw": True,
-                     "text": f"integ i(VVDD) from={T1_NS:.6g}n to={stop_ns:.6g}n"})
+    measures.append({"name": "q_vdd", "raw": True, "supply": "VVDD", "from_ns": T1_NS})
     for output in launch.start.outputs:
         safe = re.sub(r"\W", "_", output).lower()
         measures.append({"name": f"f_{safe}", "raw": True,
                          "text": f"find v({output}) at={stop_ns - 0.001:.6g}n"})
     storage = {**launch.start.storage, **launch.start.outputs}
+    step = max_step_ps(load_pf) if step_ps is None else step_ps
+    label = f"{launch.label}, slew {slew:g}, load {load:g}"
     return {
-        "number": number, "label": f"{launch.label}, slew {slew:g}, load {load:g}",
+        "number": number, "label": label + ("" if step_ps is None else f", step {step:g} ps"),
         "key": list(launch.key), "slew": slew, "load": load,
         "ramp_ns": ramp_ns, "load_pf": load_pf,
         "stop_ns": stop_ns,
         "extension": extension,
-        "max_step_ps": max_step_ps(load_pf),
+        "max_step_ps": step,
         "start": dict(launch.start.inputs), "end": dict(launch.end),
         "initial": {node: storage[node] for node in nodes}, "measures": measures,
     }
@@ -816,7 +828,8 @@ def energy_table(plan, envelope):
     """Supply energy (J) less the charge that the supply put on the loads, of every kept
     side state at each point of the delay table's index, with the window (s), its start
     state and the number of outputs the edge moves. Leakage over the window is left for
-    timing/power.py to take off, which writes the side states' mean.
+    timing/power.py to take off, which writes the side states' mean. Each load's maximum
+    step is kept beside the index for the step convergence of timing/power.py.
 
     The mean is also held against the one at every cell centre, as the delay is, within
     5% or 0.1 fJ; the centre whose error is the largest share of its limit is returned
@@ -848,6 +861,7 @@ def energy_table(plan, envelope):
             worst = {"point": list(point), "table": table.lookup(*point), "direct": direct,
                      "error": error, "limit": limit}
     return {"index_1": list(envelope.index_1), "index_2": list(envelope.index_2),
+            "max_step_ps": [step_at(load, plan.conventions) for load in envelope.index_2],
             "values": rows, "check": worst}
 
 
@@ -945,6 +959,20 @@ def worst_text(result, kind):
             f"({arc['related_pin']}->{arc['pin']} {edge} at {point})")
 
 
+def step_text(result):
+    """Range of the maximum time steps over the loads of a cell's tables."""
+    steps = [step for arc in result["arcs"] for table in arc.get("energy", {}).values()
+             for step in table.get("max_step_ps", [])]
+    if not steps:
+        return "n/a"
+    low, high = min(steps), max(steps)
+    return f"{low:.3g} ps" if low == high else f"{low:.3g} to {high:.3g} ps"
+
+
+def per_transient(cpu_s, transients):
+    return f"{cpu_s / transients:.3f} s" if transients else "n/a"
+
+
 def write_reports(context, results, left_out, command):
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
@@ -970,14 +998,16 @@ def write_reports(context, results, left_out, command):
         lines += markdown_table(["arc", "edge", "side states kept", "index", "points added",
                          "worst delay error", "worst slew error"], _arc_rows(result))
         cost.append([result["cell"], result["corner"], len(result["arcs"]),
-                     result["transients"], f"{result['cpu_s']:.1f} s"]
+                     result["transients"], step_text(result), f"{result['cpu_s']:.1f} s",
+                     per_transient(result["cpu_s"], result["transients"])]
                     + [worst_text(result, kind) for kind in ("d", "s")])
     if results:
-        header = ["cell", "corner", "arcs", "transients", "ngspice CPU", "worst delay error",
-                  "worst slew error"]
+        header = ["cell", "corner", "arcs", "transients", "maximum step", "ngspice CPU",
+                  "CPU per transient", "worst delay error", "worst slew error"]
         summary += ["The cost of each characterised cell is given below (transients simulated in "
-                    "this run and their ngspice CPU; cached sessions count zero), with the cell "
-                    "centre whose delay or slew error is the largest share of its limit.", ""]
+                    "this run, the maximum time step over their loads, and their ngspice CPU; "
+                    "cached sessions count zero), with the cell centre whose delay or slew error "
+                    "is the largest share of its limit.", ""]
         summary += markdown_table(header, cost)
         lines += ["", "The cost of each cell is given below.", ""]
         lines += markdown_table(header, cost)

@@ -2,6 +2,7 @@
 # power.py    Internal energy of output arcs and input pins
 # ----------------------------------------------------------------------------
 
+import math
 import re
 import time
 from dataclasses import dataclass
@@ -11,6 +12,7 @@ from .. import measure, session, shipped, states
 from ..context import log, read_json, run_line, served_corners, write_json
 from ..liberty import when_string
 from ..netlist import read_subckt
+from ..pending import left_out_key
 from ..states import SwitchNetwork
 from . import delay
 
@@ -59,6 +61,19 @@ def leakage_w(context, cell, corner):
     if missing:
         raise PowerError(f"{cell}: held states {missing} have no VDD leakage")
     return powers
+
+
+def event_energy(values, start_outputs, load, conventions, vdd, where):
+    """Supply energy (J) of one run less the charge the supply put on the loads. where names
+    the run in the error of a missing value."""
+    wanted = ["q_vdd"] + [f"f_{_safe(pin)}" for pin in start_outputs]
+    absent = [key for key in wanted if key not in values]
+    if absent:
+        raise PowerError(f"{where}: no {', '.join(absent)}")
+    charged = sum(load * conventions.load_unit * vdd
+                  * max(0.0, values[f"f_{_safe(pin)}"] - vdd * level)
+                  for pin, level in start_outputs.items())
+    return -vdd * values["q_vdd"] - charged
 
 
 # ============================================================================
@@ -123,12 +138,13 @@ def _arc_name(arc):
 
 
 def _written(groups, arc):
+    """Written tables of an arc's group; none where the step convergence left it out."""
     found = [group for group in groups if group["pin"] == arc["pin"]
              and group.get("related_pin") == arc["related_pin"]
              and group.get("when") == arc.get("when")]
-    if len(found) != 1:
+    if len(found) > 1:
         raise PowerError(f"{_arc_name(arc)}: {len(found)} written internal_power groups")
-    return found[0]["tables"]
+    return found[0]["tables"] if found else {}
 
 
 def second_point(timing, groups):
@@ -141,6 +157,8 @@ def second_point(timing, groups):
                 or set(arc.get("energy", {})) != {"rise", "fall"}):
             continue
         tables = _written(groups, arc)
+        if "rise_power" not in tables or "fall_power" not in tables:
+            continue
         rise, fall = tables["rise_power"], tables["fall_power"]
         for row, first in enumerate(rise["index_1"]):
             for column, second in enumerate(rise["index_2"]):
@@ -204,16 +222,9 @@ def second_method(context, cell, corner, conventions, timing, leakage, unit, gro
         if result.get("error") or record["error"]:
             raise PowerError(f"{cell} second method, {launch.label}: "
                              f"{result.get('error') or record['error']}")
-        values = record["values"]
-        wanted = ["q_vdd"] + [f"f_{_safe(pin)}" for pin in launch.start.outputs]
-        absent = [key for key in wanted if key not in values]
-        if absent:
-            raise PowerError(f"{cell} second method, {launch.label}: no {', '.join(absent)}")
-        charged = sum(second * conventions.load_unit * corner.vdd
-                      * max(0.0, values[f"f_{_safe(pin)}"] - corner.vdd * level)
-                      for pin, level in launch.start.outputs.items())
+        energy = event_energy(record["values"], launch.start.outputs, second, conventions,
+                              corner.vdd, f"{cell} second method, {launch.label}")
         window = (job["runs"][0]["stop_ns"] - delay.T1_NS) * 1e-9
-        energy = -corner.vdd * values["q_vdd"] - charged
         shares.append((energy - leakage[launch.start.index] * window) / len(launch.outputs) / unit)
         if not result.get("cached"):
             cpu_s += result["cpu_s"]
@@ -225,7 +236,192 @@ def second_method(context, cell, corner, conventions, timing, leakage, unit, gro
             "side_states": [launch.start.label for launch in launches], "long_runs": shares,
             "direct": direct, "error": error, "fall_error": abs(point["fall"] - direct) / abs(direct),
             "limit": SECOND_TOLERANCE, "passed": error <= SECOND_TOLERANCE,
-            "transients": simulated, "cpu_s": cpu_s}
+            "max_step_ps": jobs[0]["runs"][0]["max_step_ps"], "transients": simulated,
+            "cpu_s": cpu_s}
+
+
+# ============================================================================
+# Step convergence: every output table against runs at a quarter of its step
+# ============================================================================
+
+STEP_TOLERANCE = 0.01
+STEP_DIVISOR   = 4
+
+
+def convergence_points(table, name):
+    """(slew, load, step) of a table's convergence runs: every slew of the heaviest load of
+    each distinct maximum step of its index."""
+    steps = table.get("max_step_ps")
+    if not isinstance(steps, list) or len(steps) != len(table["index_2"]):
+        raise PowerError(f"{name}: the energy record gives no maximum step for each load; "
+                         "run the timing stage again")
+    heaviest = {}
+    for load, step in zip(table["index_2"], steps):
+        heaviest[step] = max(load, heaviest.get(step, load))
+    return [(slew, heaviest[step], step) for step in sorted(heaviest) for slew in table["index_1"]]
+
+
+def step_error(written, direct, name):
+    """Relative distance of the energy at a table's step from the quarter step's."""
+    for value in (written, direct):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PowerError(f"{name}: energy {value!r} is not a number")
+    if direct == 0:
+        raise PowerError(f"{name}: the quarter step's energy is zero")
+    return abs(written - direct) / abs(direct)
+
+
+def _envelope_of(plan, arc, edge):
+    found = [item for item in plan.envelopes if item.arc.pin == arc["pin"]
+             and item.arc.related == arc["related_pin"]
+             and item.arc.timing_type == arc["timing_type"]
+             and item.arc.when == arc.get("when") and item.edge == edge]
+    if len(found) != 1:
+        raise PowerError(f"{_arc_name(arc)} {edge}: {len(found)} side-state sets among the "
+                         "cell's arcs")
+    return found[0]
+
+
+def _items(table, slew, load, name):
+    try:
+        return table["values"][table["index_1"].index(slew)][table["index_2"].index(load)]
+    except (ValueError, IndexError, KeyError, TypeError):
+        raise PowerError(f"{name}: no energy at ({slew:g}, {load:g}) in the delay record") from None
+
+
+def _quarter_runs(context, plan, corner, conventions, wanted):
+    """Run every (launch, point) of wanted at its step, one session per launch. A run
+    whose output had not crossed by its stop is run again with its window doubled."""
+    nodes = [node["name"] for node in delay.initial_nodes(plan.cell_states)]
+    version = kitmod.kit_version(context.root)
+    pending = [(launch, point, step, 0) for launch, points in wanted.values()
+               for point, step in points.items()]
+    found, failures = {}, []
+    cost = {"transients": 0, "cpu_s": 0.0}
+    for extension in range(delay.EXTENSIONS + 1):
+        by_launch = {}
+        for launch, point, step, level in pending:
+            by_launch.setdefault(launch.key, (launch, []))[1].append((point, step, level))
+        ordered = list(by_launch.values())
+        jobs = []
+        for number, (launch, items) in enumerate(ordered):
+            runs = [delay.make_run(index, launch, point[0], point[1], conventions, corner.vdd,
+                                   nodes, level, step)
+                    for index, (point, step, level) in enumerate(items)]
+            jobs.append({"root": context.root, "build": context.build,
+                         "cell_states": plan.cell_states, "corner": corner,
+                         "netlist": plan.netlist, "kit_version": version, "runs": runs,
+                         "conventions": conventions, "tag": f"power_step{extension}_{number}"})
+        pending = []
+        for (launch, items), job, result in zip(ordered, jobs,
+                                                session.run_pool(delay.simulate, jobs, context.jobs)):
+            if not result.get("cached"):
+                cost["transients"] += result.get("transients", 0)
+                cost["cpu_s"] += result.get("cpu_s", 0.0)
+            if result.get("error"):
+                failures.append(f"{plan.cell} step convergence, {launch.label}: {result['error']}")
+            records = result.get("runs") or []
+            for index, ((point, step, level), run) in enumerate(zip(items, job["runs"])):
+                record = records[index] if index < len(records) else {"error": "no output"}
+                if not record["error"]:
+                    found[(launch.key, *point)] = record["values"]
+                elif delay.SHORT_WINDOW in record["error"] and level < delay.EXTENSIONS:
+                    pending.append((launch, point, step, level + 1))
+                else:
+                    failures.append(f"{plan.cell} step convergence, {run['label']}: "
+                                    f"{record['error']}")
+        if not pending:
+            break
+    return found, failures, cost
+
+
+def step_convergence(context, cell, corner, conventions, timing, leakage, unit):
+    """Every output table's energy at its step against runs at a quarter of that step.
+
+    A table is held at every slew of the heaviest load of each distinct step of its index.
+    Every kept side state is run there again at a quarter of the step, and the mean of
+    their shares must lie within 1% of the table's. Tables of one event (Q and Q_N) share
+    their runs. A table with a run missing fails, and the failures name it.
+    """
+    plan = delay.plan_cell(context, cell, corner)
+    tables, wanted = [], {}
+    for arc in timing["arcs"]:
+        for edge, table in sorted(arc.get("energy", {}).items()):
+            name = f"{cell} {_arc_name(arc)} {EDGE_POWER[edge]}"
+            envelope = _envelope_of(plan, arc, edge)
+            by_start = {launch.start.index: launch for launch in envelope.launches}
+            points = []
+            for slew, load, step in convergence_points(table, name):
+                items = _items(table, slew, load, name)
+                if not items:
+                    raise PowerError(f"{name}: no side state at ({slew:g}, {load:g})")
+                launches = []
+                for item in items:
+                    if item[2] not in by_start:
+                        raise PowerError(f"{name}: held state {item[2]} launches no {edge}")
+                    launch = by_start[item[2]]
+                    launches.append(launch)
+                    wanted.setdefault(launch.key, (launch, {}))[1][(slew, load)] = step / STEP_DIVISOR
+                points.append((slew, load, step, items, launches))
+            tables.append((arc, edge, name, points))
+    runs, failures, cost = _quarter_runs(context, plan, corner, conventions, wanted)
+    cost["steps_ps"] = sorted({step for _, points in wanted.values() for step in points.values()})
+
+    results = []
+    for arc, edge, name, points in tables:
+        checked, missing = [], []
+        for slew, load, step, items, launches in points:
+            quarter = []
+            for launch, item in zip(launches, items):
+                values = runs.get((launch.key, slew, load))
+                if values is None:
+                    missing.append(f"no run of {launch.label} at ({slew:g}, {load:g}) at "
+                                   f"{step / STEP_DIVISOR:g} ps")
+                    continue
+                energy = event_energy(values, launch.start.outputs, load, conventions,
+                                      corner.vdd, f"{name}, {launch.label} at {step / STEP_DIVISOR:g} ps")
+                quarter.append([energy, *item[1:]])
+            if len(quarter) != len(items):
+                continue
+            written, direct = _share(items, leakage) / unit, _share(quarter, leakage) / unit
+            checked.append({"slew": slew, "load": load, "step_ps": step,
+                            "quarter_ps": step / STEP_DIVISOR, "written": written,
+                            "direct": direct, "error": step_error(written, direct, name)})
+        worst = max(checked, key=lambda item: item["error"], default=None)
+        failures += [f"{name}: {text}" for text in missing]
+        results.append({"arc": _arc_name(arc), "pin": arc["pin"], "related_pin": arc["related_pin"],
+                        "when": arc.get("when"), "edge": edge, "kind": EDGE_POWER[edge],
+                        "steps_ps": sorted({point[2] for point in points}),
+                        "points": checked, "missing": missing, "worst": worst,
+                        "limit": STEP_TOLERANCE,
+                        "passed": not missing and worst is not None
+                        and worst["error"] <= STEP_TOLERANCE})
+    return results, failures, cost
+
+
+def leave_out(cell, corner, groups, convergence):
+    """Tables that missed their step convergence are taken out of their groups, and a group
+    left without a table goes too; the parts left out, keyed for the pending list."""
+    left_out = []
+    for item in convergence:
+        if item["passed"] or item["missing"] or item["worst"] is None:
+            continue
+        worst = item["worst"]
+        for group in groups:
+            if (group["pin"], group.get("related_pin"), group.get("when")) == (
+                    item["pin"], item["related_pin"], item["when"]):
+                group["tables"].pop(item["kind"], None)
+        when = f" when {item['when']}" if item["when"] else ""
+        left_out.append({
+            "key": left_out_key(cell, corner, item["pin"], item["kind"], item["related_pin"],
+                                item["when"]),
+            "text": (f"{cell} {item['pin']} {item['kind']} from {item['related_pin']}{when} at "
+                     f"{corner}: {worst['written']:.5g} at a {worst['step_ps']:g} ps step against "
+                     f"{worst['direct']:.5g} at {worst['quarter_ps']:g} ps, "
+                     f"{100 * worst['error']:.2f}% apart at slew {worst['slew']:g}, load "
+                     f"{worst['load']:g} (limit {100 * STEP_TOLERANCE:g}%)")})
+    groups[:] = [group for group in groups if group["tables"]]
+    return left_out
 
 
 # ============================================================================
@@ -284,7 +480,8 @@ def input_groups(context, cell, corner, conventions, template, leakage, unit, ta
         jobs.append({"root": context.root, "build": context.build, "cell_states": cell_states,
                      "corner": corner, "netlist": netlist, "kit_version": version, "runs": runs,
                      "conventions": conventions, "tag": f"{tag}_{number}"})
-    failures, groups, cost = [], {}, {"transients": 0, "cpu_s": 0.0}
+    failures, groups = [], {}
+    cost = {"transients": 0, "cpu_s": 0.0, "max_step_ps": delay.step_at(load, conventions)}
     for event, job, result in zip(events, jobs, session.run_pool(delay.simulate, jobs, context.jobs)):
         if not result.get("cached"):
             cost["transients"] += result["transients"]
@@ -297,11 +494,13 @@ def input_groups(context, cell, corner, conventions, template, leakage, unit, ta
             if record["error"]:
                 failures.append(f"{cell} {run['label']}: {record['error']}")
                 break
-            charged = sum(load * conventions.load_unit * corner.vdd
-                          * max(0.0, record["values"][f"f_{_safe(pin)}"] - corner.vdd * level)
-                          for pin, level in event.start.outputs.items())
+            try:
+                energy = event_energy(record["values"], event.start.outputs, load, conventions,
+                                      corner.vdd, f"{cell} {run['label']}")
+            except PowerError as error:
+                failures.append(str(error))
+                break
             window = (run["stop_ns"] - delay.T1_NS) * 1e-9
-            energy = -corner.vdd * record["values"]["q_vdd"] - charged
             values.append((energy - leakage[event.start.index] * window) / unit)
         else:
             group = groups.setdefault((event.pin, event.when),
@@ -326,9 +525,12 @@ def _safe(pin):
 # ============================================================================
 
 def run(context, cells, command="power"):
-    """Internal power of the cells at the written corners: outputs from the delay record."""
+    """Internal power of the cells at the written corners: outputs from the delay record.
+
+    Returns the failures and the tables left out by the step convergence.
+    """
     started = time.monotonic()
-    failures, results = [], []
+    failures, left_out, results = [], [], []
     for name in served_corners(context, "power"):
         if not cells:
             continue
@@ -339,51 +541,94 @@ def run(context, cells, command="power"):
         unit = energy_unit(conventions, header)
         for cell in cells:
             leakage = leakage_w(context, cell, corner)
+            timing = delay.load(context, cell, name)
             centres = []
-            outputs = output_groups(delay.load(context, cell, name), leakage, unit, centres)
+            outputs = output_groups(timing, leakage, unit, centres)
             worst = worst_centre(centres)
             inputs, problems, cost = input_groups(context, cell, corner, conventions,
                                                   found[INPUT_TEMPLATE], leakage, unit)
             failures += problems
-            second = second_method(context, cell, corner, conventions, delay.load(context, cell, name),
-                                   leakage, unit, outputs)
+
+            # Step convergence first, so that the long window judges written tables only
+            tables, problems, step_cost = step_convergence(context, cell, corner, conventions,
+                                                           timing, leakage, unit)
+            failures += problems
+            cell_out = leave_out(cell, name, outputs, tables)
+            left_out += cell_out
+
+            second = second_method(context, cell, corner, conventions, timing, leakage, unit,
+                                   outputs)
             if not second["passed"]:
                 failures.append(f"{cell} {second['arc']} rise_power at slew {second['slew']:g}, "
                                 f"load {second['load']:g}: written {second['rise']:.5g}, runs four "
                                 f"times as long {second['direct']:.5g}")
             result = {"cell": cell, "corner": name, "outputs": outputs, "inputs": inputs,
                       "templates": [found[OUTPUT_TEMPLATE], found[INPUT_TEMPLATE]],
-                      "unit_j": unit, "second_method": second, "centres": worst, **cost}
+                      "unit_j": unit, "second_method": second, "centres": worst,
+                      "step_convergence": {"tables": tables, **step_cost},
+                      "left_out": cell_out, **cost}
             write_json(context.path("power", f"{cell}__{name}.json"), result)
             results.append(result)
             log(f"power {cell:18s} {name:16s} {len(outputs)} output and {len(inputs)} input "
                 f"groups, {cost['transients']} transients simulated in {cost['cpu_s']:.1f} s "
-                "ngspice CPU")
-    write_reports(context, results, command)
+                f"ngspice CPU; step convergence {step_cost['transients']} transients in "
+                f"{step_cost['cpu_s']:.1f} s" + (f", {len(cell_out)} table(s) left out"
+                                                   if cell_out else ""))
+    write_reports(context, results, left_out, command)
     log(f"power done in {time.monotonic() - started:.1f} s")
-    return failures
+    return failures, left_out
 
 
 def load(context, cell, corner):
     return read_json(context.path("power", f"{cell}__{corner}.json"), "power")
 
 
-def write_reports(context, results, command):
+def _steps(values):
+    return ", ".join(f"{value:.4g}" for value in values) + " ps" if values else "none"
+
+
+def _convergence_rows(results):
+    rows = []
+    for result in results:
+        for item in result["step_convergence"]["tables"]:
+            worst = item["worst"]
+            outcome = ("no run" if item["missing"] else "pass" if item["passed"]
+                       else "left out")
+            rows.append([result["cell"], f"{item['arc']} {item['kind']}", _steps(item["steps_ps"]),
+                         len(item["points"]),
+                         "n/a" if worst is None else f"{100 * worst['error']:.3f}%",
+                         "" if worst is None else
+                         f"{worst['slew']:g}, {worst['load']:g} at {worst['step_ps']:.4g} ps",
+                         "" if worst is None else f"{worst['written']:.5g}",
+                         "" if worst is None else f"{worst['direct']:.5g}", outcome])
+    return rows
+
+
+def write_reports(context, results, left_out, command):
     folder = context.path("report")
     folder.mkdir(parents=True, exist_ok=True)
     line = run_line(context, command)
     intro = ("Internal energy is the supply's energy over the run, less the leakage of the held "
              "state over the same time and less the charge the supply put on the output loads "
-             "(their capacitance times VDD times each output's actual rise). Output arcs take it "
-             "from the delay runs, as the mean over the kept side states at each point of the delay "
-             "table's index, shared equally by the outputs the event moves; input pins from their own "
-             "runs of every held state whose edge moves no output, one group per pin and when.")
+             "(their capacitance times VDD times each output's actual rise). The supply's charge "
+             "is the trapezoid sum of its current over the solver's own time points. Output arcs "
+             "take it from the delay runs, as the mean over the kept side states at each point of "
+             "the delay table's index, shared equally by the outputs the event moves; input pins "
+             "from their own runs of every held state whose edge moves no output, one group per "
+             "pin and when.")
     lines = ["# Internal power", "", line, "", intro]
-    rows = []
+    rows, step_rows = [], []
     for result in results:
-        corner_row = [result["cell"], result["corner"], len(result["outputs"]),
-                      len(result["inputs"]), result["transients"], f"{result['cpu_s']:.1f} s"]
-        rows.append(corner_row)
+        rows.append([result["cell"], result["corner"], len(result["outputs"]),
+                     len(result["inputs"]), result["transients"],
+                     _steps([result["max_step_ps"]]) if "max_step_ps" in result else "n/a",
+                     f"{result['cpu_s']:.1f} s",
+                     delay.per_transient(result["cpu_s"], result["transients"])])
+        convergence = result["step_convergence"]
+        step_rows.append([result["cell"], result["corner"], len(convergence["tables"]),
+                          convergence["transients"], _steps(convergence["steps_ps"]),
+                          f"{convergence['cpu_s']:.1f} s",
+                          delay.per_transient(convergence["cpu_s"], convergence["transients"])])
         lines += ["", f"## {result['cell']} at {result['corner']}", "",
                   "The first point of each output table (the least slew and load) is given below, "
                   "in the library's energy unit.", ""]
@@ -392,6 +637,23 @@ def write_reports(context, results, command):
              *[f"{group['tables'][kind]['values'][0][0]:.5g}" if kind in group["tables"]
                else "none" for kind in ("rise_power", "fall_power")]]
             for group in result["outputs"]])
+
+    convergence = ["The step convergence is given below. Every output table is held at every "
+                   "slew of the heaviest load of each distinct maximum step of its index: each "
+                   "kept side state is run again there at a quarter of the step, and the table's "
+                   "value must lie within 1% of the mean of those runs. The worst point of each "
+                   "table is given, in the library's energy unit; a table that misses is left out "
+                   "of the library.", ""]
+    convergence += delay.markdown_table(["cell", "power table", "steps", "points", "worst error",
+                                         "at (slew, load, step)", "table value",
+                                         "quarter step's value", "result"],
+                                        _convergence_rows(results))
+    step_cost = ["The cost of the step convergence is given below (transients at a quarter of "
+                 "each table's step; cached sessions count zero).", ""]
+    step_cost += delay.markdown_table(["cell", "corner", "tables", "transients",
+                                       "maximum steps", "ngspice CPU", "CPU per transient"],
+                                      step_rows)
+
     checks = []
     for result in results:
         item = result["second_method"]
@@ -399,16 +661,18 @@ def write_reports(context, results, command):
                        f"{item['rise']:.5g}", f"{item['fall']:.5g}",
                        f"{100 * item['difference']:.1f}%", len(item["side_states"]),
                        f"{item['direct']:.5g}", f"{100 * item['error']:.2f}%",
-                       f"{100 * item['fall_error']:.2f}%", "pass" if item["passed"] else "FAIL"])
-    second = ["The second method is given below. At the edge or combinational arc and grid "
+                       f"{100 * item['fall_error']:.2f}%",
+                       _steps([item["max_step_ps"]]) if "max_step_ps" in item else "n/a",
+                       item.get("transients", "n/a"), "pass" if item["passed"] else "FAIL"])
+    second = ["The long window is given below. At the edge or combinational arc and grid "
               "point where the written rise_power and fall_power differ most, every kept side "
               "state of the rising output is run again with a window four times as long; the written "
               "rise_power must lie within 5% of the mean of those runs. The fall_power's distance "
               "from the same mean shows what a swapped edge would give.", ""]
     second += delay.markdown_table(["cell", "arc", "slew, load", "rise_power", "fall_power",
                                     "rise and fall differ", "side states", "long runs' mean",
-                                    "rise_power error", "fall_power error", "result"], checks)
-    lines += [""] + second
+                                    "rise_power error", "fall_power error", "maximum step",
+                                    "transients", "result"], checks)
     centre_rows = [[result["cell"], "none" if not result["centres"] else
                     f"{result['centres']['arc']} {result['centres']['edge']}",
                     "" if not result["centres"] else
@@ -424,15 +688,21 @@ def write_reports(context, results, command):
                "a miss is reported here and is not an accuracy gate of the specification.", ""]
     centres += delay.markdown_table(["cell", "table", "centre (slew, load)", "error against its limit"],
                             centre_rows)
-    lines += [""] + centres
+    left = (["", "Tables left out of the library:", ""]
+            + ([f"- {item['text']} ({item['key']})" for item in left_out] or ["- none"]))
     summary = ["## Internal power", "", line, ""]
     if rows:
         table = delay.markdown_table(["cell", "corner", "output groups", "input groups",
-                                      "transients", "ngspice CPU"], rows)
+                                      "transients", "maximum step", "ngspice CPU",
+                                      "CPU per transient"], rows)
         summary += ["The groups and the cost of the input pins' own runs are given below (output "
                     "groups come from the delay runs; cached sessions count zero).", ""] + table
         lines += ["", "The cost of the input pins' own runs is given below.", ""] + table
-        summary += [""] + second + [""] + centres
+        for part in (convergence, step_cost, second, centres):
+            lines += [""] + part
+            summary += [""] + part
+        lines += left
+        summary += left
     else:
         summary.append("No timed cell was characterised in this run.")
     (folder / "power.md").write_text("\n".join(lines) + "\n")
