@@ -135,7 +135,7 @@ count.
    * - temperature fit of all 792 states, with the corner placement, the second simulation, reports and 36 plots
      - 9.9 s wall
      - ``cutoff-leakage-audit run --publish``, six workers
-   * - delay and slew tables of sg13g2_dfrbp_1, with the supply charge of every run
+   * - delay and slew tables of sg13g2_dfrbp_1, with the supply charge of every run, maximum step 4.3 to 30 ps
      - 554 transients, 118.6 s ngspice CPU, 71 s wall
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - one constraint transient inside a session, 10 ps maximum step
@@ -144,10 +144,10 @@ count.
    * - constraints of sg13g2_dfrbp_1 from an empty cache (220 searches, 232 single trials)
      - 2181 transients against a budget of 2200, 869.9 s ngspice CPU on a loaded machine (3031 transients and 1131.9 s in CI before the change)
      - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21; CI before the change, 2026-12-21
-   * - internal power of sg13g2_dfrbp_1's input pins, with the second method
+   * - internal power of sg13g2_dfrbp_1's input pins, with the second method, maximum step 4.3 ps
      - 210 transients, 99.3 s ngspice CPU, 52 s wall
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
-   * - timing of the sample latch sg13g2_dlhq_1: delay and slew tables, constraints from an empty cache, input-pin power
+   * - timing of the sample latch sg13g2_dlhq_1: delay and slew tables, constraints from an empty cache, input-pin power (maximum steps 4.3 to 30 ps, 10 ps and 4.3 ps)
      - 340, 2647 and 56 transients, 3043 in all against a budget of 2500, which is not met, so it stands in ``signoff/pending``; 50.9 s and 18.7 s ngspice CPU for delay and power in CI, 543.9 s for the constraints on a loaded machine
      - CI, two workers, 2026-12-21, for delay and power; ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21, for the constraints
    * - timing of the clock gate sg13g2_slgcp_1 outside CI: delay and slew tables, constraints from an empty cache, input-pin power
@@ -159,6 +159,9 @@ count.
    * - timing of the six cells at slow_1p08V_125C (section 19.2 gives every corner): delay, constraints and internal power
      - 51855 transients against a budget of 40000, which is not met, so it stands in ``signoff/pending`` (delay 9111 and internal power 3689 as in the run of 2026-12-20, whose tables the republished library keeps unchanged; constraints 39055, 65584 before the change)
      - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21; delay and power from the run of 2026-12-20
+   * - delay and slew tables, input-pin power and step convergence of the sample at the 15 ps cap of section 13.1
+     - 554, 210 and 140 transients for sg13g2_dfrbp_1 (88.2 s, 49.7 s and 80.0 s ngspice CPU), 340, 56 and 84 for sg13g2_dlhq_1 (27.5 s, 7.5 s and 26.0 s)
+     - ``cutoff-leakage-audit --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corners slow_1p08V_125C --jobs 2 timing`` and ``power``, 2026-12-21, from an empty cache
    * - thermal stage with the direct runs of both committed blocks above 125 °C
      - 14.5 s wall with reports
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
@@ -812,8 +815,9 @@ last intervals too, every side state is run directly; the table must lie within
 range of slews. Where it does not, the index gains the centre's coordinate on
 the axis whose own midpoint misses, for at most two rounds. A side state without
 a run at a centre fails its arc by name. The maximum time step grows with the
-load from 4.3 ps at 1 fF to 30 ps, because the measure interpolates linearly and
-a 25 ps edge needs steps of about 5 ps.
+load from 4.3 ps at 1 fF, because the measure interpolates linearly and a 25 ps
+edge needs steps of about 5 ps, and is capped at 15 ps for the energy that the
+same runs carry (section 13.1). The committed tables were made at a cap of 30 ps.
 
 The tables of a run from an empty cache, ``cutoff-leakage-audit --cells
 sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_sdfbbp_1 --corners slow_1p08V_125C --jobs
@@ -1247,8 +1251,9 @@ delay table's own index and the kit's ``POWER_7x7ds1`` template. The energy
 comes from the same transients as the delay tables: the supply's energy from
 the ramp's start to the stop, less the leakage of the held state drawn from VDD
 over that time and less the charge the supply put on the output loads (each
-load's capacitance times VDD times the rise its output actually reached). It is
-the mean over the kept side states, and one event's energy is shared equally by
+load's capacitance times VDD times the rise its output actually reached). The
+supply's charge is the trapezoid sum of its current over the solver's own time
+points (section 13.1). It is the mean over the kept side states, and one event's energy is shared equally by
 the outputs it moves, because OpenSTA adds the internal power of every output
 pin. Arcs of one pin pair that are split by edge (the ``clear`` and
 ``combinational_rise`` arcs from RESET_B to Q of sg13g2_dllrq_1) share one
@@ -1310,7 +1315,9 @@ groups every held state by ``when``.
      - 203, 69.2 s
      - 0.236 fJ of 0.764 fJ (CLK to GCLK fall at 135.3 ps and 144 fF)
 
-The second method checks one point of each cell against longer runs. The point
+Internal power has two second methods, the long window described here and the
+step convergence of section 13.1. The long window checks one point of each cell
+against longer runs. The point
 is the grid point of an edge or combinational arc (not ``clear`` or
 ``preset``, which have one edge) where the written rise_power and fall_power
 differ most, as \|rise − fall\| over the larger, because a
@@ -1401,6 +1408,182 @@ The command compares each pin's rise plus fall energy with its own run within
 a factor of 1.35 and adds the outputs of one event: on sg13g2_dfrbp_1 the CLK
 groups of Q and Q_N give 20.19 fJ each, and its run gives 40.63 fJ for the
 event.
+
+13.1 Energy against its time step
+---------------------------------
+
+At a heavy load the event's energy is a small difference of two large figures
+(181.3 fJ drawn from VDD against 155.5 fJ put on the loads at 108 fF and
+typ_1p20V_25C), so an error of the supply integral well under 1% moves it by
+several percent. The committed library took the supply charge through
+ngspice's ``meas integ`` at a maximum step of up to 30 ps. That measure applies
+Simpson's rules wherever consecutive time points are equally spaced, which a
+maximum step makes the common case, and on the solution of ngspice's
+trapezoidal integrator Simpson's sum does not keep the charge. The supply charge
+is now the trapezoid sum of i(VVDD) over the solver's own time points, which is
+the charge the integrator itself conserves.
+
+The rise_power of sg13g2_dfrbp_1's CLK to Q arc at typ_1p20V_25C, 174 ps and
+108 fF, written as 13.682 fJ in the committed library, is given below for both
+measures at each maximum step. The figures come from single runs of its one
+kept side state, made with ``make_run`` and ``simulate`` of ``timing/delay.py``
+on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - ``meas integ``
+     - trapezoid sum
+   * - 30 ps
+     - 13.683 fJ
+     - 13.019 fJ
+   * - 7.5 ps
+     - 12.926 fJ
+     - 12.918 fJ
+   * - 4 ps
+     - 12.915 fJ
+     - 12.914 fJ
+   * - 2 ps
+     - 12.913 fJ
+     - 12.913 fJ
+   * - 1 ps
+     - 12.9125 fJ
+     - 12.9125 fJ
+   * - 0.5 ps
+     - 12.9125 fJ
+     - 12.9125 fJ
+
+Of the 6.0% error at 30 ps, 5.1% is therefore the measure's and 0.8% the time
+step's. The largest distance of the energy at a step from the energy at a
+quarter of that step, over the seven slews of the index at 300 fF and every
+side state of every output arc, is given below for both measures, with the
+ngspice CPU of one transient of sg13g2_dfrbp_1 at typ_1p20V_25C and 300 fF on a
+shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - sg13g2_dfrbp_1, typ_1p20V_25C, ``meas integ`` and trapezoid
+     - sg13g2_dfrbp_1, slow_1p08V_125C
+     - sg13g2_dlhq_1, slow_1p08V_125C
+     - CPU per transient
+   * - 30 ps
+     - 5.87% and 0.85%
+     - 2.07% and 0.46%
+     - 2.78% and 0.37%
+     - 0.152 s
+   * - 20 ps
+     - 2.10% and 0.44%
+     - 0.68% and 0.26%
+     - 1.05% and 0.43%
+     - 0.190 s
+   * - 15 ps
+     - 0.92% and 0.27%
+     - 0.28% and 0.15%
+     - 0.68% and 0.14%
+     - 0.213 s
+   * - 10 ps
+     - 0.35% and 0.13%
+     - 0.06% and 0.06%
+     - 0.20% and 0.08%
+     - 0.290 s
+
+The maximum step still grows by 0.3 ps per fF from 4 ps, and its cap is 15 ps
+instead of 30 ps. With the trapezoid sum this keeps every figure above within
+0.3% of a quarter step, at about 40% more CPU per transient at the heaviest
+load. The delay runs carry the energy, so the delay tables take the same step.
+
+The step convergence is an accuracy gate. Each output table is held at every
+slew of the heaviest load of each distinct maximum step of its index (4.3,
+11.02 and 15 ps on the kit's index, more where points were added below 37 fF),
+because the step's error changes sign from one slew to the next and a single
+point can miss it. Every kept side state is run again there at a quarter of the
+step, and the table's value must lie within 1% of the mean of those runs. A
+table that misses is left out of the library and must stand in
+``signoff/pending`` under its key (``cla:left_out:CELL/CORNER/PIN/rise_power/RELATED``)
+with its measured error. A missing run fails the stage, and a row of the
+pending list that names the step convergence itself fails.
+
+Input pins are not held this way. Their runs carry the least load and so the
+finest step of the rule, 4.3 ps, and no load charge is taken off their energy,
+so the error of the integral is not magnified. Against a quarter step their
+energies agreed within 0.39% on sg13g2_dfrbp_1 (210 points, 0.0051 fJ at most)
+and within 0.25% on sg13g2_dlhq_1 (56 points) at slow_1p08V_125C, with the
+trapezoid sum. Holding every point would run each input transient again at
+1.075 ps, about 0.68 s of ngspice CPU instead of 0.26 s, or 143 s more for
+sg13g2_dfrbp_1.
+
+The sample was characterised again at the 15 ps cap with ``cutoff-leakage-audit
+--build /tmp/energy/build --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corners
+slow_1p08V_125C --jobs 2 timing``, then ``power``, from an empty cache on
+2026-12-21, and sg13g2_dfrbp_1 alone at typ_1p20V_25C the same way. The tree
+before the change was run the same way on the same machine that day for the
+cost beside it. The counts and CPU are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and corner
+     - delay runs, maximum step 4.3 to 15 ps
+     - delay runs before, 4.3 to 30 ps
+     - input pins, 4.3 ps
+     - input pins before
+     - step convergence, 1.075 to 3.75 ps
+   * - sg13g2_dfrbp_1, slow_1p08V_125C
+     - 554, 88.2 s
+     - 554, 84.5 s
+     - 210, 49.7 s
+     - 210, 56.6 s
+     - 140, 80.0 s
+   * - sg13g2_dlhq_1, slow_1p08V_125C
+     - 340, 27.5 s
+     - 340, 25.3 s
+     - 56, 7.5 s
+     - 56, 10.0 s
+     - 84, 26.0 s
+   * - sg13g2_dfrbp_1, typ_1p20V_25C
+     - 554, 85.9 s
+     - not run
+     - 210, 55.9 s
+     - not run
+     - 140, 84.8 s
+
+Every table passed. The worst table of each run is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and corner
+     - worst table
+     - point (slew, load, step)
+     - table value against the quarter step's
+     - error
+   * - sg13g2_dfrbp_1, slow_1p08V_125C
+     - CLK to Q fall_power (CLK to Q_N rise_power)
+     - 96.6 ps, 300 fF, 15 ps
+     - 10.574 fJ against 10.558 fJ
+     - 0.152%
+   * - sg13g2_dlhq_1, slow_1p08V_125C
+     - GATE to Q rise_power
+     - 96.6 ps, 300 fF, 15 ps
+     - 14.062 fJ against 14.043 fJ
+     - 0.135%
+   * - sg13g2_dfrbp_1, typ_1p20V_25C
+     - CLK to Q fall_power (CLK to Q_N rise_power)
+     - 96.6 ps, 300 fF, 15 ps
+     - 13.371 fJ against 13.335 fJ
+     - 0.270%
+
+Against the committed sample, the written output energies moved by at most
+2.71% (sg13g2_dlhq_1, D to Q rise_power at 174 ps and 108 fF, 12.768 fJ to
+12.422 fJ), and those of the input pins by at most 1.24%. At typ_1p20V_25C the
+CLK to Q rise_power of sg13g2_dfrbp_1 at 174 ps now reads 12.841, 12.898 and
+12.937 fJ at 39, 64.8 and 108 fF, where the committed file holds 12.896, 12.743
+and 13.682 fJ, and its largest change is 5.46% (174 ps and 300 fF). The
+committed libraries, the CI sample among them, still hold the energies of
+``meas integ`` at up to 30 ps.
 
 14. Written library
 ===================
