@@ -260,6 +260,15 @@ def test_record_without_the_point_fails(monkeypatch):
         _gate(monkeypatch, record, {})
 
 
+def test_table_without_a_point_fails(monkeypatch):
+    record = _record({}, {})
+    record["arcs"][0]["energy"]["rise"].update(index_1=[], values=[])
+    tables, failures, _, _ = _gate(monkeypatch, record, {})
+    assert not tables[("Q", "rise_power")]["passed"]
+    assert failures == ["cell CLK->Q rising_edge rise_power: no point was held against a "
+                        "quarter step"]
+
+
 # ============================================================================
 # Pending list
 # ============================================================================

@@ -264,7 +264,8 @@ def convergence_points(table, name):
 def step_error(written, direct, name):
     """Relative distance of the energy at a table's step from the quarter step's."""
     for value in (written, direct):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        number = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not number or not math.isfinite(value):
             raise PowerError(f"{name}: energy {value!r} is not a number")
     if direct == 0:
         raise PowerError(f"{name}: the quarter step's energy is zero")
@@ -313,8 +314,8 @@ def _quarter_runs(context, plan, corner, conventions, wanted):
                          "netlist": plan.netlist, "kit_version": version, "runs": runs,
                          "conventions": conventions, "tag": f"power_step{extension}_{number}"})
         pending = []
-        for (launch, items), job, result in zip(ordered, jobs,
-                                                session.run_pool(delay.simulate, jobs, context.jobs)):
+        done = session.run_pool(delay.simulate, jobs, context.jobs)
+        for (launch, items), job, result in zip(ordered, jobs, done):
             if not result.get("cached"):
                 cost["transients"] += result.get("transients", 0)
                 cost["cpu_s"] += result.get("cpu_s", 0.0)
@@ -361,7 +362,8 @@ def step_convergence(context, cell, corner, conventions, timing, leakage, unit):
                         raise PowerError(f"{name}: held state {item[2]} launches no {edge}")
                     launch = by_start[item[2]]
                     launches.append(launch)
-                    wanted.setdefault(launch.key, (launch, {}))[1][(slew, load)] = step / STEP_DIVISOR
+                    points_of = wanted.setdefault(launch.key, (launch, {}))[1]
+                    points_of[(slew, load)] = step / STEP_DIVISOR
                 points.append((slew, load, step, items, launches))
             tables.append((arc, edge, name, points))
     runs, failures, cost = _quarter_runs(context, plan, corner, conventions, wanted)
@@ -378,8 +380,9 @@ def step_convergence(context, cell, corner, conventions, timing, leakage, unit):
                     missing.append(f"no run of {launch.label} at ({slew:g}, {load:g}) at "
                                    f"{step / STEP_DIVISOR:g} ps")
                     continue
+                where = f"{name}, {launch.label} at {step / STEP_DIVISOR:g} ps"
                 energy = event_energy(values, launch.start.outputs, load, conventions,
-                                      corner.vdd, f"{name}, {launch.label} at {step / STEP_DIVISOR:g} ps")
+                                      corner.vdd, where)
                 quarter.append([energy, *item[1:]])
             if len(quarter) != len(items):
                 continue
@@ -389,6 +392,8 @@ def step_convergence(context, cell, corner, conventions, timing, leakage, unit):
                             "direct": direct, "error": step_error(written, direct, name)})
         worst = max(checked, key=lambda item: item["error"], default=None)
         failures += [f"{name}: {text}" for text in missing]
+        if worst is None and not missing:
+            failures.append(f"{name}: no point was held against a quarter step")
         results.append({"arc": _arc_name(arc), "pin": arc["pin"], "related_pin": arc["related_pin"],
                         "when": arc.get("when"), "edge": edge, "kind": EDGE_POWER[edge],
                         "steps_ps": sorted({point[2] for point in points}),
