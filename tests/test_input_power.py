@@ -136,8 +136,6 @@ def test_run_with_an_error_is_listed_and_gives_no_table(latch, monkeypatch):
     assert "rise_power" not in group["tables"] and "fall_power" in group["tables"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a run record without f_q raises KeyError "
-                   "instead of a failure that names the run")
 def test_run_without_its_output_voltage_is_named(latch, monkeypatch):
     def damage(run, record):
         if run["number"] == 3:
