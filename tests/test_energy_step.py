@@ -61,14 +61,14 @@ def test_garbled_energy_fails(written, direct, message):
 # ============================================================================
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_points_are_every_slew_of_the_heaviest_load_of_each_step(order):
+def test_points_are_every_slew_of_both_end_loads_of_each_step(order):
     loads = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
     steps = [delay.step_at(load, FULL) for load in loads]
     table = {"index_1": SLEWS, "index_2": loads[::order], "max_step_ps": steps[::order]}
     points = power.convergence_points(table, "table")
     assert sorted(points) == sorted([(slew, load, step) for slew in SLEWS
                                      for load, step in ((0.001, 4.3), (0.0234, 11.02),
-                                                        (0.3, 15.0))])
+                                                        (0.039, 15.0), (0.3, 15.0))])
 
 
 @pytest.mark.parametrize("steps", [None, [4.3], "4.3, 15"])

@@ -249,16 +249,23 @@ STEP_DIVISOR   = 4
 
 
 def convergence_points(table, name):
-    """(slew, load, step) of a table's convergence runs: every slew of the heaviest load of
-    each distinct maximum step of its index."""
+    """(slew, load, step) of a table's convergence runs: every slew of the lightest and the
+    heaviest load of each distinct maximum step of its index.
+
+    The lightest load of a step is run too, because at one step the error grows as the
+    load falls: at 20 ps the heaviest load of the kit's index converges within 0.83% at
+    every slew of sg13g2_dfrbp_1's CLK to Q rise while its 1 fF row misses by 1.20%.
+    """
     steps = table.get("max_step_ps")
     if not isinstance(steps, list) or len(steps) != len(table["index_2"]):
         raise PowerError(f"{name}: the energy record gives no maximum step for each load; "
                          "run the timing stage again")
-    heaviest = {}
+    ends = {}
     for load, step in zip(table["index_2"], steps):
-        heaviest[step] = max(load, heaviest.get(step, load))
-    return [(slew, heaviest[step], step) for step in sorted(heaviest) for slew in table["index_1"]]
+        low, high = ends.get(step, (load, load))
+        ends[step] = (min(low, load), max(high, load))
+    loads = sorted({(step, load) for step, pair in ends.items() for load in pair})
+    return [(slew, load, step) for step, load in loads for slew in table["index_1"]]
 
 
 def step_error(written, direct, name):
@@ -339,7 +346,8 @@ def _quarter_runs(context, plan, corner, conventions, wanted):
 def step_convergence(context, cell, corner, conventions, timing, leakage, unit):
     """Every output table's energy at its step against runs at a quarter of that step.
 
-    A table is held at every slew of the heaviest load of each distinct step of its index.
+    A table is held at every slew of the lightest and the heaviest load of each distinct step
+    of its index.
     Every kept side state is run there again at a quarter of the step, and the mean of
     their shares must lie within 1% of the table's. Tables of one event (Q and Q_N) share
     their runs. A table with a run missing fails, and the failures name it.
@@ -644,7 +652,8 @@ def write_reports(context, results, left_out, command):
             for group in result["outputs"]])
 
     convergence = ["The step convergence is given below. Every output table is held at every "
-                   "slew of the heaviest load of each distinct maximum step of its index: each "
+                   "slew of the lightest and the heaviest load of each distinct maximum step of its "
+                   "index: each "
                    "kept side state is run again there at a quarter of the step, and the table's "
                    "value must lie within 1% of the mean of those runs. The worst point of each "
                    "table is given, in the library's energy unit; a table that misses is left out "
