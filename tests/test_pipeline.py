@@ -231,3 +231,45 @@ def test_entries_under_two_picoseconds_by_kind():
               SimpleNamespace(timing=None, constraints=None)]
     assert pipeline.library.small_entries(models) == {
         "delay": [1, 4], "slew": [1, 2], "constraint": [3, 6]}
+
+
+# ============================================================================
+# Rewriting some written corners
+# ============================================================================
+
+@pytest.mark.parametrize("rewrite, characterised, libraries", [
+    (["slow_1p08V_125C"], [["slow_1p08V_125C"]] * 4, [False, True]),
+    ([FAST], [[FAST]] * 4, [False]),
+])
+def test_rewrite_characterises_and_writes_its_corners_alone(monkeypatch, tmp_path, rewrite,
+                                                            characterised, libraries):
+    monkeypatch.chdir(tmp_path)
+    _stub_stages(monkeypatch)
+    monkeypatch.setattr(pipeline, "WRITTEN_CORNERS", ("slow_1p08V_125C", FAST))
+    seen, written = [], []
+    for module in (pipeline.stack, pipeline.delay, pipeline.constraint):
+        monkeypatch.setattr(module, "run", lambda context, *args, **kwargs:
+                            seen.append(list(context.corner_names)) or ([], []))
+    monkeypatch.setattr(pipeline.power, "run", lambda context, *args, **kwargs:
+                        seen.append(list(context.corner_names)) or ([], []))
+    monkeypatch.setattr(pipeline.library, "run", lambda context, sample, **kwargs:
+                        written.append((sample, kwargs["rewrite"])))
+    pipeline.run(_two_corner_context(tmp_path), rewrite=rewrite)
+    assert seen == characterised
+    assert written == [(sample, rewrite) for sample in libraries]
+
+
+@pytest.mark.parametrize("rewrite", [["nokit_corner"], [], ["typ_1p20V_25C"]])
+def test_rewrite_of_a_corner_the_run_does_not_write_fails(monkeypatch, tmp_path, rewrite):
+    monkeypatch.chdir(tmp_path)
+    _stub_stages(monkeypatch)
+    monkeypatch.setattr(pipeline, "WRITTEN_CORNERS", ("slow_1p08V_125C", FAST))
+    with pytest.raises(StageError, match="--rewrite takes written corners"):
+        pipeline.run(_two_corner_context(tmp_path), rewrite=rewrite)
+
+
+def test_library_targets_narrowed_by_rewrite(monkeypatch, tmp_path):
+    monkeypatch.setattr(pipeline.library, "WRITTEN_CORNERS", ("slow_1p08V_125C", FAST))
+    context = _two_corner_context(tmp_path)
+    assert pipeline.library.targets(context, False, [FAST])[2] == [FAST]
+    assert pipeline.library.targets(context, True, [FAST])[2] == ["slow_1p08V_125C"]

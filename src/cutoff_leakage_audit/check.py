@@ -61,10 +61,10 @@ def timing_arcs(context, cell, corner_name, path, required=True):
             energy["outputs"] + energy["inputs"])
 
 
-def run(context, sample=False, excluded=(), path=None):
+def run(context, sample=False, excluded=(), path=None, rewrite=None):
     """Read back this build's library, or the Liberty file given, which may be committed."""
     if path is None:
-        cells, folder, corners = library.targets(context, sample)
+        cells, folder, corners = library.targets(context, sample, rewrite)
         cells = [cell for cell in cells if cell not in excluded]
         targets = [(folder / f"{liberty.library_name(name)}.lib", name, cells)
                    for name in corners]

@@ -111,7 +111,9 @@ STAGES = {
         [float(item) for item in _split(args.temps)] or None, args.jobs or 1),
     "counter":     _counter,
     "compare":     lambda run_context, args: compare.run(run_context, args.old, args.new),
-    "run":         lambda run_context, args: pipeline.run(run_context, args.publish, args.sample),
+    "run":         lambda run_context, args: pipeline.run(run_context, args.publish, args.sample,
+                                                      _split(args.rewrite) if args.rewrite
+                                                      is not None else None),
 }
 
 
@@ -201,6 +203,10 @@ def _parser():
     run.add_argument("--sample", action="store_true",
                      help="write only the CI sample library; every cell is still measured "
                           "and the committed libraries are checked against the measurements")
+    run.add_argument("--rewrite", metavar="CORNERS",
+                     help="comma-separated written corners: characterise the timing and write "
+                          "the library again only there; leakage is still measured at every "
+                          "corner of --corners and every committed library is read back")
     return parser
 
 

@@ -71,19 +71,20 @@ def small_entries(models):
     return counts
 
 
-def targets(context, sample):
-    """Cells, folder and corners of the six-cell library or of the CI sample."""
+def targets(context, sample, rewrite=None):
+    """Cells, folder and corners of the six-cell library or of the CI sample; rewrite, where
+    given, narrows the library's written corners to those it names."""
     cells = [cell for cell in context.cells if not sample or cell in SAMPLE_CELLS]
     if sample and sorted(cells) != sorted(SAMPLE_CELLS):
         raise StageError(f"the sample needs {', '.join(SAMPLE_CELLS)}; --cells gave {', '.join(cells)}")
     folder = context.path("liberty", "sample") if sample else context.path("liberty")
     corners = [name for name in ((SAMPLE_CORNER,) if sample else WRITTEN_CORNERS)
-               if name in context.corners]
+               if name in context.corners and (sample or rewrite is None or name in rewrite)]
     return cells, folder, corners
 
 
-def run(context, sample=False, excluded=()):
-    cells, folder, corners = targets(context, sample)
+def run(context, sample=False, excluded=(), rewrite=None):
+    cells, folder, corners = targets(context, sample, rewrite)
     for name in corners:
         corner = context.corners[name]
         header = kitmod.read_header(corner.liberty)

@@ -12,14 +12,25 @@ from .context import served_corners
 from .timing import constraint, delay, power
 
 
-def run(context, publish=False, sample=False):
+def run(context, publish=False, sample=False, rewrite=None):
     """Every stage in order; a run with any failure raises before it publishes anything.
 
-    The sample characterises its stacks and timing at the sample corner alone; leakage
-    and capacitance are measured at every corner of the run, so that the committed
-    libraries of every written corner are read back against them.
+    The sample characterises its stacks and timing at the sample corner alone, and rewrite
+    at the written corners it names; leakage and capacitance are measured at every corner
+    of the run, so that the committed libraries of every written corner are read back
+    against them.
     """
-    characterised = context.narrowed([SAMPLE_CORNER]) if sample else context
+    if rewrite is not None:
+        unknown = [name for name in rewrite if name not in WRITTEN_CORNERS
+                   or name not in context.corners]
+        if unknown or not rewrite:
+            raise StageError(f"--rewrite takes written corners of the run "
+                             f"({', '.join(name for name in WRITTEN_CORNERS if name in context.corners)}); "
+                             f"it gave {', '.join(unknown) or 'none'}")
+        if sample:
+            raise StageError("--rewrite and --sample cannot be given together")
+    characterised = (context.narrowed([SAMPLE_CORNER]) if sample
+                     else context.narrowed(rewrite) if rewrite else context)
     states.run(context)
     measure.run(context)
     stack.run(characterised)
@@ -33,7 +44,7 @@ def run(context, publish=False, sample=False):
         else None)
     failures += thermal_failures
     libraries = [True] if sample else [False, True]
-    if not set(SAMPLE_CELLS) <= set(context.cells):
+    if not set(SAMPLE_CELLS) <= set(context.cells) or (rewrite and SAMPLE_CORNER not in rewrite):
         libraries = [False]
     capacitance.run(context, [cell for cell in context.cells if cell not in missed])
     timed = [cell for cell in context.cells if cell in TIMED_CELLS and cell not in missed
@@ -49,8 +60,8 @@ def run(context, publish=False, sample=False):
         log("timing, constraints and internal power not characterised: none of the run's "
             f"corners is a written corner ({', '.join(WRITTEN_CORNERS)})")
     for item in libraries:
-        library.run(context, item, excluded=missed)
-        check.run(context, item, excluded=missed)
+        library.run(context, item, excluded=missed, rewrite=rewrite)
+        check.run(context, item, excluded=missed, rewrite=rewrite)
     if failures:
         raise StageError("audit failed; left out of the written library: "
                          + (", ".join(missed) or "none") + "\n  " + "\n  ".join(failures))
