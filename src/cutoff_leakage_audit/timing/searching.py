@@ -39,6 +39,10 @@ REF_WINDOW_NS = 1.5             # after the launching ramp, in a reference run
 MAX_STEP_PS   = 10.0            # also on slow ramps: a 1% step gave 3 ps of delay noise
 LOAD_PF       = 0.001           # every output, as in the smallest delay-table load
 
+# Storage level: where a storage node stands after it first crosses mid-rail
+SAMPLE_NS     = 0.2             # read this long after the crossing
+MID_SHARE     = 0.5             # the limit, as a share of VDD from the right rail
+
 # Clock gate: the clock pulse of a trial and the criterion on its output pulse
 HIGH_EXTRA_NS = 0.5             # high time of the clock: its full ramp plus this
 GATE_PEAK     = 0.90            # an enabled pulse rises above this share of VDD
@@ -164,8 +168,12 @@ def _source(pin, params, vdd):
     return f"alter @V{pin}[pwl] = [ {text} ]"
 
 
-def trial_commands(scenario, x, ramps, refs, conventions, drive, initial, outputs):
-    """Source, tran and meas lines of one trial; also its stop and launch times (ns)."""
+def trial_commands(scenario, x, ramps, refs, conventions, drive, initial, outputs, storage=()):
+    """Source, tran and meas lines of one trial; also its stop and launch times (ns).
+
+    storage names the storage nodes whose first crossing of mid-rail is measured, so that
+    sample_commands can read their level a fixed time later.
+    """
     times = layout(scenario, x, ramps)
     vdd = drive.vdd
     by_pin = {}
@@ -201,7 +209,74 @@ def trial_commands(scenario, x, ramps, refs, conventions, drive, initial, output
     if scenario.cycle:
         rise = scenario.cycle["rise"]
         lines += pulse_measures(scenario.cycle, times[rise] - ramps[rise] / 2, stop, vdd)
+    begin = min(centre - ramp / 2 for centre, ramp in zip(times, ramps))
+    for node in storage:
+        lines.append(f"meas tran c_{_safe(node)} when v({_probe(node)})={vdd / 2:.6g} cross=1 "
+                     f"td={begin:.6g}n")
     return lines, {"stop": stop, "launch": launch_time}
+
+
+def _probe(node):
+    return f"xdut.{node}"
+
+
+def sample_commands(storage, measured, missing, stop):
+    """meas lines reading each storage node SAMPLE_NS after its first crossing of mid-rail.
+
+    A node that did not cross, or crossed too late to be read before the stop (ns), is not
+    read. A crossing neither printed nor reported missing raises ConstraintError.
+    """
+    lines = []
+    for node in storage:
+        name = f"c_{_safe(node)}"
+        if name in missing:
+            continue
+        if name not in measured:
+            raise ConstraintError(f"no value of {name} was printed")
+        at = measured[name] * 1e9 + SAMPLE_NS
+        if at < stop:
+            lines.append(f"meas tran s_{_safe(node)} find v({_probe(node)}) at={at:.6g}n")
+    return lines
+
+
+def storage_levels(storage, measured, missing, stop, vdd):
+    """Level of each storage node read by sample_commands: (distance from the right rail,
+    limit), both as a share of VDD, the limit at mid-rail.
+
+    Near the boundary between storing the right value and the wrong one the level moves
+    smoothly through mid-rail, because the loop has not yet resolved SAMPLE_NS after the
+    disturbance. A node that was not read has no level; a read that was not printed raises
+    ConstraintError.
+    """
+    levels = {}
+    for node, right in storage.items():
+        safe = _safe(node)
+        if f"c_{safe}" in missing:
+            continue
+        if f"c_{safe}" not in measured:
+            raise ConstraintError(f"no value of c_{safe} was printed")
+        if measured[f"c_{safe}"] * 1e9 + SAMPLE_NS >= stop:
+            continue
+        if f"s_{safe}" not in measured:
+            raise ConstraintError(f"no value of s_{safe} was printed")
+        level = measured[f"s_{safe}"] / vdd
+        levels[node] = (1 - level if right else level, MID_SHARE)
+    return levels
+
+
+def right_storage(scenario, cell_states):
+    """Level of each storage node in the held state that the right order ends in; a node
+    that the inputs and outputs there leave open is left out."""
+    inputs = dict(scenario.start.inputs)
+    for edge in trial_edges(scenario):
+        inputs[edge.pin] = 1 if edge.rising else 0
+    found = [state for state in cell_states.states
+             if state.inputs == inputs and state.outputs == scenario.final]
+    if not found:
+        raise ConstraintError(f"no held state has the inputs and outputs that "
+                              f"{scenario.label} ends in")
+    return {node: found[0].storage[node] for node in cell_states.storage_nodes
+            if len({state.storage[node] for state in found}) == 1}
 
 
 def pulse_measures(cycle, begin, stop, vdd):
@@ -242,7 +317,7 @@ def read_measures(lines, sent):
             continue
         crossing = next((pattern.match(stripped) for pattern in _NO_CROSSING
                          if pattern.match(stripped)), None)
-        if crossing and crossing.group(1).lower()[:2] in ("x_", "w_", "u_", "d_"):
+        if crossing and crossing.group(1).lower()[:2] in ("x_", "w_", "u_", "d_", "c_"):
             missing.add(crossing.group(1).lower())
             continue
         if session.ERROR_LINE.search(stripped):
@@ -333,10 +408,12 @@ def judge_pulse(cycle, measured, missing, refs, vdd):
 # ============================================================================
 
 def outcome(result):
-    """(verdict, push-outs) of a trial that returns either, or a bare verdict."""
+    """(verdict, push-outs, storage levels) of a trial that returns the three, the first
+    two, or a bare verdict."""
     if isinstance(result, tuple):
-        return bool(result[0]), result[1]
-    return bool(result), None
+        verdict, pushes, *levels = result
+        return bool(verdict), pushes, (levels[0] if levels else None)
+    return bool(result), None, None
 
 
 def interpolate(low, low_pushes, high, high_pushes):
@@ -366,58 +443,80 @@ def interpolate(low, low_pushes, high, high_pushes):
     return max(roots) if roots else None
 
 
+def interpolate_levels(low, low_levels, high, high_levels):
+    """x at which a storage node's level reaches mid-rail, on the line between a bare fail
+    at low and a pass at high, or None.
+
+    Only a node on the wrong side of mid-rail at low and on the right side at high is
+    used. The level is taken as it is, not in its logarithm, because it passes through
+    mid-rail about linearly with x. The binding node is the one with the largest x.
+    """
+    if not low_levels or not high_levels:
+        return None
+    roots = []
+    for node, (far_high, limit) in high_levels.items():
+        if node not in low_levels:
+            continue
+        far_low = low_levels[node][0]
+        if far_low > limit >= far_high:
+            roots.append(low + (far_low - limit) * (high - low) / (far_low - far_high))
+    return max(roots) if roots else None
+
+
 def search(trial, low, high, floor=None, resolution=RESOLUTION_NS, steps=MAX_STEPS,
            widenings=WIDENINGS, low_failed=False):
     """Least passing x, to resolution, in a confirmed window.
 
-    trial(x) is True where the cell passes (or gives (verdict, push-outs), see judge);
-    passing is taken to hold for every larger x. The window's ends are run first: an
-    end that does not hold moves outward, four times the width each time, and after
-    `widenings` moves the search fails by name. low_failed says that the lower end has
-    failed already and is not run again.
+    trial(x) is True where the cell passes, or gives (verdict, push-outs) as judge does,
+    or (verdict, push-outs, storage levels); passing is taken to hold for every larger x.
+    The window's ends are run first: an end that does not hold moves outward, four times
+    the width each time, and after `widenings` moves the search fails by name. low_failed
+    says that the lower end has failed already and is not run again.
 
     Between a passing end and one that failed a limit alone (a late or a disturbed
     output), the next trial is placed where the measure interpolates to its limit, a
     quarter of the resolution past it away from the end that moved last, so that the
-    window closes from both sides. The window is halved instead where an end has no
-    measures (a wrong value, an output that did not move, a failed pulse), where the
-    interpolation lands outside, and after two steps that moved the same end.
+    window closes from both sides. Where the failing end has no measures (a wrong value,
+    an output that did not move, a failed pulse), the next trial is placed in the same
+    way where a storage node's level interpolates to mid-rail. The window is halved where
+    neither gives a point, where the interpolation lands outside, and after two steps that
+    moved the same end.
     Returns (value, runs).
     """
     runs = []
 
     def run(x):
-        verdict, pushes = outcome(trial(x))
+        verdict, pushes, levels = outcome(trial(x))
         runs.append((x, verdict))
-        return verdict, pushes
+        return verdict, pushes, levels
 
     if not high > low:
         raise ConstraintError(f"window {low:g} to {high:g} is empty")
     width = high - low
     moved = 0
-    low_pushes = None
+    low_pushes = low_levels = None
     while True:
-        passed, high_pushes = run(high)
+        passed, high_pushes, high_levels = run(high)
         if passed:
             break
         if moved == widenings:
             raise BracketError(f"the upper end {high * 1000:.2f} ps still fails after "
                                f"{widenings} widenings")
-        low, low_pushes = high, high_pushes
+        low, low_pushes, low_levels = high, high_pushes, high_levels
         high, moved, width = high + 4 * width, moved + 1, 4 * width
         low_failed = True
 
     # A failed upper end is the new lower end, and is not run again
     moved = 0
     while not low_failed:
-        passed, pushes = run(low)
+        passed, pushes, levels = run(low)
         if not passed:
-            low_pushes = pushes
+            low_pushes, low_levels = pushes, levels
             break
         if moved == widenings or (floor is not None and low <= floor):
             raise BracketError(f"the lower end {low * 1000:.2f} ps still passes after "
                                f"{moved} widenings")
-        high, high_pushes = low, pushes
+        high, high_pushes, high_levels = low, pushes, levels
         low, moved, width = low - 4 * width, moved + 1, 4 * width
         if floor is not None:
             low = max(low, floor)
@@ -428,19 +527,22 @@ def search(trial, low, high, floor=None, resolution=RESOLUTION_NS, steps=MAX_STE
             return high, runs
         x = None
         if same < SAME_SIDE:
-            x = interpolate(low, low_pushes, high, high_pushes)
+            if low_pushes is None:
+                x = interpolate_levels(low, low_levels, high, high_levels)
+            else:
+                x = interpolate(low, low_pushes, high, high_pushes)
             if x is not None and last is not None:
                 x += NUDGE * resolution if last == "low" else -NUDGE * resolution
             if x is not None and not low < x < high:
                 x = None
         if x is None:
             x, same = (low + high) / 2, 0
-        passed, pushes = run(x)
+        passed, pushes, levels = run(x)
         side = "high" if passed else "low"
         if passed:
-            high, high_pushes = x, pushes
+            high, high_pushes, high_levels = x, pushes, levels
         else:
-            low, low_pushes = x, pushes
+            low, low_pushes, low_levels = x, pushes, levels
         same = same + 1 if side == last else 1
         last = side
     if high - low <= resolution:
@@ -628,7 +730,7 @@ def search_key(deck, job):
             "settings": [PUSHOUT, RESOLUTION_NS, MAX_STEPS, SAME_SIDE, NUDGE, PULSE_FLOOR_NS,
                          WIDENINGS, HALF_WIDTH_NS,
                          HALF_SHARE, EDGE_SHARE, PAD_NS, SETTLE_NS, STAY_NS, REF_WINDOW_NS, MAX_STEP_PS,
-                         LOAD_PF]}
+                         LOAD_PF, SAMPLE_NS, MID_SHARE]}
     if scenario.cycle:
         spec["settings"] += [HIGH_EXTRA_NS, GATE_PEAK, GATE_WIDTH, GATE_QUIET]
     return deck + "* job " + json.dumps(spec, sort_keys=True) + "\n"
@@ -712,19 +814,29 @@ def _search_point(pipe, job, point, ramps, ref, nodes, known):
     scenario, conventions, corner = job["scenario"], job["conventions"], job["corner"]
     cell_states = job["cell_states"]
     initial = _initial(scenario.start, nodes)
+    storage = right_storage(scenario, cell_states)
 
     def trial(x):
         lines, times = trial_commands(scenario, x, ramps, ref, conventions, job["drive"], initial,
-                                      cell_states.outputs)
+                                      cell_states.outputs, storage)
         values, missing, error = read_measures(pipe.send(lines), lines)
         job["transients"] += 1
         if error:
             raise ConstraintError(f"trial at {x * 1000:.2f} ps: {error}")
+
+        # Storage levels are read from the same transient once their crossings are known
+        samples = sample_commands(storage, values, missing, times["stop"])
+        if samples:
+            read, _, error = read_measures(pipe.send(samples), samples)
+            if error:
+                raise ConstraintError(f"trial at {x * 1000:.2f} ps: {error}")
+            values.update(read)
         verdict, reason, pushes = judge(scenario, values, missing, times, ref, corner.vdd,
                                         conventions)
+        levels = storage_levels(storage, values, missing, times["stop"], corner.vdd)
         if reason.startswith(PULSE_REASON):
             job["pulse_rejects"].append(x)
-        return verdict, pushes
+        return verdict, pushes, levels
 
     return resolve(trial, job, point, ramps, known)
 
