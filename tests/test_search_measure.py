@@ -23,42 +23,64 @@ VDD = 1.08
 # Interpolation to mid-rail
 # ============================================================================
 
+def _reads(*levels):
+    """Levels of one node at successive reads, against mid-rail."""
+    return (tuple(levels), MID)
+
+
 def test_level_interpolation_by_hand():
     # 0.9 at 0 and 0.4 at 0.02: mid-rail lies 0.4 of 0.5 of the way, at 0.016
-    x = searching.interpolate_levels(0.0, {"qint": (0.9, MID)}, 0.02, {"qint": (0.4, MID)})
+    x = searching.interpolate_levels(0.0, {"qint": _reads(0.9)}, 0.02, {"qint": _reads(0.4)})
     assert x == pytest.approx(0.016)
 
 
 def test_level_interpolation_takes_the_largest_root_in_both_orders():
     # qint reaches mid-rail at 0.010, qint_b at 0.015
-    low = {"qint": (0.7, MID), "qint_b": (0.8, MID)}
-    high = {"qint": (0.3, MID), "qint_b": (0.4, MID)}
+    low = {"qint": _reads(0.7), "qint_b": _reads(0.8)}
+    high = {"qint": _reads(0.3), "qint_b": _reads(0.4)}
     for order in (1, -1):
         x = searching.interpolate_levels(0.0, dict(list(low.items())[::order]), 0.02,
                                          dict(list(high.items())[::order]))
         assert x == pytest.approx(0.015)
 
 
-@pytest.mark.parametrize("low_level, high_level, used", [
-    (0.5001, 0.40, True),       # just past mid-rail at the failing end
-    (0.5, 0.40, False),         # at mid-rail: not on the wrong side
-    (0.70, 0.5, True),          # the passing end at mid-rail
-    (0.70, 0.5001, False),      # and just past it
-    (0.30, 0.20, False),        # right side at both ends
-    (0.80, 0.60, False),        # wrong side at both ends
-    (0.30, 0.70, False),        # sides reversed
+@pytest.mark.parametrize("low_level, high_level, root", [
+    (0.60, 0.55, 0.04),         # both on the wrong side: the point lies past the passing end
+    (0.45, 0.40, -0.02),        # both on the right side: it lies past the failing end
+    (0.5001, 0.4001, 0.00002),  # just past mid-rail at the failing end
+    (0.50, 0.50, None),         # level alike at both ends
+    (0.40, 0.70, None),         # farther from the right rail at the passing end
 ])
-def test_level_used_only_across_mid_rail(low_level, high_level, used):
-    x = searching.interpolate_levels(0.0, {"qint": (low_level, MID)}, 0.02,
-                                     {"qint": (high_level, MID)})
-    assert (x is not None) is used
+def test_level_used_where_it_falls_toward_the_passing_end(low_level, high_level, root):
+    x = searching.interpolate_levels(0.0, {"qint": _reads(low_level)}, 0.02,
+                                     {"qint": _reads(high_level)})
+    assert x == (None if root is None else pytest.approx(root, abs=1e-12))
+
+
+@pytest.mark.parametrize("low, high, root", [
+    ((0.70, 0.90), (0.30, 0.10), 0.010),        # the first read lies across mid-rail
+    ((0.99, 0.999), (0.03, 0.001), 0.0102),     # no read off the rails: the first across
+    ((0.52, 0.90), (0.46, 0.10), 0.00667),      # the first read across mid-rail and off the rails
+    ((0.48, 0.70), (0.45, 0.20), 0.008),        # the first read short of mid-rail, the second across
+    ((0.46, 0.49), (0.45, 0.40), -0.08),        # no read across: the first, outside the window
+])
+def test_read_that_places_the_trial(low, high, root):
+    x = searching.interpolate_levels(0.0, {"qint": _reads(*low)}, 0.02, {"qint": _reads(*high)})
+    assert x == pytest.approx(root, abs=1e-5)
+
+
+def test_read_off_the_rails_is_taken_before_an_earlier_one_on_a_rail():
+    # The first read has the passing end on its rail, the second is clear of both
+    x = searching.interpolate_levels(0.0, {"qint": _reads(0.96, 0.70)}, 0.02,
+                                     {"qint": _reads(0.04, 0.30)})
+    assert x == pytest.approx(0.010)
 
 
 @pytest.mark.parametrize("low_levels, high_levels", [
-    (None, {"qint": (0.4, MID)}),
-    ({}, {"qint": (0.4, MID)}),
-    ({"qint": (0.7, MID)}, None),
-    ({"qint_b": (0.7, MID)}, {"qint": (0.4, MID)}),
+    (None, {"qint": _reads(0.4)}),
+    ({}, {"qint": _reads(0.4)}),
+    ({"qint": _reads(0.7)}, None),
+    ({"qint_b": _reads(0.7)}, {"qint": _reads(0.4)}),
 ])
 def test_no_level_interpolation_without_a_node_at_both_ends(low_levels, high_levels):
     assert searching.interpolate_levels(0.0, low_levels, 0.02, high_levels) is None
@@ -68,16 +90,16 @@ def test_no_level_interpolation_without_a_node_at_both_ends(low_levels, high_lev
 # Searches of a closed-form cell whose fails are all wrong values
 # ============================================================================
 
-def _wrong_value_cell(root, scale=0.004, reach=None):
+def _wrong_value_cell(root, scale=0.004, quiet_past=None):
     """Trial of a latch that stores the wrong value below root; its storage node stands
     1 / (1 + exp((x - root) / scale)) of the swing from the right rail, and has no level
-    where x lies more than reach past root (the node never crossed mid-rail)."""
+    where x lies more than quiet_past above root (the node never crossed mid-rail)."""
     def trial(x):
         passed = x >= root
         pushes = {"Q": (0.1, 0.54)} if passed else None
-        if reach is not None and x > root + reach:
+        if quiet_past is not None and x > root + quiet_past:
             return passed, pushes, {}
-        return passed, pushes, {"qint": (_logistic(x - root, scale), MID)}
+        return passed, pushes, {"qint": _reads(_logistic(x - root, scale))}
     return trial
 
 
@@ -98,7 +120,7 @@ def test_wrong_value_search_ends_within_the_resolution_in_fewer_trials(root, sca
 def test_wrong_value_search_without_levels_is_halved_as_before():
     root = 0.1234
     plain, _ = searching.search(lambda x: x >= root, root - 0.030, root + 0.020)
-    value, runs = searching.search(_wrong_value_cell(root, reach=-1.0), root - 0.030,
+    value, runs = searching.search(_wrong_value_cell(root, quiet_past=-1.0), root - 0.030,
                                    root + 0.020)
     assert value == plain
     assert runs[2][0] == pytest.approx(root - 0.005)
@@ -106,7 +128,7 @@ def test_wrong_value_search_without_levels_is_halved_as_before():
 
 def test_upper_end_without_a_level_is_halved_until_one_has():
     root = 0.1234
-    value, runs = searching.search(_wrong_value_cell(root, reach=0.008), root - 0.030,
+    value, runs = searching.search(_wrong_value_cell(root, quiet_past=0.008), root - 0.030,
                                    root + 0.020)
     assert runs[2][0] == pytest.approx(root - 0.005)
     assert root <= value < root + searching.RESOLUTION_NS
@@ -116,10 +138,53 @@ def test_limit_fail_keeps_the_push_out():
     # A late lower end is placed by its push-out even where levels are given too
     def trial(x):
         push = 0.04 * math.exp(-(x - 0.01) / 0.03)
-        return push <= 0.04, {"Q": (push, 0.04)}, {"qint": (0.9 if x < 0.01 else 0.1, MID)}
+        return push <= 0.04, {"Q": (push, 0.04)}, {"qint": _reads(0.9 if x < 0.01 else 0.1)}
     value, runs = searching.search(trial, 0.0, 0.03)
     assert runs[2][0] == pytest.approx(0.01)
     assert 0.01 <= value < 0.01 + searching.RESOLUTION_NS
+
+
+def _offset_cell(root, offset, slope=20.0):
+    """A wrong value below root, with a level that is linear in x and passes mid-rail
+    offset / slope past root, as where the boundary lies off mid-rail."""
+    def trial(x):
+        passed = x >= root
+        level = MID + offset - slope * (x - root)
+        return passed, ({"Q": (0.1, 0.54)} if passed else None), {"qint": _reads(level)}
+    return trial
+
+
+def test_level_point_just_past_the_passing_end_is_moved_inside_it():
+    # Mid-rail lies 0.5 ps past the root and 0.3 ps past the passing end, within reach: the
+    # trial 0.375 ps inside that end fails and closes the window
+    root = 0.1000
+    high = root + 0.0002
+    value, runs = searching.search(_offset_cell(root, 0.010), root - 0.010, high)
+    assert runs[2] == (pytest.approx(high - searching.INSIDE * searching.RESOLUTION_NS), False)
+    assert len(runs) == 3 and value == high
+
+
+def test_level_point_beyond_reach_is_halved():
+    # Mid-rail lies 2.3 ps past the passing end, more than two resolutions
+    root = 0.1000
+    value, runs = searching.search(_offset_cell(root, 0.050), root - 0.010, root + 0.0002)
+    assert runs[2][0] == pytest.approx(root - 0.0049)
+    assert root <= value < root + searching.RESOLUTION_NS
+
+
+def _exponential_push(root, tau=0.030, limit=0.040):
+    def trial(x):
+        push = limit * math.exp(-(x - root) / tau)
+        return push <= limit, {"Q": (push, limit)}, None
+    return trial
+
+
+def test_push_out_point_near_an_end_is_not_moved():
+    # The push-out's root 0.1 ps below the passing end is run where it lies
+    root = 0.2871
+    value, runs = searching.search(_exponential_push(root), root - 0.010, root + 0.0001)
+    assert runs[2][0] == pytest.approx(root)
+    assert root - 1e-12 <= value < root + searching.RESOLUTION_NS
 
 
 @pytest.mark.parametrize("below, above, first, nudge", [
@@ -149,42 +214,56 @@ def test_level_placement_moves_away_from_the_end_that_moved_last(below, above, f
 # ============================================================================
 
 STORAGE = {"qint": 1, "qint_b": 0}
-STOP_NS = 1.6
+STOP_NS = 2.0
+LAST_NS = searching.SAMPLES_NS[-1]
 
 
-@pytest.mark.parametrize("measured, level", [
-    ({"c_qint": 0.2e-9, "s_qint": 0.81, "c_qint_b": 0.3e-9, "s_qint_b": 0.27},
-     {"qint": (0.25, MID), "qint_b": (0.25, MID)}),
-    ({"c_qint": 0.2e-9, "s_qint": 0.27, "c_qint_b": 0.3e-9, "s_qint_b": 0.81},
-     {"qint": (0.75, MID), "qint_b": (0.75, MID)}),
+def _samples(node, *values):
+    return {f"s{number}_{node}": value for number, value in enumerate(values)}
+
+
+@pytest.mark.parametrize("qint, qint_b, levels", [
+    ((0.81, 1.08, 1.08), (0.27, 0.0, 0.0), {"qint": (0.25, 0.0, 0.0), "qint_b": (0.25, 0.0, 0.0)}),
+    ((0.27, 0.0, 0.0), (0.81, 1.08, 1.08), {"qint": (0.75, 1.0, 1.0), "qint_b": (0.75, 1.0, 1.0)}),
 ])
-def test_level_is_the_distance_from_the_right_rail(measured, level):
-    levels = searching.storage_levels(STORAGE, measured, set(), STOP_NS, VDD)
-    assert levels == {node: (pytest.approx(value[0]), value[1]) for node, value in level.items()}
+def test_level_is_the_distance_from_the_right_rail(qint, qint_b, levels):
+    measured = {"c_qint": 0.2e-9, "c_qint_b": 0.3e-9, **_samples("qint", *qint),
+                **_samples("qint_b", *qint_b)}
+    found = searching.storage_levels(STORAGE, measured, set(), STOP_NS, VDD)
+    assert found == {node: (pytest.approx(value), MID) for node, value in levels.items()}
 
 
 def test_node_that_did_not_cross_has_no_level():
-    measured = {"c_qint": 0.2e-9, "s_qint": 0.81}
+    measured = {"c_qint": 0.2e-9, **_samples("qint", 0.81, 1.0, 1.08)}
     assert searching.sample_commands(STORAGE, measured, {"c_qint_b"}, STOP_NS) == [
-        "meas tran s_qint find v(xdut.qint) at=0.4n"]
+        f"meas tran s{number}_qint find v(xdut.qint) at={0.2 + delay:g}n"
+        for number, delay in enumerate(searching.SAMPLES_NS)]
     levels = searching.storage_levels(STORAGE, measured, {"c_qint_b"}, STOP_NS, VDD)
     assert set(levels) == {"qint"}
 
 
-@pytest.mark.parametrize("crossing_ns, read", [(1.3999, True), (1.4001, False)])
-def test_crossing_just_before_and_just_past_the_last_time_it_can_be_read(crossing_ns, read):
+@pytest.mark.parametrize("early_ns, reads", [(0.0001, 3), (-0.0001, 2)])
+def test_crossing_just_before_and_just_past_the_time_of_the_last_read(early_ns, reads):
     storage = {"qint": 1}
-    measured = {"c_qint": crossing_ns * 1e-9}
+    measured = {"c_qint": (STOP_NS - LAST_NS - early_ns) * 1e-9}
     lines = searching.sample_commands(storage, measured, set(), STOP_NS)
-    assert bool(lines) is read
-    if read:
-        measured["s_qint"] = 0.5
-    assert bool(searching.storage_levels(storage, measured, set(), STOP_NS, VDD)) is read
+    assert [line.split()[2] for line in lines] == [f"s{number}_qint" for number in range(reads)]
+    measured.update(_samples("qint", *[0.5] * reads))
+    (found, _), = searching.storage_levels(storage, measured, set(), STOP_NS, VDD).values()
+    assert len(found) == reads
+
+
+def test_crossing_too_late_for_any_read_has_no_level():
+    storage = {"qint": 1}
+    measured = {"c_qint": (STOP_NS - searching.SAMPLES_NS[0] + 0.0001) * 1e-9}
+    assert searching.sample_commands(storage, measured, set(), STOP_NS) == []
+    assert searching.storage_levels(storage, measured, set(), STOP_NS, VDD) == {}
 
 
 @pytest.mark.parametrize("measured, name", [
-    ({"c_qint": 0.2e-9, "c_qint_b": 0.3e-9, "s_qint_b": 0.2}, "s_qint"),
-    ({"c_qint_b": 0.3e-9, "s_qint_b": 0.2}, "c_qint"),
+    ({"c_qint": 0.2e-9, "c_qint_b": 0.3e-9, **_samples("qint", 0.5, 0.5),
+      **_samples("qint_b", 0.2, 0.1, 0.0)}, "s2_qint"),
+    ({"c_qint_b": 0.3e-9, **_samples("qint_b", 0.2, 0.1, 0.0)}, "c_qint"),
 ])
 def test_missing_level_fails_the_trial(measured, name):
     with pytest.raises(ConstraintError, match=f"no value of {name}"):
@@ -197,10 +276,10 @@ def test_missing_crossing_fails_before_the_sample_is_asked_for():
 
 
 def test_garbled_sample_fails_the_trial():
-    values, missing, error = searching.read_measures(["s_qint = 0.5.12"], [])
-    assert error is None and "s_qint" not in values
+    values, missing, error = searching.read_measures(["s0_qint = 0.5.12"], [])
+    assert error is None and "s0_qint" not in values
     values.update({"c_qint": 0.2e-9})
-    with pytest.raises(ConstraintError, match="s_qint"):
+    with pytest.raises(ConstraintError, match="s0_qint"):
         searching.storage_levels({"qint": 1}, values, missing, STOP_NS, VDD)
 
 
@@ -212,7 +291,7 @@ def test_no_crossing_of_a_storage_node_is_missing_not_an_error():
 
 
 def test_sample_that_ngspice_refused_is_an_error():
-    line = "Error: measure  s_qint  when(WHEN) : out of interval"
+    line = "Error: measure  s0_qint  when(WHEN) : out of interval"
     _, missing, error = searching.read_measures([line], [])
     assert error == line.strip() and missing == set()
 
@@ -270,37 +349,54 @@ class Pipe:
         return self.trial if any(line.startswith("tran ") for line in lines) else self.samples
 
 
-def _job(latch, pipe_lines):
-    (side,) = latch.sides("D", "hold_falling", "fall")
-    corner = SimpleNamespace(vdd=VDD, temp=125.0)
-    job = {"scenario": side, "conventions": SimpleNamespace(output_threshold={"rise": 0.5,
-                                                                              "fall": 0.5}),
-           "corner": corner, "cell_states": latch.states, "transients": 0, "pulse_rejects": [],
-           "drive": searching.Drive(latch.states.inputs, VDD, 125.0),
-           "windows": {(0.0186, 0.0186): (-0.07, -0.05, True)},
-           "index_1": [0.0186, 0.5164], "index_2": [0.0186, 0.5164]}
-    return job, delay.initial_nodes(latch.states)
+def _trial(latch, monkeypatch, timing_type, answers, samples, refs=None):
+    """The trial function of one point of the latch's table, on canned answers."""
+    (side,) = latch.sides("D", timing_type, "fall")
+    job = {"scenario": side, "corner": SimpleNamespace(vdd=VDD, temp=125.0),
+           "conventions": SimpleNamespace(output_threshold={"rise": 0.5, "fall": 0.5}),
+           "cell_states": latch.states, "transients": 0, "pulse_rejects": [],
+           "drive": searching.Drive(latch.states.inputs, VDD, 125.0)}
+    found = {}
+    monkeypatch.setattr(searching, "resolve", lambda trial, *rest: found.setdefault("trial", trial))
+    searching._search_point(Pipe(answers, samples), job, (0.0186, 0.0186), [0.031, 0.031],
+                            refs or {}, delay.initial_nodes(latch.states), {})
+    return found["trial"]
+
+
+HOLD_ANSWERS = ["m_q = 1.07", "f_q = 1.08", "c_qint = 2e-10", "c_qint_b = 3e-10"]
+
+
+READS = ["s0_qint = 0.6", "s1_qint = 0.7", "s2_qint = 1.0",
+         "s0_qint_b = 0.4", "s1_qint_b = 0.3", "s2_qint_b = 0.0"]
 
 
 @pytest.mark.parametrize("samples, name", [
-    (["s_qint = 0.6"], "s_qint_b"),             # one read missing
-    (["s_qint = 0.6", "s_qint_b = 0.4.1"], "s_qint_b"),      # one garbled
+    (READS[:-1], "s2_qint_b"),                              # one read missing
+    (READS[:-1] + ["s2_qint_b = 0.0.1"], "s2_qint_b"),      # one garbled
 ])
-def test_trial_whose_level_is_missing_or_garbled_fails(latch, samples, name):
-    trial = ["m_q = 1.07", "f_q = 1.08", "c_qint = 2e-10", "c_qint_b = 3e-10"]
-    job, nodes = _job(latch, trial)
+def test_trial_whose_level_is_missing_or_garbled_fails(latch, monkeypatch, samples, name):
+    trial = _trial(latch, monkeypatch, "hold_falling", HOLD_ANSWERS, samples)
     with pytest.raises(ConstraintError, match=f"no value of {name}"):
-        searching._search_point(Pipe(trial, samples), job, (0.0186, 0.0186), [0.031, 0.031],
-                                {}, nodes, {})
+        trial(-0.06)
 
 
-def test_trial_with_both_levels_is_judged_as_before(latch):
-    trial = ["m_q = 1.07", "f_q = 1.08", "c_qint = 2e-10", "c_qint_b = 3e-10"]
-    job, nodes = _job(latch, trial)
-    verdict, verdicts = searching._search_point(Pipe(trial, ["s_qint = 0.6", "s_qint_b = 0.4"]),
-                                                job, (0.0186, 0.0186), [0.031, 0.031], {},
-                                                nodes, {})
-    assert verdict == searching.LOWER_PASSES and verdicts == [True, True]
+@pytest.mark.parametrize("extreme, final, passed", [(1.07, 1.08, True), (0.0, 0.0, False)])
+def test_pass_and_wrong_value_carry_their_levels(latch, monkeypatch, extreme, final, passed):
+    answers = [f"m_q = {extreme}", f"f_q = {final}", "c_qint = 2e-10", "c_qint_b = 3e-10"]
+    trial = _trial(latch, monkeypatch, "hold_falling", answers, READS)
+    verdict, pushes, levels = trial(-0.06)
+    assert verdict is passed and (pushes is None) is not passed
+    assert levels == {"qint": (pytest.approx([1 - 0.6 / VDD, 1 - 0.7 / VDD, 1 - 1.0 / VDD]), MID),
+                      "qint_b": (pytest.approx([0.4 / VDD, 0.3 / VDD, 0.0]), MID)}
+
+
+def test_output_that_did_not_move_has_no_levels(latch, monkeypatch):
+    # The setup of D falling: Q must fall, and did not cross
+    answers = ["Error: measure  x_q  when(WHEN) : out of interval", "f_q = 1.08",
+               "c_qint = 2e-10", "c_qint_b = 3e-10"]
+    trial = _trial(latch, monkeypatch, "setup_falling", answers, READS, refs={"Q": 0.2})
+    verdict, pushes, levels = trial(0.05)
+    assert verdict is False and pushes is None and levels is None
 
 
 # ============================================================================

@@ -21,6 +21,8 @@ RESOLUTION_NS  = 0.0005
 MAX_STEPS      = 24
 SAME_SIDE      = 2              # steps moving one end before the window is halved
 NUDGE          = 0.25           # share of the resolution a trial lies past the interpolation
+INSIDE         = 0.75           # share of the resolution a level's point lies inside an end
+REACH          = 2.0            # resolutions past an end from which a level's point is moved in
 WIDENINGS      = 3
 HALF_WIDTH_NS  = 0.008          # least half-width of a predicted window
 HALF_SHARE     = 0.10           # and this share of the step from the nearest result
@@ -40,8 +42,9 @@ MAX_STEP_PS   = 10.0            # also on slow ramps: a 1% step gave 3 ps of del
 LOAD_PF       = 0.001           # every output, as in the smallest delay-table load
 
 # Storage level: where a storage node stands after it first crosses mid-rail
-SAMPLE_NS     = 0.2             # read this long after the crossing
+SAMPLES_NS    = (0.3, 0.6, 1.2) # reads this long after the crossing
 MID_SHARE     = 0.5             # the limit, as a share of VDD from the right rail
+OFF_RAIL      = 0.05            # a level nearer a rail than this share has settled
 
 # Clock gate: the clock pulse of a trial and the criterion on its output pulse
 HIGH_EXTRA_NS = 0.5             # high time of the clock: its full ramp plus this
@@ -49,6 +52,7 @@ GATE_PEAK     = 0.90            # an enabled pulse rises above this share of VDD
 GATE_WIDTH    = 0.90            # and stays there this share of the reference pulse's time
 GATE_QUIET    = 0.10            # a disabled cycle keeps the output below this share
 PULSE_REASON  = "pulse: "       # a verdict of the pulse criterion alone
+WRONG_VALUE   = "stored the wrong value"
 
 _VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(?:\s|$)")
 _ECHO = re.compile(r"^ngspice \d+ -> ")
@@ -172,7 +176,7 @@ def trial_commands(scenario, x, ramps, refs, conventions, drive, initial, output
     """Source, tran and meas lines of one trial; also its stop and launch times (ns).
 
     storage names the storage nodes whose first crossing of mid-rail is measured, so that
-    sample_commands can read their level a fixed time later.
+    sample_commands can read their level at fixed times later.
     """
     times = layout(scenario, x, ramps)
     vdd = drive.vdd
@@ -221,10 +225,11 @@ def _probe(node):
 
 
 def sample_commands(storage, measured, missing, stop):
-    """meas lines reading each storage node SAMPLE_NS after its first crossing of mid-rail.
+    """meas lines reading each storage node at SAMPLES_NS after its first crossing of
+    mid-rail, as far as they lie before the stop (ns).
 
-    A node that did not cross, or crossed too late to be read before the stop (ns), is not
-    read. A crossing neither printed nor reported missing raises ConstraintError.
+    A node that did not cross is not read. A crossing neither printed nor reported missing
+    raises ConstraintError.
     """
     lines = []
     for node in storage:
@@ -233,20 +238,22 @@ def sample_commands(storage, measured, missing, stop):
             continue
         if name not in measured:
             raise ConstraintError(f"no value of {name} was printed")
-        at = measured[name] * 1e9 + SAMPLE_NS
-        if at < stop:
-            lines.append(f"meas tran s_{_safe(node)} find v({_probe(node)}) at={at:.6g}n")
+        for number, delay_ns in enumerate(SAMPLES_NS):
+            at = measured[name] * 1e9 + delay_ns
+            if at < stop:
+                lines.append(f"meas tran s{number}_{_safe(node)} find v({_probe(node)}) "
+                             f"at={at:.6g}n")
     return lines
 
 
 def storage_levels(storage, measured, missing, stop, vdd):
-    """Level of each storage node read by sample_commands: (distance from the right rail,
-    limit), both as a share of VDD, the limit at mid-rail.
+    """Levels of each storage node read by sample_commands: (distances from the right rail
+    at each read, limit), all as a share of VDD, the limit at mid-rail.
 
     Near the boundary between storing the right value and the wrong one the level moves
-    smoothly through mid-rail, because the loop has not yet resolved SAMPLE_NS after the
-    disturbance. A node that was not read has no level; a read that was not printed raises
-    ConstraintError.
+    smoothly through mid-rail, because the loop has not yet resolved a short time after
+    the disturbance. A node that was not read has no levels; a read that was not printed
+    raises ConstraintError.
     """
     levels = {}
     for node, right in storage.items():
@@ -255,12 +262,17 @@ def storage_levels(storage, measured, missing, stop, vdd):
             continue
         if f"c_{safe}" not in measured:
             raise ConstraintError(f"no value of c_{safe} was printed")
-        if measured[f"c_{safe}"] * 1e9 + SAMPLE_NS >= stop:
-            continue
-        if f"s_{safe}" not in measured:
-            raise ConstraintError(f"no value of s_{safe} was printed")
-        level = measured[f"s_{safe}"] / vdd
-        levels[node] = (1 - level if right else level, MID_SHARE)
+        found = []
+        for number, delay_ns in enumerate(SAMPLES_NS):
+            if measured[f"c_{safe}"] * 1e9 + delay_ns >= stop:
+                break
+            name = f"s{number}_{safe}"
+            if name not in measured:
+                raise ConstraintError(f"no value of {name} was printed")
+            level = measured[name] / vdd
+            found.append(1 - level if right else level)
+        if found:
+            levels[node] = (tuple(found), MID_SHARE)
     return levels
 
 
@@ -366,7 +378,7 @@ def judge(scenario, measured, missing, times, refs, vdd, conventions):
             if (extreme > threshold) != bool(level) and failed is None:
                 failed = f"{pin} was disturbed"
         if (measured[f"f_{safe}"] > threshold) != bool(level):
-            return False, f"{pin} stored the wrong value", None
+            return False, f"{pin} {WRONG_VALUE}", None
     if scenario.cycle:
         verdict, reason = judge_pulse(scenario.cycle, measured, missing, refs, vdd)
         if not verdict:
@@ -444,23 +456,40 @@ def interpolate(low, low_pushes, high, high_pushes):
 
 
 def interpolate_levels(low, low_levels, high, high_levels):
-    """x at which a storage node's level reaches mid-rail, on the line between a bare fail
-    at low and a pass at high, or None.
+    """x at which a storage node's level reaches mid-rail, on the line between a trial
+    that stored the wrong value at low and a pass at high, or None.
 
-    Only a node on the wrong side of mid-rail at low and on the right side at high is
-    used. The level is taken as it is, not in its logarithm, because it passes through
-    mid-rail about linearly with x. The binding node is the one with the largest x.
+    The level is taken as it is, not in its logarithm, because it passes through mid-rail
+    about linearly with x. A node gives an x inside the window from the first read at
+    which it stands on the wrong side of mid-rail at low and on the right side at high,
+    off both rails at both ends where a read does. A later read has a longer linear part
+    near the boundary and a shorter one away from it. The largest of those x is taken.
+    Where no node lies across mid-rail at any read, because the level at the boundary lies
+    a little off it, the x nearest the window from the first read is taken, where that
+    read stands farther from the right rail at low than at high; it lies outside the
+    window.
     """
     if not low_levels or not high_levels:
         return None
-    roots = []
+    across, beside = [], []
     for node, (far_high, limit) in high_levels.items():
         if node not in low_levels:
             continue
-        far_low = low_levels[node][0]
-        if far_low > limit >= far_high:
-            roots.append(low + (far_low - limit) * (high - low) / (far_low - far_high))
-    return max(roots) if roots else None
+        pairs = list(zip(low_levels[node][0], far_high))
+        straddling = [pair for pair in pairs if pair[0] > limit >= pair[1]]
+        clear = [pair for pair in straddling
+                 if OFF_RAIL < min(pair) and max(pair) < 1 - OFF_RAIL]
+        if straddling:
+            far_low, far = (clear or straddling)[0]
+            across.append(low + (far_low - limit) * (high - low) / (far_low - far))
+        elif pairs and pairs[0][0] > pairs[0][1]:
+            far_low, far = pairs[0]
+            beside.append(low + (far_low - limit) * (high - low) / (far_low - far))
+    if across:
+        return max(across)
+    if beside:
+        return min(beside, key=lambda x: max(low - x, x - high))
+    return None
 
 
 def search(trial, low, high, floor=None, resolution=RESOLUTION_NS, steps=MAX_STEPS,
@@ -476,11 +505,12 @@ def search(trial, low, high, floor=None, resolution=RESOLUTION_NS, steps=MAX_STE
     Between a passing end and one that failed a limit alone (a late or a disturbed
     output), the next trial is placed where the measure interpolates to its limit, a
     quarter of the resolution past it away from the end that moved last, so that the
-    window closes from both sides. Where the failing end has no measures (a wrong value,
-    an output that did not move, a failed pulse), the next trial is placed in the same
-    way where a storage node's level interpolates to mid-rail. The window is halved where
-    neither gives a point, where the interpolation lands outside, and after two steps that
-    moved the same end.
+    window closes from both sides. Where the failing end stored the wrong value, the next
+    trial is placed in the same way where a storage node's level interpolates to mid-rail,
+    and a point less than REACH resolutions outside the window, or closer than INSIDE to
+    an end, is moved to INSIDE of the resolution inside that end. The window is halved
+    where neither gives a point (an output that did not move, a failed pulse), where the
+    interpolation lands outside, and after two steps that moved the same end.
     Returns (value, runs).
     """
     runs = []
@@ -529,10 +559,17 @@ def search(trial, low, high, floor=None, resolution=RESOLUTION_NS, steps=MAX_STE
         if same < SAME_SIDE:
             if low_pushes is None:
                 x = interpolate_levels(low, low_levels, high, high_levels)
+                reach = REACH * resolution
             else:
                 x = interpolate(low, low_pushes, high, high_pushes)
+                reach = 0.0
             if x is not None and last is not None:
                 x += NUDGE * resolution if last == "low" else -NUDGE * resolution
+
+            # The level at the boundary lies up to a few hundredths of VDD off mid-rail, so
+            # a point just past an end is moved inside it, where one trial can close the window
+            if x is not None and reach and low - reach < x < high + reach:
+                x = min(max(x, low + INSIDE * resolution), high - INSIDE * resolution)
             if x is not None and not low < x < high:
                 x = None
         if x is None:
@@ -730,7 +767,7 @@ def search_key(deck, job):
             "settings": [PUSHOUT, RESOLUTION_NS, MAX_STEPS, SAME_SIDE, NUDGE, PULSE_FLOOR_NS,
                          WIDENINGS, HALF_WIDTH_NS,
                          HALF_SHARE, EDGE_SHARE, PAD_NS, SETTLE_NS, STAY_NS, REF_WINDOW_NS, MAX_STEP_PS,
-                         LOAD_PF, SAMPLE_NS, MID_SHARE]}
+                         LOAD_PF, SAMPLES_NS, MID_SHARE, OFF_RAIL, INSIDE, REACH]}
     if scenario.cycle:
         spec["settings"] += [HIGH_EXTRA_NS, GATE_PEAK, GATE_WIDTH, GATE_QUIET]
     return deck + "* job " + json.dumps(spec, sort_keys=True) + "\n"
@@ -834,6 +871,8 @@ def _search_point(pipe, job, point, ramps, ref, nodes, known):
         verdict, reason, pushes = judge(scenario, values, missing, times, ref, corner.vdd,
                                         conventions)
         levels = storage_levels(storage, values, missing, times["stop"], corner.vdd)
+        if not verdict and not reason.endswith(WRONG_VALUE):
+            levels = None
         if reason.startswith(PULSE_REASON):
             job["pulse_rejects"].append(x)
         return verdict, pushes, levels
