@@ -1001,14 +1001,76 @@ the binding output's measure interpolates to its limit, on a line in the
 logarithm of the measure, because near the limit it falls about exponentially
 with the time between the edges, and a quarter of the 0.5 ps resolution past
 that point away from the end that moved last, so that the interval closes from
-both sides. The interval is halved instead where an end failed without measures
-(a wrong stored value, an output that did not move, the clock gate's pulse),
-where the interpolation lands outside the interval, and after two steps that
-moved the same end. A search ends when the interval is 0.5 ps wide, with at
-most 24 steps. One ngspice process per side state and
-table loads the models once and runs its references and trials in pipe mode.
-Trials from the same held state change only the input sources, because a reset
-costs about a third of a short transient.
+both sides. A search ends when the interval is 0.5 ps wide, with at most 24
+steps. One ngspice process per side state and table loads the models once and
+runs its references and trials in pipe mode. Trials from the same held state
+change only the input sources, because a reset costs about a third of a short
+transient.
+
+A trial that stores the wrong value has no output measure, so each storage node
+of the cell gives one of its own. The time at which the node first crosses
+mid-rail after the first ramp starts is measured in the trial, and the node is
+read 0.3, 0.6 and 1.2 ns later in the same transient, as far as the run lasts.
+Its level is the distance from the rail at which the right order leaves it, as
+a share of VDD. Near the boundary the storage loop has not resolved at the first
+read, and the level passes through mid-rail about linearly with the time between
+the edges. The trials below show this for the hold of D falling on
+sg13g2_dlhq_1 at 18.6 ps slews of both pins (slow_1p08V_125C), with x the time
+from the fall of GATE to the fall of D, where qint must stay high. A trial that
+passes reads no level where the node never crossed mid-rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - x (ps)
+     - verdict
+     - level of qint at 0.3, 0.6 and 1.2 ns
+   * - −65.0
+     - wrong value
+     - 0.922, 0.999, 1.000
+   * - −62.0
+     - wrong value
+     - 0.658, 0.999, 1.000
+   * - −61.0
+     - wrong value
+     - 0.558, 0.994, 1.000
+   * - −60.5
+     - wrong value
+     - 0.516, 0.840, 1.000
+   * - −60.3
+     - wrong value
+     - 0.500, 0.524, 0.999
+   * - −60.2
+     - pass
+     - 0.492, 0.416, 0.001
+   * - −60.0
+     - pass
+     - 0.476, 0.169, 0.001
+   * - −59.0
+     - pass
+     - 0.392, 0.018, 0.000
+   * - −55.0
+     - pass
+     - 0.117, 0.003, 0.000
+   * - −40.0
+     - pass
+     - no crossing
+
+Between a pass and a trial that stored the wrong value, the next trial is
+placed where a node's level interpolates to mid-rail, at the first read where
+the node lies on the wrong side at the failing end and on the right side at the
+passing end, and more than 5% of VDD from either rail at both ends where a read
+is. The node that gives the largest time governs. The level at the boundary lies
+up to a few hundredths of VDD off mid-rail, so where no read lies across
+mid-rail the first read is extrapolated, and a point less than 1 ps outside the
+interval, or closer than 0.375 ps to an end, is placed 0.375 ps inside that end,
+where one trial can close the interval. The interval is halved where no measure
+gives a point (an output that did not move, the clock gate's pulse), where the
+interpolation lands outside the interval, and after two steps that moved the
+same end. The levels only place trials, and a trial that stored the wrong value
+fails as before. A setup keeps the push-out, because its storage node has
+settled on the right rail where the push-out reaches 10% (0.007 of VDD at
+74.0 ps, 1.21 ps late, in the setup of D falling at the same slews).
 
 The constraint interpolation gate is applied at the centre of every cell of
 every table, off the grid in both axes and in the last interval too. At the
@@ -1110,6 +1172,44 @@ them at halving. The budgets of section 4 are met for sg13g2_dfrbp_1 (2181 of
 constraints of sg13g2_sdfbbp_1 (24152 of 20000) and the timing of the six cells
 (51855 of 40000); the three stand in ``signoff/pending`` with their counts. No
 check was left out.
+
+The storage levels were added after that run. The two sample cells were
+characterised with and without them by ``cutoff-leakage-audit --build BUILD
+--cells CELL --corners slow_1p08V_125C --jobs 2 constraints`` from an empty
+build on 2026-12-21, and the results are given below. The points run are the
+same in both runs, and the indices are equal. The search transients are those
+of the tables whose searches end at a wrong stored value (both holds of the
+latch, the removal of the flip-flop); every other table took the same count
+within one transient. Without levels, 473 trials of the latch's searches stored
+the wrong value, 66 left Q unmoved and 417 were late or disturbed, and 107 of its
+241 searches ended at a wrong stored value. The CPU figures come from a machine
+shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - points run (searched, single)
+     - transients without, with levels
+     - search transients of those tables
+     - ngspice CPU without, with
+     - largest change at a shared grid point
+   * - sg13g2_dlhq_1
+     - 581 (241, 340)
+     - 2647; 2369
+     - 1271; 993
+     - 196.0 s; 187.2 s
+     - 0.40 ps (hold of D falling at 889.7 and 1263.0 ps)
+   * - sg13g2_dfrbp_1
+     - 452 (220, 232)
+     - 2181; 2155
+     - 180; 155
+     - 334.7 s; 339.3 s
+     - 0.24 ps (removal of RESET_B at 18.6 and 1263.0 ps)
+
+With the delay and input power counts of section 4 (340 and 56 transients), the
+timing of sg13g2_dlhq_1 takes 2765 transients, which is still above its budget
+of 2500.
 
 The republished tables were held against the committed ones by
 ``cutoff-leakage-audit --corners slow_1p08V_125C compare OLD
