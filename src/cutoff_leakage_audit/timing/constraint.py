@@ -10,7 +10,7 @@ from . import delay, grid
 from .gating import check_and_refine, settle
 from .planning import (EDGE_TABLE, ConstraintError, apply_ranking, plan_cell,
                        ranking_requests)
-from .searching import fill, point_text, run_searches
+from .searching import MAX_STEP_PS, fill, point_text, run_searches
 
 # ============================================================================
 # Stage
@@ -218,10 +218,13 @@ def write_reports(context, results, left_out, command):
         worst_rows.append([result["cell"], result["corner"], "n/a" if worst is None else
                            f"{_ps(worst['error'])} of {_ps(worst['limit'])}"])
         cost.append([result["cell"], result["corner"], len(result["checks"]), result["searches"],
-                     result["single"], result["transients"], f"{result['cpu_s']:.1f} s"])
+                     result["single"], result["transients"], f"{MAX_STEP_PS:g} ps",
+                     f"{result['cpu_s']:.1f} s",
+                     delay.per_transient(result["cpu_s"], result["transients"])])
     if results:
         table = delay.markdown_table(["cell", "corner", "checks", "searches", "single trials",
-                                      "transients", "ngspice CPU"], cost)
+                                      "transients", "maximum step", "ngspice CPU",
+                                      "CPU per transient"], cost)
         lines += ["", "The cost of each cell is given below (cached sessions count zero).", ""] + table
         summary += ["The cost of each characterised cell is given below (searches and transients "
                     "simulated in this run and their ngspice CPU; cached sessions count zero).",
