@@ -809,12 +809,19 @@ after the edge is found by switch-level propagation and must itself be a static
 state. The held state is set at time zero by ``.ic`` on the storage nodes and the
 outputs. The delay table holds, at every point, the slowest side state that the
 arc's ``when`` allows, and the slew table the largest slew of those side states.
-At the centre of every cell of every table, off the grid in both axes and in the
-last intervals too, every side state is run directly; the table must lie within
-5% or 2 ps of the slowest delay there, and within 5% or 2 ps of the side states'
-range of slews. Where it does not, the index gains the centre's coordinate on
-the axis whose own midpoint misses, for at most two rounds. A side state without
-a run at a centre fails its arc by name. The maximum time step grows with the
+At the centre of every cell of every table (off the grid in both axes, the last
+intervals too) and at the midpoint of every grid edge (off the grid in one axis,
+on a grid line of the other), every side state is run directly; the table must
+lie within 5% or 2 ps of the slowest delay there, and within 5% or 2 ps of the
+side states' range of slews. Centres alone are not enough, because a bend along
+one grid line shows its whole error on that line and half of it, or none, at the
+centres on either side. A missed edge midpoint adds its coordinate on the one
+axis in which it lies off the grid. A missed centre adds its coordinate on the
+axis whose edge midpoint on the cell's lower grid line misses, or on both where
+neither does,
+for at most two rounds. The whole population is held against the table again
+after every round. A side state without a run at an unseen point fails its arc
+by name. The maximum time step grows with the
 load from 4.3 ps at 1 fF, because the measure interpolates linearly and a 25 ps
 edge needs steps of about 5 ps, and is capped at 15 ps for the energy that the
 same runs carry (section 13.1). The committed tables were made at a cap of 30 ps.
@@ -1077,23 +1084,28 @@ settled on the right rail where the push-out reaches 10% (0.007 of VDD at
 74.0 ps, 1.21 ps late, in the setup of D falling at the same slews).
 
 The constraint interpolation gate is applied at the centre of every cell of
-every table, off the grid in both axes and in the last interval too. At the
+every table (off the grid in both axes, the last interval too) and at the
+midpoint of every grid edge (off the grid in one axis, on a grid line of the
+other); a pulse width's one index has only its interval midpoints. At the
 centre of the first cell, where the tables bend most, the top side state is
 searched, every other side state is tried at that direct value and searched
 where it fails, and the largest is the direct value, because two side states
-can cross inside the first cell. At the other centres the bound is confirmed on
+can cross inside the first cell. At the other points the bound is confirmed on
 the written table. With v the table's interpolation there, the ends of the
 confirmation are the least and greatest direct values that v meets within their
 bound of 5% or 2 ps, whichever is larger, with no floor (v/1.05 and v/0.95 where
 5% governs for a positive v). Every side state must hold at the upper end, and
 at the lower end the top side state is run, then the others in rank order, until
 one fails. Only one side state has to fail, because the table holds the largest
-and a lower side state may pass below it. Where a centre misses, a probe along
-each axis, judged in the same way, decides which interval is split, and the new
-grid points are searched and settled and the new cells gated in turn, for at
-most six rounds. A confirmed centre whose table value moved by more than 0.1 ps
-after its gate is gated again in the next round, and a centre still ungated
-after the last round fails its table by name. A gate run that fails leaves out
+and a lower side state may pass below it. A missed edge midpoint splits the one
+axis in which it lies off the grid. Where a centre misses, the verdicts at the two
+edge midpoints of its own cell on the lower grid lines, judged in the same way,
+decide which interval is split. The new grid points are searched and settled and the new unseen points
+gated in turn, for at most six rounds. An entry that a split puts on the grid is
+dropped, and a value already on the index is not inserted again. A confirmed
+point whose table value moved by more than 0.1 ps after its gate is gated again
+in the next round, and a point still ungated after the last round fails its
+table by name. A gate run that fails leaves out
 its own table only. A table that still misses leaves its check out of the
 library. The check must then stand in ``signoff/pending`` under the key
 ``cla:left_out:CELL/PIN/TIMING_TYPE/RELATED_PIN`` with its measured error, or
@@ -1230,11 +1242,12 @@ so a trial 1.25 ps short of an earlier search can pass; the bound there is
 other table's interpolation was held against the value there. The 17 points
 below, in 7 tables, lie outside the bound. All but one lie on a grid line of
 the table that misses them, between two cell centres, where the gate does not
-run: a bend along a grid line shows fully there and is halved or lost at the
-centres beside it. The gate passes its own population in both runs, and this
-weakness is held as the listed miss
-``tests/test_gating.py::test_bend_along_a_grid_line_between_centres_is_caught``
-in ``signoff/pending``.
+ran then: a bend along a grid line shows fully there and is halved or lost at
+the centres beside it. The gate of that run passed its own population in both
+runs. Its population has since been widened to every grid-edge midpoint (review
+row X1), and the test
+``tests/test_gating.py::test_bend_along_a_grid_line_between_centres_is_caught``,
+held until then as a listed miss, passes.
 
 .. list-table::
    :header-rows: 1

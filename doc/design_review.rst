@@ -961,3 +961,119 @@ measure it.
      - high
      - CI is budgeted at 30 minutes on two quiet cores, so that a load of 2.1 ends within 60 minutes, with loaded figures beside quiet ones. With all six written corners CI took 3154 s on two quiet cores (clean clone of 511c7cf, 2026-12-21), 1354 s over the budget: the audit alone took 1766 s and the library's sign-off 860 s (127 s with one corner). With three corners it took 2525 s on two cores of a loaded machine (92f7cf9). The budget is not met and stands in ``signoff/pending`` as ``cla:cost:ci_budget``.
      - ``bash .ci/run`` on a clean clone (datasheet sections 4 and 19.8)
+
+17. Gates on grid lines and the converged energy
+================================================
+
+A review of the landed library found two holes in what the project's own gates
+could see (X1 and X2), seven changes that passed every test (X3) and a CI run
+over its budget (X4). The rows 7.Q1 to 7.Q5 are the cases of the shared review
+of the repair plan. Before the publishing run at slow_1p08V_125C, one reviewer
+who had no part in the plan read the requirements and the plan, and ran small
+ngspice decks on the kit to get numbers; Z1 to Z6 are its findings. E1 to E4
+were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - Direct searches at midpoints of grid edges of two committed latch tables at slow_1p08V_125C missed the tables' interpolation by 9 to 19 ps against bounds of 6 to 12 ps, two of them optimistic, while every cell centre had passed. The gate sampled cell centres only, so a bend along one grid line showed only half its error, or none, at the centres on either side.
+     - high
+     - The population of the constraint gate and of the delay and slew gate is every cell centre and every grid-edge midpoint. An edge midpoint is confirmed as a centre is, with every side state, and a missed one splits the one axis in which it lies off the grid, with no probe. A missed centre takes the verdicts of its own cell's edge midpoints as its probes. An entry that a split puts on the grid is dropped, and a value inserted twice in one round is inserted once. The first cell's centre is still the point searched.
+     - ``tests/test_gating.py::test_bend_along_a_grid_line_between_centres_is_caught`` (formerly a listed miss), ``test_edge_midpoint_in_the_last_interval_splits_that_axis``, ``test_edge_midpoint_exactly_at_its_bound_and_just_past``, ``test_two_unequal_edge_misses_both_split_in_either_order``, ``test_two_unequal_edge_misses_after_the_last_round_name_the_worse``, ``test_edge_midpoint_on_a_value_added_in_the_same_round``, ``test_edge_midpoint_never_gated_fails_by_name``, ``test_entry_left_on_a_grid_point_is_dropped``; the same cases for the delay gate in ``tests/test_timing.py`` (``test_delay_bend_along_a_grid_line_between_centres_is_caught`` and five more); the republished library at slow_1p08V_125C (datasheet section 12)
+   * - X2
+     - A separate run at a 2 ps step put the CLK to Q rise_power of sg13g2_dfrbp_1 at typ_1p20V_25C (174 ps, 108 fF) about 5% below the written 13.68 fJ, and the second method of internal power shared the delay runs' step, so it could not see this.
+     - high
+     - See E1 for the cause. The supply charge is a trapezoid sum over the solver's own time points, the maximum step keeps its load scaling with a cap of 15 ps instead of 30 ps, and every output power table is held within 1% of runs at a quarter of its step at every slew of the lightest and the heaviest load of each distinct step (the step convergence gate, an accuracy gate and the second method of internal power beside the long window). A table that misses is left out and listed. At typ_1p20V_25C, which is not characterised again yet, the CLK groups of Q and Q_N of sg13g2_dfrbp_1 lie 5.77% and 3.77% from a converged run and are left out of the committed file with their errors in ``signoff/pending``.
+     - ``tests/test_energy_step.py::test_committed_case_at_the_30_ps_cap_fails_the_gate`` (ngspice), ``test_pair_just_inside_and_just_past_one_percent``, ``test_missing_run_fails``, ``test_garbled_run_fails``, ``test_worst_point_over_slews_in_both_orders``, ``test_table_just_past_one_percent_is_left_out_with_its_error``, ``test_step_convergence_never_stands_on_the_pending_list``; the gate in every characterisation run (datasheet section 13)
+   * - X3
+     - Seven changes passed every test: the sign of the load charge and of the leakage in an input pin's energy (``power.py``), ``if not checks`` negated in ``planning.plan_cell``, ``if not values`` negated in the β verdict (``fit.py``), ``>`` to ``>=`` in the held-state test (``session.py``), the third PWL time of an input with no edge (``searching.pwl``), and ``parents=False`` in ``plots.fit_plot``.
+     - medium
+     - Each has a test that fails on the change applied to a copy of the sources and passes on the project.
+     - ``tests/test_input_power.py::test_input_energy_by_hand_from_recorded_runs`` and ``test_input_energy_by_hand_from_a_real_run`` (items 1 and 2), ``tests/test_planning.py::test_plan_of_the_latch_holds_every_kit_check`` and ``test_cell_without_a_constraint_is_refused`` (3), ``tests/test_fit.py::test_beta_verdict_counts_the_reference_range_at_its_ends`` and ``test_beta_verdict_without_a_fitted_state`` (4), ``tests/test_session.py::test_held_limit_exactly_at_ten_percent`` (5), ``tests/test_searching.py::test_pwl_times_rise_after_time_zero`` and ``test_input_without_ramps_holds_its_level_over_rising_times`` (6), ``tests/test_plots.py::test_fit_plot_makes_its_folders`` (7)
+   * - X4
+     - CI with six written corners took 1719 s on two cores of a partly loaded machine against a budget that a load of 2.1 would push past 60 minutes, and ``paths`` and the sample's build both wrote ``build/netlists/CELL.sp`` through one temporary name.
+     - high
+     - The budget is 28 minutes (1680 s) on two quiet cores. The library's sign-off, the paths and the counter run beside the sample's build, each in its own build folder with its own output and exit status, and CI fails when any fails; the sample's sign-off waits for them, because its faults copy the project and its build. A search that ends at a wrong stored value places its next trial by the level of the storage nodes read 0.3, 0.6 and 1.2 ns after they first cross mid-rail.
+     - ``tools/check``; ``tests/test_search_measure.py``; the CI runs of the datasheet's section 19.8
+   * - 7.Q1
+     - CI misses its budget after the change: edge midpoints add at least 1358 constraint and 504 delay transients to the sample, and 30 minutes at a load of 2.1 is 63 minutes.
+     - high
+     - The budget is 28 minutes on two quiet cores, the stages that read only committed files run beside the build, and the latch searches that end at a wrong stored value get a continuous measure (X4). CI is measured with the new code on a clean clone before it lands.
+     - the CI runs of the datasheet's section 19.8; ``cla:cost:ci_budget`` in ``signoff/pending`` while the figure is not met
+   * - 7.Q2
+     - An energy check at one slew misses a step error that changes sign with slew (+4.0%, −2.2%, +7.4% at 18.6, 96.6 and 174 ps of the committed typ_1p20V_25C table).
+     - high
+     - The quarter-step check runs at every slew, at the lightest and the heaviest load of each distinct step (X2, Z3).
+     - ``tests/test_energy_step.py::test_points_are_every_slew_of_both_end_loads_of_each_step``, ``test_worst_point_over_slews_in_both_orders``, ``test_committed_case_at_the_30_ps_cap_fails_the_gate``
+   * - 7.Q3
+     - A finer step raises the CPU of each transient while the counts stay equal, which a count alone cannot show.
+     - high
+     - Every transient count in the timing, constraint and power reports gives its maximum step and the CPU per transient beside it, and the sample's CPU per transient at the 15 ps cap was measured before any budget was claimed.
+     - ``build/report/timing.md``, ``constraints.md`` and ``power.md``; the datasheet's sections 4 and 13
+   * - 7.Q4
+     - Republishing six corners is more than one issue, and the known misses stay in the committed files meanwhile.
+     - high
+     - slow_1p08V_125C is characterised again and published in this step with ``run --rewrite slow_1p08V_125C --publish``; each of the five other corners has a row in ``signoff/pending`` saying that its tables were gated at cell centres only and its energies never held against a quarter step, and the tables measured to miss at typ_1p20V_25C are left out of its file and listed.
+     - ``signoff/pending`` (``cla:republish:CORNER`` and the ``cla:left_out`` rows of typ_1p20V_25C); ``tests/test_pipeline.py::test_rewrite_characterises_and_writes_its_corners_alone``
+   * - 7.Q5
+     - Side stages still wrote the build folder: ``paths`` and the sample's build wrote ``build/netlists/CELL.sp`` through one fixed temporary name, ``stage()`` exited only its own job, and the command's time-outs were never measured with shared cores.
+     - medium
+     - Each side stage has its own build folder under ``build/side/``, every job's exit status is collected and a missing status is a failure, and a loaded run was measured against the time-outs.
+     - ``tools/check``; the loaded CI run of the datasheet's section 19.8
+   * - Z1
+     - The budget rests on a load factor of 2.1 where the library's sign-off grew by 2.25 times (382 s to 860 s), and the plan costed the edge midpoints of a 4 × 4 constraint table at twice the centres (they are 24 against 9) and left out those of the delay tables (588 transients for the sample's seven delay events) and the quarter-step runs.
+     - high
+     - The added runs are counted as transients with their maximum step (datasheet sections 4 and 19.8), and CI was measured on a clean clone with the new code. The budget stays at the figure the review of the repair plan set.
+     - the CI runs of the datasheet's section 19.8
+   * - Z2
+     - Five corners keep tables gated at cell centres only under a pending row, which reads as an accuracy gate waived; and leaving out only the rise_power of sg13g2_dfrbp_1's CLK to Q at typ_1p20V_25C keeps a half-characterised event in the library.
+     - high
+     - Both edges of that event were measured (5.77% and 3.77% from a converged run), so the whole CLK internal_power groups of Q and Q_N are left out and each table is listed with its error. The five corners stay written: each is signed off by the command, and the rows say plainly which of the project's gates were not run there and that the next issues characterise them again. A gate that ran and missed never stands on the list.
+     - ``signoff/pending``; the command's library sign-off (SIGNOFF PASS at all six corners)
+   * - Z3
+     - At one step the energy's error grows as the load falls: at 20 ps the heaviest load converges within 0.83% at every slew while the 1 fF row misses by 1.20%; the input pins' tables were not named.
+     - medium
+     - The check runs at every slew of the lightest and the heaviest load of each distinct step, on the energy after the load's CV² and leakage are taken off. The input pins run at the finest step of the rule (4.3 ps) with no load charge taken off; against a quarter step they agreed within 0.39% (sg13g2_dfrbp_1, 210 points) and 0.25% (sg13g2_dlhq_1, 56 points) at slow_1p08V_125C, so they are not held in every run, because that would add about 170 s of ngspice CPU to the sample.
+     - ``tests/test_energy_step.py::test_points_are_every_slew_of_both_end_loads_of_each_step``; the datasheet's section 13
+   * - Z4
+     - The latch's continuous measure was undefined, and a rule of the storage node past mid-rail puts a setup about 43 ps early (sg13g2_dlhq_1, 18.6 ps and 2507.4 ps GATE ramps).
+     - medium
+     - The measure only places the next trial and never decides a verdict: a wrong stored value is still a fail and a search still ends at a 0.5 ps interval. The levels are read 0.3, 0.6 and 1.2 ns after each storage node first crosses mid-rail, and a point closer than 0.375 ps to an end is moved inside it. The saving is claimed only as measured (2647 to 2369 transients for sg13g2_dlhq_1, 2181 to 2155 for sg13g2_dfrbp_1, every shared grid point within 0.5 ps).
+     - ``tests/test_search_measure.py``; the datasheet's section 12
+   * - Z5
+     - A side stage that shares two busy cores runs its tools up to 3.4 times slower than on quiet cores, so a tool near 29% of its time-out on quiet cores would time out in CI.
+     - low
+     - The longest tool runs of both sign-off configurations were read from the command's logs of a loaded run and held against their time-outs (datasheet section 19.8).
+     - the loaded CI run of the datasheet's section 19.8
+   * - Z6
+     - A value can be inserted in one round by up to three gated points (two edge midpoints and a centre), and an index that repeated it would have an interval of zero width.
+     - low
+     - A value already on the index is not inserted again. The ``compare`` stage names the interval whose midpoint an added value is, which holds for a centre and an edge midpoint alike.
+     - ``tests/test_gating.py::test_edge_midpoint_on_a_value_added_in_the_same_round``, ``tests/test_timing.py::test_delay_edge_midpoint_on_a_value_added_in_the_same_round``
+   * - E1
+     - ngspice's ``meas integ`` takes Simpson's rule wherever time points are equally spaced, which the maximum step makes the usual case, and that does not hold the charge of a trapezoidal solution. Of the 6.0% error of the typ_1p20V_25C case at 30 ps, 5.1% was the measure and 0.8% the step.
+     - high
+     - The supply charge is a trapezoid sum of the supply current over the solver's own points, in the deck.
+     - ``tests/test_energy_step.py::test_deck_sums_the_supply_current_by_trapezoids_at_the_step_asked``; the datasheet's section 13
+   * - E2
+     - The capacitance deck also takes its charge with ``meas integ``. On the CLK pin of sg13g2_dfrbp_1 at slow_1p08V_125C (8.3 ps step) it gives 3.837 and 3.829 fC against 3.841 and 3.842 fC from a trapezoid sum of the same run, 0.11% and 0.34% apart.
+     - low
+     - None in this step: the difference is far inside the command's comparison and the small-signal second method's 10%, and changing the measure would move every committed capacitance at all six corners. It is named in the closing note of this step.
+     - a deck of the capacitance stage run with both sums, 2026-12-21
+   * - E3
+     - ngspice loads a PWL source whose times go backwards with a warning alone ("non-increasing PWL time points"), which the session's error pattern did not catch.
+     - medium
+     - The warning voids the session like any error line.
+     - ``tests/test_session.py::test_backward_pwl_warning_voids_the_runs``; ``tests/test_searching.py::test_pwl_times_rise_after_time_zero``
+   * - E4
+     - An input pin's run record without its output voltage stopped the power stage with a bare KeyError.
+     - low
+     - The energy of every run is read through one function that names the run and the missing value.
+     - ``tests/test_input_power.py::test_run_without_its_output_voltage_is_named``
