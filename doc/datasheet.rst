@@ -1609,10 +1609,11 @@ instead of 30 ps. With the trapezoid sum this keeps every figure above within
 load. The delay runs carry the energy, so the delay tables take the same step.
 
 The step convergence is an accuracy gate. Each output table is held at every
-slew of the heaviest load of each distinct maximum step of its index (4.3,
-11.02 and 15 ps on the kit's index, more where points were added below 37 fF),
-because the step's error changes sign from one slew to the next and a single
-point can miss it. Every kept side state is run again there at a quarter of the
+slew of the lightest and the heaviest load of each distinct maximum step of its
+index (4.3, 11.02 and 15 ps on the kit's index, more where points were added
+below 37 fF), because the step's error changes sign from one slew to the next
+and a single point can miss it, and because at one step the error grows as the
+load falls (review row Z3). Every kept side state is run again there at a quarter of the
 step, and the table's value must lie within 1% of the mean of those runs. A
 table that misses is left out of the library and must stand in
 ``signoff/pending`` under its key (``cla:left_out:CELL/CORNER/PIN/rise_power/RELATED``)

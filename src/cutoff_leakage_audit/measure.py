@@ -23,6 +23,8 @@ def run(context):
                 "ports": cell_states.ports, "kit_version": kit_version,
                 "temps": session.ALL_TEMPS, "ngspice": version,
             })
+    # Largest sessions first, so that a small one closes the pool's tail
+    jobs.sort(key=lambda job: -len(job["cell_states"].states))
     started = session.children_cpu()
 
     def progress(number, total, result):
