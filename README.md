@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine of this project's kind. The first 
 | main job | `make run` |
 | tests | `make test` |
 
-`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at each written corner, which are all six. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. Add `--rewrite CORNERS` to characterise the timing and write the library again only at the written corners named (for example `--rewrite slow_1p08V_125C`); leakage is still measured at every corner, and the committed libraries of the other corners are read back as they stand. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations, runs the timed-path gate and the counter flow on the committed library of every written corner and prints the pending list. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
+`make run` calls `cutoff-leakage-audit run`, which performs every stage for the six cells at the six kit corners and writes the library at each written corner, which are all six. Add `--publish` to copy the written libraries into `liberty/` and the audit summary into `reports/` for committing. Add `--rewrite CORNERS` to characterise the timing and write the library again only at the written corners named (for example `--rewrite slow_1p08V_125C`); leakage is still measured at every corner, and the committed libraries of the other corners are read back as they stand. `make test` measures every cell at every corner afresh, writes the CI sample library, runs pytest, runs `signoff run` on both sign-off configurations, runs the timed-path gate and the counter flow on the committed library of every written corner and prints the pending list. The library's sign-off, the paths and the counter read only committed files, so they run beside the sample's build, each in its own folder under `build/side/` with its own output and exit status, and any failure fails the test command; the sample's sign-off starts when they have ended, because its faults copy the project and its build. CI runs `.ci/run`, which installs the system packages and then calls `make test`.
 
 Each stage also has its own subcommand, which reads only what the stage before it wrote into `build/`.
 
