@@ -1695,9 +1695,19 @@ Against the committed sample, the written output energies moved by at most
 12.422 fJ), and those of the input pins by at most 1.24%. At typ_1p20V_25C the
 CLK to Q rise_power of sg13g2_dfrbp_1 at 174 ps now reads 12.841, 12.898 and
 12.937 fJ at 39, 64.8 and 108 fF, where the committed file holds 12.896, 12.743
-and 13.682 fJ, and its largest change is 5.46% (174 ps and 300 fF). The
-committed libraries, the CI sample among them, still hold the energies of
-``meas integ`` at up to 30 ps.
+and 13.682 fJ, and its largest change is 5.46% (174 ps and 300 fF).
+
+Measured against that run in the gate's own terms (the distance from the new
+value, over the new value), the CLK groups of Q and Q_N of sg13g2_dfrbp_1 in the
+committed typ_1p20V_25C file miss by 5.77% (the event of Q rising, 13.730 fJ
+against 12.981 fJ at 174 ps and 300 fF) and 3.77% (Q falling, 12.992 fJ against
+13.501 fJ at 18.6 ps and 300 fF); its RESET_B groups lie within 0.88%. Both CLK
+groups were taken out of the committed file, which says so in its head and in
+their place, and each of their four tables stands in ``signoff/pending`` with
+its error until that corner is characterised again. The other cells at
+typ_1p20V_25C, and every cell at the four other corners not yet characterised
+again, were not measured this way; their rows in ``signoff/pending`` say that
+their energies were taken with ``meas integ`` at up to 30 ps.
 
 14. Written library
 ===================
@@ -2865,12 +2875,12 @@ the plan's 4 minutes.
 ``signoff/pending`` holds the parts of the requirements that are not built: the
 later release (all MOS corners in the leakage measurement, the hv cells, and
 the thermal solver over a placed block), each under its own key. It also holds
-the one check left out of the written library, recovery of SET_B on
-sg13g2_sdfbbp_1 at fast_1p65V_m40C with its measured errors (section 19.4), the
-budgets that are not met: the six cells' timing at every corner, the scan
-flip-flop's constraints, the sample latch's timing (sections 4 and 19.2) and
-CI's time (section 19.8), and two listed misses of the tests: at -40 °C a state
-of sg13g2_dfrbp_1 measured alone and inside its session differs by one count
-in the sixth printed digit (4.6e-6), over the 1e-6 its test asks (review row
-I2), and the constraint interpolation gate does not see a bend along a grid
-line between two cell centres (section 12). ``make test`` prints the list.
+the five written corners not yet characterised again with the gates on grid
+lines and the converged energy (every corner but slow_1p08V_125C, one row each),
+the parts left out of the committed library with their measured errors (recovery
+of SET_B on sg13g2_sdfbbp_1 at fast_1p65V_m40C, section 19.4, and the CLK
+internal power of Q and Q_N of sg13g2_dfrbp_1 at typ_1p20V_25C, section 13.1),
+the budgets that are not met (sections 4, 19.2 and 19.8), and one listed miss
+of the tests: at -40 °C a state of sg13g2_dfrbp_1 measured alone and inside its
+session differs by one count in the sixth printed digit (4.6e-6), over the 1e-6
+its test asks (review row I2). ``make test`` prints the list.
