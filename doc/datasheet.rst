@@ -2869,6 +2869,114 @@ read back; and the library's sign-off grows by about 145 s per written corner to
 860 s. The paths and the counter stay within
 the plan's 4 minutes.
 
+19.9 slow_1p08V_125C with the gates on grid lines
+--------------------------------------------------
+
+The six cells were characterised again at slow_1p08V_125C with the gates on
+grid lines (sections 11 and 12), the trapezoid sum of the supply charge at the
+15 ps cap and the step convergence (section 13.1), and the storage levels of
+section 12, by ``cutoff-leakage-audit --build BUILD --jobs 6 run --rewrite
+slow_1p08V_125C --publish`` from an empty build on 2026-12-21 (3484 s wall on
+six of the machine's eight cores). Leakage and capacitance were measured at
+all six corners and every committed library was read back against them; the
+other five corners' libraries were left as they were. No part was left out.
+The transients of each cell and kind are given below beside the committed run
+of sections 11 and 12, with the maximum step of each kind. The CPU figures come
+from a machine shared with a CI run on its other two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - delay and slew, 4.3 to 15 ps (30 ps before)
+     - constraints, 10 ps
+     - input pins, 4.3 ps
+     - step convergence, 1.075 to 3.75 ps
+     - ngspice CPU, all kinds
+   * - sg13g2_dfrbp_1
+     - 1066 (554)
+     - 4786 (2181)
+     - 210 (210)
+     - 182 (none)
+     - 1049.6 s
+   * - sg13g2_dfrbpq_2
+     - 1014 (510)
+     - 4678 (2235)
+     - 210 (210)
+     - 168 (none)
+     - 952.4 s
+   * - sg13g2_sdfbbp_1
+     - 8000 (6280)
+     - 41529 (24152)
+     - 2856 (2856)
+     - 1380 (none)
+     - 13200.7 s
+   * - sg13g2_dlhq_1
+     - 676 (340)
+     - 3959 (2647)
+     - 56 (56)
+     - 112 (none)
+     - 412.8 s
+   * - sg13g2_dllrq_1
+     - 1352 (680)
+     - 6415 (3699)
+     - 154 (154)
+     - 224 (none)
+     - 793.3 s
+   * - sg13g2_slgcp_1
+     - 1407 (747)
+     - 7522 (4141)
+     - 203 (203)
+     - 244 (none)
+     - 1300.4 s
+   * - all six
+     - 13515 (9111)
+     - 68889 (39055)
+     - 3689 (3689)
+     - 2310 (none)
+     - 17709.2 s
+
+The six cells take 88403 transients against 51855 before and the budget of
+40000. The delay gate's population grew from 36 to 120 points per 7 x 7 table,
+and the constraint gate's from 9 to 33 per 4 x 4 table. The constraints cost
+most, because every split moves the interpolation over whole bands of a table,
+so that up to 18 confirmed points of a table are gated again in the next round.
+
+The delay and slew tables gained points only at edge midpoints along the load
+axis and in the last slew intervals: a load of 12.2 fF on CLK to Q_N fall of
+sg13g2_dfrbp_1 (with 6.6 fF after a second round, as before), on both CLK to
+Q_N fall arcs of sg13g2_sdfbbp_1 and on CLK to GCLK fall of sg13g2_slgcp_1, and
+the slews 1.885 ns and 2.507 ns on the SET_B arcs of sg13g2_sdfbbp_1. On
+sg13g2_dfrbp_1 the worst delay error now lies at an edge midpoint (16.82 ps of
+20.37 ps, RESET_B to Q_N rise at 18.6 ps and 12.2 fF); the largest share of its
+limit over the six cells is unchanged (26.65 ps of 27.67 ps, sg13g2_dllrq_1,
+RESET_B to Q fall at a centre). At
+shared grid points the delay tables moved by at most 2.96 ps (0.33%, CLK to Q
+rise of sg13g2_sdfbbp_1 at 18.6 ps and 108 fF) and the slew tables by 0.52 ps,
+from the step's cap of 15 ps instead of 30 ps.
+
+Of the 63 constraint tables, 45 have a new index. ``cutoff-leakage-audit
+compare`` of the committed file before this run against the new one found
+every shared grid point within 0.44 ps (hold of D rising on sg13g2_dllrq_1 at
+143.0 and 889.7 ps). At 217 points of the new indices that the old tables
+lacked, the old table's interpolation lies outside the bound of the new value,
+101 of them below it (optimistic for a setup, hold, recovery or removal). The
+largest share of the bound is 4.3 times (8.84 ps against 2.04 ps, hold of SCE
+rising on sg13g2_sdfbbp_1 at 889.7 and 2507.4 ps) and the largest difference
+23.17 ps (setup of D falling on sg13g2_dlhq_1 at 18.6 and 143.0 ps, where the old
+table was 151.0 ps against 127.8 ps). The worst unseen error of each cell
+against its limit is 1.10 ps of 2.00 ps (sg13g2_dfrbp_1), 1.38 of 2.00 ps
+(sg13g2_dfrbpq_2), 15.71 of 16.45 ps (sg13g2_sdfbbp_1), 6.36 of 9.02 ps
+(sg13g2_dlhq_1), 7.02 of 9.06 ps (sg13g2_dllrq_1) and 4.47 of 5.83 ps
+(sg13g2_slgcp_1).
+
+Every one of the 33 output power tables passed the step convergence, the worst
+at 0.153% (CLK to Q fall_power of sg13g2_dfrbp_1 at 96.6 ps and 39 fF, 15 ps).
+Against the committed file the output energies moved by at most 2.94%
+(RESET_B to Q rise_power of sg13g2_dllrq_1 at 18.6 ps and 300 fF, 6.264 fJ to
+6.080 fJ) and the input pins' by at most 2.72% (GATE rise_power of
+sg13g2_slgcp_1 when ``CLK&!SCE&!GCLK`` at 18.6 ps, 0.353 fJ to 0.363 fJ).
+
 20. Not built yet
 =================
 
