@@ -2942,18 +2942,16 @@ and the constraint gate's from 9 to 33 per 4 x 4 table. The constraints cost
 most, because every split moves the interpolation over whole bands of a table,
 so that up to 18 confirmed points of a table are gated again in the next round.
 
-The delay and slew tables gained points only at edge midpoints along the load
-axis and in the last slew intervals: a load of 12.2 fF on CLK to Q_N fall of
-sg13g2_dfrbp_1 (with 6.6 fF after a second round, as before), on both CLK to
-Q_N fall arcs of sg13g2_sdfbbp_1 and on CLK to GCLK fall of sg13g2_slgcp_1, and
-the slews 1.885 ns and 2.507 ns on the SET_B arcs of sg13g2_sdfbbp_1. On
-sg13g2_dfrbp_1 the worst delay error now lies at an edge midpoint (16.82 ps of
-20.37 ps, RESET_B to Q_N rise at 18.6 ps and 12.2 fF); the largest share of its
-limit over the six cells is unchanged (26.65 ps of 27.67 ps, sg13g2_dllrq_1,
-RESET_B to Q fall at a centre). At
-shared grid points the delay tables moved by at most 2.96 ps (0.33%, CLK to Q
-rise of sg13g2_sdfbbp_1 at 18.6 ps and 108 fF) and the slew tables by 0.52 ps,
-from the step's cap of 15 ps instead of 30 ps.
+Every delay and slew table has the same index as in the committed file. The six
+arcs that grow past the kit's 7 x 7 grow exactly as before (a load of 12.2 fF on
+each, 6.6 fF too on CLK to Q_N fall of sg13g2_dfrbp_1, and one or two slews on
+the other five), and no edge midpoint missed beyond them. On sg13g2_dfrbp_1 the
+worst delay error now lies at an edge midpoint (16.82 ps of 20.37 ps, RESET_B to Q_N rise at
+18.6 ps and 12.2 fF); the largest share of its limit over the six cells is
+unchanged (26.65 ps of 27.67 ps, sg13g2_dllrq_1, RESET_B to Q fall at a
+centre). At shared grid points the delay tables moved by at most 2.96 ps
+(0.33%, CLK to Q rise of sg13g2_sdfbbp_1 at 18.6 ps and 108 fF) and the slew
+tables by 0.52 ps, from the step's cap of 15 ps instead of 30 ps.
 
 Of the 63 constraint tables, 45 have a new index. ``cutoff-leakage-audit
 compare`` of the committed file before this run against the new one found
