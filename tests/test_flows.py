@@ -56,12 +56,15 @@ def test_gate_setup_and_hold_on_a_gated_register():
 @pytest.mark.parametrize("section, kind", [("report_checks to gate/GATE, max", "setup"),
                                            ("report_checks to gate/GATE, min", "hold")])
 def test_reported_check_is_the_written_table_at_the_slews(section, kind):
-    # Hand figure: the written rise_constraint of GATE at its 50 ps slew and the clock's
-    # 50 ps, interpolated between the grid points; OpenSTA reports it negated
+    # Hand figure: the written constraint of GATE's edge on the reported path (rise_constraint
+    # for ^, fall_constraint for v) at its 50 ps slew and the clock's 50 ps, interpolated
+    # between the grid points; OpenSTA reports a setup negated
     _, sections = _sta(LIBRARY)
     reported = float(re.search(rf"(-?\d+\.\d+)\s+-?\d+\.\d+\s+library {kind} time",
                                sections[section]).group(1))
-    table = _tables(LIBRARY, "GATE", f"{kind}_rising")["rise_constraint"]
+    edge = re.search(r"\s([v^])\s+gate/GATE\s", sections[section]).group(1)
+    name = "rise_constraint" if edge == "^" else "fall_constraint"
+    table = _tables(LIBRARY, "GATE", f"{kind}_rising")[name]
     index_1, index_2 = (shipped.numbers(table[key]) for key in ("index_1", "index_2"))
     values = [[float(value) for value in row] for row in table.get_array("values")]
     expected = grid.Table(index_1, index_2, values).lookup(0.05, 0.05)
