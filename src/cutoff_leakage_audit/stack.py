@@ -600,6 +600,9 @@ def run(context):
                              "cell_states": states.load(context, cell),
                              "corner": context.corners[name], "netlist": context.netlist(cell)})
 
+    # Largest sessions first, so that a small one closes the pool's tail
+    jobs.sort(key=lambda job: -len(job["cell_states"].states))
+
     def progress(number, total, result):
         count = sum(len(record["stacks"]) for record in result["states"])
         log(f"stacks  {number:3d}/{total} {result['cell']:18s} {result['corner']:16s} "
