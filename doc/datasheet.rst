@@ -135,33 +135,30 @@ count.
    * - temperature fit of all 792 states, with the corner placement, the second simulation, reports and 36 plots
      - 9.9 s wall
      - ``cutoff-leakage-audit run --publish``, six workers
-   * - delay and slew tables of sg13g2_dfrbp_1, with the supply charge of every run, maximum step 4.3 to 30 ps
-     - 554 transients, 118.6 s ngspice CPU, 71 s wall
-     - ``cutoff-leakage-audit run --sample`` in CI, two workers
+   * - delay and slew tables of sg13g2_dfrbp_1, with the supply charge of every run, maximum step 4.3 to 15 ps, gated at every cell centre and grid-edge midpoint
+     - 1066 transients against a budget of 600, which is not met, so it stands in ``signoff/pending`` (554 with the gate at cell centres alone); 168.1 s ngspice CPU, 0.158 s a transient
+     - ``cutoff-leakage-audit --build BUILD --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corners slow_1p08V_125C --jobs 2`` ``timing``, ``constraints`` and ``power`` on two otherwise idle cores (``taskset -c 0,1``), 2026-12-21, from an empty build
    * - one constraint transient inside a session, 10 ps maximum step
      - 80 ms for a 0.54 ns trial at 18.6 ps slews, 0.40 s for 5.5 ns at the largest slews; a reset costs 70 ms, so trials from one held state alter only the sources
      - ``rusage`` in an ngspice pipe session of sg13g2_dfrbp_1
-   * - constraints of sg13g2_dfrbp_1 from an empty cache (220 searches, 232 single trials)
-     - 2181 transients against a budget of 2200, 869.9 s ngspice CPU on a loaded machine (3031 transients and 1131.9 s in CI before the change)
-     - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21; CI before the change, 2026-12-21
-   * - internal power of sg13g2_dfrbp_1's input pins, with the second method, maximum step 4.3 ps
-     - 210 transients, 99.3 s ngspice CPU, 52 s wall
-     - ``cutoff-leakage-audit run --sample`` in CI, two workers
-   * - timing of the sample latch sg13g2_dlhq_1: delay and slew tables, constraints from an empty cache, input-pin power (maximum steps 4.3 to 30 ps, 10 ps and 4.3 ps)
-     - 340, 2647 and 56 transients, 3043 in all against a budget of 2500, which is not met, so it stands in ``signoff/pending``; 50.9 s and 18.7 s ngspice CPU for delay and power in CI, 543.9 s for the constraints on a loaded machine
-     - CI, two workers, 2026-12-21, for delay and power; ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21, for the constraints
+   * - constraints of sg13g2_dfrbp_1 from an empty cache (364 searches, 1112 single trials), maximum step 10 ps, gated at every cell centre and grid-edge midpoint
+     - 4786 transients against a budget of 2200, which is not met, so it stands in ``signoff/pending`` (2181 with the gate at cell centres alone); 704.2 s ngspice CPU, 0.147 s a transient
+     - ``cutoff-leakage-audit --build BUILD --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corners slow_1p08V_125C --jobs 2`` ``timing``, ``constraints`` and ``power`` on two otherwise idle cores (``taskset -c 0,1``), 2026-12-21, from an empty build
+   * - internal power of sg13g2_dfrbp_1: input pins at a maximum step of 4.3 ps, and the step convergence of its output tables at 1.075 to 3.75 ps
+     - 210 transients, 52.2 s ngspice CPU; 182 transients, 89.8 s
+     - ``cutoff-leakage-audit --build BUILD --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corners slow_1p08V_125C --jobs 2`` ``timing``, ``constraints`` and ``power`` on two otherwise idle cores (``taskset -c 0,1``), 2026-12-21, from an empty build
+   * - timing of the sample latch sg13g2_dlhq_1: delay and slew tables, constraints from an empty cache, input-pin power and step convergence (maximum steps 4.3 to 15 ps, 10 ps, 4.3 ps and 1.075 to 3.75 ps)
+     - 676, 3959, 56 and 112 transients, 4803 in all against a budget of 2500, which is not met, so it stands in ``signoff/pending``; 55.8 s, 309.6 s, 7.3 s and 27.0 s ngspice CPU
+     - ``cutoff-leakage-audit --build BUILD --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corners slow_1p08V_125C --jobs 2`` ``timing``, ``constraints`` and ``power`` on two otherwise idle cores (``taskset -c 0,1``), 2026-12-21, from an empty build
    * - timing of the clock gate sg13g2_slgcp_1 outside CI: delay and slew tables, constraints from an empty cache, input-pin power
      - 747, 4689 and 203 transients; 114.8 s, 1486.4 s and 69.2 s ngspice CPU, against budgets of 3, 30 and 2 min CPU set after a first run of its constraints in a scratch build (1420.6 s) and before this one
      - ``cutoff-leakage-audit --jobs 6 --cells sg13g2_slgcp_1 --corners slow_1p08V_125C timing`` (``constraints``, ``power``), 2026-12-21
-   * - constraints of sg13g2_sdfbbp_1 from an empty cache, non-sequential checks included
-     - 24152 transients against a budget of 20000, which is not met, so it stands in ``signoff/pending`` (47509 before the change); 14098.0 s ngspice CPU on a loaded machine
-     - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21
-   * - timing of the six cells at slow_1p08V_125C (section 19.2 gives every corner): delay, constraints and internal power
-     - 51855 transients against a budget of 40000, which is not met, so it stands in ``signoff/pending`` (delay 9111 and internal power 3689 as in the run of 2026-12-20, whose tables the republished library keeps unchanged; constraints 39055, 65584 before the change)
-     - ``cutoff-leakage-audit --jobs 6 --corners slow_1p08V_125C constraints``, 2026-12-21; delay and power from the run of 2026-12-20
-   * - delay and slew tables, input-pin power and step convergence of the sample at the 15 ps cap of section 13.1
-     - 554, 210 and 140 transients for sg13g2_dfrbp_1 (88.2 s, 49.7 s and 80.0 s ngspice CPU), 340, 56 and 84 for sg13g2_dlhq_1 (27.5 s, 7.5 s and 26.0 s)
-     - ``cutoff-leakage-audit --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corners slow_1p08V_125C --jobs 2 timing`` and ``power``, 2026-12-21, from an empty cache
+   * - constraints of sg13g2_sdfbbp_1 from an empty cache, non-sequential checks included, maximum step 10 ps
+     - 41529 transients against a budget of 20000, which is not met, so it stands in ``signoff/pending`` (24152 with the gate at cell centres alone); 9386.2 s ngspice CPU on a shared machine
+     - ``cutoff-leakage-audit --jobs 6 run --rewrite slow_1p08V_125C --publish``, 2026-12-21 (section 19.9)
+   * - timing of the six cells at slow_1p08V_125C (section 19.2 gives the other corners before the gates on grid lines): delay, constraints, input-pin power and step convergence
+     - 88403 transients against a budget of 40000, which is not met, so it stands in ``signoff/pending`` (delay 13515, constraints 68889, input pins 3689, step convergence 2310; 51855 with the gates at cell centres alone); 17709.2 s ngspice CPU on a shared machine
+     - ``cutoff-leakage-audit --jobs 6 run --rewrite slow_1p08V_125C --publish``, 2026-12-21 (section 19.9)
    * - thermal stage with the direct runs of both committed blocks above 125 °C
      - 14.5 s wall with reports
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
