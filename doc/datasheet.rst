@@ -163,17 +163,17 @@ count.
      - 14.5 s wall with reports
      - ``cutoff-leakage-audit run --sample`` in CI, two workers
    * - audit stage of CI (measure, stacks, report, fit, thermal, capacitance, timing, constraints and internal power of the sample, libraries, read-back checks)
-     - 1766 s wall with six written corners on two quiet cores (1735 s with three on two cores of a loaded machine; 1308 s with one)
-     - ``bash .ci/run`` on a clean clone of 511c7cf, two quiet cores, 2026-12-21; 92f7cf9 loaded for three corners
-   * - tests, sign-off of the sample with its five faults, sign-off of the library at six written corners
-     - 89 s, 224 s and 860 s wall (100 s, 184 s and 372 s with three corners, loaded; 51 s, 156 s and 127 s with one)
+     - 1557 s wall on two quiet cores with the side stages beside it, 503 s on eight, 2777 s on two loaded cores
+     - ``bash .ci/run`` on clean clones of 99c6817, 2026-12-21 (section 19.8)
+   * - tests and sign-off of the library at six written corners, beside the audit; sign-off of the sample with its five faults, after it
+     - 144 s, 744 s and 127 s wall on two quiet cores (93 s, 1012 s and 254 s on two loaded cores)
      - the same runs
-   * - paths of written cells and the counter flow, on the committed libraries of six written corners
-     - 128 s and 13 s wall, against the plan's 4 minutes on two cores for both (62 s and 8 s with three corners, loaded)
+   * - paths of written cells and the counter flow, on the committed libraries of six written corners, beside the audit
+     - 179 s and 23 s wall on two quiet cores, against the plan's 4 minutes on two cores for both (191 s and 21 s loaded)
      - the same runs
    * - CI as a whole
-     - 3154 s wall on two quiet cores with six written corners, which misses the budget of 30 minutes on two quiet cores by 1354 s, so it stands in ``signoff/pending`` (section 19.8); 2525 s with three corners on two cores of a loaded machine, 1924 s with one
-     - the same runs; 85eb568 for 1924 s
+     - 1718 s wall on two quiet cores, which misses the budget of 28 minutes (1680 s) by 38 s, so it stands in ``signoff/pending`` (section 19.8); 653 s on eight quiet cores; about 3180 s on two loaded cores
+     - the same runs
 
 5. Kit median error
 ===================
@@ -2812,59 +2812,86 @@ corner, so the check is left out there.
 -------
 
 CI characterises the sample at slow_1p08V_125C alone and signs off the library
-at every written corner, with the paths and the counter at each. ``bash
-.ci/run`` on a clean clone, pinned to two cores (``taskset -c 0,1``), passed in
-3154 s with all six corners on an otherwise idle machine (511c7cf, 2026-12-21),
-and in 2525 s with three corners while six characterisation workers ran on the
-other six cores (92f7cf9, 2026-12-21). Its stages are given below beside the
-last run with one written corner.
+at every written corner, with the paths and the counter at each. The tests, the
+library's sign-off, the paths and the counter read only committed files, so
+they run beside the sample's build (the audit stage), each in its own folder
+under ``build/side/``; the sample's sign-off starts when they have ended,
+because its faults copy the project and its build. ``bash .ci/run`` was run on
+clean clones of 99c6817 (the code and libraries of this edition) on
+2026-12-21, three ways: pinned to two otherwise idle cores (``taskset -c
+0,1``, while the loaded run below used two other cores), on all eight cores of
+the idle machine, and pinned to two cores that each also ran a busy loop. The
+stages are given below, with the last run before the side stages and the gates
+on grid lines beside them.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - six corners, quiet (511c7cf)
-     - three corners, loaded (92f7cf9)
-     - one corner, loaded (85eb568)
+     - two quiet cores
+     - eight quiet cores
+     - two loaded cores
+     - two cores, six corners, before (511c7cf)
    * - install
+     - 33 s
+     - 31 s
+     - 60 s
      - 72 s
-     - 61 s
-     - not kept
    * - audit
+     - 1557 s
+     - 503 s
+     - 2777 s
      - 1766 s
-     - 1735 s
-     - 1308 s
-   * - tests
-     - 89 s
-     - 100 s
-     - 51 s
+   * - tests, beside the audit
+     - 144 s
+     - 94 s
+     - 93 s, after the audit
+     - 89 s, after the audit
+   * - sign-off of the library, beside the audit
+     - 744 s
+     - 146 s
+     - 1012 s
+     - 860 s, after the audit
+   * - paths and counter, beside the audit
+     - 179 s and 23 s
+     - 107 s and 11 s
+     - 191 s and 21 s
+     - 128 s and 13 s, after the audit
    * - sign-off of the sample
-     - 224 s
-     - 184 s
-     - 156 s
-   * - sign-off of the library
-     - 860 s
-     - 372 s
      - 127 s
-   * - paths and counter
-     - 128 s and 13 s
-     - 62 s and 8 s
-     - 24 s and 6 s
+     - 118 s
+     - 254 s
+     - 224 s
    * - whole run
+     - 1718 s
+     - 653 s
+     - about 3180 s
      - 3154 s
-     - 2525 s
-     - 1924 s
 
-The budget is 30 minutes on two quiet cores (review P1), so that a load of 2.1
-still ends within 60 minutes. With six corners CI misses it by 1354 s, and it
-stands in ``signoff/pending``. Two stages carry the miss: the audit alone takes
-1766 s, of which the sample's constraints take 659 s, its delay tables 118 s and
-its internal power 71 s, and the rest, which the run does not time stage by
-stage, covers the leakage of all cells at all six corners, the capacitance of
-every pin at each written corner for the read-back check, and the six libraries
-read back; and the library's sign-off grows by about 145 s per written corner to
-860 s. The paths and the counter stay within
-the plan's 4 minutes.
+Both configurations ended in SIGNOFF PASS in every run, with 996 tests passed
+and the one listed miss. The loaded run stopped at its tests, on a hand figure
+of the clock gate's check that took the wrong edge's table (review row E5),
+which was mended before the other two runs; its sample sign-off was then run on
+the same build under the same load (SIGNOFF PASS, 254 s), and its whole run is
+the sum of its stages. On two loaded cores the audit took 1.81 times as long as
+on two quiet cores.
+
+The budget is 28 minutes (1680 s) on two quiet cores, so that a load of 2.1
+still ends within 60 minutes. CI misses it by 38 s, and it stands in
+``signoff/pending``. The sample's timing takes about 784 s of the audit on two
+cores (delay 122 s, constraints 563 s, internal power 99 s, in a run of those
+stages alone), against 535 s before the gates on grid lines. The audit alone takes about
+1170 s on two cores (its other stages 385 s in a run with the sample's timing
+cached), and the side stages about 485 s alone; beside it they add about 390 s,
+so they save about 100 s against running after it. The loaded run's whole
+time of about 53 minutes stays within 60.
+
+The command's time-outs were held against the loaded run's logs. The time from
+a tool's command file to the end of its log, which includes any wait for a free
+core and so is an upper bound, was at most 57 s for an operating-point deck of
+the leakage comparison (time-out 3 minutes, with a retry of 10 minutes), 121 s
+for an arcs deck and 149 s for the build of the doubled-length fault (60
+minutes each), so ``patience`` is left at its default.
 
 19.9 slow_1p08V_125C with the gates on grid lines
 --------------------------------------------------

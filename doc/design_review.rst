@@ -970,7 +970,7 @@ could see (X1 and X2), seven changes that passed every test (X3) and a CI run
 over its budget (X4). The rows 7.Q1 to 7.Q5 are the cases of the shared review
 of the repair plan. Before the publishing run at slow_1p08V_125C, one reviewer
 who had no part in the plan read the requirements and the plan, and ran small
-ngspice decks on the kit to get numbers; Z1 to Z6 are its findings. E1 to E4
+ngspice decks on the kit to get numbers; Z1 to Z6 are its findings. E1 to E5
 were found while building.
 
 .. list-table::
@@ -1000,7 +1000,7 @@ were found while building.
    * - X4
      - CI with six written corners took 1719 s on two cores of a partly loaded machine against a budget that a load of 2.1 would push past 60 minutes, and ``paths`` and the sample's build both wrote ``build/netlists/CELL.sp`` through one temporary name.
      - high
-     - The budget is 28 minutes (1680 s) on two quiet cores. The library's sign-off, the paths and the counter run beside the sample's build, each in its own build folder with its own output and exit status, and CI fails when any fails; the sample's sign-off waits for them, because its faults copy the project and its build. A search that ends at a wrong stored value places its next trial by the level of the storage nodes read 0.3, 0.6 and 1.2 ns after they first cross mid-rail.
+     - The budget is 28 minutes (1680 s) on two quiet cores. The tests, the library's sign-off, the paths and the counter run beside the sample's build, each in its own build folder with its own output and exit status, and CI fails when any fails; the sample's sign-off waits for them, because its faults copy the project and its build. A search that ends at a wrong stored value places its next trial by the level of the storage nodes read 0.3, 0.6 and 1.2 ns after they first cross mid-rail.
      - ``tools/check``; ``tests/test_search_measure.py``; the CI runs of the datasheet's section 19.8
    * - 7.Q1
      - CI misses its budget after the change: edge midpoints add at least 1358 constraint and 504 delay transients to the sample, and 30 minutes at a load of 2.1 is 63 minutes.
@@ -1030,7 +1030,7 @@ were found while building.
    * - Z1
      - The budget rests on a load factor of 2.1 where the library's sign-off grew by 2.25 times (382 s to 860 s), and the plan costed the edge midpoints of a 4 × 4 constraint table at twice the centres (they are 24 against 9) and left out those of the delay tables (588 transients for the sample's seven delay events) and the quarter-step runs.
      - high
-     - The added runs are counted as transients with their maximum step (datasheet sections 4 and 19.8), and CI was measured on a clean clone with the new code. The budget stays at the figure the review of the repair plan set.
+     - The added runs are counted as transients with their maximum step (datasheet sections 4 and 19.9), and CI was measured on a clean clone with the new code: 1718 s on two quiet cores, 38 s over the 28 minutes, and about 3180 s with each core shared with a busy loop (a factor of 1.81 on the audit). The budget stays at the figure the review of the repair plan set, and the miss stands in ``signoff/pending``.
      - the CI runs of the datasheet's section 19.8
    * - Z2
      - Five corners keep tables gated at cell centres only under a pending row, which reads as an accuracy gate waived; and leaving out only the rise_power of sg13g2_dfrbp_1's CLK to Q at typ_1p20V_25C keeps a half-characterised event in the library.
@@ -1050,7 +1050,7 @@ were found while building.
    * - Z5
      - A side stage that shares two busy cores runs its tools up to 3.4 times slower than on quiet cores, so a tool near 29% of its time-out on quiet cores would time out in CI.
      - low
-     - The longest tool runs of both sign-off configurations were read from the command's logs of a loaded run and held against their time-outs (datasheet section 19.8).
+     - The longest tool runs of both sign-off configurations were read from the command's logs of a loaded run and held against their time-outs: at most 57 s against 3 minutes for a leakage deck (an upper bound that includes any wait for a core), 121 s and 149 s against 60 minutes for an arcs deck and a fault's build, so ``patience`` stays at its default.
      - the loaded CI run of the datasheet's section 19.8
    * - Z6
      - A value can be inserted in one round by up to three gated points (two edge midpoints and a centre), and an index that repeated it would have an interval of zero width.
@@ -1077,3 +1077,8 @@ were found while building.
      - low
      - The energy of every run is read through one function that names the run and the missing value.
      - ``tests/test_input_power.py::test_run_without_its_output_voltage_is_named``
+   * - E5
+     - The hand figure of the clock gate's setup in OpenSTA always took the rise_constraint of GATE, while OpenSTA reports the edge on the worst path. With the tables of slow_1p08V_125C characterised again, the falling edge of GATE is the worse (147.5 ps against 143.6 ps at 50 ps slews), and the test failed in a CI run on a correct library.
+     - low
+     - The test reads the edge of GATE on the reported path and takes the rise_constraint for a rising edge and the fall_constraint for a falling one.
+     - ``tests/test_flows.py::test_reported_check_is_the_written_table_at_the_slews``
