@@ -2977,7 +2977,7 @@ centre). At shared grid points the delay tables moved by at most 2.96 ps
 (0.33%, CLK to Q rise of sg13g2_sdfbbp_1 at 18.6 ps and 108 fF) and the slew
 tables by 0.52 ps, from the step's cap of 15 ps instead of 30 ps.
 
-In the constraint gate, 834 unseen points missed over all rounds and 58 of the 63 tables gained points, most of them first at the midpoint of the first slew interval (267.5 ps), where the tables bend most; 45 tables end with an index that differs from the committed one. ``cutoff-leakage-audit
+In the constraint gate, 834 unseen points missed over all rounds and 58 of the 63 tables gained points. The coordinate that the missed points hold most often is 267.5 ps (381 of their 1668 coordinates), the midpoint of the kit's first slew interval, where the tables bend most. 45 tables end with an index that differs from the committed one. ``cutoff-leakage-audit
 compare`` of the committed file before this run against the new one found
 every shared grid point within 0.44 ps (hold of D rising on sg13g2_dllrq_1 at
 143.0 and 889.7 ps). At 217 points of the new indices that the old tables
