@@ -270,6 +270,126 @@ def test_table_without_a_point_fails(monkeypatch):
 
 
 # ============================================================================
+# A table that misses, run again at a finer step
+# ============================================================================
+
+def _converge(monkeypatch, record, energy_of, damage=None):
+    """converge on the record; each run gives energy_of(state, slew, load, step) in J."""
+    rising, falling = _Launch(0, 0), _Launch(1, 1)
+    envelopes = [_envelope("Q", "rise", rising), _envelope("Q", "fall", falling),
+                 _envelope("Q_N", "fall", rising), _envelope("Q_N", "rise", falling)]
+    cell_states = type("States", (), {"storage_nodes": [], "outputs": ["Q", "Q_N"],
+                                      "cell": "cell"})()
+    plan = type("Plan", (), {"envelopes": envelopes, "cell_states": cell_states,
+                             "netlist": None, "cell": "cell"})()
+    sessions = []
+
+    def fake_pool(function, jobs, workers=None, progress=None):
+        results = []
+        for job in jobs:
+            sessions.append((job["tag"], job["runs"]))
+            records = []
+            for run in job["runs"]:
+                energy = energy_of(run["key"][0], run["slew"], run["load"], run["max_step_ps"])
+                record_ = {"number": run["number"], "error": None,
+                           "values": {"q_vdd": -energy / VDD, "f_q": 0.0, "f_q_n": 0.0}}
+                if damage:
+                    damage(job, run, record_)
+                records.append(record_)
+            results.append({"runs": records, "transients": len(records), "cpu_s": 0.5,
+                            "cached": False})
+        return results
+    monkeypatch.setattr(power.delay, "plan_cell", lambda *args, **kwargs: plan)
+    monkeypatch.setattr(power.kitmod, "kit_version", lambda root: "test")
+    monkeypatch.setattr(power.session, "run_pool", fake_pool)
+    context = type("Context", (), {"root": None, "build": None, "jobs": 1})()
+    corner = type("Corner", (), {"vdd": VDD, "name": "corner"})()
+    tables, failures, cost, refined = power.converge(context, "cell", corner, FULL, record,
+                                                     {0: 0.0, 1: 0.0}, 1e-12)
+    return ({(item["pin"], item["kind"]): item for item in tables}, failures, cost, refined,
+            sessions)
+
+
+def _written(energy_of):
+    """Record whose every entry is energy_of at the rule's step of its load."""
+    record = _record({}, {})
+    for arc in record["arcs"]:
+        for table in arc["energy"].values():
+            for slew, row in zip(table["index_1"], table["values"]):
+                for load, items in zip(table["index_2"], row):
+                    items[0][0] = energy_of(items[0][2], slew, load, delay.step_at(load, FULL))
+    return record
+
+
+def test_table_that_misses_converges_at_half_its_step(monkeypatch):
+    # Q rising (Q_N falling) at 174 ps and 300 fF: 10.101 fJ at 15 ps, 10 fJ at every finer
+    # step, so the table misses by 1.01% and passes at 7.5 ps
+    def energy_of(state, slew, load, step):
+        return 10.101e-15 if (state, slew, load, step) == (0, 0.174, 0.3, 15.0) else 10e-15
+    record = _written(energy_of)
+    tables, failures, cost, refined, sessions = _converge(monkeypatch, record, energy_of)
+    assert failures == [] and all(item["passed"] for item in tables.values())
+    assert sorted((item["arc"], item["kind"], item["round"]) for item in refined) == [
+        ("CLK->Q rising_edge", "rise_power", 1), ("CLK->Q_N rising_edge", "fall_power", 1)]
+    before = next(item for item in refined if item["kind"] == "rise_power")["before"]
+    assert before["error"] == pytest.approx(0.0101, rel=1e-6) and before["step_ps"] == 15.0
+
+    # One session of the rising launch at half the step: 4 grid points and the one centre,
+    # shared by Q and Q_N
+    (runs,) = [runs for tag, runs in sessions if tag.startswith("power_refine")]
+    assert {run["key"][0] for run in runs} == {0}
+    found = sorted((round(run["slew"], 6), round(run["load"], 6), round(run["max_step_ps"], 6))
+                   for run in runs)
+    wanted = [(slew, load, delay.step_at(load, FULL) / 2) for slew in SLEWS for load in LOADS]
+    wanted.append((0.0963, 0.1505, delay.step_at(0.1505, FULL) / 2))
+    assert found == sorted((round(a, 6), round(b, 6), round(c, 6)) for a, b, c in wanted)
+
+    # The record now holds the energy at half the step; the falling tables are untouched
+    rise = record["arcs"][0]["energy"]["rise"]
+    assert rise["values"][1][1][0][0] == pytest.approx(10e-15)
+    assert rise["max_step_ps"] == [pytest.approx(2.15), pytest.approx(7.5)]
+    assert record["arcs"][0]["energy"]["fall"]["max_step_ps"] == [4.3, 15.0]
+    assert rise["check"]["point"] == [pytest.approx(0.0963), pytest.approx(0.1505)]
+    assert rise["check"]["direct"] == pytest.approx(10e-15) and rise["check"]["error"] < 1e-30
+    assert tables[("Q", "rise_power")]["steps_ps"] == [pytest.approx(2.15), pytest.approx(7.5)]
+    assert tables[("Q", "rise_power")]["worst"]["error"] == 0.0
+    groups = power.output_groups(record, {0: 0.0, 1: 0.0}, 1e-12)
+    q = next(group for group in groups if group["pin"] == "Q")
+    assert q["tables"]["rise_power"]["values"][1][1] == pytest.approx(10e-15 / 2 / 1e-12)
+
+
+def test_table_still_missing_after_the_last_round_is_left_out_with_its_error(monkeypatch):
+    # The energy grows by 0.4% per ps of step: 4.4% apart at 15 against 3.75 ps, 2.2% at
+    # 7.5 ps and 1.1% at 3.75 ps, past 1% after both rounds
+    def energy_of(state, slew, load, step):
+        return 10e-15 * (1 + 0.004 * step) if (state, load) == (0, 0.3) else 10e-15
+    record = _written(energy_of)
+    tables, failures, _, refined, _ = _converge(monkeypatch, record, energy_of)
+    assert failures == []
+    assert [item["round"] for item in refined if item["kind"] == "rise_power"] == [1, 2]
+    worst = tables[("Q", "rise_power")]["worst"]
+    assert not tables[("Q", "rise_power")]["passed"]
+    assert worst["step_ps"] == pytest.approx(3.75) and worst["quarter_ps"] == pytest.approx(0.9375)
+    assert worst["error"] == pytest.approx(0.004 * (3.75 - 0.9375) / (1 + 0.004 * 0.9375))
+    groups = power.output_groups(record, {0: 0.0, 1: 0.0}, 1e-12)
+    left = power.leave_out("cell", "corner", groups, list(tables.values()))
+    assert sorted(item["key"] for item in left) == [
+        "cla:left_out:cell/corner/Q/rise_power/CLK", "cla:left_out:cell/corner/Q_N/fall_power/CLK"]
+    assert "at a 3.75 ps step against" in left[0]["text"]
+
+
+def test_missing_run_of_a_refinement_fails(monkeypatch):
+    def energy_of(state, slew, load, step):
+        return 10.101e-15 if (state, slew, load, step) == (0, 0.174, 0.3, 15.0) else 10e-15
+
+    def damage(job, run, record):
+        if job["tag"].startswith("power_refine") and run["slew"] == 0.0186:
+            record.update(error="no output (session ended early)", values={})
+    _, failures, _, _, _ = _converge(monkeypatch, _written(energy_of), energy_of, damage)
+    assert any("no run of state 0, CLK rises at (0.0186, 0.001)" in item for item in failures)
+
+
+# ============================================================================
 # Pending list
 # ============================================================================
 

@@ -14,7 +14,7 @@ from ..liberty import when_string
 from ..netlist import read_subckt
 from ..pending import left_out_key
 from ..states import SwitchNetwork
-from . import delay
+from . import delay, grid
 
 OUTPUT_TEMPLATE = "POWER_7x7ds1"
 INPUT_TEMPLATE = "passive_POWER_7x1ds1"
@@ -297,7 +297,7 @@ def _items(table, slew, load, name):
         raise PowerError(f"{name}: no energy at ({slew:g}, {load:g}) in the delay record") from None
 
 
-def _quarter_runs(context, plan, corner, conventions, wanted):
+def _quarter_runs(context, plan, corner, conventions, wanted, tag="power_step"):
     """Run every (launch, point) of wanted at its step, one session per launch. A run
     whose output had not crossed by its stop is run again with its window doubled."""
     nodes = [node["name"] for node in delay.initial_nodes(plan.cell_states)]
@@ -319,7 +319,7 @@ def _quarter_runs(context, plan, corner, conventions, wanted):
             jobs.append({"root": context.root, "build": context.build,
                          "cell_states": plan.cell_states, "corner": corner,
                          "netlist": plan.netlist, "kit_version": version, "runs": runs,
-                         "conventions": conventions, "tag": f"power_step{extension}_{number}"})
+                         "conventions": conventions, "tag": f"{tag}{extension}_{number}"})
         pending = []
         done = session.run_pool(delay.simulate, jobs, context.jobs)
         for (launch, items), job, result in zip(ordered, jobs, done):
@@ -410,6 +410,151 @@ def step_convergence(context, cell, corner, conventions, timing, leakage, unit):
                         "passed": not missing and worst is not None
                         and worst["error"] <= STEP_TOLERANCE})
     return results, failures, cost
+
+
+# ============================================================================
+# Refinement: a table that misses its step convergence, at half its step
+# ============================================================================
+
+REFINE_DIVISOR = 2
+REFINE_ROUNDS  = 2              # at the 15 ps cap: 7.5 ps, then 3.75 ps
+
+
+def missed_tables(convergence):
+    """Tables of the step convergence that were held at every point and missed."""
+    return [item for item in convergence
+            if not item["passed"] and not item["missing"] and item["worst"] is not None]
+
+
+def _arc_of(timing, item):
+    found = [arc for arc in timing["arcs"] if _arc_name(arc) == item["arc"]
+             and EDGE_POWER.get(item["edge"]) == item["kind"] and item["edge"] in arc["energy"]]
+    if len(found) != 1:
+        raise PowerError(f"{item['arc']} {item['kind']}: {len(found)} arcs in the delay record")
+    return found[0]
+
+
+def refine_tables(context, cell, corner, conventions, timing, items):
+    """The energy tables of items run again at a finer step.
+
+    Every grid point and cell centre of each table is run again, each kept side state at
+    the table's maximum step over REFINE_DIVISOR, and the table's energies, steps and centre
+    check are replaced in timing. The delay and slew tables keep the delay runs. Tables of
+    one event (Q and Q_N) share their runs. A run missing fails. Returns the failures and
+    the cost.
+    """
+    plan = delay.plan_cell(context, cell, corner)
+    tables, wanted = [], {}
+    for item in items:
+        arc = _arc_of(timing, item)
+        edge = item["edge"]
+        table = arc["energy"][edge]
+        name = f"{cell} {_arc_name(arc)} {EDGE_POWER[edge]}"
+        steps = table.get("max_step_ps")
+        if not isinstance(steps, list) or len(steps) != len(table["index_2"]):
+            raise PowerError(f"{name}: the energy record gives no maximum step for each load")
+        envelope = _envelope_of(plan, arc, edge)
+        by_start = {launch.start.index: launch for launch in envelope.launches}
+        starts = sorted({entry[2] for row in table["values"] for items_ in row
+                         for entry in items_})
+        if not starts or any(start not in by_start for start in starts):
+            raise PowerError(f"{name}: held states {starts} launch no {edge}")
+
+        # The rule's step at each load, over the divisor the table has reached
+        ratio = steps[0] / delay.step_at(table["index_2"][0], conventions) / REFINE_DIVISOR
+        points = [(slew, load) for slew in table["index_1"] for load in table["index_2"]]
+        points += grid.centres(table["index_1"], table["index_2"])
+        for point in points:
+            step = delay.step_at(point[1], conventions) * ratio
+            for start in starts:
+                launch = by_start[start]
+                wanted.setdefault(launch.key, (launch, {}))[1][point] = step
+        tables.append((arc, edge, table, name, starts, by_start, ratio))
+    runs, failures, cost = _quarter_runs(context, plan, corner, conventions, wanted,
+                                         tag="power_refine")
+
+    for arc, edge, table, name, starts, by_start, ratio in tables:
+        def energies(slew, load):
+            found = []
+            for start in starts:
+                launch = by_start[start]
+                values = runs.get((launch.key, slew, load))
+                if values is None:
+                    failures.append(f"{name}: no run of {launch.label} at ({slew:g}, {load:g}) "
+                                    f"at {delay.step_at(load, conventions) * ratio:g} ps")
+                    return None
+                found.append(event_energy(values, launch.start.outputs, load, conventions,
+                                          corner.vdd, f"{name}, {launch.label}"))
+            return found
+        complete = True
+        for row, slew in zip(table["values"], table["index_1"]):
+            for column, load in enumerate(table["index_2"]):
+                found = energies(slew, load)
+                if found is None:
+                    complete = False
+                    continue
+                by_index = dict(zip(starts, found))
+                row[column] = [[by_index[entry[2]], *entry[1:]] for entry in row[column]]
+        if not complete:
+            continue
+        table["max_step_ps"] = [delay.step_at(load, conventions) * ratio
+                                for load in table["index_2"]]
+        lookup = grid.Table(list(table["index_1"]), list(table["index_2"]),
+                            [[sum(entry[0] for entry in items_) / len(items_) for items_ in row]
+                             for row in table["values"]])
+        worst = None
+        for point in grid.centres(table["index_1"], table["index_2"]):
+            found = energies(*point)
+            if found is None:
+                continue
+            direct = sum(found) / len(found)
+            error = abs(lookup.lookup(*point) - direct)
+            limit = max(grid.RELATIVE * abs(direct), delay.ENERGY_FLOOR_J)
+            if worst is None or error / limit > worst["error"] / worst["limit"]:
+                worst = {"point": list(point), "table": lookup.lookup(*point), "direct": direct,
+                         "error": error, "limit": limit}
+        if worst is not None:
+            table["check"] = worst
+    return failures, cost
+
+
+def converge(context, cell, corner, conventions, timing, leakage, unit):
+    """The step convergence, with each table that misses run again at a finer step, up to
+    REFINE_ROUNDS times, and held again at a quarter of its new step. Returns the
+    convergence of every table, the failures, the cost and the tables refined."""
+    tables, failures, cost = step_convergence(context, cell, corner, conventions, timing,
+                                              leakage, unit)
+    refined = []
+    for round_number in range(1, REFINE_ROUNDS + 1):
+        missed = missed_tables(tables)
+        if not missed:
+            break
+        problems, spent = refine_tables(context, cell, corner, conventions, timing, missed)
+        failures += problems
+        if problems:
+            break
+        names = {(item["arc"], item["kind"]) for item in missed}
+        arcs = []
+        for arc in timing["arcs"]:
+            edges = {edge: table for edge, table in arc.get("energy", {}).items()
+                     if (_arc_name(arc), EDGE_POWER[edge]) in names}
+            if edges:
+                arcs.append({**arc, "energy": edges})
+        again, problems, held = step_convergence(context, cell, corner, conventions,
+                                                 {"arcs": arcs}, leakage, unit)
+        failures += problems
+        by_name = {(item["arc"], item["kind"]): item for item in again}
+        for item in missed:
+            refined.append({"arc": item["arc"], "kind": item["kind"], "round": round_number,
+                            "before": item["worst"], "after": by_name[(item["arc"],
+                                                                        item["kind"])]["worst"],
+                            "steps_ps": by_name[(item["arc"], item["kind"])]["steps_ps"]})
+        tables = [by_name.get((item["arc"], item["kind"]), item) for item in tables]
+        for key in ("transients", "cpu_s"):
+            cost[key] += spent[key] + held[key]
+        cost["steps_ps"] = sorted(set(cost["steps_ps"]) | set(held["steps_ps"]))
+        cost["refine_transients"] = cost.get("refine_transients", 0) + spent["transients"]
+    return tables, failures, cost, refined
 
 
 def leave_out(cell, corner, groups, convergence):
@@ -555,17 +700,18 @@ def run(context, cells, command="power"):
         for cell in cells:
             leakage = leakage_w(context, cell, corner)
             timing = delay.load(context, cell, name)
-            centres = []
-            outputs = output_groups(timing, leakage, unit, centres)
-            worst = worst_centre(centres)
             inputs, problems, cost = input_groups(context, cell, corner, conventions,
                                                   found[INPUT_TEMPLATE], leakage, unit)
             failures += problems
 
-            # Step convergence first, so that the long window judges written tables only
-            tables, problems, step_cost = step_convergence(context, cell, corner, conventions,
-                                                           timing, leakage, unit)
+            # Step convergence first, with a finer step where a table misses, so that the
+            # groups take the refined energies and the long window judges written tables only
+            tables, problems, step_cost, refined = converge(context, cell, corner, conventions,
+                                                            timing, leakage, unit)
             failures += problems
+            centres = []
+            outputs = output_groups(timing, leakage, unit, centres)
+            worst = worst_centre(centres)
             cell_out = leave_out(cell, name, outputs, tables)
             left_out += cell_out
 
@@ -578,14 +724,16 @@ def run(context, cells, command="power"):
             result = {"cell": cell, "corner": name, "outputs": outputs, "inputs": inputs,
                       "templates": [found[OUTPUT_TEMPLATE], found[INPUT_TEMPLATE]],
                       "unit_j": unit, "second_method": second, "centres": worst,
-                      "step_convergence": {"tables": tables, **step_cost},
+                      "step_convergence": {"tables": tables, "refined": refined, **step_cost},
                       "left_out": cell_out, **cost}
             write_json(context.path("power", f"{cell}__{name}.json"), result)
             results.append(result)
             log(f"power {cell:18s} {name:16s} {len(outputs)} output and {len(inputs)} input "
                 f"groups, {cost['transients']} transients simulated in {cost['cpu_s']:.1f} s "
                 f"ngspice CPU; step convergence {step_cost['transients']} transients in "
-                f"{step_cost['cpu_s']:.1f} s" + (f", {len(cell_out)} table(s) left out"
+                f"{step_cost['cpu_s']:.1f} s"
+                + (f", {len(refined)} table refinement(s)" if refined else "")
+                + (f", {len(cell_out)} table(s) left out"
                                                    if cell_out else ""))
     write_reports(context, results, left_out, command)
     log(f"power done in {time.monotonic() - started:.1f} s")
@@ -598,6 +746,13 @@ def load(context, cell, corner):
 
 def _steps(values):
     return ", ".join(f"{value:.4g}" for value in values) + " ps" if values else "none"
+
+
+def _worst_text(worst):
+    if worst is None:
+        return "n/a"
+    return (f"{100 * worst['error']:.3f}% at {worst['slew']:g}, {worst['load']:g}, "
+            f"{worst['step_ps']:.4g} ps")
 
 
 def _convergence_rows(results):
@@ -662,6 +817,18 @@ def write_reports(context, results, left_out, command):
                                          "at (slew, load, step)", "table value",
                                          "quarter step's value", "result"],
                                         _convergence_rows(results))
+    refined = [[result["cell"], f"{item['arc']} {item['kind']}", item["round"],
+                _steps(item["steps_ps"]), _worst_text(item["before"]), _worst_text(item["after"])]
+               for result in results for item in result["step_convergence"].get("refined", [])]
+    if refined:
+        convergence += ["", "A table that missed was run again at every grid point and cell "
+                        f"centre at 1/{REFINE_DIVISOR} of its step, up to {REFINE_ROUNDS} times, "
+                        "and held again at a quarter of its new step; its delay and slew tables "
+                        "keep the delay runs. The tables run again are given below.", ""]
+        convergence += delay.markdown_table(["cell", "power table", "round", "steps after",
+                                             "worst before", "worst after"], refined)
+    else:
+        convergence += ["", "No table was run again at a finer step."]
     step_cost = ["The cost of the step convergence is given below (transients at a quarter of "
                  "each table's step; cached sessions count zero).", ""]
     step_cost += delay.markdown_table(["cell", "corner", "tables", "transients",
