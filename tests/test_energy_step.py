@@ -389,6 +389,47 @@ def test_missing_run_of_a_refinement_fails(monkeypatch):
     assert any("no run of state 0, CLK rises at (0.0186, 0.001)" in item for item in failures)
 
 
+def _last_step(time_s):
+    return (f"doAnalyses: TRAN:  Timestep too small; time = {time_s:.5g}, timestep = 9.375e-24: "
+            'trouble with node "vvss#branch"')
+
+
+def test_run_that_ends_at_its_stop_on_the_least_step_is_made_again_later(monkeypatch):
+    # sg13g2_dfrbpq_2 at fast_1p32V_m40C: 5.1165 ns at 7.5 ps ended so, and 0.1 ps later not
+    def energy_of(state, slew, load, step):
+        return 10.101e-15 if (state, slew, load, step) == (0, 0.174, 0.3, 15.0) else 10e-15
+    stops = []
+
+    def damage(job, run, record):
+        if job["tag"].startswith("power_refine") and (run["slew"], run["load"]) == (0.174, 0.3):
+            stops.append(run["stop_ns"])
+            if len(stops) == 1:
+                record.update(error=_last_step(run["stop_ns"] * 1e-9), values={})
+    tables, failures, _, refined, _ = _converge(monkeypatch, _written(energy_of), energy_of,
+                                                damage)
+    assert failures == [] and tables[("Q", "rise_power")]["passed"]
+    assert len(stops) == 2 and stops[1] - stops[0] == pytest.approx(delay.STOP_NUDGE_NS)
+
+
+def test_least_step_before_the_stop_fails(monkeypatch):
+    def energy_of(state, slew, load, step):
+        return 10.101e-15 if (state, slew, load, step) == (0, 0.174, 0.3, 15.0) else 10e-15
+
+    def damage(job, run, record):
+        if job["tag"].startswith("power_refine") and (run["slew"], run["load"]) == (0.174, 0.3):
+            record.update(error=_last_step((run["stop_ns"] - 0.001) * 1e-9), values={})
+    _, failures, _, _, _ = _converge(monkeypatch, _written(energy_of), energy_of, damage)
+    assert any("Timestep too small" in item for item in failures)
+
+
+@pytest.mark.parametrize("time_s, stop_ns, found", [
+    (5.1165e-09, 5.1165, True), (5.1164e-09, 5.1165, False), (5.1166e-09, 5.1165, False),
+    (None, 5.1165, False)])
+def test_least_step_at_the_stop_only(time_s, stop_ns, found):
+    error = "Error: measure d_q failed" if time_s is None else _last_step(time_s)
+    assert delay.failed_at_stop(error, stop_ns) is found
+
+
 # ============================================================================
 # Pending list
 # ============================================================================

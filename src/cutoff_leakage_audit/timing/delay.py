@@ -41,6 +41,18 @@ REFINE_ROUNDS = 2
 EXTENSIONS    = 2
 SHORT_WINDOW  = "out of interval"
 
+# ngspice can end a run at its stop time with "Timestep too small", when the last step
+# left to the stop is below its least step (seen once at 7.5 ps); the run is made again
+# with its stop 0.1 ps later
+STOP_NUDGE_NS = 1e-4
+LAST_STEP     = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def failed_at_stop(error, stop_ns):
+    """Whether a run's error is ngspice's least step reached at the run's own stop."""
+    found = LAST_STEP.search(error or "")
+    return bool(found) and abs(float(found.group(1)) - stop_ns * 1e-9) < 1e-15
+
 _MARKER = re.compile(r"^@@ run (\d+)\s*$")
 
 
@@ -263,9 +275,11 @@ def step_at(load, conventions):
     return max_step_ps(load * conventions.load_unit / 1e-12)
 
 
-def make_run(number, launch, slew, load, conventions, vdd, nodes, extension=0, step_ps=None):
+def make_run(number, launch, slew, load, conventions, vdd, nodes, extension=0, step_ps=None,
+             nudges=0):
     """One transient: the launch's edge at an input slew and a load, in Liberty units, at
-    the load's maximum step unless step_ps is given."""
+    the load's maximum step unless step_ps is given, its stop moved nudges times by
+    STOP_NUDGE_NS."""
     pin_edge = "rise" if launch.rising else "fall"
     ramp = conventions.ramp(slew, pin_edge)
     ramp_ns = ramp * conventions.time_unit / 1e-9
@@ -285,7 +299,8 @@ def make_run(number, launch, slew, load, conventions, vdd, nodes, extension=0, s
                          "targ_edge": edge})
     # Supply charge from the ramp's start to the stop, and each output's
     # final voltage, for the internal energy of timing/power.py
-    stop_ns = T1_NS + ramp_ns + (WINDOW_NS + WINDOW_NS_PER_PF * load_pf) * 2 ** extension
+    stop_ns = (T1_NS + ramp_ns + (WINDOW_NS + WINDOW_NS_PER_PF * load_pf) * 2 ** extension
+               + nudges * STOP_NUDGE_NS)
     measures.append({"name": "q_vdd", "raw": True, "supply": "VVDD", "from_ns": T1_NS})
     for output in launch.start.outputs:
         safe = re.sub(r"\W", "_", output).lower()

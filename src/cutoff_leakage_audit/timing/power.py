@@ -302,11 +302,11 @@ def _quarter_runs(context, plan, corner, conventions, wanted, tag="power_step"):
     whose output had not crossed by its stop is run again with its window doubled."""
     nodes = [node["name"] for node in delay.initial_nodes(plan.cell_states)]
     version = kitmod.kit_version(context.root)
-    pending = [(launch, point, step, 0) for launch, points in wanted.values()
+    pending = [(launch, point, step, (0, 0)) for launch, points in wanted.values()
                for point, step in points.items()]
     found, failures = {}, []
     cost = {"transients": 0, "cpu_s": 0.0}
-    for extension in range(delay.EXTENSIONS + 1):
+    for extension in range(delay.EXTENSIONS + 2):
         by_launch = {}
         for launch, point, step, level in pending:
             by_launch.setdefault(launch.key, (launch, []))[1].append((point, step, level))
@@ -314,7 +314,7 @@ def _quarter_runs(context, plan, corner, conventions, wanted, tag="power_step"):
         jobs = []
         for number, (launch, items) in enumerate(ordered):
             runs = [delay.make_run(index, launch, point[0], point[1], conventions, corner.vdd,
-                                   nodes, level, step)
+                                   nodes, level[0], step, nudges=level[1])
                     for index, (point, step, level) in enumerate(items)]
             jobs.append({"root": context.root, "build": context.build,
                          "cell_states": plan.cell_states, "corner": corner,
@@ -333,8 +333,10 @@ def _quarter_runs(context, plan, corner, conventions, wanted, tag="power_step"):
                 record = records[index] if index < len(records) else {"error": "no output"}
                 if not record["error"]:
                     found[(launch.key, *point)] = record["values"]
-                elif delay.SHORT_WINDOW in record["error"] and level < delay.EXTENSIONS:
-                    pending.append((launch, point, step, level + 1))
+                elif delay.SHORT_WINDOW in record["error"] and level[0] < delay.EXTENSIONS:
+                    pending.append((launch, point, step, (level[0] + 1, level[1])))
+                elif delay.failed_at_stop(record["error"], run["stop_ns"]) and level[1] == 0:
+                    pending.append((launch, point, step, (level[0], 1)))
                 else:
                     failures.append(f"{plan.cell} step convergence, {run['label']}: "
                                     f"{record['error']}")
@@ -708,7 +710,8 @@ def run(context, cells, command="power"):
             # groups take the refined energies and the long window judges written tables only
             tables, problems, step_cost, refined = converge(context, cell, corner, conventions,
                                                             timing, leakage, unit)
-            failures += problems
+            if problems:
+                raise PowerError("; ".join(problems))
             centres = []
             outputs = output_groups(timing, leakage, unit, centres)
             worst = worst_centre(centres)
