@@ -199,13 +199,20 @@ def test_table_just_past_one_percent_is_left_out_with_its_error(monkeypatch):
 
     groups = [{"pin": pin, "related_pin": "CLK", "when": None,
                "tables": {"rise_power": {}, "fall_power": {}}} for pin in ("Q", "Q_N")]
+    groups.append({"pin": "Q", "related_pin": "RESET_B", "when": None,
+                   "tables": {"fall_power": {}}})
     left = power.leave_out("cell", "corner", groups, list(tables.values()))
+
+    # Both groups go whole: a timer would count a missing edge's energy as zero
     assert sorted(item["key"] for item in left) == [
-        "cla:left_out:cell/corner/Q/rise_power/CLK", "cla:left_out:cell/corner/Q_N/fall_power/CLK"]
-    text = next(item["text"] for item in left if "/Q/" in item["key"])
+        "cla:left_out:cell/corner/Q/fall_power/CLK", "cla:left_out:cell/corner/Q/rise_power/CLK",
+        "cla:left_out:cell/corner/Q_N/fall_power/CLK", "cla:left_out:cell/corner/Q_N/rise_power/CLK"]
+    text = next(item["text"] for item in left if "/Q/rise_power" in item["key"])
     assert "0.0050505 at a 15 ps step against 0.005 at 3.75 ps, 1.01% apart" in text
     assert "slew 0.174, load 0.3 (limit 1%)" in text
-    assert [sorted(group["tables"]) for group in groups] == [["fall_power"], ["rise_power"]]
+    text = next(item["text"] for item in left if "/Q/fall_power" in item["key"])
+    assert "left out with its group, whose rise_power missed, its own 0.00%" in text
+    assert [(group["pin"], group["related_pin"]) for group in groups] == [("Q", "RESET_B")]
 
 
 def test_group_without_a_table_left_goes_too():
@@ -222,11 +229,29 @@ def test_second_point_skips_a_table_left_out():
     groups = power.output_groups(record, {0: 0.0, 1: 0.0}, 1e-12)
     next(group for group in groups if group["pin"] == "Q")["tables"].pop("rise_power")
     point = power.second_point(record, groups)
-    assert point["arc"]["pin"] == "Q_N"
+    assert point["arc"]["pin"] == "Q_N" and point["difference"] is not None
 
-    groups = [group for group in groups if group["pin"] == "Q"]
-    with pytest.raises(power.PowerError, match="no edge or combinational arc"):
-        power.second_point(record, groups)
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_second_point_without_a_pair_holds_the_largest_written_energy(order):
+    # Q keeps fall_power alone, Q_N rise_power alone, with 30 and 20 fJ at two points
+    record = _record({}, {(0.174, 0.3): 30e-15 if order == 1 else 20e-15,
+                          (0.0186, 0.3): 20e-15 if order == 1 else 30e-15})
+    groups = power.output_groups(record, {0: 0.0, 1: 0.0}, 1e-12)
+    for group in groups:
+        group["tables"].pop("rise_power" if group["pin"] == "Q" else "fall_power")
+    groups.sort(key=lambda group: group["pin"], reverse=order == -1)
+    point = power.second_point(record, groups)
+    assert point["difference"] is None and point["edge"] == "fall"
+    assert point["arc"]["pin"] == "Q" and point["written"] == pytest.approx(15e-15 / 1e-12)
+    assert (point["slew"], point["load"]) == ((0.174, 0.3) if order == 1 else (0.0186, 0.3))
+    assert point["rise"] is None and point["fall"] == point["written"]
+
+
+def test_second_point_without_any_written_table_fails():
+    record = _record({}, {})
+    with pytest.raises(power.PowerError, match="no arc carries a written"):
+        power.second_point(record, [])
 
 
 def test_missing_run_fails(monkeypatch):
@@ -373,9 +398,23 @@ def test_table_still_missing_after_the_last_round_is_left_out_with_its_error(mon
     assert worst["error"] == pytest.approx(0.004 * (3.75 - 0.9375) / (1 + 0.004 * 0.9375))
     groups = power.output_groups(record, {0: 0.0, 1: 0.0}, 1e-12)
     left = power.leave_out("cell", "corner", groups, list(tables.values()))
-    assert sorted(item["key"] for item in left) == [
-        "cla:left_out:cell/corner/Q/rise_power/CLK", "cla:left_out:cell/corner/Q_N/fall_power/CLK"]
-    assert "at a 3.75 ps step against" in left[0]["text"]
+    assert len(left) == 4 and groups == []
+    text = next(item["text"] for item in left if "/Q/rise_power" in item["key"])
+    assert "at a 3.75 ps step against" in text
+
+
+@pytest.mark.parametrize("error, passed", [(0.0099, True), (0.0101, False)])
+def test_second_round_just_inside_and_just_past_one_percent(monkeypatch, error, passed):
+    # Energy linear in the step, so that 3.75 ps lies the given error from 0.9375 ps
+    slope = error / (3.75 * 3 / 4 - 0.9375 * error)
+
+    def energy_of(state, slew, load, step):
+        return 10e-15 * (1 + slope * step) if (state, load) == (0, 0.3) else 10e-15
+    tables, failures, _, refined, _ = _converge(monkeypatch, _written(energy_of), energy_of)
+    assert failures == [] and max(item["round"] for item in refined) == 2
+    item = tables[("Q", "rise_power")]
+    assert item["passed"] is passed
+    assert item["worst"]["error"] == pytest.approx(error, rel=1e-9)
 
 
 def test_missing_run_of_a_refinement_fails(monkeypatch):
@@ -387,6 +426,21 @@ def test_missing_run_of_a_refinement_fails(monkeypatch):
             record.update(error="no output (session ended early)", values={})
     _, failures, _, _, _ = _converge(monkeypatch, _written(energy_of), energy_of, damage)
     assert any("no run of state 0, CLK rises at (0.0186, 0.001)" in item for item in failures)
+
+
+def test_garbled_energy_of_a_refinement_fails(monkeypatch):
+    # A run between the held points gives no number; the table must not take it
+    def energy_of(state, slew, load, step):
+        return 10.101e-15 if (state, slew, load, step) == (0, 0.174, 0.3, 15.0) else 10e-15
+
+    def damage(job, run, record):
+        if job["tag"].startswith("power_refine") and (run["slew"], run["load"]) == (0.0186, 0.3):
+            record["values"]["q_vdd"] = float("nan")
+    record = _written(energy_of)
+    _, failures, _, _, _ = _converge(monkeypatch, record, energy_of, damage)
+    assert any("energy nan of state 0, CLK rises at (0.0186, 0.3) is not a number" in item
+               for item in failures)
+    assert record["arcs"][0]["energy"]["rise"]["max_step_ps"] == [4.3, 15.0]
 
 
 def _last_step(time_s):

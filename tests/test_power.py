@@ -171,18 +171,20 @@ def _energy_record(rise, fall, point=(0, 1)):
                       "when": None, "energy": {"rise": table(rise, 0), "fall": table([fall], 5)}}]}
 
 
-def _envelope(when, launches):
+def _envelope(when, launches, edge="rise"):
     return type("Envelope", (), {"arc": delay.Arc("Q", "CLK", "rising_edge", when, None,
                                                   ["rise", "fall"], "T"),
-                                 "edge": "rise", "launches": launches})()
+                                 "edge": edge, "launches": launches})()
 
 
-def _second(monkeypatch, record, long_energies, leakage=None, damage=None, before=()):
+def _second(monkeypatch, record, long_energies, leakage=None, damage=None, before=(),
+            edge="rise", long_by_state=None):
     """second_method on the record with ngspice replaced: each kept side state's long run
     gives the energy listed for its held state. Envelopes in before are listed ahead of
     the record's own."""
-    launches = [_Launch(index) for index in range(len(long_energies))]
-    envelope = _envelope(None, launches)
+    long_by_state = long_by_state or dict(enumerate(long_energies))
+    launches = [_Launch(index) for index in long_by_state]
+    envelope = _envelope(None, launches, edge)
     cell_states = type("States", (), {"storage_nodes": [], "outputs": ["Q"], "cell": "cell"})()
     plan = type("Plan", (), {"envelopes": [*before, envelope], "cell_states": cell_states,
                              "netlist": None})()
@@ -193,7 +195,7 @@ def _second(monkeypatch, record, long_energies, leakage=None, damage=None, befor
         for job in jobs:
             (run,) = job["runs"]
             extensions.append(run["extension"])
-            values = {"q_vdd": -long_energies[run["key"][0]] / VDD, "f_q": 0.0}
+            values = {"q_vdd": -long_by_state[run["key"][0]] / VDD, "f_q": 0.0}
             record_ = {"number": 0, "error": None, "values": values}
             if damage:
                 damage(record_)
@@ -284,11 +286,27 @@ def test_second_point_skips_points_one_edge_lacks():
     assert point["load"] == 0.001 and point["difference"] == pytest.approx(0.0)
 
 
-def test_second_method_without_an_edge_or_combinational_arc_fails():
+def test_second_point_of_a_clear_arc_alone_is_held_without_a_pair():
+    # A clear arc is never paired, because its two edges are different events
     record = _energy_record([20e-15], 5e-15)
     record["arcs"][0]["timing_type"] = "clear"
-    with pytest.raises(power.PowerError, match="no edge or combinational arc"):
-        power.second_point(record, power.output_groups(record, {0: 0.0, 5: 0.0}, 1e-12))
+    point = power.second_point(record, power.output_groups(record, {0: 0.0, 5: 0.0}, 1e-12))
+    assert point["difference"] is None and point["edge"] == "rise"
+    assert point["written"] == pytest.approx(0.020)
+
+
+def test_second_method_holds_a_falling_table_alone(monkeypatch):
+    # The rise_power is left out; the largest fall_power, 10 fJ at the first point, is held
+    # against a long run of the falling edge, 9.8 fJ
+    record = _energy_record([20e-15], 5e-15)
+    groups = power.output_groups(record, {0: 0.0, 5: 0.0}, 1e-12)
+    groups[0]["tables"].pop("rise_power")
+    monkeypatch.setattr(power, "output_groups", lambda *args, **kwargs: groups)
+    result, _ = _second(monkeypatch, record, [], edge="fall", long_by_state={5: 9.8e-15})
+    assert result["edge"] == "fall" and result["written"] == pytest.approx(0.010)
+    assert (result["slew"], result["load"]) == (INDEX_1[0], INDEX_2[0])
+    assert result["direct"] == pytest.approx(0.0098) and result["fall_error"] is None
+    assert result["error"] == pytest.approx(0.2 / 9.8) and result["passed"]
 
 
 @pytest.mark.parametrize("damage, message", [

@@ -150,7 +150,8 @@ def _written(groups, arc):
 def second_point(timing, groups):
     """The edge or combinational arc and grid point where the written rise_power and
     fall_power differ most, as |rise - fall| over the larger of the two, because a swapped
-    edge shows most there."""
+    edge shows most there. Where no such arc has both written, the arc, edge and grid point
+    of the largest written energy, held alone."""
     best = None
     for arc in timing["arcs"]:
         if (arc["timing_type"] in ("clear", "preset")
@@ -170,10 +171,28 @@ def second_point(timing, groups):
                 larger = max(abs(rise_value), abs(fall_value))
                 difference = abs(rise_value - fall_value) / larger if larger else 0.0
                 if best is None or difference > best["difference"]:
-                    best = {"arc": arc, "slew": first, "load": second, "rise": rise_value,
-                            "fall": fall_value, "difference": difference}
+                    best = {"arc": arc, "edge": "rise", "slew": first, "load": second,
+                            "written": rise_value, "rise": rise_value, "fall": fall_value,
+                            "difference": difference}
+    if best is not None:
+        return best
+
+    # Every pair left out: the largest written energy of any arc
+    for arc in timing["arcs"]:
+        tables = _written(groups, arc)
+        for edge in sorted(arc.get("energy", {})):
+            table = tables.get(EDGE_POWER[edge])
+            if not table:
+                continue
+            for row, first in enumerate(table["index_1"]):
+                for column, second in enumerate(table["index_2"]):
+                    value = table["values"][row][column]
+                    if best is None or abs(value) > abs(best["written"]):
+                        best = {"arc": arc, "edge": edge, "slew": first, "load": second,
+                                "written": value, "rise": value if edge == "rise" else None,
+                                "fall": value if edge == "fall" else None, "difference": None}
     if best is None:
-        raise PowerError("no edge or combinational arc carries both rise_power and fall_power")
+        raise PowerError("no arc carries a written rise_power or fall_power")
     return best
 
 
@@ -186,18 +205,18 @@ def second_method(context, cell, corner, conventions, timing, leakage, unit, gro
     fall_power is held against the same mean, so that a swapped edge shows.
     """
     point = second_point(timing, groups)
-    arc, first, second = point["arc"], point["slew"], point["load"]
+    arc, first, second, edge = point["arc"], point["slew"], point["load"], point["edge"]
     name = _arc_name(arc)
-    table = arc["energy"]["rise"]
+    table = arc["energy"][edge]
     if first not in table["index_1"] or second not in table["index_2"]:
         raise PowerError(f"{cell} {name}: the energy record lacks ({first:g}, {second:g})")
     items = table["values"][table["index_1"].index(first)][table["index_2"].index(second)]
     plan = delay.plan_cell(context, cell, corner, related=[arc["related_pin"]])
     envelope = next((item for item in plan.envelopes if item.arc.pin == arc["pin"]
-                     and item.arc.timing_type == arc["timing_type"] and item.edge == "rise"
+                     and item.arc.timing_type == arc["timing_type"] and item.edge == edge
                      and item.arc.when == arc.get("when")), None)
     if envelope is None or not items:
-        raise PowerError(f"{cell} {name}: no kept side state of the rising edge")
+        raise PowerError(f"{cell} {name}: no kept side state of the {edge} edge")
     by_start = {launch.start.index: launch for launch in envelope.launches}
     missing = [item[2] for item in items if item[2] not in by_start]
     if missing:
@@ -230,11 +249,13 @@ def second_method(context, cell, corner, conventions, timing, leakage, unit, gro
             cpu_s += result["cpu_s"]
             simulated += 1
     direct = sum(shares) / len(shares)
-    error = abs(point["rise"] - direct) / abs(direct)
-    return {"arc": name, "slew": first, "load": second, "rise": point["rise"],
-            "fall": point["fall"], "difference": point["difference"],
+    error = abs(point["written"] - direct) / abs(direct)
+    paired = point["difference"] is not None
+    return {"arc": name, "edge": edge, "slew": first, "load": second, "written": point["written"],
+            "rise": point["rise"], "fall": point["fall"], "difference": point["difference"],
             "side_states": [launch.start.label for launch in launches], "long_runs": shares,
-            "direct": direct, "error": error, "fall_error": abs(point["fall"] - direct) / abs(direct),
+            "direct": direct, "error": error,
+            "fall_error": abs(point["fall"] - direct) / abs(direct) if paired else None,
             "limit": SECOND_TOLERANCE, "passed": error <= SECOND_TOLERANCE,
             "max_step_ps": jobs[0]["runs"][0]["max_step_ps"], "transients": simulated,
             "cpu_s": cpu_s}
@@ -485,8 +506,13 @@ def refine_tables(context, cell, corner, conventions, timing, items):
                     failures.append(f"{name}: no run of {launch.label} at ({slew:g}, {load:g}) "
                                     f"at {delay.step_at(load, conventions) * ratio:g} ps")
                     return None
-                found.append(event_energy(values, launch.start.outputs, load, conventions,
-                                          corner.vdd, f"{name}, {launch.label}"))
+                energy = event_energy(values, launch.start.outputs, load, conventions,
+                                      corner.vdd, f"{name}, {launch.label}")
+                if not math.isfinite(energy):
+                    failures.append(f"{name}: energy {energy!r} of {launch.label} at "
+                                    f"({slew:g}, {load:g}) is not a number")
+                    return None
+                found.append(energy)
             return found
         complete = True
         for row, slew in zip(table["values"], table["index_1"]):
@@ -560,17 +586,18 @@ def converge(context, cell, corner, conventions, timing, leakage, unit):
 
 
 def leave_out(cell, corner, groups, convergence):
-    """Tables that missed their step convergence are taken out of their groups, and a group
-    left without a table goes too; the parts left out, keyed for the pending list."""
-    left_out = []
+    """Groups with a table that missed its step convergence are taken out whole, and every
+    table of them is keyed for the pending list, each with its own figure.
+
+    A group keeps no single table, because a timer counts the missing edge's energy as
+    zero.
+    """
+    left_out, missed = [], {}
     for item in convergence:
         if item["passed"] or item["missing"] or item["worst"] is None:
             continue
+        missed.setdefault((item["pin"], item["related_pin"], item["when"]), []).append(item)
         worst = item["worst"]
-        for group in groups:
-            if (group["pin"], group.get("related_pin"), group.get("when")) == (
-                    item["pin"], item["related_pin"], item["when"]):
-                group["tables"].pop(item["kind"], None)
         when = f" when {item['when']}" if item["when"] else ""
         left_out.append({
             "key": left_out_key(cell, corner, item["pin"], item["kind"], item["related_pin"],
@@ -580,7 +607,28 @@ def leave_out(cell, corner, groups, convergence):
                      f"{worst['direct']:.5g} at {worst['quarter_ps']:g} ps, "
                      f"{100 * worst['error']:.2f}% apart at slew {worst['slew']:g}, load "
                      f"{worst['load']:g} (limit {100 * STEP_TOLERANCE:g}%)")})
-    groups[:] = [group for group in groups if group["tables"]]
+
+    # The other tables of those groups go with them
+    held = {(item["pin"], item["related_pin"], item["when"], item["kind"]): item
+            for item in convergence}
+    kept = []
+    for group in groups:
+        key = (group["pin"], group.get("related_pin"), group.get("when"))
+        if key not in missed:
+            kept.append(group)
+            continue
+        failed = {item["kind"] for item in missed[key]}
+        when = f" when {key[2]}" if key[2] else ""
+        for kind in sorted(set(group["tables"]) - failed):
+            own = held.get((*key, kind))
+            figure = ("" if own is None or own["worst"] is None else
+                      f", its own {100 * own['worst']['error']:.2f}% from a quarter step "
+                      "within the limit")
+            left_out.append({
+                "key": left_out_key(cell, corner, key[0], kind, key[1], key[2]),
+                "text": (f"{cell} {key[0]} {kind} from {key[1]}{when} at {corner}: left out "
+                         f"with its group, whose {' and '.join(sorted(failed))} missed{figure}")})
+    groups[:] = kept
     return left_out
 
 
@@ -721,8 +769,9 @@ def run(context, cells, command="power"):
             second = second_method(context, cell, corner, conventions, timing, leakage, unit,
                                    outputs)
             if not second["passed"]:
-                failures.append(f"{cell} {second['arc']} rise_power at slew {second['slew']:g}, "
-                                f"load {second['load']:g}: written {second['rise']:.5g}, runs four "
+                failures.append(f"{cell} {second['arc']} {EDGE_POWER[second['edge']]} at slew "
+                                f"{second['slew']:g}, "
+                                f"load {second['load']:g}: written {second['written']:.5g}, runs four "
                                 f"times as long {second['direct']:.5g}")
             result = {"cell": cell, "corner": name, "outputs": outputs, "inputs": inputs,
                       "templates": [found[OUTPUT_TEMPLATE], found[INPUT_TEMPLATE]],
@@ -841,18 +890,23 @@ def write_reports(context, results, left_out, command):
     checks = []
     for result in results:
         item = result["second_method"]
+        paired = item.get("difference") is not None
         checks.append([result["cell"], item["arc"], f"{item['slew']:g}, {item['load']:g}",
-                       f"{item['rise']:.5g}", f"{item['fall']:.5g}",
-                       f"{100 * item['difference']:.1f}%", len(item["side_states"]),
+                       "left out" if item["rise"] is None else f"{item['rise']:.5g}",
+                       "left out" if item["fall"] is None else f"{item['fall']:.5g}",
+                       f"{100 * item['difference']:.1f}%" if paired else "n/a",
+                       len(item["side_states"]),
                        f"{item['direct']:.5g}", f"{100 * item['error']:.2f}%",
-                       f"{100 * item['fall_error']:.2f}%",
+                       f"{100 * item['fall_error']:.2f}%" if paired else "n/a",
                        _steps([item["max_step_ps"]]) if "max_step_ps" in item else "n/a",
                        item.get("transients", "n/a"), "pass" if item["passed"] else "FAIL"])
     second = ["The long window is given below. At the edge or combinational arc and grid "
               "point where the written rise_power and fall_power differ most, every kept side "
               "state of the rising output is run again with a window four times as long; the written "
               "rise_power must lie within 5% of the mean of those runs. The fall_power's distance "
-              "from the same mean shows what a swapped edge would give.", ""]
+              "from the same mean shows what a swapped edge would give. Where every such "
+              "pair was left out, the table and point of the largest written energy of any arc "
+              "are held alone, and the error column gives that table's.", ""]
     second += delay.markdown_table(["cell", "arc", "slew, load", "rise_power", "fall_power",
                                     "rise and fall differ", "side states", "long runs' mean",
                                     "rise_power error", "fall_power error", "maximum step",
