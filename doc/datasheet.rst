@@ -156,7 +156,7 @@ count.
    * - constraints of sg13g2_sdfbbp_1 from an empty cache, non-sequential checks included, maximum step 10 ps
      - 41529 transients against a budget of 20000, which is not met, so it stands in ``signoff/pending`` (24152 with the gate at cell centres alone); 9386.2 s ngspice CPU on a shared machine
      - ``cutoff-leakage-audit --jobs 6 run --rewrite slow_1p08V_125C --publish``, 2026-12-21 (section 19.9)
-   * - timing of the six cells at slow_1p08V_125C (section 19.2 gives the other corners before the gates on grid lines): delay, constraints, input-pin power and step convergence
+   * - timing of the six cells at slow_1p08V_125C (section 19.2 gives the other corners, typ_1p20V_25C and fast_1p32V_m40C with the gates on grid lines at 93128 and 93454 transients): delay, constraints, input-pin power and step convergence
      - 88403 transients against a budget of 40000, which is not met, so it stands in ``signoff/pending`` (delay 13515, constraints 68889, input pins 3689, step convergence 2310; 51855 with the gates at cell centres alone); 17709.2 s ngspice CPU on a shared machine
      - ``cutoff-leakage-audit --jobs 6 run --rewrite slow_1p08V_125C --publish``, 2026-12-21 (section 19.9)
    * - thermal stage with the direct runs of both committed blocks above 125 °C
@@ -1437,7 +1437,10 @@ has settled, and each run's share is taken as in the tables, less the leakage
 over the longer window. The written rise_power must lie within 5% of the mean
 of those shares. The written fall_power is held against the same mean and
 reported beside it, so a swapped edge shows as an error close to the difference
-of the two edges. The method costs one transient per kept side state.
+of the two edges. The method costs one transient per kept side state. Where
+every such pair of a cell was left out by the step convergence, the table and
+grid point of the largest written energy of any arc are held alone in the same
+way, against runs of their own edge, and no swap can be shown for that cell.
 
 The second method of ``cutoff-leakage-audit --jobs 7 run --publish`` on
 2026-12-20 (slow_1p08V_125C) is given below for the three flip-flops. On
@@ -1611,11 +1614,22 @@ index (4.3, 11.02 and 15 ps on the kit's index, more where points were added
 below 37 fF), because the step's error changes sign from one slew to the next
 and a single point can miss it, and because at one step the error grows as the
 load falls (review row Z3). Every kept side state is run again there at a quarter of the
-step, and the table's value must lie within 1% of the mean of those runs. A
-table that misses is left out of the library and must stand in
-``signoff/pending`` under its key (``cla:left_out:CELL/CORNER/PIN/rise_power/RELATED``)
-with its measured error. A missing run fails the stage, and a row of the
-pending list that names the step convergence itself fails.
+step, and the table's value must lie within 1% of the mean of those runs.
+
+A table that misses is run again at half its step, at every grid point and
+cell centre and for every kept side state, and held again at a quarter of its
+new step. This is done up to twice, so that a table at the 15 ps cap may end at
+7.5 ps or 3.75 ps; its delay and slew tables keep the delay runs. The two tables
+of one event (Q rising is Q_N falling) share these runs. A table that still
+misses takes its whole ``internal_power`` group out of the library, because a
+timer reads a group with one edge as zero energy on the other, and every table
+of the group must stand in ``signoff/pending`` under its key
+(``cla:left_out:CELL/CORNER/PIN/rise_power/RELATED``), the one that missed with
+its measured error. A missing run fails the stage, and a row of the pending
+list that names the step convergence itself fails. ngspice can end a run at its
+own stop with "Timestep too small", when the step left to the stop is below its
+least step. Such a run is made again once with its stop 0.1 ps later (review row
+F2); the least step reached anywhere else fails the run.
 
 Input pins are not held this way. Their runs carry the least load and so the
 finest step of the rule, 4.3 ps, and no load charge is taken off their energy,
@@ -1701,10 +1715,13 @@ against 12.981 fJ at 174 ps and 300 fF) and 3.77% (Q falling, 12.992 fJ against
 13.501 fJ at 18.6 ps and 300 fF); its RESET_B groups lie within 0.88%. Both CLK
 groups were taken out of the committed file, which says so in its head and in
 their place, and each of their four tables stands in ``signoff/pending`` with
-its error until that corner is characterised again. The other cells at
-typ_1p20V_25C, and every cell at the four other corners not yet characterised
-again, were not measured this way; their rows in ``signoff/pending`` say that
-their energies were taken with ``meas integ`` at up to 30 ps.
+its error until that corner was characterised again. typ_1p20V_25C and
+fast_1p32V_m40C were characterised again on 2026-12-22 (section 19.10), and
+every output table of both corners passed the step convergence, so the CLK
+groups of sg13g2_dfrbp_1 are written again and their rows left the list. The
+three corners not yet characterised again were not measured this way; their
+rows in ``signoff/pending`` say that their energies were taken with ``meas
+integ`` at up to 30 ps.
 
 14. Written library
 ===================
@@ -1983,7 +2000,7 @@ with the written ones). The kit's Liberty is therefore given to OpenSTA as a
 copy, in the build folder and never committed, without the written library's
 six cells. The clock has a 10 ns period, high for 4 ns, propagated, with 50 ps
 input transitions and 1 ns input and output delays. The run of
-``cutoff-leakage-audit counter`` on the committed libraries on 2026-12-21 gave
+``cutoff-leakage-audit counter`` on the committed libraries on 2026-12-22 gave
 the worst paths below at slow_1p08V_125C, all met; section 19 gives the other
 corners.
 
@@ -1995,20 +2012,20 @@ corners.
      - slack
    * - setup
      - enable to ``_39_``
-     - 7.8623 ns
+     - 7.8649 ns
    * - recovery
      - reset_n to ``_32_``
-     - 8.7708 ns
+     - 8.7736 ns
    * - hold
      - ``_39_`` to ``_39_``
-     - 0.3802 ns
+     - 0.3806 ns
    * - removal
      - reset_n to ``_32_``
-     - 1.1751 ns
+     - 1.1718 ns
 
 ``report_power`` with the script's activities (enable toggling 0.2 per cycle,
-reset_n high for 90% of the time) gave 15.915 µW internal, 1.287 µW switching
-and 31.90 nW leakage, 17.234 µW in all; the flip-flops account for 14.790 µW of
+reset_n high for 90% of the time) gave 15.921 µW internal, 1.287 µW switching
+and 31.90 nW leakage, 17.240 µW in all; the flip-flops account for 14.795 µW of
 the internal power and 22.745 nW of the leakage. The logic cells' figures in
 these totals are the kit's.
 
@@ -2050,18 +2067,21 @@ every corner.
 19.1 The six corners side by side
 ---------------------------------
 
-The figures of each corner are given below: the command's median error of
-delays and slews against the kit's tables and, as a figure, of the constraints
-(``signoff run -v signoff/seq_library.toml``, 2026-12-21), the worst error of
-any cell against its limit (delay and slew at a cell centre, constraints at an
-unseen point searched by the gate; limits of 5% or 2 ps, with the cell that
-has it), and the transients of the six cells from an empty cache (section
-19.2).
+The figures of each corner are given below: whether its tables were gated on
+grid lines (every cell centre and grid-edge midpoint, with the energy held
+against a quarter step, sections 11 to 13) or at cell centres alone, the
+command's median error of delays and slews against the kit's tables and, as a
+figure, of the constraints (``signoff run -v signoff/seq_library.toml``,
+2026-12-22), the worst error of any cell against its limit (delay and slew at
+an unseen point, constraints at an unseen point searched by the gate; limits of
+5% or 2 ps, with the cell that has it), and the transients of the six cells from
+an empty cache (section 19.2).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - gated on grid lines
      - delay and slew median
      - constraint median
      - worst delay error
@@ -2069,13 +2089,15 @@ has it), and the transients of the six cells from an empty cache (section
      - worst constraint error
      - transients
    * - slow_1p08V_125C
-     - 1.71%
-     - 10.27%
+     - yes (section 19.9)
+     - 1.76%
+     - 9.30%
      - 26.65 ps of 27.67 ps, sg13g2_dllrq_1
-     - 3.90 ps of 4.53 ps, sg13g2_dfrbp_1
-     - 1.97 ps of 2.00 ps, sg13g2_dfrbp_1
-     - 51855
+     - 3.98 ps of 4.54 ps, sg13g2_dfrbp_1
+     - 15.71 ps of 16.45 ps, sg13g2_sdfbbp_1
+     - 88403
    * - slow_1p35V_125C
+     - no, cell centres alone
      - 1.51%
      - 13.28%
      - 15.54 ps of 15.55 ps, sg13g2_slgcp_1
@@ -2083,13 +2105,15 @@ has it), and the transients of the six cells from an empty cache (section
      - 9.27 ps of 9.54 ps, sg13g2_sdfbbp_1
      - 52315
    * - typ_1p20V_25C
-     - 1.71%
-     - 10.13%
+     - yes (section 19.10)
+     - 1.86%
+     - 9.54%
      - 17.63 ps of 18.45 ps, sg13g2_slgcp_1
-     - 2.89 ps of 2.93 ps, sg13g2_dfrbp_1
-     - 5.69 ps of 5.77 ps, sg13g2_dllrq_1
-     - 56332
+     - 5.41 ps of 5.53 ps, sg13g2_slgcp_1
+     - 6.67 ps of 6.78 ps, sg13g2_dlhq_1
+     - 93128
    * - typ_1p50V_25C
+     - no, cell centres alone
      - 1.43%
      - 12.76%
      - 5.52 ps of 6.46 ps, sg13g2_dfrbp_1
@@ -2097,13 +2121,15 @@ has it), and the transients of the six cells from an empty cache (section
      - 4.24 ps of 4.28 ps, sg13g2_sdfbbp_1
      - 54717
    * - fast_1p32V_m40C
-     - 1.73%
-     - 12.37%
+     - yes (section 19.10)
+     - 1.91%
+     - 10.79%
      - 11.09 ps of 12.17 ps, sg13g2_slgcp_1
-     - 1.85 ps of 2.00 ps, sg13g2_sdfbbp_1
-     - 4.27 ps of 4.46 ps, sg13g2_dfrbp_1
-     - 59754
+     - 1.88 ps of 2.00 ps, sg13g2_sdfbbp_1
+     - 3.75 ps of 3.84 ps, sg13g2_dlhq_1
+     - 93454
    * - fast_1p65V_m40C
+     - no, cell centres alone
      - 1.68%
      - 11.98%
      - 7.44 ps of 7.86 ps, sg13g2_dllrq_1
@@ -2111,27 +2137,22 @@ has it), and the transients of the six cells from an empty cache (section
      - 2.75 ps of 2.75 ps, sg13g2_dfrbp_1, and the left-out recovery of SET_B
      - 60924
 
+At a corner gated at cell centres alone the worst errors are those of the
+centres, and a bend along a grid line between them is not seen; at
+slow_1p08V_125C such tables missed by up to 4.3 times the bound at points
+of the new indices (section 19.9).
+
 19.2 Cost
 ---------
 
 The transients of the six cells at each written corner are given below against
 the budget of 40000, with their ngspice CPU on a machine shared with other
-characterisation runs. The corners beyond slow_1p08V_125C come from
-``cutoff-leakage-audit --jobs 3 --corners CORNERS timing`` (then ``constraints``
-and ``power``) from an empty cache on 2026-12-21, on the code of the publishing
-run of section 12 with the corners added to the written list. Constraint runs
-that were cut short (typ_1p20V_25C and typ_1p50V_25C by the end of a session,
-fast_1p65V_m40C when it was moved to more workers and finished inside
-``cutoff-leakage-audit --jobs 8 run --publish``) were resumed from the session
-cache; their counts are summed over the run's cached sessions, each counted
-once, and the 60 transients that measured the left-out recovery of SET_B are
-included. The figures of slow_1p08V_125C are those of section 4 (delay and
-internal power from the run of 2026-12-20, whose CPU for internal power was not
-kept, and constraints from the publishing run of 2026-12-21). The SET_B arcs of
-sg13g2_sdfbbp_1 were characterised again with the clear released (section 11):
-576 transients at slow_1p08V_125C, 912 at slow_1p35V_125C and typ_1p20V_25C, 656
-at typ_1p50V_25C, 608 at fast_1p65V_m40C and none at fast_1p32V_m40C, whose runs
-were all in the cache. They are not in the totals.
+characterisation runs. The corners gated on grid lines come from their
+publishing runs (sections 19.9 and 19.10), in which internal power counts the
+input pins and the step convergence with its refinement; the maximum steps are
+4.3 to 15 ps for delay and slew, 10 ps for constraints, 4.3 ps for input pins
+and 1.075 to 3.75 ps for the step convergence (0.5375 to 1.875 ps after a
+refinement).
 
 .. list-table::
    :header-rows: 1
@@ -2143,35 +2164,59 @@ were all in the cache. They are not in the totals.
      - all, against 40000
      - ngspice CPU
    * - slow_1p08V_125C
-     - 9111
-     - 39055
-     - 3689
-     - 51855, not met
-     - 3862 s, 18712 s, not kept
+     - 13515
+     - 68889
+     - 5999
+     - 88403, not met
+     - 17709 s in all
+   * - typ_1p20V_25C
+     - 13725
+     - 73369
+     - 6034
+     - 93128, not met
+     - 2673 s, 14097 s, 2722 s
+   * - fast_1p32V_m40C
+     - 14163
+     - 73062
+     - 6229
+     - 93454, not met
+     - 2732 s, 13376 s, 2685 s
+
+The three corners still gated at cell centres alone were characterised from an
+empty cache on 2026-12-21 by ``cutoff-leakage-audit --jobs 3 --corners CORNERS
+timing`` (then ``constraints`` and ``power``), on the code of the publishing run
+of section 12 with the corners added to the written list, and their energies
+were summed by ``meas integ`` at up to 30 ps with no step convergence.
+Constraint runs that were cut short (typ_1p50V_25C by the end of a session,
+fast_1p65V_m40C when it was moved to more workers and finished inside
+``cutoff-leakage-audit --jobs 8 run --publish``) were resumed from the session
+cache; their counts are summed over the run's cached sessions, each counted
+once, and the 60 transients that measured the left-out recovery of SET_B are
+included. The SET_B arcs of sg13g2_sdfbbp_1 were characterised again with the
+clear released (section 11): 912 transients at slow_1p35V_125C, 656 at
+typ_1p50V_25C and 608 at fast_1p65V_m40C, which are not in the totals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay and slew
+     - constraints
+     - internal power
+     - all, against 40000
+     - ngspice CPU
    * - slow_1p35V_125C
      - 8965
      - 39661
      - 3689
      - 52315, not met
      - 3407 s, 16626 s, 2638 s
-   * - typ_1p20V_25C
-     - 9605
-     - 43038
-     - 3689
-     - 56332, not met
-     - 3971 s, 18925 s, 2590 s
    * - typ_1p50V_25C
      - 9105
      - 41923
      - 3689
      - 54717, not met
      - 3094 s, 17780 s, 2989 s
-   * - fast_1p32V_m40C
-     - 9894
-     - 46171
-     - 3689
-     - 59754, not met
-     - 4190 s, 17006 s, 2608 s
    * - fast_1p65V_m40C
      - 7724
      - 49511
@@ -2179,25 +2224,30 @@ were all in the cache. They are not in the totals.
      - 60924, not met
      - 2233 s, 19594 s, 2908 s
 
-The budget is missed at every written corner, by 30% to 52%, and stands in
+The budget is missed at every written corner, by 30% to 133%, and stands in
 ``signoff/pending`` with the count of each corner. The scan flip-flop takes most
-of it, 32609 to 39482 transients, of which its constraints take 23581 to 31866
-against their target of 20000. At −40 °C the searches of the other cells cost
-more than at 125 °C as well (sg13g2_dfrbp_1 3518 and 3924 against 2181 and
-2980), because the constraint interpolation gate adds more points where its
-2 ps floor is the bound (section 19.4).
+of it: its constraints take 41529 to 43956 transients at the corners gated on
+grid lines and 23581 to 31866 at the others, against their target of 20000. At
+−40 °C and 25 °C the searches of the other cells cost more than at 125 °C
+(sg13g2_dfrbp_1 6161 and 5966 against 4786 with the gates on grid lines),
+because more of their bounds are the 2 ps floor (section 19.4).
 
 19.3 Accuracy of each cell
 --------------------------
 
 The worst error of each cell at the corners beyond slow_1p08V_125C (sections 11
-and 12) is given below against its
-limit: for delay and slew the cell centre whose error is the largest share of
-its limit, over every arc and edge, and for constraints the unseen point
-searched by the constraint interpolation gate whose error is the largest share
-of its limit. The limits are 5% or 2 ps of the direct value. The transients and
-ngspice CPU are by kind (delay and slew, constraints, internal power), from the
-runs of section 19.2.
+and 12; section 19.9 gives slow_1p08V_125C) is given below against its limit:
+for delay and slew the unseen point whose error is the largest share of its
+limit, over every arc and edge, and for constraints the unseen point searched
+by the constraint interpolation gate whose error is the largest share of its
+limit. The limits are 5% or 2 ps of the direct value. At fast_1p32V_m40C and
+typ_1p20V_25C the unseen points are every cell centre and grid-edge midpoint;
+at the other three corners they are the cell centres alone. The transients are by kind
+(delay and slew, constraints, input pins and, with the gates on grid lines, the
+step convergence), with the run before the gates on grid lines in brackets, and
+the ngspice CPU in the same order, from the runs of section 19.2. The CPU of
+sg13g2_dfrbpq_2 at fast_1p32V_m40C for internal power comes from a run of that
+cell alone from an empty build (section 19.10).
 
 .. list-table::
    :header-rows: 1
@@ -2213,86 +2263,86 @@ runs of section 19.2.
      - sg13g2_dfrbp_1
      - 5.87 ps of 6.57 ps
      - 1.99 ps of 2.36 ps
-     - 4.27 ps of 4.46 ps
-     - 574, 3518, 210
-     - 190 s, 1099 s, 110 s
+     - 1.59 ps of 2.00 ps
+     - 1096, 6161, 210, 187 (574, 3518, 210)
+     - 192 s, 984 s, 51 s, 99 s
    * - fast_1p32V_m40C
      - sg13g2_dfrbpq_2
      - 3.14 ps of 6.58 ps
-     - 0.71 ps of 2.01 ps
-     - 3.23 ps of 3.49 ps
-     - 510, 3912, 210
-     - 150 s, 1109 s, 107 s
+     - 0.73 ps of 2.03 ps
+     - 5.02 ps of 6.43 ps
+     - 1014, 6131, 210, 282 (510, 3912, 210)
+     - 163 s, 877 s, 56 s, 129 s
    * - fast_1p32V_m40C
      - sg13g2_sdfbbp_1
      - 4.99 ps of 7.42 ps
-     - 1.85 ps of 2.00 ps
+     - 1.88 ps of 2.00 ps
      - 2.84 ps of 3.03 ps
-     - 6872 (SET_B again from cached runs alone), 28190, 2856
-     - 3443 s, 12532 s, 2253 s
+     - 8360, 43615, 2856, 1440 (6872, 28190, 2856)
+     - 2000 s, 9516 s, 1025 s, 1061 s
    * - fast_1p32V_m40C
      - sg13g2_dlhq_1
      - 3.87 ps of 6.85 ps
-     - 1.26 ps of 2.00 ps
-     - 1.81 ps of 2.00 ps
-     - 340, 2238, 56
-     - 61 s, 340 s, 17 s
+     - 1.43 ps of 2.00 ps
+     - 3.75 ps of 3.84 ps
+     - 676, 4006, 56, 112 (340, 2238, 56)
+     - 58 s, 344 s, 8 s, 28 s
    * - fast_1p32V_m40C
      - sg13g2_dllrq_1
      - 4.94 ps of 7.50 ps
      - 2.51 ps of 2.87 ps
-     - 1.75 ps of 2.00 ps
-     - 889, 3629, 154
-     - 187 s, 613 s, 49 s
+     - 3.40 ps of 3.76 ps
+     - 1666, 5989, 154, 287 (889, 3629, 154)
+     - 166 s, 563 s, 25 s, 92 s
    * - fast_1p32V_m40C
      - sg13g2_slgcp_1
      - 11.09 ps of 12.17 ps
      - 1.89 ps of 2.38 ps
-     - 3.11 ps of 3.47 ps
-     - 709, 4684, 203
-     - 160 s, 1313 s, 72 s
+     - 2.19 ps of 2.53 ps
+     - 1351, 7160, 203, 232 (709, 4684, 203)
+     - 154 s, 1093 s, 34 s, 78 s
    * - typ_1p20V_25C
      - sg13g2_dfrbp_1
-     - 10.20 ps of 13.47 ps
-     - 2.89 ps of 2.93 ps
-     - 5.71 ps of 6.23 ps
-     - 554, 3443, 210
-     - 178 s, 1199 s, 109 s
+     - 10.11 ps of 12.63 ps
+     - 1.68 ps of 2.00 ps
+     - 9.85 ps of 11.45 ps
+     - 1066, 5966, 210, 182 (554, 3443, 210)
+     - 186 s, 929 s, 49 s, 86 s
    * - typ_1p20V_25C
      - sg13g2_dfrbpq_2
      - 5.08 ps of 14.81 ps
-     - 0.97 ps of 2.00 ps
+     - 1.02 ps of 2.00 ps
      - 10.74 ps of 11.30 ps
-     - 510, 3222, 210
-     - 145 s, 1074 s, 95 s
+     - 1014, 5813, 210, 168 (510, 3222, 210)
+     - 154 s, 881 s, 51 s, 74 s
    * - typ_1p20V_25C
      - sg13g2_sdfbbp_1
      - 12.11 ps of 16.70 ps
-     - 2.30 ps of 2.56 ps
-     - 10.04 ps of 10.29 ps
-     - 6812 and 912 for SET_B again, 25713, 2856
-     - 3298 s and 435 s, 13906 s, 2237 s
+     - 2.32 ps of 2.56 ps
+     - 1.48 ps of 2.00 ps
+     - 8240, 43956, 2856, 1420 (6812 and 912 for SET_B again, 25713, 2856)
+     - 1990 s, 10318 s, 1044 s, 1172 s
    * - typ_1p20V_25C
      - sg13g2_dlhq_1
      - 3.51 ps of 9.77 ps
-     - 1.80 ps of 2.92 ps
+     - 1.94 ps of 2.93 ps
      - 6.67 ps of 6.78 ps
-     - 340, 2569, 56
-     - 60 s, 507 s, 17 s
+     - 676, 4439, 56, 112 (340, 2569, 56)
+     - 56 s, 373 s, 8 s, 29 s
    * - typ_1p20V_25C
      - sg13g2_dllrq_1
-     - 18.35 ps of 19.37 ps
-     - 3.93 ps of 4.86 ps
-     - 5.69 ps of 5.77 ps
-     - 794, 4107, 154
-     - 161 s, 874 s, 53 s
+     - 9.38 ps of 13.91 ps
+     - 3.89 ps of 4.00 ps
+     - 3.16 ps of 5.28 ps
+     - 1546, 6247, 154, 267 (794, 4107, 154)
+     - 153 s, 581 s, 24 s, 85 s
    * - typ_1p20V_25C
      - sg13g2_slgcp_1
      - 17.63 ps of 18.45 ps
-     - 2.44 ps of 2.81 ps
-     - 5.12 ps of 5.76 ps
-     - 595, 3984, 203
-     - 129 s, 1366 s, 78 s
+     - 5.41 ps of 5.53 ps
+     - 2.22 ps of 2.86 ps
+     - 1183, 6948, 203, 196 (595, 3984, 203)
+     - 134 s, 1014 s, 39 s, 63 s
    * - slow_1p35V_125C
      - sg13g2_dfrbp_1
      - 9.93 ps of 13.66 ps
@@ -2423,13 +2473,16 @@ runs of section 19.2.
 19.4 Points added and the 2 ps floor
 ------------------------------------
 
-Delay and slew tables gain an index point where a cell centre misses the slowest
-side state's delay, or the side states' range of slews, by more than 5% or
-2 ps, and constraint tables where an unseen point searched by the gate lies
-outside its bound. The counts of the publishing run are given below, with the
-table entries under 2 ps in magnitude, where the 2 ps floor of a bound is wider
-than 5% of the value and so decides, as the liberty stage logs them
-(``cutoff-leakage-audit --jobs 8 run --publish``, 2026-12-21).
+Delay and slew tables gain an index point where an unseen point misses the
+slowest side state's delay, or the side states' range of slews, by more than 5%
+or 2 ps, and constraint tables where an unseen point lies outside its bound.
+The counts are given below, with the table entries under 2 ps in magnitude,
+where the 2 ps floor of a bound is wider than 5% of the value and so decides,
+as the liberty stage logs them. The corners gated on grid lines come from their
+publishing runs (sections 19.9 and 19.10), where the unseen points are every
+cell centre and grid-edge midpoint, and the others from
+``cutoff-leakage-audit --jobs 8 run --publish`` on 2026-12-21, where they are
+the cell centres alone.
 
 .. list-table::
    :header-rows: 1
@@ -2439,30 +2492,30 @@ than 5% of the value and so decides, as the liberty stage logs them
      - constraint tables that gained points
      - constraint entries under 2 ps
      - delay and slew entries under 2 ps
-   * - slow_1p08V_125C
+   * - slow_1p08V_125C, on grid lines
      - 6 of 33 (14 points)
-     - 50 of 63
-     - 13 of 2130
+     - 58 of 63
+     - 18 of 3063
      - 0 of 1722 and 0 of 1722
    * - slow_1p35V_125C
      - 6 of 33 (10 points)
      - 57 of 63
      - 10 of 2131
      - 0 of 1690 and 0 of 1690
-   * - typ_1p20V_25C
-     - 6 of 33 (10 points)
+   * - typ_1p20V_25C, on grid lines
+     - 8 of 33 (12 points)
      - 59 of 63
-     - 12 of 2400
-     - 0 of 1690 and 0 of 1690
+     - 16 of 3192
+     - 0 of 1704 and 0 of 1704
    * - typ_1p50V_25C
      - 9 of 33 (15 points)
      - 58 of 63
      - 21 of 2302
      - 0 of 1727 and 0 of 1727
-   * - fast_1p32V_m40C
+   * - fast_1p32V_m40C, on grid lines
      - 9 of 33 (19 points)
-     - 60 of 63
-     - 24 of 2509
+     - 62 of 63
+     - 25 of 3117
      - 0 of 1759 and 0 of 1759
    * - fast_1p65V_m40C
      - 5 of 33 (9 points)
@@ -2472,9 +2525,10 @@ than 5% of the value and so decides, as the liberty stage logs them
 
 At −40 °C and at 25 °C the constraints are smaller and more of their bounds are
 the 2 ps floor, which a straight line between grid points meets less often, so
-the gate adds more points: the constraint files hold 2509 entries at
-fast_1p32V_m40C and 2400 at typ_1p20V_25C against 2130 at slow_1p08V_125C. The
-recovery of SET_B against CLK on the scan flip-flop gains the most at every
+the gate adds more points: with the gates on grid lines the constraint files
+hold 3117 entries at fast_1p32V_m40C and 3192 at typ_1p20V_25C against 3063 at
+slow_1p08V_125C, and at cell centres alone 2131 to 2302 at the other corners.
+The recovery of SET_B against CLK on the scan flip-flop gains the most at every
 corner (from 4 x 4 to 11 x 15 at slow_1p35V_125C, 13 x 14 at typ_1p50V_25C and
 15 x 19 at fast_1p65V_m40C), where the recovery bends steeply with the two
 slews. At fast_1p65V_m40C it still missed after the gate's last round at four
@@ -2495,8 +2549,10 @@ falling at fast_1p65V_m40C).
 ----------------------------
 
 ``signoff run -v signoff/seq_library.toml`` on the committed libraries of all
-six corners on 2026-12-21 ended in SIGNOFF PASS: 1575 of 1575 arc items, 132 of
-132 Liberty items, 48 of 48 logic items and the reference check at each corner.
+six corners on 2026-12-22, with fast_1p32V_m40C and typ_1p20V_25C characterised
+again (section 19.10), ended in SIGNOFF PASS: 1575 of 1575 arc items, 132 of
+132 Liberty items, 48 of 48 logic items and the reference check at each corner
+(184 s wall on four cores of a machine whose other four ran a characterisation).
 Its arc items and median errors against the kit's tables at each corner are
 given below; the constraint median is a figure only. The command does not judge
 a missing recovery, so the left-out check of fast_1p65V_m40C shows only in
@@ -2511,24 +2567,24 @@ a missing recovery, so the left-out check of fast_1p65V_m40C shows only in
      - constraint median (entries)
    * - slow_1p08V_125C
      - 261 of 261
-     - 1.71% (3346)
-     - 10.27% (2130)
+     - 1.76% (3346)
+     - 9.30% (3063)
    * - slow_1p35V_125C
      - 263 of 263
      - 1.51% (3282)
      - 13.28% (2130)
    * - typ_1p20V_25C
      - 264 of 264
-     - 1.71% (3282)
-     - 10.13% (2400)
+     - 1.86% (3296)
+     - 9.54% (3192)
    * - typ_1p50V_25C
      - 264 of 264
      - 1.43% (3326)
      - 12.76% (2302)
    * - fast_1p32V_m40C
      - 261 of 261
-     - 1.73% (3390)
-     - 12.37% (2509)
+     - 1.91% (3390)
+     - 10.79% (3117)
    * - fast_1p65V_m40C
      - 262 of 262
      - 1.68% (3270)
@@ -2537,7 +2593,7 @@ a missing recovery, so the left-out check of fast_1p65V_m40C shows only in
 The medians of each cell, read from the command's ``reference.CORNER.csv`` as
 \|ours − kit\| / kit, are given below for the corners beyond
 slow_1p08V_125C (section 15 gives that one), delay and slew first, then
-constraints.
+constraints, from the run above.
 
 .. list-table::
    :header-rows: 1
@@ -2550,39 +2606,39 @@ constraints.
      - fast_1p65V_m40C
    * - sg13g2_dfrbp_1
      - 1.72%, 9.21%
-     - 1.90%, 6.80%
+     - 2.05%, 6.38%
      - 1.46%, 8.89%
-     - 1.72%, 7.76%
+     - 1.94%, 7.79%
      - 1.92%, 9.93%
    * - sg13g2_dfrbpq_2
      - 2.72%, 8.93%
-     - 2.83%, 5.79%
+     - 2.89%, 5.67%
      - 1.90%, 8.43%
-     - 2.07%, 7.31%
+     - 2.42%, 7.10%
      - 2.06%, 8.01%
    * - sg13g2_sdfbbp_1
      - 2.05%, 16.07%
-     - 2.32%, 9.93%
+     - 2.41%, 9.20%
      - 1.86%, 15.07%
-     - 2.30%, 14.56%
+     - 2.35%, 12.95%
      - 2.21%, 11.24%
    * - sg13g2_dlhq_1
      - 1.07%, 8.42%
-     - 1.03%, 7.39%
+     - 1.19%, 7.87%
      - 0.85%, 8.73%
-     - 1.08%, 9.14%
+     - 1.23%, 8.47%
      - 1.20%, 10.46%
    * - sg13g2_dllrq_1
      - 1.10%, 15.48%
-     - 1.38%, 12.11%
+     - 1.43%, 11.82%
      - 1.06%, 16.13%
-     - 1.26%, 12.53%
+     - 1.41%, 11.77%
      - 1.21%, 16.00%
    * - sg13g2_slgcp_1
      - 0.68%, 19.19%
-     - 0.94%, 15.81%
+     - 1.01%, 15.46%
      - 0.98%, 21.72%
-     - 1.18%, 21.32%
+     - 1.24%, 18.73%
      - 1.08%, 22.09%
 
 The first run of the command on the two new files failed three arc items at
@@ -2602,7 +2658,8 @@ the run above passed the same items (300.2 ps and 80.0 ps against 300.2 ps and
 The timed-path gate and the counter flow run at every written corner on its
 committed library. ``cutoff-leakage-audit paths`` on 2026-12-21 gave the
 arrivals below at the corners beyond slow_1p08V_125C (section 17), every pin
-and edge within the gate's 10%.
+and edge within the gate's 10%; the rows of fast_1p32V_m40C and typ_1p20V_25C
+come from its run of 2026-12-22 on their republished files.
 
 .. list-table::
    :header-rows: 1
@@ -2628,9 +2685,9 @@ and edge within the gate's 10%.
    * - fast_1p32V_m40C
      - s3/D
      - rise
-     - 269.0 ps
+     - 268.9 ps
      - 274.7 ps
-     - 2.06%
+     - 2.10%
    * - fast_1p32V_m40C
      - s3/D
      - fall
@@ -2640,9 +2697,9 @@ and edge within the gate's 10%.
    * - typ_1p20V_25C
      - s2/D
      - rise
-     - 537.9 ps
+     - 536.9 ps
      - 547.8 ps
-     - 1.80%
+     - 1.99%
    * - typ_1p20V_25C
      - s2/D
      - fall
@@ -2734,12 +2791,16 @@ and edge within the gate's 10%.
      - 181.4 ps
      - 1.08%
 
-The paths took 14.3 to 21.4 s of ngspice CPU at each corner.
+The paths took 14.3 to 21.4 s of ngspice CPU at each corner on 2026-12-21, and
+9.6 and 10.3 s at typ_1p20V_25C and fast_1p32V_m40C on 2026-12-22.
 ``cutoff-leakage-audit counter`` on 2026-12-21 mapped the counter at each
 written corner onto the same cells (eight sg13g2_dfrbpq_2 and the same logic
 cells), and the fresh mapping equals the committed ``counter_mapped.v`` at all
-six corners, so no corner keeps its own netlist. The worst slacks, the power
-totals and the flip-flops' leakage against the hand sum are given below.
+six corners, so no corner keeps its own netlist. The rows of slow_1p08V_125C,
+fast_1p32V_m40C and typ_1p20V_25C come from its run of 2026-12-22 on their
+republished files, whose mapping again equals the committed netlist. The worst
+slacks, the power totals and the flip-flops' leakage against the hand sum are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -2750,19 +2811,19 @@ totals and the flip-flops' leakage against the hand sum are given below.
      - internal, switching, leakage
      - flip-flop leakage, OpenSTA against hand sum
    * - slow_1p08V_125C
-     - 7.8623 ns, 8.7708 ns
-     - 0.3802 ns, 1.1751 ns
-     - 15.915 µW, 1.287 µW, 31.90 nW
+     - 7.8649 ns, 8.7736 ns
+     - 0.3806 ns, 1.1718 ns
+     - 15.921 µW, 1.287 µW, 31.90 nW
      - 22744.83 pW, 0.0000%
    * - fast_1p32V_m40C
      - 8.5311 ns, 8.9133 ns
-     - 0.1638 ns, 1.0704 ns
-     - 25.023 µW, 2.153 µW, 14.55 nW
+     - 0.1638 ns, 1.0687 ns
+     - 25.042 µW, 2.153 µW, 14.55 nW
      - 9392.99 pW, 0.0000%
    * - typ_1p20V_25C
-     - 8.2960 ns, 8.8658 ns
-     - 0.2426 ns, 1.1050 ns
-     - 19.990 µW, 1.669 µW, 6.76 nW
+     - 8.2989 ns, 8.8687 ns
+     - 0.2414 ns, 1.1036 ns
+     - 20.002 µW, 1.669 µW, 6.76 nW
      - 4488.18 pW, 0.0000%
    * - slow_1p35V_125C
      - 8.3067 ns, 8.8680 ns
@@ -2999,18 +3060,143 @@ Against the committed file the output energies moved by at most 2.94%
 6.080 fJ) and the input pins' by at most 2.72% (GATE rise_power of
 sg13g2_slgcp_1 when ``CLK&!SCE&!GCLK`` at 18.6 ps, 0.353 fJ to 0.363 fJ).
 
+19.10 fast_1p32V_m40C and typ_1p20V_25C with the gates on grid lines
+--------------------------------------------------------------------
+
+The six cells were characterised again at fast_1p32V_m40C and typ_1p20V_25C
+with the gates on grid lines, the converged energy and the storage levels of
+section 12, each by ``cutoff-leakage-audit --build BUILD --jobs 4 run --rewrite
+CORNER --publish`` from an empty build on 2026-12-22, on four cores each of the
+machine's eight (5392 s wall at typ_1p20V_25C, 4622 s at fast_1p32V_m40C up to
+the stop below). The run at fast_1p32V_m40C stopped in the power stage, where
+the CLK to Q rise_power of sg13g2_dfrbpq_2 missed its step convergence by
+1.017%, and the refinement of section 13.1 was built for it (review rows F1,
+F2, Z7 and Z8). The run at typ_1p20V_25C ended with every table written and
+failed only because ``signoff/pending`` still listed the four CLK tables of
+sg13g2_dfrbp_1 left out before, which were removed. Both runs were then made
+again on their own session caches, and the published files come from one run of
+both corners, ``run --rewrite fast_1p32V_m40C,typ_1p20V_25C --publish``, on
+the union of those caches at the committed code, in which no transient was
+simulated. Leakage and capacitance were measured at all six corners and every
+committed library was read back against them; the other four corners' files
+were left as they were. No cell, arc or check was left out at either corner.
+
+The transients and ngspice CPU of each cell and kind are in section 19.3, with
+the committed run before them. They are those of the first run at each corner,
+except at fast_1p32V_m40C for the internal power of sg13g2_dfrbpq_2, which
+comes from ``cutoff-leakage-audit --build BUILD --cells sg13g2_dfrbpq_2 --corners
+fast_1p32V_m40C --jobs 2`` ``states``, ``measure``, ``timing`` and ``power``
+from an empty build at the committed code: 210 transients for the input pins
+(56.1 s) and 282 for the step convergence (129.1 s), of which 86 are the
+refinement at 2.15 to 7.5 ps and its own convergence. That run gave the same
+tables as the published file, value for value. The six cells take 93454
+transients at fast_1p32V_m40C and 93128 at typ_1p20V_25C, against 59754 and
+56332 before and the budget of 40000.
+
+The gates added points as given below. A missed point is an edge midpoint
+where it lies on a grid line of the index of its round, and a centre where it
+lies off both; the counts are over every round, including points gated again
+after a split moved the interpolation around them, as the timing and
+constraints stages log them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay and slew: tables, points added
+     - delay and slew: missed at edge midpoints, at centres
+     - constraints: tables that gained points
+     - constraints: missed at edge midpoints, at centres, pulse-width midpoints
+     - constraint coordinate missed most often
+   * - fast_1p32V_m40C
+     - 9 of 33, 19
+     - 35, 21
+     - 62 of 63
+     - 1036, 414, 26
+     - 143.0 ps (607 of 1890 off-grid coordinates)
+   * - typ_1p20V_25C
+     - 8 of 33, 12
+     - 38, 22
+     - 59 of 63
+     - 881, 314, 15
+     - 267.5 ps (492 of 1524)
+
+At fast_1p32V_m40C every delay table has the same index as before the gates
+on grid lines. At typ_1p20V_25C two more tables grew, each by a load of
+12.2 fF: CLK to Q rise of sg13g2_dfrbp_1 and RESET_B to Q rise of
+sg13g2_dllrq_1, at the slowest slew (2507.4 ps) in both, where the missed point
+was an edge midpoint along the load axis. Every load added at either corner is
+12.2 fF or 6.6 fF, at the light end of the index. Most missed
+constraint points lie on a grid line: the bend that the centres could not see
+(section 11). The coordinates missed most often, 143.0 ps and 267.5 ps, are the
+midpoints of the kit's first slew interval and of its first half, where the
+tables bend most.
+
+``cutoff-leakage-audit compare`` of each committed file before these runs
+against the new one is summed up below: the shared grid points, and the points
+of the new indices that the old tables lacked, where the old table's
+interpolation lies outside the bound of the new value (below it is optimistic
+for a setup, hold, recovery or removal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tables whose index changed
+     - worst shared point
+     - new points outside the old table's bound, of them optimistic
+     - largest share of the bound
+     - largest difference
+   * - fast_1p32V_m40C
+     - 36 of 63
+     - 0.47 ps (removal of SET_B on sg13g2_sdfbbp_1 at 516.4 and 143.0 ps)
+     - 147, 77
+     - 3.6 times (setup of D falling on sg13g2_dlhq_1 at 18.6 and 143.0 ps, 67.2 ps in the old table against 57.1 ps, bound 2.85 ps)
+     - 16.05 ps (setup of D rising on sg13g2_dllrq_1 at 143.0 and 2507.4 ps, 273.1 ps against 257.1 ps)
+   * - typ_1p20V_25C
+     - 44 of 63
+     - 0.40 ps (setup of D falling on sg13g2_dlhq_1 at 1885.2 and 1263.0 ps)
+     - 162, 72
+     - 3.0 times (setup of D rising on sg13g2_dfrbpq_2 at 703.0 and 2507.4 ps, 41.3 ps against 48.7 ps, bound 2.43 ps, optimistic)
+     - 16.18 ps (setup of SCE rising on sg13g2_sdfbbp_1 at 516.4 and 143.0 ps, 284.9 ps against 268.8 ps)
+
+Every output power table passed the step convergence. The worst at
+fast_1p32V_m40C is 0.956% (GATE to Q rise_power of sg13g2_dlhq_1 at 96.6 ps and
+39 fF, 15 ps), after the one refinement (CLK to Q rise_power of sg13g2_dfrbpq_2,
+1.017% at 15 ps, 0.255% at 7.5 ps), and at typ_1p20V_25C 0.344% (CLK to GCLK
+rise_power of sg13g2_slgcp_1 at 18.6 ps and 23.4 fF, 11.02 ps). The CLK
+internal power of Q and Q_N of sg13g2_dfrbp_1 at typ_1p20V_25C is written again,
+and its four rows left ``signoff/pending``. Against the committed files the
+output energies moved by at most 14.84% at fast_1p32V_m40C (GATE to Q
+rise_power of sg13g2_dlhq_1 at 174 ps and 108 fF, 19.613 fJ to 22.523 fJ) and
+6.70% at typ_1p20V_25C (RESET_B to Q rise_power of sg13g2_dllrq_1 at 18.6 ps
+and 180 fF, 8.165 fJ to 7.617 fJ). The point of 14.84% lies between the loads
+that the step convergence holds, so it was run again alone at a quarter of its
+step and at a sixteenth: 22.366 fJ at 3.75 ps and 22.357 fJ at 0.9375 ps, 0.70%
+and 0.74% from the written value, so the committed table was 12% low there,
+from ``meas integ`` at a 30 ps step. The input pins' energies moved by at most
+0.043 fJ (GATE rise_power of sg13g2_slgcp_1 when ``CLK&!SCE&!GCLK`` at 18.6 ps,
+−0.0561 fJ to −0.0129 fJ at fast_1p32V_m40C) and 9.39% at typ_1p20V_25C (the
+same group, 0.194 fJ to 0.212 fJ).
+
+No delay or slew entry lies under 2 ps at either corner; 25 of 3117 constraint
+entries do at fast_1p32V_m40C and 16 of 3192 at typ_1p20V_25C (section 19.4).
+The command's arc items, the medians and the paths and counter at both corners
+are in sections 19.5 and 19.6: the delay and slew median rose from 1.73% to
+1.91% at fast_1p32V_m40C and from 1.71% to 1.86% at typ_1p20V_25C, and the
+constraint median fell from 12.37% to 10.79% and from 10.13% to 9.54%.
+
 20. Not built yet
 =================
 
 ``signoff/pending`` holds the parts of the requirements that are not built: the
 later release (all MOS corners in the leakage measurement, the hv cells, and
 the thermal solver over a placed block), each under its own key. It also holds
-the five written corners not yet characterised again with the gates on grid
-lines and the converged energy (every corner but slow_1p08V_125C, one row each),
-the parts left out of the committed library with their measured errors (recovery
-of SET_B on sg13g2_sdfbbp_1 at fast_1p65V_m40C, section 19.4, and the CLK
-internal power of Q and Q_N of sg13g2_dfrbp_1 at typ_1p20V_25C, section 13.1),
-the budgets that are not met (sections 4, 19.2 and 19.8), and one listed miss
-of the tests: at -40 °C a state of sg13g2_dfrbp_1 measured alone and inside its
-session differs by one count in the sixth printed digit (4.6e-6), over the 1e-6
-its test asks (review row I2). ``make test`` prints the list.
+the three written corners not yet characterised again with the gates on grid
+lines and the converged energy (slow_1p35V_125C, typ_1p50V_25C and
+fast_1p65V_m40C, one row each), the part left out of the committed library with
+its measured error (recovery of SET_B on sg13g2_sdfbbp_1 at fast_1p65V_m40C,
+section 19.4), the budgets that are not met (sections 4, 19.2 and 19.8), and one
+listed miss of the tests: at -40 °C a state of sg13g2_dfrbp_1 measured alone
+and inside its session differs by one count in the sixth printed digit
+(4.6e-6), over the 1e-6 its test asks (review row I2). ``make test`` prints the list.

@@ -1082,3 +1082,74 @@ were found while building.
      - low
      - The test reads the edge of GATE on the reported path and takes the rise_constraint for a rising edge and the fall_constraint for a falling one.
      - ``tests/test_flows.py::test_reported_check_is_the_written_table_at_the_slews``
+
+18. Energy at a finer step where a table misses
+===============================================
+
+The first publishing run at fast_1p32V_m40C stopped in the power stage. The
+CLK to Q rise_power of sg13g2_dfrbpq_2 missed its step convergence by 1.017%
+(96.6 ps and 39 fF, 15 ps against 3.75 ps), and with it left out the long
+window found no arc of the cell with both tables written. A table that misses
+is now run again at half its step before it is left out. One reviewer who had
+no part in the change read the requirements and the plan of it; Z7 to Z14 are
+its findings. F1 and F2 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - At −40 °C the fastest edges make the energy at the 15 ps cap miss a quarter step by just over 1% (sg13g2_dfrbpq_2, CLK to Q rise_power, 1.017%), so the table was left out, and the stage then stopped, because the long window needs a written table.
+     - high
+     - A table that misses is run again at every grid point and cell centre, every kept side state, at half its step, and held again at a quarter of the new step, up to two rounds (7.5 ps, then 3.75 ps at the cap). Its delay and slew tables keep the delay runs. The table above passed at 7.5 ps with 0.255% (85 transients, 19.3 s of ngspice CPU in a run of the power stage on the publishing run's cache).
+     - ``tests/test_energy_step.py::test_table_that_misses_converges_at_half_its_step``, ``test_second_round_just_inside_and_just_past_one_percent``; the publishing run at fast_1p32V_m40C (datasheet section 19.10)
+   * - F2
+     - ngspice ended one run of that refinement at its own stop with "Timestep too small" (the run of 951.9 ps slew and 240 fF, stop 5.1165 ns, step 7.5 ps), and the same run 0.1 ps longer, or at 7.4 ps, ends normally. Once in about 190000 transients of the two publishing runs.
+     - medium
+     - A run of the step convergence or a refinement that ends so, at its stop time and nowhere else, is made again with its stop 0.1 ps later, once. The least step reached earlier in a run still fails it.
+     - ``tests/test_energy_step.py::test_run_that_ends_at_its_stop_on_the_least_step_is_made_again_later``, ``test_least_step_before_the_stop_fails``, ``test_least_step_at_the_stop_only``
+   * - Z7
+     - With a table still missing after both rounds, the long window could again find no arc with both tables written, and the stage would stop for every cell of the corner.
+     - high
+     - Where every pair is left out, the long window holds the largest written energy of any arc alone, against runs of its own edge. A cell with no written table at all still fails by name.
+     - ``tests/test_energy_step.py::test_second_point_without_a_pair_holds_the_largest_written_energy`` (both orders), ``test_second_point_without_any_written_table_fails``; ``tests/test_power.py::test_second_method_holds_a_falling_table_alone``
+   * - Z8
+     - Leaving out one table kept the group with the other edge alone, which a timer reads as zero energy for the missing edge, so the counter's power would read low.
+     - high
+     - A group with a table that misses goes whole, and each of its tables stands in the pending list by name, the one that missed with its error and the other with its own figure.
+     - ``tests/test_energy_step.py::test_table_just_past_one_percent_is_left_out_with_its_error``
+   * - Z9
+     - The leakage taken off over the window is that of the held state before the edge, while the cell sits in the state after it for most of the window.
+     - low
+     - None: the held state is the one named, and the difference is small against the limit. At slow_1p08V_125C the counter's eight flip-flops leak 22.7 nW, about 2.8 nW each, so even the whole leakage of a flip-flop over a 5 ns window is 0.014 fJ against CLK to Q energies of 10 to 14 fJ (0.1%).
+     - hand figure from the datasheet's section 19.6
+   * - Z10
+     - The gate holds the mean over side states, so errors of opposite sign in two side states cancel.
+     - low
+     - None: the written table is that mean, and the gate judges the value that is written.
+     - not covered, by design
+   * - Z11
+     - Q and Q_N share the runs of one event, and a refined table could leave its twin at the old step.
+     - medium
+     - The two tables of one event hold the same share of the same runs, so they miss together and are refined together from one set of runs. The long window reports the step of its own runs.
+     - ``tests/test_energy_step.py::test_table_that_misses_converges_at_half_its_step`` (both tables refined in one session)
+   * - Z12
+     - Where the step's error is first order, the distance from a quarter-step run is three quarters of the error itself, so a table at 0.99% may be about 1.3% from a converged value.
+     - medium
+     - None in this step: the gate's bound is the distance from a quarter-step run, as the specification of the step convergence sets it. It is named in the closing note.
+     - not covered
+   * - Z13
+     - The refinement's cost was not given.
+     - low
+     - Its transients and CPU are counted with the step convergence and given per corner in the datasheet (section 19.10). At the CI sample's corner no table misses, so CI runs none.
+     - the publishing runs of the datasheet's section 19.10
+   * - Z14
+     - A refinement run giving no number could be written into the table at a point the convergence does not hold again, and no case stood at the limit in the second round.
+     - medium
+     - Every refined energy must be a finite number, or the stage fails by name; the second round is tested just inside and just past 1%.
+     - ``tests/test_energy_step.py::test_garbled_energy_of_a_refinement_fails``, ``test_second_round_just_inside_and_just_past_one_percent``, ``test_missing_run_of_a_refinement_fails``
