@@ -2075,7 +2075,10 @@ figure, of the constraints (``signoff run -v signoff/seq_library.toml``,
 2026-12-22), the worst error of any cell against its limit (delay and slew at
 an unseen point, constraints at an unseen point searched by the gate; limits of
 5% or 2 ps, with the cell that has it), and the transients of the six cells from
-an empty cache (section 19.2).
+an empty cache (section 19.2), then the command's arc items, the tables that
+gained index points, the constraint entries under 2 ps (section 19.4) and, at a
+corner characterised again, the largest change of an output arc's energy
+against the file before.
 
 .. list-table::
    :header-rows: 1
@@ -2088,6 +2091,10 @@ an empty cache (section 19.2).
      - worst slew error
      - worst constraint error
      - transients
+     - arc items of the command
+     - delay and constraint tables that gained points
+     - constraint entries under 2 ps
+     - largest change of an output energy
    * - slow_1p08V_125C
      - yes (section 19.9)
      - 1.76%
@@ -2096,6 +2103,10 @@ an empty cache (section 19.2).
      - 3.98 ps of 4.54 ps, sg13g2_dfrbp_1
      - 15.71 ps of 16.45 ps, sg13g2_sdfbbp_1
      - 88403
+     - 261 of 261
+     - 6 of 33, 58 of 63
+     - 18 of 3063
+     - 2.94% (section 19.9)
    * - slow_1p35V_125C
      - no, cell centres alone
      - 1.51%
@@ -2104,6 +2115,10 @@ an empty cache (section 19.2).
      - 3.11 ps of 3.15 ps, sg13g2_dfrbp_1
      - 9.27 ps of 9.54 ps, sg13g2_sdfbbp_1
      - 52315
+     - 263 of 263
+     - 6 of 33, 57 of 63
+     - 10 of 2131
+     - not characterised again
    * - typ_1p20V_25C
      - yes (section 19.10)
      - 1.86%
@@ -2112,6 +2127,10 @@ an empty cache (section 19.2).
      - 5.41 ps of 5.53 ps, sg13g2_slgcp_1
      - 6.67 ps of 6.78 ps, sg13g2_dlhq_1
      - 93128
+     - 264 of 264
+     - 8 of 33, 59 of 63
+     - 16 of 3192
+     - 6.70% (section 19.10)
    * - typ_1p50V_25C
      - no, cell centres alone
      - 1.43%
@@ -2120,6 +2139,10 @@ an empty cache (section 19.2).
      - 2.03 ps of 2.15 ps, sg13g2_sdfbbp_1
      - 4.24 ps of 4.28 ps, sg13g2_sdfbbp_1
      - 54717
+     - 264 of 264
+     - 9 of 33, 58 of 63
+     - 21 of 2302
+     - not characterised again
    * - fast_1p32V_m40C
      - yes (section 19.10)
      - 1.91%
@@ -2128,6 +2151,10 @@ an empty cache (section 19.2).
      - 1.88 ps of 2.00 ps, sg13g2_sdfbbp_1
      - 3.75 ps of 3.84 ps, sg13g2_dlhq_1
      - 93454
+     - 261 of 261
+     - 9 of 33, 62 of 63
+     - 25 of 3117
+     - 14.84% (section 19.10)
    * - fast_1p65V_m40C
      - no, cell centres alone
      - 1.68%
@@ -2136,6 +2163,10 @@ an empty cache (section 19.2).
      - 2.70 ps of 3.09 ps, sg13g2_dllrq_1
      - 2.75 ps of 2.75 ps, sg13g2_dfrbp_1, and the left-out recovery of SET_B
      - 60924
+     - 262 of 262
+     - 5 of 33, 58 of 62
+     - 20 of 2144
+     - not characterised again
 
 At a corner gated at cell centres alone the worst errors are those of the
 centres, and a bend along a grid line between them is not seen; at
