@@ -26,7 +26,7 @@ Each stage also has its own subcommand, which reads only what the stage before i
 | `thermal [BLOCK ...]` | the operating point, stability margin or runaway, and critical thermal resistance θc of each block file (default: every `blocks/*.toml`); a block whose point or tangent lies above 125 °C is solved again on direct runs of its states up to 50 K past its θc tangent |
 | `timing` | delay and slew tables of every output arc of the six cells at each written corner, each checked at every cell centre and grid-edge midpoint against direct runs |
 | `constraints` | setup, hold, recovery, removal, non-sequential setup and hold, and minimum pulse width of the timed cells, each searched to 0.5 ps with its trials placed by the output's delay push-out or, after a wrong stored value, by the level of a storage node; the largest side state is searched at every grid point and the others are tried once at the table's value, the clock gate's judged on its whole output pulse, and each table is held against direct runs between its grid points (the constraint interpolation gate) |
-| `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins; every output table is held within 1% of runs at a quarter of its time step, at every slew of the lightest and the heaviest load of each distinct step (the step convergence gate), and one point is checked against a longer run |
+| `power` | internal power of the timed cells' output arcs (from the delay runs) and input pins; every output table is held within 1% of runs at a quarter of its time step, at every slew of the lightest and the heaviest load of each distinct step (the step convergence gate), a table that misses is run again at half its step, up to twice, before its group is left out, and one point is checked against a longer run |
 | `paths [--library LIB ...] [--write]` | data arrival at the capturing pins of a netlist of written cells, OpenSTA against ngspice, within 10% (the timed-path gate), at every written corner of `--corners`, each on its committed `liberty/cla_sg13g2_CORNER.lib` and ngspice at that corner; `--library` replaces the committed library and is taken only when `--corners` holds one written corner; `--write` generates the netlists and script of `flows/paths/` from its description |
 | `liberty [--sample]` | the written library at each written corner, or the CI sample of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at slow_1p08V_125C |
 | `check [--sample]` | the written library read back against the measurements |
