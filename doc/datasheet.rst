@@ -1718,8 +1718,9 @@ their place, and each of their four tables stands in ``signoff/pending`` with
 its error until that corner was characterised again. typ_1p20V_25C and
 fast_1p32V_m40C were characterised again on 2026-12-22 (section 19.10), and
 every output table of both corners passed the step convergence, so the CLK
-groups of sg13g2_dfrbp_1 are written again and their rows left the list. The
-three corners not yet characterised again were not measured this way; their
+groups of sg13g2_dfrbp_1 are written again and their rows left the list;
+slow_1p35V_125C followed (section 19.11). The corners not yet characterised
+again were not measured this way; their
 rows in ``signoff/pending`` say that their energies were taken with ``meas
 integ`` at up to 30 ps.
 
@@ -2108,17 +2109,17 @@ against the file before.
      - 18 of 3063
      - 2.94% (section 19.9)
    * - slow_1p35V_125C
-     - no, cell centres alone
-     - 1.51%
-     - 13.28%
+     - yes (section 19.11)
+     - 1.62%
+     - 12.34%
      - 15.54 ps of 15.55 ps, sg13g2_slgcp_1
-     - 3.11 ps of 3.15 ps, sg13g2_dfrbp_1
-     - 9.27 ps of 9.54 ps, sg13g2_sdfbbp_1
-     - 52315
+     - 5.56 ps of 5.63 ps, sg13g2_dllrq_1
+     - 5.46 ps of 6.00 ps, sg13g2_slgcp_1
+     - 84187
      - 263 of 263
-     - 6 of 33, 57 of 63
-     - 10 of 2131
-     - not characterised again
+     - 7 of 33, 59 of 63
+     - 12 of 2688
+     - 6.01% (section 19.11)
    * - typ_1p20V_25C
      - yes (section 19.10)
      - 1.86%
@@ -2200,6 +2201,12 @@ refinement).
      - 5999
      - 88403, not met
      - 17709 s in all
+   * - slow_1p35V_125C
+     - 13699
+     - 64461
+     - 6027
+     - 84187, not met
+     - 2850 s, 13802 s, 2664 s
    * - typ_1p20V_25C
      - 13725
      - 73369
@@ -2213,7 +2220,7 @@ refinement).
      - 93454, not met
      - 2732 s, 13376 s, 2685 s
 
-The three corners still gated at cell centres alone were characterised from an
+The two corners still gated at cell centres alone were characterised from an
 empty cache on 2026-12-21 by ``cutoff-leakage-audit --jobs 3 --corners CORNERS
 timing`` (then ``constraints`` and ``power``), on the code of the publishing run
 of section 12 with the corners added to the written list, and their energies
@@ -2224,8 +2231,8 @@ fast_1p65V_m40C when it was moved to more workers and finished inside
 cache; their counts are summed over the run's cached sessions, each counted
 once, and the 60 transients that measured the left-out recovery of SET_B are
 included. The SET_B arcs of sg13g2_sdfbbp_1 were characterised again with the
-clear released (section 11): 912 transients at slow_1p35V_125C, 656 at
-typ_1p50V_25C and 608 at fast_1p65V_m40C, which are not in the totals.
+clear released (section 11): 656 transients at typ_1p50V_25C and 608 at
+fast_1p65V_m40C, which are not in the totals.
 
 .. list-table::
    :header-rows: 1
@@ -2236,12 +2243,6 @@ typ_1p50V_25C and 608 at fast_1p65V_m40C, which are not in the totals.
      - internal power
      - all, against 40000
      - ngspice CPU
-   * - slow_1p35V_125C
-     - 8965
-     - 39661
-     - 3689
-     - 52315, not met
-     - 3407 s, 16626 s, 2638 s
    * - typ_1p50V_25C
      - 9105
      - 41923
@@ -2257,8 +2258,8 @@ typ_1p50V_25C and 608 at fast_1p65V_m40C, which are not in the totals.
 
 The budget is missed at every written corner, by 30% to 133%, and stands in
 ``signoff/pending`` with the count of each corner. The scan flip-flop takes most
-of it: its constraints take 41529 to 43956 transients at the corners gated on
-grid lines and 23581 to 31866 at the others, against their target of 20000. At
+of it: its constraints take 39398 to 43956 transients at the corners gated on
+grid lines and 25555 to 31866 at the others, against their target of 20000. At
 −40 °C and 25 °C the searches of the other cells cost more than at 125 °C
 (sg13g2_dfrbp_1 6161 and 5966 against 4786 with the gates on grid lines),
 because more of their bounds are the 2 ps floor (section 19.4).
@@ -2271,9 +2272,9 @@ and 12; section 19.9 gives slow_1p08V_125C) is given below against its limit:
 for delay and slew the unseen point whose error is the largest share of its
 limit, over every arc and edge, and for constraints the unseen point searched
 by the constraint interpolation gate whose error is the largest share of its
-limit. The limits are 5% or 2 ps of the direct value. At fast_1p32V_m40C and
-typ_1p20V_25C the unseen points are every cell centre and grid-edge midpoint;
-at the other three corners they are the cell centres alone. The transients are by kind
+limit. The limits are 5% or 2 ps of the direct value. At fast_1p32V_m40C,
+typ_1p20V_25C and slow_1p35V_125C the unseen points are every cell centre and
+grid-edge midpoint; at the other two corners they are the cell centres alone. The transients are by kind
 (delay and slew, constraints, input pins and, with the gates on grid lines, the
 step convergence), with the run before the gates on grid lines in brackets, and
 the ngspice CPU in the same order, from the runs of section 19.2. The CPU of
@@ -2376,46 +2377,46 @@ cell alone from an empty build (section 19.10).
      - 134 s, 1014 s, 39 s, 63 s
    * - slow_1p35V_125C
      - sg13g2_dfrbp_1
-     - 9.93 ps of 13.66 ps
-     - 3.11 ps of 3.15 ps
-     - 1.63 ps of 2.00 ps
-     - 554, 2980, 210
-     - 162 s, 1006 s, 114 s
+     - 9.82 ps of 12.88 ps
+     - 1.97 ps of 2.03 ps
+     - 3.91 ps of 5.69 ps
+     - 1066, 5115, 210, 182 (554, 2980, 210)
+     - 180 s, 923 s, 51 s, 88 s
    * - slow_1p35V_125C
      - sg13g2_dfrbpq_2
      - 5.58 ps of 16.09 ps
      - 1.16 ps of 2.00 ps
-     - 1.83 ps of 2.00 ps
-     - 510, 2729, 210
-     - 139 s, 848 s, 112 s
+     - 5.72 ps of 6.99 ps
+     - 1014, 4704, 210, 168 (510, 2729, 210)
+     - 155 s, 781 s, 54 s, 74 s
    * - slow_1p35V_125C
      - sg13g2_sdfbbp_1
      - 7.44 ps of 11.93 ps
-     - 2.78 ps of 3.16 ps
-     - 9.27 ps of 9.54 ps
-     - 6172 and 912 for SET_B again, 23581, 2856
-     - 2799 s and 480 s, 12237 s, 2240 s
+     - 2.87 ps of 3.16 ps
+     - 1.48 ps of 2.00 ps
+     - 8240, 39398, 2856, 1420 (6172 and 912 for SET_B again, 23581, 2856)
+     - 2126 s, 10268 s, 1103 s, 1053 s
    * - slow_1p35V_125C
      - sg13g2_dlhq_1
      - 6.38 ps of 16.92 ps
-     - 2.33 ps of 3.13 ps
-     - 3.50 ps of 4.69 ps
-     - 340, 2694, 56
-     - 53 s, 508 s, 20 s
+     - 2.36 ps of 3.15 ps
+     - 4.16 ps of 5.22 ps
+     - 676, 3971, 56, 112 (340, 2694, 56)
+     - 60 s, 358 s, 9 s, 33 s
    * - slow_1p35V_125C
      - sg13g2_dllrq_1
      - 16.25 ps of 16.34 ps
-     - 4.40 ps of 5.09 ps
-     - 5.37 ps of 5.74 ps
-     - 794, 3694, 154
-     - 143 s, 740 s, 62 s
+     - 5.56 ps of 5.63 ps
+     - 3.37 ps of 5.29 ps
+     - 1520, 5657, 154, 260 (794, 3694, 154)
+     - 174 s, 582 s, 28 s, 82 s
    * - slow_1p35V_125C
      - sg13g2_slgcp_1
      - 15.54 ps of 15.55 ps
-     - 4.02 ps of 5.14 ps
+     - 5.19 ps of 5.70 ps
      - 5.46 ps of 6.00 ps
-     - 595, 3983, 203
-     - 110 s, 1287 s, 90 s
+     - 1183, 5616, 203, 196 (595, 3983, 203)
+     - 155 s, 890 s, 33 s, 57 s
    * - typ_1p50V_25C
      - sg13g2_dfrbp_1
      - 5.52 ps of 6.46 ps
@@ -2528,11 +2529,11 @@ the cell centres alone.
      - 58 of 63
      - 18 of 3063
      - 0 of 1722 and 0 of 1722
-   * - slow_1p35V_125C
-     - 6 of 33 (10 points)
-     - 57 of 63
-     - 10 of 2131
-     - 0 of 1690 and 0 of 1690
+   * - slow_1p35V_125C, on grid lines
+     - 7 of 33 (11 points)
+     - 59 of 63
+     - 12 of 2688
+     - 0 of 1697 and 0 of 1697
    * - typ_1p20V_25C, on grid lines
      - 8 of 33 (12 points)
      - 59 of 63
@@ -2558,7 +2559,8 @@ At −40 °C and at 25 °C the constraints are smaller and more of their bounds 
 the 2 ps floor, which a straight line between grid points meets less often, so
 the gate adds more points: with the gates on grid lines the constraint files
 hold 3117 entries at fast_1p32V_m40C and 3192 at typ_1p20V_25C against 3063 at
-slow_1p08V_125C, and at cell centres alone 2131 to 2302 at the other corners.
+slow_1p08V_125C and 2688 at slow_1p35V_125C, and at cell centres alone 2144 and
+2302 at the other corners.
 The recovery of SET_B against CLK on the scan flip-flop gains the most at every
 corner (from 4 x 4 to 11 x 15 at slow_1p35V_125C, 13 x 14 at typ_1p50V_25C and
 15 x 19 at fast_1p65V_m40C), where the recovery bends steeply with the two
@@ -2581,7 +2583,9 @@ falling at fast_1p65V_m40C).
 
 ``signoff run -v signoff/seq_library.toml`` on the committed libraries of all
 six corners on 2026-12-22, with fast_1p32V_m40C and typ_1p20V_25C characterised
-again (section 19.10), ended in SIGNOFF PASS: 1575 of 1575 arc items, 132 of
+again (section 19.10; slow_1p35V_125C from a second run of the command that
+day on its republished file, section 19.11, with the same items), ended in
+SIGNOFF PASS: 1575 of 1575 arc items, 132 of
 132 Liberty items, 48 of 48 logic items and the reference check at each corner
 (184 s wall on four cores of a machine whose other four ran a characterisation).
 Its arc items and median errors against the kit's tables at each corner are
@@ -2602,8 +2606,8 @@ a missing recovery, so the left-out check of fast_1p65V_m40C shows only in
      - 9.30% (3063)
    * - slow_1p35V_125C
      - 263 of 263
-     - 1.51% (3282)
-     - 13.28% (2130)
+     - 1.62% (3296)
+     - 12.34% (2687)
    * - typ_1p20V_25C
      - 264 of 264
      - 1.86% (3296)
@@ -2636,37 +2640,37 @@ constraints, from the run above.
      - fast_1p32V_m40C
      - fast_1p65V_m40C
    * - sg13g2_dfrbp_1
-     - 1.72%, 9.21%
+     - 1.91%, 9.49%
      - 2.05%, 6.38%
      - 1.46%, 8.89%
      - 1.94%, 7.79%
      - 1.92%, 9.93%
    * - sg13g2_dfrbpq_2
-     - 2.72%, 8.93%
+     - 2.92%, 8.80%
      - 2.89%, 5.67%
      - 1.90%, 8.43%
      - 2.42%, 7.10%
      - 2.06%, 8.01%
    * - sg13g2_sdfbbp_1
-     - 2.05%, 16.07%
+     - 2.11%, 14.07%
      - 2.41%, 9.20%
      - 1.86%, 15.07%
      - 2.35%, 12.95%
      - 2.21%, 11.24%
    * - sg13g2_dlhq_1
-     - 1.07%, 8.42%
+     - 1.24%, 8.82%
      - 1.19%, 7.87%
      - 0.85%, 8.73%
      - 1.23%, 8.47%
      - 1.20%, 10.46%
    * - sg13g2_dllrq_1
-     - 1.10%, 15.48%
+     - 1.16%, 13.98%
      - 1.43%, 11.82%
      - 1.06%, 16.13%
      - 1.41%, 11.77%
      - 1.21%, 16.00%
    * - sg13g2_slgcp_1
-     - 0.68%, 19.19%
+     - 0.71%, 18.45%
      - 1.01%, 15.46%
      - 0.98%, 21.72%
      - 1.24%, 18.73%
@@ -2689,8 +2693,8 @@ the run above passed the same items (300.2 ps and 80.0 ps against 300.2 ps and
 The timed-path gate and the counter flow run at every written corner on its
 committed library. ``cutoff-leakage-audit paths`` on 2026-12-21 gave the
 arrivals below at the corners beyond slow_1p08V_125C (section 17), every pin
-and edge within the gate's 10%; the rows of fast_1p32V_m40C and typ_1p20V_25C
-come from its run of 2026-12-22 on their republished files.
+and edge within the gate's 10%; the rows of fast_1p32V_m40C, typ_1p20V_25C and
+slow_1p35V_125C come from its runs of 2026-12-22 on their republished files.
 
 .. list-table::
    :header-rows: 1
@@ -2752,9 +2756,9 @@ come from its run of 2026-12-22 on their republished files.
    * - slow_1p35V_125C
      - s2/D
      - rise
-     - 539.5 ps
+     - 538.6 ps
      - 547.1 ps
-     - 1.39%
+     - 1.56%
    * - slow_1p35V_125C
      - s2/D
      - fall
@@ -2823,13 +2827,14 @@ come from its run of 2026-12-22 on their republished files.
      - 1.08%
 
 The paths took 14.3 to 21.4 s of ngspice CPU at each corner on 2026-12-21, and
-9.6 and 10.3 s at typ_1p20V_25C and fast_1p32V_m40C on 2026-12-22.
+9.6, 10.3 and 9.0 s at typ_1p20V_25C, fast_1p32V_m40C and slow_1p35V_125C on
+2026-12-22.
 ``cutoff-leakage-audit counter`` on 2026-12-21 mapped the counter at each
 written corner onto the same cells (eight sg13g2_dfrbpq_2 and the same logic
 cells), and the fresh mapping equals the committed ``counter_mapped.v`` at all
 six corners, so no corner keeps its own netlist. The rows of slow_1p08V_125C,
-fast_1p32V_m40C and typ_1p20V_25C come from its run of 2026-12-22 on their
-republished files, whose mapping again equals the committed netlist. The worst
+fast_1p32V_m40C, typ_1p20V_25C and slow_1p35V_125C come from its runs of
+2026-12-22 on their republished files, whose mapping again equals the committed netlist. The worst
 slacks, the power totals and the flip-flops' leakage against the hand sum are
 given below.
 
@@ -2857,10 +2862,10 @@ given below.
      - 20.002 µW, 1.669 µW, 6.76 nW
      - 4488.18 pW, 0.0000%
    * - slow_1p35V_125C
-     - 8.3067 ns, 8.8680 ns
-     - 0.2495 ns, 1.1055 ns
-     - 25.213 µW, 2.093 µW, 50.64 nW
-     - 36018.46 pW, 0.0000%
+     - 8.3091 ns, 8.8680 ns
+     - 0.2482 ns, 1.1042 ns
+     - 25.229 µW, 2.093 µW, 50.64 nW
+     - 36018.47 pW, 0.0000%
    * - typ_1p50V_25C
      - 8.5493 ns, 8.9161 ns
      - 0.1673 ns, 1.0672 ns
@@ -3217,15 +3222,61 @@ are in sections 19.5 and 19.6: the delay and slew median rose from 1.73% to
 1.91% at fast_1p32V_m40C and from 1.71% to 1.86% at typ_1p20V_25C, and the
 constraint median fell from 12.37% to 10.79% and from 10.13% to 9.54%.
 
+19.11 slow_1p35V_125C with the gates on grid lines
+--------------------------------------------------
+
+The six cells were characterised again at slow_1p35V_125C with the gates on
+grid lines, the converged energy with its refinement and the storage levels of
+section 12, by ``cutoff-leakage-audit --build BUILD --jobs 4 run --rewrite
+slow_1p35V_125C --publish`` from an empty build on 2026-12-22 at the code of
+section 19.10 (5410 s wall on four cores of the machine's eight, the other four
+running another corner). Leakage and capacitance were measured at all six
+corners and every committed library was read back against them; the other
+files were left as they were. No cell, arc or check was left out, and no power
+table needed a refinement. The transients and CPU of each cell and kind are in
+section 19.3: 84187 in all (delay 13699, constraints 64461, input pins 3689,
+step convergence 2338) against 52315 before and the budget of 40000, and
+19316 s of ngspice CPU.
+
+The gates added points at 7 of the 33 delay tables (11 points: loads of 12.2 fF
+and 6.6 fF, and slews of 951.9 and 1885.2 ps on the SET_B arcs of
+sg13g2_sdfbbp_1 and the clear arc of sg13g2_dllrq_1; 6 tables and 10 points
+before) and at 59 of the 63 constraint tables.
+The delay gate missed 37 edge midpoints and 22 centres over its rounds, the
+constraint gate 787 edge midpoints, 282 centres and 17 pulse-width midpoints;
+the coordinate missed most often is 267.5 ps (471 of 1368 off-grid
+coordinates).
+
+``cutoff-leakage-audit compare`` of the committed file before this run against
+the new one: 35 of the 63 constraint tables changed their index, and at 133
+points of the new indices the old table's interpolation lies outside the bound
+of the new value, 75 of them below it (optimistic). The largest share of the
+bound is 3.2 times and the largest difference 20.16 ps, both on setup of SCD
+rising on sg13g2_sdfbbp_1 at 18.6 ps SCD slew (130.9 ps in the old table against
+112.7 ps at 267.5 ps CLK slew, bound 5.63 ps; 147.1 ps against 126.9 ps at
+143.0 ps). One shared grid point differs by more than the 0.5 ps that
+``compare`` asks: recovery of SET_B against CLK on sg13g2_sdfbbp_1 at 1574.1
+and 703.0 ps, 1.02 ps apart. The searches reach 0.5 ps from either side, so two
+runs may differ by up to 1 ps at a point whose trials were placed differently.
+
+Every output power table passed the step convergence at its first step, the
+worst at 0.397% (CLK to Q fall_power of sg13g2_dfrbpq_2 at 96.6 ps and 39 fF,
+15 ps). Against the committed file the output energies moved by at most 6.01%
+(RESET_B to Q rise_power of sg13g2_dllrq_1 at 18.6 ps and 108 fF, 10.188 fJ to
+9.575 fJ) and the input pins' by at most 5.26% (GATE rise_power of
+sg13g2_slgcp_1 when ``CLK&!SCE&!GCLK`` at 18.6 ps, 0.407 fJ to 0.428 fJ). The
+command's arc items (263 of 263), medians (1.62% for delays and slews against
+1.51% before, 12.34% for constraints against 13.28%), paths and counter are in
+sections 19.5 and 19.6.
+
 20. Not built yet
 =================
 
 ``signoff/pending`` holds the parts of the requirements that are not built: the
 later release (all MOS corners in the leakage measurement, the hv cells, and
 the thermal solver over a placed block), each under its own key. It also holds
-the three written corners not yet characterised again with the gates on grid
-lines and the converged energy (slow_1p35V_125C, typ_1p50V_25C and
-fast_1p65V_m40C, one row each), the part left out of the committed library with
+the written corners not yet characterised again with the gates on grid lines
+and the converged energy (typ_1p50V_25C and fast_1p65V_m40C, one row each), the part left out of the committed library with
 its measured error (recovery of SET_B on sg13g2_sdfbbp_1 at fast_1p65V_m40C,
 section 19.4), the budgets that are not met (sections 4, 19.2 and 19.8), and one
 listed miss of the tests: at -40 °C a state of sg13g2_dfrbp_1 measured alone
