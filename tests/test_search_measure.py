@@ -428,3 +428,19 @@ def test_hold_search_placed_by_the_level_gives_the_halving_value(kit_root, ngspi
     assert -0.0603 < placed["value"] <= -0.0602 + searching.RESOLUTION_NS
     assert abs(placed["value"] - halved["value"]) <= searching.RESOLUTION_NS
     assert placed["trials"] < halved["trials"]
+
+
+@pytest.mark.parametrize("crossing_s, stop_ns, reads", [
+    (5.813367e-10, 1.1813399, 1),       # 1.18134 ns both ways: the read is the stop
+    (5.813367e-10, 1.1813499, 2),       # 1.18134 against 1.18135 ns
+])
+def test_read_written_as_the_stop_is_not_asked_for(crossing_s, stop_ns, reads):
+    # sg13g2_sdfbbp_1 at typ_1p50V_25C: DbLatchM crossed at 0.5813367 ns, and its read
+    # 0.6 ns later was written as the stop, where ngspice finds no value
+    storage = {"DbLatchM": 1}
+    measured = {"c_dblatchm": crossing_s}
+    lines = searching.sample_commands(storage, measured, set(), stop_ns)
+    assert [line.split()[2] for line in lines] == [f"s{number}_dblatchm" for number in range(reads)]
+    measured.update(_samples("dblatchm", *[0.5] * reads))
+    (found, _), = searching.storage_levels(storage, measured, set(), stop_ns, VDD).values()
+    assert len(found) == reads

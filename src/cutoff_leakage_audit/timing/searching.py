@@ -224,6 +224,15 @@ def _probe(node):
     return f"xdut.{node}"
 
 
+def read_before(at, stop):
+    """Whether a read at a time (ns) lies before the stop as the deck writes both.
+
+    ngspice finds no value at the stop itself ("out of interval"), and a read just short
+    of the stop is written as the stop when both are given to six digits.
+    """
+    return float(f"{at:.6g}") < float(f"{stop:.6g}")
+
+
 def sample_commands(storage, measured, missing, stop):
     """meas lines reading each storage node at SAMPLES_NS after its first crossing of
     mid-rail, as far as they lie before the stop (ns).
@@ -240,7 +249,7 @@ def sample_commands(storage, measured, missing, stop):
             raise ConstraintError(f"no value of {name} was printed")
         for number, delay_ns in enumerate(SAMPLES_NS):
             at = measured[name] * 1e9 + delay_ns
-            if at < stop:
+            if read_before(at, stop):
                 lines.append(f"meas tran s{number}_{_safe(node)} find v({_probe(node)}) "
                              f"at={at:.6g}n")
     return lines
@@ -264,7 +273,7 @@ def storage_levels(storage, measured, missing, stop, vdd):
             raise ConstraintError(f"no value of c_{safe} was printed")
         found = []
         for number, delay_ns in enumerate(SAMPLES_NS):
-            if measured[f"c_{safe}"] * 1e9 + delay_ns >= stop:
+            if not read_before(measured[f"c_{safe}"] * 1e9 + delay_ns, stop):
                 break
             name = f"s{number}_{safe}"
             if name not in measured:
