@@ -1719,10 +1719,10 @@ its error until that corner was characterised again. typ_1p20V_25C and
 fast_1p32V_m40C were characterised again on 2026-12-22 (section 19.10), and
 every output table of both corners passed the step convergence, so the CLK
 groups of sg13g2_dfrbp_1 are written again and their rows left the list;
-slow_1p35V_125C followed (section 19.11). The corners not yet characterised
-again were not measured this way; their
-rows in ``signoff/pending`` say that their energies were taken with ``meas
-integ`` at up to 30 ps.
+slow_1p35V_125C and typ_1p50V_25C followed (section 19.11). The corner not yet
+characterised again, fast_1p65V_m40C, was not measured this way; its row in
+``signoff/pending`` says that its energies were taken with ``meas integ`` at up
+to 30 ps.
 
 14. Written library
 ===================
@@ -2133,17 +2133,17 @@ against the file before.
      - 16 of 3192
      - 6.70% (section 19.10)
    * - typ_1p50V_25C
-     - no, cell centres alone
-     - 1.43%
+     - yes (section 19.11)
+     - 1.62%
      - 12.76%
      - 5.52 ps of 6.46 ps, sg13g2_dfrbp_1
      - 2.03 ps of 2.15 ps, sg13g2_sdfbbp_1
-     - 4.24 ps of 4.28 ps, sg13g2_sdfbbp_1
-     - 54717
+     - 3.41 ps of 3.73 ps, sg13g2_dlhq_1
+     - 89654
      - 264 of 264
-     - 9 of 33, 58 of 63
-     - 21 of 2302
-     - not characterised again
+     - 9 of 33, 60 of 63
+     - 29 of 2890
+     - 10.49% (section 19.11)
    * - fast_1p32V_m40C
      - yes (section 19.10)
      - 1.91%
@@ -2213,6 +2213,12 @@ refinement).
      - 6034
      - 93128, not met
      - 2673 s, 14097 s, 2722 s
+   * - typ_1p50V_25C
+     - 13473
+     - 69783
+     - 6398
+     - 89654, not met
+     - 2956 s, 14297 s, 2676 s
    * - fast_1p32V_m40C
      - 14163
      - 73062
@@ -2220,19 +2226,18 @@ refinement).
      - 93454, not met
      - 2732 s, 13376 s, 2685 s
 
-The two corners still gated at cell centres alone were characterised from an
+The corner still gated at cell centres alone was characterised from an
 empty cache on 2026-12-21 by ``cutoff-leakage-audit --jobs 3 --corners CORNERS
 timing`` (then ``constraints`` and ``power``), on the code of the publishing run
 of section 12 with the corners added to the written list, and their energies
 were summed by ``meas integ`` at up to 30 ps with no step convergence.
-Constraint runs that were cut short (typ_1p50V_25C by the end of a session,
-fast_1p65V_m40C when it was moved to more workers and finished inside
-``cutoff-leakage-audit --jobs 8 run --publish``) were resumed from the session
-cache; their counts are summed over the run's cached sessions, each counted
-once, and the 60 transients that measured the left-out recovery of SET_B are
+Its constraint run was moved to more workers and finished inside
+``cutoff-leakage-audit --jobs 8 run --publish``, resumed from the session
+cache; its count is summed over the run's cached sessions, each counted once,
+and the 60 transients that measured the left-out recovery of SET_B are
 included. The SET_B arcs of sg13g2_sdfbbp_1 were characterised again with the
-clear released (section 11): 656 transients at typ_1p50V_25C and 608 at
-fast_1p65V_m40C, which are not in the totals.
+clear released (section 11): 608 transients at fast_1p65V_m40C, which are not
+in the total.
 
 .. list-table::
    :header-rows: 1
@@ -2243,12 +2248,6 @@ fast_1p65V_m40C, which are not in the totals.
      - internal power
      - all, against 40000
      - ngspice CPU
-   * - typ_1p50V_25C
-     - 9105
-     - 41923
-     - 3689
-     - 54717, not met
-     - 3094 s, 17780 s, 2989 s
    * - fast_1p65V_m40C
      - 7724
      - 49511
@@ -2256,10 +2255,10 @@ fast_1p65V_m40C, which are not in the totals.
      - 60924, not met
      - 2233 s, 19594 s, 2908 s
 
-The budget is missed at every written corner, by 30% to 133%, and stands in
+The budget is missed at every written corner, by 52% to 134%, and stands in
 ``signoff/pending`` with the count of each corner. The scan flip-flop takes most
 of it: its constraints take 39398 to 43956 transients at the corners gated on
-grid lines and 25555 to 31866 at the others, against their target of 20000. At
+grid lines and 31866 at fast_1p65V_m40C, against their target of 20000. At
 −40 °C and 25 °C the searches of the other cells cost more than at 125 °C
 (sg13g2_dfrbp_1 6161 and 5966 against 4786 with the gates on grid lines),
 because more of their bounds are the 2 ps floor (section 19.4).
@@ -2272,9 +2271,9 @@ and 12; section 19.9 gives slow_1p08V_125C) is given below against its limit:
 for delay and slew the unseen point whose error is the largest share of its
 limit, over every arc and edge, and for constraints the unseen point searched
 by the constraint interpolation gate whose error is the largest share of its
-limit. The limits are 5% or 2 ps of the direct value. At fast_1p32V_m40C,
-typ_1p20V_25C and slow_1p35V_125C the unseen points are every cell centre and
-grid-edge midpoint; at the other two corners they are the cell centres alone. The transients are by kind
+limit. The limits are 5% or 2 ps of the direct value. At fast_1p65V_m40C
+the unseen points are the cell centres alone; at the other corners they are
+every cell centre and grid-edge midpoint. The transients are by kind
 (delay and slew, constraints, input pins and, with the gates on grid lines, the
 step convergence), with the run before the gates on grid lines in brackets, and
 the ngspice CPU in the same order, from the runs of section 19.2. The CPU of
@@ -2420,45 +2419,45 @@ cell alone from an empty build (section 19.10).
    * - typ_1p50V_25C
      - sg13g2_dfrbp_1
      - 5.52 ps of 6.46 ps
-     - 1.29 ps of 2.00 ps
-     - 3.66 ps of 4.05 ps
-     - 574, 3497, 210
-     - 163 s, 1169 s, 141 s
+     - 1.46 ps of 2.00 ps
+     - 1.40 ps of 2.00 ps
+     - 1096, 5365, 210, 187 (574, 3497, 210)
+     - 224 s, 866 s, 50 s, 89 s
    * - typ_1p50V_25C
      - sg13g2_dfrbpq_2
      - 3.31 ps of 6.46 ps
-     - 0.67 ps of 2.00 ps
+     - 0.82 ps of 2.00 ps
      - 5.20 ps of 6.36 ps
-     - 510, 3218, 210
-     - 129 s, 1058 s, 130 s
+     - 1014, 5106, 210, 566 (510, 3218, 210)
+     - 219 s, 709 s, 47 s, 210 s
    * - typ_1p50V_25C
      - sg13g2_sdfbbp_1
      - 4.57 ps of 7.39 ps
      - 2.03 ps of 2.15 ps
-     - 4.24 ps of 4.28 ps
-     - 6140 and 656 for SET_B again, 25555, 2856
-     - 2481 s and 435 s, 13028 s, 2543 s
+     - 2.96 ps of 3.51 ps
+     - 7760, 43765, 2856, 1340 (6140 and 656 for SET_B again, 25555, 2856)
+     - 2098 s, 10832 s, 1002 s, 1018 s
    * - typ_1p50V_25C
      - sg13g2_dlhq_1
      - 3.92 ps of 6.78 ps
-     - 1.67 ps of 2.14 ps
-     - 2.43 ps of 3.60 ps
-     - 340, 2046, 56
-     - 51 s, 361 s, 20 s
+     - 1.69 ps of 2.16 ps
+     - 3.41 ps of 3.73 ps
+     - 676, 3771, 56, 112 (340, 2046, 56)
+     - 78 s, 344 s, 9 s, 29 s
    * - typ_1p50V_25C
      - sg13g2_dllrq_1
      - 5.39 ps of 8.22 ps
      - 1.98 ps of 2.43 ps
-     - 3.44 ps of 4.12 ps
-     - 832, 3479, 154
-     - 142 s, 731 s, 63 s
+     - 3.18 ps of 3.73 ps
+     - 1576, 5824, 154, 272 (832, 3479, 154)
+     - 183 s, 598 s, 25 s, 85 s
    * - typ_1p50V_25C
      - sg13g2_slgcp_1
      - 7.68 ps of 9.70 ps
      - 1.66 ps of 2.45 ps
-     - 3.00 ps of 3.29 ps
-     - 709, 4128, 203
-     - 129 s, 1433 s, 92 s
+     - 2.88 ps of 3.50 ps
+     - 1351, 5952, 203, 232 (709, 4128, 203)
+     - 154 s, 948 s, 36 s, 76 s
    * - fast_1p65V_m40C
      - sg13g2_dfrbp_1
      - 3.45 ps of 4.49 ps
@@ -2539,10 +2538,10 @@ the cell centres alone.
      - 59 of 63
      - 16 of 3192
      - 0 of 1704 and 0 of 1704
-   * - typ_1p50V_25C
+   * - typ_1p50V_25C, on grid lines
      - 9 of 33 (15 points)
-     - 58 of 63
-     - 21 of 2302
+     - 60 of 63
+     - 29 of 2890
      - 0 of 1727 and 0 of 1727
    * - fast_1p32V_m40C, on grid lines
      - 9 of 33 (19 points)
@@ -2559,8 +2558,8 @@ At −40 °C and at 25 °C the constraints are smaller and more of their bounds 
 the 2 ps floor, which a straight line between grid points meets less often, so
 the gate adds more points: with the gates on grid lines the constraint files
 hold 3117 entries at fast_1p32V_m40C and 3192 at typ_1p20V_25C against 3063 at
-slow_1p08V_125C and 2688 at slow_1p35V_125C, and at cell centres alone 2144 and
-2302 at the other corners.
+slow_1p08V_125C, 2688 at slow_1p35V_125C and 2890 at typ_1p50V_25C, and at cell
+centres alone 2144 at fast_1p65V_m40C.
 The recovery of SET_B against CLK on the scan flip-flop gains the most at every
 corner (from 4 x 4 to 11 x 15 at slow_1p35V_125C, 13 x 14 at typ_1p50V_25C and
 15 x 19 at fast_1p65V_m40C), where the recovery bends steeply with the two
@@ -2583,8 +2582,9 @@ falling at fast_1p65V_m40C).
 
 ``signoff run -v signoff/seq_library.toml`` on the committed libraries of all
 six corners on 2026-12-22, with fast_1p32V_m40C and typ_1p20V_25C characterised
-again (section 19.10; slow_1p35V_125C from a second run of the command that
-day on its republished file, section 19.11, with the same items), ended in
+again (section 19.10; slow_1p35V_125C and typ_1p50V_25C from two more runs of the
+command that day, each on the newly republished file, section 19.11, with the
+same items), ended in
 SIGNOFF PASS: 1575 of 1575 arc items, 132 of
 132 Liberty items, 48 of 48 logic items and the reference check at each corner
 (184 s wall on four cores of a machine whose other four ran a characterisation).
@@ -2614,8 +2614,8 @@ a missing recovery, so the left-out check of fast_1p65V_m40C shows only in
      - 9.54% (3192)
    * - typ_1p50V_25C
      - 264 of 264
-     - 1.43% (3326)
-     - 12.76% (2302)
+     - 1.62% (3326)
+     - 12.76% (2890)
    * - fast_1p32V_m40C
      - 261 of 261
      - 1.91% (3390)
@@ -2642,37 +2642,37 @@ constraints, from the run above.
    * - sg13g2_dfrbp_1
      - 1.91%, 9.49%
      - 2.05%, 6.38%
-     - 1.46%, 8.89%
+     - 1.65%, 8.83%
      - 1.94%, 7.79%
      - 1.92%, 9.93%
    * - sg13g2_dfrbpq_2
      - 2.92%, 8.80%
      - 2.89%, 5.67%
-     - 1.90%, 8.43%
+     - 2.25%, 8.25%
      - 2.42%, 7.10%
      - 2.06%, 8.01%
    * - sg13g2_sdfbbp_1
      - 2.11%, 14.07%
      - 2.41%, 9.20%
-     - 1.86%, 15.07%
+     - 2.00%, 16.00%
      - 2.35%, 12.95%
      - 2.21%, 11.24%
    * - sg13g2_dlhq_1
      - 1.24%, 8.82%
      - 1.19%, 7.87%
-     - 0.85%, 8.73%
+     - 1.04%, 8.19%
      - 1.23%, 8.47%
      - 1.20%, 10.46%
    * - sg13g2_dllrq_1
      - 1.16%, 13.98%
      - 1.43%, 11.82%
-     - 1.06%, 16.13%
+     - 1.18%, 15.98%
      - 1.41%, 11.77%
      - 1.21%, 16.00%
    * - sg13g2_slgcp_1
      - 0.71%, 18.45%
      - 1.01%, 15.46%
-     - 0.98%, 21.72%
+     - 1.03%, 21.02%
      - 1.24%, 18.73%
      - 1.08%, 22.09%
 
@@ -2693,8 +2693,8 @@ the run above passed the same items (300.2 ps and 80.0 ps against 300.2 ps and
 The timed-path gate and the counter flow run at every written corner on its
 committed library. ``cutoff-leakage-audit paths`` on 2026-12-21 gave the
 arrivals below at the corners beyond slow_1p08V_125C (section 17), every pin
-and edge within the gate's 10%; the rows of fast_1p32V_m40C, typ_1p20V_25C and
-slow_1p35V_125C come from its runs of 2026-12-22 on their republished files.
+and edge within the gate's 10%; the rows of fast_1p32V_m40C, typ_1p20V_25C,
+slow_1p35V_125C and typ_1p50V_25C come from its runs of 2026-12-22 on their republished files.
 
 .. list-table::
    :header-rows: 1
@@ -2798,9 +2798,9 @@ slow_1p35V_125C come from its runs of 2026-12-22 on their republished files.
    * - typ_1p50V_25C
      - s3/D
      - fall
-     - 255.2 ps
+     - 255.3 ps
      - 256.7 ps
-     - 0.58%
+     - 0.55%
    * - fast_1p65V_m40C
      - s2/D
      - rise
@@ -2827,14 +2827,13 @@ slow_1p35V_125C come from its runs of 2026-12-22 on their republished files.
      - 1.08%
 
 The paths took 14.3 to 21.4 s of ngspice CPU at each corner on 2026-12-21, and
-9.6, 10.3 and 9.0 s at typ_1p20V_25C, fast_1p32V_m40C and slow_1p35V_125C on
-2026-12-22.
+9.0 to 10.3 s at the four corners republished on 2026-12-22.
 ``cutoff-leakage-audit counter`` on 2026-12-21 mapped the counter at each
 written corner onto the same cells (eight sg13g2_dfrbpq_2 and the same logic
 cells), and the fresh mapping equals the committed ``counter_mapped.v`` at all
 six corners, so no corner keeps its own netlist. The rows of slow_1p08V_125C,
-fast_1p32V_m40C, typ_1p20V_25C and slow_1p35V_125C come from its runs of
-2026-12-22 on their republished files, whose mapping again equals the committed netlist. The worst
+fast_1p32V_m40C, typ_1p20V_25C, slow_1p35V_125C and typ_1p50V_25C come from
+its runs of 2026-12-22 on their republished files, whose mapping again equals the committed netlist. The worst
 slacks, the power totals and the flip-flops' leakage against the hand sum are
 given below.
 
@@ -2867,9 +2866,9 @@ given below.
      - 25.229 µW, 2.093 µW, 50.64 nW
      - 36018.47 pW, 0.0000%
    * - typ_1p50V_25C
-     - 8.5493 ns, 8.9161 ns
-     - 0.1673 ns, 1.0672 ns
-     - 32.065 µW, 2.716 µW, 19.72 nW
+     - 8.5511 ns, 8.9180 ns
+     - 0.1658 ns, 1.0657 ns
+     - 32.070 µW, 2.716 µW, 19.72 nW
      - 13223.89 pW, 0.0000%
    * - fast_1p65V_m40C
      - 8.6779 ns, 8.9403 ns
@@ -3222,8 +3221,8 @@ are in sections 19.5 and 19.6: the delay and slew median rose from 1.73% to
 1.91% at fast_1p32V_m40C and from 1.71% to 1.86% at typ_1p20V_25C, and the
 constraint median fell from 12.37% to 10.79% and from 10.13% to 9.54%.
 
-19.11 slow_1p35V_125C with the gates on grid lines
---------------------------------------------------
+19.11 slow_1p35V_125C and typ_1p50V_25C with the gates on grid lines
+--------------------------------------------------------------------
 
 The six cells were characterised again at slow_1p35V_125C with the gates on
 grid lines, the converged energy with its refinement and the storage levels of
@@ -3269,14 +3268,52 @@ command's arc items (263 of 263), medians (1.62% for delays and slews against
 1.51% before, 12.34% for constraints against 13.28%), paths and counter are in
 sections 19.5 and 19.6.
 
+typ_1p50V_25C was characterised again the same way, from an empty build on the
+same day and at the same code (5835 s wall on four cores). That run wrote every
+table but left out setup of SCE against CLK on sg13g2_sdfbbp_1: one trial of
+its gate asked ngspice for a storage node's level 0.6 ns after its crossing,
+and that time (1.1813367 ns) was written to six digits as the stop of the run,
+1.18134 ns, where ngspice has no value. Such a read is no longer asked for
+(``tests/test_search_measure.py::test_read_written_as_the_stop_is_not_asked_for``),
+and the run was made again on its own cache at that code (189 s on six cores,
+775 constraint transients and 170 of the step convergence simulated again), with
+nothing left out. No deck whose reads all lay before the stop changed, so every
+other search is the same. The six cells take 89654 transients (delay 13473,
+constraints 69783, input pins 3689, step convergence 2709) against 54717
+before, and 19929 s of ngspice CPU.
+
+At typ_1p50V_25C the two CLK to Q tables of sg13g2_dfrbpq_2 missed their step
+convergence at 15 ps (rise_power 1.450%, fall_power 1.106%, both at 96.6 ps and
+39 fF) and passed after one refinement at 7.5 ps (0.284% and 0.269%); the
+worst table then is 0.961% (CLK to Q fall_power with SCE high of
+sg13g2_sdfbbp_1 at 96.6 ps and 39 fF, 15 ps). The gates added points at 9 of
+the 33 delay tables (15 points, as before) and at 60 of the 63 constraint
+tables, missing 38 edge midpoints and 25 centres of the delay tables and 935
+edge midpoints, 376 centres and 23 pulse-width midpoints of the constraint
+tables; 3 missed constraint points could not be placed from the log, because
+the index of their round is not written there. The coordinate missed most
+often is 143.0 ps (556 of 1710). Against the file before, 38 constraint tables
+changed their index, every shared grid point lies within 0.43 ps, and at 138
+new points the old table lay outside the new value's bound, 59 of them below
+it; the largest share of the bound is 3.6 times and the largest difference
+13.05 ps, both on setup of D falling on sg13g2_dlhq_1 (66.1 ps in the old table
+against 56.0 ps at 18.6 and 143.0 ps, bound 2.80 ps; 174.0 ps against
+160.9 ps at 143.0 and 2507.4 ps). The output energies moved by at most 10.49%
+(GATE to Q rise_power of sg13g2_dlhq_1 at 174 ps and 108 fF, 26.681 fJ to
+29.478 fJ, the point of 14.84% at fast_1p32V_m40C) and the input pins' by at
+most 0.053 fJ (the GATE group of sg13g2_slgcp_1 of section 19.10, 0.153 fJ to
+0.206 fJ). The command's arc items (264 of 264), medians (1.62% against 1.43%
+before, 12.76% for constraints as before, over 2890 entries against 2302),
+paths and counter are in sections 19.5 and 19.6.
+
 20. Not built yet
 =================
 
 ``signoff/pending`` holds the parts of the requirements that are not built: the
 later release (all MOS corners in the leakage measurement, the hv cells, and
 the thermal solver over a placed block), each under its own key. It also holds
-the written corners not yet characterised again with the gates on grid lines
-and the converged energy (typ_1p50V_25C and fast_1p65V_m40C, one row each), the part left out of the committed library with
+the one written corner not yet characterised again with the gates on grid
+lines and the converged energy (fast_1p65V_m40C), the part left out of the committed library with
 its measured error (recovery of SET_B on sg13g2_sdfbbp_1 at fast_1p65V_m40C,
 section 19.4), the budgets that are not met (sections 4, 19.2 and 19.8), and one
 listed miss of the tests: at -40 °C a state of sg13g2_dfrbp_1 measured alone
