@@ -1092,7 +1092,7 @@ CLK to Q rise_power of sg13g2_dfrbpq_2 missed its step convergence by 1.017%
 window found no arc of the cell with both tables written. A table that misses
 is now run again at half its step before it is left out. One reviewer who had
 no part in the change read the requirements and the plan of it; Z7 to Z14 are
-its findings. F1 and F2 were found while building.
+its findings. F1 to F3 were found while building.
 
 .. list-table::
    :header-rows: 1
@@ -1153,3 +1153,8 @@ its findings. F1 and F2 were found while building.
      - medium
      - Every refined energy must be a finite number, or the stage fails by name; the second round is tested just inside and just past 1%.
      - ``tests/test_energy_step.py::test_garbled_energy_of_a_refinement_fails``, ``test_second_round_just_inside_and_just_past_one_percent``, ``test_missing_run_of_a_refinement_fails``
+   * - F3
+     - A constraint trial read a storage node's level at a time that the deck writes to six digits as the run's own stop (1.1813367 ns against a stop of 1.18134 ns, sg13g2_sdfbbp_1, setup of SCE at typ_1p50V_25C), where ngspice has no value, so the trial failed and the check was left out.
+     - medium
+     - A read is asked for only where its time, as written, lies before the stop as written. A deck whose reads all lay before the stop is unchanged, so no other search moved.
+     - ``tests/test_search_measure.py::test_read_written_as_the_stop_is_not_asked_for``; the publishing run at typ_1p50V_25C (datasheet section 19.11)
