@@ -2989,6 +2989,57 @@ the leakage comparison (time-out 3 minutes, with a retry of 10 minutes), 121 s
 for an arcs deck and 149 s for the build of the doubled-length fault (60
 minutes each), so ``patience`` is left at its default.
 
+With four corners characterised again on 2026-12-22, ``bash .ci/run`` was run
+on clean clones three more times: of 0da846b (slow_1p35V_125C republished)
+pinned to two cores that ran nothing else while the machine's other six cores
+ran a characterisation, the library's sign-off and the tests for most of its
+time; of 4808ffd (all four republished corners and the code of this edition) on
+all eight cores of the otherwise idle machine; and of 4808ffd pinned to two
+otherwise idle cores (``taskset -c 0,1``) with the rest of the machine idle.
+The stages are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - two quiet cores, 4808ffd
+     - eight quiet cores, 4808ffd
+     - two cores beside six busy ones, 0da846b
+   * - install
+     - 30 s
+     - 35 s
+     - 33 s
+   * - audit
+     - 1779 s
+     - 577 s
+     - 1683 s
+   * - tests, beside the audit
+     - 142 s
+     - 97 s
+     - 145 s
+   * - sign-off of the library, beside the audit
+     - 757 s
+     - 155 s
+     - 739 s
+   * - paths and counter, beside the audit
+     - 189 s and 16 s
+     - 111 s and 12 s
+     - 175 s and 22 s
+   * - sign-off of the sample
+     - 153 s
+     - 132 s
+     - 137 s
+   * - whole run
+     - 1964 s
+     - 745 s
+     - 1855 s
+
+Both configurations ended in SIGNOFF PASS in every run, with 1014 tests passed
+(1012 at 0da846b) and the one listed miss. On two quiet cores CI took 1964 s, 284 s over the budget of 28 minutes (1680 s), against 1718 s before the four corners were characterised
+again; the audit alone took 1779 s against 1557 s, on the same sample, so
+part of the difference is the run-to-run spread of a shared machine. The
+miss stands in ``signoff/pending``.
+
 19.9 slow_1p08V_125C with the gates on grid lines
 --------------------------------------------------
 
