@@ -125,9 +125,10 @@ def _record(rise, fall):
     return {"arcs": arcs}
 
 
-def _gate(monkeypatch, record, quarter, damage=None):
-    """step_convergence on the record; each quarter-step run gives quarter[(state, slew,
-    load)] in J, 10 fJ where not listed."""
+def _fake_cell(monkeypatch, energy_of, damage=None):
+    """A flip-flop's plan and ngspice replaced: each run gives energy_of(state, slew, load,
+    step) in J, and damage(job, run, record) may spoil it. Returns the context, the corner
+    and the (tag, runs) of every session."""
     rising, falling = _Launch(0, 0), _Launch(1, 1)
     envelopes = [_envelope("Q", "rise", rising), _envelope("Q", "fall", falling),
                  _envelope("Q_N", "fall", rising), _envelope("Q_N", "rise", falling)]
@@ -140,14 +141,14 @@ def _gate(monkeypatch, record, quarter, damage=None):
     def fake_pool(function, jobs, workers=None, progress=None):
         results = []
         for job in jobs:
-            sessions.append(job["runs"])
+            sessions.append((job["tag"], job["runs"]))
             records = []
             for run in job["runs"]:
-                energy = quarter.get((run["key"][0], run["slew"], run["load"]), 10e-15)
+                energy = energy_of(run["key"][0], run["slew"], run["load"], run["max_step_ps"])
                 record = {"number": run["number"], "error": None,
                           "values": {"q_vdd": -energy / VDD, "f_q": 0.0, "f_q_n": 0.0}}
                 if damage:
-                    damage(run, record)
+                    damage(job, run, record)
                 records.append(record)
             results.append({"runs": records, "transients": len(records), "cpu_s": 0.5,
                             "cached": False})
@@ -157,9 +158,19 @@ def _gate(monkeypatch, record, quarter, damage=None):
     monkeypatch.setattr(power.session, "run_pool", fake_pool)
     context = type("Context", (), {"root": None, "build": None, "jobs": 1})()
     corner = type("Corner", (), {"vdd": VDD, "name": "corner"})()
+    return context, corner, sessions
+
+
+def _gate(monkeypatch, record, quarter, damage=None):
+    """step_convergence on the record; each quarter-step run gives quarter[(state, slew,
+    load)] in J, 10 fJ where not listed."""
+    context, corner, sessions = _fake_cell(
+        monkeypatch, lambda state, slew, load, step: quarter.get((state, slew, load), 10e-15),
+        damage and (lambda job, run, record: damage(run, record)))
     tables, failures, cost = power.step_convergence(context, "cell", corner, FULL, record,
                                                     {0: 0.0, 1: 0.0}, 1e-12)
-    return {(item["pin"], item["kind"]): item for item in tables}, failures, cost, sessions
+    return ({(item["pin"], item["kind"]): item for item in tables}, failures, cost,
+            [runs for _, runs in sessions])
 
 
 def test_runs_at_a_quarter_step_shared_by_the_tables_of_one_event(monkeypatch):
@@ -300,35 +311,7 @@ def test_table_without_a_point_fails(monkeypatch):
 
 def _converge(monkeypatch, record, energy_of, damage=None):
     """converge on the record; each run gives energy_of(state, slew, load, step) in J."""
-    rising, falling = _Launch(0, 0), _Launch(1, 1)
-    envelopes = [_envelope("Q", "rise", rising), _envelope("Q", "fall", falling),
-                 _envelope("Q_N", "fall", rising), _envelope("Q_N", "rise", falling)]
-    cell_states = type("States", (), {"storage_nodes": [], "outputs": ["Q", "Q_N"],
-                                      "cell": "cell"})()
-    plan = type("Plan", (), {"envelopes": envelopes, "cell_states": cell_states,
-                             "netlist": None, "cell": "cell"})()
-    sessions = []
-
-    def fake_pool(function, jobs, workers=None, progress=None):
-        results = []
-        for job in jobs:
-            sessions.append((job["tag"], job["runs"]))
-            records = []
-            for run in job["runs"]:
-                energy = energy_of(run["key"][0], run["slew"], run["load"], run["max_step_ps"])
-                record_ = {"number": run["number"], "error": None,
-                           "values": {"q_vdd": -energy / VDD, "f_q": 0.0, "f_q_n": 0.0}}
-                if damage:
-                    damage(job, run, record_)
-                records.append(record_)
-            results.append({"runs": records, "transients": len(records), "cpu_s": 0.5,
-                            "cached": False})
-        return results
-    monkeypatch.setattr(power.delay, "plan_cell", lambda *args, **kwargs: plan)
-    monkeypatch.setattr(power.kitmod, "kit_version", lambda root: "test")
-    monkeypatch.setattr(power.session, "run_pool", fake_pool)
-    context = type("Context", (), {"root": None, "build": None, "jobs": 1})()
-    corner = type("Corner", (), {"vdd": VDD, "name": "corner"})()
+    context, corner, sessions = _fake_cell(monkeypatch, energy_of, damage)
     tables, failures, cost, refined = power.converge(context, "cell", corner, FULL, record,
                                                      {0: 0.0, 1: 0.0}, 1e-12)
     return ({(item["pin"], item["kind"]): item for item in tables}, failures, cost, refined,

@@ -846,6 +846,19 @@ def _mean(items):
     return sum(item[0] for item in items) / len(items)
 
 
+def worst_energy_centre(table, directs):
+    """Of (centre, direct mean energy in J) pairs, the one whose distance from the table's
+    interpolation is the largest share of its limit, 5% or 0.1 fJ; None for no pair."""
+    worst = None
+    for point, direct in directs:
+        error = abs(table.lookup(*point) - direct)
+        limit = max(grid.RELATIVE * abs(direct), ENERGY_FLOOR_J)
+        if worst is None or error / limit > worst["error"] / worst["limit"]:
+            worst = {"point": list(point), "table": table.lookup(*point), "direct": direct,
+                     "error": error, "limit": limit}
+    return worst
+
+
 def energy_table(plan, envelope):
     """Supply energy (J) less the charge that the supply put on the loads, of every kept
     side state at each point of the delay table's index, with the window (s), its start
@@ -870,18 +883,14 @@ def energy_table(plan, envelope):
         rows.append(row)
     table = grid.Table(list(envelope.index_1), list(envelope.index_2),
                        [[_mean(items) for items in row] for row in rows])
-    worst = None
+    directs = []
     for point in grid.centres(envelope.index_1, envelope.index_2):
         items = _energy(plan, envelope, point, envelope.kept)
         if items is None:
             raise TimingError(f"{envelope.arc.name} {envelope.edge}: no run at the centre "
                               f"({point[0]:g}, {point[1]:g})")
-        direct = _mean(items)
-        error = abs(table.lookup(*point) - direct)
-        limit = max(grid.RELATIVE * abs(direct), ENERGY_FLOOR_J)
-        if worst is None or error / limit > worst["error"] / worst["limit"]:
-            worst = {"point": list(point), "table": table.lookup(*point), "direct": direct,
-                     "error": error, "limit": limit}
+        directs.append((point, _mean(items)))
+    worst = worst_energy_centre(table, directs)
     return {"index_1": list(envelope.index_1), "index_2": list(envelope.index_2),
             "max_step_ps": [step_at(load, plan.conventions) for load in envelope.index_2],
             "values": rows, "check": worst}

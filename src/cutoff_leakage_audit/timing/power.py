@@ -530,17 +530,12 @@ def refine_tables(context, cell, corner, conventions, timing, items):
         lookup = grid.Table(list(table["index_1"]), list(table["index_2"]),
                             [[sum(entry[0] for entry in items_) / len(items_) for items_ in row]
                              for row in table["values"]])
-        worst = None
+        directs = []
         for point in grid.centres(table["index_1"], table["index_2"]):
             found = energies(*point)
-            if found is None:
-                continue
-            direct = sum(found) / len(found)
-            error = abs(lookup.lookup(*point) - direct)
-            limit = max(grid.RELATIVE * abs(direct), delay.ENERGY_FLOOR_J)
-            if worst is None or error / limit > worst["error"] / worst["limit"]:
-                worst = {"point": list(point), "table": lookup.lookup(*point), "direct": direct,
-                         "error": error, "limit": limit}
+            if found is not None:
+                directs.append((point, sum(found) / len(found)))
+        worst = delay.worst_energy_centre(lookup, directs)
         if worst is not None:
             table["check"] = worst
     return failures, cost
