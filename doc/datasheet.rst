@@ -13,10 +13,15 @@ cutoff-leakage-audit measures the static leakage of six IHP SG13G2 sequential
 cells in ngspice and audits the ``leakage_power`` groups of the kit's six
 shipped Liberty corners against those measurements. Every figure below comes
 from the project's own ngspice runs on the kit's cell netlist
-(``sg13g2_stdcell.spice``) with the models of ``cornerMOSlv.lib``. No value is
-taken from a shipped Liberty file; the kit's Liberty supplies only its header
-(units, thresholds, operating conditions), the logic of its ``ff``, ``latch``
-and ``statetable`` groups, and the shipped values under audit.
+(``sg13g2_stdcell.spice``) with the models of ``cornerMOSlv.lib``. That netlist
+is the kit's schematic view, without layout parasitics, so every figure of the
+written library describes the cells before layout. On netlists extracted from
+the kit's layouts the delay, slew and constraint tables miss their bound of 5%
+or 2 ps, and the setup, recovery and hold of the flip-flops and latches are
+optimistic there. No value is taken from a shipped Liberty file; the kit's
+Liberty supplies only its header (units, thresholds, operating conditions), the
+logic of its ``ff``, ``latch`` and ``statetable`` groups, and the shipped values
+under audit.
 
 A cell's static states are listed from its transistor netlist. Each device is a
 switch, node values are iterated to a fixed point, and storage loops are the
@@ -983,9 +988,13 @@ sg13g2_dllrq_1). Each edge is a straight ramp whose 20 to 80% time is the index 
 ramps of a narrow pulse overlap, the lines meet at a peak below the rail. Every
 output carries 1 fF and the maximum time step is 10 ps. Side states are the held
 states from which the two edges in the demanded order reach a held state and
-the reverse order stores otherwise. For setup, recovery and the pulse widths
-the right order must move an output; for hold and removal, side states that
-move one are used where there are any. Every side state is searched at the
+the reverse order stores otherwise. Each trial starts from its held state set
+by ``.ic`` on the storage nodes and the outputs, as in section 11, so a node
+that floats in that state starts at its DC level. A trial that starts where a
+clocking transient leaves such a node can need more than the table, beyond its
+bound at some points. For setup, recovery and the pulse widths the right order
+must move an output; for hold and removal, side states that move one are used
+where there are any. Every side state is searched at the
 second point of each index, and the one with the largest value there, the top
 one, is searched at every grid point. Every other side state gets one trial at
 exactly the table's value at every grid point, which it must pass. One that
@@ -2172,7 +2181,9 @@ against the file before.
 At a corner gated at cell centres alone the worst errors are those of the
 centres, and a bend along a grid line between them is not seen; at
 slow_1p08V_125C such tables missed by up to 4.3 times the bound at points
-of the new indices (section 19.9).
+of the new indices (section 19.9). At fast_1p65V_m40C such a table already
+misses: the setup of SCE rising on sg13g2_slgcp_1 midway between its first two
+SCE slews, at the first CLK slew, is optimistic beyond its bound.
 
 19.2 Cost
 ---------

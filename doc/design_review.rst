@@ -1092,7 +1092,8 @@ CLK to Q rise_power of sg13g2_dfrbpq_2 missed its step convergence by 1.017%
 window found no arc of the cell with both tables written. A table that misses
 is now run again at half its step before it is left out. One reviewer who had
 no part in the change read the requirements and the plan of it; Z7 to Z14 are
-its findings. F1 to F3 were found while building.
+its findings. F1 to F3 were found while building, F4 in a report on the
+documents.
 
 .. list-table::
    :header-rows: 1
@@ -1158,3 +1159,8 @@ its findings. F1 to F3 were found while building.
      - medium
      - A read is asked for only where its time, as written, lies before the stop as written. A deck whose reads all lay before the stop is unchanged, so no other search moved.
      - ``tests/test_search_measure.py::test_read_written_as_the_stop_is_not_asked_for``; the publishing run at typ_1p50V_25C (datasheet section 19.11)
+   * - F4
+     - Not stated: the tables describe the cells before layout; a constraint trial starts from its ``.ic`` state; fast_1p65V_m40C already misses between grid points.
+     - medium
+     - Stated in datasheet sections 1, 12 and 19.1, README section 3 and the pending row.
+     - documents alone
