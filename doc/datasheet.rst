@@ -2069,8 +2069,8 @@ Liberty of that corner. The list of written corners (``WRITTEN_CORNERS`` in
 ``context.py``) is the only thing typed per corner, and a run whose
 ``--corners`` names no written corner fails by name (``tests/test_pipeline.py``).
 Each file's ``leakage_power`` groups hold the states measured at the corner's
-own temperature, and its cells carry the kit's ``dont_use``. One check misses
-and is left out: recovery of SET_B against CLK on sg13g2_sdfbbp_1 at
+own temperature, and its cells carry the kit's ``dont_use``. One check is left
+out because it misses: recovery of SET_B against CLK on sg13g2_sdfbbp_1 at
 fast_1p65V_m40C (section 19.4). Every other cell, arc and check is written at
 every corner.
 

@@ -52,7 +52,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SI
 
 ## 3. Results
 
-Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, one file per kit corner, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library, characterised on the kit's schematic netlist, so its tables describe the cells before layout and are optimistic for the laid-out cells (datasheet, section 1), carries the delay and slew tables, constraints, pulse widths and internal power of all six cells: the three flip-flops (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, the last with its non-sequential setup and hold), the two latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the clock gate sg13g2_slgcp_1. CI characterises the timing, constraints and internal power of the sample cells sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh; those of the other four are not rebuilt in CI, only judged again by `signoff` on the committed library of every written corner. `flows/clock_gate/` holds an OpenSTA script that times a register clocked through the written clock gate; the tests run it.
+Figures are given with the run that made them in `doc/datasheet.rst`, and `reports/audit_summary.md` is the summary of the last published run. The written library of the six cells is committed under `liberty/`, one file per kit corner, the CI sample under `liberty/sample/`, and `signoff/pending` lists every part of the requirements that is not built yet. The committed library is characterised on the kit's schematic netlist, so its tables describe the cells before layout and are optimistic for the laid-out cells (datasheet, section 1). It carries the delay and slew tables, constraints, pulse widths and internal power of all six cells: the three flip-flops (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfbbp_1, the last with its non-sequential setup and hold), the two latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the clock gate sg13g2_slgcp_1. CI characterises the timing, constraints and internal power of the sample cells sg13g2_dfrbp_1 and sg13g2_dlhq_1 afresh; those of the other four are not rebuilt in CI, only judged again by `signoff` on the committed library of every written corner. `flows/clock_gate/` holds an OpenSTA script that times a register clocked through the written clock gate; the tests run it.
 
 ## 4. Layout
 
